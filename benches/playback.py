@@ -1,0 +1,42 @@
+"""Command bench: plays the corner's glitch models back against fresh strikes in ngspice."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ecglitchwatch import kits, playback  # noqa: E402
+from ecglitchwatch.errors import BenchError  # noqa: E402
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: playback.py LIBERTY", file=sys.stderr)
+        return 2
+    try:
+        names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            print(f"playback: {', '.join(missing)} not set; run it through signoff", file=sys.stderr)
+            return 2
+        corner = kits.HD.corner(os.environ["SIGNOFF_CORNER"])
+        if abs(float(os.environ["SIGNOFF_VDD"]) - corner.vdd) > 1e-9 or abs(float(os.environ["SIGNOFF_TEMP"]) - corner.temp) > 1e-9:
+            print(f"playback: corner {corner.name} is {corner.vdd} V {corner.temp} C here, but signoff runs it at "
+                  f"{os.environ['SIGNOFF_VDD']} V {os.environ['SIGNOFF_TEMP']} C", file=sys.stderr)
+            return 2
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        rows, figures = playback.play(sys.argv[1], corner, header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "playback")
+    except BenchError as error:
+        print(f"playback: {error}", file=sys.stderr)
+        return error.exit_code
+    for row in rows:
+        fit = "-" if row["fit_error_ratio"] is None else f"{row['fit_error_ratio']:.4f}"
+        print(f"* {row['cell']} {row['output']} {row['when']}: table {row['table_error_ratio']:.4f} fit {fit} qcrit {row['qcrit_error_pct']:.4f} %")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements, the plan and
+the reference paper. Each finding below was shown with a failing case, and the plan was fixed
+before it was built. The last rows come from a second reading of the plan, taken along with the
+first slice.
+
+A part that is not built yet names the part that will cover the row. Each such part has its own
+row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Table charges that follow Qcrit break the regression diff. With Qcrit at 19.5 fC on inv_8
+       at tt, the top table point sits at 19.5 x 2^4.5 = 441 fC and moves 22.6 times as far as
+       Qcrit does, so rows keyed by charge stop matching after any small shift.
+     - high
+     - One fixed grid of 2^(n/4) fC for every cell and corner. The charge bound applies to Qcrit
+       alone, and widths are compared at grid charges a quarter octave above both Qcrits.
+     - ``tests/test_sweep.py`` (grid points, a Qcrit on a grid point). The diff itself is the
+       regression-diff part, not built yet.
+   * - 2
+     - The planted tau swap is not caught. Eq. 1 is symmetric in tau_alpha and tau_beta, so
+       swapping the two constants gives the same current, while swapping the arguments of the
+       EXP source reverses it and the search crashes instead of catching anything.
+     - high
+     - Every session opens with a strike-source check (+Q within 0.5%, peak 2.0 ps after td). The
+       value swap is its own fault, caught by the Eq. 8 hand calculation. The search starts at
+       a fixed 2 fC.
+     - ``tests/test_rc_node.py`` (swapped source refused, 1.006 refused and 1.004 accepted) and
+       the sign-off fault ``tau_swap_in_source``. The value swap comes with the node-model part.
+   * - 3
+     - The CI budget left out playback and the fault copies, which together took it to 40 to 52
+       minutes on 2 cores before installs and tests.
+     - high
+     - Each fault runs a narrow check, and one playback bench strikes each state about six times
+       in one session per corner.
+     - The CI run's wall time, given in ``doc/method.md``.
+   * - 4
+     - Locked per-cell playback rows cannot survive a missed cell: a cell left out of a corner's
+       Liberty leaves its row nothing to print, and a locked row can't be listed as pending.
+     - medium
+     - One ``playback`` bench judges the cells present in each corner's Liberty and prints the
+       worst over them. A missed cell stands only as its ``present`` row.
+     - ``benches/playback.py`` in ``signoff run``.
+   * - 5
+     - A failed crossing measure voids every run below Qcrit, because ngspice's ``meas ... when``
+       reports a missing crossing as an error, and below Qcrit that is the expected result.
+     - medium
+     - Widths and extremes are measured in Python from the run's ``wrdata`` waveform. A width of
+       zero needs the extreme to show that Vdd/2 was not reached.
+     - ``tests/test_measure.py``.
+   * - 6
+     - Linear interpolation near Qcrit misses the 2 ps floor. On an Eq. 4 node the width rises as
+       the square root of ln(Q/Qcrit), and after three refinements the first-interval midpoint
+       still missed by a ratio of 1.07.
+     - medium
+     - Widths are interpolated as the square root of a straight line in (ln Q, width squared),
+       and the first interval also holds out its quarter points.
+     - ``tests/test_sweep.py`` (exact on a square-root rise), and the ``glitch_table`` playback
+       row at every corner.
+   * - 7
+     - The search rule needed about 30 runs, past its own cap of 20, because regula falsi on
+       ln Q kept landing below Qcrit and an early bisection stopped the Illinois step.
+     - medium
+     - Illinois halving after an end is kept twice, bisection only after three.
+     - ``tests/test_search.py`` (at most 12 runs on RC nodes), and the run counters in
+       ``doc/method.md``.
+   * - 8
+     - The rebuilt tolerance was tighter than the search's own scatter: a release started from
+       Eq. 9 and a CI rebuild started from 2 fC could differ by more than 0.5 ps in the first
+       table point.
+     - medium
+     - A fixed start and a fixed grid, so a rebuild on the same code takes the same path. The
+       bracket's end is not a table point.
+     - ``[[rebuilt]]`` in ``signoff run``.
+   * - 9
+     - CI signed off the committed merged Liberty, not the one the current code writes. A change
+       to the merge step (say 10% to 90% slew thresholds, or a lost ``define``) left the fresh
+       fragments equal to the committed ones, so every check read the old merged file and passed.
+     - high
+     - CI merges the fresh fragments, with the committed fragments of cells not built afresh,
+       using the current code, into ``build/liberty/``. The corners of ``signoff/hd.toml`` point
+       at those files, and a second ``[[rebuilt]]`` pair compares them with the committed merged
+       files.
+     - ``signoff run`` in CI, and the sign-off fault ``merge_thresholds``.

@@ -1,0 +1,176 @@
+"""The ecglitchwatch command."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import baseline, characterise, kits, liberty, pending, report
+from .errors import BenchError, UsageError
+
+KIT = kits.HD.name
+
+
+def _commit(project):
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=project, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
+def _results(folder, kit, cell_names, corner_names):
+    found = []
+    for cell in cell_names:
+        for corner in corner_names:
+            path = Path(folder) / cell / f"{corner}.json"
+            if not path.exists():
+                raise UsageError(f"missing result {path}")
+            found.append(characterise.load_result(path))
+    return found
+
+
+def write_models(results, kit, out, project, progress=print):
+    """Baselines, Liberty fragments and merged libraries under out; returns the misses."""
+    out = Path(out)
+    misses = []
+    by_cell = {}
+    for result in results:
+        by_cell.setdefault(result["cell"], []).append(result)
+    order = [corner.name for corner in kit.corners]
+    commit = _commit(project)
+    for cell, found in sorted(by_cell.items()):
+        found.sort(key=lambda result: order.index(result["corner"]))
+        baseline.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found, commit))
+    for result in results:
+        fragment_path = out / "liberty" / "cells" / result["corner"] / f"{result['cell']}.lib"
+        try:
+            text = liberty.fragment(result, kit)
+        except liberty.TableMiss as miss:
+            misses.append(f"table {result['cell']} {result['corner']}: {miss}")
+            fragment_path.unlink(missing_ok=True)
+            continue
+        liberty.write(fragment_path, text)
+        for state in result["states"]:
+            if state["fit"] is not None and state["fit_error_ratio"] is not None and state["fit_error_ratio"] > 1:
+                misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
+                              f"fit_error_ratio {state['fit_error_ratio']:.3f}")
+    merge(kit, out, project, [result["corner"] for result in results], progress)
+    return misses
+
+
+def merge(kit, out, project, corner_names, progress=print):
+    """Each corner's library from the fresh fragments under out, and the committed ones of cells not built afresh."""
+    out = Path(out)
+    for corner in sorted(set(corner_names), key=[entry.name for entry in kit.corners].index):
+        fresh = {path.stem: path for path in sorted((out / "liberty" / "cells" / corner).glob("*.lib"))}
+        committed = {path.stem: path for path in sorted((Path(project) / "liberty" / "cells" / corner).glob("*.lib"))}
+        chosen = {**committed, **fresh}
+        if not chosen:
+            raise UsageError(f"no Liberty fragment for corner {corner}")
+        target = out / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
+        liberty.write(target, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
+        kept = sorted(set(committed) - set(fresh))
+        progress(f"wrote {target} ({len(fresh)} fresh fragments" + (f", committed {', '.join(kept)})" if kept else ")"))
+
+
+def update_committed(kit, out, project, cell_names):
+    """Copy the run's baselines and fragments over the committed ones, then merge the committed libraries."""
+    out, project = Path(out), Path(project)
+    for cell in cell_names:
+        baseline.write(project / "baselines" / "hd" / f"{cell}.txt", (out / "baselines" / "hd" / f"{cell}.txt").read_text())
+        for corner in kit.corners:
+            built = out / "liberty" / "cells" / corner.name / f"{cell}.lib"
+            committed = project / "liberty" / "cells" / corner.name / f"{cell}.lib"
+            if built.exists():
+                liberty.write(committed, built.read_text())
+            else:
+                committed.unlink(missing_ok=True)
+    for corner in kit.corners:
+        fragments = sorted((project / "liberty" / "cells" / corner.name).glob("*.lib"))
+        target = project / "liberty" / f"ecglitchwatch_hd_{corner.name}.lib"
+        if fragments:
+            liberty.write(target, liberty.merge(fragments, corner, kit))
+        else:
+            target.unlink(missing_ok=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ecglitchwatch")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterise", help="characterise cells at corners and write baselines and Liberty under --out")
+    run.add_argument("--kit", default=KIT)
+    run.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_4"])
+    run.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    run.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
+    run.add_argument("--out", default="build")
+    run.add_argument("--update-baselines", action="store_true", help="also rewrite the committed baselines/ and liberty/")
+
+    combine = commands.add_parser("merge", help="merge fragments under --out with the committed ones into each corner's library")
+    combine.add_argument("--kit", default=KIT)
+    combine.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    combine.add_argument("--out", default="build")
+
+    summary = commands.add_parser("report", help="summarise results under --out")
+    summary.add_argument("--kit", default=KIT)
+    summary.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_4"])
+    summary.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    summary.add_argument("--out", default="build")
+
+    waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
+    waiting.add_argument("list")
+    waiting.add_argument("--misses", help="a run's reports/misses.txt")
+
+    arguments = parser.parse_args(argv)
+    project = Path.cwd()
+    try:
+        kit = kits.kit(getattr(arguments, "kit", KIT))
+        if arguments.command == "characterise":
+            return _characterise(kit, arguments, project)
+        if arguments.command == "merge":
+            merge(kit, arguments.out, project, arguments.corners)
+            return 0
+        if arguments.command == "pending":
+            problems = pending.check(arguments.list, arguments.misses)
+            for problem in problems:
+                print(f"ecglitchwatch: {problem}", file=sys.stderr)
+            return 1 if problems else 0
+        if arguments.command == "report":
+            results = _results(Path(arguments.out) / "results", kit, arguments.cells, arguments.corners)
+            print(report.summary(results), end="")
+            return 0
+    except BenchError as error:
+        print(f"ecglitchwatch: {error}", file=sys.stderr)
+        return error.exit_code
+    return 2
+
+
+def _characterise(kit, arguments, project):
+    out = Path(arguments.out)
+    for corner in arguments.corners:
+        kit.corner(corner)
+    if arguments.update_baselines and set(arguments.corners) != {corner.name for corner in kit.corners}:
+        raise UsageError("--update-baselines needs every corner, because a baseline holds them all")
+    results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs)
+    for result in results:
+        characterise.save(result, out / "results")
+    if failures:
+        for cell, corner, error in failures:
+            print(f"ecglitchwatch: {cell} at {corner} failed: {error}", file=sys.stderr)
+        print("ecglitchwatch: no baseline or Liberty was written", file=sys.stderr)
+        return max(error.exit_code for _, _, error in failures)
+    misses = write_models(results, kit, out, project)
+    reports = out / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
+    (reports / "characterise.md").write_text(report.summary(results))
+    print(report.summary(results), end="")
+    for miss in misses:
+        print(f"miss: {miss}")
+    if arguments.update_baselines:
+        update_committed(kit, out, project, arguments.cells)
+        print("committed baselines/ and liberty/ rewritten")
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    return 0

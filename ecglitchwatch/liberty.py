@@ -1,0 +1,380 @@
+"""Liberty per cell and corner, the merged library of a corner, and the glitch model read back.
+
+An output pin carries one user-defined glitch_generation group per input state, with charges in
+fC and times in ns. Files are built as liberty-parser groups, which write their define lines ahead
+of the attributes, and numbers are fixed-decimal text so that two writes of one result are equal.
+"""
+
+import math
+import os
+import tempfile
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, Define, EscapedString, Group
+
+from . import __version__
+from .errors import UsageError
+
+GROUP = "glitch_generation"
+DEFINES = (
+    ("when", "string"),
+    ("output_level", "string"),
+    ("critical_charge", "float"),
+    ("inflexion_charge", "float"),
+    ("fit_k", "float"),
+    ("fit_tau", "float"),
+    ("charges", "string"),
+    ("widths", "string"),
+)
+THRESHOLDS = (
+    ("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50),
+    ("output_threshold_pct_rise", 50), ("output_threshold_pct_fall", 50),
+    ("slew_lower_threshold_pct_rise", 20), ("slew_lower_threshold_pct_fall", 20),
+    ("slew_upper_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", 80),
+    ("slew_derate_from_library", 1),
+)
+PG_ORDER = ("primary_power", "primary_ground", "nwell", "pwell")
+
+# Decimals of each numeric attribute of a cell (a negative count is significant digits). merge
+# rewrites the numbers of the cells it reads with the same table, so a merged cell reads as in its
+# fragment.
+DECIMALS = {
+    "area": 4,
+    "capacitance": 6, "rise_capacitance": 6, "fall_capacitance": 6,
+    "critical_charge": 4, "inflexion_charge": 4, "fit_tau": 7, "fit_k": -6,
+}
+CHARGE_DECIMALS = 4  # fC
+WIDTH_DECIMALS = 6  # ns
+FF_PER_PF = 1000.0
+PS_PER_NS = 1000.0
+
+
+class TableMiss(Exception):
+    """A state's charge table misses max(5%, 2 ps) at a held-out charge: the cell stays out of the corner's Liberty."""
+
+    def __init__(self, cell, corner, output, index, when, ratio):
+        self.cell, self.corner, self.output, self.index, self.when, self.ratio = cell, corner, output, index, when, ratio
+        super().__init__(f"{cell} at {corner}: output {output} state {index} ({when}): "
+                         f"table error ratio {ratio:.6g} is above 1")
+
+
+def number(value, decimals):
+    """Fixed-decimal text of a number; a negative count gives that many significant digits."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"cannot write {value} to Liberty")
+    text = f"{value:.{-decimals}g}" if decimals < 0 else f"{value:.{decimals}f}"
+    return "0" + text[2:] if text.startswith("-0") and float(text) == 0 else text
+
+
+def plain(value):
+    """Short text of a header number (voltage, temperature): 1.8, 25, -40, 0."""
+    text = f"{float(value):.6g}"
+    return "0" if float(text) == 0 else text
+
+
+def series(values, decimals):
+    return EscapedString(", ".join(number(value, decimals) for value in values))
+
+
+def library_name(kit, corner):
+    return f"ecglitchwatch_{kit.name.rsplit('_', 1)[-1]}_{corner.name}"
+
+
+def supplies(kit):
+    """(pin, pg_type, voltage) of the kit's supply pins, primary power and ground first."""
+    found = []
+    for pin, net in kit.supplies.items():
+        if pin == kit.high_body:
+            kind = "nwell"
+        elif pin == kit.low_body:
+            kind = "pwell"
+        else:
+            kind = "primary_ground" if net == "0" else "primary_power"
+        found.append((PG_ORDER.index(kind), pin, kind, net))
+    return [(pin, kind, net) for _, pin, kind, net in sorted(found)]
+
+
+def rail_pin(kit, kind):
+    for pin, found, _ in supplies(kit):
+        if found == kind:
+            return pin
+    raise UsageError(f"kit {kit.name} has no {kind} pin")
+
+
+def comment(text):
+    return "/* " + text.replace("*/", "* /") + " */\n"
+
+
+def header(kit, corner):
+    """The library group of a corner, without cells."""
+    conditions = corner.kit_liberty
+    library = Group("library", [library_name(kit, corner)])
+    library.defines = [Define(name, GROUP, kind) for name, kind in DEFINES]
+    voltage = {"vdd": plain(corner.vdd), "0": "0"}
+    library.attributes = [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString("1ns")),
+        Attribute("voltage_unit", EscapedString("1V")),
+        Attribute("current_unit", EscapedString("1mA")),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("leakage_power_unit", EscapedString("1nW")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+        Attribute("nom_process", 1),
+        Attribute("nom_temperature", plain(corner.temp)),
+        Attribute("nom_voltage", plain(corner.vdd)),
+        *[Attribute(name, value) for name, value in THRESHOLDS],
+        *[Attribute("voltage_map", [pin, voltage.get(net, net)]) for pin, _, net in supplies(kit)],
+        Attribute("define_group", [GROUP, "pin"]),
+        Attribute("default_operating_conditions", conditions),
+    ]
+    library.groups = [Group("operating_conditions", [conditions], [
+        Attribute("process", 1),
+        Attribute("temperature", plain(corner.temp)),
+        Attribute("voltage", plain(corner.vdd)),
+    ])]
+    return library
+
+
+def _corner(result, kit):
+    if result.get("kit") != kit.name:
+        raise UsageError(f"result of {result.get('cell')} is for kit {result.get('kit')!r}, not {kit.name}")
+    corner = kit.corner(result.get("corner"))
+    if not math.isclose(float(result["vdd"]), corner.vdd, abs_tol=1e-9) or not math.isclose(
+            float(result["temp"]), corner.temp, abs_tol=1e-9):
+        raise UsageError(f"result of {result['cell']} at {corner.name} has vdd {result['vdd']} and temp {result['temp']}, "
+                         f"not the corner's {corner.vdd} and {corner.temp}")
+    return corner
+
+
+def _check_states(result, corner):
+    seen = {}
+    for state in result["states"]:
+        index = seen[state["output"]] = seen.get(state["output"], -1) + 1
+        ratio = state.get("table_error_ratio")
+        if ratio is None:
+            raise UsageError(f"result of {result['cell']} at {corner.name}: output {state['output']} state {state['when']!r} "
+                             "has no table error ratio")
+        if not ratio <= 1:
+            raise TableMiss(result["cell"], corner.name, state["output"], index, state["when"], ratio)
+
+
+def glitch_group(index, state):
+    charges = [row[0] for row in state["table"]]
+    widths = [row[1] / PS_PER_NS for row in state["table"]]
+    written = [float(number(charge, CHARGE_DECIMALS)) for charge in charges]
+    if len(written) < 2 or any(high <= low for low, high in zip(written, written[1:])):
+        raise UsageError(f"output {state['output']} state {state['when']!r}: the table's charges do not rise "
+                         f"at {CHARGE_DECIMALS} decimals")
+    attributes = [
+        Attribute("when", EscapedString(state["when"])),
+        Attribute("output_level", EscapedString(state["level"])),
+        Attribute("critical_charge", number(state["qcrit_fc"], DECIMALS["critical_charge"])),
+    ]
+    if state.get("q_inflexion_fc") is not None:
+        attributes.append(Attribute("inflexion_charge", number(state["q_inflexion_fc"], DECIMALS["inflexion_charge"])))
+    fit, fit_ratio = state.get("fit"), state.get("fit_error_ratio")
+    if fit is not None and fit_ratio is not None and fit_ratio <= 1:
+        attributes.append(Attribute("fit_k", number(fit["k_fc"], DECIMALS["fit_k"])))
+        attributes.append(Attribute("fit_tau", number(fit["tau_ps"] / PS_PER_NS, DECIMALS["fit_tau"])))
+    attributes.append(Attribute("charges", series(charges, CHARGE_DECIMALS)))
+    attributes.append(Attribute("widths", series(widths, WIDTH_DECIMALS)))
+    return Group(GROUP, [EscapedString(str(index))], attributes)
+
+
+def cell_group(result, kit):
+    power, ground = rail_pin(kit, "primary_power"), rail_pin(kit, "primary_ground")
+    ports = set(result.get("ports") or kit.supplies)
+    groups = [Group("pg_pin", [pin], [Attribute("voltage_name", pin), Attribute("pg_type", kind)])
+              for pin, kind, _ in supplies(kit) if pin in ports]
+    related = [Attribute("related_power_pin", power), Attribute("related_ground_pin", ground)]
+    for pin in result["inputs"]:
+        rise = result["pins"][pin]["rise_ff"] / FF_PER_PF
+        fall = result["pins"][pin]["fall_ff"] / FF_PER_PF
+        groups.append(Group("pin", [pin], [
+            Attribute("direction", "input"),
+            *related,
+            Attribute("capacitance", number((rise + fall) / 2, DECIMALS["capacitance"])),
+            Attribute("rise_capacitance", number(rise, DECIMALS["rise_capacitance"])),
+            Attribute("fall_capacitance", number(fall, DECIMALS["fall_capacitance"])),
+        ]))
+    for output in result["outputs"]:
+        states = [state for state in result["states"] if state["output"] == output]
+        groups.append(Group("pin", [output], [
+            Attribute("direction", "output"),
+            *related,
+            Attribute("function", EscapedString(result["functions"][output])),
+        ], [glitch_group(index, state) for index, state in enumerate(states)]))
+    return Group("cell", [result["cell"]], [Attribute("area", number(result["area_um2"], DECIMALS["area"]))], groups)
+
+
+def fragment(result, kit, source=None):
+    """Liberty text of one cell at one corner: a whole library that OpenSTA reads alone.
+
+    source names the result file in the opening comment. Raises TableMiss when a state's table
+    misses at a held-out charge, and UsageError when the result does not fit the kit.
+    """
+    corner = _corner(result, kit)
+    _check_states(result, corner)
+    library = header(kit, corner)
+    library.groups.append(cell_group(result, kit))
+    origin = source if source is not None else f"the result of {result['cell']} at corner {corner.name}"
+    return comment(f"Generated by ecglitchwatch {__version__} from {origin}.") + str(library) + "\n"
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def _parse(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise UsageError(f"{path}: cannot read: {error}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # liberty-parser raises a mix of its own errors and assertions
+        raise UsageError(f"{path}: not a readable Liberty file: {error}") from None
+    if library.group_name != "library":
+        raise UsageError(f"{path}: the top group is {library.group_name}, not library")
+    return library
+
+
+def _renumber(group):
+    """Write the numbers of a parsed cell group as a fragment writes them."""
+    for attribute in group.attributes:
+        decimals = DECIMALS.get(attribute.name)
+        if decimals is not None and isinstance(attribute.value, (int, float)) and not isinstance(attribute.value, bool):
+            attribute.value = number(attribute.value, decimals)
+    for child in group.groups:
+        _renumber(child)
+    return group
+
+
+def _same(found, wanted):
+    try:
+        return math.isclose(float(_text(found)), float(wanted), abs_tol=1e-9)
+    except (TypeError, ValueError):
+        return False
+
+
+def merge(fragment_paths, corner, kit):
+    """Liberty text of the corner's library: the header and every fragment's cell, in the order given."""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    paths = list(fragment_paths)
+    if not paths:
+        raise UsageError(f"no fragment to merge into {library_name(kit, corner)}")
+    library = header(kit, corner)
+    seen = {}
+    for path in paths:
+        found = _parse(path)
+        name = _text(found.args[0]) if found.args else None
+        if name != library_name(kit, corner):
+            raise UsageError(f"{path}: library {name!r} is not {library_name(kit, corner)}")
+        conditions = found.get_groups("operating_conditions")
+        default = _text(found.get("default_operating_conditions"))
+        if (len(conditions) != 1 or [_text(arg) for arg in conditions[0].args] != [corner.kit_liberty]
+                or default != corner.kit_liberty or not _same(conditions[0].get("voltage"), corner.vdd)
+                or not _same(conditions[0].get("temperature"), corner.temp)):
+            raise UsageError(f"{path}: its operating conditions are not {corner.kit_liberty} "
+                             f"({corner.vdd:g} V, {corner.temp:g} C)")
+        cells = found.get_groups("cell")
+        if len(cells) != 1:
+            raise UsageError(f"{path}: holds {len(cells)} cells, not one")
+        cell = _text(cells[0].args[0]) if cells[0].args else None
+        if cell in seen:
+            raise UsageError(f"{path}: cell {cell} is also in {seen[cell]}")
+        seen[cell] = path
+        library.groups.append(_renumber(cells[0]))
+    names = ", ".join(Path(path).name for path in paths)
+    return comment(f"Generated by ecglitchwatch {__version__} from {names}.") + str(library) + "\n"
+
+
+def _values(path, where, group, name):
+    text = _text(group.get(name))
+    if not isinstance(text, str):
+        raise UsageError(f"{path}: {where}: {name} is not a quoted list")
+    try:
+        return [float(item) for item in text.replace(",", " ").split()]
+    except ValueError:
+        raise UsageError(f"{path}: {where}: {name} holds a non-number") from None
+
+
+def _float(path, where, group, name, required):
+    value = group.get(name)
+    if value is None:
+        if required:
+            raise UsageError(f"{path}: {where}: no {name}")
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UsageError(f"{path}: {where}: {name} is not a number")
+    return float(value)
+
+
+def read_glitch(path):
+    """{cell: [state dict]} of every glitch_generation group in a library, times in ps and charges in fC."""
+    library = _parse(path)
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _text(cell.args[0]) if cell.args else None
+        states = found.setdefault(cell_name, [])
+        for pin in cell.get_groups("pin"):
+            output = _text(pin.args[0]) if pin.args else None
+            for group in pin.get_groups(GROUP):
+                label = _text(group.args[0]) if group.args else None
+                where = f"cell {cell_name} pin {output} {GROUP} ({label})"
+                try:
+                    index = int(label)
+                except (TypeError, ValueError):
+                    raise UsageError(f"{path}: {where}: the group's name is not an index") from None
+                qcrit = _float(path, where, group, "critical_charge", True)
+                for name in ("charges", "widths"):
+                    if group.get(name) is None:
+                        raise UsageError(f"{path}: {where}: no {name}")
+                charges = _values(path, where, group, "charges")
+                widths = _values(path, where, group, "widths")
+                if len(charges) != len(widths):
+                    raise UsageError(f"{path}: {where}: {len(charges)} charges but {len(widths)} widths")
+                if len(charges) < 2 or any(high <= low for low, high in zip(charges, charges[1:])):
+                    raise UsageError(f"{path}: {where}: the charges do not rise over at least two points")
+                when, level = _text(group.get("when")), _text(group.get("output_level"))
+                if not isinstance(when, str):
+                    raise UsageError(f"{path}: {where}: no when")
+                if level not in ("high", "low"):
+                    raise UsageError(f"{path}: {where}: output_level is {level!r}, not high or low")
+                k = _float(path, where, group, "fit_k", False)
+                tau = _float(path, where, group, "fit_tau", False)
+                if (k is None) != (tau is None):
+                    raise UsageError(f"{path}: {where}: fit_k and fit_tau come together")
+                states.append({
+                    "output": output, "index": index, "when": when, "level": level, "qcrit_fc": qcrit,
+                    "inflexion_fc": _float(path, where, group, "inflexion_charge", False),
+                    "k_fc": k, "tau_ps": None if tau is None else round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3),
+                    "charges_fc": charges,
+                    "widths_ps": [round(width * PS_PER_NS, WIDTH_DECIMALS - 3) for width in widths],
+                })
+    return found
+
+
+def write(path, text):
+    """Write text to path through a temporary file in the same folder, renamed over it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(temporary, 0o666 & ~mask)
+        os.replace(temporary, path)
+    except BaseException:
+        try:
+            os.unlink(temporary)
+        except FileNotFoundError:
+            pass
+        raise
+    return path

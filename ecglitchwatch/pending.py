@@ -1,0 +1,61 @@
+"""The pending list: rows that may stand there, and the run's misses that must."""
+
+import fnmatch
+import re
+from pathlib import Path
+
+from .errors import UsageError
+
+# accuracy gates never wait on the list
+ACCURACY = ("*:spec:glitch_*", "*:arcs", "*:arcs:*", "*:reference", "*:reference:*", "*held_out*", "*timed_path*", "*kit_median*")
+
+
+def read(path):
+    """Rows as (line, key, reason). A row without a reason, or a key with spaces, is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UsageError(f"missing pending list {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        found = re.fullmatch(r"(\S+)\s+(\S.*)", line.strip())
+        if not found or ":" not in found[1]:
+            raise UsageError(f"{path}:{number}: a row is KEY REASON, with a KEY of NAME:CHECK[:ITEM]")
+        rows.append((number, found[1], found[2]))
+    return rows
+
+
+def accuracy_rows(rows):
+    return [(number, key) for number, key, _ in rows if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY)]
+
+
+def miss_key(miss):
+    """The pending key of a miss line: 'table CELL CORNER: ...' or 'fit CELL CORNER OUTPUT STATE: ...'."""
+    words = miss.split(":")[0].split()
+    if len(words) == 3 and words[0] == "table":
+        return f"hd:liberty:{words[1]}/{words[2]}/present"
+    if len(words) == 5 and words[0] == "fit":
+        return f"glitch:fit:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    raise UsageError(f"unparsed miss line: {miss!r}")
+
+
+def unlisted(misses, rows):
+    keys = [key for _, key, _ in rows]
+    return [miss for miss in misses if not any(fnmatch.fnmatchcase(miss_key(miss), key) for key in keys)]
+
+
+def check(pending_path, misses_path=None):
+    """Problems with the list, each a line; an empty list is a pass."""
+    rows = read(pending_path)
+    problems = [f"{pending_path}:{number}: {key} is an accuracy gate, which fails CI and never waits on the list"
+                for number, key in accuracy_rows(rows)]
+    if misses_path is not None:
+        try:
+            misses = [line for line in Path(misses_path).read_text().splitlines() if line.strip()]
+        except OSError as error:
+            raise UsageError(f"missing misses report {misses_path}: {error.strerror}") from None
+        problems += [f"{miss} is not on {pending_path} (as {miss_key(miss)})" for miss in unlisted(misses, rows)]
+    return problems

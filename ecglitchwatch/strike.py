@@ -1,0 +1,269 @@
+"""Strike testbench: the deck, the strike runs and the glitch measured from their waveforms.
+
+A Bench holds one cell at one corner in one ngspice session. Inputs are set by altering their
+sources, a strike by altering the gain of a VCCS driven by the unit Eq. 1 shape, so the models
+are loaded once per job. Widths and extremes are measured here from each run's wrdata file.
+"""
+
+import math
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
+from .errors import RunError
+from .session import Session
+
+STEP_PS = 0.1
+WINDOW_PS = 500.0
+EXTENSIONS = 2
+RAIL_TOLERANCE = 0.10
+SOURCE_CHARGE_TOLERANCE = 0.005
+SOURCE_PEAK_PS = 2.0
+SOURCE_PEAK_TOLERANCE_PS = 0.15
+RAMP_PS = 100.0
+RAMP_START_PS = 100.0
+RAMP_STOP_PS = 1500.0
+
+
+@dataclass
+class Glitch:
+    charge_fc: float
+    width_ps: float
+    extreme_v: float
+    stop_ps: float
+
+
+class NoReturn(RunError):
+    pass
+
+
+def node(pin):
+    return pin.lower()
+
+
+def ipeak(charge_fc, tau_alpha_ps=TAU_ALPHA_PS, tau_beta_ps=TAU_BETA_PS):
+    """Eq. 1: Q = Ipeak (tau_alpha - tau_beta), in amperes for a charge in fC."""
+    return charge_fc * 1e-15 / ((tau_alpha_ps - tau_beta_ps) * 1e-12)
+
+
+def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF):
+    text = resources.files(__package__).joinpath("decks/strike.sp").read_text()
+    supplies = []
+    for pin in cell.supplies:
+        level = "{vdd}" if kit.supplies[pin] == "vdd" else "0"
+        supplies.append(f"Vsupply_{pin} {node(pin)} 0 {level}")
+    inputs = [f"Vin_{pin} {node(pin)} 0 DC 0 PWL(0 0 1n 0 2n 0 3n 0)" for pin in cell.inputs]
+    outputs, saves = [], []
+    high, low = node(kit.low_body), node(kit.high_body)
+    for pin in cell.outputs:
+        net = node(pin)
+        outputs += [
+            f"Cload_{pin} {net} 0 {load_ff:g}f",
+            f"Ghigh_{pin} {net} {high} shape 0 0",
+            f"Glow_{pin} {low} {net} shape 0 0",
+            f"Rforce_{pin} {net} force_{net} 1e12",
+            f"Vforce_{pin} force_{net} 0 0",
+        ]
+        saves += [f"v({net})", f"@ghigh_{net}[i]", f"@glow_{net}[i]", f"i(vforce_{net})"]
+    saves += [f"v({node(pin)})" for pin in cell.inputs] + [f"i(vin_{node(pin)})" for pin in cell.inputs]
+    return Template(text).substitute(
+        cell=cell.name, corner=corner.name, header=header, netlist=netlist,
+        supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs),
+        ports=" ".join(node(port) for port in cell.ports),
+        td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{TAU_ALPHA_PS:g}", tau_beta=f"{TAU_BETA_PS:g}",
+        saves=" ".join(saves),
+    )
+
+
+def measure(times, volts, vdd, level):
+    """Width at Vdd/2 and the extreme voltage of one glitch.
+
+    No crossing is a width of zero, which the extreme shows. One crossing raises NoReturn,
+    and more than two crossings, or an output that starts past Vdd/2, is an error.
+    """
+    times, volts = np.asarray(times, float), np.asarray(volts, float)
+    if times.size < 3 or times.shape != volts.shape or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(times)) \
+            or np.any(np.diff(times) <= 0):
+        raise RunError("garbled waveform")
+    half = vdd / 2
+    distance = volts - half if level == "high" else half - volts
+    extreme = float(volts.min() if level == "high" else volts.max())
+    reached = distance <= 0
+    if reached[0]:
+        raise RunError(f"the output starts at {volts[0]:.4g} V, past Vdd/2 on the wrong side of its {level} level")
+    changes = np.flatnonzero(reached[1:] != reached[:-1]) + 1
+    if changes.size == 0:
+        return 0.0, extreme
+    if changes.size == 1:
+        raise NoReturn(f"the output crossed Vdd/2 at {times[changes[0]] * 1e12:.2f} ps and did not return")
+    if changes.size > 2:
+        raise RunError(f"the output crossed Vdd/2 {changes.size} times")
+    crossings = []
+    for index in changes:
+        before, after = distance[index - 1], distance[index]
+        crossings.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - after))
+    return float((crossings[1] - crossings[0]) * 1e12), extreme
+
+
+def read_wrdata(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"unreadable waveform {path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise RunError(f"waveform {path} has {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+class Bench:
+    """One cell at one corner, in one ngspice session."""
+
+    def __init__(self, cell, corner, kit, folder, header, netlist, load_ff=LOAD_FF):
+        self.cell, self.corner, self.kit = cell, corner, kit
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header_file = self.folder / "header.spice"
+        header_file.write_text(header)
+        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff)
+        self.session = Session(deck, self.folder)
+        self.vdd = corner.vdd
+        self.state = None
+        self.strikes = 0
+        self.strike_seconds = 0.0
+        self.check_source()
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def _input_lines(self, state, ramp=None):
+        lines = []
+        for pin in self.cell.inputs:
+            volts = self.vdd * state[pin]
+            source = f"vin_{node(pin)}"
+            if ramp and ramp[0] == pin:
+                start, end = (0.0, self.vdd) if ramp[1] == "rise" else (self.vdd, 0.0)
+                points = [0, start, RAMP_START_PS, start, RAMP_START_PS + RAMP_PS, end, RAMP_STOP_PS, end]
+                lines.append(f"alter @{source}[pwl] = [ " + " ".join(f"{value:g}p" if index % 2 == 0 else f"{value:g}"
+                                                                for index, value in enumerate(points)) + " ]")
+                volts = start
+            else:
+                lines.append(f"alter @{source}[pwl] = [ 0 {volts:g} 1n {volts:g} 2n {volts:g} 3n {volts:g} ]")
+            lines.append(f"alter {source} dc = {volts:g}")
+        return lines
+
+    def set_state(self, state):
+        if state != self.state:
+            self.session.command(self._input_lines(state), kind="state")
+            self.state = dict(state)
+
+    def operating_point(self, state):
+        """Output voltages in a static state; an output short of 10% of a rail is an error."""
+        self.set_state(state)
+        names = " ".join(f"v({node(pin)})" for pin in self.cell.outputs)
+        output = self.session.command(["op", f"print {names}"], kind="op")
+        levels = {}
+        for pin in self.cell.outputs:
+            volts = _printed(output, f"v({node(pin)})")
+            if volts >= (1 - RAIL_TOLERANCE) * self.vdd:
+                levels[pin] = ("high", volts)
+            elif volts <= RAIL_TOLERANCE * self.vdd:
+                levels[pin] = ("low", volts)
+            else:
+                raise RunError(f"{self.cell.name} at {self.corner.name}: output {pin} settles at {volts:.4g} V in state {state}, not within 10% of a rail")
+        return levels
+
+    def strike(self, state, output, level, charge_fc):
+        """One strike of charge_fc on output, held at level; the window grows until the glitch has returned."""
+        if not charge_fc > 0 or not math.isfinite(charge_fc):
+            raise RunError(f"strike charge must be positive, not {charge_fc}")
+        self.set_state(state)
+        source = f"g{level}_{node(output)}"
+        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}"], kind="state")
+        try:
+            stop = WINDOW_PS
+            for extension in range(EXTENSIONS + 1):
+                self.strikes += 1
+                path = self.folder / f"strike{self.strikes}.txt"
+                before = sum(self.session.seconds.values())
+                self.session.command([f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} v({node(output)})", "destroy all"], kind="strike")
+                self.strike_seconds += sum(self.session.seconds.values()) - before
+                times, (volts,) = read_wrdata(path, 1)
+                try:
+                    width, extreme = measure(times, volts, self.vdd, level)
+                except NoReturn:
+                    path.unlink()
+                    if extension == EXTENSIONS:
+                        raise
+                    stop *= 2
+                    continue
+                path.unlink()
+                return Glitch(charge_fc, width, extreme, STRIKE_DELAY_PS + stop)
+        finally:
+            self.session.command([f"alter {source} gain = 0"], kind="state")
+
+    def check_source(self, charge_fc=1.0):
+        """The strike source must deliver +Q with its peak 2.0 ps after td; a wrong sign, charge or shape stops the session."""
+        state = self.cell.states()[0]
+        self.set_state(state)
+        output = self.cell.outputs[0]
+        for level in ("high", "low"):
+            source = f"g{level}_{node(output)}"
+            path = self.folder / f"source_{level}.txt"
+            self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
+                                  f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
+            times, (current,) = read_wrdata(path, 1)
+            charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15
+            peak = float(times[np.argmax(current)] * 1e12 - STRIKE_DELAY_PS)
+            problems = []
+            if abs(charge - charge_fc) > SOURCE_CHARGE_TOLERANCE * charge_fc:
+                problems.append(f"it delivers {charge:.4g} fC where {charge_fc:g} fC was asked")
+            if abs(peak - SOURCE_PEAK_PS) > SOURCE_PEAK_TOLERANCE_PS:
+                problems.append(f"its current peaks {peak:.3g} ps after td, not {SOURCE_PEAK_PS:g} ps")
+            if problems:
+                raise RunError(f"strike source {source} is wrong: " + " and ".join(problems) + f" (deck {self.session.deck})")
+            path.unlink()
+
+    def far_rail_sweep(self, state, output, level, span_v, step_v=0.01):
+        """DC sweep of the forced output past the far rail: (overdrive in V, extra current in A) from the rail on."""
+        self.set_state(state)
+        rail = 0.0 if level == "high" else self.vdd
+        end = rail - span_v if level == "high" else rail + span_v
+        step = -step_v if level == "high" else step_v
+        path = self.folder / f"sweep_{node(output)}.txt"
+        net = node(output)
+        self.session.command([f"alter rforce_{net} = 1e-3", f"dc vforce_{net} {rail:g} {end:g} {step:g}",
+                              f"wrdata {path.name} i(vforce_{net})", "destroy all", f"alter rforce_{net} = 1e12"], kind="sweep")
+        data = np.loadtxt(path, ndmin=2)
+        path.unlink()
+        volts, current = data[:, 0], data[:, 1]
+        # the sweep source sinks what the cell pushes into the node, so the sign follows the level
+        extra = (current - current[0]) if level == "high" else -(current - current[0])
+        return np.abs(volts - rail), extra
+
+    def pin_charge(self, state, pin, edge):
+        """Charge drawn from the input source over a full swing of pin, the others held at state."""
+        lines = self._input_lines(state, ramp=(pin, edge))
+        path = self.folder / f"pin_{node(pin)}_{edge}.txt"
+        self.state = None
+        self.session.command(lines + [f"tran 1p {RAMP_STOP_PS:g}p", f"wrdata {path.name} i(vin_{node(pin)})", "destroy all"], kind="pin")
+        times, (current,) = read_wrdata(path, 1)
+        path.unlink()
+        return float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2)
+
+
+def _printed(output, name):
+    for line in output:
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().lower() == name:
+            return float(words[1].split()[0])
+    raise RunError(f"ngspice printed no value for {name}")

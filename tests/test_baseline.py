@@ -1,0 +1,129 @@
+"""Baseline text rendered from a result and read back, and the errors of garbled baselines."""
+
+import json
+import re
+
+import pytest
+
+from conftest import CASES
+from ecglitchwatch import baseline
+from ecglitchwatch.errors import UsageError
+
+CELL = "sky130_fd_sc_hd__inv_8"
+
+
+@pytest.fixture
+def result():
+    return json.loads((CASES / "result_inv_8_tt.json").read_text())
+
+
+@pytest.fixture
+def rendered(result, tmp_path):
+    path = tmp_path / f"{CELL}.txt"
+    baseline.write(path, baseline.render(CELL, [result]))
+    return path
+
+
+def test_round_trip(result, rendered):
+    parsed = baseline.parse(rendered)
+    assert set(parsed["states"]) == {("tt", "Y", "!A"), ("tt", "Y", "A")}
+
+    for state in result["states"]:
+        key = ("tt", state["output"], state["when"])
+        row = parsed["states"][key]
+        assert row["level"] == state["level"]
+        assert row["fit"] == "fitted"
+        assert row["qcrit_fC"] == pytest.approx(state["qcrit_fc"], abs=5e-5)
+        assert row["q_inflexion_fC"] == pytest.approx(state["q_inflexion_fc"], abs=5e-5)
+        assert row["k_fC"] == pytest.approx(state["fit"]["k_fc"], abs=5e-7)
+        assert row["tau_fit_ps"] == pytest.approx(state["fit"]["tau_ps"], abs=5e-5)
+        assert row["fit_error_pct"] == pytest.approx(state["fit"]["fit_error_pct"], abs=5e-4)
+        assert row["r_diode_kohm"] == pytest.approx(state["r_diode_ohm"] / 1000, abs=5e-7)
+        assert row["u_V"] == pytest.approx(state["u_v"], abs=5e-5)
+        for column in baseline.NODE_COLUMNS:
+            assert row[column] is None
+
+        expected = sorted([(charge, width, False) for charge, width, _ in state["table"]]
+                          + [(held[0], held[1], True) for held in state["held_out"]])
+        points = parsed["curves"][key]
+        assert len(points) == len(expected)
+        for (charge, width, held), (charge_in, width_in, held_in) in zip(points, expected):
+            assert charge == pytest.approx(charge_in, abs=5e-5)
+            assert width == pytest.approx(width_in, abs=5e-4)
+            assert held is held_in
+
+
+def read_lines(path):
+    return path.read_text().splitlines()
+
+
+def rewrite(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+
+
+def first_row(lines, section):
+    """Index of the first data row of a section: two lines past its title."""
+    return lines.index(f"[{section}]") + 2
+
+
+def expect_line_error(path, index):
+    with pytest.raises(UsageError) as caught:
+        baseline.parse(path)
+    assert f"{path}:{index + 1}:" in str(caught.value)
+    return str(caught.value)
+
+
+def test_garbled_number(rendered):
+    lines = read_lines(rendered)
+    index = first_row(lines, "states")
+    words = lines[index].split()
+    words[4] = "24.6x77"
+    lines[index] = " ".join(words)
+    rewrite(rendered, lines)
+    assert "qcrit_fC" in expect_line_error(rendered, index)
+
+
+def test_short_row(rendered):
+    lines = read_lines(rendered)
+    index = first_row(lines, "curves") + 3
+    lines[index] = " ".join(lines[index].split()[:-1])
+    rewrite(rendered, lines)
+    expect_line_error(rendered, index)
+
+
+def test_repeated_state(rendered):
+    lines = read_lines(rendered)
+    index = first_row(lines, "states")
+    lines.insert(index + 1, lines[index])
+    rewrite(rendered, lines)
+    assert "twice" in expect_line_error(rendered, index + 1)
+
+
+def test_wrong_header(rendered):
+    lines = read_lines(rendered)
+    index = first_row(lines, "states") - 1
+    lines[index] = lines[index].replace("qcrit_fC", "qcrit_fc")
+    rewrite(rendered, lines)
+    expect_line_error(rendered, index)
+
+
+def test_unknown_section(rendered):
+    lines = read_lines(rendered)
+    index = lines.index("[curves]")
+    lines[index] = "[extras]"
+    rewrite(rendered, lines)
+    assert "[extras]" in expect_line_error(rendered, index)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.txt"
+    with pytest.raises(UsageError) as caught:
+        baseline.parse(path)
+    assert str(path) in str(caught.value)
+
+
+def test_rendered_layout(rendered):
+    lines = read_lines(rendered)
+    assert lines[first_row(lines, "states") - 1].split() == list(baseline.STATE_COLUMNS)
+    assert lines[first_row(lines, "curves") - 1].split() == list(baseline.CURVE_COLUMNS)
+    assert all(re.fullmatch(r"tt Y !?A \S+ \S+ [01]", line) for line in lines[first_row(lines, "curves"):])

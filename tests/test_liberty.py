@@ -1,0 +1,161 @@
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ecglitchwatch import kits, liberty
+from ecglitchwatch.errors import UsageError
+
+CASE = Path(__file__).parent / "cases" / "result_inv_8_tt.json"
+
+
+@pytest.fixture
+def result():
+    return json.loads(CASE.read_text())
+
+
+def copy_named(result, name):
+    other = copy.deepcopy(result)
+    other["cell"] = name
+    return other
+
+
+def at_corner(result, name):
+    corner = kits.HD.corner(name)
+    other = copy.deepcopy(result)
+    other.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp)
+    return other
+
+
+def written(tmp_path, name, result):
+    return liberty.write(tmp_path / name, liberty.fragment(result, kits.HD, source=name))
+
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        pytest.fail(f"{name} is not on PATH")
+    return found
+
+
+def opensta_reads(tmp_path, path, cells, library="ecglitchwatch_hd_tt"):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nforeach cell [get_lib_cells */*] {{ puts [get_full_name $cell] }}\n")
+    run = subprocess.run([tool("sta"), "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    text = run.stdout + run.stderr
+    assert run.returncode == 0, text
+    assert "Warning" not in text and "Error" not in text, text
+    assert text.split() == [f"{library}/{cell}" for cell in cells]
+
+
+def yosys_reads(path):
+    run = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=60)
+    text = run.stdout + run.stderr
+    assert run.returncode == 0, text
+    assert "warning" not in text.lower() and "error" not in text.lower(), text
+
+
+def test_fragment_and_merge_read_clean_in_opensta_and_yosys(tmp_path, result):
+    second = copy_named(result, "sky130_fd_sc_hd__inv_8copy")
+    first_path, second_path = written(tmp_path, "inv_8.lib", result), written(tmp_path, "copy.lib", second)
+    merged = liberty.write(tmp_path / "tt.lib", liberty.merge([first_path, second_path], "tt", kits.HD))
+    opensta_reads(tmp_path, first_path, [result["cell"]])
+    opensta_reads(tmp_path, merged, [result["cell"], second["cell"]])
+    yosys_reads(first_path)
+    yosys_reads(merged)
+    assert sorted(liberty.read_glitch(merged)) == sorted([result["cell"], second["cell"]])
+
+
+def test_merged_cell_reads_as_in_its_fragment(tmp_path, result):
+    result["states"][0]["q_inflexion_fc"] = 64.0  # written 64.0000, which liberty-parser reads as the float 64.0
+    text = liberty.fragment(result, kits.HD)
+    path = liberty.write(tmp_path / "inv_8.lib", text)
+    cell = text[text.index("  cell ("):text.rindex("}")]
+    assert cell in liberty.merge([path], "tt", kits.HD)
+
+
+def test_round_trip(tmp_path, result):
+    states = liberty.read_glitch(written(tmp_path, "inv_8.lib", result))[result["cell"]]
+    assert len(states) == len(result["states"])
+    for index, (found, state) in enumerate(zip(states, result["states"])):
+        assert (found["output"], found["index"], found["when"], found["level"]) == (state["output"], index, state["when"], state["level"])
+        assert found["qcrit_fc"] == pytest.approx(state["qcrit_fc"], abs=0.5e-4)
+        assert found["inflexion_fc"] == pytest.approx(state["q_inflexion_fc"], abs=0.5e-4)
+        assert found["charges_fc"] == pytest.approx([row[0] for row in state["table"]], abs=0.5e-4)
+        assert found["widths_ps"] == pytest.approx([row[1] for row in state["table"]], abs=0.5e-3)
+        assert found["k_fc"] == pytest.approx(state["fit"]["k_fc"], rel=1e-5)
+        assert found["tau_ps"] == pytest.approx(state["fit"]["tau_ps"], abs=0.5e-4)
+
+
+def test_units_by_hand(result):
+    text = liberty.fragment(result, kits.HD)
+    pin = result["pins"]["A"]
+    assert f"capacitance : {(pin['rise_ff'] + pin['fall_ff']) / 2 / 1000:.6f};" in text
+    assert f"rise_capacitance : {pin['rise_ff'] / 1000:.6f};" in text
+    width_ps = result["states"][0]["table"][1][1]  # 8.454 ps
+    assert f'widths : "0.000000, {width_ps / 1000:.6f}, ' in text
+    assert f"fit_tau : {result['states'][0]['fit']['tau_ps'] / 1000:.7f};" in text
+    assert "area : 11.2608;" in text
+
+
+@pytest.mark.parametrize("ratio, kept", [(1.0, True), (1.0001, False)])
+def test_fit_kept_up_to_ratio_one(tmp_path, result, ratio, kept):
+    result["states"][1]["fit_error_ratio"] = ratio
+    states = liberty.read_glitch(written(tmp_path, "inv_8.lib", result))[result["cell"]]
+    assert (states[1]["k_fc"] is not None, states[1]["tau_ps"] is not None) == (kept, kept)
+    assert states[0]["k_fc"] is not None
+
+
+def test_table_miss_above_ratio_one(result):
+    result["states"][1]["table_error_ratio"] = 1.0
+    liberty.fragment(result, kits.HD)
+    result["states"][1]["table_error_ratio"] = 1.0001
+    with pytest.raises(liberty.TableMiss, match=r"sky130_fd_sc_hd__inv_8 at tt: output Y state 1 \(A\): table error ratio 1\.0001"):
+        liberty.fragment(result, kits.HD)
+
+
+def test_two_writes_are_byte_identical(tmp_path, result):
+    first = written(tmp_path, "one.lib", result).read_bytes()
+    assert written(tmp_path, "one.lib", json.loads(CASE.read_text())).read_bytes() == first
+    assert liberty.merge([tmp_path / "one.lib"], "tt", kits.HD) == liberty.merge([tmp_path / "one.lib"], "tt", kits.HD)
+    assert [path.name for path in tmp_path.iterdir()] == ["one.lib"]
+
+
+def test_merge_refuses_another_corner(tmp_path, result):
+    ff = written(tmp_path, "inv_8_ff.lib", at_corner(result, "ff"))
+    opensta_reads(tmp_path, ff, [result["cell"]], "ecglitchwatch_hd_ff")
+    with pytest.raises(UsageError, match="inv_8_ff.lib: library 'ecglitchwatch_hd_ff' is not ecglitchwatch_hd_tt"):
+        liberty.merge([written(tmp_path, "inv_8.lib", result), ff], "tt", kits.HD)
+    ff.write_text(ff.read_text().replace("ecglitchwatch_hd_ff", "ecglitchwatch_hd_tt"))
+    with pytest.raises(UsageError, match="inv_8_ff.lib: its operating conditions"):
+        liberty.merge([ff], "tt", kits.HD)
+
+
+def test_merge_refuses_garbled_empty_and_two_cells(tmp_path, result):
+    whole = written(tmp_path, "inv_8.lib", result)
+    cut = tmp_path / "cut.lib"
+    cut.write_text(whole.read_text()[:len(whole.read_text()) // 2])
+    with pytest.raises(UsageError, match="cut.lib"):
+        liberty.merge([whole, cut], "tt", kits.HD)
+    with pytest.raises(UsageError, match="no fragment"):
+        liberty.merge([], "tt", kits.HD)
+    both = liberty.write(tmp_path / "both.lib", liberty.merge([whole, written(tmp_path, "copy.lib", copy_named(result, "x"))], "tt", kits.HD))
+    with pytest.raises(UsageError, match="both.lib: holds 2 cells"):
+        liberty.merge([both], "tt", kits.HD)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(', 0.049848";', '";'), "19 charges but 18 widths"),
+    (lambda text: text.replace("critical_charge : 35.2126;\n", ""), "no critical_charge"),
+])
+def test_read_glitch_refuses_broken_groups(tmp_path, result, edit, message):
+    path = written(tmp_path, "inv_8.lib", result)
+    text = path.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    with pytest.raises(UsageError, match=message) as caught:
+        liberty.read_glitch(path)
+    assert "inv_8.lib" in str(caught.value) and "sky130_fd_sc_hd__inv_8" in str(caught.value)

@@ -1,0 +1,50 @@
+"""The pending list: accuracy gates refused, misses of a run required, garbled rows refused."""
+
+import pytest
+
+from ecglitchwatch import pending
+from ecglitchwatch.errors import UsageError
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_plain_rows_pass(tmp_path):
+    rows = write(tmp_path, "pending", "# note\n\nhd:liberty:sky130_fd_sc_hd__fa_1/*/present   not characterised yet\nplan:timing   no tables yet\n")
+    assert pending.check(rows) == []
+
+
+@pytest.mark.parametrize("key", ["hd:spec:glitch_table", "hd:spec:glitch_fit:tt", "hd:arcs", "hd:arcs:sky130_fd_sc_hd__inv_8/tt/capacitance/A",
+                                 "hd:reference:tt", "glitch:held_out:inv_8", "plan:timed_paths"])
+def test_accuracy_rows_fail(tmp_path, key):
+    rows = write(tmp_path, "pending", f"plan:timing   no tables yet\n{key}   waiting\n")
+    problems = pending.check(rows)
+    assert len(problems) == 1 and key in problems[0] and ":2:" in problems[0]
+
+
+def test_misses_must_be_listed(tmp_path):
+    rows = write(tmp_path, "pending", "glitch:fit:sky130_fd_sc_hd__nand3_4/ss/Y/!A&B&C   fit_error_ratio 1.2\n")
+    misses = write(tmp_path, "misses.txt", "fit sky130_fd_sc_hd__nand3_4 ss Y !A&B&C: fit_error_ratio 1.200\n"
+                                           "table sky130_fd_sc_hd__inv_8 tt: ratio 1.01\n")
+    problems = pending.check(rows, misses)
+    assert len(problems) == 1 and "hd:liberty:sky130_fd_sc_hd__inv_8/tt/present" in problems[0]
+
+    rows.write_text(rows.read_text() + "hd:liberty:sky130_fd_sc_hd__inv_8/*/present   table misses at tt\n")
+    assert pending.check(rows, misses) == []
+
+
+def test_garbled_inputs_fail(tmp_path):
+    with pytest.raises(UsageError, match=":1:"):
+        pending.check(write(tmp_path, "pending", "plan:timing\n"))
+    with pytest.raises(UsageError, match=":2:"):
+        pending.check(write(tmp_path, "pending2", "plan:timing   no tables\nnokey   reason\n"))
+    with pytest.raises(UsageError, match="missing pending list"):
+        pending.check(tmp_path / "absent")
+    rows = write(tmp_path, "pending3", "plan:timing   no tables\n")
+    with pytest.raises(UsageError, match="unparsed miss"):
+        pending.check(rows, write(tmp_path, "misses.txt", "something odd happened\n"))
+    with pytest.raises(UsageError, match="missing misses report"):
+        pending.check(rows, tmp_path / "no_misses.txt")

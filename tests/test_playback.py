@@ -1,0 +1,47 @@
+"""Choices of the playback bench that need no simulation."""
+
+import pytest
+
+from ecglitchwatch import playback
+from ecglitchwatch.errors import RunError
+
+
+def model(count, inflexion=None, tau=None):
+    charges = [20 * 2 ** (index / 4) for index in range(count + 1)]
+    return {"charges_fc": charges, "widths_ps": [float(index) for index in range(count + 1)],
+            "inflexion_fc": inflexion, "tau_ps": tau, "k_fc": 0.1 if tau else None}
+
+
+def test_intervals_without_fit():
+    assert playback.intervals(model(12)) == [0, 4, 8, 11]
+
+
+def test_intervals_with_fit_put_two_above_the_inflexion():
+    found = model(12, inflexion=20 * 2 ** (6 / 4), tau=5.7)
+    chosen = playback.intervals(found)
+    assert chosen[0] == 0 and chosen[-1] == 11 and len(chosen) == 4
+    above = [index for index in chosen if found["charges_fc"][index] >= found["inflexion_fc"]]
+    assert len(above) >= 3
+
+
+def test_intervals_of_short_tables():
+    assert playback.intervals(model(1)) == [0]
+    assert playback.intervals(model(3)) == [0, 1, 2]
+
+
+def row(table, fit, qcrit):
+    return {"table_error_ratio": table, "fit_error_ratio": fit, "qcrit_error_pct": qcrit}
+
+
+def test_worst_in_both_orders():
+    first, second = row(0.2, 0.9, 0.0), row(0.7, 0.1, 0.4)
+    for rows in ([first, second], [second, first]):
+        assert playback.worst(rows) == {"table_error_ratio": 0.7, "fit_error_ratio": 0.9, "qcrit_error_pct": 0.4}
+    assert playback.worst([row(0.3, None, 0.0), row(0.1, 0.5, 0.0)])["fit_error_ratio"] == 0.5
+
+
+def test_worst_refuses_nothing_to_judge():
+    with pytest.raises(RunError):
+        playback.worst([])
+    with pytest.raises(RunError, match="fit"):
+        playback.worst([row(0.3, None, 0.0)])

@@ -1,0 +1,44 @@
+# ecglitchwatch
+
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
+
+The first slice covers sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__nand3_4 at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C). The other four cells of the specification, the node model, the regression diff and everything else still to come are listed in `signoff/pending`.
+
+## Running it
+
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises both cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`:
+
+    make
+
+This runs the tests:
+
+    make test
+
+`make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, and only after every job of the run has succeeded. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
+
+## Tools it needs
+
+| Tool | Used for |
+|---|---|
+| ngspice (45) | every strike, operating point, DC sweep and pin-capacitance run |
+| `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
+| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off |
+| Python 3.11 with numpy and liberty-parser | the package, installed into `build/venv` by `make` |
+| the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`, which is the case until every part of the plan is built.
+
+## Where things are
+
+| Path | Contents |
+|---|---|
+| `ecglitchwatch/` | the package; `decks/` holds the SPICE deck template |
+| `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
+| `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
+| `baselines/hd/` | one baseline file per cell, every corner in it |
+| `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
+| `doc/` | the method, with its measured figures, and the design review table |
+| `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
+| `.ci/run` | what CI runs on every landing |
+
+CI (`.ci/run`) installs what it uses, runs the tests, characterises both cells at the three corners afresh, merges the fresh fragments into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if an accuracy gate stands there or if a miss of the fresh run is not listed.
