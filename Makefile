@@ -8,10 +8,10 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 
 all: characterise
 
+# Only the dependencies stay installed, so that every run imports this checkout.
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet ".[test]"
-	# keep only the dependencies, so that every run imports this checkout
 	$(VENV)/bin/pip uninstall --quiet --yes ecglitchwatch
 	rm -rf build/lib *.egg-info
 	touch $@

@@ -35,6 +35,12 @@ def overshoot(extreme_v, rail_v, level):
     return rail_v - extreme_v if level == "high" else extreme_v - rail_v
 
 
+def inflexion_charge(table, u_v, rail_v, level):
+    """The least table charge whose glitch passes the far rail by more than u, or None."""
+    past = [charge for charge, glitch in table.items() if glitch is not None and overshoot(glitch.extreme_v, rail_v, level) > u_v]
+    return min(past) if past else None
+
+
 def characterise_state(bench, state, output, level):
     search = find_qcrit(objective(bench, state, output, level))
     table, held = build_table(search.qcrit_fc, lambda charge: bench.strike(state, output, level, charge))
@@ -45,9 +51,7 @@ def characterise_state(bench, state, output, level):
     except ValueError as error:
         raise RunError(f"{bench.cell.name} {output} {cells.when(state)}: diode line: {error}") from None
 
-    rail = 0.0 if level == "high" else bench.vdd
-    past = [charge for charge, glitch in sorted(table.items()) if glitch is not None and overshoot(glitch.extreme_v, rail, level) > u]
-    inflexion = past[0] if past else None
+    inflexion = inflexion_charge(table, u, 0.0 if level == "high" else bench.vdd, level)
     fit, note = (None, "no table point passes the far rail by u") if inflexion is None else fit_eq17(
         [(charge, glitch.width_ps) for charge, glitch in table.items() if glitch is not None and charge >= inflexion])
 
@@ -97,6 +101,14 @@ def pin_capacitance(bench, cell, truth):
         fall = abs(bench.pin_charge(chosen, pin, "fall")) / bench.vdd * 1e15
         found[pin] = {"rise_ff": rise, "fall_ff": fall, "when": cells.when({key: value for key, value in chosen.items() if key != pin})}
     return found
+
+
+def commit(project):
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=project, capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        return "unknown"
+    return done.stdout.strip() or "unknown"
 
 
 def ngspice_version():
@@ -149,7 +161,7 @@ def run_job(kit_name, cell_name, corner_name, project, run_root, states=None):
         "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
         "truth": truth, "functions": functions,
         "pins": pins, "states": results, "least": least_found, "partial": states is not None,
-        "run": {"version": __version__, "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
+        "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
                 "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
                 "step_ps": 0.1},
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,

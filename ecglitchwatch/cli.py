@@ -2,7 +2,6 @@
 
 import argparse
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,14 +9,6 @@ from . import baseline, characterise, kits, liberty, pending, report
 from .errors import BenchError, UsageError
 
 KIT = kits.HD.name
-
-
-def _commit(project):
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=project, capture_output=True, text=True, check=False)
-    except FileNotFoundError:
-        return "unknown"
-    return done.stdout.strip() or "unknown"
 
 
 def _results(folder, kit, cell_names, corner_names):
@@ -39,10 +30,9 @@ def write_models(results, kit, out, project, progress=print):
     for result in results:
         by_cell.setdefault(result["cell"], []).append(result)
     order = [corner.name for corner in kit.corners]
-    commit = _commit(project)
     for cell, found in sorted(by_cell.items()):
         found.sort(key=lambda result: order.index(result["corner"]))
-        baseline.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found, commit))
+        baseline.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found))
     for result in results:
         fragment_path = out / "liberty" / "cells" / result["corner"] / f"{result['cell']}.lib"
         try:
