@@ -142,11 +142,3 @@ def parse(path):
     if missing:
         raise UsageError(f"{path}: states and curves differ for {sorted(missing)[0]}")
     return {"states": states, "curves": curves}
-
-
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits
 from .errors import BenchError, RunError
+from .files import write
 from .fit import diode_line, fit_eq17
 from .search import find_qcrit, least
 from .strike import Bench
@@ -185,7 +186,7 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
     jobs = [(kit_name, cell, corner, project, run_root, states) for cell in cell_names for corner in corner_names]
     # longest first: more input states means more output-states
     jobs.sort(key=lambda job: -_size(kit, job[1], project))
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     results, failures = [], []
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         futures = {pool.submit(_job, job): job for job in jobs}
@@ -214,12 +215,7 @@ def _size(kit, cell_name, project):
 
 
 def save(result, folder):
-    path = Path(folder) / result["cell"] / f"{result['corner']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(result, indent=1))
-    temporary.replace(path)
-    return path
+    return write(Path(folder) / result["cell"] / f"{result['corner']}.json", json.dumps(result, indent=1))
 
 
 def load_result(path):

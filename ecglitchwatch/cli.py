@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import baseline, characterise, kits, liberty, pending, report
+from . import baseline, characterise, files, kits, liberty, pending, report
 from .errors import BenchError, UsageError
 
 KIT = kits.HD.name
@@ -32,7 +32,7 @@ def write_models(results, kit, out, project, progress=print):
     order = [corner.name for corner in kit.corners]
     for cell, found in sorted(by_cell.items()):
         found.sort(key=lambda result: order.index(result["corner"]))
-        baseline.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found))
+        files.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found))
     for result in results:
         fragment_path = out / "liberty" / "cells" / result["corner"] / f"{result['cell']}.lib"
         try:
@@ -41,7 +41,7 @@ def write_models(results, kit, out, project, progress=print):
             misses.append(f"table {result['cell']} {result['corner']}: {miss}")
             fragment_path.unlink(missing_ok=True)
             continue
-        liberty.write(fragment_path, text)
+        files.write(fragment_path, text)
         for state in result["states"]:
             if state["fit"] is not None and state["fit_error_ratio"] is not None and state["fit_error_ratio"] > 1:
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
@@ -60,7 +60,7 @@ def merge(kit, out, project, corner_names, progress=print):
         if not chosen:
             raise UsageError(f"no Liberty fragment for corner {corner}")
         target = out / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
-        liberty.write(target, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
+        files.write(target, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
         kept = sorted(set(committed) - set(fresh))
         progress(f"wrote {target} ({len(fresh)} fresh fragments" + (f", committed {', '.join(kept)})" if kept else ")"))
 
@@ -69,19 +69,19 @@ def update_committed(kit, out, project, cell_names):
     """Copy the run's baselines and fragments over the committed ones, then merge the committed libraries."""
     out, project = Path(out), Path(project)
     for cell in cell_names:
-        baseline.write(project / "baselines" / "hd" / f"{cell}.txt", (out / "baselines" / "hd" / f"{cell}.txt").read_text())
+        files.write(project / "baselines" / "hd" / f"{cell}.txt", (out / "baselines" / "hd" / f"{cell}.txt").read_text())
         for corner in kit.corners:
             built = out / "liberty" / "cells" / corner.name / f"{cell}.lib"
             committed = project / "liberty" / "cells" / corner.name / f"{cell}.lib"
             if built.exists():
-                liberty.write(committed, built.read_text())
+                files.write(committed, built.read_text())
             else:
                 committed.unlink(missing_ok=True)
     for corner in kit.corners:
         fragments = sorted((project / "liberty" / "cells" / corner.name).glob("*.lib"))
         target = project / "liberty" / f"ecglitchwatch_hd_{corner.name}.lib"
         if fragments:
-            liberty.write(target, liberty.merge(fragments, corner, kit))
+            files.write(target, liberty.merge(fragments, corner, kit))
         else:
             target.unlink(missing_ok=True)
 

@@ -15,7 +15,7 @@ ERRORS = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix|"
     r"no such command|no such vector|is not a valid|Undefined parameter|unable to open|can't open|"
     r"could not find a valid modelname|unknown subckt|too (few|many) parameters|iteration limit reached|"
-    r"gmin stepping failed|source stepping failed|run simulation\(s\) aborted",
+    r"gmin stepping failed|source stepping failed",
     re.I | re.M,
 )
 
@@ -24,7 +24,7 @@ HARMLESS = re.compile(r"Warning: .*ignored|Reference value", re.I)
 
 
 class Session:
-    """Start with a deck; send commands; every command's output is checked for ngspice errors."""
+    """An ngspice process holding one deck. The output of every command is checked for errors."""
 
     def __init__(self, deck, folder, name="deck.cir", executable="ngspice"):
         self.folder = Path(folder)

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import CASES
-from ecglitchwatch import baseline
+from ecglitchwatch import baseline, files
 from ecglitchwatch.errors import UsageError
 
 CELL = "sky130_fd_sc_hd__inv_8"
@@ -20,7 +20,7 @@ def result():
 @pytest.fixture
 def rendered(result, tmp_path):
     path = tmp_path / f"{CELL}.txt"
-    baseline.write(path, baseline.render(CELL, [result]))
+    files.write(path, baseline.render(CELL, [result]))
     return path
 
 

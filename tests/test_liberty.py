@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ecglitchwatch import kits, liberty
+from ecglitchwatch import files, kits, liberty
 from ecglitchwatch.errors import UsageError
 
 CASE = Path(__file__).parent / "cases" / "result_inv_8_tt.json"
@@ -31,7 +31,7 @@ def at_corner(result, name):
 
 
 def written(tmp_path, name, result):
-    return liberty.write(tmp_path / name, liberty.fragment(result, kits.HD, source=name))
+    return files.write(tmp_path / name, liberty.fragment(result, kits.HD, source=name))
 
 
 def tool(name):
@@ -61,7 +61,7 @@ def yosys_reads(path):
 def test_fragment_and_merge_read_clean_in_opensta_and_yosys(tmp_path, result):
     second = copy_named(result, "sky130_fd_sc_hd__inv_8copy")
     first_path, second_path = written(tmp_path, "inv_8.lib", result), written(tmp_path, "copy.lib", second)
-    merged = liberty.write(tmp_path / "tt.lib", liberty.merge([first_path, second_path], "tt", kits.HD))
+    merged = files.write(tmp_path / "tt.lib", liberty.merge([first_path, second_path], "tt", kits.HD))
     opensta_reads(tmp_path, first_path, [result["cell"]])
     opensta_reads(tmp_path, merged, [result["cell"], second["cell"]])
     yosys_reads(first_path)
@@ -72,7 +72,7 @@ def test_fragment_and_merge_read_clean_in_opensta_and_yosys(tmp_path, result):
 def test_merged_cell_reads_as_in_its_fragment(tmp_path, result):
     result["states"][0]["q_inflexion_fc"] = 64.0  # written 64.0000, which liberty-parser reads as the float 64.0
     text = liberty.fragment(result, kits.HD)
-    path = liberty.write(tmp_path / "inv_8.lib", text)
+    path = files.write(tmp_path / "inv_8.lib", text)
     cell = text[text.index("  cell ("):text.rindex("}")]
     assert cell in liberty.merge([path], "tt", kits.HD)
 
@@ -142,7 +142,7 @@ def test_merge_refuses_garbled_empty_and_two_cells(tmp_path, result):
         liberty.merge([whole, cut], "tt", kits.HD)
     with pytest.raises(UsageError, match="no fragment"):
         liberty.merge([], "tt", kits.HD)
-    both = liberty.write(tmp_path / "both.lib", liberty.merge([whole, written(tmp_path, "copy.lib", copy_named(result, "x"))], "tt", kits.HD))
+    both = files.write(tmp_path / "both.lib", liberty.merge([whole, written(tmp_path, "copy.lib", copy_named(result, "x"))], "tt", kits.HD))
     with pytest.raises(UsageError, match="both.lib: holds 2 cells"):
         liberty.merge([both], "tt", kits.HD)
 

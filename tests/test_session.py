@@ -1,0 +1,31 @@
+"""An ngspice session voids any command whose output holds an error."""
+
+import pytest
+
+from ecglitchwatch.errors import RunError, UsageError
+from ecglitchwatch.session import Session
+
+DECK = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.end\n"
+
+
+def test_good_commands_pass_and_errors_fail(tmp_path):
+    with Session(DECK, tmp_path / "run") as session:
+        output = session.command(["op", "print v(b)"])
+        assert any(line.strip().startswith("v(b) = 5.0") for line in output)
+        with pytest.raises(RunError, match="no such command"):
+            session.command(["nosuchcommand"])
+        with pytest.raises(RunError, match="TSTOP"):
+            session.command(["tran 1 0"])
+        with pytest.raises(RunError):
+            session.command(["alter @nodevice[gain] = 1"])
+        assert "still here\n" in session.command(["echo still here"])
+
+
+def test_a_deck_that_does_not_parse_fails(tmp_path):
+    with pytest.raises(RunError):
+        Session("* bad\nX1 a b nosuchsubckt\n.end\n", tmp_path / "run").close()
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(UsageError, match="not on PATH"):
+        Session(DECK, tmp_path / "run", executable="nongspice")

@@ -41,7 +41,7 @@ Each input is ramped over a full swing in 100 ps, with the other inputs in the f
 
 ## Results
 
-The figures below come from `ecglitchwatch characterise --jobs 6` (the main job of `make`) on a clean clone of commit 0ee733b, on this machine with 8 cores. Every figure is the run's own, from the JSON results under `build/results/`. Qcrit is the least over the output's states held at that level. tau_fit gives the range over those states. The ratios are the worst held-out width errors, against the bound of max(5%, 2 ps).
+The figures below come from the characterisation inside `.ci/run` (`ecglitchwatch characterise --out build`, six jobs on eight cores) on a clean clone of commit 0869684 with an empty HOME. Every figure is the run's own, from the JSON results under `build/results/`, and the committed baselines are that run's. An earlier run of `make` on commit 0ee733b gave the same numbers to the last digit written. Qcrit is the least over the output's states held at that level. tau_fit gives the range over those states. The ratios are the worst held-out width errors, against the bound of max(5%, 2 ps).
 
 | Cell | Corner | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio |
 |---|---|---|---|---|---|---|---|
@@ -60,11 +60,11 @@ The figures below come from `ecglitchwatch characterise --jobs 6` (the main job 
 
 Every one of the 30 output-states has an Eq. 17 fit, and tau_fit lies between 5.67 and 6.70 ps in 28 of them, 13% to 34% above the paper's 5 ps. The exception is nand3_4 in state A&B&!C, held high through the single PMOS of C, where tau_fit is 8.82 ps at tt and 16.03 ps at ss with fit errors of 14.5% and 19.6% in charge. Its widths still meet the bound (ratios 0.339 and 0.696), so its fit stays in the Liberty, but the curve above its inflexion is not one exponential. u comes out at 0.84 to 1.02 V, lower at ss and higher at ff, and the inflexion charge lies between 54 and 108 fC.
 
-The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average and 10 at worst, bracketing included. Strike runs took 0.65 s each on average with six jobs running at once (0.29 s on inv_8, 0.74 s on nand3_4), and a job's models loaded in about 0.2 s. The run made 1,415 strikes, and its six jobs took 940 s together, the longest 299 s (nand3_4 at ss).
+The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average and 10 at worst, bracketing included. Strike runs took 0.46 s each on average with six jobs on eight cores (0.38 to 0.47 s on inv_8, 0.47 to 0.48 s on nand3_4), and a job's models loaded in about 0.35 s. The run made 1,415 strikes, and its six jobs took 677 s together, the longest 189 s (nand3_4 at ss). The whole of `.ci/run` took 242 s on eight cores.
 
 ## Playback
 
-`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where there is a fit). These are neither table points nor held-out points. The run of `signoff run` on the libraries above printed:
+`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where there is a fit). These are neither table points nor held-out points. The `signoff run` of the same CI run, on the libraries it had just merged, printed:
 
 | Corner | table_error_ratio | fit_error_ratio | qcrit_error_pct |
 |---|---|---|---|
