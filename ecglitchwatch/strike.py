@@ -201,9 +201,9 @@ class Bench:
                 try:
                     width, extreme = measure(times, volts, self.vdd, level)
                 except NoReturn:
-                    path.unlink()
                     if extension == EXTENSIONS:
                         raise
+                    path.unlink()
                     stop *= 2
                     continue
                 path.unlink()

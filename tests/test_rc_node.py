@@ -92,3 +92,23 @@ def test_pin_capacitance(tmp_path):
     with open_bench("pin_cap", tmp_path / "run") as bench:
         for edge in ("rise", "fall"):
             assert abs(bench.pin_charge(STATE, "A", edge)) / VDD == pytest.approx(farads, rel=0.01), edge
+
+
+def test_window_grows_until_the_glitch_returns(tmp_path):
+    params = case_params("rc_node_slow")
+    r, c = params["rnode"], params["cnode"]
+    with open_bench("rc_node_slow", tmp_path / "run") as bench:
+        charge = 52.0
+        glitch = bench.strike(STATE, "Y", "high", charge)
+    expected = eq5_width_ps(charge, r, c)
+    assert 500 < expected < 1000
+    assert glitch.stop_ps == 1050.0
+    assert glitch.width_ps == pytest.approx(expected, rel=0.005)
+
+
+def test_no_return_after_the_last_window_fails_and_keeps_its_waveform(tmp_path):
+    with open_bench("rc_node_stuck", tmp_path / "run") as bench:
+        with pytest.raises(strike.NoReturn):
+            bench.strike(STATE, "Y", "high", 60.0)
+        kept = sorted(path.name for path in bench.folder.glob("strike*.txt"))
+    assert kept == ["strike3.txt"]

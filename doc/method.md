@@ -60,7 +60,7 @@ The figures below come from the characterisation inside `.ci/run` (`ecglitchwatc
 
 Every one of the 30 output-states has an Eq. 17 fit, and tau_fit lies between 5.67 and 6.70 ps in 28 of them, 13% to 34% above the paper's 5 ps. The exception is nand3_4 in state A&B&!C, held high through the single PMOS of C, where tau_fit is 8.82 ps at tt and 16.03 ps at ss with fit errors of 14.5% and 19.6% in charge. Its widths still meet the bound (ratios 0.339 and 0.696), so its fit stays in the Liberty, but the curve above its inflexion is not one exponential. u comes out at 0.84 to 1.02 V, lower at ss and higher at ff, and the inflexion charge lies between 54 and 108 fC.
 
-The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average and 10 at worst, bracketing included. Strike runs took 0.46 s each on average with six jobs on eight cores (0.38 to 0.47 s on inv_8, 0.47 to 0.48 s on nand3_4), and a job's models loaded in about 0.35 s. The run made 1,415 strikes, and its six jobs took 677 s together, the longest 189 s (nand3_4 at ss). The whole of `.ci/run` took 242 s on eight cores.
+The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average and 10 at worst, bracketing included. Strike runs took 0.46 s each on average with six jobs on eight cores (0.38 to 0.47 s on inv_8, 0.47 to 0.48 s on nand3_4), and a job's models loaded in about 0.35 s. The run made 1,415 strikes, and its six jobs took 677 s together, the longest 189 s (nand3_4 at ss). The whole of `.ci/run` took 242 s on eight cores. Held to two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 12dec25 took 503 s and 14.2 minutes of CPU, with the same figures, libraries and baselines.
 
 ## Playback
 
