@@ -123,7 +123,7 @@ def ngspice_version():
     return "unknown"
 
 
-def run_job(kit_name, cell_name, corner_name, project, run_root, states=None):
+def run_job(kit_name, cell_name, corner_name, project, run_root):
     kit = kits.kit(kit_name)
     corner = kit.corner(corner_name)
     kit.check_cell(cell_name)
@@ -141,10 +141,8 @@ def run_job(kit_name, cell_name, corner_name, project, run_root, states=None):
                      for output in cell.outputs}
         pins = pin_capacitance(bench, cell, truth)
 
-        chosen = cell.states() if states is None else [cells.parse_when(text, cell.inputs) for text in states]
         results = []
-        for state in chosen:
-            index = cell.states().index(state)
+        for index, state in enumerate(cell.states()):
             for output in cell.outputs:
                 results.append(characterise_state(bench, state, output, truth[output][index]))
         strikes, strike_seconds = bench.strikes, bench.strike_seconds
@@ -161,7 +159,7 @@ def run_job(kit_name, cell_name, corner_name, project, run_root, states=None):
         "kit": kit.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
         "truth": truth, "functions": functions,
-        "pins": pins, "states": results, "least": least_found, "partial": states is not None,
+        "pins": pins, "states": results, "least": least_found,
         "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
                 "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
                 "step_ps": 0.1},
@@ -176,14 +174,14 @@ def _job(arguments):
     return run_job(*arguments)
 
 
-def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, states=None, progress=print):
+def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=print):
     """Every (cell, corner) job, longest first, one ngspice thread per worker. Any failure fails the run."""
     kit = kits.kit(kit_name)
     for name in cell_names:
         kit.check_cell(name)
     for name in corner_names:
         kit.corner(name)
-    jobs = [(kit_name, cell, corner, project, run_root, states) for cell in cell_names for corner in corner_names]
+    jobs = [(kit_name, cell, corner, project, run_root) for cell in cell_names for corner in corner_names]
     # longest first: more input states means more output-states
     jobs.sort(key=lambda job: -_size(kit, job[1], project))
     workers = workers or len(os.sched_getaffinity(0))
