@@ -15,12 +15,9 @@ ERRORS = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix|"
     r"no such command|no such vector|is not a valid|Undefined parameter|unable to open|can't open|"
     r"could not find a valid modelname|unknown subckt|too (few|many) parameters|iteration limit reached|"
-    r"gmin stepping failed|source stepping failed",
+    r"gmin stepping failed|source stepping failed|is not available",
     re.I | re.M,
 )
-
-# Lines that match ERRORS but only report what ngspice did next
-HARMLESS = re.compile(r"Warning: .*ignored|Reference value", re.I)
 
 
 class Session:
@@ -70,7 +67,7 @@ class Session:
         self.log.flush()
         self.seconds[kind] = self.seconds.get(kind, 0.0) + time.perf_counter() - started
         self.runs[kind] = self.runs.get(kind, 0) + 1
-        faults = [line.strip() for line in output if ERRORS.search(line) and not HARMLESS.search(line)]
+        faults = [line.strip() for line in output if ERRORS.search(line)]
         if faults:
             raise RunError(f"ngspice: {faults[0]} (during {lines[0]!r}; deck {self.deck})")
         return output

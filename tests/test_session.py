@@ -18,12 +18,16 @@ def test_good_commands_pass_and_errors_fail(tmp_path):
             session.command(["tran 1 0"])
         with pytest.raises(RunError):
             session.command(["alter @nodevice[gain] = 1"])
+        with pytest.raises(RunError, match="not available"):
+            session.command(["print v(nosuchnode)"])
         assert "still here\n" in session.command(["echo still here"])
 
 
 def test_a_deck_that_does_not_parse_fails(tmp_path):
     with pytest.raises(RunError):
         Session("* bad\nX1 a b nosuchsubckt\n.end\n", tmp_path / "run").close()
+    with pytest.raises(RunError):
+        Session("* bad\nV1 a 0 1\nR1 a 0 1k\n.nosuchcard 3\n.end\n", tmp_path / "run2").close()
 
 
 def test_missing_ngspice_fails(tmp_path):
