@@ -46,16 +46,28 @@ def write_models(results, kit, out, project, progress=print):
             if state["fit"] is not None and state["fit_error_ratio"] is not None and state["fit_error_ratio"] > 1:
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
                               f"fit_error_ratio {state['fit_error_ratio']:.3f}")
-    merge(kit, out, project, [result["corner"] for result in results], progress)
+    characterised = {}
+    for result in results:
+        characterised.setdefault(result["corner"], set()).add(result["cell"])
+    merge(kit, out, project, list(characterised), characterised, progress)
     return misses
 
 
-def merge(kit, out, project, corner_names, progress=print):
-    """Each corner's library from the fresh fragments under out, and the committed ones of cells not built afresh."""
+def merge(kit, out, project, corner_names, characterised=None, progress=print):
+    """Each corner's library from the fresh fragments under out, and the committed ones of cells not built afresh.
+
+    characterised maps a corner to the cells of this run. Only their fragments under out count
+    as fresh, and a committed fragment of such a cell is never used, so a cell whose table
+    missed stays out. Without it, every fragment under out is fresh.
+    """
     out = Path(out)
     for corner in sorted(set(corner_names), key=[entry.name for entry in kit.corners].index):
         fresh = {path.stem: path for path in sorted((out / "liberty" / "cells" / corner).glob("*.lib"))}
         committed = {path.stem: path for path in sorted((Path(project) / "liberty" / "cells" / corner).glob("*.lib"))}
+        if characterised is not None:
+            run = characterised.get(corner, set())
+            fresh = {name: path for name, path in fresh.items() if name in run}
+            committed = {name: path for name, path in committed.items() if name not in run}
         chosen = {**committed, **fresh}
         if not chosen:
             raise UsageError(f"no Liberty fragment for corner {corner}")

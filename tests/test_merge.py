@@ -1,0 +1,49 @@
+"""Which fragments make a corner's library: this run's, then the committed ones of other cells."""
+
+import copy
+import json
+from pathlib import Path
+
+from ecglitchwatch import cli, files, kits, liberty
+
+RESULT = json.loads((Path(__file__).parent / "cases" / "result_inv_8_tt.json").read_text())
+
+
+def renamed(name):
+    result = copy.deepcopy(RESULT)
+    result["cell"] = name
+    return result
+
+
+def cells_in(path):
+    return sorted(liberty.read_glitch(path))
+
+
+def committed(project, result):
+    files.write(project / "liberty" / "cells" / "tt" / f"{result['cell']}.lib", liberty.fragment(result, kits.HD))
+
+
+def test_committed_fragments_of_other_cells_are_kept(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, renamed("other_cell"))
+    misses = cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None)
+    assert misses == []
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["other_cell", "sky130_fd_sc_hd__inv_8"]
+
+
+def test_a_missed_cell_stays_out_although_a_committed_fragment_exists(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, RESULT)
+    committed(project, renamed("other_cell"))
+    missed = copy.deepcopy(RESULT)
+    missed["states"][0]["table_error_ratio"] = 1.0001
+    misses = cli.write_models([missed], kits.HD, out, project, progress=lambda text: None)
+    assert len(misses) == 1 and misses[0].startswith("table sky130_fd_sc_hd__inv_8 tt:")
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["other_cell"]
+
+
+def test_a_stale_fragment_under_out_is_not_taken_as_fresh(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    files.write(out / "liberty" / "cells" / "tt" / "stale_cell.lib", liberty.fragment(renamed("stale_cell"), kits.HD))
+    cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None)
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
