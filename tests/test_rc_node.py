@@ -112,3 +112,12 @@ def test_no_return_after_the_last_window_fails_and_keeps_its_waveform(tmp_path):
             bench.strike(STATE, "Y", "high", 60.0)
         kept = sorted(path.name for path in bench.folder.glob("strike*.txt"))
     assert kept == ["strike3.txt"]
+
+
+def test_source_peak_limit(tmp_path):
+    refused = probe_bench(patched_copy(tmp_path / "late", "strike_peak_late_020.patch"), "rc_node_high", tmp_path / "run_late")
+    assert refused["error"] == "RunError"
+    assert "peaks" in refused["message"] and "delivers" not in refused["message"]
+
+    accepted = probe_bench(patched_copy(tmp_path / "inside", "strike_peak_late_005.patch"), "rc_node_high", tmp_path / "run_inside")
+    assert accepted["error"] is None, accepted["message"]
