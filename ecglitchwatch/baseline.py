@@ -11,7 +11,8 @@ ABSENT = "-"
 
 STATE_COLUMNS = ("corner", "output", "state", "level", "qcrit_fC", "q_inflexion_fC", "k_fC", "tau_fit_ps", "fit_error_pct",
                  "r_kohm", "c_fF", "r_diode_kohm", "u_V", "t_max_ps", "q_min_fC", "fit")
-CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out")
+CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out", "other_flipped")
+NONE_FLIPPED = "none"
 
 # node-model columns wait for the extraction of r and c
 NODE_COLUMNS = ("r_kohm", "c_fF", "t_max_ps", "q_min_fC")
@@ -60,11 +61,13 @@ def render(cell, results):
             lines.append(" ".join(row))
     lines += ["", "[curves]", " ".join(CURVE_COLUMNS)]
     for result in results:
+        single = len(result["outputs"]) == 1
         for state in result["states"]:
-            points = [(charge, width, 0) for charge, width, _ in state["table"]]
-            points += [(row[0], row[1], 1) for row in state["held_out"]]
-            for charge, width, held in sorted(points):
-                lines.append(f"{result['corner']} {state['output']} {state['when']} {charge:.4f} {width:.3f} {held}")
+            points = [(row[0], row[1], 0, row[3]) for row in state["table"]]
+            points += [(row[0], row[1], 1, row[7]) for row in state["held_out"]]
+            for charge, width, held, flipped in sorted(points):
+                other = ABSENT if single else (",".join(flipped) or NONE_FLIPPED)
+                lines.append(f"{result['corner']} {state['output']} {state['when']} {charge:.4f} {width:.3f} {held} {other}")
     return "\n".join(lines) + "\n"
 
 
@@ -81,7 +84,9 @@ def _value(text, path, number, column):
 
 
 def parse(path):
-    """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held)]}}.
+    """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held, other)]}}.
+
+    other is None for a single-output cell, else the tuple of other outputs that the strike flipped.
 
     A missing file, an unknown section, a short or long row, a garbled number or a repeated row
     is an error that names the file and line.
@@ -132,10 +137,18 @@ def parse(path):
             width = _value(words[4], path, number, "width_ps")
             if charge is None or width is None or words[5] not in ("0", "1"):
                 raise UsageError(f"{path}:{number}: garbled curve row")
+            if words[6] == ABSENT:
+                other = None
+            elif words[6] == NONE_FLIPPED:
+                other = ()
+            elif re.fullmatch(r"[A-Z][A-Z0-9_]*(,[A-Z][A-Z0-9_]*)*", words[6]) and words[6].split(",")[0] != words[1]:
+                other = tuple(words[6].split(","))
+            else:
+                raise UsageError(f"{path}:{number}: other_flipped must be -, none or other outputs, not {words[6]!r}")
             points = curves.setdefault(key, [])
             if points and charge <= points[-1][0]:
                 raise UsageError(f"{path}:{number}: charges of {' '.join(key)} must rise")
-            points.append((charge, width, words[5] == "1"))
+            points.append((charge, width, words[5] == "1", other))
     if section is None or not states:
         raise UsageError(f"{path}: no [states] rows")
     missing = set(states) ^ set(curves)

@@ -18,8 +18,12 @@ class Cell:
     area: float
 
     def states(self):
-        """Every static input state, the first input as the most significant bit."""
-        return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
+        return states(self.inputs)
+
+
+def states(inputs):
+    """Every static input state, the first input as the most significant bit."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
 def subckt_ports(netlist, cell):
@@ -28,6 +32,15 @@ def subckt_ports(netlist, cell):
     if not found:
         raise UsageError(f"{netlist} has no subcircuit {cell}")
     return tuple(word for word in found[1].split() if "=" not in word)
+
+
+def device_count(netlist, cell):
+    """Transistors in the cell's subcircuit, the job size used for scheduling."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text)
+    if not found:
+        raise UsageError(f"{netlist} has no subcircuit {cell}")
+    return len(re.findall(r"(?im)^\s*[xm]\S*\s", found[1]))
 
 
 def lef_macro(lef, cell):

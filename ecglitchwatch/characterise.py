@@ -1,13 +1,17 @@
-"""One (cell, corner) job: truth table, pin capacitance, and for every output-state its critical
-charge, charge table, held-out points, diode line, inflexion and Eq. 17 fit.
+"""Characterisation jobs and the runner that schedules them.
 
-Results are plain dicts, so that baselines and Liberty are written from the JSON files alone.
+A (cell, corner) is split into one job for its truth table and pin capacitance and one job per
+output-state, which finds the critical charge, the charge table with its held-out points, the
+diode line, the inflexion and the Eq. 17 fit. Each job opens its own ngspice session, so eight
+workers stay busy however the cells differ in size. Results are plain dicts, so that baselines
+and Liberty are written from the JSON files alone.
 """
 
 import json
 import os
 import statistics
 import subprocess
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -20,12 +24,17 @@ from .search import find_qcrit, least
 from .strike import Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
 
+PINS = "pins"
 
-def objective(bench, state, output, level):
+
+def objective(bench, state, output, level, seen=None):
+    """g(Q) of the search; seen, where given, keeps every glitch by charge."""
     half = bench.vdd / 2
 
     def distance(charge):
         glitch = bench.strike(state, output, level, charge)
+        if seen is not None:
+            seen[charge] = glitch
         return glitch.extreme_v - half if level == "high" else half - glitch.extreme_v
 
     return distance
@@ -43,7 +52,8 @@ def inflexion_charge(table, u_v, rail_v, level):
 
 
 def characterise_state(bench, state, output, level):
-    search = find_qcrit(objective(bench, state, output, level))
+    seen = {}
+    search = find_qcrit(objective(bench, state, output, level, seen))
     table, held = build_table(search.qcrit_fc, lambda charge: bench.strike(state, output, level, charge))
 
     overdrive, extra = bench.far_rail_sweep(state, output, level, bench.vdd)
@@ -60,7 +70,7 @@ def characterise_state(bench, state, output, level):
     for charge, measured, model, ratio in held_out_errors(table, held):
         fit_width = fit.width(charge) if fit and charge >= inflexion else None
         fit_ratio = error_ratio(fit_width, measured) if fit_width is not None else None
-        held_rows.append([charge, measured, held[charge].extreme_v, model, ratio, fit_width, fit_ratio])
+        held_rows.append([charge, measured, held[charge].extreme_v, model, ratio, fit_width, fit_ratio, list(held[charge].flipped)])
     fit_ratios = [row[6] for row in held_rows if row[6] is not None]
     if fit and not fit_ratios:
         fit, note = None, "no held-out point lies above the inflexion"
@@ -72,7 +82,9 @@ def characterise_state(bench, state, output, level):
         "qcrit_fc": search.qcrit_fc,
         "below_fc": search.below_fc,
         "search_runs": search.runs,
-        "table": [[charge, width, None if table[charge] is None else table[charge].extreme_v] for charge, width in table_widths(table)],
+        "table": [[charge, width, None if table[charge] is None else table[charge].extreme_v,
+                   list((seen[search.qcrit_fc] if table[charge] is None else table[charge]).flipped)]
+                  for charge, width in table_widths(table)],
         "held_out": held_rows,
         "u_v": u,
         "r_diode_ohm": r_diode,
@@ -123,16 +135,20 @@ def ngspice_version():
     return "unknown"
 
 
-def run_job(kit_name, cell_name, corner_name, project, run_root):
+def _open(kit_name, cell_name, corner_name, project, folder):
     kit = kits.kit(kit_name)
     corner = kit.corner(corner_name)
     kit.check_cell(cell_name)
     netlist = kit.netlist(cell_name, project)
     cell = cells.load(kit, cell_name, netlist)
-    folder = Path(run_root) / f"{cell_name}-{corner_name}"
+    return kit, corner, cell, netlist, Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist)
+
+
+def pins_job(kit_name, cell_name, corner_name, project, folder):
+    """Truth table, functions and pin capacitance of one cell at one corner."""
     started = time.perf_counter()
-    with Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist) as bench:
-        load_seconds = bench.session.seconds.get("load", 0.0)
+    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder)
+    with bench:
         truth = {output: [] for output in cell.outputs}
         for state in cell.states():
             for output, (level, _) in bench.operating_point(state).items():
@@ -140,76 +156,162 @@ def run_job(kit_name, cell_name, corner_name, project, run_root):
         functions = {output: cells.function(cell.inputs, [index for index, level in enumerate(truth[output]) if level == "high"])
                      for output in cell.outputs}
         pins = pin_capacitance(bench, cell, truth)
+        load_seconds = bench.session.seconds.get("load", 0.0)
+    return {
+        "kit": kit.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+        "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
+        "truth": truth, "functions": functions, "pins": pins,
+        "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
+                "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
+                "step_ps": 0.1},
+        "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
+    }
 
-        results = []
-        for index, state in enumerate(cell.states()):
-            for output in cell.outputs:
-                results.append(characterise_state(bench, state, output, truth[output][index]))
-        strikes, strike_seconds = bench.strikes, bench.strike_seconds
+
+def state_job(kit_name, cell_name, corner_name, output, index, project, folder):
+    """One output struck in one static input state, at the level the operating point holds it."""
+    started = time.perf_counter()
+    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder)
+    with bench:
+        state = cell.states()[index]
+        level = bench.held_levels(state)[output]
+        row = characterise_state(bench, state, output, level)
+        row["counters"] = {"strikes": bench.strikes, "strike_seconds": bench.strike_seconds,
+                           "load_seconds": bench.session.seconds.get("load", 0.0), "job_seconds": time.perf_counter() - started}
+    return row
+
+
+def run_job(kit_name, cell_name, corner_name, project, run_root):
+    """Every output-state of one cell at one corner in this process, assembled as one result."""
+    folder = Path(run_root) / f"{cell_name}-{corner_name}"
+    head = pins_job(kit_name, cell_name, corner_name, project, folder / PINS)
+    rows = [state_job(kit_name, cell_name, corner_name, output, index, project, folder / f"{output}-{index}")
+            for index in range(len(head["truth"][head["outputs"][0]])) for output in head["outputs"]]
+    return assemble(head, rows)
+
+
+def assemble(head, rows):
+    """One (cell, corner) result from its pins job and its output-state rows, states in truth-table order."""
+    by_key = {}
+    for row in rows:
+        by_key[(row["output"], row["when"])] = row
+    states = cells.states(head["inputs"])
+    results = []
+    for index, state in enumerate(states):
+        for output in head["outputs"]:
+            key = (output, cells.when(state))
+            if key not in by_key:
+                raise RunError(f"{head['cell']} at {head['corner']}: no result for {output} in {key[1]}")
+            row = dict(by_key.pop(key))
+            if row["level"] != head["truth"][output][index]:
+                raise RunError(f"{head['cell']} at {head['corner']}: {output} in {key[1]} was struck {row['level']}, "
+                               f"where the truth table holds it {head['truth'][output][index]}")
+            results.append(row)
+    if by_key:
+        raise RunError(f"{head['cell']} at {head['corner']}: results for states it does not have: {sorted(by_key)}")
 
     least_found = {}
-    for output in cell.outputs:
+    for output in head["outputs"]:
         for level in ("high", "low"):
             pairs = [(row["when"], row["qcrit_fc"]) for row in results if row["output"] == output and row["level"] == level]
             if pairs:
                 least_found.setdefault(output, {})[level] = list(least(pairs))
 
+    counters = [head["counters"]] + [row.pop("counters") for row in results]
     searches = [row["search_runs"] for row in results]
+    strikes = sum(entry["strikes"] for entry in counters)
     return {
-        "kit": kit.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-        "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
-        "truth": truth, "functions": functions,
-        "pins": pins, "states": results, "least": least_found,
-        "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
-                "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
-                "step_ps": 0.1},
+        **{key: value for key, value in head.items() if key != "counters"},
+        "states": results, "least": least_found,
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,
                      "search_worst": max(searches) if searches else None, "strikes": strikes,
-                     "seconds_per_strike": strike_seconds / strikes if strikes else None,
-                     "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
+                     "seconds_per_strike": sum(entry["strike_seconds"] for entry in counters) / strikes if strikes else None,
+                     "load_seconds": sum(entry["load_seconds"] for entry in counters),
+                     "job_seconds": sum(entry["job_seconds"] for entry in counters), "jobs": len(counters)},
     }
 
 
 def _job(arguments):
-    return run_job(*arguments)
+    kind, *rest = arguments
+    return pins_job(*rest) if kind == PINS else state_job(*rest)
 
 
-def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=print):
-    """Every (cell, corner) job, longest first, one ngspice thread per worker. Any failure fails the run."""
+def plan_jobs(kit, cell_names, corner_names, project, run_root):
+    """Every job of the run, longest first: the state jobs of the cells with most devices, then the pins jobs."""
+    jobs = []
+    for cell_name in cell_names:
+        netlist = kit.netlist(cell_name, project)
+        cell = cells.load(kit, cell_name, netlist)
+        devices = cells.device_count(netlist, cell_name)
+        for corner in corner_names:
+            folder = Path(run_root) / f"{cell_name}-{corner}"
+            jobs.append((0, (PINS, kit.name, cell_name, corner, project, folder / PINS)))
+            for index in range(len(cell.states())):
+                for output in cell.outputs:
+                    jobs.append((devices, ("state", kit.name, cell_name, corner, output, index, project, folder / f"{output}-{index}")))
+    jobs.sort(key=lambda job: -job[0])
+    return [job for _, job in jobs]
+
+
+def describe(job, result=None):
+    kind, _, cell_name, corner, *rest = job
+    if kind == PINS:
+        return f"{cell_name} {corner} {PINS}"
+    return f"{cell_name} {corner} {rest[0]} {result['when'] if result else '#' + str(rest[1])}"
+
+
+def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=None, executor=None):
+    """Every job of the cells at the corners, one ngspice thread per worker, assembled per (cell, corner).
+
+    Returns (results, failures). Any failed job fails its (cell, corner). Each finished job
+    prints one progress line.
+    """
+    progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     kit = kits.kit(kit_name)
     for name in cell_names:
         kit.check_cell(name)
     for name in corner_names:
         kit.corner(name)
-    jobs = [(kit_name, cell, corner, project, run_root) for cell in cell_names for corner in corner_names]
-    # longest first: more input states means more output-states
-    jobs.sort(key=lambda job: -_size(kit, job[1], project))
+    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root)
     workers = workers or len(os.sched_getaffinity(0))
-    results, failures = [], []
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    heads, rows, failures = {}, {}, {}
+    pool = executor or ProcessPoolExecutor(max_workers=min(workers, len(jobs)))
+    try:
         futures = {pool.submit(_job, job): job for job in jobs}
         for done, future in enumerate(as_completed(futures), 1):
             job = futures[future]
+            key = (job[2], job[3])
             try:
                 result = future.result()
             except Exception as error:  # a crash fails its job like a failed run
                 if not isinstance(error, BenchError):
                     error = RunError(f"{type(error).__name__}: {error}")
-                failures.append((job[1], job[2], error))
-                progress(f"[{done}/{len(jobs)}] {job[1]} {job[2]}: FAILED: {error}")
+                failures.setdefault(key, []).append(RunError(f"{describe(job)}: {error}") if job[0] != PINS else error)
+                progress(f"[{done}/{len(jobs)}] {describe(job)}: FAILED: {error}")
                 continue
-            results.append(result)
             counters = result["counters"]
-            progress(f"[{done}/{len(jobs)}] {job[1]} {job[2]}: {len(result['states'])} output-states, "
-                     f"{counters['strikes']} strikes, {counters['job_seconds']:.0f} s")
-    return results, failures
+            if job[0] == PINS:
+                heads[key] = result
+            else:
+                rows.setdefault(key, []).append(result)
+            progress(f"[{done}/{len(jobs)}] {describe(job, None if job[0] == PINS else result)}: "
+                     f"{counters['strikes']} runs, {counters['job_seconds']:.0f} s")
+    finally:
+        if executor is None:
+            pool.shutdown()
 
-
-def _size(kit, cell_name, project):
-    try:
-        return len(cells.subckt_ports(kit.netlist(cell_name, project), cell_name))
-    except BenchError:
-        return 0
+    results, failed = [], []
+    for cell_name in cell_names:
+        for corner in corner_names:
+            key = (cell_name, corner)
+            if key in failures:
+                failed += [(cell_name, corner, error) for error in failures[key]]
+                continue
+            try:
+                results.append(assemble(heads[key], rows.get(key, [])))
+            except BenchError as error:
+                failed.append((cell_name, corner, error))
+    return results, failed
 
 
 def save(result, folder):

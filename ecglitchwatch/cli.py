@@ -104,7 +104,7 @@ def main(argv=None):
 
     run = commands.add_parser("characterise", help="characterise cells at corners and write baselines and Liberty under --out")
     run.add_argument("--kit", default=KIT)
-    run.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_4"])
+    run.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
     run.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     run.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     run.add_argument("--out", default="build")
@@ -117,7 +117,7 @@ def main(argv=None):
 
     summary = commands.add_parser("report", help="summarise results under --out")
     summary.add_argument("--kit", default=KIT)
-    summary.add_argument("--cells", nargs="+", default=["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_4"])
+    summary.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
     summary.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     summary.add_argument("--out", default="build")
 

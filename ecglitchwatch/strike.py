@@ -35,6 +35,7 @@ class Glitch:
     width_ps: float
     extreme_v: float
     stop_ps: float
+    flipped: tuple = ()
 
 
 class NoReturn(RunError):
@@ -132,6 +133,7 @@ class Bench:
         self.session = Session(deck, self.folder)
         self.vdd = corner.vdd
         self.state = None
+        self.levels = {}
         self.strikes = 0
         self.strike_seconds = 0.0
         self.check_source()
@@ -182,24 +184,39 @@ class Bench:
                 raise RunError(f"{self.cell.name} at {self.corner.name}: output {pin} settles at {volts:.4g} V in state {state}, not within 10% of a rail")
         return levels
 
+    def held_levels(self, state):
+        """Levels of every output in state, from one operating point per state."""
+        key = tuple(sorted(state.items()))
+        if key not in self.levels:
+            self.levels[key] = {pin: level for pin, (level, _) in self.operating_point(state).items()}
+        return self.levels[key]
+
     def strike(self, state, output, level, charge_fc):
-        """One strike of charge_fc on output, held at level; the window grows until the glitch has returned."""
+        """One strike of charge_fc on output, held at level; the window grows until every output has returned.
+
+        Every other output is measured in the same run, and those that crossed Vdd/2 are
+        returned in the glitch's flipped.
+        """
         if not charge_fc > 0 or not math.isfinite(charge_fc):
             raise RunError(f"strike charge must be positive, not {charge_fc}")
+        others = [pin for pin in self.cell.outputs if pin != output]
+        levels = self.held_levels(state) if others else {}
         self.set_state(state)
         source = f"g{level}_{node(output)}"
         self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}"], kind="state")
+        vectors = " ".join(f"v({node(pin)})" for pin in [output] + others)
         try:
             stop = WINDOW_PS
             for extension in range(EXTENSIONS + 1):
                 self.strikes += 1
                 path = self.folder / f"strike{self.strikes}.txt"
                 before = sum(self.session.seconds.values())
-                self.session.command([f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} v({node(output)})", "destroy all"], kind="strike")
+                self.session.command([f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
                 self.strike_seconds += sum(self.session.seconds.values()) - before
-                times, (volts,) = read_wrdata(path, 1)
+                times, waves = read_wrdata(path, 1 + len(others))
                 try:
-                    width, extreme = measure(times, volts, self.vdd, level)
+                    width, extreme = measure(times, waves[0], self.vdd, level)
+                    flipped = tuple(pin for pin, volts in zip(others, waves[1:]) if measure(times, volts, self.vdd, levels[pin])[0] > 0)
                 except NoReturn:
                     if extension == EXTENSIONS:
                         raise
@@ -207,31 +224,34 @@ class Bench:
                     stop *= 2
                     continue
                 path.unlink()
-                return Glitch(charge_fc, width, extreme, STRIKE_DELAY_PS + stop)
+                return Glitch(charge_fc, width, extreme, STRIKE_DELAY_PS + stop, flipped)
         finally:
             self.session.command([f"alter {source} gain = 0"], kind="state")
 
     def check_source(self, charge_fc=1.0):
-        """The strike source must deliver +Q with its peak 2.0 ps after td; a wrong sign, charge or shape stops the session."""
+        """Every strike source must deliver +Q with its peak 2.0 ps after td; a wrong sign, charge or shape stops the session."""
         state = self.cell.states()[0]
         self.set_state(state)
-        output = self.cell.outputs[0]
-        for level in ("high", "low"):
-            source = f"g{level}_{node(output)}"
-            path = self.folder / f"source_{level}.txt"
-            self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
-                                  f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
-            times, (current,) = read_wrdata(path, 1)
-            charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15
-            peak = float(times[np.argmax(current)] * 1e12 - STRIKE_DELAY_PS)
-            problems = []
-            if abs(charge - charge_fc) > SOURCE_CHARGE_TOLERANCE * charge_fc:
-                problems.append(f"it delivers {charge:.4g} fC where {charge_fc:g} fC was asked")
-            if abs(peak - SOURCE_PEAK_PS) > SOURCE_PEAK_TOLERANCE_PS:
-                problems.append(f"its current peaks {peak:.3g} ps after td, not {SOURCE_PEAK_PS:g} ps")
-            if problems:
-                raise RunError(f"strike source {source} is wrong: " + " and ".join(problems) + f" (deck {self.session.deck})")
-            path.unlink()
+        for output in self.cell.outputs:
+            for level in ("high", "low"):
+                self._check_one_source(output, level, charge_fc)
+
+    def _check_one_source(self, output, level, charge_fc):
+        source = f"g{level}_{node(output)}"
+        path = self.folder / f"source_{node(output)}_{level}.txt"
+        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
+                              f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
+        times, (current,) = read_wrdata(path, 1)
+        charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15
+        peak = float(times[np.argmax(current)] * 1e12 - STRIKE_DELAY_PS)
+        problems = []
+        if abs(charge - charge_fc) > SOURCE_CHARGE_TOLERANCE * charge_fc:
+            problems.append(f"it delivers {charge:.4g} fC where {charge_fc:g} fC was asked")
+        if abs(peak - SOURCE_PEAK_PS) > SOURCE_PEAK_TOLERANCE_PS:
+            problems.append(f"its current peaks {peak:.3g} ps after td, not {SOURCE_PEAK_PS:g} ps")
+        if problems:
+            raise RunError(f"strike source {source} is wrong: " + " and ".join(problems) + f" (deck {self.session.deck})")
+        path.unlink()
 
     def far_rail_sweep(self, state, output, level, span_v, step_v=0.01):
         """DC sweep of the forced output past the far rail: (overdrive in V, extra current in A) from the rail on."""

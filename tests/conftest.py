@@ -133,3 +133,34 @@ def probe_bench(root, name, folder):
     outcome = json.loads(done.stdout.strip().splitlines()[-1])
     assert Path(outcome["package"]).resolve().is_relative_to(Path(root).resolve())
     return outcome
+
+
+# Opens a Bench on one kit cell with the package found under the child's PYTHONPATH
+PROBE_KIT = """
+import json, sys
+import ecglitchwatch
+from ecglitchwatch import cells, kits, strike
+from ecglitchwatch.errors import RunError
+
+name, corner_name, netlist, folder = sys.argv[1:5]
+kit = kits.HD
+corner = kit.corner(corner_name)
+cell = cells.load(kit, name, netlist)
+outcome = {"package": ecglitchwatch.__file__, "error": None, "message": ""}
+try:
+    strike.Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist).close()
+except RunError as error:
+    outcome.update(error=type(error).__name__, message=str(error))
+print(json.dumps(outcome))
+"""
+
+
+def probe_kit_bench(root, name, corner, folder):
+    """Open a Bench on a kit cell's extracted netlist with the package found under root; the outcome as a dict."""
+    netlist = kits.HD.netlist(name, TESTS.parent)
+    done = subprocess.run([sys.executable, "-c", PROBE_KIT, name, corner, str(netlist), str(folder)],
+                          env=dict(os.environ, PYTHONPATH=str(root)), cwd=root, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    outcome = json.loads(done.stdout.strip().splitlines()[-1])
+    assert Path(outcome["package"]).resolve().is_relative_to(Path(root).resolve())
+    return outcome

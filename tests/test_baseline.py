@@ -43,14 +43,15 @@ def test_round_trip(result, rendered):
         for column in baseline.NODE_COLUMNS:
             assert row[column] is None
 
-        expected = sorted([(charge, width, False) for charge, width, _ in state["table"]]
+        expected = sorted([(row[0], row[1], False) for row in state["table"]]
                           + [(held[0], held[1], True) for held in state["held_out"]])
         points = parsed["curves"][key]
         assert len(points) == len(expected)
-        for (charge, width, held), (charge_in, width_in, held_in) in zip(points, expected):
+        for (charge, width, held, other), (charge_in, width_in, held_in) in zip(points, expected):
             assert charge == pytest.approx(charge_in, abs=5e-5)
             assert width == pytest.approx(width_in, abs=5e-4)
             assert held is held_in
+            assert other is None
 
 
 def read_lines(path):
@@ -126,4 +127,4 @@ def test_rendered_layout(rendered):
     lines = read_lines(rendered)
     assert lines[first_row(lines, "states") - 1].split() == list(baseline.STATE_COLUMNS)
     assert lines[first_row(lines, "curves") - 1].split() == list(baseline.CURVE_COLUMNS)
-    assert all(re.fullmatch(r"tt Y !?A \S+ \S+ [01]", line) for line in lines[first_row(lines, "curves"):])
+    assert all(re.fullmatch(r"tt Y !?A \S+ \S+ [01] -", line) for line in lines[first_row(lines, "curves"):])

@@ -1,0 +1,21 @@
+// Yosys internal gates onto the six characterised cells
+module \$_NOT_ (input A, output Y);
+  sky130_fd_sc_hd__inv_8 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
+endmodule
+
+// NAND2 is the three-input NAND with two inputs joined, because the library has no two-input NAND
+module \$_NAND_ (input A, input B, output Y);
+  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(B), .Y(Y));
+endmodule
+
+module \$_XOR_ (input A, input B, output Y);
+  sky130_fd_sc_hd__xor2_1 _TECHMAP_REPLACE_ (.A(A), .B(B), .X(Y));
+endmodule
+
+module \$_MUX_ (input A, input B, input S, output Y);
+  sky130_fd_sc_hd__mux2_2 _TECHMAP_REPLACE_ (.A0(A), .A1(B), .S(S), .X(Y));
+endmodule
+
+module \$_AOI3_ (input A, input B, input C, output Y);
+  sky130_fd_sc_hd__a21oi_1 _TECHMAP_REPLACE_ (.A1(A), .A2(B), .B1(C), .Y(Y));
+endmodule

@@ -1,0 +1,20 @@
+// Deliberate test bug: the multiplexer's data inputs are swapped, so the mapped netlist selects the wrong input
+module \$_NOT_ (input A, output Y);
+  sky130_fd_sc_hd__inv_8 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
+endmodule
+
+module \$_NAND_ (input A, input B, output Y);
+  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(B), .Y(Y));
+endmodule
+
+module \$_XOR_ (input A, input B, output Y);
+  sky130_fd_sc_hd__xor2_1 _TECHMAP_REPLACE_ (.A(A), .B(B), .X(Y));
+endmodule
+
+module \$_MUX_ (input A, input B, input S, output Y);
+  sky130_fd_sc_hd__mux2_2 _TECHMAP_REPLACE_ (.A0(B), .A1(A), .S(S), .X(Y));
+endmodule
+
+module \$_AOI3_ (input A, input B, input C, output Y);
+  sky130_fd_sc_hd__a21oi_1 _TECHMAP_REPLACE_ (.A1(A), .A2(B), .B1(C), .Y(Y));
+endmodule

@@ -1,0 +1,90 @@
+"""Job planning, assembly of output-state rows and the runner's handling of failed jobs."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import TESTS
+from ecglitchwatch import characterise, kits
+from ecglitchwatch.errors import RunError
+
+NAND = "sky130_fd_sc_hd__nand3_4"
+INVERTER = "sky130_fd_sc_hd__inv_8"
+ADDER = "sky130_fd_sc_hd__fa_1"
+
+
+def head(cell="two", outputs=("Y", "Z"), truth=None):
+    truth = truth or {"Y": ["high", "low"], "Z": ["low", "high"]}
+    return {"cell": cell, "corner": "tt", "inputs": ["A"], "outputs": list(outputs), "truth": truth,
+            "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": 0.5, "job_seconds": 2.0}}
+
+
+def row(output, when, level, qcrit, runs=9):
+    return {"output": output, "when": when, "level": level, "qcrit_fc": qcrit, "search_runs": runs,
+            "counters": {"strikes": 40, "strike_seconds": 20.0, "load_seconds": 0.5, "job_seconds": 25.0}}
+
+
+def test_assemble_orders_states_and_finds_least():
+    rows = [row("Z", "A", "high", 30.0), row("Y", "!A", "high", 20.0), row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0)]
+    result = characterise.assemble(head(), rows)
+    assert [(state["output"], state["when"]) for state in result["states"]] == [("Y", "!A"), ("Z", "!A"), ("Y", "A"), ("Z", "A")]
+    assert result["least"] == {"Y": {"high": ["!A", 20.0], "low": ["A", 21.0]}, "Z": {"high": ["A", 30.0], "low": ["!A", 25.0]}}
+    assert result["counters"]["strikes"] == 160 and result["counters"]["jobs"] == 5
+    assert result["counters"]["seconds_per_strike"] == pytest.approx(0.5)
+    assert "counters" not in result["states"][0]
+
+
+def test_assemble_refuses_missing_extra_and_wrong_level():
+    rows = [row("Y", "!A", "high", 20.0), row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0)]
+    with pytest.raises(RunError, match="no result for Z in A"):
+        characterise.assemble(head(), rows)
+
+    with pytest.raises(RunError, match="does not have"):
+        characterise.assemble(head(), rows + [row("Z", "A", "high", 30.0), row("Z", "B", "high", 30.0)])
+
+    with pytest.raises(RunError, match="struck low, where the truth table holds it high"):
+        characterise.assemble(head(), [row("Y", "!A", "low", 20.0)] + rows[1:] + [row("Z", "A", "high", 30.0)])
+
+
+def test_plan_is_longest_first_and_complete():
+    jobs = characterise.plan_jobs(kits.HD, [INVERTER, ADDER, NAND], ["tt", "ss"], str(TESTS.parent), "runs")
+    states = [job for job in jobs if job[0] != characterise.PINS]
+    pins = [job for job in jobs if job[0] == characterise.PINS]
+    assert len(states) == 2 * (2 + 16 + 8) and len(pins) == 6
+    assert jobs[-len(pins):] == pins
+    # the adder has the most devices of the three, the inverter the fewest
+    cells_in_order = [job[2] for job in states]
+    assert cells_in_order[:32] == [ADDER] * 32 and cells_in_order[-4:] == [INVERTER] * 4
+    folders = [job[-1] for job in jobs]
+    assert len(set(folders)) == len(folders)
+
+
+def fake_job(arguments):
+    kind, kit_name, cell_name, corner, *rest = arguments
+    if kind == characterise.PINS:
+        return {**head(cell_name, ("Y",), {"Y": ["high", "low"]}), "corner": corner}
+    output, index = rest[0], rest[1]
+    if cell_name == "broken" and index == 1:
+        raise RuntimeError("ngspice exited")
+    when = ["!A", "A"][index]
+    return row(output, when, ["high", "low"][index], 20.0 + index)
+
+
+def test_failed_job_fails_its_cell_and_corner_only(monkeypatch):
+    plan = []
+    for cell_name in ("good", "broken"):
+        plan.append((characterise.PINS, "kit", cell_name, "tt", ".", "pins"))
+        plan += [("state", "kit", cell_name, "tt", "Y", index, ".", f"{cell_name}{index}") for index in (0, 1)]
+    monkeypatch.setattr(characterise, "_job", fake_job)
+    monkeypatch.setattr(characterise, "plan_jobs", lambda *arguments: plan)
+    monkeypatch.setattr(kits.Kit, "check_cell", lambda self, name: None)
+    lines = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results, failures = characterise.run_all(kits.HD.name, ["good", "broken"], ["tt"], ".", "runs",
+                                                 progress=lines.append, executor=pool)
+    assert [result["cell"] for result in results] == ["good"]
+    assert len(failures) == 1 and failures[0][:2] == ("broken", "tt")
+    assert "broken tt Y #1" in str(failures[0][2]) and "ngspice exited" in str(failures[0][2])
+    assert len(lines) == 6 and all(line.startswith("[") and "/6] " in line for line in lines)
+    assert sum("FAILED" in line for line in lines) == 1
+    assert any(line.endswith("40 runs, 25 s") and "good tt Y" in line for line in lines)
