@@ -92,3 +92,74 @@ row in ``signoff/pending``.
        at those files, and a second ``[[rebuilt]]`` pair compares them with the committed merged
        files.
      - ``signoff run`` in CI, and the sign-off fault ``merge_thresholds``.
+   * - 10
+     - The plan's mapping cannot work with the six cells. ``abc -liberty`` fails on them, because
+       ABC's mappers need a two-input NAND or AND among the cells. ``&nf`` and ``amap`` crash, and
+       ``map`` stops with "Could not match both phases". The kit's own Liberty cut down to the
+       same six cells fails the same way, so missing timing is not the cause.
+     - high
+     - Full adders become fa_1 (``extract_fa``), ABC maps the rest to Yosys's NAND, XOR, MUX and
+       AOI3 gates, and ``tests/cases/hd_gates_map.v`` binds those to our cells. NAND2 is nand3_4
+       with C tied high. ``abc -liberty`` alone stays a listed miss with its own pending row.
+     - ``tests/test_mapping.py`` (three designs at three corners, and the reason of the miss in
+       ABC's words), pending row ``plan:abc_liberty``.
+
+The rows below come from a review of the mapping change in row 10, by a reviewer who had the
+requirements, the plan and the change with its files, and no part in it. Each fault but row 14 was
+shown by running Yosys on a copy. Row 14 is the reviewer's arithmetic, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Unmapped gates passed. With a binding file that held only the NAND rule, the netlist kept
+       five ``$_AOI3_``, one ``$_MUX_``, ten ``$_NOT_`` and two ``$_XOR_`` cells and every
+       mapping test passed, because the cell count only looked at names starting with sky130.
+     - high
+     - ``select -assert-none`` on every cell that is not in the library, and the cell list of
+       ``stat`` is compared whole.
+     - ``test_unmapped_gate_fails``.
+   * - 12
+     - The proof checks a cell's written function only at the input states that the designs
+       reach. A nand3_4 written as ``!A|!B`` passed, because its C was always joined to B.
+     - high
+     - No change to the mapping test. Every written function is checked against the transistors
+       over every input vector by the ``logic`` check of ``signoff run``. With C now tied high,
+       the designs reach only the states with C at 1.
+     - ``logic`` in ``signoff run``.
+   * - 13
+     - fa_1 was never used, so a wrong COUT function passed.
+     - medium
+     - Full adders are extracted and bound to fa_1 before ABC runs.
+     - ``test_mapped_design_uses_our_cells_and_equals_the_source`` (add2 must use two fa_1).
+   * - 14
+     - nand3_4 with B and C joined switches two PMOS together, which no characterised arc
+       describes. With the rise delay halved by the two PMOS in parallel, a three-stage path
+       would be timed about 20% slow against the transistors, past the 10% bound of timed paths.
+     - medium
+     - C is tied high, so each input switches alone as in its arc.
+     - ``tests/cases/hd_gates_map.v``.
+   * - 15
+     - The gate set was fixed, so a corner whose library left out a cell that missed could not
+       be mapped at all.
+     - medium
+     - The gates given to ABC follow the cells that the corner's library holds. inv_8 and
+       nand3_4 are required, and their absence fails the test.
+     - ``test_a_library_with_two_cells_still_maps``, ``test_missing_library_fails``.
+   * - 16
+     - The expected failure of ``abc -liberty`` accepted any failure, a missing Yosys included.
+     - low
+     - The expected failure accepts only a failed assertion, and a second test requires ABC's
+       own message.
+     - ``test_reason_of_the_abc_liberty_miss``.
+   * - 17
+     - A checkout path with a space broke the Yosys script.
+     - low
+     - Every path in the script is quoted.
+     - ``test_path_with_a_space``.

@@ -1,11 +1,12 @@
 """Yosys maps small designs of our own onto each written library, and proves the result equal to the source.
 
 ABC's own mappers need a two-input NAND or AND among the cells, which the six cells lack, so
-`abc -liberty` is kept as a listed miss. The mapping that passes lets ABC use Yosys's NAND, XOR,
-MUX and AOI3 gates and binds them to our cells with tests/cases/hd_gates_map.v. The proof reads the
-cells' functions from the written library itself.
+`abc -liberty` is kept as a listed miss. The mapping that passes turns full adders into fa_1,
+lets ABC use Yosys's NAND, XOR, MUX and AOI3 gates for the rest, and binds those to the cells
+that the corner's library holds. The proof reads the cells' functions from the library itself.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -13,30 +14,36 @@ import subprocess
 import pytest
 
 from conftest import CASES, TESTS
-from ecglitchwatch import kits
+from ecglitchwatch import kits, liberty
 
 PROJECT = TESTS.parent
-DESIGNS = ("compare4", "add2")
+DESIGNS = ("compare4", "add2", "select_parity")
 CORNERS = [corner.name for corner in kits.HD.corners]
-OUR_CELLS = set(kits.HD.cells)
+
+INVERTER = "sky130_fd_sc_hd__inv_8"
+NAND = "sky130_fd_sc_hd__nand3_4"
+ADDER = "sky130_fd_sc_hd__fa_1"
+# Yosys gate of abc -g, and the cell that tests/cases/hd_gates_map.v binds it to
+GATES = {"NAND": NAND, "XOR": "sky130_fd_sc_hd__xor2_1", "MUX": "sky130_fd_sc_hd__mux2_2", "AOI3": "sky130_fd_sc_hd__a21oi_1"}
 
 SCRIPT = """
-read_verilog {source}
+read_verilog "{source}"
 prep -top {top}
 rename {top} gold
 design -stash gold
 
-read_liberty -lib {library}
-read_verilog {source}
+read_liberty -lib "{library}"
+read_verilog "{source}"
 synth -top {top} -flatten -noabc
 {mapping}
 opt_clean
 hierarchy -check -top {top}
-tee -o {cells} stat
+select -assert-none t:* {present} {unions} %d
+tee -o "{cells}" stat
 rename {top} gate
 design -stash gate
 
-read_liberty {library}
+read_liberty "{library}"
 design -copy-from gold -as gold gold
 design -copy-from gate -as gate gate
 miter -equiv -flatten -make_assert gold gate miter
@@ -44,58 +51,128 @@ hierarchy -top miter
 sat -verify -prove-asserts -show-ports miter
 """
 
-GATES = "abc -g NAND,XOR,MUX,AOI3\ntechmap -map {map}"
-
 
 def library(corner):
     return PROJECT / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
 
 
-def run_yosys(folder, top, library_path, mapping):
+def cells_in(library_path):
+    return set(re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', library_path.read_text(), re.M))
+
+
+def gate_mapping(present, gate_map=CASES / "hd_gates_map.v"):
+    """Yosys commands that map onto the cells present: fa_1 first where it is there, then ABC's gates."""
+    if INVERTER not in present or NAND not in present:
+        pytest.fail(f"the library lacks {INVERTER} or {NAND}, without which no design can be mapped")
+    lines = []
+    if ADDER in present:
+        lines += ["extract_fa", f'techmap -map "{CASES / "hd_adder_map.v"}"']
+    gates = [gate for gate, cell in GATES.items() if cell in present]
+    lines += [f"abc -g {','.join(gates)}", f'techmap -map "{gate_map}"']
+    return "\n".join(lines)
+
+
+def stat_cells(path):
+    """Cell types and counts from the last module of a Yosys stat listing."""
+    counts = {}
+    for count, name in re.findall(r"^\s+(\d+)\s+(\S+)\s*$", path.read_text(), re.M):
+        if name not in ("cells", "wires", "wire", "bits", "ports", "port", "memories", "processes"):
+            counts[name] = int(count)
+    return counts
+
+
+def run_yosys(folder, top, library_path, mapping=None):
     if not shutil.which("yosys"):
         pytest.fail("yosys is not on PATH")
+    present = cells_in(library_path) if library_path.exists() else set()
+    if mapping is None:
+        mapping = gate_mapping(present)
     cells = folder / "cells.txt"
     script = folder / "map.ys"
-    script.write_text(SCRIPT.format(source=CASES / f"{top}.v", top=top, library=library_path, mapping=mapping, cells=cells))
+    script.write_text(SCRIPT.format(source=CASES / f"{top}.v", top=top, library=library_path, mapping=mapping, cells=cells,
+                                    present=" ".join(f"t:{name}" for name in sorted(present)),
+                                    unions=" ".join(["%u"] * (len(present) - 1))))
     done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), str(script)], cwd=folder, capture_output=True, text=True,
-                          timeout=300, env={"PATH": shutil.os.environ["PATH"], "TMPDIR": "/tmp", "HOME": str(folder)})
-    used = dict((name, int(count)) for count, name in re.findall(r"^\s+(\d+)\s+(sky130\w+)\s*$", cells.read_text(), re.M)) if cells.exists() else {}
-    return done, used
+                          timeout=300, env={"PATH": os.environ["PATH"], "TMPDIR": "/tmp", "HOME": str(folder)})
+    return done, (stat_cells(cells) if cells.exists() else {}), present
+
+
+def proved(folder):
+    return "SAT proof finished - no model found: SUCCESS!" in (folder / "yosys.log").read_text()
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("top", DESIGNS)
 def test_mapped_design_uses_our_cells_and_equals_the_source(tmp_path, top, corner):
     assert library(corner).exists(), f"missing written library {library(corner)}"
-    done, used = run_yosys(tmp_path, top, library(corner), GATES.format(map=CASES / "hd_gates_map.v"))
+    done, used, present = run_yosys(tmp_path, top, library(corner))
     assert done.returncode == 0, done.stderr + done.stdout
-    assert "SAT proof finished - no model found: SUCCESS!" in (tmp_path / "yosys.log").read_text()
-    assert used and set(used) <= OUR_CELLS, used
-    assert "sky130_fd_sc_hd__nand3_4" in used
+    assert proved(tmp_path)
+    assert used and set(used) <= present, used
+    if top == "add2" and ADDER in present:
+        assert used.get(ADDER) == 2, used
+    if top == "select_parity":
+        assert {GATES["MUX"], GATES["XOR"]} <= set(used), used
+
+
+def test_a_library_with_two_cells_still_maps(tmp_path):
+    fragments = [PROJECT / "liberty" / "cells" / "tt" / f"{name}.lib" for name in (INVERTER, NAND)]
+    small = tmp_path / "small.lib"
+    small.write_text(liberty.merge(fragments, kits.HD.corner("tt"), kits.HD))
+    done, used, present = run_yosys(tmp_path, "compare4", small)
+    assert done.returncode == 0, done.stderr + done.stdout
+    assert proved(tmp_path) and set(used) == {INVERTER, NAND}
 
 
 def test_wrong_binding_fails_the_proof(tmp_path):
-    done, _ = run_yosys(tmp_path, "compare4", library("tt"), GATES.format(map=CASES / "hd_gates_map_swapped.v"))
+    present = cells_in(library("tt"))
+    done, _, _ = run_yosys(tmp_path, "select_parity", library("tt"), gate_mapping(present, CASES / "hd_gates_map_swapped.v"))
     assert done.returncode != 0
     assert "proof did fail" in (tmp_path / "yosys.log").read_text()
 
 
-def test_missing_library_fails(tmp_path):
-    done, _ = run_yosys(tmp_path, "compare4", tmp_path / "nokit.lib", GATES.format(map=CASES / "hd_gates_map.v"))
+def test_unmapped_gate_fails(tmp_path):
+    present = cells_in(library("tt"))
+    done, _, _ = run_yosys(tmp_path, "compare4", library("tt"), gate_mapping(present, CASES / "hd_gates_map_no_aoi3.v"))
     assert done.returncode != 0
+    assert "selection is not empty" in (tmp_path / "yosys.log").read_text().lower()
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="lacks"):
+        run_yosys(tmp_path, "compare4", tmp_path / "nokit.lib")
 
 
 def test_garbled_library_fails(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(library("tt").read_text().replace("function :", "function ::", 1))
-    done, _ = run_yosys(tmp_path, "compare4", garbled, GATES.format(map=CASES / "hd_gates_map.v"))
+    done, _, _ = run_yosys(tmp_path, "compare4", garbled)
     assert done.returncode != 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ABC's mappers need a two-input NAND or AND among the cells; "
-                                       "&nf and amap crash and map stops with 'Could not match both phases'")
+def test_path_with_a_space(tmp_path):
+    folder = tmp_path / "with space"
+    folder.mkdir()
+    copy = folder / "library with space.lib"
+    copy.write_text(library("tt").read_text())
+    done, _, _ = run_yosys(folder, "compare4", copy)
+    assert done.returncode == 0, done.stderr + done.stdout
+    assert proved(folder)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: ABC's mappers need a two-input NAND or AND among the cells; "
+                          "&nf and amap crash and map stops with 'Could not match both phases'")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_abc_liberty_maps_with_our_cells_alone(tmp_path, corner):
-    done, used = run_yosys(tmp_path, "compare4", library(corner), f"abc -liberty {library(corner)}")
+    assert library(corner).exists()
+    done, used, present = run_yosys(tmp_path, "compare4", library(corner), f'abc -liberty "{library(corner)}"')
     assert done.returncode == 0, done.stderr + done.stdout
-    assert used and set(used) <= OUR_CELLS
+    assert used and set(used) <= present
+
+
+def test_reason_of_the_abc_liberty_miss(tmp_path):
+    # the pending row's reason, seen in ABC's own words on the written library
+    done, _, _ = run_yosys(tmp_path, "compare4", library("tt"), f'abc -liberty "{library("tt")}" -script "+strash;map"')
+    assert done.returncode != 0
+    assert "Could not match both phases" in (tmp_path / "yosys.log").read_text()

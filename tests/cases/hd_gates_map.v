@@ -3,9 +3,10 @@ module \$_NOT_ (input A, output Y);
   sky130_fd_sc_hd__inv_8 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
 endmodule
 
-// NAND2 is the three-input NAND with two inputs joined, because the library has no two-input NAND
+// NAND2 is the three-input NAND with C tied high, because the library has no two-input NAND.
+// Tied high rather than joined to B, so that each input switches alone as in its characterised arc.
 module \$_NAND_ (input A, input B, output Y);
-  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(B), .Y(Y));
+  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(1'b1), .Y(Y));
 endmodule
 
 module \$_XOR_ (input A, input B, output Y);

@@ -4,7 +4,7 @@ module \$_NOT_ (input A, output Y);
 endmodule
 
 module \$_NAND_ (input A, input B, output Y);
-  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(B), .Y(Y));
+  sky130_fd_sc_hd__nand3_4 _TECHMAP_REPLACE_ (.A(A), .B(B), .C(1'b1), .Y(Y));
 endmodule
 
 module \$_XOR_ (input A, input B, output Y);

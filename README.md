@@ -2,11 +2,11 @@
 
 ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
 
-The first slice covers sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__nand3_4 at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C). The other four cells of the specification, the node model, the regression diff and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The node model, the regression diff, the timing tables and everything else still to come are listed in `signoff/pending`.
 
 ## Running it
 
-On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises both cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`:
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. It takes about 20 minutes on eight cores, and each finished job prints a progress line:
 
     make
 
@@ -22,7 +22,7 @@ This runs the tests:
 |---|---|
 | ngspice (45) | every strike, operating point, DC sweep and pin-capacitance run |
 | `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
-| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off |
+| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; Yosys also maps two small designs onto the written cells in the tests |
 | Python 3.11 with numpy and liberty-parser | the package, installed into `build/venv` by `make` |
 | the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF |
 
@@ -41,4 +41,4 @@ This runs the tests:
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses, runs the tests, characterises both cells at the three corners afresh, merges the fresh fragments into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if an accuracy gate stands there or if a miss of the fresh run is not listed.
+CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if an accuracy gate stands there or if a miss of the fresh run is not listed.

@@ -4,9 +4,11 @@ We characterise the C-extracted netlist of each cell, the one that `signoff extr
 
 ## Strike testbench
 
-Each (cell, corner) job runs in one interactive ngspice session (`ngspice -p`, one thread). The deck template is `ecglitchwatch/decks/strike.sp`. Inputs are held by DC sources at 0 V or Vdd, VPWR and VPB sit at Vdd, VGND and VNB at 0 V, and every output carries a 5 fF load. That is about two inv_1 inputs: an eighth of the 19.2 fF that we measure on inv_8's input at tt is 2.4 fF.
+Every output-state (one output of one cell at one corner, in one static input state) is a job of its own, and so are the truth table and pin capacitance of each cell at each corner. A job runs in one interactive ngspice session (`ngspice -p`, one thread) with its own run folder, and loads the models once. Jobs start longest first, by the transistor count of the cell, so that fa_1's 48 output-states do not leave the other cores idle at the end of a run. Each finished job prints one line to stderr, with the jobs done of the total, the cell, corner, output and state, its strike runs and its seconds.
 
-The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain and the time constants live only in the template's source line. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its source. One strike of 1 fC from each source must integrate to +1 fC within 0.5%, with its current peaking 2.0 ps after td (within 0.15 ps). A wrong sign, charge or shape stops the session.
+The deck template is `ecglitchwatch/decks/strike.sp`. Inputs are held by DC sources at 0 V or Vdd, VPWR and VPB sit at Vdd, VGND and VNB at 0 V, and every output carries a 5 fF load. That is about two inv_1 inputs: an eighth of the 19.2 fF that we measure on inv_8's input at tt is 2.4 fF. Every output also carries its own pair of strike sources, which stay at zero gain unless that output is struck.
+
+The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain and the time constants live only in the template's source line. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its sources, both of every output. One strike of 1 fC from each source must integrate to +1 fC within 0.5%, with its current peaking 2.0 ps after td (within 0.15 ps). A wrong sign, charge or shape stops the session. `tests/test_two_outputs.py` plants a reversed source on fa_1's second output (SUM) alone in a copy of the package, and the check refuses it.
 
 | Parameter | Value | Reason |
 |---|---|---|
@@ -20,6 +22,8 @@ The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha
 We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smaller than tau_alpha (Eq. 6 drops the tau_beta term). At 1 ps the tau_beta term is below 1% of the tau_alpha term 5.8 ps after td, the current peaks 2.0 ps after td, and the 0.1 ps step puts 20 points on the rising edge. A smaller tau_beta would need a finer step for the same edge. What the choice costs in Qcrit and tau_fit is the tau-beta study, which is not run yet.
 
 Each strike writes the output waveform with `wrdata`, and Python measures it. The width is the time between the first crossing of Vdd/2 away from the held rail and the crossing back, each interpolated linearly between samples. The extreme voltage is the minimum for a high output and the maximum for a low one. No crossing is a width of zero, which the extreme confirms. One crossing with no return after the last extension, or more than two crossings, is an error. ngspice's `meas` is not used for crossings, because it reports a missing crossing as an error, and below Qcrit a missing crossing is the expected result.
+
+In a cell with two outputs (fa_1), the output that is not struck keeps its load and is measured in the same run, with the same rules. A strike whose glitch also takes the other output past Vdd/2 names it in the baseline's `other_flipped` column, because two wrong outputs from one strike is the case a user of a full adder cares about. The column is `none` when the other output held, and `-` for a cell with one output.
 
 ## Critical charge
 
@@ -41,26 +45,58 @@ Each input is ramped over a full swing in 100 ps, with the other inputs in the f
 
 ## Results
 
-The figures below come from the characterisation inside `.ci/run` (`ecglitchwatch characterise --out build`, six jobs on eight cores) on a clean clone of commit 0869684 with an empty HOME. Every figure is the run's own, from the JSON results under `build/results/`, and the committed baselines are that run's. An earlier run of `make` on commit 0ee733b gave the same numbers to the last digit written. Qcrit is the least over the output's states held at that level. tau_fit gives the range over those states. The ratios are the worst held-out width errors, against the bound of max(5%, 2 ps).
+The committed baselines and Liberty come from one run of `make ARGS="--update-baselines"` on a clean clone of commit 7ce07f3, which characterised the six cells at the three corners in 156 jobs on eight cores. Every figure below is that run's own, from its JSON results. Qcrit is the least over the output's states held at that level, and tau_fit gives the range over those states. The ratios are the worst held-out width errors, against the bound of max(5%, 2 ps), and a fit ratio above 1 is a miss.
 
-| Cell | Corner | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio |
-|---|---|---|---|---|---|---|---|
-| inv_8 | tt | high | 24.677 | !A | 5.72 | 0.259 | 0.057 |
-| inv_8 | tt | low | 35.213 | A | 5.68 | 0.179 | 0.044 |
-| inv_8 | ss | high | 20.321 | !A | 5.72 | 0.342 | 0.056 |
-| inv_8 | ss | low | 25.890 | A | 5.71 | 0.316 | 0.074 |
-| inv_8 | ff | high | 27.147 | !A | 5.76 | 0.204 | 0.061 |
-| inv_8 | ff | low | 45.568 | A | 5.69 | 0.091 | 0.036 |
-| nand3_4 | tt | high | 19.261 | !A&B&C | 5.67 to 8.82 | 0.552 | 0.339 |
-| nand3_4 | tt | low | 21.198 | A&B&C | 5.76 | 0.451 | 0.045 |
-| nand3_4 | ss | high | 16.349 | !A&B&C | 5.70 to 16.03 | 0.751 | 0.696 |
-| nand3_4 | ss | low | 17.067 | A&B&C | 5.89 | 0.632 | 0.040 |
-| nand3_4 | ff | high | 20.919 | !A&B&C | 5.70 to 6.70 | 0.459 | 0.116 |
-| nand3_4 | ff | low | 25.405 | A&B&C | 5.72 | 0.620 | 0.047 |
+| Cell | Corner | Output | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio |
+|---|---|---|---|---|---|---|---|---|
+| inv_8 | tt | Y | high | 24.677 | !A | 5.72 | 0.259 | 0.057 |
+| inv_8 | tt | Y | low | 35.213 | A | 5.68 | 0.179 | 0.044 |
+| inv_8 | ss | Y | high | 20.321 | !A | 5.72 | 0.342 | 0.056 |
+| inv_8 | ss | Y | low | 25.890 | A | 5.71 | 0.316 | 0.074 |
+| inv_8 | ff | Y | high | 27.147 | !A | 5.76 | 0.204 | 0.061 |
+| inv_8 | ff | Y | low | 45.568 | A | 5.69 | 0.091 | 0.036 |
+| nand3_4 | tt | Y | high | 19.261 | !A&B&C | 5.67 to 8.82 | 0.552 | 0.339 |
+| nand3_4 | tt | Y | low | 21.198 | A&B&C | 5.76 | 0.451 | 0.045 |
+| nand3_4 | ss | Y | high | 16.349 | !A&B&C | 5.70 to 16.03 | 0.751 | 0.696 |
+| nand3_4 | ss | Y | low | 17.067 | A&B&C | 5.89 | 0.632 | 0.040 |
+| nand3_4 | ff | Y | high | 20.919 | !A&B&C | 5.70 to 6.70 | 0.459 | 0.116 |
+| nand3_4 | ff | Y | low | 25.405 | A&B&C | 5.72 | 0.620 | 0.047 |
+| a21oi_1 | tt | Y | high | 7.831 | !A1&A2&!B1 | 5.70 to 5.87 | 0.965 | 0.080 |
+| a21oi_1 | tt | Y | low | 9.051 | A1&A2&!B1 | 5.61 to 8.75 | 0.573 | 0.386 |
+| a21oi_1 | ss | Y | high | 6.776 | !A1&A2&!B1 | 5.80 to 6.76 | 0.781 | 0.105 |
+| a21oi_1 | ss | Y | low | 7.430 | A1&A2&!B1 | 5.58 to 10.92 | 0.651 | 0.516 |
+| a21oi_1 | ff | Y | high | 8.545 | !A1&A2&!B1 | 5.73 to 5.80 | 0.726 | 0.067 |
+| a21oi_1 | ff | Y | low | 10.684 | A1&A2&!B1 | 5.61 to 7.93 | 0.648 | 0.313 |
+| mux2_2 | tt | X | high | 10.024 | A0&A1&S | 7.17 to 7.48 | 0.531 | 0.083 |
+| mux2_2 | tt | X | low | 13.338 | !A0&!A1&S | 6.83 to 7.73 | 0.253 | 0.617 |
+| mux2_2 | ss | X | high | 8.419 | A0&A1&!S | 7.93 to 8.64 | 0.416 | 0.091 |
+| mux2_2 | ss | X | low | 10.206 | !A0&!A1&S | 7.79 to 9.42 | 0.488 | 0.984 |
+| mux2_2 | ff | X | high | 10.957 | A0&A1&S | 6.43 to 6.50 | 0.230 | 0.123 |
+| mux2_2 | ff | X | low | 16.664 | !A0&!A1&S | 6.51 to 7.14 | 0.152 | 0.480 |
+| xor2_1 | tt | X | high | 8.295 | A&!B | 5.58 to 5.65 | 0.752 | 0.032 |
+| xor2_1 | tt | X | low | 9.533 | A&B | 8.39 to 10.79 | 0.499 | 0.835 |
+| xor2_1 | ss | X | high | 7.240 | A&!B | 5.73 to 5.74 | 0.766 | 0.026 |
+| xor2_1 | ss | X | low | 7.915 | A&B | 10.58 to 14.66 | 0.901 | 1.397 |
+| xor2_1 | ff | X | high | 8.973 | A&!B | 5.68 to 5.68 | 0.888 | 0.032 |
+| xor2_1 | ff | X | low | 11.138 | A&B | 8.18 to 9.56 | 0.542 | 0.793 |
+| fa_1 | tt | COUT | high | 7.834 | !A&B&CIN | 6.06 to 6.93 | 0.620 | 0.082 |
+| fa_1 | tt | COUT | low | 9.667 | A&!B&!CIN | 6.67 to 7.57 | 0.294 | 0.394 |
+| fa_1 | tt | SUM | high | 7.905 | !A&!B&CIN | 6.99 to 7.82 | 0.680 | 0.077 |
+| fa_1 | tt | SUM | low | 9.791 | A&B&!CIN | 11.61 to 16.38 | 0.403 | 3.525 |
+| fa_1 | ss | COUT | high | 6.705 | !A&B&CIN | 6.87 to 8.15 | 0.902 | 0.059 |
+| fa_1 | ss | COUT | low | 7.718 | A&!B&!CIN | 7.47 to 8.75 | 0.338 | 0.644 |
+| fa_1 | ss | SUM | high | 6.769 | !A&!B&CIN | 8.60 to 10.89 | 0.818 | 0.414 |
+| fa_1 | ss | SUM | low | 7.809 | A&B&!CIN | 17.43 to 27.10 | 0.335 | 6.050 |
+| fa_1 | ff | COUT | high | 8.526 | !A&B&CIN | 5.68 to 6.06 | 0.436 | 0.067 |
+| fa_1 | ff | COUT | low | 11.646 | A&!B&!CIN | 6.42 to 7.09 | 0.157 | 0.326 |
+| fa_1 | ff | SUM | high | 8.599 | !A&!B&CIN | 5.94 to 6.34 | 0.443 | 0.070 |
+| fa_1 | ff | SUM | low | 11.800 | A&B&!CIN | 9.94 to 13.30 | 0.265 | 2.868 |
 
-Every one of the 30 output-states has an Eq. 17 fit, and tau_fit lies between 5.67 and 6.70 ps in 28 of them, 13% to 34% above the paper's 5 ps. The exception is nand3_4 in state A&B&!C, held high through the single PMOS of C, where tau_fit is 8.82 ps at tt and 16.03 ps at ss with fit errors of 14.5% and 19.6% in charge. Its widths still meet the bound (ratios 0.339 and 0.696), so its fit stays in the Liberty, but the curve above its inflexion is not one exponential. u comes out at 0.84 to 1.02 V, lower at ss and higher at ff, and the inflexion charge lies between 54 and 108 fC.
+All 138 output-states have a table that meets the bound, so every cell is in every corner's Liberty. All 138 have an Eq. 17 fit, and 125 of those meet the bound, with tau_fit from 5.58 to 16.03 ps (median 6.42 ps, 28% above the paper's 5 ps). The 13 fits that miss are left out of the Liberty and stand on `signoff/pending` by name with their ratio. Twelve of them are fa_1's SUM held low, in all four of its states held low, at every corner. Their curves follow one exponential up to 150 to 260 fC, and above that the width's slope in ln Q grows 5 to 20 times. The thirteenth is xor2_1 in state !A&!B at ss (ratio 1.397, tau_fit 14.66 ps). The same shape, milder, is seen in nand3_4's state A&B&!C (tau_fit 8.82 ps at tt and 16.03 ps at ss), which still meets the bound. u comes out at 0.77 to 1.02 V, and the inflexion charge lies between 22.6 and 108 fC.
 
-The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average and 10 at worst, bracketing included. Strike runs took 0.46 s each on average with six jobs on eight cores (0.38 to 0.47 s on inv_8, 0.47 to 0.48 s on nand3_4), and a job's models loaded in about 0.35 s. The run made 1,415 strikes, and its six jobs took 677 s together, the longest 189 s (nand3_4 at ss). The whole of `.ci/run` took 242 s on eight cores. Held to two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 12dec25 took 503 s and 14.2 minutes of CPU, with the same figures, libraries and baselines.
+No strike on fa_1 took its other output past Vdd/2, in any state, at any corner, up to 512 fC (the `other_flipped` column of its baseline is `none` in every row). In the extracted netlist each output is driven by its own inverter and drives no gate inside the cell, so a strike on one output has no path to the other.
+
+The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 1.02 s each on average with eight jobs on eight cores (0.36 to 0.38 s on a21oi_1, 1.51 to 1.65 s on fa_1), and a job's models loaded in about 0.45 s. The 156 jobs took 8,490 s together, and the characterisation took 17.8 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs.
 
 ## Playback
 
@@ -72,6 +108,12 @@ The run's counters, over its 30 Qcrit searches: 8.77 runs per search on average 
 | ss | 0.399 | 0.657 | 0 |
 | ff | 0.138 | 0.143 | 0 |
 
+## Mapping
+
+Yosys maps three small designs of ours (`tests/cases/compare4.v`, a 4-bit magnitude comparator, `add2.v`, a 2-bit adder with carry in and out, and `select_parity.v`, a 4-bit 2:1 selector with the parity of both words) onto each corner's written library, and proves the mapped netlist equal to the source with a miter and `sat -prove`. The cells' functions in that proof are read from the written library, so they are our own truth tables.
+
+ABC cannot map with the six cells on its own (`abc -liberty`), because its mappers need a two-input NAND or AND among the cells, and we have none. So full adders are extracted first (`extract_fa`) and become fa_1, ABC maps the rest to Yosys's NAND, XOR, MUX and AOI3 gates (`abc -g`), and `tests/cases/hd_gates_map.v` binds those to nand3_4, xor2_1, mux2_2 and a21oi_1, with inv_8 for NOT. NAND2 is nand3_4 with C tied high, so that each input switches alone as in its characterised arc. Only gates whose cell the corner's library holds are offered to ABC, and any cell of another kind left in the netlist fails the test. Between them the three designs use all six cells. The plain `abc -liberty` mapping is kept in `tests/test_mapping.py` as an expected failure, and stands on `signoff/pending` as `plan:abc_liberty`.
+
 ## Not built yet
 
-The node model (r and c, Eqs. 8 and 9) and our own solver, the regression diff and its bounds, the timing tables, mapping and timed paths, the studies, and the other four cells are not built yet. Each has its row in `signoff/pending`.
+The node model (r and c, Eqs. 8 and 9) and our own solver, the regression diff and its bounds, the timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
