@@ -4,6 +4,7 @@ import math
 import re
 from pathlib import Path
 
+from . import fit as fitting
 from .errors import UsageError
 
 NOT_BUILT = "not_built"
@@ -31,7 +32,7 @@ def _scientific(value):
 def fit_status(state):
     if state["fit"] is None:
         return "none"
-    return "missed" if state["fit_error_ratio"] is not None and state["fit_error_ratio"] > 1 else "fitted"
+    return "fitted" if fitting.kept(state) else "missed"
 
 
 def render(cell, results):

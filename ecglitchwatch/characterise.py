@@ -19,7 +19,7 @@ from pathlib import Path
 from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits
 from .errors import BenchError, RunError
 from .files import write
-from .fit import diode_line, fit_eq17
+from .fit import diode_line, fit_eq17, residual_ratio
 from .search import find_qcrit, least
 from .strike import Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
@@ -63,8 +63,9 @@ def characterise_state(bench, state, output, level):
         raise RunError(f"{bench.cell.name} {output} {cells.when(state)}: diode line: {error}") from None
 
     inflexion = inflexion_charge(table, u, 0.0 if level == "high" else bench.vdd, level)
-    fit, note = (None, "no table point passes the far rail by u") if inflexion is None else fit_eq17(
-        [(charge, glitch.width_ps) for charge, glitch in table.items() if glitch is not None and charge >= inflexion])
+    fit_points = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in table.items()
+                                                 if glitch is not None and charge >= inflexion]
+    fit, note = (None, "no table point passes the far rail by u") if inflexion is None else fit_eq17(fit_points)
 
     held_rows = []
     for charge, measured, model, ratio in held_out_errors(table, held):
@@ -94,6 +95,7 @@ def characterise_state(bench, state, output, level):
         "fit_note": note or "",
         "table_error_ratio": max(row[4] for row in held_rows),
         "fit_error_ratio": max(fit_ratios) if fit_ratios else None,
+        "fit_residual_ratio": residual_ratio(fit, fit_points, error_ratio) if fit else None,
     }
 
 

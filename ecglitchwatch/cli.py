@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import baseline, characterise, files, kits, liberty, pending, report
+from . import baseline, characterise, files, fit, kits, liberty, pending, report
 from .errors import BenchError, UsageError
 
 KIT = kits.HD.name
@@ -43,14 +43,19 @@ def write_models(results, kit, out, project, progress=print):
             continue
         files.write(fragment_path, text)
         for state in result["states"]:
-            if state["fit"] is not None and state["fit_error_ratio"] is not None and state["fit_error_ratio"] > 1:
+            if state["fit"] is not None and not fit.kept(state):
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
-                              f"fit_error_ratio {state['fit_error_ratio']:.3f}")
+                              f"fit_error_ratio {_ratio(state.get('fit_error_ratio'))} "
+                              f"fit_residual_ratio {_ratio(state.get('fit_residual_ratio'))}")
     characterised = {}
     for result in results:
         characterised.setdefault(result["corner"], set()).add(result["cell"])
     merge(kit, out, project, list(characterised), characterised, progress)
     return misses
+
+
+def _ratio(value):
+    return "missing" if value is None else f"{value:.3f}"
 
 
 def merge(kit, out, project, corner_names, characterised=None, progress=print):

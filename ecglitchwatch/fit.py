@@ -57,6 +57,23 @@ def fit_eq17(points):
     return fit, None
 
 
+def residual_ratio(fit, points, error_ratio):
+    """Worst width error of the fit at its own points, against the same bound as the held-out points."""
+    if not points:
+        raise ValueError("no fit points")
+    return max(error_ratio(fit.width(charge), width) for charge, width in points)
+
+
+def kept(state):
+    """A fit is written only when it meets the bound at its held-out points and at its own points.
+
+    The fit's own points are not counted in its reported error, but a residual past the bound
+    there is a charge inside the fit's range where the written model is known to be wrong.
+    """
+    ratios = (state.get("fit_error_ratio"), state.get("fit_residual_ratio"))
+    return state.get("fit") is not None and all(ratio is not None and ratio <= 1 for ratio in ratios)
+
+
 def diode_line(overdrive_v, extra_a):
     """u (V) and r' (ohm) of the Fig. 5 line, from a DC sweep of the output past its far rail.
 

@@ -12,6 +12,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, Define, EscapedString, Group
 
 from . import __version__
+from . import fit as fitting
 from .errors import UsageError
 
 GROUP = "glitch_generation"
@@ -172,8 +173,8 @@ def glitch_group(index, state):
     ]
     if state.get("q_inflexion_fc") is not None:
         attributes.append(Attribute("inflexion_charge", number(state["q_inflexion_fc"], DECIMALS["inflexion_charge"])))
-    fit, fit_ratio = state.get("fit"), state.get("fit_error_ratio")
-    if fit is not None and fit_ratio is not None and fit_ratio <= 1:
+    fit = state.get("fit")
+    if fitting.kept(state):
         attributes.append(Attribute("fit_k", number(fit["k_fc"], DECIMALS["fit_k"])))
         attributes.append(Attribute("fit_tau", number(fit["tau_ps"] / PS_PER_NS, DECIMALS["fit_tau"])))
     attributes.append(Attribute("charges", series(charges, CHARGE_DECIMALS)))

@@ -2,6 +2,8 @@
 
 import statistics
 
+from .fit import kept
+
 
 def _worst(values):
     values = [value for value in values if value is not None]
@@ -13,8 +15,8 @@ def _format(value, spec):
 
 
 def summary(results):
-    lines = ["| cell | corner | output | level | least Qcrit (fC) | state | tau_fit (ps) | worst table ratio | worst fit ratio | fits |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| cell | corner | output | level | least Qcrit (fC) | state | tau_fit (ps) | worst table ratio | worst fit ratio | worst fit residual | fits kept |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     searches, strikes, seconds = [], 0, 0.0
     for result in results:
         for output in result["outputs"]:
@@ -28,7 +30,8 @@ def summary(results):
                 lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {output} | {level} | {qcrit:.3f} | {state_name} | {tau} | "
                              f"{_format(_worst(state['table_error_ratio'] for state in rows), '.3f')} | "
                              f"{_format(_worst(state['fit_error_ratio'] for state in rows), '.3f')} | "
-                             f"{sum(1 for state in rows if state['fit'])} of {len(rows)} |")
+                             f"{_format(_worst(state.get('fit_residual_ratio') for state in rows), '.3f')} | "
+                             f"{sum(1 for state in rows if kept(state))} of {len(rows)} |")
         searches += result["counters"]["searches"]
         strikes += result["counters"]["strikes"]
         seconds += result["counters"]["seconds_per_strike"] * result["counters"]["strikes"]

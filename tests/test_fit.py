@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from ecglitchwatch.fit import diode_line, fit_eq17
+from ecglitchwatch.fit import Eq17, diode_line, fit_eq17, kept, residual_ratio
+from ecglitchwatch.sweep import error_ratio
 
 K_FC = 0.08
 TAU_PS = 5.7
@@ -104,3 +105,23 @@ def garbled(kind):
 def test_diode_line_refuses_garbled_sweeps(kind):
     with pytest.raises(ValueError):
         diode_line(*garbled(kind))
+
+
+def test_residual_ratio_by_hand():
+    # width = 5 ps ln(Q / 1 fC); the bound is max(5%, 2 ps) of the measured width
+    fit = Eq17(1.0, 5.0, 0.0, 3)
+    points = [(math.exp(2), 10.0), (math.exp(4), 21.0), (math.exp(6), 27.0)]
+    # 0, then 1 ps over 2 ps, then 3 ps over 2 ps
+    assert residual_ratio(fit, points, error_ratio) == pytest.approx(1.5)
+    assert residual_ratio(fit, points[::-1], error_ratio) == pytest.approx(1.5)
+    assert residual_ratio(fit, [(math.exp(6), 27.0), (math.exp(4), 19.0)], error_ratio) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        residual_ratio(fit, [], error_ratio)
+
+
+@pytest.mark.parametrize("held, residual, expected", [
+    (1.0, 1.0, True), (1.0001, 0.5, False), (0.5, 1.0001, False), (0.5, None, False), (None, 0.5, False)])
+def test_fit_kept_only_within_the_bound_at_held_out_and_own_points(held, residual, expected):
+    state = {"fit": {"k_fc": 1.0, "tau_ps": 5.0}, "fit_error_ratio": held, "fit_residual_ratio": residual}
+    assert kept(state) is expected
+    assert kept({**state, "fit": None}) is False

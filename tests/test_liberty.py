@@ -101,9 +101,10 @@ def test_units_by_hand(result):
     assert "area : 11.2608;" in text
 
 
+@pytest.mark.parametrize("figure", ["fit_error_ratio", "fit_residual_ratio"])
 @pytest.mark.parametrize("ratio, kept", [(1.0, True), (1.0001, False)])
-def test_fit_kept_up_to_ratio_one(tmp_path, result, ratio, kept):
-    result["states"][1]["fit_error_ratio"] = ratio
+def test_fit_kept_up_to_ratio_one(tmp_path, result, figure, ratio, kept):
+    result["states"][1][figure] = ratio
     states = liberty.read_glitch(written(tmp_path, "inv_8.lib", result))[result["cell"]]
     assert (states[1]["k_fc"] is not None, states[1]["tau_ps"] is not None) == (kept, kept)
     assert states[0]["k_fc"] is not None

@@ -36,6 +36,13 @@ def test_misses_must_be_listed(tmp_path):
     assert pending.check(rows, misses) == []
 
 
+def test_a_fit_missing_at_its_own_points_must_be_listed(tmp_path):
+    rows = write(tmp_path, "pending", "plan:timing   no tables yet\n")
+    misses = write(tmp_path, "misses.txt", "fit sky130_fd_sc_hd__mux2_2 ss X !A0&A1&!S: fit_error_ratio 0.984 fit_residual_ratio 1.436\n")
+    problems = pending.check(rows, misses)
+    assert len(problems) == 1 and "glitch:fit:sky130_fd_sc_hd__mux2_2/ss/X/!A0&A1&!S" in problems[0]
+
+
 def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(UsageError, match=":1:"):
         pending.check(write(tmp_path, "pending", "plan:timing\n"))
