@@ -163,3 +163,26 @@ shown by running Yosys on a copy. Row 14 is the reviewer's arithmetic, with no s
      - low
      - Every path in the script is quoted.
      - ``test_path_with_a_space``.
+
+Row 18 comes from the first sign-off run with all six cells, whose playback failed at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - A fit that met the bound at every held-out point missed at a fresh charge. mux2_2 in state
+       !A0&A1&!S at ss had a worst held-out ratio of 0.984, and the playback found 1.005 at a
+       charge a third of the way into the first interval above the inflexion. The fit's own
+       points showed it beforehand, with residuals of 1.031 at the inflexion and 1.436 at 512 fC,
+       but only held-out points were judged.
+     - high
+     - A fit is written only when it also meets the bound at its own points. The reported fit
+       ratio still counts held-out points alone.
+     - ``tests/test_fit.py`` (residual by hand, the rule on both sides of 1), ``tests/test_liberty.py``,
+       and the ``glitch_fit`` playback row at every corner.

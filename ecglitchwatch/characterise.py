@@ -183,15 +183,6 @@ def state_job(kit_name, cell_name, corner_name, output, index, project, folder):
     return row
 
 
-def run_job(kit_name, cell_name, corner_name, project, run_root):
-    """Every output-state of one cell at one corner in this process, assembled as one result."""
-    folder = Path(run_root) / f"{cell_name}-{corner_name}"
-    head = pins_job(kit_name, cell_name, corner_name, project, folder / PINS)
-    rows = [state_job(kit_name, cell_name, corner_name, output, index, project, folder / f"{output}-{index}")
-            for index in range(len(head["truth"][head["outputs"][0]])) for output in head["outputs"]]
-    return assemble(head, rows)
-
-
 def assemble(head, rows):
     """One (cell, corner) result from its pins job and its output-state rows, states in truth-table order."""
     by_key = {}

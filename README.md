@@ -6,7 +6,7 @@ It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C
 
 ## Running it
 
-On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. It takes about 20 minutes on eight cores, and each finished job prints a progress line:
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run that made the committed files took 16.6 minutes on eight cores (see `doc/method.md`), and each finished job prints a progress line:
 
     make
 

@@ -37,7 +37,7 @@ The midpoints of the table intervals in ln Q, and the quarter and three-quarter 
 
 The inflexion is where the glitch passes its far rail by u and the drain diode conducts (Section 3.2 of the paper). We take u and r' from a DC sweep of the output, forced through a 1 milliohm branch, from the far rail to one Vdd past it in 10 mV steps, in the held state. The restoring branch's own slope over the first 0.15 V is removed, and the straight line of the paper's Fig. 5 is fitted to the points whose remaining current is at least 10% of its value at the end of the sweep. u is the line's intercept and r' its inverse slope. Past the far rail the off transistor also conducts in reverse, so r' is that of the whole clamp, not of the junction alone. The inflexion charge is the least table charge whose extreme voltage passes the rail by more than u.
 
-Eq. 17, ln Q = ln k + tw/tau_fit, is fitted by least squares to the table points at and above the inflexion. A state with fewer than five such points, or points spanning less than an octave, gets no fit and the reason is written down. The fit error is the mean of abs(Q_fit - Q)/Q over those points, as in the paper's Table 1, and the fit's width error is the same ratio as the table's, over the held-out points above the inflexion. A state whose fit misses is kept in the baseline, its fit is left out of the Liberty, and it stands on `signoff/pending`. A cell whose table misses at a corner is left out of that corner's Liberty and listed the same way.
+Eq. 17, ln Q = ln k + tw/tau_fit, is fitted by least squares to the table points at and above the inflexion. A state with fewer than five such points, or points spanning less than an octave, gets no fit and the reason is written down. The fit error is the mean of abs(Q_fit - Q)/Q over those points, as in the paper's Table 1, and the fit's width error is the same ratio as the table's, over the held-out points above the inflexion. A fit is written to the Liberty only when it also meets the bound at its own points, the table points above the inflexion. Those residuals are not counted in the reported fit ratio, because the fit has seen them, but a residual past the bound is a charge inside the fit's range where the written model is known to be wrong. Where a curve is not one exponential, the fit misses first at the ends of its range. On mux2_2 at ss (state !A0&A1&!S) the held-out points gave 0.984, while the residual at 512 fC was 1.436 and the playback found 1.005 at a fresh charge near the inflexion. A state whose fit misses either way is kept in the baseline, its fit is left out of the Liberty, and it stands on `signoff/pending`. A cell whose table misses at a corner is left out of that corner's Liberty and listed the same way.
 
 ## Pin capacitance
 
@@ -45,58 +45,58 @@ Each input is ramped over a full swing in 100 ps, with the other inputs in the f
 
 ## Results
 
-The committed baselines and Liberty come from one run of `make ARGS="--update-baselines"` on a clean clone of commit 7ce07f3, which characterised the six cells at the three corners in 156 jobs on eight cores. Every figure below is that run's own, from its JSON results. Qcrit is the least over the output's states held at that level, and tau_fit gives the range over those states. The ratios are the worst held-out width errors, against the bound of max(5%, 2 ps), and a fit ratio above 1 is a miss.
+The committed baselines and Liberty come from one run of `make ARGS="--update-baselines"` on a clean clone of commit 5ed801c, which characterised the six cells at the three corners in 156 jobs on eight cores. Every figure below is that run's own, from its JSON results. Qcrit is the least over the output's states held at that level, and tau_fit gives the range over those states. The ratios are the worst width errors against the bound of max(5%, 2 ps): the table's and the fit's at the held-out points, and the fit's residual at its own points. A ratio above 1 is a miss.
 
-| Cell | Corner | Output | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio |
-|---|---|---|---|---|---|---|---|---|
-| inv_8 | tt | Y | high | 24.677 | !A | 5.72 | 0.259 | 0.057 |
-| inv_8 | tt | Y | low | 35.213 | A | 5.68 | 0.179 | 0.044 |
-| inv_8 | ss | Y | high | 20.321 | !A | 5.72 | 0.342 | 0.056 |
-| inv_8 | ss | Y | low | 25.890 | A | 5.71 | 0.316 | 0.074 |
-| inv_8 | ff | Y | high | 27.147 | !A | 5.76 | 0.204 | 0.061 |
-| inv_8 | ff | Y | low | 45.568 | A | 5.69 | 0.091 | 0.036 |
-| nand3_4 | tt | Y | high | 19.261 | !A&B&C | 5.67 to 8.82 | 0.552 | 0.339 |
-| nand3_4 | tt | Y | low | 21.198 | A&B&C | 5.76 | 0.451 | 0.045 |
-| nand3_4 | ss | Y | high | 16.349 | !A&B&C | 5.70 to 16.03 | 0.751 | 0.696 |
-| nand3_4 | ss | Y | low | 17.067 | A&B&C | 5.89 | 0.632 | 0.040 |
-| nand3_4 | ff | Y | high | 20.919 | !A&B&C | 5.70 to 6.70 | 0.459 | 0.116 |
-| nand3_4 | ff | Y | low | 25.405 | A&B&C | 5.72 | 0.620 | 0.047 |
-| a21oi_1 | tt | Y | high | 7.831 | !A1&A2&!B1 | 5.70 to 5.87 | 0.965 | 0.080 |
-| a21oi_1 | tt | Y | low | 9.051 | A1&A2&!B1 | 5.61 to 8.75 | 0.573 | 0.386 |
-| a21oi_1 | ss | Y | high | 6.776 | !A1&A2&!B1 | 5.80 to 6.76 | 0.781 | 0.105 |
-| a21oi_1 | ss | Y | low | 7.430 | A1&A2&!B1 | 5.58 to 10.92 | 0.651 | 0.516 |
-| a21oi_1 | ff | Y | high | 8.545 | !A1&A2&!B1 | 5.73 to 5.80 | 0.726 | 0.067 |
-| a21oi_1 | ff | Y | low | 10.684 | A1&A2&!B1 | 5.61 to 7.93 | 0.648 | 0.313 |
-| mux2_2 | tt | X | high | 10.024 | A0&A1&S | 7.17 to 7.48 | 0.531 | 0.083 |
-| mux2_2 | tt | X | low | 13.338 | !A0&!A1&S | 6.83 to 7.73 | 0.253 | 0.617 |
-| mux2_2 | ss | X | high | 8.419 | A0&A1&!S | 7.93 to 8.64 | 0.416 | 0.091 |
-| mux2_2 | ss | X | low | 10.206 | !A0&!A1&S | 7.79 to 9.42 | 0.488 | 0.984 |
-| mux2_2 | ff | X | high | 10.957 | A0&A1&S | 6.43 to 6.50 | 0.230 | 0.123 |
-| mux2_2 | ff | X | low | 16.664 | !A0&!A1&S | 6.51 to 7.14 | 0.152 | 0.480 |
-| xor2_1 | tt | X | high | 8.295 | A&!B | 5.58 to 5.65 | 0.752 | 0.032 |
-| xor2_1 | tt | X | low | 9.533 | A&B | 8.39 to 10.79 | 0.499 | 0.835 |
-| xor2_1 | ss | X | high | 7.240 | A&!B | 5.73 to 5.74 | 0.766 | 0.026 |
-| xor2_1 | ss | X | low | 7.915 | A&B | 10.58 to 14.66 | 0.901 | 1.397 |
-| xor2_1 | ff | X | high | 8.973 | A&!B | 5.68 to 5.68 | 0.888 | 0.032 |
-| xor2_1 | ff | X | low | 11.138 | A&B | 8.18 to 9.56 | 0.542 | 0.793 |
-| fa_1 | tt | COUT | high | 7.834 | !A&B&CIN | 6.06 to 6.93 | 0.620 | 0.082 |
-| fa_1 | tt | COUT | low | 9.667 | A&!B&!CIN | 6.67 to 7.57 | 0.294 | 0.394 |
-| fa_1 | tt | SUM | high | 7.905 | !A&!B&CIN | 6.99 to 7.82 | 0.680 | 0.077 |
-| fa_1 | tt | SUM | low | 9.791 | A&B&!CIN | 11.61 to 16.38 | 0.403 | 3.525 |
-| fa_1 | ss | COUT | high | 6.705 | !A&B&CIN | 6.87 to 8.15 | 0.902 | 0.059 |
-| fa_1 | ss | COUT | low | 7.718 | A&!B&!CIN | 7.47 to 8.75 | 0.338 | 0.644 |
-| fa_1 | ss | SUM | high | 6.769 | !A&!B&CIN | 8.60 to 10.89 | 0.818 | 0.414 |
-| fa_1 | ss | SUM | low | 7.809 | A&B&!CIN | 17.43 to 27.10 | 0.335 | 6.050 |
-| fa_1 | ff | COUT | high | 8.526 | !A&B&CIN | 5.68 to 6.06 | 0.436 | 0.067 |
-| fa_1 | ff | COUT | low | 11.646 | A&!B&!CIN | 6.42 to 7.09 | 0.157 | 0.326 |
-| fa_1 | ff | SUM | high | 8.599 | !A&!B&CIN | 5.94 to 6.34 | 0.443 | 0.070 |
-| fa_1 | ff | SUM | low | 11.800 | A&B&!CIN | 9.94 to 13.30 | 0.265 | 2.868 |
+| Cell | Corner | Output | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio | Fit residual | Fits kept |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_8 | tt | Y | high | 24.677 | !A | 5.72 | 0.259 | 0.057 | 0.090 | 1 of 1 |
+| inv_8 | tt | Y | low | 35.213 | A | 5.68 | 0.179 | 0.044 | 0.073 | 1 of 1 |
+| inv_8 | ss | Y | high | 20.321 | !A | 5.72 | 0.342 | 0.056 | 0.085 | 1 of 1 |
+| inv_8 | ss | Y | low | 25.890 | A | 5.71 | 0.316 | 0.074 | 0.116 | 1 of 1 |
+| inv_8 | ff | Y | high | 27.147 | !A | 5.76 | 0.204 | 0.061 | 0.097 | 1 of 1 |
+| inv_8 | ff | Y | low | 45.568 | A | 5.69 | 0.091 | 0.036 | 0.062 | 1 of 1 |
+| nand3_4 | tt | Y | high | 19.261 | !A&B&C | 5.67 to 8.82 | 0.552 | 0.339 | 0.641 | 7 of 7 |
+| nand3_4 | tt | Y | low | 21.198 | A&B&C | 5.76 | 0.451 | 0.045 | 0.070 | 1 of 1 |
+| nand3_4 | ss | Y | high | 16.349 | !A&B&C | 5.70 to 16.03 | 0.751 | 0.696 | 0.955 | 7 of 7 |
+| nand3_4 | ss | Y | low | 17.067 | A&B&C | 5.89 | 0.632 | 0.040 | 0.060 | 1 of 1 |
+| nand3_4 | ff | Y | high | 20.919 | !A&B&C | 5.70 to 6.70 | 0.459 | 0.116 | 0.206 | 7 of 7 |
+| nand3_4 | ff | Y | low | 25.405 | A&B&C | 5.72 | 0.620 | 0.047 | 0.076 | 1 of 1 |
+| a21oi_1 | tt | Y | high | 7.831 | !A1&A2&!B1 | 5.70 to 5.87 | 0.965 | 0.080 | 0.125 | 3 of 3 |
+| a21oi_1 | tt | Y | low | 9.051 | A1&A2&!B1 | 5.61 to 8.75 | 0.573 | 0.386 | 0.859 | 5 of 5 |
+| a21oi_1 | ss | Y | high | 6.776 | !A1&A2&!B1 | 5.80 to 6.76 | 0.781 | 0.105 | 0.121 | 3 of 3 |
+| a21oi_1 | ss | Y | low | 7.430 | A1&A2&!B1 | 5.58 to 10.92 | 0.651 | 0.516 | 1.105 | 4 of 5 |
+| a21oi_1 | ff | Y | high | 8.545 | !A1&A2&!B1 | 5.73 to 5.80 | 0.726 | 0.067 | 0.108 | 3 of 3 |
+| a21oi_1 | ff | Y | low | 10.684 | A1&A2&!B1 | 5.61 to 7.93 | 0.648 | 0.313 | 0.532 | 5 of 5 |
+| mux2_2 | tt | X | high | 10.024 | A0&A1&S | 7.17 to 7.48 | 0.531 | 0.083 | 0.131 | 4 of 4 |
+| mux2_2 | tt | X | low | 13.338 | !A0&!A1&S | 6.83 to 7.73 | 0.253 | 0.617 | 1.007 | 3 of 4 |
+| mux2_2 | ss | X | high | 8.419 | A0&A1&!S | 7.93 to 8.64 | 0.416 | 0.091 | 0.180 | 4 of 4 |
+| mux2_2 | ss | X | low | 10.206 | !A0&!A1&S | 7.79 to 9.42 | 0.488 | 0.984 | 1.436 | 2 of 4 |
+| mux2_2 | ff | X | high | 10.957 | A0&A1&S | 6.43 to 6.50 | 0.230 | 0.123 | 0.181 | 4 of 4 |
+| mux2_2 | ff | X | low | 16.664 | !A0&!A1&S | 6.51 to 7.14 | 0.152 | 0.480 | 0.824 | 4 of 4 |
+| xor2_1 | tt | X | high | 8.295 | A&!B | 5.58 to 5.65 | 0.752 | 0.032 | 0.044 | 2 of 2 |
+| xor2_1 | tt | X | low | 9.533 | A&B | 8.39 to 10.79 | 0.499 | 0.835 | 1.218 | 1 of 2 |
+| xor2_1 | ss | X | high | 7.240 | A&!B | 5.73 to 5.74 | 0.766 | 0.026 | 0.036 | 2 of 2 |
+| xor2_1 | ss | X | low | 7.915 | A&B | 10.58 to 14.66 | 0.901 | 1.397 | 1.547 | 1 of 2 |
+| xor2_1 | ff | X | high | 8.973 | A&!B | 5.68 to 5.68 | 0.888 | 0.032 | 0.044 | 2 of 2 |
+| xor2_1 | ff | X | low | 11.138 | A&B | 8.18 to 9.56 | 0.542 | 0.793 | 1.164 | 1 of 2 |
+| fa_1 | tt | COUT | high | 7.834 | !A&B&CIN | 6.06 to 6.93 | 0.620 | 0.082 | 0.124 | 4 of 4 |
+| fa_1 | tt | COUT | low | 9.667 | A&!B&!CIN | 6.67 to 7.57 | 0.294 | 0.394 | 0.763 | 4 of 4 |
+| fa_1 | tt | SUM | high | 7.905 | !A&!B&CIN | 6.99 to 7.82 | 0.680 | 0.077 | 0.147 | 4 of 4 |
+| fa_1 | tt | SUM | low | 9.791 | A&B&!CIN | 11.61 to 16.38 | 0.403 | 3.525 | 3.840 | 0 of 4 |
+| fa_1 | ss | COUT | high | 6.705 | !A&B&CIN | 6.87 to 8.15 | 0.902 | 0.059 | 0.092 | 4 of 4 |
+| fa_1 | ss | COUT | low | 7.718 | A&!B&!CIN | 7.47 to 8.75 | 0.338 | 0.644 | 1.126 | 2 of 4 |
+| fa_1 | ss | SUM | high | 6.769 | !A&!B&CIN | 8.60 to 10.89 | 0.818 | 0.414 | 0.696 | 4 of 4 |
+| fa_1 | ss | SUM | low | 7.809 | A&B&!CIN | 17.43 to 27.10 | 0.335 | 6.050 | 6.570 | 0 of 4 |
+| fa_1 | ff | COUT | high | 8.526 | !A&B&CIN | 5.68 to 6.06 | 0.436 | 0.067 | 0.095 | 4 of 4 |
+| fa_1 | ff | COUT | low | 11.646 | A&!B&!CIN | 6.42 to 7.09 | 0.157 | 0.326 | 0.686 | 4 of 4 |
+| fa_1 | ff | SUM | high | 8.599 | !A&!B&CIN | 5.94 to 6.34 | 0.443 | 0.070 | 0.099 | 4 of 4 |
+| fa_1 | ff | SUM | low | 11.800 | A&B&!CIN | 9.94 to 13.30 | 0.265 | 2.868 | 3.149 | 0 of 4 |
 
-All 138 output-states have a table that meets the bound, so every cell is in every corner's Liberty. All 138 have an Eq. 17 fit, and 125 of those meet the bound, with tau_fit from 5.58 to 16.03 ps (median 6.42 ps, 28% above the paper's 5 ps). The 13 fits that miss are left out of the Liberty and stand on `signoff/pending` by name with their ratio. Twelve of them are fa_1's SUM held low, in all four of its states held low, at every corner. Their curves follow one exponential up to 150 to 260 fC, and above that the width's slope in ln Q grows 5 to 20 times. The thirteenth is xor2_1 in state !A&!B at ss (ratio 1.397, tau_fit 14.66 ps). The same shape, milder, is seen in nand3_4's state A&B&!C (tau_fit 8.82 ps at tt and 16.03 ps at ss), which still meets the bound. u comes out at 0.77 to 1.02 V, and the inflexion charge lies between 22.6 and 108 fC.
+All 138 output-states have a table that meets the bound, so every cell is in every corner's Liberty. All 138 have an Eq. 17 fit, and 117 of those meet the bound at both their held-out and their own points, with tau_fit from 5.58 to 16.03 ps (median 6.19 ps, 24% above the paper's 5 ps). The 21 fits that miss are left out of the Liberty and stand on `signoff/pending` by name with both ratios. Thirteen of them miss at the held-out points as well as at their own. Twelve are fa_1's SUM held low, in all four of its states held low, at every corner (ratios 1.33 to 6.05), whose curves follow one exponential up to 150 to 260 fC, after which the width's slope in ln Q grows 5 to 20 times. The thirteenth is xor2_1 in state !A&!B at ss (1.397). The other eight miss only at their own points. Seven of them miss at 512 fC, where the width turns up the same way: xor2_1 in state !A&!B at tt and ff, mux2_2 in state !A0&A1&!S at tt and ss and in A0&!A1&S at ss, and fa_1's COUT at ss in states !A&!B&CIN and !A&B&!CIN. The eighth, a21oi_1 in state A1&A2&!B1 at ss, misses at its inflexion (22.6 fC). nand3_4's state A&B&!C (tau_fit 8.82 ps at tt and 16.03 ps at ss) has the same shape and still meets the bound. u comes out at 0.77 to 1.02 V, and the inflexion charge lies between 22.6 and 108 fC.
 
 No strike on fa_1 took its other output past Vdd/2, in any state, at any corner, up to 512 fC (the `other_flipped` column of its baseline is `none` in every row). In the extracted netlist each output is driven by its own inverter and drives no gate inside the cell, so a strike on one output has no path to the other.
 
-The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 1.02 s each on average with eight jobs on eight cores (0.36 to 0.38 s on a21oi_1, 1.51 to 1.65 s on fa_1), and a job's models loaded in about 0.45 s. The 156 jobs took 8,490 s together, and the characterisation took 17.8 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs.
+The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 0.96 s each on average with eight jobs on eight cores (0.35 to 0.39 s on a21oi_1, 1.43 to 1.49 s on fa_1), and a job's models loaded in about 0.42 s. The 156 jobs took 7,940 s together, and the characterisation took 16.6 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs.
 
 ## Playback
 
