@@ -26,7 +26,7 @@ This runs the tests:
 | Python 3.11 with numpy and liberty-parser | the package, installed into `build/venv` by `make` |
 | the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF |
 
-`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`, which is the case until every part of the plan is built.
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`. That list also holds every part of the plan that is not built yet and every Eq. 17 fit left out of the Liberty, and no release is cut while it holds a row.
 
 ## Where things are
 

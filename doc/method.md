@@ -100,13 +100,15 @@ The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst
 
 ## Playback
 
-`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where there is a fit). These are neither table points nor held-out points. The `signoff run` of the same CI run, on the libraries it had just merged, printed:
+`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`, for all six cells. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where the Liberty has a fit). These are neither table points nor held-out points. In CI the sample (inv_8, nand3_4 and xor2_1) is characterised afresh and merged with the committed fragments of the other three cells. The `signoff run` of `.ci/run` on a clean clone of commit eacc27e with an empty HOME played back 46 output-states at each corner and printed:
 
 | Corner | table_error_ratio | fit_error_ratio | qcrit_error_pct |
 |---|---|---|---|
-| tt | 0.292 | 0.328 | 0 |
-| ss | 0.399 | 0.657 | 0 |
-| ff | 0.138 | 0.143 | 0 |
+| tt | 0.626 | 0.493 | 0 |
+| ss | 0.847 | 0.657 | 0 |
+| ff | 0.693 | 0.399 | 0 |
+
+That run ended in SIGNOFF PASS, and the whole of `.ci/run` took 526 s on eight cores. The run before it, on commit 326fd85, still wrote the fits that miss only at their own points, and its playback found mux2_2's fit in state !A0&A1&!S at ss 0.5% past the bound (fit_error_ratio 1.00472), which is how that rule came in.
 
 ## Mapping
 
