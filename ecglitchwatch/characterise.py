@@ -277,10 +277,11 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
             try:
                 result = future.result()
             except Exception as error:  # a crash fails its job like a failed run
-                if not isinstance(error, BenchError):
-                    error = RunError(f"{type(error).__name__}: {error}")
-                failures.setdefault(key, []).append(RunError(f"{describe(job)}: {error}") if job[0] != PINS else error)
-                progress(f"[{done}/{len(jobs)}] {describe(job)}: FAILED: {error}")
+                failure = RunError(f"{describe(job)}: {type(error).__name__ + ': ' if not isinstance(error, BenchError) else ''}{error}")
+                # a usage error keeps its exit code through the job name in front
+                failure.exit_code = getattr(error, "exit_code", RunError.exit_code)
+                failures.setdefault(key, []).append(failure)
+                progress(f"[{done}/{len(jobs)}] FAILED: {failure}")
                 continue
             counters = result["counters"]
             if job[0] == PINS:

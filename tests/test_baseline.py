@@ -128,3 +128,37 @@ def test_rendered_layout(rendered):
     assert lines[first_row(lines, "states") - 1].split() == list(baseline.STATE_COLUMNS)
     assert lines[first_row(lines, "curves") - 1].split() == list(baseline.CURVE_COLUMNS)
     assert all(re.fullmatch(r"tt Y !?A \S+ \S+ [01] -", line) for line in lines[first_row(lines, "curves"):])
+
+
+def two_output_result(result):
+    """The inv_8 case as if the cell had a second output Z: one table point and one held-out point flipped it."""
+    result = json.loads(json.dumps(result))
+    result["outputs"] = ["Y", "Z"]
+    state = result["states"][0]
+    state["table"][2][3] = ["Z"]
+    state["held_out"][0][7] = ["Z"]
+    return result, state
+
+
+def test_other_flipped_round_trip(result, tmp_path):
+    changed, state = two_output_result(result)
+    path = tmp_path / "two.txt"
+    files.write(path, baseline.render(CELL, [changed]))
+    points = baseline.parse(path)["curves"][("tt", "Y", state["when"])]
+    flipped = {round(charge, 4) for charge, _, _, other in points if other == ("Z",)}
+    assert flipped == {round(state["table"][2][0], 4), round(state["held_out"][0][0], 4)}
+    assert all(other in (("Z",), ()) for _, _, _, other in points)
+
+
+@pytest.mark.parametrize("word", ["z", "Y", "Z,", "yes", ""])
+def test_garbled_other_flipped(result, tmp_path, word):
+    changed, _ = two_output_result(result)
+    path = tmp_path / "two.txt"
+    files.write(path, baseline.render(CELL, [changed]))
+    lines = read_lines(path)
+    index = first_row(lines, "curves")
+    words = lines[index].split()
+    words[6] = word
+    lines[index] = " ".join(words)
+    rewrite(path, lines)
+    expect_line_error(path, index)

@@ -170,3 +170,15 @@ def test_load_nand3_4():
     width, height = lef_size(kits.HD.path(kits.HD.lef), name)
     assert (width, height) == (6.44, 2.72)
     assert cell.area == pytest.approx(width * height, abs=1e-6)
+
+
+def test_device_count(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt nokit_inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nfet w=1 l=0.15\n"
+                       "X1 Y A VPWR VPB pfet w=1 l=0.15\nC0 Y VGND 1f\n.ends\n.subckt other A Y\nX9 Y A 0 0 nfet\n.ends\n")
+    assert cells.device_count(netlist, "nokit_inv") == 2
+    with pytest.raises(UsageError, match="no subcircuit"):
+        cells.device_count(netlist, "nokit_nand")
+    netlist.write_text(".subckt nokit_inv A Y\nX0 Y A 0 0 nfet\n")
+    with pytest.raises(UsageError, match="no subcircuit"):
+        cells.device_count(netlist, "nokit_inv")

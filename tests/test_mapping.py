@@ -13,7 +13,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, TESTS
+from conftest import CASES, FAULTS, TESTS
 from ecglitchwatch import kits, liberty
 
 PROJECT = TESTS.parent
@@ -72,6 +72,15 @@ def gate_mapping(present, gate_map=CASES / "hd_gates_map.v"):
     return "\n".join(lines)
 
 
+def patched_map(folder, patch_name):
+    """A copy of tests/cases/hd_gates_map.v with one deliberate test bug of tests/faults applied."""
+    copy = folder / "tests" / "cases"
+    copy.mkdir(parents=True)
+    shutil.copy(CASES / "hd_gates_map.v", copy)
+    subprocess.run(["patch", "-p1", "--batch", "-d", str(folder), "-i", str(FAULTS / patch_name)], check=True, capture_output=True, text=True)
+    return copy / "hd_gates_map.v"
+
+
 def stat_cells(path):
     """Cell types and counts from the last module of a Yosys stat listing."""
     counts = {}
@@ -126,14 +135,16 @@ def test_a_library_with_two_cells_still_maps(tmp_path):
 
 def test_wrong_binding_fails_the_proof(tmp_path):
     present = cells_in(library("tt"))
-    done, _, _ = run_yosys(tmp_path, "select_parity", library("tt"), gate_mapping(present, CASES / "hd_gates_map_swapped.v"))
+    bound = patched_map(tmp_path / "copy", "map_mux_inputs_swapped.patch")
+    done, _, _ = run_yosys(tmp_path, "select_parity", library("tt"), gate_mapping(present, bound))
     assert done.returncode != 0
     assert "proof did fail" in (tmp_path / "yosys.log").read_text()
 
 
 def test_unmapped_gate_fails(tmp_path):
     present = cells_in(library("tt"))
-    done, _, _ = run_yosys(tmp_path, "compare4", library("tt"), gate_mapping(present, CASES / "hd_gates_map_no_aoi3.v"))
+    bound = patched_map(tmp_path / "copy", "map_no_aoi3.patch")
+    done, _, _ = run_yosys(tmp_path, "compare4", library("tt"), gate_mapping(present, bound))
     assert done.returncode != 0
     assert "selection is not empty" in (tmp_path / "yosys.log").read_text().lower()
 

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import TESTS
 from ecglitchwatch import characterise, kits
-from ecglitchwatch.errors import RunError
+from ecglitchwatch.errors import RunError, UsageError
 
 NAND = "sky130_fd_sc_hd__nand3_4"
 INVERTER = "sky130_fd_sc_hd__inv_8"
@@ -66,6 +66,8 @@ def fake_job(arguments):
     output, index = rest[0], rest[1]
     if cell_name == "broken" and index == 1:
         raise RuntimeError("ngspice exited")
+    if cell_name == "unknown" and index == 0:
+        raise UsageError("missing netlist build/extracted/nokit.spice")
     when = ["!A", "A"][index]
     return row(output, when, ["high", "low"][index], 20.0 + index)
 
@@ -88,3 +90,18 @@ def test_failed_job_fails_its_cell_and_corner_only(monkeypatch):
     assert len(lines) == 6 and all(line.startswith("[") and "/6] " in line for line in lines)
     assert sum("FAILED" in line for line in lines) == 1
     assert any(line.endswith("40 runs, 25 s") and "good tt Y" in line for line in lines)
+
+
+def test_failed_job_keeps_its_exit_code(monkeypatch):
+    plan = [(characterise.PINS, "kit", "unknown", "tt", ".", "pins"), ("state", "kit", "unknown", "tt", "Y", 0, ".", "u0"),
+            (characterise.PINS, "kit", "broken", "tt", ".", "pins"), ("state", "kit", "broken", "tt", "Y", 1, ".", "b1")]
+    monkeypatch.setattr(characterise, "_job", fake_job)
+    monkeypatch.setattr(characterise, "plan_jobs", lambda *arguments: plan)
+    monkeypatch.setattr(kits.Kit, "check_cell", lambda self, name: None)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        results, failures = characterise.run_all(kits.HD.name, ["unknown", "broken"], ["tt"], ".", "runs",
+                                                 progress=lambda line: None, executor=pool)
+    assert results == []
+    codes = {cell: error.exit_code for cell, _, error in failures}
+    assert codes == {"unknown": 2, "broken": 3}
+    assert "unknown tt Y #0: missing netlist" in str(failures[0][2])
