@@ -7,16 +7,14 @@ from pathlib import Path
 from . import fit as fitting
 from .errors import UsageError
 
-NOT_BUILT = "not_built"
 ABSENT = "-"
 
 STATE_COLUMNS = ("corner", "output", "state", "level", "qcrit_fC", "q_inflexion_fC", "k_fC", "tau_fit_ps", "fit_error_pct",
                  "r_kohm", "c_fF", "r_diode_kohm", "u_V", "t_max_ps", "q_min_fC", "fit")
 CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out", "other_flipped")
 NONE_FLIPPED = "none"
-
-# node-model columns wait for the extraction of r and c
 NODE_COLUMNS = ("r_kohm", "c_fF", "t_max_ps", "q_min_fC")
+REQUIRED_COLUMNS = ("qcrit_fC", "r_diode_kohm", "u_V") + NODE_COLUMNS
 
 
 def _number(value, decimals):
@@ -47,7 +45,7 @@ def render(cell, results):
         f"# load_fF: {run['load_ff']:g}  tau_alpha_ps: {run['tau_alpha_ps']:g}  tau_beta_ps: {run['tau_beta_ps']:g}  step_ps: {run['step_ps']:g}",
         f"# options: {run['options']}",
         f"# corners: {' '.join(result['corner'] for result in results)}",
-        f"# {' '.join(NODE_COLUMNS)}: {NOT_BUILT} until the node model is extracted",
+        "# r_kohm and c_fF are the node model in the held state (r at Vdd/2, c from the admittance at 1 GHz), t_max_ps and q_min_fC are Eqs. 8 and 9",
         "",
         "[states]",
         " ".join(STATE_COLUMNS),
@@ -55,10 +53,12 @@ def render(cell, results):
     for result in results:
         for state in result["states"]:
             fit = state["fit"] or {}
+            node = state["node"]
             row = [result["corner"], state["output"], state["when"], state["level"], _number(state["qcrit_fc"], 4),
                    _number(state["q_inflexion_fc"], 4), _scientific(fit.get("k_fc")), _number(fit.get("tau_ps"), 4),
-                   _number(fit.get("fit_error_pct"), 3), NOT_BUILT, NOT_BUILT, _number(state["r_diode_ohm"] / 1000, 6),
-                   _number(state["u_v"], 4), NOT_BUILT, NOT_BUILT, fit_status(state)]
+                   _number(fit.get("fit_error_pct"), 3), _number(node["r_ohm"] / 1000, 6), _number(node["c_f"] * 1e15, 4),
+                   _number(state["r_diode_ohm"] / 1000, 6), _number(state["u_v"], 4), _number(node["t_max_ps"], 4),
+                   _number(node["q_min_fc"], 4), fit_status(state)]
             lines.append(" ".join(row))
     lines += ["", "[curves]", " ".join(CURVE_COLUMNS)]
     for result in results:
@@ -73,7 +73,7 @@ def render(cell, results):
 
 
 def _value(text, path, number, column):
-    if text in (ABSENT, NOT_BUILT):
+    if text == ABSENT:
         return None
     try:
         value = float(text)
@@ -130,8 +130,9 @@ def parse(path):
             row = {"level": words[3], "fit": words[-1]}
             for column, word in zip(STATE_COLUMNS[4:-1], words[4:-1]):
                 row[column] = _value(word, path, number, column)
-            if row["qcrit_fC"] is None:
-                raise UsageError(f"{path}:{number}: qcrit_fC is missing")
+            for column in REQUIRED_COLUMNS:
+                if row[column] is None:
+                    raise UsageError(f"{path}:{number}: {column} is missing")
             states[key] = row
         else:
             charge = _value(words[3], path, number, "charge_fC")

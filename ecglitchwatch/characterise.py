@@ -2,9 +2,9 @@
 
 A (cell, corner) is split into one job for its truth table and pin capacitance and one job per
 output-state, which finds the critical charge, the charge table with its held-out points, the
-diode line, the inflexion and the Eq. 17 fit. Each job opens its own ngspice session, so eight
-workers stay busy however the cells differ in size. Results are plain dicts, so that baselines
-and Liberty are written from the JSON files alone.
+diode line, the node model, the inflexion and the Eq. 17 fit. Each job opens its own ngspice
+session, so eight workers stay busy however the cells differ in size. Results are plain dicts,
+so that baselines and Liberty are written from the JSON files alone.
 """
 
 import json
@@ -17,10 +17,12 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits
+from . import node as node_model
 from .errors import BenchError, RunError
 from .files import write
 from .fit import diode_line, fit_eq17, residual_ratio
 from .search import find_qcrit, least
+from .solver import Node
 from .strike import Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
 
@@ -62,6 +64,15 @@ def characterise_state(bench, state, output, level):
     except ValueError as error:
         raise RunError(f"{bench.cell.name} {output} {cells.when(state)}: diode line: {error}") from None
 
+    name = f"{bench.cell.name} {bench.corner.name} {output} {cells.when(state)}"
+    try:
+        extracted = node_model.extract(bench, state, output, level)
+        circuit = Node(extracted["r_ohm"], extracted["c_f"], bench.vdd, level, r_diode, u)
+        node = node_model.assess(circuit, search.qcrit_fc, {charge: glitch.width_ps for charge, glitch in held.items()},
+                                 bench.folder / "node", title=name)
+    except ValueError as error:
+        raise RunError(f"{name}: node model: {error}") from None
+
     inflexion = inflexion_charge(table, u, 0.0 if level == "high" else bench.vdd, level)
     fit_points = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in table.items()
                                                  if glitch is not None and charge >= inflexion]
@@ -96,6 +107,7 @@ def characterise_state(bench, state, output, level):
         "table_error_ratio": max(row[4] for row in held_rows),
         "fit_error_ratio": max(fit_ratios) if fit_ratios else None,
         "fit_residual_ratio": residual_ratio(fit, fit_points, error_ratio) if fit else None,
+        "node": node,
     }
 
 

@@ -47,6 +47,12 @@ def write_models(results, kit, out, project, progress=print):
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
                               f"fit_error_ratio {_ratio(state.get('fit_error_ratio'))} "
                               f"fit_residual_ratio {_ratio(state.get('fit_residual_ratio'))}")
+    for result in results:
+        for state in result["states"]:
+            node = state["node"]
+            if node["solver_ratio"] > 1:
+                misses.append(f"solver {result['cell']} {result['corner']} {state['output']} {state['when']}: "
+                              f"solver_ratio {node['solver_ratio']:.3f}, {node['solver_error_ps']:.3f} ps, {node['solver_worst']}")
     characterised = {}
     for result in results:
         characterised.setdefault(result["corner"], set()).add(result["cell"])
@@ -126,6 +132,12 @@ def main(argv=None):
     summary.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     summary.add_argument("--out", default="build")
 
+    drawing = commands.add_parser("plot", help="draw the charge-versus-width curves of every output-state as PNG under --out/plots")
+    drawing.add_argument("--kit", default=KIT)
+    drawing.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
+    drawing.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    drawing.add_argument("--out", default="build")
+
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
     waiting.add_argument("list")
     waiting.add_argument("--misses", help="a run's reports/misses.txt")
@@ -146,7 +158,17 @@ def main(argv=None):
             return 1 if problems else 0
         if arguments.command == "report":
             results = _results(Path(arguments.out) / "results", kit, arguments.cells, arguments.corners)
-            print(report.summary(results), end="")
+            print(report.summary(results) + "\n" + report.node_summary(results), end="")
+            return 0
+        if arguments.command == "plot":
+            from . import plot
+
+            results = _results(Path(arguments.out) / "results", kit, arguments.cells, arguments.corners)
+            try:
+                written = plot.plot_results(results, Path(arguments.out) / "plots")
+            except ValueError as error:
+                raise UsageError(str(error)) from None
+            print(f"wrote {len(written)} plots under {Path(arguments.out) / 'plots'}")
             return 0
     except BenchError as error:
         print(f"ecglitchwatch: {error}", file=sys.stderr)
@@ -173,7 +195,9 @@ def _characterise(kit, arguments, project):
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
     (reports / "characterise.md").write_text(report.summary(results))
+    (reports / "node_model.md").write_text(report.node_model(results))
     print(report.summary(results), end="")
+    print("\n" + report.node_summary(results), end="")
     for miss in misses:
         print(f"miss: {miss}")
     if arguments.update_baselines:

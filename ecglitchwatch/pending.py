@@ -7,7 +7,7 @@ from pathlib import Path
 from .errors import UsageError
 
 # accuracy gates never wait on the list
-ACCURACY = ("*:spec:glitch_*", "*:arcs", "*:arcs:*", "*:reference", "*:reference:*", "*held_out*", "*timed_path*", "*kit_median*")
+ACCURACY = ("*:spec:glitch_*", "*:arcs", "*:arcs:*", "*:reference", "*:reference:*", "*held_out*", "*timed_path*", "*kit_median*", "node:solver*")
 
 
 def read(path):
@@ -33,12 +33,14 @@ def accuracy_rows(rows):
 
 
 def miss_key(miss):
-    """The pending key of a miss line: 'table CELL CORNER: ...' or 'fit CELL CORNER OUTPUT STATE: ...'."""
+    """The pending key of a miss line: 'table CELL CORNER: ...', or 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE."""
     words = miss.split(":")[0].split()
     if len(words) == 3 and words[0] == "table":
         return f"hd:liberty:{words[1]}/{words[2]}/present"
     if len(words) == 5 and words[0] == "fit":
         return f"glitch:fit:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    if len(words) == 5 and words[0] == "solver":
+        return f"node:solver:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     raise UsageError(f"unparsed miss line: {miss!r}")
 
 

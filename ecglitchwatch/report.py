@@ -41,3 +41,35 @@ def summary(results):
     if strikes:
         lines.append(f"Strike runs: {strikes}, {seconds / strikes:.3f} s each on average.")
     return "\n".join(lines) + "\n"
+
+
+def node_model(results):
+    """One row per output-state: the node model's parameters, Eqs. 8 and 9 and its two width errors."""
+    lines = ["| cell | corner | output | state | level | r (kohm) | c (fF) | r' (ohm) | u (V) | t_max (ps) | Q_min (fC) | Qcrit (fC) "
+             "| Q_min/Qcrit | node model worst (ps) | node model worst ratio | at (fC) | solver against ngspice worst (ps) | solver ratio |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for state in result["states"]:
+            node = state["node"]
+            lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {state['output']} | {state['when']} | {state['level']} | "
+                         f"{node['r_ohm'] / 1000:.4f} | {node['c_f'] * 1e15:.3f} | {state['r_diode_ohm']:.2f} | {state['u_v']:.4f} | "
+                         f"{node['t_max_ps']:.3f} | {node['q_min_fc']:.3f} | {state['qcrit_fc']:.3f} | {node['q_min_ratio']:.3f} | "
+                         f"{node['node_error_ps']:.2f} | {node['node_error_ratio']:.3f} | {node['node_worst_fc']:.4g} | "
+                         f"{node['solver_error_ps']:.4f} | {node['solver_ratio']:.4f} |")
+    return "\n".join(lines) + "\n"
+
+
+def node_summary(results):
+    """Per cell and corner: ranges of r, c and Q_min/Qcrit, and the worst of both width errors."""
+    lines = ["| cell | corner | r (kohm) | c (fF) | Q_min/Qcrit | solver against ngspice worst (ps) | node model against cell worst (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for result in results:
+        nodes = [state["node"] for state in result["states"]]
+
+        def span(values, spec):
+            return f"{format(min(values), spec)} to {format(max(values), spec)}"
+
+        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {span([node['r_ohm'] / 1000 for node in nodes], '.3f')} | "
+                     f"{span([node['c_f'] * 1e15 for node in nodes], '.2f')} | {span([node['q_min_ratio'] for node in nodes], '.3f')} | "
+                     f"{max(node['solver_error_ps'] for node in nodes):.4f} | {max(node['node_error_ps'] for node in nodes):.2f} |")
+    return "\n".join(lines) + "\n"

@@ -68,6 +68,7 @@ def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF):
             f"Glow_{pin} {low} {net} shape 0 0",
             f"Rforce_{pin} {net} force_{net} 1e12",
             f"Vforce_{pin} force_{net} 0 0",
+            f"Iprobe_{pin} 0 {net} DC 0 AC 0",
         ]
         saves += [f"v({net})", f"@ghigh_{net}[i]", f"@glow_{net}[i]", f"i(vforce_{net})"]
     saves += [f"v({node(pin)})" for pin in cell.inputs] + [f"i(vin_{node(pin)})" for pin in cell.inputs]
@@ -269,6 +270,24 @@ class Bench:
         # the sweep source sinks what the cell pushes into the node, so the sign follows the level
         extra = (current - current[0]) if level == "high" else -(current - current[0])
         return np.abs(volts - rail), extra
+
+    def forced_current(self, state, output, volts):
+        """Current the cell pushes into output with the output forced to volts (negative where it draws current out)."""
+        self.set_state(state)
+        net = node(output)
+        lines = self.session.command([f"alter rforce_{net} = 1e-3", f"alter vforce_{net} dc = {volts:.10g}", "op",
+                                      f"print i(vforce_{net})", "destroy all", f"alter vforce_{net} dc = 0",
+                                      f"alter rforce_{net} = 1e12"], kind="op")
+        return _printed(lines, f"i(vforce_{net})")
+
+    def output_admittance(self, state, output, frequency_hz):
+        """Small-signal admittance of the output node at the operating point of state, its load included."""
+        self.set_state(state)
+        net = node(output)
+        lines = self.session.command([f"alter @iprobe_{net}[acmag] = 1", f"ac lin 1 {frequency_hz:g} {frequency_hz:g}",
+                                      f"print real(1/v({net})) imag(1/v({net}))", "destroy all",
+                                      f"alter @iprobe_{net}[acmag] = 0"], kind="ac")
+        return complex(_printed(lines, f"real(1/v({net}))"), _printed(lines, f"imag(1/v({net}))"))
 
     def pin_charge(self, state, pin, edge):
         """Charge drawn from the input source over a full swing of pin, the others held at state."""

@@ -40,8 +40,11 @@ def test_round_trip(result, rendered):
         assert row["fit_error_pct"] == pytest.approx(state["fit"]["fit_error_pct"], abs=5e-4)
         assert row["r_diode_kohm"] == pytest.approx(state["r_diode_ohm"] / 1000, abs=5e-7)
         assert row["u_V"] == pytest.approx(state["u_v"], abs=5e-5)
-        for column in baseline.NODE_COLUMNS:
-            assert row[column] is None
+        node = state["node"]
+        assert row["r_kohm"] == pytest.approx(node["r_ohm"] / 1000, abs=5e-7)
+        assert row["c_fF"] == pytest.approx(node["c_f"] * 1e15, abs=5e-5)
+        assert row["t_max_ps"] == pytest.approx(node["t_max_ps"], abs=5e-5)
+        assert row["q_min_fC"] == pytest.approx(node["q_min_fc"], abs=5e-5)
 
         expected = sorted([(row[0], row[1], False) for row in state["table"]]
                           + [(held[0], held[1], True) for held in state["held_out"]])
@@ -82,6 +85,17 @@ def test_garbled_number(rendered):
     lines[index] = " ".join(words)
     rewrite(rendered, lines)
     assert "qcrit_fC" in expect_line_error(rendered, index)
+
+
+@pytest.mark.parametrize("column", ["r_kohm", "c_fF", "t_max_ps", "q_min_fC", "u_V"])
+def test_missing_node_value(rendered, column):
+    lines = read_lines(rendered)
+    index = first_row(lines, "states") + 1
+    words = lines[index].split()
+    words[baseline.STATE_COLUMNS.index(column)] = "-"
+    lines[index] = " ".join(words)
+    rewrite(rendered, lines)
+    assert f"{column} is missing" in expect_line_error(rendered, index)
 
 
 def test_short_row(rendered):

@@ -55,3 +55,13 @@ def test_garbled_inputs_fail(tmp_path):
         pending.check(rows, write(tmp_path, "misses.txt", "something odd happened\n"))
     with pytest.raises(UsageError, match="missing misses report"):
         pending.check(rows, tmp_path / "no_misses.txt")
+
+
+def test_a_solver_miss_can_never_be_listed(tmp_path):
+    key = "node:solver:sky130_fd_sc_hd__inv_8/tt/Y/!A"
+    misses = write(tmp_path, "misses.txt", "solver sky130_fd_sc_hd__inv_8 tt Y !A: solver_ratio 1.300, 0.260 ps, rc at 28 fC\n")
+    problems = pending.check(write(tmp_path, "pending", "plan:timing   no tables yet\n"), misses)
+    assert len(problems) == 1 and key in problems[0]
+
+    problems = pending.check(write(tmp_path, "pending2", f"plan:timing   no tables yet\n{key}   waiting\n"), misses)
+    assert len(problems) == 1 and "accuracy gate" in problems[0]

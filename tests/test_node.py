@@ -1,0 +1,132 @@
+"""Node model: Eqs. 8 and 9 by hand, r, c, r' and u from circuits of known values, and the report of one state."""
+
+import math
+
+import pytest
+
+from conftest import CASES, CORNER, HEADER, VDD, case_cell, case_params, open_bench
+from ecglitchwatch import kits, node as node_model, solver, strike
+from ecglitchwatch.errors import RunError
+from ecglitchwatch.fit import diode_line
+
+HELD = {"A": 0}
+
+
+def test_eq8_eq9_by_hand():
+    # The package's own tau_alpha and tau_beta (5 ps and 1 ps) are used, so swapped values fail here.
+    # rc = 20 ps: t_max = 20 * 5 / (5 - 20) * ln(5 / 20) = 9.24196 ps
+    # Q_min = 10 fF * 1.8 V / 2 * (5 - 1) ps * exp(5 / (5 - 20) * ln(5 / 20)) / 5 ps = 11.42929 fC
+    assert node_model.t_max_ps(2000.0, 10e-15) == pytest.approx(9.24196, rel=1e-5)
+    assert node_model.q_min_fc(2000.0, 10e-15, 1.8) == pytest.approx(11.42929, rel=1e-5)
+    # rc = 2 ps: t_max = 2 * 5 / 3 * ln(2.5) = 3.05430 ps, Q_min = 4 fF * 0.9 V * 4 ps * 2.5^(5/3) / 5 ps = 13.26251 fC
+    assert node_model.t_max_ps(500.0, 4e-15) == pytest.approx(3.05430, rel=1e-5)
+    assert node_model.q_min_fc(500.0, 4e-15, 1.8) == pytest.approx(13.26251, rel=1e-5)
+
+
+def test_eq8_eq9_where_rc_equals_tau_alpha():
+    # t_max tends to tau_alpha and Q_min to Vdd (tau_alpha - tau_beta) e / (2 r)
+    for share in (1 - 1e-6, 1.0, 1 + 1e-6):
+        c = share * 5e-12 / 1000.0
+        assert node_model.t_max_ps(1000.0, c) == pytest.approx(5.0, rel=1e-5)
+        assert node_model.q_min_fc(1000.0, c, 1.8) == pytest.approx(1.8 * 4e-12 * 2.718281828 / 2000 * 1e15, rel=1e-5)
+
+
+def test_eq9_is_the_charge_whose_eq6_peak_is_half_vdd():
+    # Eq. 6 alone, without the tau_beta term, peaks at t_max and reaches Vdd/2 at Q_min
+    r, c = 2000.0, 10e-15
+    rc, alpha = r * c, 5e-12
+    ipeak = node_model.q_min_fc(r, c, 1.8) * 1e-15 / 4e-12
+    t = node_model.t_max_ps(r, c) * 1e-12
+    peak = ipeak * alpha * r / (alpha - rc) * (math.exp(-t / alpha) - math.exp(-t / rc))
+    assert peak == pytest.approx(0.9, rel=1e-9)
+
+
+def test_eq8_eq9_refuse_bad_values():
+    with pytest.raises(ValueError, match="positive"):
+        node_model.t_max_ps(-1.0, 10e-15)
+    with pytest.raises(ValueError, match="positive"):
+        node_model.q_min_fc(1000.0, 0.0, 1.8)
+
+
+def test_r_and_c_of_a_known_node(tmp_path):
+    params = case_params("rc_node_high")
+    with open_bench("rc_node_high", tmp_path / "run") as bench:
+        found = node_model.extract(bench, HELD, "Y", "high")
+    assert found["r_ohm"] == pytest.approx(params["rnode"], rel=0.01)
+    assert found["c_f"] == pytest.approx(params["cnode"], rel=0.01)
+
+
+def test_c_includes_the_load(tmp_path):
+    params = case_params("rc_node_high")
+    bench = strike.Bench(case_cell("rc_node_high"), CORNER, kits.HD, tmp_path / "run", HEADER, CASES / "rc_node_high.spice", load_ff=5)
+    with bench:
+        found = node_model.extract(bench, HELD, "Y", "high")
+    assert found["c_f"] == pytest.approx(params["cnode"] + 5e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("name, level", [("rc_diode_high", "high"), ("diode_low", "low")])
+def test_all_four_parameters_of_a_known_node(tmp_path, name, level):
+    params = case_params(name)
+    with open_bench(name, tmp_path / "run") as bench:
+        assert bench.held_levels(HELD)["Y"] == level
+        found = node_model.extract(bench, HELD, "Y", level)
+        u, r_diode = diode_line(*bench.far_rail_sweep(HELD, "Y", level, VDD))
+    assert found["r_ohm"] == pytest.approx(params["rnode"], rel=0.01)
+    assert found["c_f"] == pytest.approx(params["cnode"], rel=0.01)
+    assert u == pytest.approx(params["u"], rel=0.05)
+    assert r_diode == pytest.approx(params["rdiode"], rel=0.05)
+
+
+def test_node_without_capacitance_fails(tmp_path):
+    with open_bench("pin_cap", tmp_path / "run") as bench:
+        with pytest.raises(RunError, match="no capacitive part"):
+            node_model.extract(bench, HELD, "Y", "high")
+
+
+class StubBench:
+    """Stands in for a Bench whose forced output returns the given current."""
+
+    vdd = 1.8
+
+    def __init__(self, current):
+        self.current = current
+        self.cell = case_cell("stub")
+
+    def forced_current(self, state, output, volts):
+        return self.current
+
+    def output_admittance(self, state, output, frequency):
+        return complex(1e-4, 1e-4)
+
+
+def test_current_away_from_the_held_rail_fails():
+    assert node_model.extract(StubBench(1e-4), HELD, "Y", "high")["r_ohm"] == pytest.approx(9000.0)
+    assert node_model.extract(StubBench(-1e-4), HELD, "Y", "low")["r_ohm"] == pytest.approx(9000.0)
+    for current, level in ((-1e-4, "high"), (1e-4, "low"), (0.0, "high")):
+        with pytest.raises(RunError, match="no restoring current"):
+            node_model.extract(StubBench(current), HELD, "Y", level)
+
+
+def assessed(tmp_path, widths):
+    node = solver.Node(1.5e3, 12e-15, VDD, "low", 40.0, 0.9)
+    return node_model.assess(node, 20.0, widths, tmp_path / "node")
+
+
+def test_assess_reports_the_worst_point_in_both_orders(tmp_path):
+    model = {charge: width for charge, (width, _) in zip((25.0, 60.0, 150.0),
+                                                            solver.glitches(solver.Node(1.5e3, 12e-15, VDD, "low", 40.0, 0.9), [25.0, 60.0, 150.0]))}
+    first = assessed(tmp_path / "first", {25.0: model[25.0] + 6.0, 60.0: model[60.0] + 1.0, 150.0: model[150.0] - 3.0})
+    assert first["node_worst_fc"] == 25.0
+    assert first["node_error_ps"] == pytest.approx(6.0, abs=1e-6)
+    assert first["node_error_ratio"] == pytest.approx(6.0 / max(0.05 * (model[25.0] + 6.0), 2.0), rel=1e-6)
+    last = assessed(tmp_path / "last", {25.0: model[25.0] + 1.0, 60.0: model[60.0] - 3.0, 150.0: model[150.0] + 6.0})
+    assert last["node_worst_fc"] == 150.0
+    assert last["node_error_ps"] == pytest.approx(6.0, abs=1e-6)
+    assert first["solver_ratio"] <= 1 and last["solver_ratio"] <= 1
+    assert first["q_min_ratio"] == pytest.approx(node_model.q_min_fc(1.5e3, 12e-15, VDD) / 20.0)
+    assert [point[0] for point in first["points"]] == [25.0, 60.0, 150.0]
+
+
+def test_assess_needs_held_out_points(tmp_path):
+    with pytest.raises(ValueError, match="no held-out charges"):
+        assessed(tmp_path, {})
