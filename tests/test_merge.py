@@ -47,3 +47,18 @@ def test_a_stale_fragment_under_out_is_not_taken_as_fresh(tmp_path):
     files.write(out / "liberty" / "cells" / "tt" / "stale_cell.lib", liberty.fragment(renamed("stale_cell"), kits.HD))
     cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None)
     assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
+
+
+def test_a_solver_miss_is_reported_just_past_its_bound(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    inside = copy.deepcopy(RESULT)
+    inside["states"][0]["node"]["solver_ratio"] = 1.0
+    assert cli.write_models([inside], kits.HD, out, project, progress=lambda text: None) == []
+    past = copy.deepcopy(RESULT)
+    past["states"][1]["node"]["solver_ratio"] = 1.0001
+    misses = cli.write_models([past], kits.HD, out, project, progress=lambda text: None)
+    state = past["states"][1]
+    assert misses == [f"solver sky130_fd_sc_hd__inv_8 tt Y {state['when']}: solver_ratio 1.000, "
+                      f"{state['node']['solver_error_ps']:.3f} ps, {state['node']['solver_worst']}"]
+    # the table still stands, because the miss is the solver's and not the cell's
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]

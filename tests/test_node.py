@@ -130,3 +130,20 @@ def test_assess_reports_the_worst_point_in_both_orders(tmp_path):
 def test_assess_needs_held_out_points(tmp_path):
     with pytest.raises(ValueError, match="no held-out charges"):
         assessed(tmp_path, {})
+
+
+def test_assess_picks_the_worst_solver_point_in_both_orders(tmp_path, monkeypatch):
+    node = solver.Node(1.5e3, 12e-15, VDD, "low", 40.0, 0.9)
+    charges = [25.0, 60.0, 150.0]
+    ours = {"rc": [width for width, _ in solver.glitches(node.without_diode(), charges)],
+            "diode": [width for width, _ in solver.glitches(node, charges)]}
+    for offsets, worst, index in (([0.5, 0.1, 0.0], "rc at 25 fC", 0), ([0.0, 0.1, 0.5], "rc at 150 fC", 2)):
+        def planted(deck, charges_fc, offsets=offsets):
+            kind = "diode" if deck.node.diode else "rc"
+            return [(width + (offset if kind == "rc" else 0.0), 0.0) for width, offset in zip(ours[kind], offsets)]
+
+        monkeypatch.setattr(node_model.NodeDeck, "glitches", planted)
+        found = node_model.assess(node, 20.0, dict(zip(charges, ours["diode"])), tmp_path / worst.replace(" ", "_"))
+        assert found["solver_worst"] == worst
+        assert found["solver_error_ps"] == pytest.approx(0.5, abs=1e-9)
+        assert found["solver_ratio"] == pytest.approx(node_model.solver_ratio(ours["rc"][index], ours["rc"][index] + 0.5), rel=1e-9)

@@ -1,12 +1,12 @@
 # ecglitchwatch
 
-ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The node model, the regression diff, the timing tables and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The regression diff, the timing tables and everything else still to come are listed in `signoff/pending`.
 
 ## Running it
 
-On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run that made the committed files took 16.6 minutes on eight cores (see `doc/method.md`), and each finished job prints a progress line:
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run that wrote the committed baselines (commit 8e6c172) took 18.6 minutes on eight cores (see `doc/method.md`), and each finished job prints a progress line:
 
     make
 
@@ -14,16 +14,20 @@ This runs the tests:
 
     make test
 
+The run writes `build/reports/characterise.md` and `build/reports/node_model.md` (one row per output-state, with the node model's parameters, Eqs. 8 and 9 and its width errors). This draws every output-state's charge-versus-width curve, with its table, Eq. 17 fit and node model, as PNG under `build/plots/`:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch plot
+
 `make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, and only after every job of the run has succeeded. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
 
 ## Tools it needs
 
 | Tool | Used for |
 |---|---|
-| ngspice (45) | every strike, operating point, DC sweep and pin-capacitance run |
+| ngspice (45) | every strike, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
 | `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
 | OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; Yosys also maps two small designs onto the written cells in the tests |
-| Python 3.11 with numpy and liberty-parser | the package, installed into `build/venv` by `make` |
+| Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
 | the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`. That list also holds every part of the plan that is not built yet and every Eq. 17 fit left out of the Liberty, and no release is cut while it holds a row.
@@ -32,7 +36,7 @@ This runs the tests:
 
 | Path | Contents |
 |---|---|
-| `ecglitchwatch/` | the package; `decks/` holds the SPICE deck template |
+| `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench and of the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
 | `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
 | `baselines/hd/` | one baseline file per cell, every corner in it |

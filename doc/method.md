@@ -39,13 +39,71 @@ The inflexion is where the glitch passes its far rail by u and the drain diode c
 
 Eq. 17, ln Q = ln k + tw/tau_fit, is fitted by least squares to the table points at and above the inflexion. A state with fewer than five such points, or points spanning less than an octave, gets no fit and the reason is written down. The fit error is the mean of abs(Q_fit - Q)/Q over those points, as in the paper's Table 1, and the fit's width error is the same ratio as the table's, over the held-out points above the inflexion. A fit is written to the Liberty only when it also meets the bound at its own points, the table points above the inflexion. Those residuals are not counted in the reported fit ratio, because the fit has seen them, but a residual past the bound is a charge inside the fit's range where the written model is known to be wrong. Where a curve is not one exponential, the fit misses first at the ends of its range. On mux2_2 at ss (state !A0&A1&!S) the held-out points gave 0.984, while the residual at 512 fC was 1.436 and the playback found 1.005 at a fresh charge near the inflexion. A state whose fit misses either way is kept in the baseline, its fit is left out of the Liberty, and it stands on `signoff/pending`. A cell whose table misses at a corner is left out of that corner's Liberty and listed the same way.
 
+## Node model, Eqs. 8 and 9
+
+The paper explains the curve with two equivalent circuits of the struck node: r and c alone (Eq. 3, Fig. 4), and the same node with the forward-biased drain diode as a line of slope 1/r' beyond Vdd + u (Eq. 12, Fig. 6). We extract all four values for every output-state, in the same job as its table.
+
+| Parameter | Extraction |
+|---|---|
+| r | the output forced to Vdd/2 through the 1 milliohm branch in the held state, one operating point, r = (Vdd/2)/I |
+| c | a current source on the output with zero DC and an AC magnitude of 1 A, one AC run at 1 GHz at the held operating point, c = Im(1/V)/(2 pi f), with the 5 fF load included |
+| r', u | the Fig. 5 line of the far-rail sweep described above, the same sweep and not a second one |
+
+Note that r is a large-signal figure, the restoring current at the switching threshold, while c is the small-signal capacitance at the rail. Eq. 8 gives t_max and Eq. 9 gives Q_min from r, c, tau_alpha and tau_beta. We compute Eq. 9 in the equivalent form Vdd (tau_alpha - tau_beta) / (2r) (tau_alpha/rc)^(rc/(tau_alpha - rc)), and both equations take their limits where rc equals tau_alpha. r, c, t_max and Q_min fill the baseline's columns `r_kohm`, `c_fF`, `t_max_ps` and `q_min_fC`. `build/reports/node_model.md` gives one row per output-state with Q_min/Qcrit beside them. None of these is gated.
+
+### Our own solver
+
+`ecglitchwatch/solver.py` integrates both circuits with backward Euler or with the trapezoidal rule, over 20,000 equal steps of a 500 ps window from the start of the strike. A glitch that has not returned by the end doubles the window with the same step count, at most three times, and then fails. The diode branch is the paper's piecewise line, so each implicit step is solved exactly. The step is solved with the diode off, and solved again with it on only when that result lies past Vdd + u. The node is integrated as its excursion from the held rail and mirrored onto a falling output for the high level. Widths and extremes are measured by the strike bench's own routine.
+
+The same circuits run in ngspice from `ecglitchwatch/decks/node.sp`. That deck holds r to the held rail, c to ground, the strike VCCS with the same EXP shape and the diode as a behavioural current source, `max(V - Vdd - u, 0)/r'` for a low output and its mirror for a high one. It runs with a 0.1 ps step, the trapezoidal rule and reltol 1e-4. The solver's width must agree with ngspice's within max(1%, 0.2 ps).
+
+| Check | Bound | Measured |
+|---|---|---|
+| trapezoidal rule against the roots of Eq. 5 on the RC node (4 kohm, 25 fF, at 1.2, 2.5 and 10 times its Qcrit, both levels) | 0.1% | 0.004% at worst |
+| backward Euler, the same points | 1% | 0.036% at worst |
+| error at 2,500, 5,000 and 10,000 steps, at 1.2 times Qcrit | falls as the count doubles | trapezoidal 0.245%, 0.061%, 0.015%, backward Euler 0.49%, 0.19%, 0.079% |
+| solver against ngspice on two made-up circuits, both circuits, both levels, four charges | max(1%, 0.2 ps) | in `tests/test_solver.py` |
+| solver against ngspice in the run, both circuits, at every held-out charge of every output-state | max(1%, 0.2 ps) | 0.058 ps at worst (ratio 0.291) |
+| r and c of test circuits of known values, with and without the load | 1% | in `tests/test_node.py` |
+| r' and u of test circuits of known values, high and low | 5% | in `tests/test_node.py` |
+| Eqs. 8 and 9 | a hand calculation at two points | in `tests/test_node.py` |
+
+The run's comparison of the solver with ngspice is a gate. A state past the bound is written to the run's misses as `solver CELL CORNER OUTPUT STATE`, and that key (`node:solver:...`) can never stand on `signoff/pending`, so CI fails. The node model's own width against the transistor-level width, at the same held-out charges, is reported and not gated. `python -m ecglitchwatch plot` draws both against the table and the fit.
+
+### Results
+
+These figures come from the run of `make ARGS="--update-baselines"` on a clean clone of commit 8e6c172, which wrote the committed baselines. Each row gives the range over the cell's output-states at that corner, and the worst of each width error. The node model's error is the worst over the held-out charges of abs(tw_node - tw_cell).
+
+| Cell | Corner | r (kohm) | c (fF) | Q_min/Qcrit | Solver against ngspice, worst (ps) | Node model against the cell, worst (ps) |
+|---|---|---|---|---|---|---|
+| inv_8 | tt | 0.428 to 1.030 | 15.77 to 18.85 | 0.760 to 0.880 | 0.0028 | 9.22 |
+| inv_8 | ss | 0.652 to 1.408 | 16.65 to 19.51 | 0.798 to 0.898 | 0.0072 | 13.55 |
+| inv_8 | ff | 0.305 to 0.935 | 14.82 to 18.22 | 0.726 to 0.871 | 0.0024 | 7.76 |
+| nand3_4 | tt | 0.687 to 2.060 | 16.76 to 22.12 | 0.856 to 0.910 | 0.0170 | 48.69 |
+| nand3_4 | ss | 0.938 to 3.396 | 17.71 to 22.92 | 0.886 to 0.935 | 0.0321 | 65.85 |
+| nand3_4 | ff | 0.623 to 1.870 | 16.11 to 21.36 | 0.834 to 0.897 | 0.0038 | 41.30 |
+| a21oi_1 | tt | 2.132 to 16.296 | 7.13 to 8.85 | 0.779 to 0.868 | 0.0340 | 83.39 |
+| a21oi_1 | ss | 3.345 to 23.329 | 7.32 to 9.14 | 0.799 to 0.882 | 0.0467 | 132.05 |
+| a21oi_1 | ff | 1.481 to 13.524 | 6.94 to 8.56 | 0.759 to 0.862 | 0.0211 | 62.47 |
+| mux2_2 | tt | 1.711 to 4.120 | 7.50 to 8.32 | 0.737 to 0.830 | 0.0054 | 13.76 |
+| mux2_2 | ss | 2.606 to 5.631 | 7.69 to 8.45 | 0.764 to 0.837 | 0.0073 | 19.40 |
+| mux2_2 | ff | 1.221 to 3.741 | 7.28 to 8.17 | 0.712 to 0.829 | 0.0048 | 12.20 |
+| xor2_1 | tt | 3.422 to 16.296 | 7.67 to 8.75 | 0.768 to 0.858 | 0.0583 | 92.20 |
+| xor2_1 | ss | 5.212 to 23.329 | 7.96 to 8.98 | 0.791 to 0.870 | 0.0206 | 133.29 |
+| xor2_1 | ff | 2.441 to 13.524 | 7.38 to 8.53 | 0.746 to 0.854 | 0.0092 | 65.62 |
+| fa_1 | tt | 3.422 to 8.240 | 6.65 to 7.13 | 0.751 to 0.819 | 0.0069 | 39.29 |
+| fa_1 | ss | 5.212 to 11.261 | 6.79 to 7.26 | 0.770 to 0.826 | 0.0113 | 68.47 |
+| fa_1 | ff | 2.441 to 7.482 | 6.49 to 7.02 | 0.732 to 0.817 | 0.0147 | 28.23 |
+
+Q_min/Qcrit lies between 0.71 and 0.93 (median 0.82) over the 138 output-states, so Eq. 9 always falls short of the measured Qcrit. The restoring current grows more slowly than the excursion, so below Vdd/2 the cell restores more than the straight line through its current at Vdd/2, and beyond Vdd/2 it restores less. Eq. 9 also drops the tau_beta term of Eq. 4, which lowers Q_min a little more. Beyond Vdd/2 the weaker restoring current of the cell makes the node model's glitches too short. The node model's width lies below the cell's at 3,229 of the 3,404 held-out points with a nonzero width, the worst error of a state has a median of 23.7 ps, and no state meets max(5%, 2 ps). The error grows with rc, from 5.9 ps on inv_8 at ff (rc 4.5 ps) to 133 ps on xor2_1 at ss in state !A&B, where two series transistors hold the output (rc 210 ps). Above the inflexion the node model's width rises by 5.59 to 7.11 ps per e-fold of charge (median 5.66 ps), close to tau_alpha as the paper predicts, while the cell's own tau_fit spreads from 5.58 to 27.10 ps.
+
 ## Pin capacitance
 
 Each input is ramped over a full swing in 100 ps, with the other inputs in the first state in which the ramp moves an output, and the charge drawn from its source is integrated over 1.5 ns. Capacitance is that charge over the swing, for a rising and a falling swing, and the Liberty gives both and their mean.
 
 ## Results
 
-The committed baselines and Liberty come from one run of `make ARGS="--update-baselines"` on a clean clone of commit 5ed801c, which characterised the six cells at the three corners in 156 jobs on eight cores. Every figure below is that run's own, from its JSON results. Qcrit is the least over the output's states held at that level, and tau_fit gives the range over those states. The ratios are the worst width errors against the bound of max(5%, 2 ps): the table's and the fit's at the held-out points, and the fit's residual at its own points. A ratio above 1 is a miss.
+The committed Liberty comes from one run of `make ARGS="--update-baselines"` on a clean clone of commit 5ed801c, which characterised the six cells at the three corners in 156 jobs on eight cores. Every figure below is that run's own, from its JSON results. The run at commit 8e6c172, which added the node model and wrote the committed baselines, gave the same glitch figures to the last written digit and the same Liberty fragments. Qcrit is the least over the output's states held at that level, and tau_fit gives the range over those states. The ratios are the worst width errors against the bound of max(5%, 2 ps): the table's and the fit's at the held-out points, and the fit's residual at its own points. A ratio above 1 is a miss.
 
 | Cell | Corner | Output | Level | Least Qcrit (fC) | State | tau_fit (ps) | Table ratio | Fit ratio | Fit residual | Fits kept |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +154,7 @@ All 138 output-states have a table that meets the bound, so every cell is in eve
 
 No strike on fa_1 took its other output past Vdd/2, in any state, at any corner, up to 512 fC (the `other_flipped` column of its baseline is `none` in every row). In the extracted netlist each output is driven by its own inverter and drives no gate inside the cell, so a strike on one output has no path to the other.
 
-The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 0.96 s each on average with eight jobs on eight cores (0.35 to 0.39 s on a21oi_1, 1.43 to 1.49 s on fa_1), and a job's models loaded in about 0.42 s. The 156 jobs took 7,940 s together, and the characterisation took 16.6 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs.
+The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 0.96 s each on average with eight jobs on eight cores (0.35 to 0.39 s on a21oi_1, 1.43 to 1.49 s on fa_1), and a job's models loaded in about 0.42 s. The 156 jobs took 7,940 s together, and the characterisation took 16.6 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs. The run at 8e6c172 took 18.6 minutes and 8,919 s of job time, 12% more than the run at 5ed801c, for the node model's extraction and its equivalent circuits in the solver and in ngspice.
 
 ## Playback
 
@@ -118,4 +176,4 @@ ABC cannot map with the six cells on its own (`abc -liberty`), because its mappe
 
 ## Not built yet
 
-The node model (r and c, Eqs. 8 and 9) and our own solver, the regression diff and its bounds, the timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
+The regression diff and its bounds, the timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
