@@ -77,35 +77,25 @@ def build_deck(node, title):
     )
 
 
-class NodeDeck:
+class NodeDeck(Session):
     """One equivalent circuit in its own ngspice session."""
 
     def __init__(self, node, folder, title="equivalent circuit"):
+        super().__init__(build_deck(node, title), folder, name="node.cir")
         self.node = node
-        self.folder = Path(folder)
-        self.session = Session(build_deck(node, title), self.folder, name="node.cir")
-        self.runs = 0
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
+        self.written = 0
 
     def glitches(self, charges_fc):
         """(width ps, extreme V) per charge; the window doubles as the solver's does."""
         found = []
         for charge in charges_fc:
-            self.session.command([f"alter gstrike gain = {ipeak(charge):.10e}"], kind="state")
+            self.command([f"alter gstrike gain = {ipeak(charge):.10e}"], kind="state")
             window = WINDOW_PS
             for extension in range(EXTENSIONS + 1):
-                self.runs += 1
-                path = self.folder / f"node{self.runs}.txt"
+                self.written += 1
+                path = self.folder / f"node{self.written}.txt"
                 stop = STRIKE_DELAY_PS + window
-                self.session.command([f"tran {NGSPICE_STEP_PS:g}p {stop:g}p 0 {NGSPICE_STEP_PS:g}p", f"wrdata {path.name} v(n)",
+                self.command([f"tran {NGSPICE_STEP_PS:g}p {stop:g}p 0 {NGSPICE_STEP_PS:g}p", f"wrdata {path.name} v(n)",
                                       "destroy all"], kind="node")
                 times, (volts,) = read_wrdata(path, 1)
                 try:

@@ -59,17 +59,17 @@ def node_model(results):
     return "\n".join(lines) + "\n"
 
 
+def _span(values, spec):
+    return f"{format(min(values), spec)} to {format(max(values), spec)}"
+
+
 def node_summary(results):
     """Per cell and corner: ranges of r, c and Q_min/Qcrit, and the worst of both width errors."""
     lines = ["| cell | corner | r (kohm) | c (fF) | Q_min/Qcrit | solver against ngspice worst (ps) | node model against cell worst (ps) |",
              "|---|---|---|---|---|---|---|"]
     for result in results:
         nodes = [state["node"] for state in result["states"]]
-
-        def span(values, spec):
-            return f"{format(min(values), spec)} to {format(max(values), spec)}"
-
-        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {span([node['r_ohm'] / 1000 for node in nodes], '.3f')} | "
-                     f"{span([node['c_f'] * 1e15 for node in nodes], '.2f')} | {span([node['q_min_ratio'] for node in nodes], '.3f')} | "
+        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {_span([node['r_ohm'] / 1000 for node in nodes], '.3f')} | "
+                     f"{_span([node['c_f'] * 1e15 for node in nodes], '.2f')} | {_span([node['q_min_ratio'] for node in nodes], '.3f')} | "
                      f"{max(node['solver_error_ps'] for node in nodes):.4f} | {max(node['node_error_ps'] for node in nodes):.2f} |")
     return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-"""Node model: Eqs. 8 and 9 by hand, r, c, r' and u from circuits of known values, and the report of one state."""
+"""Node model: Eqs. 8 and 9 against worked values, r, c, r' and u from circuits of known values, and the figures of one state."""
 
 import math
 
@@ -12,7 +12,7 @@ from ecglitchwatch.fit import diode_line
 HELD = {"A": 0}
 
 
-def test_eq8_eq9_by_hand():
+def test_eq8_eq9_against_worked_values():
     # The package's own tau_alpha and tau_beta (5 ps and 1 ps) are used, so swapped values fail here.
     # rc = 20 ps: t_max = 20 * 5 / (5 - 20) * ln(5 / 20) = 9.24196 ps
     # Q_min = 10 fF * 1.8 V / 2 * (5 - 1) ps * exp(5 / (5 - 20) * ln(5 / 20)) / 5 ps = 11.42929 fC
