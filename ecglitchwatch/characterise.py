@@ -18,12 +18,12 @@ from pathlib import Path
 
 from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits
 from . import node as node_model
-from .errors import BenchError, RunError
+from .errors import BenchError, RunError, UsageError
 from .files import write
 from .fit import diode_line, fit_eq17, residual_ratio
 from .search import find_qcrit, least
 from .solver import Node
-from .strike import Bench
+from .strike import DEFAULT_OPTIONS, Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
 
 PINS = "pins"
@@ -149,19 +149,19 @@ def ngspice_version():
     return "unknown"
 
 
-def _open(kit_name, cell_name, corner_name, project, folder):
+def _open(kit_name, cell_name, corner_name, project, folder, options):
     kit = kits.kit(kit_name)
     corner = kit.corner(corner_name)
     kit.check_cell(cell_name)
     netlist = kit.netlist(cell_name, project)
     cell = cells.load(kit, cell_name, netlist)
-    return kit, corner, cell, netlist, Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist)
+    return kit, corner, cell, netlist, Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist, options=options)
 
 
-def pins_job(kit_name, cell_name, corner_name, project, folder):
+def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_OPTIONS):
     """Truth table, functions and pin capacitance of one cell at one corner."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder)
+    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder, options)
     with bench:
         truth = {output: [] for output in cell.outputs}
         for state in cell.states():
@@ -176,16 +176,16 @@ def pins_job(kit_name, cell_name, corner_name, project, folder):
         "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
         "truth": truth, "functions": functions, "pins": pins,
         "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
-                "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6",
-                "step_ps": 0.1},
+                "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": options.card(),
+                "step_ps": options.step_ps},
         "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
     }
 
 
-def state_job(kit_name, cell_name, corner_name, output, index, project, folder):
+def state_job(kit_name, cell_name, corner_name, output, index, project, folder, options=DEFAULT_OPTIONS):
     """One output struck in one static input state, at the level the operating point holds it."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder)
+    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder, options)
     with bench:
         state = cell.states()[index]
         level = bench.held_levels(state)[output]
@@ -195,14 +195,19 @@ def state_job(kit_name, cell_name, corner_name, output, index, project, folder):
     return row
 
 
-def assemble(head, rows):
-    """One (cell, corner) result from its pins job and its output-state rows, states in truth-table order."""
+def assemble(head, rows, chosen=None):
+    """One (cell, corner) result from its pins job and its output-state rows, states in truth-table order.
+
+    chosen, where given, names the input states that were run; every output of each is expected.
+    """
     by_key = {}
     for row in rows:
         by_key[(row["output"], row["when"])] = row
     states = cells.states(head["inputs"])
     results = []
     for index, state in enumerate(states):
+        if chosen is not None and cells.when(state) not in chosen:
+            continue
         for output in head["outputs"]:
             key = (output, cells.when(state))
             if key not in by_key:
@@ -241,19 +246,35 @@ def _job(arguments):
     return pins_job(*rest) if kind == PINS else state_job(*rest)
 
 
-def plan_jobs(kit, cell_names, corner_names, project, run_root):
-    """Every job of the run, longest first: the state jobs of the cells with most devices, then the pins jobs."""
+def chosen_indices(cell, chosen):
+    """Indices of the input states named in chosen (all where it is None); an unknown name is an error."""
+    names = [cells.when(state) for state in cell.states()]
+    if chosen is None:
+        return list(range(len(names)))
+    unknown = [name for name in chosen if name not in names]
+    if unknown:
+        raise UsageError(f"{cell.name} has no input state {unknown[0]!r}; its states are {' '.join(names)}")
+    return [index for index, name in enumerate(names) if name in chosen]
+
+
+def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_OPTIONS, chosen=None):
+    """Every job of the run, longest first: the state jobs of the cells with most devices, then the pins jobs.
+
+    The options travel last in each job, after its run folder.
+    """
     jobs = []
     for cell_name in cell_names:
         netlist = kit.netlist(cell_name, project)
         cell = cells.load(kit, cell_name, netlist)
         devices = cells.device_count(netlist, cell_name)
+        indices = chosen_indices(cell, chosen)
         for corner in corner_names:
             folder = Path(run_root) / f"{cell_name}-{corner}"
-            jobs.append((0, (PINS, kit.name, cell_name, corner, project, folder / PINS)))
-            for index in range(len(cell.states())):
+            jobs.append((0, (PINS, kit.name, cell_name, corner, project, folder / PINS, options)))
+            for index in indices:
                 for output in cell.outputs:
-                    jobs.append((devices, ("state", kit.name, cell_name, corner, output, index, project, folder / f"{output}-{index}")))
+                    jobs.append((devices, ("state", kit.name, cell_name, corner, output, index, project, folder / f"{output}-{index}",
+                                           options)))
     jobs.sort(key=lambda job: -job[0])
     return [job for _, job in jobs]
 
@@ -265,11 +286,12 @@ def describe(job, result=None):
     return f"{cell_name} {corner} {rest[0]} {result['when'] if result else '#' + str(rest[1])}"
 
 
-def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=None, executor=None):
+def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=None, executor=None,
+            options=DEFAULT_OPTIONS, chosen=None):
     """Every job of the cells at the corners, one ngspice thread per worker, assembled per (cell, corner).
 
     Returns (results, failures). Any failed job fails its (cell, corner). Each finished job
-    prints one progress line.
+    prints one progress line. chosen, where given, limits the run to those input states.
     """
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     kit = kits.kit(kit_name)
@@ -277,7 +299,7 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
         kit.check_cell(name)
     for name in corner_names:
         kit.corner(name)
-    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root)
+    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root, options, chosen)
     workers = workers or len(os.sched_getaffinity(0))
     heads, rows, failures = {}, {}, {}
     pool = executor or ProcessPoolExecutor(max_workers=min(workers, len(jobs)))
@@ -314,7 +336,7 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
                 failed += [(cell_name, corner, error) for error in failures[key]]
                 continue
             try:
-                results.append(assemble(heads[key], rows.get(key, [])))
+                results.append(assemble(heads[key], rows.get(key, []), chosen))
             except BenchError as error:
                 failed.append((cell_name, corner, error))
     return results, failed

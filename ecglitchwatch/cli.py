@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import baseline, characterise, files, fit, kits, liberty, pending, report
+from . import baseline, bound, characterise, files, fit, kits, liberty, pending, report
 from .errors import BenchError, UsageError
 
 KIT = kits.HD.name
@@ -138,6 +138,12 @@ def main(argv=None):
     drawing.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     drawing.add_argument("--out", default="build")
 
+    bounding = commands.add_parser("bound", help="characterise the CI sample at tt under the ngspice option variants and set the diff's bounds")
+    bounding.add_argument("--kit", default=KIT)
+    bounding.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
+    bounding.add_argument("--out", default="build")
+    bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
+
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
     waiting.add_argument("list")
     waiting.add_argument("--misses", help="a run's reports/misses.txt")
@@ -151,6 +157,8 @@ def main(argv=None):
         if arguments.command == "merge":
             merge(kit, arguments.out, project, arguments.corners)
             return 0
+        if arguments.command == "bound":
+            return _bound(kit, arguments, project)
         if arguments.command == "pending":
             problems = pending.check(arguments.list, arguments.misses)
             for problem in problems:
@@ -204,4 +212,17 @@ def _characterise(kit, arguments, project):
         update_committed(kit, out, project, arguments.cells)
         print("committed baselines/ and liberty/ rewritten")
     shutil.rmtree(out / "runs", ignore_errors=True)
+    return 0
+
+
+def _bound(kit, arguments, project):
+    root = Path(arguments.out) / "bound"
+    if not arguments.reuse:
+        failed = bound.run(kit, project, root, arguments.jobs)
+        if failed:
+            for label, cell, corner, error in failed:
+                print(f"ecglitchwatch: {label} {cell} at {corner} failed: {error}", file=sys.stderr)
+            print("ecglitchwatch: no bound was written", file=sys.stderr)
+            return max(error.exit_code for *_, error in failed)
+        shutil.rmtree(root / "runs", ignore_errors=True)
     return 0

@@ -28,6 +28,7 @@ class Kit:
     low_body: str
     corners: tuple
     cells: tuple
+    sample: tuple = ()
     extracted: str = "build/extracted/{cell}.spice"
     devices: dict = field(default_factory=dict)
 
@@ -73,6 +74,7 @@ HD = Kit(
         Corner("ff", "ff", 1.95, -40, "ff_n40C_1v95"),
     ),
     cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a21oi_1", "mux2_2", "fa_1", "nand3_4", "xor2_1", "inv_8")),
+    sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "nand3_4", "xor2_1")),
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
 )
 

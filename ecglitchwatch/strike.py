@@ -14,10 +14,9 @@ from string import Template
 import numpy as np
 
 from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
-from .errors import RunError
+from .errors import RunError, UsageError
 from .session import Session
 
-STEP_PS = 0.1
 WINDOW_PS = 500.0
 EXTENSIONS = 2
 RAIL_TOLERANCE = 0.10
@@ -27,6 +26,33 @@ SOURCE_PEAK_TOLERANCE_PS = 0.15
 RAMP_PS = 100.0
 RAMP_START_PS = 100.0
 RAMP_STOP_PS = 1500.0
+
+
+@dataclass(frozen=True)
+class Options:
+    """The strike deck's ngspice options and its transient step."""
+
+    method: str = "trap"
+    reltol: float = 1e-3
+    abstol: float = 1e-12
+    step_ps: float = 0.1
+
+    def __post_init__(self):
+        if self.method not in ("trap", "gear"):
+            raise UsageError(f"integration method must be trap or gear, not {self.method!r}")
+        for name in ("reltol", "abstol", "step_ps"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise UsageError(f"{name} must be a positive number, not {value!r}")
+
+    def card(self):
+        return f"method={self.method} reltol={self.reltol:g} abstol={self.abstol:g} vntol=1e-6"
+
+    def label(self):
+        return f"{self.method}-reltol{self.reltol:g}-abstol{self.abstol:g}-step{self.step_ps:g}ps"
+
+
+DEFAULT_OPTIONS = Options()
 
 
 @dataclass
@@ -51,7 +77,7 @@ def ipeak(charge_fc, tau_alpha_ps=TAU_ALPHA_PS, tau_beta_ps=TAU_BETA_PS):
     return charge_fc * 1e-15 / ((tau_alpha_ps - tau_beta_ps) * 1e-12)
 
 
-def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF):
+def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF, options=DEFAULT_OPTIONS):
     text = resources.files(__package__).joinpath("decks/strike.sp").read_text()
     supplies = []
     for pin in cell.supplies:
@@ -73,7 +99,7 @@ def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF):
         saves += [f"v({net})", f"@ghigh_{net}[i]", f"@glow_{net}[i]", f"i(vforce_{net})"]
     saves += [f"v({node(pin)})" for pin in cell.inputs] + [f"i(vin_{node(pin)})" for pin in cell.inputs]
     return Template(text).substitute(
-        cell=cell.name, corner=corner.name, header=header, netlist=netlist,
+        cell=cell.name, corner=corner.name, header=header, netlist=netlist, options=options.card(),
         supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs),
         ports=" ".join(node(port) for port in cell.ports),
         td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{TAU_ALPHA_PS:g}", tau_beta=f"{TAU_BETA_PS:g}",
@@ -124,13 +150,14 @@ def read_wrdata(path, columns):
 class Bench:
     """One cell at one corner, in one ngspice session."""
 
-    def __init__(self, cell, corner, kit, folder, header, netlist, load_ff=LOAD_FF):
+    def __init__(self, cell, corner, kit, folder, header, netlist, load_ff=LOAD_FF, options=DEFAULT_OPTIONS):
         self.cell, self.corner, self.kit = cell, corner, kit
+        self.options = options
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
-        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff)
+        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff, options)
         self.session = Session(deck, self.folder)
         self.vdd = corner.vdd
         self.state = None
@@ -212,7 +239,7 @@ class Bench:
                 self.strikes += 1
                 path = self.folder / f"strike{self.strikes}.txt"
                 before = sum(self.session.seconds.values())
-                self.session.command([f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
+                self.session.command([f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
                 self.strike_seconds += sum(self.session.seconds.values()) - before
                 times, waves = read_wrdata(path, 1 + len(others))
                 try:
@@ -240,7 +267,7 @@ class Bench:
     def _check_one_source(self, output, level, charge_fc):
         source = f"g{level}_{node(output)}"
         path = self.folder / f"source_{node(output)}_{level}.txt"
-        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {STEP_PS:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
+        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
                               f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
         times, (current,) = read_wrdata(path, 1)
         charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15

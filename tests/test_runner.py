@@ -55,7 +55,7 @@ def test_plan_is_longest_first_and_complete():
     # the adder has the most devices of the three, the inverter the fewest
     cells_in_order = [job[2] for job in states]
     assert cells_in_order[:32] == [ADDER] * 32 and cells_in_order[-4:] == [INVERTER] * 4
-    folders = [job[-1] for job in jobs]
+    folders = [job[-2] for job in jobs]
     assert len(set(folders)) == len(folders)
 
 

@@ -1,7 +1,7 @@
 * ecglitchwatch strike testbench: $cell at $corner
 .include $header
 .include $netlist
-.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.options $options
 
 * supplies and bodies
 $supplies
