@@ -88,6 +88,8 @@ def parse(path):
     """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held, other)]}}.
 
     other is None for a single-output cell, else the tuple of other outputs that the strike flipped.
+    Each state row keeps its line number under 'line', 'lines' maps (key, charge) to the line of
+    each curve row, and 'notes' holds the header's "# name: value" lines.
 
     A missing file, an unknown section, a short or long row, a garbled number or a repeated row
     is an error that names the file and line.
@@ -97,9 +99,12 @@ def parse(path):
         text = path.read_text()
     except OSError as error:
         raise UsageError(f"missing baseline {path}: {error.strerror}") from None
-    states, curves = {}, {}
+    states, curves, lines, notes = {}, {}, {}, {}
     section, header = None, None
     for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("# ") and section is None and ": " in line:
+            name, value = line[2:].split(": ", 1)
+            notes.setdefault(name.strip(), value.strip())
         if not line.strip() or line.startswith("#"):
             continue
         if re.fullmatch(r"\[\w+\]", line.strip()):
@@ -127,7 +132,7 @@ def parse(path):
                 raise UsageError(f"{path}:{number}: level must be high or low, not {words[3]!r}")
             if words[-1] not in ("fitted", "missed", "none"):
                 raise UsageError(f"{path}:{number}: fit must be fitted, missed or none, not {words[-1]!r}")
-            row = {"level": words[3], "fit": words[-1]}
+            row = {"level": words[3], "fit": words[-1], "line": number}
             for column, word in zip(STATE_COLUMNS[4:-1], words[4:-1]):
                 row[column] = _value(word, path, number, column)
             for column in REQUIRED_COLUMNS:
@@ -151,9 +156,11 @@ def parse(path):
             if points and charge <= points[-1][0]:
                 raise UsageError(f"{path}:{number}: charges of {' '.join(key)} must rise")
             points.append((charge, width, words[5] == "1", other))
+            lines[(key, charge)] = number
     if section is None or not states:
         raise UsageError(f"{path}: no [states] rows")
-    missing = set(states) ^ set(curves)
-    if missing:
-        raise UsageError(f"{path}: states and curves differ for {sorted(missing)[0]}")
-    return {"states": states, "curves": curves}
+    for key in sorted(set(states) - set(curves)):
+        raise UsageError(f"{path}:{states[key]['line']}: state {' '.join(key)} has no [curves] rows")
+    for key in sorted(set(curves) - set(states)):
+        raise UsageError(f"{path}:{lines[(key, curves[key][0][0])]}: [curves] rows of {' '.join(key)}, which [states] does not have")
+    return {"path": path, "states": states, "curves": curves, "lines": lines, "notes": notes}

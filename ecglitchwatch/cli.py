@@ -1,12 +1,13 @@
 """The ecglitchwatch command."""
 
 import argparse
+import json
 import shutil
 import sys
 from pathlib import Path
 
-from . import baseline, bound, characterise, files, fit, kits, liberty, pending, report
-from .errors import BenchError, UsageError
+from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report
+from .errors import BenchError, RunError, UsageError
 
 KIT = kits.HD.name
 
@@ -138,6 +139,19 @@ def main(argv=None):
     drawing.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     drawing.add_argument("--out", default="build")
 
+    comparing = commands.add_parser("diff", help="diff the baselines of the last run under --out against the committed ones")
+    comparing.add_argument("--out", default="build")
+    comparing.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+
+    checking = commands.add_parser("check", help="characterise one cell at one corner, in some input states or all, and diff it")
+    checking.add_argument("--kit", default=KIT)
+    checking.add_argument("--cell", required=True)
+    checking.add_argument("--corner", required=True)
+    checking.add_argument("--state", nargs="+", default=None, help="input states by name, such as '!A&B' (default: all)")
+    checking.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
+    checking.add_argument("--out", default="build/check")
+    checking.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+
     bounding = commands.add_parser("bound", help="characterise the CI sample at tt under the ngspice option variants and set the diff's bounds")
     bounding.add_argument("--kit", default=KIT)
     bounding.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
@@ -157,6 +171,10 @@ def main(argv=None):
         if arguments.command == "merge":
             merge(kit, arguments.out, project, arguments.corners)
             return 0
+        if arguments.command == "diff":
+            return run_diff(arguments.out, arguments.baselines)
+        if arguments.command == "check":
+            return _check(kit, arguments, project)
         if arguments.command == "bound":
             return _bound(kit, arguments, project)
         if arguments.command == "pending":
@@ -184,19 +202,86 @@ def main(argv=None):
     return 2
 
 
+RUN_RECORD = "run.json"
+
+
+def record_run(out, cells, corners, chosen, status, failures=()):
+    """The run's own record under out, which diff reads: what was run and whether every job finished."""
+    record = {"cells": list(cells), "corners": list(corners), "states": None if chosen is None else list(chosen),
+              "status": status, "failures": [f"{cell} at {corner}: {error}" for cell, corner, error in failures]}
+    files.write(Path(out) / RUN_RECORD, json.dumps(record, indent=1) + "\n")
+
+
+def read_run(out):
+    path = Path(out) / RUN_RECORD
+    try:
+        record = json.loads(path.read_text())
+    except OSError:
+        raise UsageError(f"missing run record {path} (run: ecglitchwatch characterise or check)") from None
+    except ValueError as error:
+        raise UsageError(f"{path}: {error}") from None
+    if not isinstance(record, dict) or record.get("status") not in ("running", "failed", "done") \
+            or not isinstance(record.get("cells"), list) or not isinstance(record.get("corners"), list) or not record["cells"]:
+        raise UsageError(f"{path}: garbled run record")
+    if record["status"] != "done":
+        problem = "; ".join(record.get("failures") or []) or "it did not finish"
+        raise RunError(f"the run under {out} failed, so there is nothing to diff: {problem}")
+    return record
+
+
+def run_diff(out, committed, printer=print):
+    """Diff the run under out against the committed baselines; returns the exit code."""
+    record = read_run(out)
+    bounds = diff.read_bounds(Path(committed) / "bounds.toml")
+    comparison = diff.Comparison(bounds)
+    for cell in record["cells"]:
+        old = baseline.parse(Path(committed) / f"{cell}.txt")
+        new = baseline.parse(Path(out) / "baselines" / "hd" / f"{cell}.txt")
+        diff.compare_cell(cell, old, new, bounds, set(record["corners"]), record["states"], comparison)
+    title = f"ecglitchwatch diff: {Path(out) / 'baselines' / 'hd'} against {committed}, " \
+            f"{', '.join(record['cells'])} at {', '.join(record['corners'])}" + (f" in {' '.join(record['states'])}" if record["states"] else "")
+    printer(diff.render(comparison, title), end="")
+    return 1 if comparison.faults() else 0
+
+
+def _check(kit, arguments, project):
+    out = Path(arguments.out)
+    kit.check_cell(arguments.cell)
+    kit.corner(arguments.corner)
+    record_run(out, [arguments.cell], [arguments.corner], arguments.state, "running")
+    (out / "baselines" / "hd" / f"{arguments.cell}.txt").unlink(missing_ok=True)
+    results, failures = characterise.run_all(kit.name, [arguments.cell], [arguments.corner], project, out / "runs", arguments.jobs,
+                                             chosen=arguments.state)
+    if failures:
+        record_run(out, [arguments.cell], [arguments.corner], arguments.state, "failed", failures)
+        for cell, corner, error in failures:
+            print(f"ecglitchwatch: {cell} at {corner} failed: {error}", file=sys.stderr)
+        return max(error.exit_code for _, _, error in failures)
+    characterise.save(results[0], out / "results")
+    files.write(out / "baselines" / "hd" / f"{arguments.cell}.txt", baseline.render(arguments.cell, results))
+    record_run(out, [arguments.cell], [arguments.corner], arguments.state, "done")
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    return run_diff(out, arguments.baselines)
+
+
 def _characterise(kit, arguments, project):
     out = Path(arguments.out)
     for corner in arguments.corners:
         kit.corner(corner)
+    for cell in arguments.cells:
+        kit.check_cell(cell)
     if arguments.update_baselines and set(arguments.corners) != {corner.name for corner in kit.corners}:
         raise UsageError("--update-baselines needs every corner, because a baseline holds them all")
+    record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs)
     for result in results:
         characterise.save(result, out / "results")
     if failures:
+        record_run(out, arguments.cells, arguments.corners, None, "failed", failures)
         for cell, corner, error in failures:
             print(f"ecglitchwatch: {cell} at {corner} failed: {error}", file=sys.stderr)
-        print("ecglitchwatch: no baseline or Liberty was written", file=sys.stderr)
+        print("ecglitchwatch: no baseline or Liberty was written" + (", and the committed baselines were left as they were"
+                                                                     if arguments.update_baselines else ""), file=sys.stderr)
         return max(error.exit_code for _, _, error in failures)
     misses = write_models(results, kit, out, project)
     reports = out / "reports"
@@ -208,6 +293,7 @@ def _characterise(kit, arguments, project):
     print("\n" + report.node_summary(results), end="")
     for miss in misses:
         print(f"miss: {miss}")
+    record_run(out, arguments.cells, arguments.corners, None, "done")
     if arguments.update_baselines:
         update_committed(kit, out, project, arguments.cells)
         print("committed baselines/ and liberty/ rewritten")
@@ -225,4 +311,8 @@ def _bound(kit, arguments, project):
             print("ecglitchwatch: no bound was written", file=sys.stderr)
             return max(error.exit_code for *_, error in failed)
         shutil.rmtree(root / "runs", ignore_errors=True)
+    measured, charge, width = bound.settle(root, project)
+    print(f"largest Qcrit spread {measured['qcrit'][0]:.4f} fC, charge bound {charge:.2f} fC")
+    print(f"largest width spread {measured['width'][0]:.3f} ps, width bound {width:.1f} ps")
+    print(f"wrote {project / bound.BOUNDS_FILE} and {project / 'doc' / 'charge_bound.md'}")
     return 0

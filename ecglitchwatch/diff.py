@@ -1,0 +1,319 @@
+"""A run's baselines against the committed ones: shifts, histograms and the rows beyond the bounds.
+
+Qcrit is held to the charge bound. Widths are held to the width bound at the grid charges that
+lie at least a quarter octave above both the old and the new Qcrit, because closer to Qcrit the
+width follows Qcrit itself. The inflexion, k, tau_fit and the node model are reported only.
+"""
+
+import math
+import statistics
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import bound
+from .errors import UsageError
+from .sweep import POINTS_PER_OCTAVE
+
+QUARTER_OCTAVE = 2.0 ** 0.25
+# the baselines print charges to 4 decimals
+GRID_TOLERANCE_FC = 6e-5
+BINS_PER_BOUND = 4
+BINS_EACH_SIDE = 8
+SAME = 1e-9
+
+
+@dataclass(frozen=True)
+class Bounds:
+    charge_fc: float
+    width_ps: float
+    qcrit_spread_fc: float
+    width_spread_ps: float
+    run: str
+    path: str
+
+
+def read_bounds(path):
+    """The committed bounds; each must be the rule's value for its recorded spread."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise UsageError(f"missing bounds {path}: {error.strerror} (run: ecglitchwatch bound)") from None
+    except tomllib.TOMLDecodeError as error:
+        raise UsageError(f"{path}: {error}") from None
+    values = {}
+    for name in ("charge_bound_fC", "width_bound_ps", "qcrit_spread_fC", "width_spread_ps"):
+        value = data.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise UsageError(f"{path}: {name} must be a number at least 0, not {value!r}")
+        values[name] = float(value)
+    if not isinstance(data.get("run"), str) or not data["run"].strip():
+        raise UsageError(f"{path}: run must name the bound run that set the bounds")
+    for name, spread, step in (("charge_bound_fC", "qcrit_spread_fC", bound.CHARGE_STEP_FC), ("width_bound_ps", "width_spread_ps", bound.WIDTH_STEP_PS)):
+        expected = bound.rule(values[spread], step)
+        if abs(values[name] - expected) > SAME:
+            raise UsageError(f"{path}: {name} is {values[name]:g} where the rule gives {expected:g} for a spread of {values[spread]:g}")
+    return Bounds(values["charge_bound_fC"], values["width_bound_ps"], values["qcrit_spread_fC"], values["width_spread_ps"],
+                  data["run"], str(path))
+
+
+def on_grid(charge_fc):
+    """Whether a baseline charge is a grid charge 2^(n/4) fC, to its printed precision."""
+    n = round(POINTS_PER_OCTAVE * math.log2(charge_fc))
+    return abs(charge_fc - 2.0 ** (n / POINTS_PER_OCTAVE)) <= GRID_TOLERANCE_FC
+
+
+def beyond(shift, limit):
+    return abs(shift) > limit + SAME
+
+
+def _shift(new, old, decimals):
+    if new is None or old is None:
+        return None
+    return round(new - old, decimals)
+
+
+def _percent(new, old):
+    if new is None or old is None or old == 0:
+        return None
+    return 100.0 * (new - old) / abs(old)
+
+
+@dataclass
+class StateShift:
+    cell: str
+    key: tuple
+    level: str
+    qcrit_old: float
+    qcrit_new: float
+    qcrit_shift: float
+    reported: dict
+    fit: tuple
+    widths: list = field(default_factory=list)
+    level_new: str = None
+
+    @property
+    def name(self):
+        return f"{self.cell} {' '.join(self.key)}"
+
+
+@dataclass
+class WidthShift:
+    cell: str
+    key: tuple
+    charge_fc: float
+    old_ps: float
+    new_ps: float
+    shift_ps: float
+    line: str
+
+
+@dataclass
+class Comparison:
+    bounds: Bounds
+    states: list = field(default_factory=list)
+
+    def widths(self):
+        return [width for state in self.states for width in state.widths]
+
+    def faults(self):
+        """Lines for every state and width beyond its bound, and every state whose level changed."""
+        found = []
+        for state in self.states:
+            if state.level_new is not None:
+                found.append(f"{state.name}: held {state.level} in the baseline and {state.level_new} in the run")
+            if beyond(state.qcrit_shift, self.bounds.charge_fc):
+                found.append(f"{state.name}: Qcrit {state.qcrit_old:.4f} -> {state.qcrit_new:.4f} fC, shift {state.qcrit_shift:+.4f} fC "
+                             f"beyond the charge bound of {self.bounds.charge_fc:g} fC")
+        for width in self.widths():
+            if beyond(width.shift_ps, self.bounds.width_ps):
+                found.append(f"{width.cell} {' '.join(width.key)}: width at {width.charge_fc:.4f} fC {width.old_ps:.3f} -> {width.new_ps:.3f} ps, "
+                             f"shift {width.shift_ps:+.3f} ps beyond the width bound of {self.bounds.width_ps:g} ps ({width.line})")
+        return found
+
+    def worst_state(self):
+        return max(self.states, key=lambda state: abs(state.qcrit_shift), default=None)
+
+    def worst_width(self):
+        return max(self.widths(), key=lambda width: abs(width.shift_ps), default=None)
+
+
+def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
+    """Add one cell's shifts to comparison: old is the committed baseline, new the run's, both parsed.
+
+    The baseline's states at the given corners (and, where chosen is given, in those input
+    states) must be exactly the run's. A missing or extra state, or a grid charge that one side
+    lacks, is an error that names the file and line.
+    """
+    comparison = comparison or Comparison(bounds)
+    expected = {key: row for key, row in old["states"].items() if key[0] in corners and (chosen is None or key[2] in chosen)}
+    for key, row in new["states"].items():
+        if key not in expected:
+            raise UsageError(f"{new['path']}:{row['line']}: state {' '.join(key)} is not in the baseline {old['path']}")
+    for key, row in expected.items():
+        if key not in new["states"]:
+            raise UsageError(f"{old['path']}:{row['line']}: state {' '.join(key)} is missing from the run's {new['path']}")
+
+    for key in sorted(expected, key=lambda key: expected[key]["line"]):
+        before, after = expected[key], new["states"][key]
+        reported = {
+            "inflexion_fC": _shift(after["q_inflexion_fC"], before["q_inflexion_fC"], 4),
+            "k_pct": _percent(after["k_fC"], before["k_fC"]),
+            "tau_fit_ps": _shift(after["tau_fit_ps"], before["tau_fit_ps"], 4),
+            "r_pct": _percent(after["r_kohm"], before["r_kohm"]),
+            "c_pct": _percent(after["c_fF"], before["c_fF"]),
+            "t_max_ps": _shift(after["t_max_ps"], before["t_max_ps"], 4),
+            "q_min_fC": _shift(after["q_min_fC"], before["q_min_fC"], 4),
+        }
+        state = StateShift(cell, key, before["level"], before["qcrit_fC"], after["qcrit_fC"],
+                           _shift(after["qcrit_fC"], before["qcrit_fC"], 4), reported, (before["fit"], after["fit"]),
+                           level_new=None if after["level"] == before["level"] else after["level"])
+        state.widths = _widths(cell, key, old, new, max(before["qcrit_fC"], after["qcrit_fC"]) * QUARTER_OCTAVE)
+        comparison.states.append(state)
+    return comparison
+
+
+def _widths(cell, key, old, new, floor_fc):
+    """Width shifts at every grid charge from floor_fc up; each must be a row on both sides."""
+    sides = []
+    for parsed in (old, new):
+        sides.append({round(charge, 4): width for charge, width, held, _ in parsed["curves"][key]
+                      if not held and on_grid(charge) and charge >= floor_fc * (1 - 1e-9)})
+    shifts = []
+    for charge in sorted(set(sides[0]) | set(sides[1])):
+        for side, parsed, other in ((0, old, new), (1, new, old)):
+            if charge not in sides[side]:
+                raise UsageError(f"{parsed['path']}:{parsed['states'][key]['line']}: {' '.join(key)} has no table row at grid charge "
+                                 f"{charge:.4f} fC, which {other['path']}:{other['lines'][(key, _find(other, key, charge))]} has")
+        shift = round(sides[1][charge] - sides[0][charge], 3)
+        shifts.append(WidthShift(cell, key, charge, sides[0][charge], sides[1][charge], shift,
+                                 f"{new['path']}:{new['lines'][(key, _find(new, key, charge))]}"))
+    return shifts
+
+
+def _find(parsed, key, charge):
+    for point in parsed["curves"][key]:
+        if round(point[0], 4) == charge:
+            return point[0]
+    raise KeyError(charge)
+
+
+def bin_index(value, width):
+    """Bin of value: (i w, (i+1) w] above zero, [i w, (i+1) w) below it, and zero in bin 0.
+
+    So a shift exactly at a bound that is a whole number of bins falls inside the bound.
+    """
+    share = value / width
+    if abs(share - round(share)) < 1e-9:
+        share = round(share)
+    if value > 0:
+        return math.ceil(share) - 1
+    if value < 0:
+        return math.floor(share)
+    return 0
+
+
+def nice_width(values):
+    """A bin width of 1, 2 or 5 times a power of ten that puts every value within eight bins of zero."""
+    largest = max((abs(value) for value in values), default=0.0)
+    if largest == 0:
+        return 0.01
+    power = 10.0 ** math.floor(math.log10(largest / BINS_EACH_SIDE))
+    for factor in (1, 2, 5, 10):
+        if largest <= BINS_EACH_SIDE * factor * power * (1 + 1e-12):
+            return factor * power
+    return 10 * power
+
+
+def histogram(values, width):
+    """Counts per bin from -8 to 7 bin widths, with the values below and above that range apart.
+
+    Returns (below, counts, above) where counts[i] is bin i - 8.
+    """
+    counts = [0] * (2 * BINS_EACH_SIDE)
+    below = above = 0
+    for value in values:
+        if not math.isfinite(value):
+            raise ValueError(f"a shift of {value} can't be binned")
+        index = bin_index(value, width)
+        if index < -BINS_EACH_SIDE:
+            below += 1
+        elif index >= BINS_EACH_SIDE:
+            above += 1
+        else:
+            counts[index + BINS_EACH_SIDE] += 1
+    return below, counts, above
+
+
+def render_histogram(title, unit, values, limit=None, decimals=3, noun="values"):
+    """A histogram for the terminal; a bound, where given, sets the bins to a quarter of it and is marked."""
+    width = limit / BINS_PER_BOUND if limit else nice_width(values)
+    below, counts, above = histogram(values, width)
+    scale = max([1, below, above] + counts)
+    bar = (lambda count: "#" * math.ceil(40 * count / scale)) if scale > 40 else (lambda count: "#" * count)
+    lines = [f"{title} ({unit}), {len(values)} {noun}" + (f", bound {limit:g} {unit}" if limit else ", not gated")]
+    if values:
+        lines[0] += f", median {statistics.median(values):+.{decimals}f}, least {min(values):+.{decimals}f}, greatest {max(values):+.{decimals}f}"
+    edge = BINS_EACH_SIDE * width
+    lines.append(f"  {'below ' + format(-edge, f'+.{decimals}f'):>27} {below:5d} {bar(below)}")
+    for position, count in enumerate(counts):
+        index = position - BINS_EACH_SIDE
+        low, high = index * width, (index + 1) * width
+        if limit and index == -BINS_PER_BOUND:
+            lines.append(f"  {'-' * 10} bound {-limit:+.{decimals}f} {unit}")
+        shape = "[{:+.{d}f}, {:+.{d}f}]" if index == 0 else ("({:+.{d}f}, {:+.{d}f}]" if index > 0 else "[{:+.{d}f}, {:+.{d}f})")
+        lines.append(f"  {shape.format(low, high, d=decimals):>27} {count:5d} {bar(count)}")
+        if limit and index == BINS_PER_BOUND - 1:
+            lines.append(f"  {'-' * 10} bound {limit:+.{decimals}f} {unit}")
+    lines.append(f"  {'above ' + format(edge, f'+.{decimals}f'):>27} {above:5d} {bar(above)}")
+    return "\n".join(lines)
+
+
+def _cell_format(value, spec):
+    return "-" if value is None else format(value, spec)
+
+
+def render(comparison, title):
+    """The diff's terminal report: the bounds, a row per state, the histograms, the worst rows and the faults."""
+    bounds = comparison.bounds
+    lines = [title,
+             f"bounds from {bounds.path}: charge {bounds.charge_fc:g} fC on Qcrit, width {bounds.width_ps:g} ps at the grid charges "
+             f"a quarter octave above both Qcrits ({bounds.run})", ""]
+    header = ("cell corner output state level qcrit_old_fC qcrit_new_fC qcrit_shift_fC widths worst_width_shift_ps "
+              "tau_fit_shift_ps inflexion_shift_fC k_shift_pct r_shift_pct c_shift_pct q_min_shift_fC fit")
+    lines.append(header)
+    for state in comparison.states:
+        worst = max(state.widths, key=lambda width: abs(width.shift_ps), default=None)
+        fit = state.fit[0] if state.fit[0] == state.fit[1] else f"{state.fit[0]}->{state.fit[1]}"
+        reported = state.reported
+        lines.append(" ".join([
+            state.cell, *state.key, state.level if state.level_new is None else f"{state.level}->{state.level_new}",
+            f"{state.qcrit_old:.4f}", f"{state.qcrit_new:.4f}", f"{state.qcrit_shift:+.4f}", str(len(state.widths)),
+            "-" if worst is None else f"{worst.shift_ps:+.3f}@{worst.charge_fc:.4f}",
+            _cell_format(reported["tau_fit_ps"], "+.4f"), _cell_format(reported["inflexion_fC"], "+.4f"),
+            _cell_format(reported["k_pct"], "+.2f"), _cell_format(reported["r_pct"], "+.3f"), _cell_format(reported["c_pct"], "+.3f"),
+            _cell_format(reported["q_min_fC"], "+.4f"), fit]))
+    lines.append("")
+    lines.append(render_histogram("Qcrit shift", "fC", [state.qcrit_shift for state in comparison.states], bounds.charge_fc, 4, "states"))
+    lines.append("")
+    lines.append(render_histogram("width shift", "ps", [width.shift_ps for width in comparison.widths()], bounds.width_ps, 3, "widths"))
+    lines.append("")
+    tau = [state.reported["tau_fit_ps"] for state in comparison.states if state.reported["tau_fit_ps"] is not None]
+    lines.append(render_histogram("tau_fit shift", "ps", tau, None, 4, "states"))
+    unfitted = len(comparison.states) - len(tau)
+    if unfitted:
+        lines.append(f"  {unfitted} states without an Eq. 17 fit on one side or both are not in this histogram")
+    lines.append("")
+    worst = comparison.worst_state()
+    if worst is not None:
+        lines.append(f"worst Qcrit shift: {worst.name}, {worst.qcrit_shift:+.4f} fC")
+    widest = comparison.worst_width()
+    lines.append("worst width shift: " + ("none compared" if widest is None else
+                                          f"{widest.cell} {' '.join(widest.key)} at {widest.charge_fc:.4f} fC, {widest.shift_ps:+.3f} ps"))
+    faults = comparison.faults()
+    for fault in faults:
+        lines.append(f"beyond a bound: {fault}")
+    lines.append(f"diff: {len(faults)} rows beyond a bound" if faults else
+                 f"diff: {len(comparison.states)} states and {len(comparison.widths())} widths within the bounds")
+    return "\n".join(lines) + "\n"

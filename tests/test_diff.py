@@ -1,0 +1,255 @@
+"""The regression diff on hand-made baselines: bounds, compared charges, worst rows, histograms and broken inputs."""
+
+import json
+
+import pytest
+
+from conftest import CASES
+from ecglitchwatch import baseline, bound, cli, diff
+from ecglitchwatch.errors import RunError, UsageError
+
+CELL = "sky130_fd_sc_hd__inv_8"
+BOUNDS = diff.Bounds(0.05, 0.3, 0.02, 0.15, "made up for the tests", "bounds.toml")
+CORNERS = {"tt", "ss"}
+
+
+def copy(tmp_path, name, *changes):
+    """The hand-made baseline with each (old line start, new line) change applied, as a parsed baseline."""
+    lines = (CASES / "diff_baseline.txt").read_text().splitlines()
+    for start, replacement in changes:
+        hits = [index for index, line in enumerate(lines) if line.startswith(start)]
+        assert len(hits) == 1, start
+        if replacement is None:
+            del lines[hits[0]]
+        else:
+            lines[hits[0]] = replacement
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def state_line(key, qcrit, level=None):
+    corner, output, when = key
+    found = [line for line in (CASES / "diff_baseline.txt").read_text().splitlines() if line.startswith(f"{corner} {output} {when} ")
+             and len(line.split()) == len(baseline.STATE_COLUMNS)]
+    words = found[0].split()
+    words[4] = f"{qcrit:.4f}"
+    if level:
+        words[3] = level
+    return " ".join(words)
+
+
+def run(tmp_path, *changes, corners=CORNERS, chosen=None):
+    old = baseline.parse(CASES / "diff_baseline.txt")
+    new = baseline.parse(copy(tmp_path, "new.txt", *changes))
+    return diff.compare_cell(CELL, old, new, BOUNDS, corners, chosen)
+
+
+def test_same_baseline_has_no_fault(tmp_path):
+    comparison = run(tmp_path)
+    assert comparison.faults() == []
+    assert len(comparison.states) == 4
+    # tt !A (Qcrit 20) compares from 23.78 fC on: 26.9, 32, 38.1 and 45.3, never the held-out 24.7
+    assert [width.charge_fc for width in comparison.states[0].widths] == [26.9087, 32.0, 38.0546, 45.2548]
+
+
+@pytest.mark.parametrize("qcrit, faults", [(20.05, 0), (19.95, 0), (20.0501, 1), (19.9499, 1)])
+def test_qcrit_shift_against_the_charge_bound(tmp_path, qcrit, faults):
+    comparison = run(tmp_path, ("tt Y !A high", state_line(("tt", "Y", "!A"), qcrit)))
+    found = comparison.faults()
+    assert len(found) == faults
+    if faults:
+        assert "Qcrit 20.0000 ->" in found[0] and "beyond the charge bound of 0.05 fC" in found[0]
+
+
+@pytest.mark.parametrize("width, faults", [("20.300", 0), ("19.700", 0), ("20.301", 1), ("19.699", 1)])
+def test_width_shift_against_the_width_bound(tmp_path, width, faults):
+    comparison = run(tmp_path, ("tt Y !A 32.0000 ", f"tt Y !A 32.0000 {width} 0 -"))
+    found = comparison.faults()
+    assert len(found) == faults
+    if faults:
+        assert "width at 32.0000 fC" in found[0] and "new.txt:" in found[0]
+
+
+def test_widths_close_to_qcrit_are_not_compared(tmp_path):
+    # 22.6 fC lies less than a quarter octave above Qcrit (20 fC), so a 5 ps shift there is Qcrit's business
+    comparison = run(tmp_path, ("tt Y !A 22.6274 ", "tt Y !A 22.6274 14.000 0 -"), ("tt Y !A 21.2732 ", "tt Y !A 21.2732 1.000 1 -"))
+    assert comparison.faults() == []
+
+    # a Qcrit that rises inside the bound moves the floor to 20.04 * 2^(1/4) = 23.83 fC, still below 26.9 fC
+    comparison = run(tmp_path, ("tt Y !A high", state_line(("tt", "Y", "!A"), 20.04)))
+    assert [width.charge_fc for width in comparison.states[0].widths][0] == 26.9087
+
+    # and the A state's first grid charge, 32 fC, is below 30 * 2^(1/4) = 35.7 fC
+    comparison = run(tmp_path, ("tt Y A 32.0000 ", "tt Y A 32.0000 9.000 0 -"))
+    assert comparison.faults() == []
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.03, -0.04, ("tt", "Y", "A")), (0.04, -0.03, ("tt", "Y", "!A"))])
+def test_worst_qcrit_row_in_both_orders(tmp_path, first, second, worst):
+    comparison = run(tmp_path, ("tt Y !A high", state_line(("tt", "Y", "!A"), 20 + first)),
+                     ("tt Y A low", state_line(("tt", "Y", "A"), 30 + second)))
+    assert comparison.worst_state().key == worst
+    assert comparison.faults() == []
+
+
+@pytest.mark.parametrize("first, second, worst", [("20.200", "10.750", ("ss", "Y", "A")), ("20.250", "10.200", ("tt", "Y", "!A"))])
+def test_worst_width_row_in_both_orders(tmp_path, first, second, worst):
+    comparison = run(tmp_path, ("tt Y !A 32.0000 ", f"tt Y !A 32.0000 {first} 0 -"), ("ss Y A 32.0000 ", f"ss Y A 32.0000 {second} 0 -"))
+    widest = comparison.worst_width()
+    assert widest.key == worst and widest.charge_fc == 32.0
+
+
+def test_level_change_is_a_fault(tmp_path):
+    comparison = run(tmp_path, ("ss Y A low", state_line(("ss", "Y", "A"), 25.0, "high")))
+    assert comparison.faults() == [f"{CELL} ss Y A: held low in the baseline and high in the run"]
+
+
+def test_missing_and_extra_states_name_file_and_line(tmp_path):
+    missing = [("ss Y A low", None)] + [(f"ss Y A {charge} ", None) for charge in ("25.0000", "26.9087", "32.0000", "38.0546")]
+    with pytest.raises(UsageError, match=r"diff_baseline.txt:10: state ss Y A is missing from the run's"):
+        run(tmp_path, *missing)
+
+    extra = copy(tmp_path, "extra.txt", ("ss Y A 38.0546 ", "ss Y A 38.0546 14.000 0 -\nss Y B 25.0000 0.000 0 -"),
+                 ("ss Y A low", state_line(("ss", "Y", "A"), 25.0) + "\nss Y B low 25.0000 - - - - 0.650000 16.5000 0.041000 0.8400 7.0000 21.0000 none"))
+    with pytest.raises(UsageError, match=r"extra.txt:11: state ss Y B is not in the baseline"):
+        diff.compare_cell(CELL, baseline.parse(CASES / "diff_baseline.txt"), baseline.parse(extra), BOUNDS, CORNERS)
+
+
+def test_states_out_of_scope_are_not_missing(tmp_path):
+    # a check of tt alone, in one input state
+    changes = [(line, None) for line in ("tt Y A low", "ss Y !A high", "ss Y A low")]
+    changes += [(f"tt Y A {charge} ", None) for charge in ("30.0000", "32.0000", "38.0546", "41.4989", "45.2548", "53.8174")]
+    changes += [(f"ss Y !A {charge} ", None) for charge in ("18.0000", "19.0273", "22.6274", "26.9087")]
+    changes += [(f"ss Y A {charge} ", None) for charge in ("25.0000", "26.9087", "32.0000", "38.0546")]
+    comparison = run(tmp_path, *changes, corners={"tt"}, chosen=["!A"])
+    assert [state.key for state in comparison.states] == [("tt", "Y", "!A")]
+
+
+def test_missing_grid_row_is_an_error(tmp_path):
+    with pytest.raises(UsageError, match=r"new.txt:\d+: tt Y !A has no table row at grid charge 38.0546 fC, which .*diff_baseline.txt:20 has"):
+        run(tmp_path, ("tt Y !A 38.0546 ", None))
+
+
+def test_garbled_line_and_missing_file(tmp_path):
+    with pytest.raises(UsageError, match=r"new.txt:19: column width_ps is not a number"):
+        run(tmp_path, ("tt Y !A 32.0000 ", "tt Y !A 32.0000 2O.000 0 -"))
+    with pytest.raises(UsageError, match=r"missing baseline .*nothere.txt"):
+        baseline.parse(tmp_path / "nothere.txt")
+
+
+def test_bin_index_keeps_a_bound_inside():
+    assert diff.bin_index(0.05, 0.0125) == 3 and diff.bin_index(-0.05, 0.0125) == -4
+    assert diff.bin_index(0.0501, 0.0125) == 4 and diff.bin_index(-0.0501, 0.0125) == -5
+    assert diff.bin_index(0.45, 0.05) == 8 and diff.bin_index(0.0, 0.05) == 0
+
+
+def test_histogram_counts():
+    shifts = [0.0, 0.01, 0.0125, 0.013, -0.0125, -0.05, 0.05, 0.0501, 0.5, -0.2, -0.1001]
+    below, counts, above = diff.histogram(shifts, 0.0125)
+    assert (below, above) == (2, 1)
+    expected = [0] * 16
+    for index, count in {8: 3, 9: 1, 7: 1, 4: 1, 11: 1, 12: 1}.items():
+        expected[index] = count
+    assert counts == expected
+    with pytest.raises(ValueError):
+        diff.histogram([float("nan")], 0.0125)
+
+
+def test_histogram_marks_the_bound():
+    text = diff.render_histogram("Qcrit shift", "fC", [0.05, 0.06], 0.05, 4, "states")
+    lines = text.splitlines()
+    assert lines[0].startswith("Qcrit shift (fC), 2 states, bound 0.05 fC")
+    marks = [index for index, line in enumerate(lines) if "bound +0.0500 fC" in line]
+    assert len(marks) == 1
+    assert lines[marks[0] - 1].split()[-2:] == ["1", "#"] and "(+0.0375, +0.0500]" in lines[marks[0] - 1]
+    assert "(+0.0500, +0.0625]" in lines[marks[0] + 1] and lines[marks[0] + 1].split()[-2:] == ["1", "#"]
+
+
+def test_nice_width():
+    assert diff.nice_width([0.0]) == 0.01
+    assert diff.nice_width([0.3, -0.05]) == pytest.approx(0.05)
+    assert diff.nice_width([-1.7]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("spread, step, expected", [(0.05, 0.05, 0.10), (0.025, 0.05, 0.05), (0.0251, 0.05, 0.10), (0.0, 0.05, 0.05),
+                                                    (0.15, 0.1, 0.3), (0.1501, 0.1, 0.4), (0.35, 0.05, 0.70)])
+def test_bound_rule(spread, step, expected):
+    assert bound.rule(spread, step) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("spread", [-0.01, float("nan"), float("inf")])
+def test_bound_rule_refuses_bad_spreads(spread):
+    with pytest.raises(ValueError):
+        bound.rule(spread, 0.05)
+
+
+def bounds_text(charge="0.05", width="0.3", qcrit="0.0200", spread="0.150", run='"made up"'):
+    return f"charge_bound_fC = {charge}\nwidth_bound_ps = {width}\nqcrit_spread_fC = {qcrit}\nwidth_spread_ps = {spread}\nrun = {run}\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (bounds_text(charge="0.10"), "charge_bound_fC is 0.1 where the rule gives 0.05"),
+    (bounds_text(width="0.4"), "width_bound_ps is 0.4 where the rule gives 0.3"),
+    (bounds_text(qcrit="-1"), "qcrit_spread_fC must be a number"),
+    (bounds_text(run='""'), "run must name"),
+    (bounds_text().replace("width_bound_ps = 0.3\n", ""), "width_bound_ps must be a number"),
+    ("charge_bound_fC = = 1\n", "bounds.toml"),
+])
+def test_read_bounds_refuses(tmp_path, text, message):
+    path = tmp_path / "bounds.toml"
+    path.write_text(text)
+    with pytest.raises(UsageError, match=message):
+        diff.read_bounds(path)
+    with pytest.raises(UsageError, match="missing bounds"):
+        diff.read_bounds(tmp_path / "none.toml")
+
+
+def test_read_bounds(tmp_path):
+    path = tmp_path / "bounds.toml"
+    path.write_text(bounds_text())
+    read = diff.read_bounds(path)
+    assert (read.charge_fc, read.width_ps, read.run) == (0.05, 0.3, "made up")
+
+
+def layout(tmp_path, status="done", *changes, states=None):
+    committed = tmp_path / "committed"
+    committed.mkdir(parents=True)
+    (committed / f"{CELL}.txt").write_text((CASES / "diff_baseline.txt").read_text())
+    (committed / "bounds.toml").write_text(bounds_text())
+    out = tmp_path / "out"
+    (out / "baselines" / "hd").mkdir(parents=True)
+    copy(out / "baselines" / "hd", f"{CELL}.txt", *changes)
+    cli.record_run(out, [CELL], ["tt", "ss"], states, status, [(CELL, "tt", RunError("ngspice exited"))] if status == "failed" else [])
+    return out, committed
+
+
+def test_run_diff_exit_codes(tmp_path):
+    out, committed = layout(tmp_path / "same")
+    printed = []
+    assert cli.run_diff(out, committed, lambda text, end="": printed.append(text)) == 0
+    assert "diff: 4 states and 11 widths within the bounds" in printed[0]
+    assert "bounds from" in printed[0] and "charge 0.05 fC on Qcrit, width 0.3 ps" in printed[0]
+
+    out, committed = layout(tmp_path / "moved", "done", ("tt Y !A high", state_line(("tt", "Y", "!A"), 20.06)))
+    printed = []
+    assert cli.run_diff(out, committed, lambda text, end="": printed.append(text)) == 1
+    assert "beyond a bound:" in printed[0] and printed[0].rstrip().endswith("diff: 1 rows beyond a bound")
+
+
+def test_run_diff_refuses_a_failed_or_missing_run(tmp_path):
+    out, committed = layout(tmp_path / "failed", "failed")
+    with pytest.raises(RunError, match="failed, so there is nothing to diff: .*ngspice exited") as caught:
+        cli.run_diff(out, committed)
+    assert caught.value.exit_code == 3
+
+    with pytest.raises(UsageError, match="missing run record"):
+        cli.run_diff(tmp_path / "nothing", committed)
+
+    (out / "run.json").write_text(json.dumps({"status": "done"}))
+    with pytest.raises(UsageError, match="garbled run record"):
+        cli.run_diff(out, committed)
+
+    out, committed = layout(tmp_path / "unbound", "done")
+    (committed / "bounds.toml").unlink()
+    assert cli.main(["diff", "--out", str(out), "--baselines", str(committed)]) == 2
