@@ -25,8 +25,10 @@ row in ``signoff/pending``.
      - high
      - One fixed grid of 2^(n/4) fC for every cell and corner. The charge bound applies to Qcrit
        alone, and widths are compared at grid charges a quarter octave above both Qcrits.
-     - ``tests/test_sweep.py`` (grid points, a Qcrit on a grid point). The diff itself is the
-       regression-diff part, not built yet.
+     - ``tests/test_sweep.py`` (grid points, a Qcrit on a grid point), ``tests/test_diff.py``
+       (a width shift less than a quarter octave above Qcrit is not compared, and a Qcrit shift
+       inside the bound moves the first compared charge only along the grid), and the diff of
+       the CI sample against the baselines in ``.ci/run``.
    * - 2
      - The planted tau swap is not caught. Eq. 1 is symmetric in tau_alpha and tau_beta, so
        swapping the two constants gives the same current, while swapping the arguments of the

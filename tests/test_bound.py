@@ -1,5 +1,7 @@
 """The bound study's spreads and shifts on made-up variants, its files, and the strike options it varies."""
 
+import json
+
 import pytest
 
 from conftest import CASES, TESTS
@@ -92,3 +94,35 @@ def test_ci_characterises_the_kit_sample():
     text = (TESTS.parent / ".ci" / "run").read_text()
     line = next(line for line in text.splitlines() if "--cells" in line)
     assert tuple(line.split("--cells")[1].split()) == kits.HD.sample
+
+
+def test_settle_writes_the_bounds_and_the_document(tmp_path):
+    root, project = tmp_path / "bound", tmp_path / "project"
+    labels = [options.label() for options in bound.VARIANTS]
+    record = {"commit": "made-up", "variants": labels, "cells": [CELL], "corner": "tt", "workers": 2, "seconds": 600.0,
+              "job_seconds": 1200.0, "strikes": 300}
+    root.mkdir()
+    (root / "run.json").write_text(json.dumps(record))
+    for index, label in enumerate(labels):
+        (root / label).mkdir()
+        (root / label / f"{CELL}.txt").write_text(variant(tmp_path, label, 20.0 + 0.001 * index, 20.0 - 0.01 * index)[CELL]["path"].read_text())
+        (root / label / "results" / CELL).mkdir(parents=True)
+        (root / label / "results" / CELL / "tt.json").write_text(json.dumps({"counters": {"job_seconds": 75.0}}))
+
+    measured, charge, width = bound.settle(root, project)
+    # by hand: Qcrit from 20.000 to 20.015, width from 20.00 to 19.85
+    assert measured["qcrit"][0] == pytest.approx(0.015) and charge == pytest.approx(0.05)
+    assert measured["width"][0] == pytest.approx(0.15) and width == pytest.approx(0.3)
+    assert diff.read_bounds(project / bound.BOUNDS_FILE).charge_fc == pytest.approx(0.05)
+    text = (project / "doc" / "charge_bound.md").read_text()
+    assert text.count("| 75 |") == 16 and "| Qcrit | 0.0150 fC | inv_8 Y !A | 0.05 fC |" in text
+    assert "| width | 0.150 ps | inv_8 Y !A at 32.0000 fC | 0.3 ps |" in text
+    assert "ecglitchwatch bound at commit made-up, 16 variants, 300 strike runs, 2 workers, 10.0 min" in text
+
+    record["variants"] = labels[:-1]
+    (root / "run.json").write_text(json.dumps(record))
+    with pytest.raises(UsageError, match="other variants"):
+        bound.settle(root, project)
+    (root / "run.json").write_text("{")
+    with pytest.raises(UsageError, match="no finished bound run"):
+        bound.settle(root, project)

@@ -105,3 +105,20 @@ def test_failed_job_keeps_its_exit_code(monkeypatch):
     codes = {cell: error.exit_code for cell, _, error in failures}
     assert codes == {"unknown": 2, "broken": 3}
     assert "unknown tt Y #0: missing netlist" in str(failures[0][2])
+
+
+def test_plan_of_chosen_states_and_an_unknown_state():
+    jobs = characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", chosen=["A&B&C", "!A&!B&!C"])
+    states = [job for job in jobs if job[0] != characterise.PINS]
+    assert sorted(job[5] for job in states) == [0, 7] and len(jobs) == 3
+    assert all(job[-1] == characterise.DEFAULT_OPTIONS for job in jobs)
+    with pytest.raises(UsageError, match="has no input state 'A&D'"):
+        characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", chosen=["A&D"])
+
+
+def test_assemble_of_chosen_states():
+    rows = [row("Y", "A", "low", 21.0), row("Z", "A", "high", 30.0)]
+    result = characterise.assemble(head(), rows, ["A"])
+    assert [(state["output"], state["when"]) for state in result["states"]] == [("Y", "A"), ("Z", "A")]
+    with pytest.raises(RunError, match="no result for Z in A"):
+        characterise.assemble(head(), rows[:1], ["A"])

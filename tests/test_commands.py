@@ -1,0 +1,94 @@
+"""The characterise and check commands around their runs: the run record, the baselines they write and refuse to write."""
+
+import copy
+import json
+from argparse import Namespace
+
+from conftest import CASES
+from ecglitchwatch import baseline, characterise, cli, files, kits
+from ecglitchwatch.errors import RunError
+
+CELL = "sky130_fd_sc_hd__inv_8"
+RESULT = json.loads((CASES / "result_inv_8_tt.json").read_text())
+BOUNDS = "charge_bound_fC = 0.05\nwidth_bound_ps = 0.3\nqcrit_spread_fC = 0.02\nwidth_spread_ps = 0.15\nrun = \"made up\"\n"
+
+
+def every_corner():
+    found = []
+    for corner in kits.HD.corners:
+        result = copy.deepcopy(RESULT)
+        result.update(corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp)
+        found.append(result)
+    return found
+
+
+def project_with_baseline(tmp_path):
+    project = tmp_path / "project"
+    files.write(project / "baselines" / "hd" / f"{CELL}.txt", baseline.render(CELL, every_corner()))
+    files.write(project / "baselines" / "hd" / "bounds.toml", BOUNDS)
+    return project
+
+
+def arguments(out, **extra):
+    return Namespace(kit=kits.HD.name, cells=[CELL], corners=["tt", "ss", "ff"], jobs=1, out=str(out), update_baselines=True, **extra)
+
+
+def test_a_failed_job_leaves_the_committed_baselines_untouched(tmp_path, monkeypatch, capsys):
+    project = project_with_baseline(tmp_path)
+    before = (project / "baselines" / "hd" / f"{CELL}.txt").read_bytes()
+    failure = RunError("inv_8 ss Y #1: ngspice: Timestep too small")
+    monkeypatch.setattr(characterise, "run_all", lambda *arguments, **keywords: (every_corner()[:1], [(CELL, "ss", failure)]))
+
+    assert cli._characterise(kits.HD, arguments(project / "build"), project) == 3
+    assert (project / "baselines" / "hd" / f"{CELL}.txt").read_bytes() == before
+    assert not (project / "build" / "baselines").exists()
+    assert "committed baselines were left as they were" in capsys.readouterr().err
+    record = json.loads((project / "build" / "run.json").read_text())
+    assert record["status"] == "failed" and "Timestep too small" in record["failures"][0]
+    assert cli.main(["diff", "--out", str(project / "build"), "--baselines", str(project / "baselines" / "hd")]) == 3
+
+
+def test_a_finished_run_rewrites_and_diffs(tmp_path, monkeypatch):
+    project = project_with_baseline(tmp_path)
+    moved = every_corner()
+    moved[1]["states"][0]["qcrit_fc"] += 0.06
+    monkeypatch.setattr(characterise, "run_all", lambda *arguments, **keywords: (moved, []))
+    monkeypatch.setattr(cli, "merge", lambda *arguments, **keywords: None)
+
+    options = arguments(project / "build")
+    options.update_baselines = False
+    assert cli._characterise(kits.HD, options, project) == 0
+    assert json.loads((project / "build" / "run.json").read_text())["status"] == "done"
+    assert cli.run_diff(project / "build", project / "baselines" / "hd", lambda text, end="": None) == 1
+
+    assert cli._characterise(kits.HD, arguments(project / "build"), project) == 0
+    assert cli.run_diff(project / "build", project / "baselines" / "hd", lambda text, end="": None) == 0
+
+
+def test_check_runs_the_chosen_states_and_diffs(tmp_path, monkeypatch, capsys):
+    project = project_with_baseline(tmp_path)
+    asked = {}
+
+    def fake_run(kit_name, cells, corners, project_folder, run_root, workers, chosen=None):
+        asked.update(cells=cells, corners=corners, chosen=chosen)
+        result = copy.deepcopy(RESULT)
+        result["states"] = [state for state in result["states"] if state["when"] == "A"]
+        result["states"][0]["qcrit_fc"] -= 0.0501
+        return [result], []
+
+    monkeypatch.setattr(characterise, "run_all", fake_run)
+    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=["A"], jobs=1, out=str(project / "check"),
+                      baselines=str(project / "baselines" / "hd"))
+    assert cli._check(kits.HD, check, project) == 1
+    assert asked == {"cells": [CELL], "corners": ["tt"], "chosen": ["A"]}
+    printed = capsys.readouterr().out
+    assert "at tt in A" in printed and "sky130_fd_sc_hd__inv_8 tt Y A: Qcrit" in printed and "beyond the charge bound of 0.05 fC" in printed
+
+
+def test_check_of_a_failed_run_fails(tmp_path, monkeypatch):
+    project = project_with_baseline(tmp_path)
+    monkeypatch.setattr(characterise, "run_all", lambda *arguments, **keywords: ([], [(CELL, "tt", RunError("ngspice exited"))]))
+    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=None, jobs=1, out=str(project / "check"),
+                      baselines=str(project / "baselines" / "hd"))
+    assert cli._check(kits.HD, check, project) == 3
+    assert json.loads((project / "check" / "run.json").read_text())["status"] == "failed"

@@ -2,7 +2,7 @@
 
 ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The regression diff, the timing tables and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The timing tables and everything else still to come are listed in `signoff/pending`.
 
 ## Running it
 
@@ -18,7 +18,21 @@ The run writes `build/reports/characterise.md` and `build/reports/node_model.md`
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch plot
 
-`make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, and only after every job of the run has succeeded. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
+## Diffing a run against the baselines
+
+After a run, this compares the run's baselines under `build/` with the committed ones in `baselines/hd/`, prints a row per output-state with its shifts, histograms of the Qcrit, width and tau_fit shifts, and the rows beyond a bound:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff
+
+Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt under 16 combinations of ngspice options and takes about an hour on eight cores.
+
+For a quick look at one cell, this characterises inv_8 at tt alone (both states, about a minute with two workers) and diffs it:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch check --cell sky130_fd_sc_hd__inv_8 --corner tt
+
+`--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`.
+
+`make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, each file through a temporary file renamed over it, and only after every job of the run has succeeded. A run with a failed job leaves them as they were. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
 
 ## Tools it needs
 
@@ -39,10 +53,10 @@ The run writes `build/reports/characterise.md` and `build/reports/node_model.md`
 | `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench and of the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
 | `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
-| `baselines/hd/` | one baseline file per cell, every corner in it |
+| `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
-| `doc/` | the method, with its measured figures, and the design review table |
+| `doc/` | the method, with its measured figures, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if an accuracy gate stands there or if a miss of the fresh run is not listed.
+CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if the diff failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.

@@ -174,6 +174,16 @@ Yosys maps three small designs of ours (`tests/cases/compare4.v`, a 4-bit magnit
 
 ABC cannot map with the six cells on its own (`abc -liberty`), because its mappers need a two-input NAND or AND among the cells, and we have none. So full adders are extracted first (`extract_fa`) and become fa_1, ABC maps the rest to Yosys's NAND, XOR, MUX and AOI3 gates (`abc -g`), and `tests/cases/hd_gates_map.v` binds those to nand3_4, xor2_1, mux2_2 and a21oi_1, with inv_8 for NOT. NAND2 is nand3_4 with C tied high, so that each input switches alone as in its characterised arc. Only gates whose cell the corner's library holds are offered to ABC, and any cell of another kind left in the netlist fails the test. Between them the three designs use all six cells. The plain `abc -liberty` mapping is kept in `tests/test_mapping.py` as an expected failure, and stands on `signoff/pending` as `plan:abc_liberty`.
 
+## Regression diff
+
+`ecglitchwatch diff` reads the baselines that a run wrote under `build/baselines/hd/` and the committed ones in `baselines/hd/`, and matches their rows by corner, output, input state and grid charge. The run's own record (`build/run.json`) says which cells, corners and states were run, and every committed state in that scope must be in the run and the other way round. A run whose record says it failed is not diffed.
+
+Qcrit is held to the charge bound. The width is held to the width bound at the grid charges 2^(n/4) fC that lie a quarter octave or more above both Qcrits of the state. Closer to Qcrit the width rises as the square root of ln(Q/Qcrit) and moves steeply with Qcrit itself, so a width there would only count the Qcrit shift a second time. Held-out points and the table points added by refinement are not compared, because their charges follow Qcrit. A state whose held level changed is a fault of its own. The shifts of the inflexion charge, k, tau_fit, r, c and Q_min are printed and not gated.
+
+The histograms have bins a quarter of the bound wide, eight on each side of zero, so the bound lies four bins out and is marked. A bin above zero holds (low, high] and one below it [low, high), so a shift exactly at the bound lands inside it. The tau_fit histogram has no bound and takes a bin width of 1, 2 or 5 times a power of ten that spans its largest shift. The values beyond eight bins are counted apart.
+
+BOUND_SECTION
+
 ## Not built yet
 
-The regression diff and its bounds, the timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
+The timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
