@@ -144,6 +144,8 @@ def parse(path):
             width = _value(words[4], path, number, "width_ps")
             if charge is None or width is None or words[5] not in ("0", "1"):
                 raise UsageError(f"{path}:{number}: garbled curve row")
+            if charge <= 0 or width < 0:
+                raise UsageError(f"{path}:{number}: a charge must be positive and a width at least 0")
             if words[6] == ABSENT:
                 other = None
             elif words[6] == NONE_FLIPPED:

@@ -116,11 +116,7 @@ def measure(variants, reference):
             if spread > qcrit[0] or qcrit[1] is None:
                 qcrit = (spread, cell, key)
             floor = max(values) * diff.QUARTER_OCTAVE
-            tables = []
-            for label in labels:
-                parsed = variants[label][cell]
-                tables.append({round(charge, 4): value for charge, value, held, _ in parsed["curves"][key]
-                               if not held and diff.on_grid(charge) and charge >= floor * (1 - 1e-9)})
+            tables = [diff.compared(variants[label][cell]["curves"][key], floor) for label in labels]
             common = set(tables[0])
             for label, table in zip(labels, tables):
                 if set(table) != common:
@@ -129,6 +125,8 @@ def measure(variants, reference):
                 spread = round(max(table[charge] for table in tables) - min(table[charge] for table in tables), 3)
                 if spread > width[0] or width[1] is None:
                     width = (spread, cell, key, charge)
+    if qcrit[1] is None or width[1] is None:
+        raise UsageError("the variants hold no state, or no width at a compared grid charge")
     return {"qcrit": qcrit, "width": width, "per_variant": per_variant}
 
 
@@ -174,8 +172,8 @@ def document(measured, run_record, variants=VARIANTS, job_seconds=None):
         "",
         "The spread of a state is the greatest value less the least over all variants, for Qcrit and for the width at each "
         "grid charge that the diff compares (a quarter octave or more above the greatest Qcrit of that state). "
-        f"The charge bound is the least multiple of {CHARGE_STEP_FC:g} fC that is at least twice the largest Qcrit spread, "
-        f"and the width bound the least multiple of {WIDTH_STEP_PS:g} ps that is at least twice the largest width spread.",
+        f"The charge bound is the least positive multiple of {CHARGE_STEP_FC:g} fC that is at least twice the largest Qcrit spread, "
+        f"and the width bound the least positive multiple of {WIDTH_STEP_PS:g} ps that is at least twice the largest width spread.",
         "",
         "## Shift of each variant from the first",
         "",

@@ -4,6 +4,7 @@ import argparse
 import json
 import shutil
 import sys
+import traceback
 from pathlib import Path
 
 from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report
@@ -199,6 +200,9 @@ def main(argv=None):
     except BenchError as error:
         print(f"ecglitchwatch: {error}", file=sys.stderr)
         return error.exit_code
+    except Exception:  # a crash is a failed run, never the exit 1 of a bound exceeded
+        traceback.print_exc()
+        return RunError.exit_code
     return 2
 
 
@@ -220,8 +224,11 @@ def read_run(out):
         raise UsageError(f"missing run record {path} (run: ecglitchwatch characterise or check)") from None
     except ValueError as error:
         raise UsageError(f"{path}: {error}") from None
-    if not isinstance(record, dict) or record.get("status") not in ("running", "failed", "done") \
-            or not isinstance(record.get("cells"), list) or not isinstance(record.get("corners"), list) or not record["cells"]:
+    def names(value):
+        return isinstance(value, list) and value and all(isinstance(name, str) for name in value)
+
+    if not isinstance(record, dict) or record.get("status") not in ("running", "failed", "done") or not names(record.get("cells")) \
+            or not names(record.get("corners")) or not (record.get("states") is None or names(record["states"])):
         raise UsageError(f"{path}: garbled run record")
     if record["status"] != "done":
         problem = "; ".join(record.get("failures") or []) or "it did not finish"

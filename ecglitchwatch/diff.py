@@ -58,10 +58,22 @@ def read_bounds(path):
                   data["run"], str(path))
 
 
-def on_grid(charge_fc):
-    """Whether a baseline charge is a grid charge 2^(n/4) fC, to its printed precision."""
-    n = round(POINTS_PER_OCTAVE * math.log2(charge_fc))
-    return abs(charge_fc - 2.0 ** (n / POINTS_PER_OCTAVE)) <= GRID_TOLERANCE_FC
+def grid_charge(charge_fc):
+    """The grid charge 2^(n/4) fC that a baseline charge was printed from, or None if it is not one."""
+    if not charge_fc > 0:
+        raise ValueError(f"a charge must be positive, not {charge_fc}")
+    exact = 2.0 ** (round(POINTS_PER_OCTAVE * math.log2(charge_fc)) / POINTS_PER_OCTAVE)
+    return exact if abs(charge_fc - exact) <= GRID_TOLERANCE_FC else None
+
+
+def compared(points, floor_fc):
+    """{printed charge: width} of the table rows at grid charges from floor_fc up, judged on the exact grid value."""
+    found = {}
+    for charge, width, held, _ in points:
+        exact = None if held else grid_charge(charge)
+        if exact is not None and exact >= floor_fc * (1 - 1e-12):
+            found[round(charge, 4)] = width
+    return found
 
 
 def beyond(shift, limit):
@@ -163,6 +175,8 @@ def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
             "tau_fit_ps": _shift(after["tau_fit_ps"], before["tau_fit_ps"], 4),
             "r_pct": _percent(after["r_kohm"], before["r_kohm"]),
             "c_pct": _percent(after["c_fF"], before["c_fF"]),
+            "r_diode_pct": _percent(after["r_diode_kohm"], before["r_diode_kohm"]),
+            "u_V": _shift(after["u_V"], before["u_V"], 4),
             "t_max_ps": _shift(after["t_max_ps"], before["t_max_ps"], 4),
             "q_min_fC": _shift(after["q_min_fC"], before["q_min_fC"], 4),
         }
@@ -176,10 +190,7 @@ def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
 
 def _widths(cell, key, old, new, floor_fc):
     """Width shifts at every grid charge from floor_fc up; each must be a row on both sides."""
-    sides = []
-    for parsed in (old, new):
-        sides.append({round(charge, 4): width for charge, width, held, _ in parsed["curves"][key]
-                      if not held and on_grid(charge) and charge >= floor_fc * (1 - 1e-9)})
+    sides = [compared(parsed["curves"][key], floor_fc) for parsed in (old, new)]
     shifts = []
     for charge in sorted(set(sides[0]) | set(sides[1])):
         for side, parsed, other in ((0, old, new), (1, new, old)):
@@ -281,7 +292,8 @@ def render(comparison, title):
              f"bounds from {bounds.path}: charge {bounds.charge_fc:g} fC on Qcrit, width {bounds.width_ps:g} ps at the grid charges "
              f"a quarter octave above both Qcrits ({bounds.run})", ""]
     header = ("cell corner output state level qcrit_old_fC qcrit_new_fC qcrit_shift_fC widths worst_width_shift_ps "
-              "tau_fit_shift_ps inflexion_shift_fC k_shift_pct r_shift_pct c_shift_pct q_min_shift_fC fit")
+              "tau_fit_shift_ps inflexion_shift_fC k_shift_pct r_shift_pct c_shift_pct r_diode_shift_pct u_shift_V t_max_shift_ps "
+              "q_min_shift_fC fit")
     lines.append(header)
     for state in comparison.states:
         worst = max(state.widths, key=lambda width: abs(width.shift_ps), default=None)
@@ -293,6 +305,7 @@ def render(comparison, title):
             "-" if worst is None else f"{worst.shift_ps:+.3f}@{worst.charge_fc:.4f}",
             _cell_format(reported["tau_fit_ps"], "+.4f"), _cell_format(reported["inflexion_fC"], "+.4f"),
             _cell_format(reported["k_pct"], "+.2f"), _cell_format(reported["r_pct"], "+.3f"), _cell_format(reported["c_pct"], "+.3f"),
+            _cell_format(reported["r_diode_pct"], "+.3f"), _cell_format(reported["u_V"], "+.4f"), _cell_format(reported["t_max_ps"], "+.4f"),
             _cell_format(reported["q_min_fC"], "+.4f"), fit]))
     lines.append("")
     lines.append(render_histogram("Qcrit shift", "fC", [state.qcrit_shift for state in comparison.states], bounds.charge_fc, 4, "states"))

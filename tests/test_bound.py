@@ -126,3 +126,17 @@ def test_settle_writes_the_bounds_and_the_document(tmp_path):
     (root / "run.json").write_text("{")
     with pytest.raises(UsageError, match="no finished bound run"):
         bound.settle(root, project)
+
+
+def test_measure_refuses_variants_without_a_compared_width(tmp_path):
+    # Qcrit at 45 fC leaves no grid charge of tt !A a quarter octave up, and the other states are dropped
+    lines = [line for line in (CASES / "diff_baseline.txt").read_text().splitlines()
+             if not line.startswith(("tt Y A", "ss Y"))]
+    lines = [line.replace("tt Y !A high 20.0000", "tt Y !A high 45.0000") for line in lines]
+    lines = [line for line in lines if not (line.startswith("tt Y !A ") and len(line.split()) == 7 and float(line.split()[3]) < 45.2)]
+    lines.insert(lines.index("tt Y !A 45.2548 30.000 0 -"), "tt Y !A 45.0000 0.000 0 -")
+    path = tmp_path / "high.txt"
+    path.write_text("\n".join(lines) + "\n")
+    parsed = {CELL: baseline.parse(path)}
+    with pytest.raises(UsageError, match="no width at a compared grid charge"):
+        bound.measure({"first": parsed, "second": parsed}, "first")

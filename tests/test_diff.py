@@ -253,3 +253,69 @@ def test_run_diff_refuses_a_failed_or_missing_run(tmp_path):
     out, committed = layout(tmp_path / "unbound", "done")
     (committed / "bounds.toml").unlink()
     assert cli.main(["diff", "--out", str(out), "--baselines", str(committed)]) == 2
+
+
+def test_a_grid_charge_exactly_a_quarter_octave_up_is_compared(tmp_path):
+    # Qcrit 19.0273 fC (2^4.25) on both sides puts the floor on 22.6274 fC (2^4.5) exactly
+    moved = [("ss Y !A high", state_line(("ss", "Y", "!A"), 19.0273)), ("ss Y !A 18.0000 ", None),
+             ("ss Y !A 19.0273 ", "ss Y !A 19.0273 0.000 0 -")]
+    old = baseline.parse(copy(tmp_path, "old.txt", *moved))
+    new = baseline.parse(copy(tmp_path, "new.txt", *moved, ("ss Y !A 22.6274 ", "ss Y !A 22.6274 12.301 0 -")))
+    comparison = diff.compare_cell(CELL, old, new, BOUNDS, CORNERS)
+    assert [width.charge_fc for width in comparison.states[2].widths] == [22.6274, 26.9087]
+    assert len(comparison.faults()) == 1 and "width at 22.6274 fC" in comparison.faults()[0]
+
+
+@pytest.mark.parametrize("old_qcrit, new_qcrit", [(20.0, 22.7), (22.7, 20.0)])
+def test_the_floor_follows_the_greater_qcrit_in_both_orders(tmp_path, old_qcrit, new_qcrit):
+    # 22.7 * 2^(1/4) = 27.0 fC, so 26.9087 fC drops out whichever side holds the greater Qcrit
+    old = baseline.parse(copy(tmp_path, "old.txt", ("tt Y !A high", state_line(("tt", "Y", "!A"), old_qcrit))))
+    new = baseline.parse(copy(tmp_path, "new.txt", ("tt Y !A high", state_line(("tt", "Y", "!A"), new_qcrit))))
+    comparison = diff.compare_cell(CELL, old, new, BOUNDS, CORNERS)
+    assert [width.charge_fc for width in comparison.states[0].widths] == [32.0, 38.0546, 45.2548]
+
+
+def test_held_out_and_refined_rows_are_not_compared(tmp_path):
+    # a refined table row off the grid, and a grid charge held out, each shifted by 5 ps
+    old = baseline.parse(copy(tmp_path, "old.txt", ("tt Y !A 38.0546 ", "tt Y !A 34.8962 22.000 0 -\ntt Y !A 38.0546 25.000 0 -"),
+                              ("tt Y !A 45.2548 ", "tt Y !A 45.2548 30.000 1 -")))
+    new = baseline.parse(copy(tmp_path, "new.txt", ("tt Y !A 38.0546 ", "tt Y !A 34.8962 27.000 0 -\ntt Y !A 38.0546 25.000 0 -"),
+                              ("tt Y !A 45.2548 ", "tt Y !A 45.2548 35.000 1 -")))
+    comparison = diff.compare_cell(CELL, old, new, BOUNDS, CORNERS)
+    assert [width.charge_fc for width in comparison.states[0].widths] == [26.9087, 32.0, 38.0546]
+    assert comparison.faults() == []
+
+
+def test_a_charge_of_zero_is_refused_with_its_line(tmp_path):
+    with pytest.raises(UsageError, match=r"new.txt:14: a charge must be positive"):
+        run(tmp_path, ("tt Y !A 20.0000 ", "tt Y !A 0.0000 0.000 0 -"))
+
+
+def test_committed_baseline_missing_or_garbled(tmp_path):
+    out, committed = layout(tmp_path / "missing")
+    (committed / f"{CELL}.txt").unlink()
+    assert cli.main(["diff", "--out", str(out), "--baselines", str(committed)]) == 2
+
+    out, committed = layout(tmp_path / "garbled")
+    copy(committed, f"{CELL}.txt", ("ss Y A 26.9087 ", "ss Y A 26.9087 6.000 2 -"))
+    with pytest.raises(UsageError, match=rf"committed/{CELL}.txt:33: garbled curve row"):
+        cli.run_diff(out, committed)
+
+
+def test_a_crash_is_exit_3_and_not_a_bound(tmp_path, monkeypatch):
+    out, committed = layout(tmp_path)
+
+    def crash(*arguments, **keywords):
+        raise ZeroDivisionError("a made-up crash")
+
+    monkeypatch.setattr(diff, "compare_cell", crash)
+    assert cli.main(["diff", "--out", str(out), "--baselines", str(committed)]) == 3
+
+
+def test_a_run_record_with_states_that_are_not_a_list(tmp_path):
+    out, committed = layout(tmp_path)
+    record = json.loads((out / "run.json").read_text())
+    record["states"] = "!A"
+    (out / "run.json").write_text(json.dumps(record))
+    with pytest.raises(UsageError, match="garbled run record"):
+        cli.run_diff(out, committed)
