@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import baseline, characterise, files
 from .errors import UsageError
-from .strike import Options
+from .strike import Options, tolerance
 
 CORNER = "tt"
 CHARGE_STEP_FC = 0.05
@@ -185,7 +185,7 @@ def document(measured, run_record, variants=VARIANTS, job_seconds=None):
         state, widest = found["qcrit"], found["width"]
         seconds = job_seconds.get(options.label())
         lines.append("| " + " | ".join([
-            options.method, f"{options.reltol:g}", f"{options.abstol:g}", f"{options.step_ps:g}",
+            options.method, tolerance(options.reltol), tolerance(options.abstol), f"{options.step_ps:g}",
             "-" if seconds is None else f"{seconds:.0f}",
             "-" if state is None else f"{state.qcrit_shift:+.4f}", "-" if state is None else _where(state.cell, state.key),
             "-" if widest is None else f"{widest.shift_ps:+.3f}",

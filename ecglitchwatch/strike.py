@@ -46,13 +46,13 @@ class Options:
                 raise UsageError(f"{name} must be a positive number, not {value!r}")
 
     def card(self):
-        return f"method={self.method} reltol={_tolerance(self.reltol)} abstol={_tolerance(self.abstol)} vntol=1e-6"
+        return f"method={self.method} reltol={tolerance(self.reltol)} abstol={tolerance(self.abstol)} vntol=1e-6"
 
     def label(self):
-        return f"{self.method}-reltol{_tolerance(self.reltol)}-abstol{_tolerance(self.abstol)}-step{self.step_ps:g}ps"
+        return f"{self.method}-reltol{tolerance(self.reltol)}-abstol{tolerance(self.abstol)}-step{self.step_ps:g}ps"
 
 
-def _tolerance(value):
+def tolerance(value):
     """A power of ten as 1e-3, anything else as %g."""
     exponent = round(math.log10(value))
     return f"1e{exponent}" if math.isclose(value, 10.0 ** exponent, rel_tol=1e-12) else f"{value:g}"

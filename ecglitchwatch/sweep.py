@@ -7,6 +7,7 @@ TOP_FC = 512.0
 REFINEMENTS = 3
 WIDTH_FLOOR_PS = 2.0
 WIDTH_SHARE = 0.05
+SAME_CHARGE = 1e-9
 
 
 def grid_above(qcrit_fc, top_fc=TOP_FC, per_octave=POINTS_PER_OCTAVE):
@@ -58,6 +59,19 @@ def _key(charge):
     return float(f"{charge:.9e}")
 
 
+def _known(charge, *tables):
+    """The charge already in one of the tables within 1e-9 of charge, else charge.
+
+    A midpoint and a quarter point can be the same charge reached along two float paths, which
+    the rounding of _key does not always join.
+    """
+    for table in tables:
+        for existing in table:
+            if abs(existing - charge) <= SAME_CHARGE * charge:
+                return existing
+    return charge
+
+
 def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS):
     """Table and held-out points for one state.
 
@@ -76,10 +90,11 @@ def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS):
         charges = sorted(table)
         widths = _widths(table)
         misses = []
-        for charge in map(_key, _candidates(charges)):
+        for candidate in map(_key, _candidates(charges)):
+            charge = _known(candidate, table, held)
             if charge not in held and charge not in table:
                 held[charge] = strike(charge)
-            if charge in held and error_ratio(interpolate(widths, charge), held[charge].width_ps) > 1:
+            if charge in held and charge not in misses and error_ratio(interpolate(widths, charge), held[charge].width_ps) > 1:
                 misses.append(charge)
         if not misses or round_number == refinements:
             break

@@ -204,3 +204,22 @@ def test_same_inputs_same_table():
     assert sweep.table_widths(first_table) == sweep.table_widths(second_table)
     assert sorted(first_held) == sorted(second_held)
     assert [held.width_ps for _, held in sorted(first_held.items())] == [held.width_ps for _, held in sorted(second_held.items())]
+
+
+def test_a_candidate_equal_to_a_held_point_is_not_struck_again():
+    # xor2_1 at tt in state A&!B under gear: once the first interval's quarter and middle points
+    # had missed, the middle of (8.8834, 9.5137) fC came out 1e-10 away from the held 3/4 point
+    qcrit = 8.294895546
+    first, middle = sweep.between(qcrit, 2 ** 3.25, 0.25), sweep.between(qcrit, 2 ** 3.25, 0.5)
+
+    def bumped(charge):
+        rise = 20.0 * math.sqrt(max(math.log(charge / qcrit), 0.0))
+        return rise + (3.0 if min(abs(math.log(charge / first)), abs(math.log(charge / middle))) < 1e-6 else 0.0)
+
+    recorder = Recorder(bumped)
+    table, held = sweep.build_table(qcrit, recorder)
+    struck = sorted(recorder.charges)
+    assert all(relative(high, low) > 1e-9 for low, high in zip(struck, struck[1:]))
+    charges = sorted(held)
+    assert all(relative(high, low) > 1e-9 for low, high in zip(charges, charges[1:]))
+    assert any(relative(charge, 9.1931288) < 1e-9 for charge in held)
