@@ -24,7 +24,7 @@ After a run, this compares the run's baselines under `build/` with the committed
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff
 
-Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt under 16 combinations of ngspice options and takes about an hour on eight cores.
+Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt under 16 combinations of ngspice options, which took 43 minutes on eight cores (see `doc/charge_bound.md`).
 
 For a quick look at one cell, this characterises inv_8 at tt alone (both states, about a minute with two workers) and diffs it:
 
