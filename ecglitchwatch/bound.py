@@ -12,7 +12,6 @@ import math
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
@@ -90,7 +89,7 @@ def measure(variants, reference):
     {label: {'qcrit': StateShift or None, 'width': WidthShift or None}}}. The widths are taken
     at the grid charges a quarter octave above the greatest Qcrit of the state over all variants.
     """
-    from . import diff
+    from . import diff  # diff imports this module
 
     if reference not in variants:
         raise UsageError(f"the reference variant {reference} was not run")

@@ -224,6 +224,7 @@ def read_run(out):
         raise UsageError(f"missing run record {path} (run: ecglitchwatch characterise or check)") from None
     except ValueError as error:
         raise UsageError(f"{path}: {error}") from None
+
     def names(value):
         return isinstance(value, list) and value and all(isinstance(name, str) for name in value)
 
