@@ -88,8 +88,8 @@ def parse(path):
     """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held, other)]}}.
 
     other is None for a single-output cell, else the tuple of other outputs that the strike flipped.
-    Each state row keeps its line number under 'line', 'lines' maps (key, charge) to the line of
-    each curve row, and 'notes' holds the header's "# name: value" lines.
+    Each state row keeps its line number under 'line', and 'lines' maps (key, charge) to the line
+    of each curve row.
 
     A missing file, an unknown section, a short or long row, a garbled number or a repeated row
     is an error that names the file and line.
@@ -99,12 +99,9 @@ def parse(path):
         text = path.read_text()
     except OSError as error:
         raise UsageError(f"missing baseline {path}: {error.strerror}") from None
-    states, curves, lines, notes = {}, {}, {}, {}
+    states, curves, lines = {}, {}, {}
     section, header = None, None
     for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("# ") and section is None and ": " in line:
-            name, value = line[2:].split(": ", 1)
-            notes.setdefault(name.strip(), value.strip())
         if not line.strip() or line.startswith("#"):
             continue
         if re.fullmatch(r"\[\w+\]", line.strip()):
@@ -165,4 +162,4 @@ def parse(path):
         raise UsageError(f"{path}:{states[key]['line']}: state {' '.join(key)} has no [curves] rows")
     for key in sorted(set(curves) - set(states)):
         raise UsageError(f"{path}:{lines[(key, curves[key][0][0])]}: [curves] rows of {' '.join(key)}, which [states] does not have")
-    return {"path": path, "states": states, "curves": curves, "lines": lines, "notes": notes}
+    return {"path": path, "states": states, "curves": curves, "lines": lines}

@@ -64,6 +64,7 @@ def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=No
 def run(kit, project, root, workers=None, variants=VARIANTS):
     """Run every variant and keep, per variant, its results and its baselines under root/LABEL; returns the failures."""
     root = Path(root)
+    workers = workers or len(os.sched_getaffinity(0))
     started = time.perf_counter()
     found, failed = run_variants(kit, project, root, workers, variants)
     if failed:
@@ -76,7 +77,7 @@ def run(kit, project, root, workers=None, variants=VARIANTS):
             strikes += result["counters"]["strikes"]
             job_seconds += result["counters"]["job_seconds"]
     record = {"commit": characterise.commit(project), "variants": [options.label() for options in variants],
-              "cells": list(kit.sample), "corner": CORNER, "workers": workers or len(os.sched_getaffinity(0)),
+              "cells": list(kit.sample), "corner": CORNER, "workers": workers,
               "seconds": time.perf_counter() - started, "job_seconds": job_seconds, "strikes": strikes}
     files.write(root / "run.json", json.dumps(record, indent=1))
     return []

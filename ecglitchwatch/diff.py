@@ -67,12 +67,15 @@ def grid_charge(charge_fc):
 
 
 def compared(points, floor_fc):
-    """{printed charge: width} of the table rows at grid charges from floor_fc up, judged on the exact grid value."""
+    """{charge: width} of the table rows at grid charges from floor_fc up, judged on the exact grid value.
+
+    The charges are those read from the baseline, which are the keys of its 'lines'.
+    """
     found = {}
     for charge, width, held, _ in points:
         exact = None if held else grid_charge(charge)
         if exact is not None and exact >= floor_fc * (1 - 1e-12):
-            found[round(charge, 4)] = width
+            found[charge] = width
     return found
 
 
@@ -196,18 +199,11 @@ def _widths(cell, key, old, new, floor_fc):
         for side, parsed, other in ((0, old, new), (1, new, old)):
             if charge not in sides[side]:
                 raise UsageError(f"{parsed['path']}:{parsed['states'][key]['line']}: {' '.join(key)} has no table row at grid charge "
-                                 f"{charge:.4f} fC, which {other['path']}:{other['lines'][(key, _find(other, key, charge))]} has")
+                                 f"{charge:.4f} fC, which {other['path']}:{other['lines'][(key, charge)]} has")
         shift = round(sides[1][charge] - sides[0][charge], 3)
         shifts.append(WidthShift(cell, key, charge, sides[0][charge], sides[1][charge], shift,
-                                 f"{new['path']}:{new['lines'][(key, _find(new, key, charge))]}"))
+                                 f"{new['path']}:{new['lines'][(key, charge)]}"))
     return shifts
-
-
-def _find(parsed, key, charge):
-    for point in parsed["curves"][key]:
-        if round(point[0], 4) == charge:
-            return point[0]
-    raise KeyError(charge)
 
 
 def bin_index(value, width):

@@ -13,7 +13,7 @@ CELL = "sky130_fd_sc_hd__inv_8"
 
 
 def variant(tmp_path, name, qcrit_not_a=20.0, width_32=20.0):
-    """The hand-made baseline with a Qcrit of tt !A and its width at 32 fC set."""
+    """The made-up baseline with a Qcrit of tt !A and its width at 32 fC set."""
     lines = []
     for line in (CASES / "diff_baseline.txt").read_text().splitlines():
         words = line.split()
@@ -36,7 +36,7 @@ def test_spreads_and_shifts_in_both_orders(tmp_path, order):
     names = ["first", "second", "third"] if order == 0 else ["first", "third", "second"]
     measured = bound.measure({name: made[name] for name in names}, "first")
 
-    # by hand: Qcrit 20.012 less 19.995, width 20.05 less 19.92 at 32 fC
+    # expected: Qcrit 20.012 less 19.995, width 20.05 less 19.92 at 32 fC
     assert measured["qcrit"][0] == pytest.approx(0.017, abs=1e-9) and measured["qcrit"][2] == ("tt", "Y", "!A")
     assert measured["width"][0] == pytest.approx(0.130, abs=1e-9) and measured["width"][3] == 32.0
     assert measured["per_variant"]["second"]["qcrit"].qcrit_shift == pytest.approx(0.012)
@@ -110,7 +110,7 @@ def test_settle_writes_the_bounds_and_the_document(tmp_path):
         (root / label / "results" / CELL / "tt.json").write_text(json.dumps({"counters": {"job_seconds": 75.0}}))
 
     measured, charge, width = bound.settle(root, project)
-    # by hand: Qcrit from 20.000 to 20.015, width from 20.00 to 19.85
+    # expected: Qcrit from 20.000 to 20.015, width from 20.00 to 19.85
     assert measured["qcrit"][0] == pytest.approx(0.015) and charge == pytest.approx(0.05)
     assert measured["width"][0] == pytest.approx(0.15) and width == pytest.approx(0.3)
     assert diff.read_bounds(project / bound.BOUNDS_FILE).charge_fc == pytest.approx(0.05)

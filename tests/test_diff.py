@@ -1,4 +1,4 @@
-"""The regression diff on hand-made baselines: bounds, compared charges, worst rows, histograms and broken inputs."""
+"""The regression diff on made-up baselines: bounds, compared charges, worst rows, histograms and broken inputs."""
 
 import json
 
@@ -14,7 +14,7 @@ CORNERS = {"tt", "ss"}
 
 
 def copy(tmp_path, name, *changes):
-    """The hand-made baseline with each (old line start, new line) change applied, as a parsed baseline."""
+    """The made-up baseline with each (old line start, new line) change applied, as a parsed baseline."""
     lines = (CASES / "diff_baseline.txt").read_text().splitlines()
     for start, replacement in changes:
         hits = [index for index, line in enumerate(lines) if line.startswith(start)]

@@ -182,7 +182,7 @@ Qcrit is held to the charge bound. The width is held to the width bound at the g
 
 The histograms have bins a quarter of the bound wide, eight on each side of zero, so the bound lies four bins out and is marked. A bin above zero holds (low, high] and one below it [low, high), so a shift exactly at the bound lands inside it. The tau_fit histogram has no bound and takes a bin width of 1, 2 or 5 times a power of ten that spans its largest shift. The values beyond eight bins are counted apart.
 
-The two bounds come from `ecglitchwatch bound`, which characterises the CI sample at tt under all 16 combinations of method (trap, gear), reltol (1e-3, 1e-4), abstol (1e-12, 1e-13) and transient step (0.1 ps, 0.05 ps). The spread of a state is the greatest value less the least over the 16 variants. The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread. `doc/charge_bound.md` has every variant's largest shift from the first, and `baselines/hd/bounds.toml` keeps the bounds with their spreads. The diff refuses a bounds file whose bound is not the rule's value for its spread, so the bounds can't be widened by hand.
+The two bounds come from `ecglitchwatch bound`, which characterises the CI sample at tt under all 16 combinations of method (trap, gear), reltol (1e-3, 1e-4), abstol (1e-12, 1e-13) and transient step (0.1 ps, 0.05 ps). The spread of a state is the greatest value less the least over the 16 variants. The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread. `doc/charge_bound.md` has every variant's largest shift from the first, and `baselines/hd/bounds.toml` keeps the bounds with their spreads. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread, so a bound raised without its spread is caught. A spread and a bound changed together are not.
 
 The bound run at commit bb6b867 took 42.9 minutes on eight workers (11,396 strikes, 20,463 s of job time). Its largest Qcrit spread is 0.0038 fC (inv_8 in state A) and its largest width spread 0.047 ps (xor2_1 in state A&!B at 11.3 fC), so the charge bound is 0.05 fC and the width bound 0.1 ps. Both bounds are the least step of their rule, well above twice the spreads. abstol moved nothing. Each pair of variants that differ only in abstol gave the same figures to the last written digit. Against the first variant, the variants with a 0.05 ps step moved Qcrit by at most 0.0021 fC and a width by at most 0.045 ps, those with gear moved Qcrit by at most 0.0035 fC, and reltol 1e-4 with trap moved it by at most 0.0011 fC. The r, c, r' and u of the node model come from operating points, AC runs and DC sweeps, which the transient options do not touch, and they did not move. The first variant is the setting of every other run, and its tt baselines equal the committed ones (from the run at commit 8e6c172) in all 14 states and 261 compared widths.
 
