@@ -223,3 +223,11 @@ def test_a_candidate_equal_to_a_held_point_is_not_struck_again():
     charges = sorted(held)
     assert all(relative(high, low) > 1e-9 for low, high in zip(charges, charges[1:]))
     assert any(relative(charge, 9.1931288) < 1e-9 for charge in held)
+
+
+def test_known_charge_on_both_sides_of_its_limit():
+    table, held = {1.0: None}, {2.0: None}
+    assert sweep._known(1.0 + 0.5e-9, table, held) == 1.0
+    assert sweep._known(2.0 * (1 - 0.5e-9), table, held) == 2.0
+    assert sweep._known(1.0 + 2e-9, table, held) == 1.0 + 2e-9
+    assert sweep._known(2.0 * (1 + 2e-9), table, held) == 2.0 * (1 + 2e-9)
