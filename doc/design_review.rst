@@ -37,15 +37,19 @@ row in ``signoff/pending``.
      - Every session opens with a strike-source check (+Q within 0.5%, peak 2.0 ps after td). The
        value swap is its own fault, caught by the Eq. 8 hand calculation. The search starts at
        a fixed 2 fC.
-     - ``tests/test_rc_node.py`` (swapped source refused, 1.006 refused and 1.004 accepted) and
-       the sign-off fault ``tau_swap_in_source``. The value swap comes with the node-model part.
+     - ``tests/test_rc_node.py`` (swapped source refused, 1.006 refused and 1.004 accepted), the
+       sign-off fault ``tau_swap_in_source`` for the swapped arguments, and the sign-off fault
+       ``tau_swap_values`` for the swapped values, caught by
+       ``test_eq8_eq9_against_worked_values`` in ``tests/test_node.py``.
    * - 3
      - The CI budget left out playback and the fault copies, which together took it to 40 to 52
        minutes on 2 cores before installs and tests.
      - high
      - Each fault runs a narrow check, and one playback bench strikes each state about six times
        in one session per corner.
-     - The CI run's wall time, given in ``doc/method.md``.
+     - The CI run's wall time, given in ``doc/method.md``. The sign-off faults ``charge_in_pc``
+       and ``restoring_length`` each run ``ecglitchwatch check`` on one state of one cell at tt,
+       and ``tau_swap_values`` runs one test.
    * - 4
      - Locked per-cell playback rows cannot survive a missed cell: a cell left out of a corner's
        Liberty leaves its row nothing to print, and a locked row can't be listed as pending.

@@ -7,7 +7,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report
+from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report, restoring
 from .errors import BenchError, RunError, UsageError
 
 KIT = kits.HD.name
@@ -159,6 +159,12 @@ def main(argv=None):
     bounding.add_argument("--out", default="build")
     bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
 
+    studying = commands.add_parser("study", help="run a study of the method and write its report under doc/")
+    studying.add_argument("name", choices=["restoring-length"])
+    studying.add_argument("--kit", default=KIT)
+    studying.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
+    studying.add_argument("--out", default="build")
+
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
     waiting.add_argument("list")
     waiting.add_argument("--misses", help="a run's reports/misses.txt")
@@ -178,6 +184,8 @@ def main(argv=None):
             return _check(kit, arguments, project)
         if arguments.command == "bound":
             return _bound(kit, arguments, project)
+        if arguments.command == "study":
+            return _study(kit, arguments, project)
         if arguments.command == "pending":
             problems = pending.check(arguments.list, arguments.misses)
             for problem in problems:
@@ -306,6 +314,23 @@ def _characterise(kit, arguments, project):
         update_committed(kit, out, project, arguments.cells)
         print("committed baselines/ and liberty/ rewritten")
     shutil.rmtree(out / "runs", ignore_errors=True)
+    return 0
+
+
+def _study(kit, arguments, project):
+    out = Path(arguments.out) / "study" / arguments.name
+    rows, bounds, record = restoring.run(kit, project, out, arguments.jobs)
+    chosen = restoring.write(kit, project, rows, bounds, record)
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    for row in rows:
+        print(f"{row['cell']} {row['output']} {row['level']} {row['state']}: {', '.join(name for name, *_ in row['transistors'])} doubled, "
+              f"Qcrit {row['qcrit_before_fc']:.4f} -> {row['qcrit_after_fc']:.4f} fC, shift {row['shift_fc']:+.4f} fC"
+              + (" beyond the charge bound" if row["beyond"] else " within the charge bound"))
+    print(f"wrote {project / restoring.DOCUMENT}" + (f" and {project / restoring.PATCH}" if chosen else ""))
+    if chosen is None:
+        print("ecglitchwatch: no row moves Qcrit beyond the charge bound, so no cell can carry the fault", file=sys.stderr)
+        return 1
+    print(f"picked {chosen['cell']} {chosen['output']} {chosen['level']} in state {chosen['state']}")
     return 0
 
 

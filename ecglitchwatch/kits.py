@@ -44,6 +44,14 @@ class Kit:
             raise UsageError(f"unknown cell {cell!r} for kit {self.name} (known: {', '.join(self.cells)})")
         return cell
 
+    def rail(self, level):
+        """The supply port that holds an output at level (VPWR for high, VGND for low in hd)."""
+        value, body = ("vdd", self.high_body) if level == "high" else ("0", self.low_body)
+        found = [pin for pin, held in self.supplies.items() if held == value and pin != body]
+        if level not in ("high", "low") or len(found) != 1:
+            raise UsageError(f"kit {self.name} has no single rail for the level {level!r}")
+        return found[0]
+
     def root(self):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
 

@@ -218,6 +218,18 @@ class Bench:
                 raise RunError(f"{self.cell.name} at {self.corner.name}: output {pin} settles at {volts:.4g} V in state {state}, not within 10% of a rail")
         return levels
 
+    def node_voltages(self, state, nets):
+        """Operating-point voltage of each net of the cell in state, its ports and its inner nets alike, by netlist name.
+
+        The deck saves only what the strikes use, so the inner nets are added to the saved
+        vectors first. A bench that has read them is not used for strikes after that.
+        """
+        self.set_state(state)
+        vectors = {net: f"v({node(net)})" if net in self.cell.ports else f"v(xdut.{net.lower()})" for net in nets}
+        names = " ".join(vectors.values())
+        lines = self.session.command([f"save {names}", "op", f"print {names}"], kind="op")
+        return {net: _printed(lines, vector) for net, vector in vectors.items()}
+
     def held_levels(self, state):
         """Levels of every output in state, from one operating point per state."""
         key = tuple(sorted(state.items()))
