@@ -32,6 +32,10 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 
 `--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`.
 
+This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores):
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study restoring-length
+
 `make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, each file through a temporary file renamed over it, and only after every job of the run has succeeded. A run with a failed job leaves them as they were. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
 
 ## Tools it needs
@@ -55,7 +59,7 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 | `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
 | `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
-| `doc/` | the method, with its measured figures, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`) and the design review table |
+| `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 

@@ -186,6 +186,34 @@ The two bounds come from `ecglitchwatch bound`, which characterises the CI sampl
 
 The bound run at commit bb6b867 took 42.9 minutes on eight workers (11,396 strikes, 20,463 s of job time). Its largest Qcrit spread is 0.0038 fC (inv_8 in state A) and its largest width spread 0.047 ps (xor2_1 in state A&!B at 11.3 fC), so the charge bound is 0.05 fC and the width bound 0.1 ps. Both bounds are the least step of their rule, well above twice the spreads. abstol moved nothing. Each pair of variants that differ only in abstol gave the same figures to the last written digit. Against the first variant, the variants with a 0.05 ps step moved Qcrit by at most 0.0021 fC and a width by at most 0.045 ps, those with gear moved Qcrit by at most 0.0035 fC, and reltol 1e-4 with trap moved it by at most 0.0011 fC. The r, c, r' and u of the node model come from operating points, AC runs and DC sweeps, which the transient options do not touch, and they did not move. The first variant is the setting of every other run, and its tt baselines equal the committed ones (from the run at commit 8e6c172) in all 14 states and 261 compared widths.
 
+## Restoring-length study
+
+`ecglitchwatch study restoring-length` measures how far Qcrit moves when the transistors that hold a struck output are made twice as long, in every cell at tt. For each output and level it takes the state of least Qcrit in the committed baseline, and finds the restoring transistors from that state's operating point. A transistor conducts when its gate drive is more than Vdd/2, taken against its lower end for an NMOS and its upper end for a PMOS. The restoring transistors are those on a path of conducting transistors from the output to VPWR (held high) or VGND (held low) that passes through no other port. That is one device in fa_1, two in series in a21oi_1, mux2_2's output stage and xor2_1, and every finger of the stack in nand3_4 and inv_8. Their `l=` is doubled in a copy of the extracted netlist, and Qcrit is searched on both netlists with the search of every characterisation. `tests/test_restoring.py` checks the search for restoring transistors in ngspice on an inverter and a two-input NAND of our own (`tests/cases/restoring_cells.spice`), in every state.
+
+The command writes `doc/restoring_length.md`, whose table is the run at commit 5a33f0c, and the fault's patch. Every one of the 14 rows moves Qcrit beyond the 0.05 fC charge bound, by 0.17 to 3.07 fC (0.8% to 8.7%). Thirteen shifts are negative, as a weaker restoring current predicts. The fourteenth is nand3_4 held low in state A&B&C, where Qcrit rises by 0.1666 fC when all twelve NMOS of the stack are doubled. The longer channels add gate charge at the output as well as weakening the stack. The fault's check of that state (below) reported r up 51.8% (1.99 to 3.02 kohm) and c up 22.7% (18.49 to 22.70 fF). With rc at 37 ps before and 69 ps after, against a tau_alpha of 5 ps, the struck node's capacitance weighs more than its restoring current, so Qcrit goes up. The study picks this row for the fault because it moves Qcrit least of all the rows beyond the bound.
+
+## Planted faults
+
+Each fault of the specification is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, whose first lines say that it is a deliberate test bug. A narrow command of ours must pass on the project and fail on the planted copy.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `charge_in_pc` | each Qcrit written to the baseline in pC under its fC column | `ecglitchwatch check` of inv_8 at tt in state A, beyond the charge bound |
+| `tau_swap_in_source` | tau_alpha and tau_beta swapped in the EXP line of the strike deck | the strike source check that opens every session, run by `tests/test_rc_node.py::test_strike_charge` |
+| `tau_swap_values` | the values of tau_alpha and tau_beta swapped where they are defined | `test_eq8_eq9_against_worked_values`, the hand calculation of Eqs. 8 and 9 |
+| `restoring_length` | the twelve restoring NMOS of nand3_4 in state A&B&C doubled in length, in the copy's extracted netlist under `build/` | `ecglitchwatch check` of nand3_4 at tt in state A&B&C, beyond the charge bound |
+| `merge_thresholds` | 10% to 90% slew thresholds in the merged library header | the `rebuilt` check of `signoff run` |
+
+The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) and the unit EXP shape both change sign, so the strike current of Eq. 1 is the same and the strike source check passes. Eq. 8 uses tau_alpha alone, and at rc = 20 ps it gives 3.153 ps instead of 9.242 ps. We ran each command once on a copy of commit 5a33f0c with its patch applied, before the faults were in `signoff/hd.toml`.
+
+| Fault | What the command printed |
+|---|---|
+| `charge_in_pc` | Qcrit 35.2126 -> 0.0352 fC, shift -35.1774 fC, exit 1 |
+| `tau_swap_values` | the test failed with t_max 3.1534 ps. In the same copy every session's strike source check passed, and the strike runs of `tests/test_rc_node.py` still agreed with Eqs. 4 and 5. `test_strike_charge` failed too, on its own check of the sign of Ipeak |
+| `restoring_length` | Qcrit 21.1980 -> 21.3646 fC, shift +0.1666 fC, and 18 widths beyond the width bound, exit 1 |
+
+The Qcrit of 21.3646 fC that the check found with the whole characterisation is the study's own figure for that row, so the study's search and the check agree at that point. The same check on an unpatched copy found every shift within the bounds. A check runs in 32 s (inv_8) and 55 s (nand3_4) with two workers.
+
 ## Not built yet
 
-The timing tables and timed paths, and the studies are not built yet. Each has its row in `signoff/pending`.
+The timing tables and timed paths, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
