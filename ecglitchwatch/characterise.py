@@ -149,7 +149,7 @@ def ngspice_version():
     return "unknown"
 
 
-def _open(kit_name, cell_name, corner_name, project, folder, options):
+def open_bench(kit_name, cell_name, corner_name, project, folder, options):
     kit = kits.kit(kit_name)
     corner = kit.corner(corner_name)
     kit.check_cell(cell_name)
@@ -161,7 +161,7 @@ def _open(kit_name, cell_name, corner_name, project, folder, options):
 def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_OPTIONS):
     """Truth table, functions and pin capacitance of one cell at one corner."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder, options)
+    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options)
     with bench:
         truth = {output: [] for output in cell.outputs}
         for state in cell.states():
@@ -185,7 +185,7 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
 def state_job(kit_name, cell_name, corner_name, output, index, project, folder, options=DEFAULT_OPTIONS):
     """One output struck in one static input state, at the level the operating point holds it."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = _open(kit_name, cell_name, corner_name, project, folder, options)
+    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options)
     with bench:
         state = cell.states()[index]
         level = bench.held_levels(state)[output]

@@ -8,6 +8,7 @@ and Qcrit is searched again, with the same search as every characterisation.
 """
 
 import difflib
+import itertools
 import os
 import re
 import sys
@@ -17,10 +18,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import baseline, cells, diff, files, kits
-from .characterise import commit, objective
+from .characterise import commit, objective, open_bench
 from .errors import BenchError, RunError, UsageError
 from .search import find_qcrit, least
-from .strike import Bench
+from .strike import DEFAULT_OPTIONS, Bench
 
 CORNER = "tt"
 FACTOR = 2.0
@@ -53,7 +54,7 @@ def _subckt(lines, cell, netlist):
 
 
 def transistors(netlist, cell, kit):
-    """The transistors of cell's subcircuit, those whose model is one of the kit's devices, in netlist order."""
+    """The transistors of cell's subcircuit in netlist order; any other instance is an error."""
     lines = Path(netlist).read_text().splitlines()
     first, last = _subckt(lines, cell, netlist)
     kinds = {model: kind for kind, model in kit.devices.items()}
@@ -64,11 +65,11 @@ def transistors(netlist, cell, kit):
     for index in range(first, last):
         line, number = lines[index], index + 1
         words = line.split()
-        if not words or words[0][0] not in "xX":
+        if not words or words[0][0] not in "xXmM":
             continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        if not nodes or nodes[-1] not in kinds:
-            continue
+        nodes = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+        if words[0][0] in "mM" or not nodes or nodes[-1] not in kinds:
+            raise UsageError(f"{netlist}:{number}: instance {words[0]} is not one of the kit's transistors ({', '.join(kinds)})")
         if len(nodes) != 5:
             raise UsageError(f"{netlist}:{number}: transistor {words[0]} needs drain, gate, source and body before its model")
         lengths = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("l=")]
@@ -164,16 +165,11 @@ def _held(bench, state, output, level, netlist):
 def study_job(kit_name, cell_name, output, level, state_name, project, folder):
     """One output and level: its restoring transistors, and Qcrit with their length as drawn and doubled."""
     started = time.perf_counter()
-    kit = kits.kit(kit_name)
-    corner = kit.corner(CORNER)
-    netlist = kit.netlist(cell_name, project)
-    cell = cells.load(kit, cell_name, netlist)
-    state = cells.parse_when(state_name, cell.inputs)
-    found = transistors(netlist, cell_name, kit)
-    header = kits.header(kit, corner)
     folder = Path(folder)
-
-    with Bench(cell, corner, kit, folder / "before", header, netlist) as bench:
+    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, CORNER, project, folder / "before", DEFAULT_OPTIONS)
+    with bench:
+        state = cells.parse_when(state_name, cell.inputs)
+        found = transistors(netlist, cell_name, kit)
         _held(bench, state, output, level, netlist)
         before = find_qcrit(objective(bench, state, output, level))
         nets = sorted({net for transistor in found for net in (transistor.drain, transistor.gate, transistor.source)})
@@ -185,7 +181,7 @@ def study_job(kit_name, cell_name, output, level, state_name, project, folder):
 
     doubled = files.write(folder / "after" / Path(netlist).name,
                           scale_lengths(Path(netlist).read_text(), cell_name, [transistor.name for transistor in chosen], FACTOR))
-    with Bench(cell, corner, kit, folder / "after", header, doubled) as bench:
+    with Bench(cell, corner, kit, folder / "after", kits.header(kit, corner), doubled) as bench:
         _held(bench, state, output, level, doubled)
         after = find_qcrit(objective(bench, state, output, level))
     return {"cell": cell_name, "output": output, "level": level, "state": state_name,
@@ -200,13 +196,16 @@ def judge(row, baseline_fc, bound_fc):
     Both Qcrits are rounded to the baseline's four decimals first, as the diff sees them. A
     fresh Qcrit before the change that differs from the baseline by more than the bound is an
     error, because the baseline would then not be the reference that the fault's check uses.
+    A shift counts as beyond the bound only where the doubled Qcrit is beyond it from the
+    baseline too, because that is what the fault's check compares.
     """
     before, after = round(row["qcrit_before_fc"], 4), round(row["qcrit_after_fc"], 4)
     if diff.beyond(round(before - baseline_fc, 4), bound_fc):
         raise RunError(f"{row['cell']} {row['output']} {row['state']}: Qcrit {before:.4f} fC with the netlist as drawn, "
                        f"where the baseline has {baseline_fc:.4f} fC, past the charge bound of {bound_fc:g} fC")
     shift = round(after - before, 4)
-    return {**row, "qcrit_baseline_fc": baseline_fc, "shift_fc": shift, "bound_fc": bound_fc, "beyond": diff.beyond(shift, bound_fc)}
+    seen = diff.beyond(shift, bound_fc) and diff.beyond(round(after - baseline_fc, 4), bound_fc)
+    return {**row, "qcrit_baseline_fc": baseline_fc, "shift_fc": shift, "bound_fc": bound_fc, "beyond": seen}
 
 
 def pick(rows):
@@ -307,7 +306,7 @@ def document(rows, bounds, record, chosen):
         lines.append(
             f"The fault `{FAULT}` doubles the length of {_names(chosen)} in {chosen['cell']}, the {_holders(chosen)} that hold "
             f"{chosen['output']} {chosen['level']} in state {chosen['state']}, because of all the rows beyond the charge bound "
-            f"this one moves Qcrit least ({chosen['shift_fc']:+.4f} fC, {abs(chosen['shift_fc']) / bounds.charge_fc:.0f} times "
+            f"this one moves Qcrit least ({chosen['shift_fc']:+.4f} fC, {abs(chosen['shift_fc']) / bounds.charge_fc:.1f} times "
             "the bound), so the fault's check is made where its margin is smallest.")
         lines += ["", f"The same command writes `{PATCH}`, which makes that change in the extracted netlist under `build/` of a "
                       "copy of the project."]
@@ -333,9 +332,15 @@ def fault_patch(row, kit, project):
 
 
 def write(kit, project, rows, bounds, record):
-    """The document and, where a row was picked, the fault's patch; returns the picked row or None."""
+    """The document and, where a row was picked, the fault's patch; returns the picked row or None.
+
+    Without a pick the old patch is removed, so the fault's entry fails rather than plant a
+    change that this run did not measure.
+    """
     chosen = pick(rows)
     files.write(Path(project) / DOCUMENT, document(rows, bounds, record, chosen))
-    if chosen is not None:
+    if chosen is None:
+        (Path(project) / PATCH).unlink(missing_ok=True)
+    else:
         files.write(Path(project) / PATCH, fault_patch(chosen, kit, project))
     return chosen

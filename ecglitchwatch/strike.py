@@ -222,7 +222,7 @@ class Bench:
         """Operating-point voltage of each net of the cell in state, its ports and its inner nets alike, by netlist name.
 
         The deck saves only what the strikes use, so the inner nets are added to the saved
-        vectors first. A bench that has read them is not used for strikes after that.
+        vectors first, and every later run of the session saves them too.
         """
         self.set_state(state)
         vectors = {net: f"v({node(net)})" if net in self.cell.ports else f"v(xdut.{net.lower()})" for net in nets}

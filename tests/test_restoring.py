@@ -1,6 +1,8 @@
 """Restoring transistors from the operating point, the length edit, and the study's verdicts and pick."""
 
+import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -34,7 +36,7 @@ def open_case(name, folder):
 
 
 def test_restoring_transistors_of_an_inverter_and_a_nand(tmp_path):
-    # the nand's A PMOS has two fingers; with A high its NMOS XNA is on but leads nowhere, because XNB is off
+    # the nand's A PMOS has two fingers; with A low and B high, XNB is on but leads only to XNA, which is off
     expected = {
         "restoring_inv": {"!A": ("high", ["XP"]), "A": ("low", ["XN"])},
         "restoring_nand2": {"!A&!B": ("high", ["XPA1", "XPA2", "XPB"]), "!A&B": ("high", ["XPA1", "XPA2"]),
@@ -69,6 +71,9 @@ def test_transistors_as_written():
     ("XN Y A VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "needs drain, gate, source and body"),
     ("XN Y A VGND VNB sky130_fd_pr__nfet_01v8\n+ w=0.65 l=0.15", "continuation lines"),
     ("Rpull Y VPWR 20k", "has no transistor"),
+    ("XL Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15", "XL is not one of the kit's transistors"),
+    ("XS Y A VGND VNB sky130_fd_pr__nfet_01v8 w = 0.65 l = 0.15", "XS is not one of the kit's transistors"),
+    ("MN Y A VGND VNB nfet w=0.65 l=0.15", "MN is not one of the kit's transistors"),
 ])
 def test_garbled_transistors_fail(tmp_path, body, message):
     netlist = files.write(tmp_path / "case.spice", f".subckt case A VGND VNB VPB VPWR Y\n{body}\n.ends\n")
@@ -84,6 +89,12 @@ def test_missing_subcircuit_or_end_fails(tmp_path):
         restoring.transistors(netlist, "case", KIT)
 
 
+def test_rail_of_each_level():
+    assert (KIT.rail("high"), KIT.rail("low")) == ("VPWR", "VGND")
+    with pytest.raises(UsageError, match="no single rail for the level 'mid'"):
+        KIT.rail("mid")
+
+
 def transistor(name, kind, drain, gate, source):
     return restoring.Transistor(name, kind, drain, gate, source, 0.15, 1)
 
@@ -92,10 +103,12 @@ def test_gate_drive_just_past_half_vdd():
     n = transistor("XN", "nfet", "Y", "G", "S")
     p = transistor("XP", "pfet", "Y", "G", "S")
     # the drive is taken against the lower end of an NMOS and the upper end of a PMOS, whichever is drain
-    assert restoring.conducts(n, {"Y": 0.3, "G": 1.201, "S": 0.5}, VDD)
-    assert not restoring.conducts(n, {"Y": 0.5, "G": 1.199, "S": 0.3}, VDD)
-    assert restoring.conducts(p, {"Y": 1.2, "G": 0.299, "S": 1.0}, VDD)
-    assert not restoring.conducts(p, {"Y": 1.0, "G": 0.301, "S": 1.2}, VDD)
+    for drain, source in ((0.3, 0.5), (0.5, 0.3)):
+        assert restoring.conducts(n, {"Y": drain, "G": 1.201, "S": source}, VDD)
+        assert not restoring.conducts(n, {"Y": drain, "G": 1.199, "S": source}, VDD)
+    for drain, source in ((1.2, 1.0), (1.0, 1.2)):
+        assert restoring.conducts(p, {"Y": drain, "G": 0.299, "S": source}, VDD)
+        assert not restoring.conducts(p, {"Y": drain, "G": 0.301, "S": source}, VDD)
     with pytest.raises(RunError, match="no operating-point voltage for net 'G' of XN"):
         restoring.conducts(n, {"Y": 0.0, "S": 0.0}, VDD)
 
@@ -106,10 +119,10 @@ def test_paths_through_stacks_fingers_and_ports():
         transistor("X1", "pfet", "Y", "A", "inner"), transistor("X2", "pfet", "inner", "A", "VPWR"),
         transistor("X3", "pfet", "VPWR", "A", "Y"), transistor("X4", "pfet", "Y", "A", "stub"),
         transistor("X5", "nfet", "Y", "B", "VGND"), transistor("X6", "pfet", "Y", "A", "B"),
-        transistor("X7", "pfet", "inner", "VPWR", "VPWR"),
+        transistor("X7", "pfet", "inner", "VPWR", "VPWR"), transistor("X8", "pfet", "B", "A", "VPWR"),
     ]
     volts = {"A": 0.0, "B": 0.0, "Y": 1.8, "inner": 1.8, "stub": 1.8, "VPWR": 1.8, "VGND": 0.0}
-    # X4 leads to a dead end, X6 only to an input, X5 and X7 are off
+    # X4 leads to a dead end, X6 and X8 reach VPWR only through the input B, X5 and X7 are off
     assert [t.name for t in restoring.restoring(found, volts, "Y", "VPWR", VDD, ports)] == ["X1", "X2", "X3"]
     with pytest.raises(RunError, match="no transistor conducts between Y and VGND"):
         restoring.restoring(found, volts, "Y", "VGND", VDD, ports)
@@ -163,6 +176,13 @@ def test_shift_just_past_the_bound():
         assert past["shift_fc"] == pytest.approx(sign * 0.0501) and past["beyond"]
 
 
+def test_a_shift_counts_only_beyond_the_baseline_too():
+    # past the bound from the fresh Qcrit but not from the baseline, and the other way round
+    assert not restoring.judge(job_row(7.95, 8.01), 8.0, 0.05)["beyond"]
+    assert not restoring.judge(job_row(8.04, 8.07), 8.0, 0.05)["beyond"]
+    assert restoring.judge(job_row(8.04, 8.0901), 8.0, 0.05)["beyond"]
+
+
 def test_a_fresh_qcrit_off_its_baseline_fails():
     assert restoring.judge(job_row(8.05, 7.0), 8.0, 0.05)["qcrit_baseline_fc"] == 8.0
     for before in (8.0501, 7.9499):
@@ -198,7 +218,7 @@ def test_patch_and_document_of_the_pick(tmp_path):
     document = (project / restoring.DOCUMENT).read_text()
     assert "| nand2 | Y | high | A&!B | XPB (PMOS) | 0.15 to 0.3 | 8.0000 | 8.0000 | 7.5000 | -0.5000 | -6.2 | yes |" \
         .replace("nand2", "restoring_nand2") in document
-    assert "moves Qcrit least (-0.5000 fC, 10 times the bound)" in document
+    assert "moves Qcrit least (-0.5000 fC, 10.0 times the bound)" in document
 
 
 def test_a_study_without_bounds_or_netlists_fails(tmp_path):
@@ -219,8 +239,21 @@ def test_the_command_fails_when_no_row_is_beyond_the_bound(tmp_path, monkeypatch
     record = {"commit": "0000000", "jobs": 1, "workers": 1, "runs": 20, "seconds": 60.0, "job_seconds": 5.0}
     monkeypatch.setattr(restoring, "run", lambda *arguments: ([row], bounds, record))
     monkeypatch.chdir(tmp_path)
+    files.write(tmp_path / restoring.PATCH, "an older pick\n")
 
     assert cli.main(["study", "restoring-length", "--out", str(tmp_path / "build")]) == 1
     assert "no row moves Qcrit beyond the charge bound" in capsys.readouterr().err
     assert "No row moves Qcrit beyond the charge bound" in (tmp_path / restoring.DOCUMENT).read_text()
     assert not (tmp_path / restoring.PATCH).exists()
+
+
+def test_the_fault_entry_plants_and_checks_the_committed_pick():
+    # the check of the fault's entry must strike the cell and state that the study's patch changes
+    project = CASES.parent.parent
+    header = (project / restoring.PATCH).read_text()
+    state = re.search(r"hold \w+ (?:high|low) in state (\S+),", header)[1]
+    cell = re.search(r"extracted netlist of (\S+),", header)[1]
+    entries = tomllib.loads((project / "signoff" / "hd.toml").read_text())["fault"]
+    entry = next(entry for entry in entries if entry["name"] == restoring.FAULT)
+    assert entry["patch"] == restoring.PATCH
+    assert f"check --cell {cell} --corner {restoring.CORNER} --state '{state}'" in entry["command"]
