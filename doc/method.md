@@ -190,7 +190,7 @@ The bound run at commit bb6b867 took 42.9 minutes on eight workers (11,396 strik
 
 `ecglitchwatch study restoring-length` measures how far Qcrit moves when the transistors that hold a struck output are made twice as long, in every cell at tt. For each output and level it takes the state of least Qcrit in the committed baseline, and finds the restoring transistors from that state's operating point. A transistor conducts when its gate drive is more than Vdd/2, taken against its lower end for an NMOS and its upper end for a PMOS. The restoring transistors are those on a path of conducting transistors from the output to VPWR (held high) or VGND (held low) that passes through no other port. That is one transistor in fa_1, two in series in a21oi_1 and xor2_1, the two parallel fingers of mux2_2's output stage and the eight of inv_8, the four A fingers of nand3_4 held high, and all twelve NMOS of its three-high stack held low. Their `l=` is doubled in a copy of the extracted netlist, and Qcrit is searched on both netlists with the search of every characterisation. `tests/test_restoring.py` checks the search for restoring transistors in ngspice on an inverter and a two-input NAND of our own (`tests/cases/restoring_cells.spice`), in every state.
 
-The command writes `doc/restoring_length.md`, whose table is the run at commit 5a33f0c, and the fault's patch. Every one of the 14 rows moves Qcrit beyond the 0.05 fC charge bound, by 0.17 to 3.07 fC (0.8% to 8.7%). Thirteen shifts are negative, as a weaker restoring current predicts. The fourteenth is nand3_4 held low in state A&B&C, where Qcrit rises by 0.1666 fC when all twelve NMOS of the stack are doubled. The longer channels add gate charge at the output as well as weakening the stack. The fault's check of that state (below) reported r up 51.8% (1.99 to 3.02 kohm) and c up 22.7% (18.49 to 22.70 fF). With rc at 37 ps before and 69 ps after, against a tau_alpha of 5 ps, the struck node's capacitance weighs more than its restoring current, so Qcrit goes up. The study picks this row for the fault because it moves Qcrit least of all the rows beyond the bound.
+The command writes `doc/restoring_length.md`, whose table is the run at commit 28bd01c, and the fault's patch. The first run, at commit 5a33f0c, gave the same table and the same patch. Every one of the 14 rows moves Qcrit beyond the 0.05 fC charge bound, by 0.17 to 3.07 fC (0.8% to 8.7%). Thirteen shifts are negative, as a weaker restoring current predicts. The fourteenth is nand3_4 held low in state A&B&C, where Qcrit rises by 0.1666 fC when all twelve NMOS of the stack are doubled. The longer channels add gate charge at the output as well as weakening the stack. The fault's check of that state (below) reported r up 51.8% (1.99 to 3.02 kohm) and c up 22.7% (18.49 to 22.70 fF). With rc at 37 ps before and 69 ps after, against a tau_alpha of 5 ps, the struck node's capacitance weighs more than its restoring current, so Qcrit goes up. The study picks this row for the fault because it moves Qcrit least of all the rows beyond the bound.
 
 ## Planted faults
 

@@ -27,10 +27,10 @@ The charge bound is 0.05 fC (ecglitchwatch bound at commit bb6b867, 16 variants,
 
 ## The fault's cell
 
-The fault `restoring_length` doubles the length of X0, X1, X4, X6, X8, X9, X10, X12, X13, X14, X17, X23 in sky130_fd_sc_hd__nand3_4, the NMOS that hold Y low in state A&B&C, because of all the rows beyond the charge bound this one moves Qcrit least (+0.1666 fC, 3 times the bound), so the fault's check is made where its margin is smallest.
+The fault `restoring_length` doubles the length of X0, X1, X4, X6, X8, X9, X10, X12, X13, X14, X17, X23 in sky130_fd_sc_hd__nand3_4, the NMOS that hold Y low in state A&B&C, because of all the rows beyond the charge bound this one moves Qcrit least (+0.1666 fC, 3.3 times the bound), so the fault's check is made where its margin is smallest.
 
 The same command writes `tests/faults/restoring_length.patch`, which makes that change in the extracted netlist under `build/` of a copy of the project.
 
 ## Run
 
-ecglitchwatch study restoring-length at commit 5a33f0c, 14 jobs, 233 strike runs, 8 workers, 0.7 min (262 s of job time).
+ecglitchwatch study restoring-length at commit 28bd01c, 14 jobs, 233 strike runs, 4 workers, 1.5 min (339 s of job time).
