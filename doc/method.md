@@ -212,7 +212,7 @@ The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) a
 | `tau_swap_values` | the test failed with t_max 3.1534 ps. In the same copy every session's strike source check passed, and the strike runs of `tests/test_rc_node.py` still agreed with Eqs. 4 and 5. `test_strike_charge` failed too, on its own check of the sign of Ipeak |
 | `restoring_length` | Qcrit 21.1980 -> 21.3646 fC, shift +0.1666 fC, and 18 widths beyond the width bound, exit 1 |
 
-The Qcrit of 21.3646 fC that the check found with the whole characterisation is the study's own figure for that row, so the study's search and the check agree at that point. The same check on an unpatched copy found every shift within the bounds. A check runs in 32 s (inv_8) and 55 s (nand3_4) with two workers.
+The Qcrit of 21.3646 fC that the check found with the whole characterisation is the study's own figure for that row, so the study's search and the check agree at that point. The same check on an unpatched copy found every shift within the bounds. A check took 32 s (inv_8) and 52 s (nand3_4) with two workers.
 
 ## Not built yet
 
