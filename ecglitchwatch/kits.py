@@ -46,9 +46,9 @@ class Kit:
 
     def rail(self, level):
         """The supply port that holds an output at level (VPWR for high, VGND for low in hd)."""
-        value, body = ("vdd", self.high_body) if level == "high" else ("0", self.low_body)
+        value, body = {"high": ("vdd", self.high_body), "low": ("0", self.low_body)}.get(level, (None, None))
         found = [pin for pin, held in self.supplies.items() if held == value and pin != body]
-        if level not in ("high", "low") or len(found) != 1:
+        if len(found) != 1:
             raise UsageError(f"kit {self.name} has no single rail for the level {level!r}")
         return found[0]
 

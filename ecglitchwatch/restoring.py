@@ -38,7 +38,6 @@ class Transistor:
     gate: str
     source: str
     length_um: float
-    line: int
 
 
 def _subckt(lines, cell, netlist):
@@ -81,7 +80,7 @@ def transistors(netlist, cell, kit):
             raise UsageError(f"{netlist}:{number}: l= of {words[0]} is not a number: {lengths[0]!r}") from None
         if not length > 0:
             raise UsageError(f"{netlist}:{number}: l= of {words[0]} must be positive")
-        found.append(Transistor(words[0], kinds[nodes[-1]], nodes[0], nodes[1], nodes[2], length, number))
+        found.append(Transistor(words[0], kinds[nodes[-1]], nodes[0], nodes[1], nodes[2], length))
     if not found:
         raise UsageError(f"{netlist}: {cell} has no transistor of the models {', '.join(kinds)}")
     return found
@@ -134,7 +133,10 @@ def scale_lengths(text, cell, names, factor):
         if not words or words[0] not in left:
             continue
         left.discard(words[0])
-        scaled, count = re.subn(r"(?i)(?<=\s)(l=)(\S+)", lambda found: f"{found[1]}{float(found[2]) * factor:g}", lines[index])
+        try:
+            scaled, count = re.subn(r"(?i)(?<=\s)(l=)(\S+)", lambda found: f"{found[1]}{float(found[2]) * factor:g}", lines[index])
+        except ValueError:
+            raise UsageError(f"l= of transistor {words[0]} of {cell} is not a number") from None
         if count != 1:
             raise UsageError(f"transistor {words[0]} of {cell} needs one l=, not {count}")
         lines[index] = scaled

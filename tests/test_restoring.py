@@ -59,7 +59,6 @@ def test_transistors_as_written():
     assert [(t.name, t.kind, t.drain, t.gate, t.source, t.length_um) for t in found] == [
         ("XPA1", "pfet", "Y", "A", "VPWR", 0.15), ("XPA2", "pfet", "VPWR", "A", "Y", 0.15), ("XPB", "pfet", "Y", "B", "VPWR", 0.15),
         ("XNA", "nfet", "Y", "A", "mid", 0.15), ("XNB", "nfet", "mid", "B", "VGND", 0.15)]
-    assert found[0].line == 8
     assert [t.name for t in restoring.transistors(NETLIST, "restoring_pullup", KIT)] == ["XN"]
 
 
@@ -96,7 +95,7 @@ def test_rail_of_each_level():
 
 
 def transistor(name, kind, drain, gate, source):
-    return restoring.Transistor(name, kind, drain, gate, source, 0.15, 1)
+    return restoring.Transistor(name, kind, drain, gate, source, 0.15)
 
 
 def test_gate_drive_just_past_half_vdd():
@@ -144,6 +143,8 @@ def test_doubling_touches_only_the_named_lengths():
 def test_doubling_a_missing_length_or_name_fails():
     with pytest.raises(UsageError, match="XN of case needs one l=, not 0"):
         restoring.scale_lengths(".subckt case A Y\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n.ends\n", "case", ["XN"], 2.0)
+    with pytest.raises(UsageError, match="l= of transistor XN of case is not a number"):
+        restoring.scale_lengths(".subckt case A Y\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=short\n.ends\n", "case", ["XN"], 2.0)
     with pytest.raises(UsageError, match="has no transistor XQ"):
         restoring.scale_lengths(NETLIST.read_text(), "restoring_inv", ["XP", "XQ"], 2.0)
 
