@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits
+from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits, timing
 from . import node as node_model
 from .errors import BenchError, RunError, UsageError
 from .files import write
@@ -27,6 +27,7 @@ from .strike import DEFAULT_OPTIONS, Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
 
 PINS = "pins"
+TIMING = "timing"
 
 
 def objective(bench, state, output, level, seen=None):
@@ -195,7 +196,32 @@ def state_job(kit_name, cell_name, corner_name, output, index, project, folder, 
     return row
 
 
-def assemble(head, rows, chosen=None):
+def timing_job(kit_name, cell_name, corner_name, output, related, slews, loads, fine, project, folder, options=DEFAULT_OPTIONS):
+    """The delay and slew tables of one arc; fine adds the fine-step reference of the cell at this corner."""
+    started = time.perf_counter()
+    kit = kits.kit(kit_name)
+    corner = kit.corner(corner_name)
+    netlist = kit.netlist(kit.check_cell(cell_name), project)
+    cell = cells.load(kit, cell_name, netlist)
+    with timing.TimingBench(cell, corner, kit, folder, kits.header(kit, corner), netlist, options) as bench:
+        truth = bench.truth()
+        arc = timing.Arc(bench, truth, output, related, slews, loads)
+        row = arc.characterise()
+        if fine:
+            row["fine"] = arc.fine_check(timing.fine_points(len(arc.index_1), len(arc.index_2)))
+            missed = timing.fine_misses(row["fine"])
+            if missed:
+                worst = max(missed, key=lambda found: max(found["delay_shift_pct"], found["slew_shift_pct"]))
+                raise RunError(f"{cell_name} at {corner_name}: a step {timing.FINE_FACTOR} times finer moves the delay by "
+                               f"{worst['delay_shift_pct']:.3f}% and the slew by {worst['slew_shift_pct']:.3f}% at "
+                               f"{worst['slew_ps']:g} ps and {worst['load_ff']:g} fF, more than {timing.FINE_LIMIT_PCT}%")
+        row["truth"] = truth
+        row["counters"] = {"runs": bench.runs, "run_seconds": bench.run_seconds, "load_seconds": bench.session.seconds.get("load", 0.0),
+                           "job_seconds": time.perf_counter() - started}
+    return row
+
+
+def assemble(head, rows, chosen=None, arcs=()):
     """One (cell, corner) result from its pins job and its output-state rows, states in truth-table order.
 
     chosen, where given, names the input states that were run; every output of each is expected.
@@ -227,23 +253,38 @@ def assemble(head, rows, chosen=None):
             if pairs:
                 least_found.setdefault(output, {})[level] = list(least(pairs))
 
+    written = []
+    order = {(output, pin): place for place, (output, pin) in enumerate((output, pin) for output in head["outputs"] for pin in head["inputs"])}
+    for arc in sorted(arcs, key=lambda found: order.get((found["pin"], found["related"]), len(order))):
+        arc = dict(arc)
+        if (arc["pin"], arc["related"]) not in order:
+            raise RunError(f"{head['cell']} at {head['corner']}: a timing arc from {arc['related']} to {arc['pin']}, which it does not have")
+        if arc.pop("truth") != head["truth"]:
+            raise RunError(f"{head['cell']} at {head['corner']}: the timing deck's truth table differs from the strike deck's")
+        written.append(arc)
+    arc_counters = [arc.pop("counters") for arc in written]
+    timing_runs = sum(entry["runs"] for entry in arc_counters)
+
     counters = [head["counters"]] + [row.pop("counters") for row in results]
     searches = [row["search_runs"] for row in results]
     strikes = sum(entry["strikes"] for entry in counters)
     return {
         **{key: value for key, value in head.items() if key != "counters"},
-        "states": results, "least": least_found,
+        "states": results, "least": least_found, "timing": written,
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,
                      "search_worst": max(searches) if searches else None, "strikes": strikes,
                      "seconds_per_strike": sum(entry["strike_seconds"] for entry in counters) / strikes if strikes else None,
                      "load_seconds": sum(entry["load_seconds"] for entry in counters),
-                     "job_seconds": sum(entry["job_seconds"] for entry in counters), "jobs": len(counters)},
+                     "job_seconds": sum(entry["job_seconds"] for entry in counters + arc_counters), "jobs": len(counters) + len(arc_counters),
+                     "timing_runs": timing_runs,
+                     "seconds_per_timing_run": sum(entry["run_seconds"] for entry in arc_counters) / timing_runs if timing_runs else None,
+                     "timing_load_seconds": sum(entry["load_seconds"] for entry in arc_counters)},
     }
 
 
 def _job(arguments):
     kind, *rest = arguments
-    return pins_job(*rest) if kind == PINS else state_job(*rest)
+    return {PINS: pins_job, TIMING: timing_job}.get(kind, state_job)(*rest)
 
 
 def chosen_indices(cell, chosen):
@@ -257,12 +298,27 @@ def chosen_indices(cell, chosen):
     return [index for index, name in enumerate(names) if name in chosen]
 
 
-def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_OPTIONS, chosen=None):
-    """Every job of the run, longest first: the state jobs of the cells with most devices, then the pins jobs.
+def kit_grids(kit, cell_names, corner_names):
+    """{(cell, corner, output, related pin): (slews in ps, loads in fF)}, our grid inside the range of the kit's tables of each arc."""
+    grids = {}
+    for corner_name in corner_names:
+        corner = kit.corner(corner_name)
+        path = kit.kit_liberty(corner)
+        text = path.read_text()
+        for cell_name in cell_names:
+            for (output, related), found in timing.kit_ranges(text, cell_name, str(path)).items():
+                grids[(cell_name, corner_name, output, related)] = timing.arc_grid(found)
+    return grids
 
-    The options travel last in each job, after its run folder.
+
+def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_OPTIONS, chosen=None, with_timing=False):
+    """Every job of the run, longest first: the state and timing jobs of the cells with most devices, then the pins jobs.
+
+    The options travel last in each job, after its run folder. with_timing adds one job per arc,
+    the first arc of each cell and corner also running the fine-step reference.
     """
     jobs = []
+    grids = kit_grids(kit, cell_names, corner_names) if with_timing else {}
     for cell_name in cell_names:
         netlist = kit.netlist(cell_name, project)
         cell = cells.load(kit, cell_name, netlist)
@@ -275,6 +331,15 @@ def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_
                 for output in cell.outputs:
                     jobs.append((devices, ("state", kit.name, cell_name, corner, output, index, project, folder / f"{output}-{index}",
                                            options)))
+            if not with_timing:
+                continue
+            for place, (output, related) in enumerate((output, pin) for output in cell.outputs for pin in cell.inputs):
+                if (cell_name, corner, output, related) not in grids:
+                    raise UsageError(f"the kit's Liberty at {corner} has no table of {cell_name} from {related} to {output}, "
+                                     "which sets the range of its grid")
+                slews, loads = grids[(cell_name, corner, output, related)]
+                jobs.append((devices, (TIMING, kit.name, cell_name, corner, output, related, slews, loads, place == 0, project,
+                                       folder / f"timing-{related}-{output}", options)))
     jobs.sort(key=lambda job: -job[0])
     return [job for _, job in jobs]
 
@@ -283,15 +348,18 @@ def describe(job, result=None):
     kind, _, cell_name, corner, *rest = job
     if kind == PINS:
         return f"{cell_name} {corner} {PINS}"
+    if kind == TIMING:
+        return f"{cell_name} {corner} timing {rest[1]} to {rest[0]}"
     return f"{cell_name} {corner} {rest[0]} {result['when'] if result else '#' + str(rest[1])}"
 
 
 def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=None, executor=None,
-            options=DEFAULT_OPTIONS, chosen=None):
+            options=DEFAULT_OPTIONS, chosen=None, with_timing=False):
     """Every job of the cells at the corners, one ngspice thread per worker, assembled per (cell, corner).
 
     Returns (results, failures). Any failed job fails its (cell, corner). Each finished job
-    prints one progress line. chosen, where given, limits the run to those input states.
+    prints one progress line. chosen, where given, limits the run to those input states;
+    with_timing adds the delay and slew tables of every arc.
     """
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     kit = kits.kit(kit_name)
@@ -299,9 +367,9 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
         kit.check_cell(name)
     for name in corner_names:
         kit.corner(name)
-    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root, options, chosen)
+    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root, options, chosen, with_timing)
     workers = workers or len(os.sched_getaffinity(0))
-    heads, rows, failures = {}, {}, {}
+    heads, rows, arcs, failures = {}, {}, {}, {}
     pool = executor or ProcessPoolExecutor(max_workers=min(workers, len(jobs)))
     try:
         futures = {pool.submit(_job, job): job for job in jobs}
@@ -320,10 +388,12 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
             counters = result["counters"]
             if job[0] == PINS:
                 heads[key] = result
+            elif job[0] == TIMING:
+                arcs.setdefault(key, []).append(result)
             else:
                 rows.setdefault(key, []).append(result)
-            progress(f"[{done}/{len(jobs)}] {describe(job, None if job[0] == PINS else result)}: "
-                     f"{counters['strikes']} runs, {counters['job_seconds']:.0f} s")
+            progress(f"[{done}/{len(jobs)}] {describe(job, None if job[0] in (PINS, TIMING) else result)}: "
+                     f"{counters['runs'] if job[0] == TIMING else counters['strikes']} runs, {counters['job_seconds']:.0f} s")
     finally:
         if executor is None:
             pool.shutdown()
@@ -336,7 +406,7 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
                 failed += [(cell_name, corner, error) for error in failures[key]]
                 continue
             try:
-                results.append(assemble(heads[key], rows.get(key, []), chosen))
+                results.append(assemble(heads[key], rows.get(key, []), chosen, arcs.get(key, [])))
             except BenchError as error:
                 failed.append((cell_name, corner, error))
     return results, failed

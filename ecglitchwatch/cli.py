@@ -24,8 +24,12 @@ def _results(folder, kit, cell_names, corner_names):
     return found
 
 
-def write_models(results, kit, out, project, progress=print):
-    """Baselines, Liberty fragments and merged libraries under out; returns the misses."""
+def write_models(results, kit, out, project, progress=print, timing_left_out=frozenset()):
+    """Baselines, Liberty fragments and merged libraries under out; returns the misses.
+
+    timing_left_out holds the (cell, corner) pairs whose timing stands on the pending list, and
+    their fragments keep the glitch groups only.
+    """
     out = Path(out)
     misses = []
     by_cell = {}
@@ -37,13 +41,23 @@ def write_models(results, kit, out, project, progress=print):
         files.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found))
     for result in results:
         fragment_path = out / "liberty" / "cells" / result["corner"] / f"{result['cell']}.lib"
+        left_out = (result["cell"], result["corner"]) in timing_left_out
+        if left_out and result.get("timing"):
+            misses.append(f"kit {result['cell']} {result['corner']}: timing left out of the Liberty, as signoff/pending lists it")
         try:
-            text = liberty.fragment(result, kit)
+            text = liberty.fragment(result, kit, with_timing=not left_out)
         except liberty.TableMiss as miss:
             misses.append(f"table {result['cell']} {result['corner']}: {miss}")
             fragment_path.unlink(missing_ok=True)
             continue
         files.write(fragment_path, text)
+        for arc in result.get("timing", []):
+            if not arc["kept"]:
+                worst = max(arc["between"].items(), key=lambda item: item[1]["ratio"])
+                misses.append(f"timing {result['cell']} {result['corner']} {arc['pin']} {arc['related']}: between-point error ratio "
+                              f"{worst[1]['ratio']:.3f} in {worst[0]}, {worst[1]['error_ps']:+.2f} ps against ngspice's "
+                              f"{worst[1]['ngspice_ps']:.2f} ps at {worst[1]['slew_ps']:g} ps and {worst[1]['load_ff']:g} fF, "
+                              f"after {arc['rounds']} rounds of added index points")
         for state in result["states"]:
             if state["fit"] is not None and not fit.kept(state):
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
@@ -193,7 +207,7 @@ def main(argv=None):
             return 1 if problems else 0
         if arguments.command == "report":
             results = _results(Path(arguments.out) / "results", kit, arguments.cells, arguments.corners)
-            print(report.summary(results) + "\n" + report.node_summary(results), end="")
+            print(report.summary(results) + "\n" + report.node_summary(results) + "\n" + report.timing_summary(results), end="")
             return 0
         if arguments.command == "plot":
             from . import plot
@@ -288,8 +302,10 @@ def _characterise(kit, arguments, project):
         kit.check_cell(cell)
     if arguments.update_baselines and set(arguments.corners) != {corner.name for corner in kit.corners}:
         raise UsageError("--update-baselines needs every corner, because a baseline holds them all")
+    left_out = pending.timing_left_out(project / "signoff" / "pending")
     record_run(out, arguments.cells, arguments.corners, None, "running")
-    results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs)
+    results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
+                                             with_timing=True)
     for result in results:
         characterise.save(result, out / "results")
     if failures:
@@ -299,13 +315,15 @@ def _characterise(kit, arguments, project):
         print("ecglitchwatch: no baseline or Liberty was written" + (", and the committed baselines were left as they were"
                                                                      if arguments.update_baselines else ""), file=sys.stderr)
         return max(error.exit_code for _, _, error in failures)
-    misses = write_models(results, kit, out, project)
+    misses = write_models(results, kit, out, project, timing_left_out=left_out)
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
     (reports / "characterise.md").write_text(report.summary(results))
     (reports / "node_model.md").write_text(report.node_model(results))
+    (reports / "timing.md").write_text(report.timing(results))
     print(report.summary(results), end="")
+    print("\n" + report.timing_summary(results), end="")
     print("\n" + report.node_summary(results), end="")
     for miss in misses:
         print(f"miss: {miss}")

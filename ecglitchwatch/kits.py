@@ -31,6 +31,7 @@ class Kit:
     sample: tuple = ()
     extracted: str = "build/extracted/{cell}.spice"
     devices: dict = field(default_factory=dict)
+    liberty: str = ""  # the kit's Liberty of a corner, by its conditions; read for the index ranges only
 
     def corner(self, name):
         for corner in self.corners:
@@ -61,6 +62,9 @@ class Kit:
             raise UsageError(f"missing PDK file {found}")
         return found
 
+    def kit_liberty(self, corner):
+        return self.path(self.liberty.format(conditions=corner.kit_liberty))
+
     def netlist(self, cell, project="."):
         found = Path(project) / self.extracted.format(cell=cell)
         if not found.exists():
@@ -84,6 +88,7 @@ HD = Kit(
     cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a21oi_1", "mux2_2", "fa_1", "nand3_4", "xor2_1", "inv_8")),
     sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "nand3_4", "xor2_1")),
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
+    liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib",
 )
 
 KITS = {HD.name: HD}

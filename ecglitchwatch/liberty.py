@@ -1,6 +1,7 @@
-"""Liberty per cell and corner, the merged library of a corner, and the glitch model read back.
+"""Liberty per cell and corner, the merged library of a corner, and the glitch model and timing read back.
 
-An output pin carries one user-defined glitch_generation group per input state, with charges in
+An output pin carries one timing group per related pin, whose delay and slew tables each give
+their own index, and one user-defined glitch_generation group per input state, with charges in
 fC and times in ns. Files are built as liberty-parser groups, which write their define lines ahead
 of the attributes, and numbers are fixed-decimal text so that two writes of one result are equal.
 """
@@ -42,7 +43,13 @@ DECIMALS = {
     "area": 4,
     "capacitance": 6, "rise_capacitance": 6, "fall_capacitance": 6,
     "critical_charge": 4, "inflexion_charge": 4, "fit_tau": 7, "fit_k": -6,
+    "max_capacitance": 8,
 }
+TEMPLATE = "lu_table_template"
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TRANSITION_DECIMALS = 7  # ns, an index point of four significant digits down to 10 ps
+LOAD_DECIMALS = 8  # pF, down to 0.5 fF
+DELAY_DECIMALS = 6  # ns, 1 fs
 CHARGE_DECIMALS = 4  # fC
 WIDTH_DECIMALS = 6  # ns
 FF_PER_PF = 1000.0
@@ -128,11 +135,13 @@ def header(kit, corner):
         Attribute("define_group", [GROUP, "pin"]),
         Attribute("default_operating_conditions", conditions),
     ]
-    library.groups = [Group("operating_conditions", [conditions], [
-        Attribute("process", 1),
-        Attribute("temperature", plain(corner.temp)),
-        Attribute("voltage", plain(corner.vdd)),
-    ])]
+    library.groups = [
+        Group("operating_conditions", [conditions], [
+            Attribute("process", 1),
+            Attribute("temperature", plain(corner.temp)),
+            Attribute("voltage", plain(corner.vdd)),
+        ]),
+    ]
     return library
 
 
@@ -182,7 +191,52 @@ def glitch_group(index, state):
     return Group(GROUP, [EscapedString(str(index))], attributes)
 
 
-def cell_group(result, kit):
+def template_name(cell, arc):
+    return f"{cell.split('__')[-1]}_{arc['related']}_{arc['pin']}"
+
+
+def _index(arc):
+    return (series([value / PS_PER_NS for value in arc["index_1_ps"]], TRANSITION_DECIMALS),
+            series([value / FF_PER_PF for value in arc["index_2_ff"]], LOAD_DECIMALS))
+
+
+def template(cell, arc):
+    """The arc's own table template: ABC wants a template of each table's size, so each arc has one with its index."""
+    index_1, index_2 = _index(arc)
+    return Group(TEMPLATE, [template_name(cell, arc)], [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [index_1]),
+        Attribute("index_2", [index_2]),
+    ])
+
+
+def timing_group(cell, arc):
+    """One arc's timing group: its sense and four tables, every entry that of the slowest side state."""
+    index_1, index_2 = _index(arc)
+    tables = []
+    for name in TIMING_TABLES:
+        rows = arc["tables"][name]["values_ps"]
+        if len(rows) != len(arc["index_1_ps"]) or any(len(row) != len(arc["index_2_ff"]) for row in rows):
+            raise UsageError(f"arc {arc['related']} to {arc['pin']}: table {name} does not fit its index of "
+                             f"{len(arc['index_1_ps'])} by {len(arc['index_2_ff'])}")
+        tables.append(Group(name, [template_name(cell, arc)], [
+            Attribute("index_1", [index_1]),
+            Attribute("index_2", [index_2]),
+            Attribute("values", [series([value / PS_PER_NS for value in row], DELAY_DECIMALS) for row in rows]),
+        ]))
+    return Group("timing", [], [
+        Attribute("related_pin", EscapedString(arc["related"])),
+        Attribute("timing_sense", arc["sense"]),
+        Attribute("timing_type", "combinational"),
+    ], tables)
+
+
+def kept_arcs(result, output):
+    return [arc for arc in result.get("timing", []) if arc["pin"] == output and arc["kept"]]
+
+
+def cell_group(result, kit, with_timing=True):
     power, ground = rail_pin(kit, "primary_power"), rail_pin(kit, "primary_ground")
     ports = set(result.get("ports") or kit.supplies)
     groups = [Group("pg_pin", [pin], [Attribute("voltage_name", pin), Attribute("pg_type", kind)])
@@ -200,24 +254,31 @@ def cell_group(result, kit):
         ]))
     for output in result["outputs"]:
         states = [state for state in result["states"] if state["output"] == output]
+        arcs = kept_arcs(result, output) if with_timing else []
+        heaviest = [Attribute("max_capacitance", number(min(arc["index_2_ff"][-1] for arc in arcs) / FF_PER_PF,
+                                                        DECIMALS["max_capacitance"]))] if arcs else []
         groups.append(Group("pin", [output], [
             Attribute("direction", "output"),
             *related,
             Attribute("function", EscapedString(result["functions"][output])),
-        ], [glitch_group(index, state) for index, state in enumerate(states)]))
+            *heaviest,
+        ], [timing_group(result["cell"], arc) for arc in arcs] + [glitch_group(index, state) for index, state in enumerate(states)]))
     return Group("cell", [result["cell"]], [Attribute("area", number(result["area_um2"], DECIMALS["area"]))], groups)
 
 
-def fragment(result, kit, source=None):
+def fragment(result, kit, source=None, with_timing=True):
     """Liberty text of one cell at one corner: a whole library that OpenSTA reads alone.
 
     source names the result file in the opening comment. Raises TableMiss when a state's table
-    misses at a held-out charge, and UsageError when the result does not fit the kit.
+    misses at a held-out charge, and UsageError when the result does not fit the kit. Without
+    timing the cell keeps its pins and glitch groups only.
     """
     corner = _corner(result, kit)
     _check_states(result, corner)
     library = header(kit, corner)
-    library.groups.append(cell_group(result, kit))
+    if with_timing:
+        library.groups += [template(result["cell"], arc) for output in result["outputs"] for arc in kept_arcs(result, output)]
+    library.groups.append(cell_group(result, kit, with_timing))
     origin = source if source is not None else f"the result of {result['cell']} at corner {corner.name}"
     return comment(f"Generated by ecglitchwatch {__version__} from {origin}.") + str(library) + "\n"
 
@@ -265,7 +326,7 @@ def merge(fragment_paths, corner, kit):
     if not paths:
         raise UsageError(f"no fragment to merge into {library_name(kit, corner)}")
     library = header(kit, corner)
-    seen = {}
+    seen, templates = {}, {}
     for path in paths:
         found = _parse(path)
         name = _text(found.args[0]) if found.args else None
@@ -285,6 +346,12 @@ def merge(fragment_paths, corner, kit):
         if cell in seen:
             raise UsageError(f"{path}: cell {cell} is also in {seen[cell]}")
         seen[cell] = path
+        for group in found.get_groups(TEMPLATE):
+            name = _text(group.args[0]) if group.args else None
+            if name in templates:
+                raise UsageError(f"{path}: template {name} is also in {templates[name]}")
+            templates[name] = path
+            library.groups.insert(len(templates), group)
         library.groups.append(_renumber(cells[0]))
     names = ", ".join(Path(path).name for path in paths)
     return comment(f"Generated by ecglitchwatch {__version__} from {names}.") + str(library) + "\n"
@@ -353,4 +420,58 @@ def read_glitch(path):
                     "charges_fc": charges,
                     "widths_ps": [round(width * PS_PER_NS, WIDTH_DECIMALS - 3) for width in widths],
                 })
+    return found
+
+
+def _table(path, where, group):
+    def lines(name):
+        found = group.get(name)
+        if found is None:
+            raise UsageError(f"{path}: {where}: no {name}")
+        rows = []
+        for row in found if isinstance(found, list) else [found]:
+            text = _text(row)
+            try:
+                rows.append([float(item) for item in str(text).replace(",", " ").split()])
+            except ValueError:
+                raise UsageError(f"{path}: {where}: garbled {name} line {text!r}") from None
+        return rows
+
+    found = []
+    for name in ("index_1", "index_2"):
+        rows = lines(name)
+        if len(rows) != 1:
+            raise UsageError(f"{path}: {where}: {name} is not one quoted list")
+        found.append(rows[0])
+    values = lines("values")
+    if len(values) != len(found[0]) or any(len(row) != len(found[1]) for row in values):
+        raise UsageError(f"{path}: {where}: the values do not fit the index of {len(found[0])} by {len(found[1])}")
+    for axis, index in zip(("index_1", "index_2"), found):
+        if len(index) < 2 or any(high <= low for low, high in zip(index, index[1:])):
+            raise UsageError(f"{path}: {where}: {axis} does not rise over at least two points")
+    return found[0], found[1], values
+
+
+def read_timing(path):
+    """{cell: {(output, related pin): {"sense": ..., table name: (index_1 in ns, index_2 in pF, rows of values in ns)}}}."""
+    library = _parse(path)
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _text(cell.args[0]) if cell.args else None
+        arcs = found.setdefault(cell_name, {})
+        for pin in cell.get_groups("pin"):
+            output = _text(pin.args[0]) if pin.args else None
+            for group in pin.get_groups("timing"):
+                related = _text(group.get("related_pin"))
+                where = f"cell {cell_name} pin {output} timing from {related}"
+                if not isinstance(related, str):
+                    raise UsageError(f"{path}: cell {cell_name} pin {output}: a timing group without related_pin")
+                if (output, related) in arcs:
+                    raise UsageError(f"{path}: {where}: a second timing group")
+                arc = arcs[(output, related)] = {"sense": _text(group.get("timing_sense"))}
+                for name in TIMING_TABLES:
+                    tables = group.get_groups(name)
+                    if len(tables) != 1:
+                        raise UsageError(f"{path}: {where}: {len(tables)} {name} tables, not one")
+                    arc[name] = _table(path, f"{where} {name}", tables[0])
     return found

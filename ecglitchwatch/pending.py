@@ -28,13 +28,30 @@ def read(path):
     return rows
 
 
+def timing_left_out(path):
+    """{(cell, corner)} whose timing stands on the list as timing:kit:CELL/CORNER, which the Liberty leaves out."""
+    found = set()
+    for number, key, _ in read(path):
+        if key.startswith("timing:kit:"):
+            parts = key.removeprefix("timing:kit:").split("/")
+            if len(parts) != 2 or not all(re.fullmatch(r"\w+", part) for part in parts):
+                raise UsageError(f"{path}:{number}: a timing:kit row names one cell and one corner, as timing:kit:CELL/CORNER")
+            found.add(tuple(parts))
+    return found
+
+
 def accuracy_rows(rows):
     return [(number, key) for number, key, _ in rows if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY)]
 
 
 def miss_key(miss):
-    """The pending key of a miss line: 'table CELL CORNER: ...', or 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE."""
+    """The pending key of a miss line: 'table CELL CORNER: ...', 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
+    'timing' followed by CELL CORNER OUTPUT RELATED, or 'kit CELL CORNER: ...'."""
     words = miss.split(":")[0].split()
+    if len(words) == 5 and words[0] == "timing":
+        return f"timing:between:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    if len(words) == 3 and words[0] == "kit":
+        return f"timing:kit:{words[1]}/{words[2]}"
     if len(words) == 3 and words[0] == "table":
         return f"hd:liberty:{words[1]}/{words[2]}/present"
     if len(words) == 5 and words[0] == "fit":

@@ -73,3 +73,35 @@ def node_summary(results):
                      f"{_span([node['c_f'] * 1e15 for node in nodes], '.2f')} | {_span([node['q_min_ratio'] for node in nodes], '.3f')} | "
                      f"{max(node['solver_error_ps'] for node in nodes):.4f} | {max(node['node_error_ps'] for node in nodes):.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def timing(results):
+    """One row per arc: sense, side states, grid, added index points, worst between-point error and runs."""
+    lines = ["| cell | corner | arc | sense | side states | grid | added points | worst between ratio | in table | at (ps, fF) | kept | runs |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for arc in result.get("timing", []):
+            table, worst = max(arc["between"].items(), key=lambda item: item[1]["ratio"])
+            added = len(arc["added"]["index_1_ps"]) + len(arc["added"]["index_2_ff"])
+            lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {arc['related']} to {arc['pin']} | {arc['sense']} | "
+                         f"{' '.join(side['when'] for side in arc['side_states'])} | {len(arc['index_1_ps'])} by {len(arc['index_2_ff'])} | "
+                         f"{added} | {worst['ratio']:.3f} | {table} | {worst['slew_ps']:g}, {worst['load_ff']:g} | "
+                         f"{'yes' if arc['kept'] else 'no'} | {arc['runs']} |")
+    return "\n".join(lines) + "\n"
+
+
+def timing_summary(results):
+    """Per cell and corner: arcs, runs, seconds per run, added index points, worst between-point ratio and fine-step shift."""
+    lines = ["| cell | corner | arcs kept | timing runs | s per run | added index points | worst between ratio | worst fine-step shift (%) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        arcs = result.get("timing", [])
+        if not arcs:
+            continue
+        fine = [max(row["delay_shift_pct"], row["slew_shift_pct"]) for arc in arcs for row in arc.get("fine", [])]
+        counters = result["counters"]
+        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {sum(arc['kept'] for arc in arcs)} of {len(arcs)} | "
+                     f"{counters['timing_runs']} | {_format(counters['seconds_per_timing_run'], '.3f')} | "
+                     f"{sum(len(arc['added']['index_1_ps']) + len(arc['added']['index_2_ff']) for arc in arcs)} | "
+                     f"{max(arc['between_ratio'] for arc in arcs):.3f} | {_format(max(fine) if fine else None, '.3f')} |")
+    return "\n".join(lines) + "\n"

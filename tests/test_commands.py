@@ -6,7 +6,7 @@ from argparse import Namespace
 
 from conftest import CASES
 from ecglitchwatch import baseline, characterise, cli, files, kits
-from ecglitchwatch.errors import RunError
+from ecglitchwatch.errors import RunError, UsageError
 
 CELL = "sky130_fd_sc_hd__inv_8"
 RESULT = json.loads((CASES / "result_inv_8_tt.json").read_text())
@@ -26,6 +26,7 @@ def project_with_baseline(tmp_path):
     project = tmp_path / "project"
     files.write(project / "baselines" / "hd" / f"{CELL}.txt", baseline.render(CELL, every_corner()))
     files.write(project / "baselines" / "hd" / "bounds.toml", BOUNDS)
+    files.write(project / "signoff" / "pending", "plan:power   no leakage yet\n")
     return project
 
 
@@ -92,3 +93,19 @@ def test_check_of_a_failed_run_fails(tmp_path, monkeypatch):
                       baselines=str(project / "baselines" / "hd"))
     assert cli._check(kits.HD, check, project) == 3
     assert json.loads((project / "check" / "run.json").read_text())["status"] == "failed"
+
+
+def test_characterise_reads_the_pending_list_before_it_runs(tmp_path, monkeypatch):
+    project = project_with_baseline(tmp_path)
+    (project / "signoff" / "pending").unlink()
+
+    def never(*arguments, **keywords):
+        raise AssertionError("ran without a pending list")
+
+    monkeypatch.setattr(characterise, "run_all", never)
+    try:
+        cli._characterise(kits.HD, arguments(project / "build"), project)
+    except UsageError as error:
+        assert "missing pending list" in str(error)
+    else:
+        raise AssertionError("characterise ran without a pending list")

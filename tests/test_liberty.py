@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from ecglitchwatch import files, kits, liberty
 from ecglitchwatch.errors import UsageError
@@ -160,3 +161,57 @@ def test_read_glitch_refuses_broken_groups(tmp_path, result, edit, message):
     with pytest.raises(UsageError, match=message) as caught:
         liberty.read_glitch(path)
     assert "inv_8.lib" in str(caught.value) and "sky130_fd_sc_hd__inv_8" in str(caught.value)
+
+
+def timing_arc(kept=True):
+    """An arc shaped as timing.Arc.characterise() returns it: 3 slews by 4 loads, every entry its own."""
+    tables = {name: {"values_ps": [[base + 10.0 * i + 2.5 * j + 0.125 * i * j for j in range(4)] for i in range(3)],
+                     "set_by": [["1"] * 4 for _ in range(3)]}
+              for base, name in zip((20.0, 60.0, 100.0, 140.0), liberty.TIMING_TABLES)}
+    return {"pin": "Y", "related": "A", "sense": "negative_unate", "side_states": [{"when": "1", "sense": "negative"}],
+            "index_1_ps": [10.0, 40.0, 160.0], "index_2_ff": [0.5, 4.0, 16.0, 64.0], "added": {"index_1_ps": [], "index_2_ff": []},
+            "rounds": 0, "tables": tables, "between": {}, "between_points": 6, "between_ratio": 0.4, "kept": kept, "runs": 48}
+
+
+def opensta_reads_timing(tmp_path, path, cell):
+    script = tmp_path / "timing.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell ecglitchwatch_hd_tt/{cell}\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    text = run.stdout + run.stderr
+    assert run.returncode == 0, text
+    assert "Warning" not in text and "Error" not in text, text
+    assert "A -> Y" in text, text
+
+
+def test_timing_arc_round_trip(tmp_path, result):
+    arc = timing_arc()
+    result["timing"] = [arc]
+    path = written(tmp_path, "inv_8.lib", result)
+    found = liberty.read_timing(path)[result["cell"]]
+    assert list(found) == [("Y", "A")] and found[("Y", "A")]["sense"] == "negative_unate"
+    for name in liberty.TIMING_TABLES:
+        index_1, index_2, values = found[("Y", "A")][name]
+        assert index_1 == pytest.approx([0.01, 0.04, 0.16], abs=1e-12)
+        assert index_2 == pytest.approx([0.0005, 0.004, 0.016, 0.064], abs=1e-12)
+        assert values == [pytest.approx([value / 1000 for value in row], abs=1e-12) for row in arc["tables"][name]["values_ps"]]
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    output = [pin for pin in cell.get_groups("pin") if pin.args == ["Y"]][0]
+    assert output.get("max_capacitance") == pytest.approx(0.064, abs=1e-12)
+    opensta_reads_timing(tmp_path, path, result["cell"])
+
+
+def test_arc_not_kept_is_left_out(tmp_path, result):
+    result["timing"] = [timing_arc(kept=False)]
+    path = written(tmp_path, "inv_8.lib", result)
+    assert "timing ()" not in path.read_text() and "max_capacitance" not in path.read_text()
+    assert liberty.read_timing(path) == {result["cell"]: {}}
+
+
+def test_read_timing_refuses_a_garbled_values_line(tmp_path, result):
+    result["timing"] = [timing_arc()]
+    path = written(tmp_path, "inv_8.lib", result)
+    text = path.read_text()
+    assert '"0.020000, 0.022500, ' in text
+    path.write_text(text.replace('"0.020000, 0.022500, ', '"0.020000, 0.02x500, ', 1))
+    with pytest.raises(UsageError, match=r"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y timing from A cell_rise: garbled values line"):
+        liberty.read_timing(path)

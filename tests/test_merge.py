@@ -62,3 +62,19 @@ def test_a_solver_miss_is_reported_just_past_its_bound(tmp_path):
                       f"{state['node']['solver_error_ps']:.3f} ps, {state['node']['solver_worst']}"]
     # the table still stands, because the miss is the solver's and not the cell's
     assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
+
+
+def test_timing_left_out_keeps_the_glitch_groups(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    result = copy.deepcopy(RESULT)
+    arc = {"pin": "Y", "related": "A", "sense": "negative_unate", "kept": True, "index_1_ps": [10.0, 100.0], "index_2_ff": [0.5, 50.0],
+           "tables": {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}}
+    result["timing"] = [arc]
+    assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None) == []
+    fragment = out / "liberty" / "cells" / "tt" / f"{RESULT['cell']}.lib"
+    assert ("Y", "A") in liberty.read_timing(fragment)[RESULT["cell"]]
+
+    misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, timing_left_out={(RESULT["cell"], "tt")})
+    assert misses == [f"kit {RESULT['cell']} tt: timing left out of the Liberty, as signoff/pending lists it"]
+    assert liberty.read_timing(fragment) == {RESULT["cell"]: {}}
+    assert cells_in(fragment) == [RESULT["cell"]] and "glitch_generation" in fragment.read_text()

@@ -65,3 +65,31 @@ def test_a_solver_miss_can_never_be_listed(tmp_path):
 
     problems = pending.check(write(tmp_path, "pending2", f"plan:timing   no tables yet\n{key}   waiting\n"), misses)
     assert len(problems) == 1 and "accuracy gate" in problems[0]
+
+
+def test_a_timing_miss_must_be_listed(tmp_path):
+    rows = write(tmp_path, "pending", "plan:power   no leakage yet\n")
+    misses = write(tmp_path, "misses.txt", "timing sky130_fd_sc_hd__inv_8 ss Y A: between-point error ratio 2.913 in cell_fall\n")
+    problems = pending.check(rows, misses)
+    assert len(problems) == 1 and "timing:between:sky130_fd_sc_hd__inv_8/ss/Y/A" in problems[0]
+
+    rows.write_text(rows.read_text() + "timing:between:sky130_fd_sc_hd__inv_8/ss/Y/A   ratio 2.913 after three rounds\n")
+    assert pending.check(rows, misses) == []
+
+
+def test_timing_left_out_rows(tmp_path):
+    rows = write(tmp_path, "pending", "plan:power   no leakage yet\n"
+                                      "timing:kit:sky130_fd_sc_hd__fa_1/ff   kit median error 28.6%\n"
+                                      "timing:kit:sky130_fd_sc_hd__xor2_1/ff   kit median error 18.3%\n")
+    assert pending.timing_left_out(rows) == {("sky130_fd_sc_hd__fa_1", "ff"), ("sky130_fd_sc_hd__xor2_1", "ff")}
+    misses = write(tmp_path, "misses.txt", "kit sky130_fd_sc_hd__fa_1 ff: timing left out of the Liberty\n"
+                                           "kit sky130_fd_sc_hd__inv_8 ff: timing left out of the Liberty\n")
+    problems = pending.check(rows, misses)
+    assert len(problems) == 1 and "timing:kit:sky130_fd_sc_hd__inv_8/ff" in problems[0]
+
+    for garbled in ("timing:kit:sky130_fd_sc_hd__fa_1   no corner\n", "timing:kit:fa_1/ff/A   one too many\n"):
+        rows.write_text(garbled)
+        with pytest.raises(UsageError, match="one cell and one corner"):
+            pending.timing_left_out(rows)
+    with pytest.raises(UsageError, match="missing pending list"):
+        pending.timing_left_out(tmp_path / "none")

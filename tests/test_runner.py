@@ -122,3 +122,42 @@ def test_assemble_of_chosen_states():
     assert [(state["output"], state["when"]) for state in result["states"]] == [("Y", "A"), ("Z", "A")]
     with pytest.raises(RunError, match="no result for Z in A"):
         characterise.assemble(head(), rows[:1], ["A"])
+
+
+def arc(pin, related, truth):
+    return {"pin": pin, "related": related, "truth": truth,
+            "counters": {"runs": 100, "run_seconds": 5.0, "load_seconds": 0.5, "job_seconds": 6.0}}
+
+
+def test_plan_with_timing_has_one_job_per_arc_and_one_fine_reference():
+    jobs = characterise.plan_jobs(kits.HD, [ADDER, INVERTER], ["tt", "ss"], str(TESTS.parent), "runs", with_timing=True)
+    arcs = [job for job in jobs if job[0] == characterise.TIMING]
+    assert sorted((job[2], job[3], job[4], job[5]) for job in arcs) == sorted(
+        [(ADDER, corner, output, pin) for corner in ("tt", "ss") for output in ("COUT", "SUM") for pin in ("A", "B", "CIN")]
+        + [(INVERTER, corner, "Y", "A") for corner in ("tt", "ss")])
+    fine = [(job[2], job[3]) for job in arcs if job[8]]
+    assert sorted(fine) == sorted((cell, corner) for cell in (ADDER, INVERTER) for corner in ("tt", "ss"))
+    for job in arcs:
+        slews, loads = job[6], job[7]
+        assert len(slews) == len(loads) == 8 and slews[0] >= 10.0 and loads[0] >= 0.5
+
+
+def test_assemble_orders_arcs_and_refuses_a_stranger():
+    truth = {"Y": ["high", "low"], "Z": ["low", "high"]}
+    result = characterise.assemble(head(truth=truth), [row("Y", "!A", "high", 20.0), row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0),
+                                                       row("Z", "A", "high", 30.0)], arcs=[arc("Z", "A", truth), arc("Y", "A", truth)])
+    assert [(found["pin"], found["related"]) for found in result["timing"]] == [("Y", "A"), ("Z", "A")]
+    assert result["counters"]["timing_runs"] == 200 and result["counters"]["seconds_per_timing_run"] == pytest.approx(0.05)
+    assert all("truth" not in found and "counters" not in found for found in result["timing"])
+
+    states = [row("Y", "!A", "high", 20.0), row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0), row("Z", "A", "high", 30.0)]
+    with pytest.raises(RunError, match="which it does not have"):
+        characterise.assemble(head(truth=truth), states, arcs=[arc("Y", "B", truth)])
+    with pytest.raises(RunError, match="truth table differs"):
+        characterise.assemble(head(truth=truth), states, arcs=[arc("Y", "A", {"Y": ["low", "high"], "Z": ["low", "high"]})])
+
+
+def test_plan_refuses_an_arc_the_kit_has_no_table_of(monkeypatch):
+    monkeypatch.setattr(characterise, "kit_grids", lambda *arguments: {})
+    with pytest.raises(UsageError, match="has no table of"):
+        characterise.plan_jobs(kits.HD, [INVERTER], ["tt"], str(TESTS.parent), "runs", with_timing=True)

@@ -1,0 +1,292 @@
+"""Delay and slew tables: measurement, grid, interpolation, senses and the kit's ranges."""
+
+import math
+import types
+
+import numpy as np
+import pytest
+
+from conftest import CASES, CORNER, HEADER, VDD, bisect, case_cell, case_params
+from ecglitchwatch import cells, kits, timing
+from ecglitchwatch.errors import RunError, UsageError
+
+PS = 1e-12
+KIT_TABLES = (CASES / "kit_tables.lib").read_text()
+
+
+def ramp_through_rc(slew_ps, load_ff):
+    """(delay, slew) in ps of a 20% to 80% ramp of slew_ps through the RC stage loaded by load_ff."""
+    ramp = slew_ps / (timing.SLEW_HIGH - timing.SLEW_LOW) * PS
+    tau = case_params("rc_stage")["rstage"] * load_ff * 1e-15
+
+    def volts(t):
+        if t <= ramp:
+            return VDD / ramp * (t - tau * (1 - math.exp(-t / tau)))
+        return VDD - VDD / ramp * tau * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+
+    def crossing(share):
+        return bisect(lambda t: volts(t) - share * VDD, 0.0, ramp + 50 * tau)
+
+    return (crossing(0.5) - ramp / 2) / PS, (crossing(0.8) - crossing(0.2)) / PS
+
+
+def open_stage(folder):
+    return timing.TimingBench(case_cell("rc_stage"), CORNER, kits.HD, folder, HEADER, CASES / "rc_stage.spice")
+
+
+# A falling edge through the RC stage mirrors the rising one, so one closed form serves both.
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_edge_against_ramp_through_rc(tmp_path, edge):
+    rstage = case_params("rc_stage")["rstage"]
+    with open_stage(tmp_path / "run") as bench:
+        for slew, load, ramp_shorter in ((12.0, 5.0, True), (120.0, 2.0, False)):
+            ramp, tau = slew / 0.6, rstage * load * 1e-3
+            assert (ramp < tau) == ramp_shorter
+            times, vin, vout = bench.run("A", edge, {}, "Y", slew, load, timing.START_PS + ramp + 12 * tau, 0.2)
+            found = timing.measure(times, vin, vout, VDD, edge, edge)
+            assert found == pytest.approx(ramp_through_rc(slew, load), rel=0.005), (slew, load)
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_series_picks_its_own_window(tmp_path, edge):
+    with open_stage(tmp_path / "run") as bench:
+        series = timing.Series(bench, "A", {}, "positive", edge, "Y", 10.0)
+        assert series.out_edge == edge
+        for slew, load in ((10.0, 5.0), (150.0, 5.0), (150.0, 1.0)):
+            found = series.at(slew, load)
+            assert (found.delay_ps, found.slew_ps) == pytest.approx(ramp_through_rc(slew, load), rel=0.005), (slew, load)
+            assert found.step_ps <= found.slew_ps / timing.STEPS_PER_EDGE
+
+
+# Synthetic waveforms: input 50% at 150 ps; output 20%, 50%, 80% at 190, 250, 310 ps
+TIMES = np.arange(401) * PS
+VIN = np.interp(TIMES, [100 * PS, 200 * PS], [0.0, VDD])
+
+
+def output(*corners):
+    return np.interp(TIMES, [t * PS for t, _ in corners], [volts for _, volts in corners])
+
+
+RISING = output((150, 0.0), (350, VDD))
+
+
+def test_measure_synthetic_edges():
+    assert timing.measure(TIMES, VIN, RISING, VDD, "rise", "rise") == pytest.approx((100.0, 120.0))
+    assert timing.measure(TIMES, VDD - VIN, VDD - RISING, VDD, "fall", "fall") == pytest.approx((100.0, 120.0))
+    assert timing.measure(TIMES, VIN, VDD - RISING, VDD, "rise", "fall") == pytest.approx((100.0, 120.0))
+
+
+@pytest.mark.parametrize("vout, out_edge, error, message", [
+    (VDD - RISING, "rise", RunError, "starts at 1.8 V"),
+    (RISING, "fall", RunError, "starts at 0 V"),
+    (output((150, 0.0), (350, 0.45 * VDD)), "rise", timing.Unsettled, "never crosses 50%"),
+    (output((150, 0.0), (200, VDD), (250, 0.3 * VDD), (300, VDD)), "rise", RunError, "crosses 50% 2 times"),
+    (output((150, 0.0), (350, 0.78 * VDD)), "rise", timing.Unsettled, "short of 80%"),
+], ids=["fall-as-rise", "rise-as-fall", "no-crossing", "two-crossings", "short-of-80"])
+def test_measure_refuses_wrong_edges(vout, out_edge, error, message):
+    assert issubclass(timing.Unsettled, RunError)
+    with pytest.raises(RunError, match=message) as caught:
+        timing.measure(TIMES, VIN, vout, VDD, "rise", out_edge)
+    assert type(caught.value) is error
+
+
+@pytest.mark.parametrize("times, vin, vout", [
+    (np.concatenate([TIMES[:200], TIMES[201:202], TIMES[200:201], TIMES[202:]]), VIN, RISING),
+    (TIMES, VIN, np.where(TIMES == 300 * PS, np.nan, RISING)),
+    (TIMES, VIN[:-1], RISING),
+    (TIMES.reshape(1, -1), VIN.reshape(1, -1), RISING.reshape(1, -1)),
+], ids=["times-fall-back", "nan", "short-input", "two-dimensions"])
+def test_measure_refuses_garbled_waveforms(times, vin, vout):
+    with pytest.raises(RunError, match="garbled waveform"):
+        timing.measure(times, vin, vout, VDD, "rise", "rise")
+
+
+# Bilinear interpolation
+SLEWS = [10.0, 20.0, 40.0]
+LOADS = [1.0, 3.0, 7.0]
+VALUES = [[5.0, 6.0, 8.0],
+          [7.0, 9.0, 12.0],
+          [10.0, 13.0, 19.0]]
+
+
+def test_bilinear_by_hand():
+    # u = 0.2, v = 0.75 on the corners 5, 7, 6, 9
+    first = 0.8 * 0.25 * 5 + 0.2 * 0.25 * 7 + 0.8 * 0.75 * 6 + 0.2 * 0.75 * 9
+    assert first == pytest.approx(6.3)
+    assert timing.bilinear(SLEWS, LOADS, VALUES, 12.0, 2.5) == pytest.approx(first)
+    # last interval of both axes: u = 0.25, v = 0.75 on the corners 9, 13, 12, 19
+    last = 0.75 * 0.25 * 9 + 0.25 * 0.25 * 13 + 0.75 * 0.75 * 12 + 0.25 * 0.75 * 19
+    assert last == pytest.approx(12.8125)
+    assert timing.bilinear(SLEWS, LOADS, VALUES, 25.0, 6.0) == pytest.approx(last)
+
+
+def test_bilinear_on_grid_points():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert timing.bilinear(SLEWS, LOADS, VALUES, slew, load) == VALUES[i][j]
+
+
+@pytest.mark.parametrize("slew, load", [(10 - 1e-9, 3.0), (40 + 1e-9, 3.0), (20.0, 1 - 1e-9), (20.0, 7 + 1e-9)])
+def test_bilinear_refuses_points_outside(slew, load):
+    with pytest.raises(UsageError, match="lies outside the table"):
+        timing.bilinear(SLEWS, LOADS, VALUES, slew, load)
+
+
+def test_bilinear_refuses_a_table_that_does_not_fit():
+    with pytest.raises(UsageError, match="does not fit its index of 3 by 3"):
+        timing.bilinear(SLEWS, LOADS, [row[:2] for row in VALUES], 20.0, 3.0)
+    with pytest.raises(UsageError, match="does not fit"):
+        timing.bilinear(SLEWS, LOADS, VALUES[:2], 20.0, 3.0)
+
+
+# Slowest side state
+def test_slowest():
+    assert timing.slowest([3.0, 5.0]) == (1, 5.0)
+    assert timing.slowest([5.0, 3.0]) == (0, 5.0)
+    assert timing.slowest([2.0, 4.0, 4.0]) == (1, 4.0)
+    with pytest.raises(UsageError, match="no side state"):
+        timing.slowest([])
+    for values in ([1.0, math.nan], [math.nan, 1.0]):
+        with pytest.raises(UsageError, match="not a number"):
+            timing.slowest(values)
+
+
+# Truth tables, in the order of cells.states, first input most significant
+INV = ["high", "low"]
+A21OI = ["high", "low", "high", "low", "high", "low", "low", "low"]
+MUX2 = ["low", "low", "low", "high", "high", "low", "high", "high"]
+XOR2 = ["low", "high", "high", "low"]
+
+
+def sense_of(inputs, levels, pin):
+    sides = timing.side_states(inputs, levels, pin)
+    return timing.timing_sense([sense for _, sense in sides]), sides
+
+
+def test_inverter_sense():
+    assert sense_of(("A",), INV, "A") == ("negative_unate", [({}, "negative")])
+
+
+def test_a21oi_senses():
+    sense, sides = sense_of(("A1", "A2", "B1"), A21OI, "B1")
+    assert sense == "negative_unate"
+    assert sides == [({"A1": 0, "A2": 0}, "negative"), ({"A1": 0, "A2": 1}, "negative"), ({"A1": 1, "A2": 0}, "negative")]
+    assert sense_of(("A1", "A2", "B1"), A21OI, "A1") == ("negative_unate", [({"A2": 1, "B1": 0}, "negative")])
+
+
+def test_mux2_sense():
+    assert sense_of(("A0", "A1", "S"), MUX2, "A0") == ("positive_unate", [({"A1": 0, "S": 0}, "positive"), ({"A1": 1, "S": 0}, "positive")])
+
+
+def test_xor2_sense():
+    sense, sides = sense_of(("A", "B"), XOR2, "A")
+    assert sense == "non_unate"
+    assert [(timing.side_name(side), found) for side, found in sides] == [("!B", "positive"), ("B", "negative")]
+
+
+def test_input_that_never_propagates():
+    assert timing.side_states(("A",), ["low", "low"], "A") == []
+    with pytest.raises(UsageError, match="no side state propagates"):
+        sense_of(("A",), ["low", "low"], "A")
+
+
+# Grid, midpoints and the error ratio
+@pytest.mark.parametrize("low, high, count, message", [
+    (10.0, 1500.0, 1, "at least two points, not 1"),
+    (-0.5, 180.0, 7, "above zero"),
+    (0.0, 180.0, 7, "above zero"),
+    (10.0, 10.0, 7, "up to a larger one"),
+    (10.0, 5.0, 7, "up to a larger one"),
+])
+def test_grid_refuses(low, high, count, message):
+    with pytest.raises(UsageError, match=message):
+        timing.grid(low, high, count)
+
+
+@pytest.mark.parametrize("low, high, count", [(10.0, 1500.0, 7), (0.5, 181.28, 7), (1.335165, 96.3, 9)])
+def test_grid(low, high, count):
+    points = timing.grid(low, high, count)
+    assert len(points) == count
+    assert all(b > a for a, b in zip(points, points[1:]))
+    assert low <= points[0] and points[-1] <= high
+    assert all(float(f"{point:.4g}") == point for point in points)
+    for a, b in zip(points, points[1:]):
+        assert a < timing.midpoint(a, b) < b
+
+
+def test_midpoint_with_no_room_at_four_digits():
+    with pytest.raises(UsageError, match="no index point"):
+        timing.midpoint(1.0, 1.001)
+
+
+@pytest.mark.parametrize("table, measured, inside", [
+    (104.99, 100.0, True), (105.01, 100.0, False), (95.01, 100.0, True), (94.99, 100.0, False),
+    (11.99, 10.0, True), (12.01, 10.0, False), (8.01, 10.0, True), (7.99, 10.0, False),
+])
+def test_error_ratio_limits(table, measured, inside):
+    assert (timing.error_ratio(table, measured) <= 1) == inside
+
+
+# The kit's ranges
+def test_kit_ranges_intersect_the_timing_groups():
+    assert timing.kit_ranges(KIT_TABLES, "stage_ab") == {("Y", "A"): (0.02, 1.0, 0.001, 0.15), ("Y", "B"): (0.01, 1.5, 0.0005, 0.18)}
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("stage_garbled", 'cell stage_garbled pin Y related A cell_fall: garbled index line \'("0.0100000000, 0.0x50000000, 1.5000000000");\''),
+    ("stage_flat", "cell stage_flat pin Y related A cell_rise: no index_2"),
+    ("stage_absent", "kit_tables.lib has no cell stage_absent"),
+])
+def test_kit_ranges_refuses(cell, message):
+    with pytest.raises(UsageError) as caught:
+        timing.kit_ranges(KIT_TABLES, cell, "kit_tables.lib")
+    assert message in str(caught.value)
+
+
+def test_arc_grid_in_ps_and_ff():
+    slews, loads = timing.arc_grid(timing.kit_ranges(KIT_TABLES, "stage_ab")[("Y", "A")])
+    assert (len(slews), slews[0], slews[-1]) == (timing.GRID, 20.0, 1000.0)
+    assert (len(loads), loads[0], loads[-1]) == (timing.GRID, 1.0, 150.0)
+    assert (slews, loads) == (timing.grid(20.0, 1000.0), timing.grid(1.0, 150.0))
+
+
+# Fine-step reference
+@pytest.mark.parametrize("delay, slew, missed", [
+    (0.499, 0.1, False), (0.501, 0.1, True), (0.1, 0.499, False), (0.1, 0.501, True),
+])
+def test_fine_misses(delay, slew, missed):
+    row = {"delay_shift_pct": delay, "slew_shift_pct": slew}
+    assert timing.fine_misses([row]) == ([row] if missed else [])
+
+
+# Refinement on analytic series, without ngspice
+def characterised(monkeypatch, delay):
+    def at(series, slew_ps, load_ff):
+        return timing.Edge(delay(slew_ps, load_ff), 5.0 + 0.1 * slew_ps + 0.2 * load_ff, 1.0, 1.0)
+
+    monkeypatch.setattr(timing.Series, "at", at)
+    bench = types.SimpleNamespace(cell=cells.Cell("stage", ("A", "Y"), ("A",), ("Y",), (), 1.0))
+    return timing.Arc(bench, {"Y": INV}, "Y", "A", [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0]).characterise()
+
+
+def test_refinement_adds_loads_only(monkeypatch):
+    found = characterised(monkeypatch, lambda slew, load: 20.0 + 0.3 * slew + 0.02 * load ** 2)
+    assert found["index_1_ps"] == [10.0, 100.0, 1000.0] and found["added"]["index_1_ps"] == []
+    assert found["added"]["index_2_ff"] and set(found["index_2_ff"]) == {1.0, 50.0, 100.0, *found["added"]["index_2_ff"]}
+    assert 1 <= found["rounds"] <= timing.REFINEMENTS
+    assert found["kept"] and found["between_ratio"] <= 1
+
+
+def test_refinement_stops_after_its_rounds(monkeypatch):
+    found = characterised(monkeypatch, lambda slew, load: 20.0 + 0.3 * slew + 1e-12 * load ** 8)
+    assert found["rounds"] == timing.REFINEMENTS
+    assert found["index_1_ps"] == [10.0, 100.0, 1000.0] and found["added"]["index_1_ps"] == []
+    assert len(found["index_2_ff"]) > 3
+    assert not found["kept"] and found["between_ratio"] > 1
+
+
+def test_linear_table_needs_no_point(monkeypatch):
+    found = characterised(monkeypatch, lambda slew, load: 20.0 + 0.3 * slew + 0.5 * load)
+    assert (found["index_1_ps"], found["index_2_ff"], found["rounds"]) == ([10.0, 100.0, 1000.0], [1.0, 50.0, 100.0], 0)
+    assert found["added"] == {"index_1_ps": [], "index_2_ff": []}
+    assert found["kept"]

@@ -1,8 +1,8 @@
 # ecglitchwatch
 
-ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state.
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. The timing tables and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. Leakage, energy, timed paths and everything else still to come are listed in `signoff/pending`.
 
 ## Running it
 
@@ -14,7 +14,7 @@ This runs the tests:
 
     make test
 
-The run writes `build/reports/characterise.md` and `build/reports/node_model.md` (one row per output-state, with the node model's parameters, Eqs. 8 and 9 and its width errors). This draws every output-state's charge-versus-width curve, with its table, Eq. 17 fit and node model, as PNG under `build/plots/`:
+The run writes `build/reports/characterise.md`, `build/reports/node_model.md` (one row per output-state, with the node model's parameters, Eqs. 8 and 9 and its width errors) and `build/reports/timing.md` (one row per timing arc, with its sense, side states, grid, added index points and worst between-point error). This draws every output-state's charge-versus-width curve, with its table, Eq. 17 fit and node model, as PNG under `build/plots/`:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch plot
 
@@ -42,11 +42,11 @@ This runs the restoring-length study, which doubles the length of the transistor
 
 | Tool | Used for |
 |---|---|
-| ngspice (45) | every strike, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
+| ngspice (45) | every strike, timing run, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
 | `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
 | OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; Yosys also maps two small designs onto the written cells in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
-| the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF |
+| the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF, and the kit's Liberty of each corner, of which only the ends of each arc's index are read, to set the range of our own grid |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`. That list also holds every part of the plan that is not built yet and every Eq. 17 fit left out of the Liberty, and no release is cut while it holds a row.
 
@@ -54,7 +54,7 @@ This runs the restoring-length study, which doubles the length of the transistor
 
 | Path | Contents |
 |---|---|
-| `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench and of the node model's equivalent circuits |
+| `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench, the timing testbench and the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
 | `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
 | `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
@@ -63,4 +63,4 @@ This runs the restoring-length study, which doubles the length of the transistor
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if the diff failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.
+CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, glitch groups and timing tables both, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if the diff failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.
