@@ -435,6 +435,8 @@ def _table(path, where, group):
                 rows.append([float(item) for item in str(text).replace(",", " ").split()])
             except ValueError:
                 raise UsageError(f"{path}: {where}: garbled {name} line {text!r}") from None
+            if not all(math.isfinite(value) for value in rows[-1]):
+                raise UsageError(f"{path}: {where}: {name} line {text!r} holds a non-number")
         return rows
 
     found = []

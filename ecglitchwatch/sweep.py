@@ -40,7 +40,7 @@ def interpolate(table, charge_fc):
 
 
 def error_ratio(model_ps, measured_ps):
-    """Width error against the bound of max(5%, 2 ps); above 1 is a miss."""
+    """A modelled time (a width, a delay or a slew) against the measured one, in units of max(5%, 2 ps); above 1 is a miss."""
     return abs(model_ps - measured_ps) / max(WIDTH_SHARE * abs(measured_ps), WIDTH_FLOOR_PS)
 
 

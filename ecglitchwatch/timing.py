@@ -24,7 +24,8 @@ import numpy as np
 from . import cells
 from .errors import RunError, UsageError
 from .session import Session
-from .strike import DEFAULT_OPTIONS, _printed, node, read_wrdata
+from .strike import DEFAULT_OPTIONS, RAIL_TOLERANCE, _printed, node, read_wrdata
+from .sweep import error_ratio
 
 DELAY_AT = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -39,9 +40,9 @@ EXTENSIONS = 6  # doublings of a window whose output has not settled
 STEP_RETRIES = 3  # runs again with a finer step, where the output's slew was under STEPS_PER_EDGE steps
 STEP_MARGIN = 0.8  # that step is this share of the slew measured over STEPS_PER_EDGE
 REFINEMENTS = 3  # rounds of added index points
-ERROR_PCT, ERROR_PS = 5.0, 2.0
 FINE_FACTOR = 10
 FINE_LIMIT_PCT = 0.5
+FINE_FLOOR_PS = 2.0  # a delay nearer zero than this is compared against this much
 EDGES = ("rise", "fall")
 TABLES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),
           "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "slew")}
@@ -207,11 +208,6 @@ def bilinear(index_1, index_2, values, x, y):
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j] + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def error_ratio(table, measured):
-    """How far table lies from measured, in units of max(5%, 2 ps)."""
-    return abs(table - measured) / max(ERROR_PCT / 100 * abs(measured), ERROR_PS)
-
-
 def _block(text, start):
     """The text between the brace that opens at or after start and its match."""
     opening = text.index("{", start)
@@ -245,6 +241,9 @@ def kit_ranges(text, cell, where="the kit's Liberty"):
     Each range is the one that every such table of that arc covers (the largest first point to
     the smallest last point). Only the ends are read, to set our own grid inside them.
     """
+    units = (r'time_unit\s*:\s*"1ns"', r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)')
+    if not all(re.search(unit, text) for unit in units):
+        raise UsageError(f"{where} does not give times in 1ns and loads in 1pf")
     head = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
     if not head:
         raise UsageError(f"{where} has no cell {cell}")
@@ -277,8 +276,8 @@ def kit_ranges(text, cell, where="the kit's Liberty"):
 
 def arc_grid(kit_range):
     """Our own index of an arc, in ps and fF, inside the kit's range for it (given in ns and pF)."""
-    low_1, high_1, low_2, high_2 = kit_range
-    return grid(low_1 * 1000, high_1 * 1000, what="input transition"), grid(low_2 * 1000, high_2 * 1000, what="load")
+    low_1, high_1, low_2, high_2 = (round(value * 1000, 9) for value in kit_range)
+    return grid(low_1, high_1, what="input transition"), grid(low_2, high_2, what="load")
 
 
 # The bench
@@ -340,9 +339,9 @@ class TimingBench:
         found = {}
         for pin in self.cell.outputs:
             volts = _printed(output, f"v({node(pin)})")
-            if volts >= 0.9 * self.vdd:
+            if volts >= (1 - RAIL_TOLERANCE) * self.vdd:
                 found[pin] = "high"
-            elif volts <= 0.1 * self.vdd:
+            elif volts <= RAIL_TOLERANCE * self.vdd:
                 found[pin] = "low"
             else:
                 raise RunError(f"{self.cell.name} at {self.corner.name}: {pin} settles at {volts:.4g} V in {cells.when(state)}")
@@ -559,7 +558,8 @@ class Arc:
         rows = []
         for i, j in points:
             coarse, fine = series.fine(self.index_1[i], self.index_2[j])
-            shifts = [100 * abs(coarse.delay_ps - fine.delay_ps) / abs(fine.delay_ps), 100 * abs(coarse.slew_ps - fine.slew_ps) / fine.slew_ps]
+            shifts = [100 * abs(coarse.delay_ps - fine.delay_ps) / max(abs(fine.delay_ps), FINE_FLOOR_PS),
+                      100 * abs(coarse.slew_ps - fine.slew_ps) / fine.slew_ps]
             rows.append({"slew_ps": self.index_1[i], "load_ff": self.index_2[j], "side_state": series.name, "input_edge": series.input_edge,
                          "step_ps": coarse.step_ps, "delay_ps": coarse.delay_ps, "fine_delay_ps": fine.delay_ps,
                          "slew_out_ps": coarse.slew_ps, "fine_slew_ps": fine.slew_ps, "delay_shift_pct": shifts[0], "slew_shift_pct": shifts[1]})

@@ -215,3 +215,77 @@ def test_read_timing_refuses_a_garbled_values_line(tmp_path, result):
     path.write_text(text.replace('"0.020000, 0.022500, ', '"0.020000, 0.02x500, ', 1))
     with pytest.raises(UsageError, match=r"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y timing from A cell_rise: garbled values line"):
         liberty.read_timing(path)
+
+
+def output_pin(text):
+    cell = parse_liberty(text).get_groups("cell")[0]
+    return [pin for pin in cell.get_groups("pin") if pin.args == ["Y"]][0]
+
+
+def two_arcs(first_load, second_load):
+    """Arcs from A and from B to Y, each with its own last load."""
+    first, second = timing_arc(), timing_arc()
+    second["related"] = "B"
+    first["index_2_ff"][-1], second["index_2_ff"][-1] = first_load, second_load
+    return [first, second]
+
+
+@pytest.mark.parametrize("loads", [(64.0, 32.0), (32.0, 64.0)])
+def test_max_capacitance_is_the_lighter_last_load(result, loads):
+    result["timing"] = two_arcs(*loads)
+    assert output_pin(liberty.fragment(result, kits.HD)).get("max_capacitance") == pytest.approx(0.032, abs=1e-12)
+
+
+def test_each_kept_arc_has_its_own_template(result):
+    result["timing"] = two_arcs(64.0, 32.0) + [{**timing_arc(kept=False), "related": "C"}]
+    text = liberty.fragment(result, kits.HD)
+    templates = {template.args[0]: template for template in parse_liberty(text).get_groups(liberty.TEMPLATE)}
+    assert list(templates) == [liberty.template_name(result["cell"], arc) for arc in result["timing"][:2]] == ["inv_8_A_Y", "inv_8_B_Y"]
+    groups = output_pin(text).get_groups("timing")
+    assert [liberty._text(group.get("related_pin")) for group in groups] == ["A", "B"]
+    for group, name in zip(groups, templates):
+        for table in liberty.TIMING_TABLES:
+            (found,) = group.get_groups(table)
+            assert found.args == [name]
+            for axis in ("index_1", "index_2"):
+                assert found.get(axis) == templates[name].get(axis)
+    assert templates["inv_8_A_Y"].get("index_2") != templates["inv_8_B_Y"].get("index_2")
+
+
+def within(table, old, new):
+    """An edit of the first old after the arc's table of that name."""
+    def edit(text):
+        start = text.index(f"{table} (inv_8_A_Y)")
+        return text[:start] + text[start:].replace(old, new, 1)
+    return edit
+
+
+def doubled_timing_group(text):
+    start = text.index("      timing () {\n")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    return text[:end] + text[start:end] + text[end:]
+
+
+def without_cell_fall(text):
+    start = text.index("        cell_fall (inv_8_A_Y) {\n")
+    return text[:start] + text[text.index("\n        }\n", start) + len("\n        }\n"):]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (without_cell_fall, "timing from A: 0 cell_fall tables, not one"),
+    (doubled_timing_group, "timing from A: a second timing group"),
+    (within("cell_rise", '"0.0100000, 0.0400000, 0.1600000"', '"0.0100000, 0.1600000, 0.0400000"'),
+     "timing from A cell_rise: index_1 does not rise"),
+    (within("cell_fall", '"0.100000, 0.102500, 0.105000, 0.107500"', '"0.100000, 0.102500, 0.105000"'),
+     "timing from A cell_fall: the values do not fit the index of 3 by 4"),
+    (within("rise_transition", '"0.060000, 0.062500, ', '"0.060000, nan, '),
+     "timing from A rise_transition: values line .* holds a non-number"),
+], ids=["table-missing", "second-group", "index-falls", "values-count", "values-nan"])
+def test_read_timing_refuses_broken_timing_groups(tmp_path, result, edit, message):
+    result["timing"] = [timing_arc()]
+    path = written(tmp_path, "inv_8.lib", result)
+    text = path.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    with pytest.raises(UsageError, match=rf"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y {message}"):
+        liberty.read_timing(path)

@@ -4,7 +4,11 @@ import copy
 import json
 from pathlib import Path
 
+import pytest
+from liberty.parser import parse_liberty
+
 from ecglitchwatch import cli, files, kits, liberty
+from ecglitchwatch.errors import UsageError
 
 RESULT = json.loads((Path(__file__).parent / "cases" / "result_inv_8_tt.json").read_text())
 
@@ -78,3 +82,35 @@ def test_timing_left_out_keeps_the_glitch_groups(tmp_path):
     assert misses == [f"kit {RESULT['cell']} tt: timing left out of the Liberty, as signoff/pending lists it"]
     assert liberty.read_timing(fragment) == {RESULT["cell"]: {}}
     assert cells_in(fragment) == [RESULT["cell"]] and "glitch_generation" in fragment.read_text()
+
+
+def timed(name, *related):
+    result = renamed(name)
+    result["timing"] = [{"pin": "Y", "related": pin, "sense": "negative_unate", "kept": True,
+                         "index_1_ps": [10.0, 100.0], "index_2_ff": [0.5, 50.0],
+                         "tables": {table: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for table in liberty.TIMING_TABLES}}
+                        for pin in related]
+    return result
+
+
+def fragment_file(tmp_path, result):
+    return files.write(tmp_path / f"{result['cell']}.lib", liberty.fragment(result, kits.HD))
+
+
+def test_merge_keeps_each_template_once_before_the_cells(tmp_path):
+    first = fragment_file(tmp_path, timed("sky130_fd_sc_hd__inv_8", "A", "B"))
+    second = fragment_file(tmp_path, timed("sky130_fd_sc_hd__buf_1", "A"))
+    merged = files.write(tmp_path / "tt.lib", liberty.merge([first, second], "tt", kits.HD))
+    groups = [(group.group_name, [liberty._text(arg) for arg in group.args]) for group in parse_liberty(merged.read_text()).groups]
+    assert groups == [("operating_conditions", [kits.HD.corner("tt").kit_liberty]),
+                      (liberty.TEMPLATE, ["inv_8_A_Y"]), (liberty.TEMPLATE, ["inv_8_B_Y"]), (liberty.TEMPLATE, ["buf_1_A_Y"]),
+                      ("cell", ["sky130_fd_sc_hd__inv_8"]), ("cell", ["sky130_fd_sc_hd__buf_1"])]
+    assert {cell: sorted(arcs) for cell, arcs in liberty.read_timing(merged).items()} == {
+        "sky130_fd_sc_hd__inv_8": [("Y", "A"), ("Y", "B")], "sky130_fd_sc_hd__buf_1": [("Y", "A")]}
+
+
+def test_merge_refuses_a_template_name_twice(tmp_path):
+    first = fragment_file(tmp_path, timed("sky130_fd_sc_hd__inv_8", "A"))
+    second = fragment_file(tmp_path, timed("other__inv_8", "A"))
+    with pytest.raises(UsageError, match=r"other__inv_8.lib: template inv_8_A_Y is also in .*sky130_fd_sc_hd__inv_8.lib"):
+        liberty.merge([first, second], "tt", kits.HD)

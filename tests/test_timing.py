@@ -290,3 +290,145 @@ def test_linear_table_needs_no_point(monkeypatch):
     assert (found["index_1_ps"], found["index_2_ff"], found["rounds"]) == ([10.0, 100.0, 1000.0], [1.0, 50.0, 100.0], 0)
     assert found["added"] == {"index_1_ps": [], "index_2_ff": []}
     assert found["kept"]
+
+
+# Thresholds of the output's start and end
+def edge_between(first, last):
+    return output((150, first * VDD), (350, last * VDD))
+
+
+@pytest.mark.parametrize("out_edge, first, last, error, message", [
+    ("rise", 0.199, 1.0, None, None),
+    ("rise", 0.201, 1.0, RunError, "starts at"),
+    ("fall", 0.801, 0.0, None, None),
+    ("fall", 0.799, 0.0, RunError, "starts at"),
+    ("rise", 0.0, 0.801, None, None),
+    ("rise", 0.0, 0.799, timing.Unsettled, "short of 80%"),
+    ("fall", 1.0, 0.199, None, None),
+    ("fall", 1.0, 0.201, timing.Unsettled, "short of 20%"),
+])
+def test_measure_at_the_slew_thresholds(out_edge, first, last, error, message):
+    vout = edge_between(first, last)
+    if error is None:
+        delay, slew = timing.measure(TIMES, VIN, vout, VDD, "rise", out_edge)
+        assert delay > 0 and slew > 0
+        return
+    with pytest.raises(RunError, match=message) as caught:
+        timing.measure(TIMES, VIN, vout, VDD, "rise", out_edge)
+    assert type(caught.value) is error
+
+
+@pytest.mark.parametrize("vin", [
+    np.interp(TIMES, [100 * PS, 150 * PS, 200 * PS], [0.0, VDD, 0.0]),
+    np.interp(TIMES, [50 * PS, 100 * PS, 150 * PS, 200 * PS], [0.0, VDD, 0.0, VDD]),
+], ids=["there-and-back", "twice-rising"])
+def test_measure_refuses_an_input_crossing_twice(vin):
+    with pytest.raises(RunError, match="the input does not cross 50% once, on its rise"):
+        timing.measure(TIMES, vin, RISING, VDD, "rise", "rise")
+
+
+# Window and step of one point, on answers chosen here
+STAGE = cells.Cell("stage", ("A", "Y"), ("A",), ("Y",), (), 1.0)
+SLEW_PS, SETTLE_PS, GUESS_PS = 60.0, 100.0, 20.0  # a first step of 1 ps, under the window's share
+
+
+def answered(monkeypatch, answer):
+    """A series whose edge is answer(stop_ps, step_ps), and the (stop, step) of each run."""
+    runs = []
+
+    def edge(series, slew_ps, load_ff, stop_ps, step_ps):
+        runs.append((stop_ps, step_ps))
+        return answer(stop_ps, step_ps)
+
+    monkeypatch.setattr(timing.Series, "edge", edge)
+    bench = types.SimpleNamespace(cell=STAGE, corner=CORNER, vdd=VDD)
+    return timing.Series(bench, "A", {}, "positive", "rise", "Y", 10.0), runs
+
+
+@pytest.mark.parametrize("spans, count", [(19.9, 2), (20.0, 1)])
+def test_step_cut_where_the_slew_spans_too_few_steps(monkeypatch, spans, count):
+    series, runs = answered(monkeypatch, lambda stop, step: timing.Edge(30.0, spans, stop, step))
+    found = series._measured(SLEW_PS, 5.0, SETTLE_PS, GUESS_PS)
+    assert runs[0][1] == 1.0 and len(runs) == count
+    assert found.step_ps == runs[-1][1]
+    if count == 2:
+        assert runs[1] == (runs[0][0], pytest.approx(timing.STEP_MARGIN * spans / timing.STEPS_PER_EDGE))
+
+
+def test_window_doubles_until_it_gives_up(monkeypatch):
+    def unsettled(stop, step):
+        raise timing.Unsettled("still moving")
+
+    series, runs = answered(monkeypatch, unsettled)
+    with pytest.raises(RunError, match="has not settled") as caught:
+        series._measured(SLEW_PS, 5.0, SETTLE_PS, GUESS_PS)
+    assert type(caught.value) is RunError
+    assert f"{runs[-1][0]:.6g} ps into the run" in str(caught.value)
+    ramp = SLEW_PS / (timing.SLEW_HIGH - timing.SLEW_LOW)
+    settles = [stop - timing.START_PS - ramp for stop, _ in runs]
+    assert settles == pytest.approx([SETTLE_PS * 2 ** extension for extension in range(timing.EXTENSIONS + 1)])
+
+
+def test_step_retries_run_out(monkeypatch):
+    series, runs = answered(monkeypatch, lambda stop, step: timing.Edge(30.0, 19.9 * step, stop, step))
+    with pytest.raises(RunError, match=f"stays under {timing.STEPS_PER_EDGE} time steps"):
+        series._measured(SLEW_PS, 5.0, SETTLE_PS, GUESS_PS)
+    assert len(runs) == timing.STEP_RETRIES + 1
+    assert len({stop for stop, _ in runs}) == 1
+    assert all(b < a for (_, a), (_, b) in zip(runs, runs[1:]))
+
+
+# The slowest side state of a table entry
+@pytest.mark.parametrize("delays, setter", [({"!B": 30.0, "B": 40.0}, "B"), ({"!B": 40.0, "B": 30.0}, "!B")])
+def test_value_names_the_slowest_side_state(monkeypatch, delays, setter):
+    monkeypatch.setattr(timing.Series, "at", lambda series, slew_ps, load_ff: timing.Edge(delays[series.name], 5.0, 1.0, 1.0))
+    bench = types.SimpleNamespace(cell=cells.Cell("stage", ("A", "B", "Y"), ("A", "B"), ("Y",), (), 1.0))
+    arc = timing.Arc(bench, {"Y": XOR2}, "Y", "A", [10.0, 100.0], [1.0, 50.0])
+    for out_edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        assert [series.name for series in arc.of(out_edge)] == ["!B", "B"]
+        assert arc.value(table, 10.0, 1.0) == (40.0, setter)
+
+
+def test_refinement_adds_slews_only(monkeypatch):
+    found = characterised(monkeypatch, lambda slew, load: 20.0 + 2e-4 * slew ** 2 + 0.5 * load)
+    assert found["index_2_ff"] == [1.0, 50.0, 100.0] and found["added"]["index_2_ff"] == []
+    assert found["added"]["index_1_ps"] and set(found["index_1_ps"]) == {10.0, 100.0, 1000.0, *found["added"]["index_1_ps"]}
+
+
+def test_refinement_adds_on_both_axes(monkeypatch):
+    found = characterised(monkeypatch, lambda slew, load: 20.0 + 2e-4 * slew ** 2 + 0.02 * load ** 2)
+    assert found["added"]["index_1_ps"] and found["added"]["index_2_ff"]
+    assert len(found["index_1_ps"]) > 3 and len(found["index_2_ff"]) > 3
+
+
+# Fine-step shift of a delay near zero
+@pytest.mark.parametrize("coarse, fine, shift", [(0.5, 0.49, 0.5), (0.01, 0.0, 0.5), (100.4, 100.0, 0.4)])
+def test_fine_delay_shift_floor(monkeypatch, coarse, fine, shift):
+    monkeypatch.setattr(timing.Series, "fine", lambda series, slew_ps, load_ff: (
+        timing.Edge(coarse, 20.0, 100.0, 1.0), timing.Edge(fine, 20.0, 100.0, 0.1)))
+    arc = timing.Arc(types.SimpleNamespace(cell=STAGE), {"Y": INV}, "Y", "A", [10.0, 100.0], [1.0, 50.0])
+    (row,) = arc.fine_check([(0, 0)])
+    assert row["delay_shift_pct"] == pytest.approx(shift)
+    assert row["slew_shift_pct"] == 0.0
+
+
+# Float noise at the kit's range ends, and what kit_ranges refuses
+def test_arc_grid_ends_without_float_noise():
+    assert 0.0041 * 1000 != 4.1
+    slews, loads = timing.arc_grid((0.01, 1.5, 0.0041, 0.15))
+    assert (slews[0], slews[-1], loads[0], loads[-1]) == (10.0, 1500.0, 4.1, 150.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "kit_tables.lib does not give times in 1ns and loads in 1pf"),
+    ('capacitive_load_unit(1.0000000000, "pf");', 'capacitive_load_unit(1.0000000000, "ff");',
+     "kit_tables.lib does not give times in 1ns and loads in 1pf"),
+    ('related_pin : "B";', "", "cell stage_ab pin Y: a timing group without related_pin"),
+    ('index_1("0.0100000000, 0.1000000000, 1.5000000000");', 'index_1("1.6000000000, 1.7000000000, 1.8000000000");',
+     "cell stage_ab arc B to Y: its tables share no range"),
+], ids=["time-unit", "load-unit", "no-related-pin", "no-shared-range"])
+def test_kit_ranges_refuses_edited_text(old, new, message):
+    assert old in KIT_TABLES
+    with pytest.raises(UsageError) as caught:
+        timing.kit_ranges(KIT_TABLES.replace(old, new, 1), "stage_ab", "kit_tables.lib")
+    assert message in str(caught.value)

@@ -156,6 +156,63 @@ No strike on fa_1 took its other output past Vdd/2, in any state, at any corner,
 
 The run's counters: 138 Qcrit searches took 8.22 runs on average and 10 at worst, bracketing included. The run made 7,665 strikes at 0.96 s each on average with eight jobs on eight cores (0.35 to 0.39 s on a21oi_1, 1.43 to 1.49 s on fa_1), and a job's models loaded in about 0.42 s. The 156 jobs took 7,940 s together, and the characterisation took 16.6 minutes from the end of extraction to the written reports. inv_8 and nand3_4 came out with the same numbers and the same fragments as the first slice's runs. The run at 8e6c172 took 18.6 minutes and 8,919 s of job time, 12% more than the run at 5ed801c, for the node model's extraction and its equivalent circuits in the solver and in ngspice.
 
+## Timing
+
+Every arc from an input to an output gets `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables over input transition (index_1) and output load (index_2), measured on our own timing deck (`ecglitchwatch/decks/timing.sp`). The switching input is a straight ramp from rail to rail whose 20% to 80% time is the table's input transition, so the whole ramp lasts the transition over 0.6. The other inputs are held at a side state, and every output carries the table's load as a capacitor. Delay runs from 50% of the input to 50% of the output, and slew is the output's 20% to 80% time, as the library header declares. The deck runs in the same kind of ngspice session as the strikes, with the models loaded once per job, one job per arc and one run folder per job. A run with any ngspice error fails its job, and a waveform that does not cross 50% once in the expected direction, or ends short of 80%, is never given a value.
+
+### Side states and sense
+
+The side states of an arc come from our own truth table, which the timing job measures with one operating point per input state. A side state is used only if changing the input changes the output there, and its sense is positive when the output follows the input. An arc is positive or negative unate when all its side states agree, and non-unate otherwise (xor2_1's A and B, mux2_2's S and fa_1's inputs to SUM). Each entry of a table is the largest value over every side state and input edge that gives the table's output edge, so a non-unate arc has one timing group whose `cell_rise` holds, at each point, the slower of its rising-input and falling-input side states. The side state that set each entry is kept in the results (`set_by`). a21oi_1's B1 has three side states, fa_1's inputs have four to SUM and two to COUT, and the whole library has 37 side states in 18 arcs per corner.
+
+### Grid
+
+Our grid has 8 points per axis in geometric progression, rounded to four significant digits, from the first to the last index point of the kit's own tables of that arc at that corner. Only those two ends are read from the kit's Liberty, and where the kit's tables of one arc differ, the range that they all cover is used. The kit's grids have 7 points, so our interior points are our own. Signoff's `reference` check compares each of our entries that lies inside a kit table of the same arc, so the whole grid is compared. Each output pin's `max_capacitance` is the last load point of its arcs, and each arc has its own table template of its own size, because ABC refuses a table whose index differs in size from its template's.
+
+### Between-point check
+
+After the grid is run, every grid cell's centre (halfway along both axes) is run afresh, with every side state, and compared with the bilinear value of the table as written. A centre misses when the two differ by more than max(5%, 2 ps). For each miss, the midpoints of the cell's edges along each axis are also run, and the midpoint of the interval is added as an index point on the axis whose edge midpoints miss more, or on both when both miss. The new row or column is run, the centres are checked again, and this happens at most three times. An arc with a table that still misses is left out of the Liberty, all four of its tables, and stands on `signoff/pending` as `timing:between:CELL/CORNER/OUTPUT/RELATED`. Every arc of the six cells passed within those three rounds.
+
+### Window and step
+
+A run's window and step follow the input transition and the load. At each load the fastest input transition is run first. The first such run, at the lightest load, starts with 100 ps after the ramp, doubled up to six times until the output has settled, and each heavier load starts from the next lighter one's delay plus slew, twice over and scaled by the load ratio. Every other run at that load ends twice that load's fast delay plus slew after its ramp. The step is a twentieth of the output slew expected (the fast run's at that load), but the window holds at least 200 steps. A run whose measured output slew spans fewer than 20 steps is run again with 0.8 of the step that it needed, up to three times. ngspice places its own time points at the ramp's corners, so the ramp itself needs no finer step.
+
+A fine-step reference checks this rule at three points of every cell and corner (the fastest transition with the lightest load, the middle of the grid, and the slowest transition with the heaviest load), on the first side state of the cell's first arc, with a step ten times finer over the same window. A shift of more than 0.5% in delay or slew fails the job. In the run below the largest shift was 0.082% (xor2_1 at ff, 1500 ps and 106 fF, delay).
+
+### Results
+
+The timing figures are those of the run of `make ARGS="--update-baselines"` whose results were written into commit 12f0999. With the glitch jobs it took 17.9 minutes on eight cores and 8,365 s of job time, and every glitch figure and group came out as committed. It made 32,307 timing runs at 0.078 s each on average (ten times faster than the strike runs, because no window is longer than the edge needs), and added 56 index points over the 54 arcs.
+
+| Cell | Corner | Timing runs | s per run | Added index points | Worst between-point ratio |
+|---|---|---|---|---|---|
+| a21oi_1 | tt | 1362 | 0.031 | 1 | 0.841 |
+| a21oi_1 | ss | 1568 | 0.038 | 3 | 0.947 |
+| a21oi_1 | ff | 1767 | 0.029 | 5 | 0.968 |
+| mux2_2 | tt | 1533 | 0.058 | 0 | 0.515 |
+| mux2_2 | ss | 1529 | 0.064 | 0 | 0.791 |
+| mux2_2 | ff | 1520 | 0.055 | 0 | 0.597 |
+| fa_1 | tt | 4844 | 0.087 | 0 | 0.444 |
+| fa_1 | ss | 4856 | 0.130 | 1 | 0.906 |
+| fa_1 | ff | 4817 | 0.081 | 0 | 0.812 |
+| nand3_4 | tt | 723 | 0.060 | 0 | 0.972 |
+| nand3_4 | ss | 1032 | 0.090 | 6 | 0.927 |
+| nand3_4 | ff | 1319 | 0.085 | 12 | 0.951 |
+| xor2_1 | tt | 1198 | 0.030 | 2 | 0.986 |
+| xor2_1 | ss | 1107 | 0.033 | 1 | 0.951 |
+| xor2_1 | ff | 1092 | 0.031 | 1 | 0.951 |
+| inv_8 | tt | 545 | 0.093 | 6 | 0.950 |
+| inv_8 | ss | 874 | 0.193 | 11 | 0.777 |
+| inv_8 | ff | 621 | 0.105 | 7 | 0.816 |
+
+The `signoff run` of `.ci/run` on a clean clone of commit 12f0999 with an empty HOME judged every delay and slew table of the libraries (the sample afresh, the other cells from their committed fragments) and printed the figures below. Its `arcs` check simulated one grid point and one between point of each table, 72 of each at tt and ss and 16 at ff, and all 365 of its items passed. The error columns are the table against ngspice's value at the worst such point of the corner (for a delay, the slowest side state's). The kit median is signoff's, over every entry that lies inside a kit table of the same arc, and we split it into delays and slews from its `models/reference.CORNER.csv`.
+
+| Corner | Kit median error | Delays | Slews | Entries compared | Worst grid point | Worst between point |
+|---|---|---|---|---|---|---|
+| tt | 7.22% | 6.90% | 7.78% | 4,928 | nand3_4 A to Y slew, rise: 203.9 against 205.1 ps (-0.59%) | a21oi_1 B1 to Y delay, fall: 179.4 against 186.1 ps (-3.62%) |
+| ss | 9.62% | 12.56% | 8.37% | 5,448 | inv_8 A to Y slew, fall: 1154.6 against 1168.7 ps (-1.21%) | xor2_1 B to X slew, rise: 242.4 against 232.2 ps (+4.40%) |
+| ff | 8.49% | 8.45% | 8.57% | 1,716 | nand3_4 A to Y slew, rise: 1524.7 against 1529.1 ps (-0.28%) | nand3_4 B to Y delay, fall: 28.0 against 29.4 ps (-1.38 ps) |
+
+At ff the kit's tables are far from ours for the four cells with the smallest transistors, by 17.6% (mux2_2) to 28.6% (fa_1) at the median. A `signoff run --only liberty,arcs,reference` on the libraries of the run above, before those cells' timing was left out, put the corner's median at 16.7% and failed. Those tables follow the older discrete models of the kit (`libs.tech/ngspice`), not the combined models that we and signoff's `arcs` check simulate with. On xor2_1's A to X at 10 ps and 0.5 fF, 122.5 ps and 6.2 fF, and 650.7 ps and 33.2 fF, our timing bench with the discrete ff models gave rising delays of 51.4, 122.4 and 348.8 ps where the kit's table gives 53.9, 127.1 and 362.6 ps, while the combined models gave 63.6, 160.9 and 502.6 ps. That comparison was a one-off run of the bench with the other model header and is not part of the project. The four cells keep their pins and glitch groups at ff, their timing is left out of the ff library, and each stands on `signoff/pending` as `timing:kit:CELL/ff` with its measured error. `ecglitchwatch characterise` reads those rows and writes the cells' ff fragments without timing, so OpenSTA at ff finds no arc through them. Nothing else measures that error again, so a row is judged afresh by removing it, running `make` and then `signoff run signoff/hd.toml --only reference`. At ss the median passes, although nand3_4 (17.6%) and inv_8 (14.8%) are faster than the kit there.
+
 ## Playback
 
 `signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`, for all six cells. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where the Liberty has a fit). These are neither table points nor held-out points. In CI the sample (inv_8, nand3_4 and xor2_1) is characterised afresh and merged with the committed fragments of the other three cells. The `signoff run` of `.ci/run` on a clean clone of commit eacc27e with an empty HOME played back 46 output-states at each corner and printed:
@@ -216,4 +273,4 @@ The Qcrit of 21.3646 fC that the check found with the whole characterisation is 
 
 ## Not built yet
 
-The timing tables and timed paths, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
+Leakage and energy, the timed paths, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
