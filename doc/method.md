@@ -211,6 +211,8 @@ The `signoff run` of `.ci/run` on a clean clone of commit 12f0999 with an empty 
 | ss | 9.62% | 12.56% | 8.37% | 5,448 | inv_8 A to Y slew, fall: 1154.6 against 1168.7 ps (-1.21%) | xor2_1 B to X slew, rise: 242.4 against 232.2 ps (+4.40%) |
 | ff | 8.49% | 8.45% | 8.57% | 1,716 | nand3_4 A to Y slew, rise: 1524.7 against 1529.1 ps (-0.28%) | nand3_4 B to Y delay, fall: 28.0 against 29.4 ps (-1.38 ps) |
 
+The whole `.ci/run` on that clone took 599 s on eight cores, and 1,666 s under `taskset -c 0,1` on two cores, inside the specification's 60 minutes. On two cores the unit tests and the sample's characterisation with its timing took 19.4 minutes from the end of extraction to the written reports, and signoff's `logic`, `arcs` and `spec` checks took 268 s, 270 s and 343 s.
+
 At ff the kit's tables are far from ours for the four cells with the smallest transistors, by 17.6% (mux2_2) to 28.6% (fa_1) at the median. A `signoff run --only liberty,arcs,reference` on the libraries of the run above, before those cells' timing was left out, put the corner's median at 16.7% and failed. Those tables follow the older discrete models of the kit (`libs.tech/ngspice`), not the combined models that we and signoff's `arcs` check simulate with. On xor2_1's A to X at 10 ps and 0.5 fF, 122.5 ps and 6.2 fF, and 650.7 ps and 33.2 fF, our timing bench with the discrete ff models gave rising delays of 51.4, 122.4 and 348.8 ps where the kit's table gives 53.9, 127.1 and 362.6 ps, while the combined models gave 63.6, 160.9 and 502.6 ps. That comparison was a one-off run of the bench with the other model header and is not part of the project. The four cells keep their pins and glitch groups at ff, their timing is left out of the ff library, and each stands on `signoff/pending` as `timing:kit:CELL/ff` with its measured error. `ecglitchwatch characterise` reads those rows and writes the cells' ff fragments without timing, so OpenSTA at ff finds no arc through them. Nothing else measures that error again, so a row is judged afresh by removing it, running `make` and then `signoff run signoff/hd.toml --only reference`. At ss the median passes, although nand3_4 (17.6%) and inv_8 (14.8%) are faster than the kit there.
 
 ## Playback
