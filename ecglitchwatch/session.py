@@ -87,3 +87,16 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+class Held:
+    """A bench that holds one Session as self.session and closes it at the end of a with block."""
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

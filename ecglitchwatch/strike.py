@@ -15,7 +15,7 @@ import numpy as np
 
 from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
 from .errors import RunError, UsageError
-from .session import Session
+from .session import Held, Session
 
 WINDOW_PS = 500.0
 EXTENSIONS = 2
@@ -153,7 +153,7 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
-class Bench:
+class Bench(Held):
     """One cell at one corner, in one ngspice session."""
 
     def __init__(self, cell, corner, kit, folder, header, netlist, load_ff=LOAD_FF, options=DEFAULT_OPTIONS):
@@ -171,15 +171,6 @@ class Bench:
         self.strikes = 0
         self.strike_seconds = 0.0
         self.check_source()
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
 
     def _input_lines(self, state, ramp=None):
         lines = []

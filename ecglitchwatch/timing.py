@@ -23,7 +23,7 @@ import numpy as np
 
 from . import cells
 from .errors import RunError, UsageError
-from .session import Session
+from .session import Held, Session
 from .strike import DEFAULT_OPTIONS, RAIL_TOLERANCE, _printed, node, read_wrdata
 from .sweep import error_ratio
 
@@ -303,7 +303,7 @@ class Edge:
     step_ps: float
 
 
-class TimingBench:
+class TimingBench(Held):
     """One cell at one corner in one ngspice session, on the timing deck."""
 
     def __init__(self, cell, corner, kit, folder, header, netlist, options=DEFAULT_OPTIONS):
@@ -317,15 +317,6 @@ class TimingBench:
         self.vdd = corner.vdd
         self.runs = 0
         self.run_seconds = 0.0
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
 
     def _held(self, pin, volts):
         source = f"vin_{node(pin)}"
