@@ -303,6 +303,9 @@ def _characterise(kit, arguments, project):
     if arguments.update_baselines and set(arguments.corners) != {corner.name for corner in kit.corners}:
         raise UsageError("--update-baselines needs every corner, because a baseline holds them all")
     left_out = pending.timing_left_out(project / "signoff" / "pending")
+    for cell, corner in left_out:
+        kit.check_cell(cell)
+        kit.corner(corner)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
                                              with_timing=True)
