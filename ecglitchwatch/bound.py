@@ -1,9 +1,9 @@
 """The charge and width bounds of the diff, from the spread of the CI sample over ngspice option variants.
 
-Every variant characterises the sample at tt with the same search, grid and table as a
-release. The spread of a state is the largest less the least value over all variants, of
-Qcrit and of the width at each grid charge that the diff compares. Each bound is the least
-positive multiple of its step that is at least twice the largest spread.
+Every variant characterises the sample at tt, ss and ff with the same search, grid and table
+as a release. The spread of a state at a corner is the largest less the least value over all
+variants, of Qcrit and of the width at each grid charge that the diff compares. Each bound is
+the rule's value (bounds.rule) for the largest spread over the states of every corner.
 """
 
 import itertools
@@ -15,33 +15,19 @@ import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import baseline, characterise, files
+from . import baseline, characterise, diff, files
+from .bounds import BOUNDS_FILE, CHARGE_STEP_FC, WIDTH_STEP_PS, rule
 from .errors import UsageError
 from .strike import Options, tolerance
 
-CORNER = "tt"
-CHARGE_STEP_FC = 0.05
-WIDTH_STEP_PS = 0.1
-MARGIN = 2.0
-BOUNDS_FILE = "baselines/hd/bounds.toml"
+CORNERS = ("tt", "ss", "ff")
 
 VARIANTS = tuple(Options(method, reltol, abstol, step)
                  for method, reltol, abstol, step in itertools.product(("trap", "gear"), (1e-3, 1e-4), (1e-12, 1e-13), (0.1, 0.05)))
 
 
-def rule(spread, step):
-    """The least positive multiple of step that is at least MARGIN times spread."""
-    if not (math.isfinite(spread) and spread >= 0):
-        raise ValueError(f"a spread must be a finite number at least 0, not {spread}")
-    if not step > 0:
-        raise ValueError(f"a step must be positive, not {step}")
-    # a product that lands on a multiple must stay on it, whatever the float rounding
-    count = math.ceil(round(MARGIN * spread / step, 9))
-    return round(max(count, 1) * step, 9)
-
-
 def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=None):
-    """Characterise the kit's sample at tt under each variant; returns {label: results} and the failures.
+    """Characterise the kit's sample at every corner of CORNERS under each variant; returns {label: results} and the failures.
 
     All variants share one pool of workers, one ngspice thread each.
     """
@@ -52,7 +38,7 @@ def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=No
     with ProcessPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(variants)) as threads:
         def one(options):
             label = options.label()
-            return label, characterise.run_all(kit.name, list(kit.sample), [CORNER], project, out / "runs" / label, workers,
+            return label, characterise.run_all(kit.name, list(kit.sample), list(CORNERS), project, out / "runs" / label, workers,
                                                lambda line: progress(f"{label} {line}"), pool, options)
 
         for label, (results, failures) in threads.map(one, variants):
@@ -68,16 +54,24 @@ def run(kit, project, root, workers=None, variants=VARIANTS):
     started = time.perf_counter()
     found, failed = run_variants(kit, project, root, workers, variants)
     if failed:
+        # the finished jobs are kept to read, but no bound is set from an incomplete run
+        for label, results in found.items():
+            for result in results:
+                characterise.save(result, root / label / "results")
         return failed
     strikes = job_seconds = 0
     for label, results in found.items():
+        by_cell = {}
         for result in results:
             characterise.save(result, root / label / "results")
-            files.write(root / label / f"{result['cell']}.txt", baseline.render(result["cell"], [result]))
+            by_cell.setdefault(result["cell"], []).append(result)
             strikes += result["counters"]["strikes"]
             job_seconds += result["counters"]["job_seconds"]
+        for cell, held in by_cell.items():
+            held.sort(key=lambda result: CORNERS.index(result["corner"]))
+            files.write(root / label / f"{cell}.txt", baseline.render(cell, held))
     record = {"commit": characterise.commit(project), "variants": [options.label() for options in variants],
-              "cells": list(kit.sample), "corner": CORNER, "workers": workers,
+              "cells": list(kit.sample), "corners": list(CORNERS), "workers": workers,
               "seconds": time.perf_counter() - started, "job_seconds": job_seconds, "strikes": strikes}
     files.write(root / "run.json", json.dumps(record, indent=1))
     return []
@@ -86,12 +80,12 @@ def run(kit, project, root, workers=None, variants=VARIANTS):
 def measure(variants, reference):
     """Spreads over the variants' parsed baselines, {label: {cell: parsed}}, and each variant's shifts from reference.
 
-    Returns {'qcrit': (spread, cell, key), 'width': (spread, cell, key, charge), 'per_variant':
-    {label: {'qcrit': StateShift or None, 'width': WidthShift or None}}}. The widths are taken
-    at the grid charges a quarter octave above the greatest Qcrit of the state over all variants.
+    Returns {'qcrit': (spread, cell, key), 'width': (spread, cell, key, charge), 'corners':
+    {corner: {'qcrit': ..., 'width': ...}}, 'per_variant': {label: {'qcrit': StateShift or None,
+    'width': WidthShift or None}}}; the first two are the largest over the corners, and a key
+    names its corner first. The widths are taken at the grid charges a quarter octave above the
+    greatest Qcrit of the state over all variants.
     """
-    from . import diff  # diff imports this module
-
     if reference not in variants:
         raise UsageError(f"the reference variant {reference} was not run")
     labels = list(variants)
@@ -108,13 +102,14 @@ def measure(variants, reference):
             diff.compare_cell(cell, old, new, None, {key[0] for key in old["states"]}, None, comparison)
         per_variant[label] = {"qcrit": comparison.worst_state(), "width": comparison.worst_width()}
 
-    qcrit, width = (0.0, None, None), (0.0, None, None, None)
+    by_corner = {}
     for cell in cells:
         for key in variants[reference][cell]["states"]:
+            largest = by_corner.setdefault(key[0], {"qcrit": (0.0, None, None), "width": (0.0, None, None, None)})
             values = [variants[label][cell]["states"][key]["qcrit_fC"] for label in labels]
             spread = round(max(values) - min(values), 4)
-            if spread > qcrit[0] or qcrit[1] is None:
-                qcrit = (spread, cell, key)
+            if spread > largest["qcrit"][0] or largest["qcrit"][1] is None:
+                largest["qcrit"] = (spread, cell, key)
             floor = max(values) * diff.QUARTER_OCTAVE
             tables = [diff.compared(variants[label][cell]["curves"][key], floor) for label in labels]
             common = set(tables[0])
@@ -123,11 +118,15 @@ def measure(variants, reference):
                     raise UsageError(f"variant {label} of {cell} {' '.join(key)} has other grid charges than {labels[0]}")
             for charge in sorted(common):
                 spread = round(max(table[charge] for table in tables) - min(table[charge] for table in tables), 3)
-                if spread > width[0] or width[1] is None:
-                    width = (spread, cell, key, charge)
-    if qcrit[1] is None or width[1] is None:
-        raise UsageError("the variants hold no state, or no width at a compared grid charge")
-    return {"qcrit": qcrit, "width": width, "per_variant": per_variant}
+                if spread > largest["width"][0] or largest["width"][1] is None:
+                    largest["width"] = (spread, cell, key, charge)
+    if not by_corner or any(largest["width"][1] is None for largest in by_corner.values()):
+        raise UsageError("the variants hold no state, or a corner has no width at a compared grid charge")
+    order = sorted(by_corner, key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
+    by_corner = {corner: by_corner[corner] for corner in order}
+    qcrit = max((largest["qcrit"] for largest in by_corner.values()), key=lambda found: found[0])
+    width = max((largest["width"] for largest in by_corner.values()), key=lambda found: found[0])
+    return {"qcrit": qcrit, "width": width, "corners": by_corner, "per_variant": per_variant}
 
 
 def write_bounds(path, measured, run_line):
@@ -141,7 +140,7 @@ def write_bounds(path, measured, run_line):
 
 
 def _where(cell, key):
-    return f"{cell.removeprefix('sky130_fd_sc_hd__')} {key[1]} {key[2]}"
+    return f"{cell.removeprefix('sky130_fd_sc_hd__')} {' '.join(key)}"
 
 
 def document(measured, run_record, variants=VARIANTS, job_seconds=None):
@@ -160,8 +159,8 @@ def document(measured, run_record, variants=VARIANTS, job_seconds=None):
         "is a change in the models, the netlists or the method, and not noise of the simulator.",
         "",
         f"The CI sample ({', '.join(cell.removeprefix('sky130_fd_sc_hd__') for cell in run_record['cells'])}) is characterised at "
-        f"{run_record['corner']} under every combination of the options below, {len(variants)} variants in all, with the same search, "
-        "grid and tables as a release. The first variant is the one that every other run uses.",
+        f"{', '.join(run_record['corners'])} under every combination of the options below, {len(variants)} variants in all, with the same "
+        "search, grid and tables as a release. The first variant is the one that every other run uses.",
         "",
         "| option | values |",
         "|---|---|",
@@ -170,8 +169,9 @@ def document(measured, run_record, variants=VARIANTS, job_seconds=None):
         "| abstol | 1e-12, 1e-13 |",
         "| transient step | 0.1 ps, 0.05 ps |",
         "",
-        "The spread of a state is the greatest value less the least over all variants, for Qcrit and for the width at each "
-        "grid charge that the diff compares (a quarter octave or more above the greatest Qcrit of that state). "
+        "The spread of a state at a corner is the greatest value less the least over all variants, for Qcrit and for the width at "
+        "each grid charge that the diff compares (a quarter octave or more above the greatest Qcrit of that state). "
+        "Each bound is set by the largest spread over the states of every corner. "
         f"The charge bound is the least positive multiple of {CHARGE_STEP_FC:g} fC that is at least twice the largest Qcrit spread, "
         f"and the width bound the least positive multiple of {WIDTH_STEP_PS:g} ps that is at least twice the largest width spread.",
         "",
@@ -192,6 +192,13 @@ def document(measured, run_record, variants=VARIANTS, job_seconds=None):
             "-" if widest is None else f"{_where(widest.cell, widest.key)}, {widest.charge_fc:.4f}"]) + " |")
     spread_q, spread_w = measured["qcrit"], measured["width"]
     lines += [
+        "",
+        "## Largest spread at each corner",
+        "",
+        "| corner | Qcrit spread (fC) | where | width spread (ps) | where, at charge (fC) |",
+        "|---|---|---|---|---|",
+        *[f"| {corner} | {found['qcrit'][0]:.4f} | {_where(found['qcrit'][1], found['qcrit'][2])} | {found['width'][0]:.3f} | "
+          f"{_where(found['width'][1], found['width'][2])}, {found['width'][3]:.4f} |" for corner, found in measured["corners"].items()],
         "",
         "## Bounds",
         "",
@@ -228,8 +235,8 @@ def settle(root, project, variants=VARIANTS):
     if record.get("variants") != labels:
         raise UsageError(f"{root / 'run.json'} holds other variants than the command's")
     parsed = {label: {cell: baseline.parse(root / label / f"{cell}.txt") for cell in record["cells"]} for label in labels}
-    job_seconds = {label: sum(characterise.load_result(root / label / "results" / cell / f"{record['corner']}.json")["counters"]["job_seconds"]
-                              for cell in record["cells"]) for label in labels}
+    job_seconds = {label: sum(characterise.load_result(root / label / "results" / cell / f"{corner}.json")["counters"]["job_seconds"]
+                              for cell in record["cells"] for corner in record["corners"]) for label in labels}
     measured = measure(parsed, labels[0])
     _, charge, width = write_bounds(project / BOUNDS_FILE, measured, run_line(record))
     files.write(project / "doc" / "charge_bound.md", document(measured, record, variants, job_seconds))

@@ -8,6 +8,7 @@ import traceback
 from pathlib import Path
 
 from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report, restoring
+from .bounds import BOUNDS_FILE, read_bounds
 from .errors import BenchError, RunError, UsageError
 
 KIT = kits.HD.name
@@ -167,7 +168,7 @@ def main(argv=None):
     checking.add_argument("--out", default="build/check")
     checking.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
 
-    bounding = commands.add_parser("bound", help="characterise the CI sample at tt under the ngspice option variants and set the diff's bounds")
+    bounding = commands.add_parser("bound", help="characterise the CI sample at tt, ss and ff under the ngspice option variants and set the diff's bounds")
     bounding.add_argument("--kit", default=KIT)
     bounding.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     bounding.add_argument("--out", default="build")
@@ -262,7 +263,7 @@ def read_run(out):
 def run_diff(out, committed, printer=print):
     """Diff the run under out against the committed baselines; returns the exit code."""
     record = read_run(out)
-    bounds = diff.read_bounds(Path(committed) / "bounds.toml")
+    bounds = read_bounds(Path(committed) / "bounds.toml")
     comparison = diff.Comparison(bounds)
     for cell in record["cells"]:
         old = baseline.parse(Path(committed) / f"{cell}.txt")
@@ -368,5 +369,5 @@ def _bound(kit, arguments, project):
     measured, charge, width = bound.settle(root, project)
     print(f"largest Qcrit spread {measured['qcrit'][0]:.4f} fC, charge bound {charge:.2f} fC")
     print(f"largest width spread {measured['width'][0]:.3f} ps, width bound {width:.1f} ps")
-    print(f"wrote {project / bound.BOUNDS_FILE} and {project / 'doc' / 'charge_bound.md'}")
+    print(f"wrote {project / BOUNDS_FILE} and {project / 'doc' / 'charge_bound.md'}")
     return 0

@@ -7,11 +7,10 @@ width follows Qcrit itself. The inflexion, k, tau_fit and the node model are rep
 
 import math
 import statistics
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bound
+from .bounds import Bounds
 from .errors import UsageError
 from .sweep import POINTS_PER_OCTAVE
 
@@ -21,41 +20,6 @@ GRID_TOLERANCE_FC = 6e-5
 BINS_PER_BOUND = 4
 BINS_EACH_SIDE = 8
 SAME = 1e-9
-
-
-@dataclass(frozen=True)
-class Bounds:
-    charge_fc: float
-    width_ps: float
-    qcrit_spread_fc: float
-    width_spread_ps: float
-    run: str
-    path: str
-
-
-def read_bounds(path):
-    """The committed bounds; each must be the rule's value for its recorded spread."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise UsageError(f"missing bounds {path}: {error.strerror} (run: ecglitchwatch bound)") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UsageError(f"{path}: {error}") from None
-    values = {}
-    for name in ("charge_bound_fC", "width_bound_ps", "qcrit_spread_fC", "width_spread_ps"):
-        value = data.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise UsageError(f"{path}: {name} must be a number at least 0, not {value!r}")
-        values[name] = float(value)
-    if not isinstance(data.get("run"), str) or not data["run"].strip():
-        raise UsageError(f"{path}: run must name the bound run that set the bounds")
-    for name, spread, step in (("charge_bound_fC", "qcrit_spread_fC", bound.CHARGE_STEP_FC), ("width_bound_ps", "width_spread_ps", bound.WIDTH_STEP_PS)):
-        expected = bound.rule(values[spread], step)
-        if abs(values[name] - expected) > SAME:
-            raise UsageError(f"{path}: {name} is {values[name]:g} where the rule gives {expected:g} for a spread of {values[spread]:g}")
-    return Bounds(values["charge_bound_fC"], values["width_bound_ps"], values["qcrit_spread_fC"], values["width_spread_ps"],
-                  data["run"], str(path))
 
 
 def grid_charge(charge_fc):

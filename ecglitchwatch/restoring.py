@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import baseline, cells, diff, files, kits
+from .bounds import read_bounds
 from .characterise import commit, objective, open_bench
 from .errors import BenchError, RunError, UsageError
 from .search import find_qcrit, least
@@ -219,7 +220,7 @@ def run(kit, project, out, workers=None, progress=None):
     """Every cell's least states at tt, one job each; returns (rows, bounds, record)."""
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     project, out = Path(project), Path(out)
-    bounds = diff.read_bounds(project / "baselines" / "hd" / "bounds.toml")
+    bounds = read_bounds(project / "baselines" / "hd" / "bounds.toml")
     targets = []
     for cell in kit.cells:
         parsed = baseline.parse(project / "baselines" / "hd" / f"{cell}.txt")

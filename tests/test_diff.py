@@ -5,11 +5,11 @@ import json
 import pytest
 
 from conftest import CASES
-from ecglitchwatch import baseline, bound, cli, diff
+from ecglitchwatch import baseline, bounds, cli, diff
 from ecglitchwatch.errors import RunError, UsageError
 
 CELL = "sky130_fd_sc_hd__inv_8"
-BOUNDS = diff.Bounds(0.05, 0.3, 0.02, 0.15, "made up for the tests", "bounds.toml")
+BOUNDS = bounds.Bounds(0.05, 0.3, 0.02, 0.15, "made up for the tests", "bounds.toml")
 CORNERS = {"tt", "ss"}
 
 
@@ -175,13 +175,13 @@ def test_nice_width():
 @pytest.mark.parametrize("spread, step, expected", [(0.05, 0.05, 0.10), (0.025, 0.05, 0.05), (0.0251, 0.05, 0.10), (0.0, 0.05, 0.05),
                                                     (0.15, 0.1, 0.3), (0.1501, 0.1, 0.4), (0.35, 0.05, 0.70)])
 def test_bound_rule(spread, step, expected):
-    assert bound.rule(spread, step) == pytest.approx(expected, abs=1e-12)
+    assert bounds.rule(spread, step) == pytest.approx(expected, abs=1e-12)
 
 
 @pytest.mark.parametrize("spread", [-0.01, float("nan"), float("inf")])
 def test_bound_rule_refuses_bad_spreads(spread):
     with pytest.raises(ValueError):
-        bound.rule(spread, 0.05)
+        bounds.rule(spread, 0.05)
 
 
 def bounds_text(charge="0.05", width="0.3", qcrit="0.0200", spread="0.150", run='"made up"'):
@@ -200,15 +200,15 @@ def test_read_bounds_refuses(tmp_path, text, message):
     path = tmp_path / "bounds.toml"
     path.write_text(text)
     with pytest.raises(UsageError, match=message):
-        diff.read_bounds(path)
+        bounds.read_bounds(path)
     with pytest.raises(UsageError, match="missing bounds"):
-        diff.read_bounds(tmp_path / "none.toml")
+        bounds.read_bounds(tmp_path / "none.toml")
 
 
 def test_read_bounds(tmp_path):
     path = tmp_path / "bounds.toml"
     path.write_text(bounds_text())
-    read = diff.read_bounds(path)
+    read = bounds.read_bounds(path)
     assert (read.charge_fc, read.width_ps, read.run) == (0.05, 0.3, "made up")
 
 

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CASES
 from ecglitchwatch import cells, cli, diff, files, kits, restoring, strike
+from ecglitchwatch.bounds import Bounds
 from ecglitchwatch.errors import RunError, UsageError
 
 KIT = kits.HD
@@ -207,7 +208,7 @@ def test_patch_and_document_of_the_pick(tmp_path):
     files.write(project / relative, NETLIST.read_text())
     row = restoring.judge({**job_row(8.0, 7.5, "restoring_nand2"), "output": "Y", "state": "A&!B",
                            "transistors": [["XPB", "pfet", 0.15]]}, 8.0, 0.05)
-    bounds = diff.Bounds(0.05, 0.1, 0.01, 0.02, "a made-up bound run", "bounds.toml")
+    bounds = Bounds(0.05, 0.1, 0.01, 0.02, "a made-up bound run", "bounds.toml")
     record = {"commit": "0000000", "jobs": 1, "workers": 1, "runs": 20, "seconds": 60.0, "job_seconds": 5.0}
 
     assert restoring.write(KIT, project, [row], bounds, record) == row
@@ -236,7 +237,7 @@ def test_a_study_without_bounds_or_netlists_fails(tmp_path):
 
 def test_the_command_fails_when_no_row_is_beyond_the_bound(tmp_path, monkeypatch, capsys):
     row = restoring.judge(job_row(8.0, 8.03), 8.0, 0.05)
-    bounds = diff.Bounds(0.05, 0.1, 0.01, 0.02, "a made-up bound run", "bounds.toml")
+    bounds = Bounds(0.05, 0.1, 0.01, 0.02, "a made-up bound run", "bounds.toml")
     record = {"commit": "0000000", "jobs": 1, "workers": 1, "runs": 20, "seconds": 60.0, "job_seconds": 5.0}
     monkeypatch.setattr(restoring, "run", lambda *arguments: ([row], bounds, record))
     monkeypatch.chdir(tmp_path)
