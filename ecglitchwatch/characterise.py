@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, kits, timing
+from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, conditions, kits, timing
 from . import node as node_model
 from .errors import BenchError, RunError, UsageError
 from .files import write
@@ -172,6 +172,7 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
                      for output in cell.outputs}
         pins = pin_capacitance(bench, cell, truth)
         load_seconds = bench.session.seconds.get("load", 0.0)
+        held = bench.options_held
     return {
         "kit": kit.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
@@ -179,6 +180,7 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
         "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
                 "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": options.card(),
                 "step_ps": options.step_ps},
+        "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version()),
         "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
     }
 

@@ -7,9 +7,11 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, characterise, diff, files, fit, kits, liberty, pending, report, restoring
+from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, pending, report, restoring
+from . import options as ngspice_options
 from .bounds import BOUNDS_FILE, read_bounds
 from .errors import BenchError, RunError, UsageError
+from .strike import Options
 
 KIT = kits.HD.name
 
@@ -137,6 +139,7 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     run.add_argument("--out", default="build")
     run.add_argument("--update-baselines", action="store_true", help="also rewrite the committed baselines/ and liberty/")
+    add_option_arguments(run)
 
     combine = commands.add_parser("merge", help="merge fragments under --out with the committed ones into each corner's library")
     combine.add_argument("--kit", default=KIT)
@@ -155,9 +158,12 @@ def main(argv=None):
     drawing.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     drawing.add_argument("--out", default="build")
 
-    comparing = commands.add_parser("diff", help="diff the baselines of the last run under --out against the committed ones")
+    comparing = commands.add_parser("diff", help="diff the baselines of the last run under --out against the committed ones, "
+                                                 "or with --corners compare two corners")
     comparing.add_argument("--out", default="build")
     comparing.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+    comparing.add_argument("--corners", nargs=2, metavar=("A", "B"), help="compare corner B against corner A, not gated")
+    comparing.add_argument("--from-run", action="store_true", help="with --corners, read the baselines of the run under --out")
 
     checking = commands.add_parser("check", help="characterise one cell at one corner, in some input states or all, and diff it")
     checking.add_argument("--kit", default=KIT)
@@ -167,6 +173,7 @@ def main(argv=None):
     checking.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     checking.add_argument("--out", default="build/check")
     checking.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+    add_option_arguments(checking)
 
     bounding = commands.add_parser("bound", help="characterise the CI sample at tt, ss and ff under the ngspice option variants and set the diff's bounds")
     bounding.add_argument("--kit", default=KIT)
@@ -194,6 +201,10 @@ def main(argv=None):
             merge(kit, arguments.out, project, arguments.corners)
             return 0
         if arguments.command == "diff":
+            if arguments.corners:
+                return corner_diff(kit, arguments)
+            if arguments.from_run:
+                raise UsageError("--from-run goes with --corners")
             return run_diff(arguments.out, arguments.baselines)
         if arguments.command == "check":
             return _check(kit, arguments, project)
@@ -227,6 +238,17 @@ def main(argv=None):
         traceback.print_exc()
         return RunError.exit_code
     return 2
+
+
+def add_option_arguments(parser):
+    parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
+                        help="an ngspice option of the strike and timing decks, from our table of options (repeatable)")
+    parser.add_argument("--step-ps", type=float, default=None, help="the strike deck's transient step (default: 0.1)")
+
+
+def chosen_options(arguments):
+    """The decks' options from --option and --step-ps, each checked against our table before any run."""
+    return Options.from_settings([ngspice_options.parse(setting) for setting in arguments.option], arguments.step_ps)
 
 
 RUN_RECORD = "run.json"
@@ -265,24 +287,60 @@ def run_diff(out, committed, printer=print):
     record = read_run(out)
     bounds = read_bounds(Path(committed) / "bounds.toml")
     comparison = diff.Comparison(bounds)
+    differences = {}
     for cell in record["cells"]:
         old = baseline.parse(Path(committed) / f"{cell}.txt")
         new = baseline.parse(Path(out) / "baselines" / "hd" / f"{cell}.txt")
+        if new["conditions"] is None:
+            raise UsageError(f"{new['path']}: the run's baseline records no conditions")
+        differences[cell] = conditions.compare(old["conditions"], new["conditions"], set(record["corners"]))
         diff.compare_cell(cell, old, new, bounds, set(record["corners"]), record["states"], comparison)
     title = f"ecglitchwatch diff: {Path(out) / 'baselines' / 'hd'} against {committed}, " \
             f"{', '.join(record['cells'])} at {', '.join(record['corners'])}" + (f" in {' '.join(record['states'])}" if record["states"] else "")
-    printer(diff.render(comparison, title), end="")
+    every = [difference for found in differences.values() for difference in found]
+    printer(diff.render(comparison, title, conditions.render(differences), conditions.changed(every)), end="")
     return 1 if comparison.faults() else 0
+
+
+def corner_diff(kit, arguments):
+    """Corner B against corner A, from the committed baselines or from the run under --out."""
+    first, second = arguments.corners
+    for name in (first, second):
+        kit.corner(name)
+    if arguments.from_run:
+        record = read_run(arguments.out)
+        missing = [name for name in (first, second) if name not in record["corners"]]
+        if missing:
+            raise UsageError(f"the run under {arguments.out} has no corner {missing[0]} (it ran {', '.join(record['corners'])})")
+        folder, names = Path(arguments.out) / "baselines" / "hd", record["cells"]
+    else:
+        folder, names = Path(arguments.baselines), list(kit.cells)
+    comparison = corners.compare(corners.load(folder, names), first, second)
+    print(corners.render(comparison, f"ecglitchwatch diff --corners: {folder}, {second} against {first}"), end="")
+    return 0
 
 
 def _check(kit, arguments, project):
     out = Path(arguments.out)
     kit.check_cell(arguments.cell)
-    kit.corner(arguments.corner)
+    corner = kit.corner(arguments.corner)
+    options = chosen_options(arguments)
+
+    # the baseline and the bounds, before any strike
+    read_bounds(Path(arguments.baselines) / "bounds.toml")
+    committed = baseline.parse(Path(arguments.baselines) / f"{arguments.cell}.txt")
+    held = {key[2] for key in committed["states"] if key[0] == corner.name}
+    if not held:
+        raise UsageError(f"{committed['path']}: no state of {arguments.cell} at {corner.name}")
+    for name in arguments.state or []:
+        if name not in held:
+            raise UsageError(f"{committed['path']}: {arguments.cell} has no state {name!r} at {corner.name} "
+                             f"(it has {' '.join(sorted(held))})")
+
     record_run(out, [arguments.cell], [arguments.corner], arguments.state, "running")
     (out / "baselines" / "hd" / f"{arguments.cell}.txt").unlink(missing_ok=True)
     results, failures = characterise.run_all(kit.name, [arguments.cell], [arguments.corner], project, out / "runs", arguments.jobs,
-                                             chosen=arguments.state)
+                                             options=options, chosen=arguments.state)
     if failures:
         record_run(out, [arguments.cell], [arguments.corner], arguments.state, "failed", failures)
         for cell, corner, error in failures:
@@ -297,6 +355,7 @@ def _check(kit, arguments, project):
 
 def _characterise(kit, arguments, project):
     out = Path(arguments.out)
+    options = chosen_options(arguments)
     for corner in arguments.corners:
         kit.corner(corner)
     for cell in arguments.cells:
@@ -309,7 +368,7 @@ def _characterise(kit, arguments, project):
         kit.corner(corner)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
-                                             with_timing=True)
+                                             options=options, with_timing=True)
     for result in results:
         characterise.save(result, out / "results")
     if failures:

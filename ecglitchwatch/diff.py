@@ -43,6 +43,31 @@ def compared(points, floor_fc):
     return found
 
 
+def local_slope(points, charge_fc):
+    """dW/d(ln Q) of a curve's table rows at one of its charges, in ps per unit of ln Q.
+
+    The neighbours on each side give a central difference, and the end rows a one-sided one.
+    Rows held out of the table are not used.
+    """
+    table = [(charge, width) for charge, width, held, _ in points if not held]
+    place = next((index for index, (charge, _) in enumerate(table) if abs(charge - charge_fc) <= GRID_TOLERANCE_FC), None)
+    if place is None or len(table) < 2:
+        raise ValueError(f"no table row at {charge_fc:.4f} fC with a neighbour")
+    low, high = table[max(place - 1, 0)], table[min(place + 1, len(table) - 1)]
+    return (high[1] - low[1]) / math.log(high[0] / low[0])
+
+
+def explained_shift(points, charge_fc, qcrit_old, qcrit_new):
+    """The width shift at charge_fc that the Qcrit shift alone explains, in ps.
+
+    A curve that moves along ln Q with its Qcrit moves right when Qcrit rises, so the width at
+    a fixed charge falls by the local slope times the change in ln Qcrit.
+    """
+    if not (qcrit_old > 0 and qcrit_new > 0):
+        raise ValueError(f"Qcrit must be positive, not {qcrit_old} and {qcrit_new}")
+    return -local_slope(points, charge_fc) * math.log(qcrit_new / qcrit_old)
+
+
 def beyond(shift, limit):
     return abs(shift) > limit + SAME
 
@@ -71,6 +96,7 @@ class StateShift:
     fit: tuple
     widths: list = field(default_factory=list)
     level_new: str = None
+    line: str = ""
 
     @property
     def name(self):
@@ -86,6 +112,7 @@ class WidthShift:
     new_ps: float
     shift_ps: float
     line: str
+    explained_ps: float = None
 
 
 @dataclass
@@ -104,11 +131,12 @@ class Comparison:
                 found.append(f"{state.name}: held {state.level} in the baseline and {state.level_new} in the run")
             if beyond(state.qcrit_shift, self.bounds.charge_fc):
                 found.append(f"{state.name}: Qcrit {state.qcrit_old:.4f} -> {state.qcrit_new:.4f} fC, shift {state.qcrit_shift:+.4f} fC "
-                             f"beyond the charge bound of {self.bounds.charge_fc:g} fC")
+                             f"beyond the charge bound of {self.bounds.charge_fc:g} fC ({state.line})")
         for width in self.widths():
             if beyond(width.shift_ps, self.bounds.width_ps):
                 found.append(f"{width.cell} {' '.join(width.key)}: width at {width.charge_fc:.4f} fC {width.old_ps:.3f} -> {width.new_ps:.3f} ps, "
-                             f"shift {width.shift_ps:+.3f} ps beyond the width bound of {self.bounds.width_ps:g} ps ({width.line})")
+                             f"shift {width.shift_ps:+.3f} ps beyond the width bound of {self.bounds.width_ps:g} ps, "
+                             f"of which the Qcrit shift explains {width.explained_ps:+.3f} ps ({width.line})")
         return found
 
     def worst_state(self):
@@ -149,8 +177,11 @@ def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
         }
         state = StateShift(cell, key, before["level"], before["qcrit_fC"], after["qcrit_fC"],
                            _shift(after["qcrit_fC"], before["qcrit_fC"], 4), reported, (before["fit"], after["fit"]),
-                           level_new=None if after["level"] == before["level"] else after["level"])
+                           level_new=None if after["level"] == before["level"] else after["level"], line=f"{old['path']}:{before['line']}")
         state.widths = _widths(cell, key, old, new, max(before["qcrit_fC"], after["qcrit_fC"]) * QUARTER_OCTAVE)
+        for width in state.widths:
+            # adding 0.0 turns a rounded -0.0 into 0.0
+            width.explained_ps = round(explained_shift(old["curves"][key], width.charge_fc, before["qcrit_fC"], after["qcrit_fC"]), 3) + 0.0
         comparison.states.append(state)
     return comparison
 
@@ -166,7 +197,7 @@ def _widths(cell, key, old, new, floor_fc):
                                  f"{charge:.4f} fC, which {other['path']}:{other['lines'][(key, charge)]} has")
         shift = round(sides[1][charge] - sides[0][charge], 3)
         shifts.append(WidthShift(cell, key, charge, sides[0][charge], sides[1][charge], shift,
-                                 f"{new['path']}:{new['lines'][(key, charge)]}"))
+                                 f"{old['path']}:{old['lines'][(key, charge)]}"))
     return shifts
 
 
@@ -245,14 +276,19 @@ def _cell_format(value, spec):
     return "-" if value is None else format(value, spec)
 
 
-def render(comparison, title):
-    """The diff's terminal report: the bounds, a row per state, the histograms, the worst rows and the faults."""
+def render(comparison, title, conditions_block="", changed=()):
+    """The diff's terminal report: the bounds, the conditions, a row per state, the histograms, the worst rows and the faults.
+
+    changed names the conditions that differ, for the verdict line.
+    """
     bounds = comparison.bounds
     lines = [title,
              f"bounds from {bounds.path}: charge {bounds.charge_fc:g} fC on Qcrit, width {bounds.width_ps:g} ps at the grid charges "
              f"a quarter octave above both Qcrits ({bounds.run})", ""]
+    if conditions_block:
+        lines += [conditions_block.rstrip("\n"), ""]
     header = ("cell corner output state level qcrit_old_fC qcrit_new_fC qcrit_shift_fC widths worst_width_shift_ps "
-              "tau_fit_shift_ps inflexion_shift_fC k_shift_pct r_shift_pct c_shift_pct r_diode_shift_pct u_shift_V t_max_shift_ps "
+              "worst_width_explained_ps tau_fit_shift_ps inflexion_shift_fC k_shift_pct r_shift_pct c_shift_pct r_diode_shift_pct u_shift_V t_max_shift_ps "
               "q_min_shift_fC fit")
     lines.append(header)
     for state in comparison.states:
@@ -263,6 +299,7 @@ def render(comparison, title):
             state.cell, *state.key, state.level if state.level_new is None else f"{state.level}->{state.level_new}",
             f"{state.qcrit_old:.4f}", f"{state.qcrit_new:.4f}", f"{state.qcrit_shift:+.4f}", str(len(state.widths)),
             "-" if worst is None else f"{worst.shift_ps:+.3f}@{worst.charge_fc:.4f}",
+            "-" if worst is None or worst.explained_ps is None else f"{worst.explained_ps:+.3f}",
             _cell_format(reported["tau_fit_ps"], "+.4f"), _cell_format(reported["inflexion_fC"], "+.4f"),
             _cell_format(reported["k_pct"], "+.2f"), _cell_format(reported["r_pct"], "+.3f"), _cell_format(reported["c_pct"], "+.3f"),
             _cell_format(reported["r_diode_pct"], "+.3f"), _cell_format(reported["u_V"], "+.4f"), _cell_format(reported["t_max_ps"], "+.4f"),
@@ -283,10 +320,12 @@ def render(comparison, title):
         lines.append(f"worst Qcrit shift: {worst.name}, {worst.qcrit_shift:+.4f} fC")
     widest = comparison.worst_width()
     lines.append("worst width shift: " + ("none compared" if widest is None else
-                                          f"{widest.cell} {' '.join(widest.key)} at {widest.charge_fc:.4f} fC, {widest.shift_ps:+.3f} ps"))
+                                          f"{widest.cell} {' '.join(widest.key)} at {widest.charge_fc:.4f} fC, {widest.shift_ps:+.3f} ps, "
+                                          f"of which the Qcrit shift explains {widest.explained_ps:+.3f} ps"))
     faults = comparison.faults()
     for fault in faults:
         lines.append(f"beyond a bound: {fault}")
-    lines.append(f"diff: {len(faults)} rows beyond a bound" if faults else
-                 f"diff: {len(comparison.states)} states and {len(comparison.widths())} widths within the bounds")
+    verdict = (f"diff: {len(faults)} rows beyond a bound" if faults else
+               f"diff: {len(comparison.states)} states and {len(comparison.widths())} widths within the bounds")
+    lines.append(verdict + (f"; changed: {', '.join(changed)}" if changed else "; same conditions"))
     return "\n".join(lines) + "\n"

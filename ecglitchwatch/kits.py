@@ -32,6 +32,7 @@ class Kit:
     extracted: str = "build/extracted/{cell}.spice"
     devices: dict = field(default_factory=dict)
     liberty: str = ""  # the kit's Liberty of a corner, by its conditions; read for the index ranges only
+    version_file: str = ""  # the PDK's own version record, under its root
 
     def corner(self, name):
         for corner in self.corners:
@@ -89,6 +90,7 @@ HD = Kit(
     sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "nand3_4", "xor2_1")),
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
     liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib",
+    version_file=".config/nodeinfo.json",
 )
 
 KITS = {HD.name: HD}
@@ -122,6 +124,45 @@ def _section(path, name):
             yield f".include {path.parent / words[1]}"
         elif line.startswith("."):
             yield line
+
+
+def model_files(kit_entry, corner):
+    """Every file that the corner's header makes ngspice read, once each in the order first read.
+
+    That is the model library (whose section cards the header copies) and, depth first, every
+    file included from it and from those files.
+    """
+    found = []
+
+    def card_words(line):
+        return [word.strip("\"'") for word in line.split()]
+
+    def read(path):
+        if not path.exists():
+            raise UsageError(f"missing model file {path}")
+        return path.read_text(errors="replace")
+
+    def section(path, name):
+        if path not in found:
+            found.append(path)
+        matched = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", read(path), re.S | re.M | re.I)
+        if not matched:
+            raise UsageError(f"{path} has no section {name}")
+        walk(path, matched[1])
+
+    def walk(path, text):
+        for line in text.split("\n"):
+            words = card_words(line)
+            if len(words) >= 3 and words[0].lower() == ".lib":
+                section(Path(os.path.normpath(path.parent / words[1])), words[2])
+            elif len(words) >= 2 and words[0].lower() == ".include":
+                included = Path(os.path.normpath(path.parent / words[1]))
+                if included not in found:
+                    found.append(included)
+                    walk(included, read(included))
+
+    section(kit_entry.path(kit_entry.models), corner.process)
+    return found
 
 
 def header(kit_entry, corner):

@@ -15,7 +15,7 @@ ERRORS = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|Timestep too small|singular matrix|"
     r"no such command|no such vector|is not a valid|Undefined parameter|unable to open|can't open|"
     r"could not find a valid modelname|unknown subckt|too (few|many) parameters|iteration limit reached|"
-    r"gmin stepping failed|source stepping failed|is not available",
+    r"gmin stepping failed|source stepping failed|is not available|unsupported|not allowed",
     re.I | re.M,
 )
 
@@ -40,9 +40,13 @@ class Session:
         self.count = 0
         self.seconds = {}
         self.runs = {}
-        loaded = self.command(["echo loaded"], kind="load")
-        if any("circuit not parsed" in line.lower() for line in loaded):
-            raise RunError(f"ngspice could not parse {self.deck}")
+        try:
+            loaded = self.command(["echo loaded"], kind="load")
+            if any("circuit not parsed" in line.lower() for line in loaded):
+                raise RunError(f"ngspice could not parse {self.deck}")
+        except RunError:
+            self.close()
+            raise
 
     def command(self, lines, kind="command"):
         self.count += 1

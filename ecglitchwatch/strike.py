@@ -14,6 +14,7 @@ from string import Template
 import numpy as np
 
 from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
+from . import options as ngspice_options
 from .errors import RunError, UsageError
 from .session import Held, Session
 
@@ -30,12 +31,17 @@ RAMP_STOP_PS = 1500.0
 
 @dataclass(frozen=True)
 class Options:
-    """The strike deck's ngspice options and its transient step."""
+    """The ngspice options of the strike and timing decks, and the strike deck's transient step.
+
+    others holds the (name, value text) pairs of options set by name, which the table in
+    options.py has checked, and overrides vntol and any option of the same name.
+    """
 
     method: str = "trap"
     reltol: float = 1e-3
     abstol: float = 1e-12
     step_ps: float = 0.1
+    others: tuple = ()
 
     def __post_init__(self):
         if self.method not in ("trap", "gear"):
@@ -44,12 +50,43 @@ class Options:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise UsageError(f"{name} must be a positive number, not {value!r}")
+        names = [name for name, _ in self.others]
+        for name, text in self.others:
+            if name in ("method", "reltol", "abstol") or names.count(name) > 1:
+                raise UsageError(f"option {name} is set twice")
+            ngspice_options.value(name, text)
+
+    @classmethod
+    def from_settings(cls, settings, step_ps=None):
+        """Options from (name, value text) pairs such as options.parse gives, on top of the defaults."""
+        fields, others, seen = {}, [], set()
+        for name, text in settings:
+            if name in seen:
+                raise UsageError(f"option {name} is given twice")
+            seen.add(name)
+            text = ngspice_options.value(name, text)
+            if name == "method":
+                fields["method"] = text
+            elif name in ("reltol", "abstol"):
+                fields[name] = float(text)
+            else:
+                others.append((name, text))
+        if step_ps is not None:
+            fields["step_ps"] = step_ps
+        return cls(**fields, others=tuple(others))
+
+    def settings(self):
+        """{name: value text} of every option on the card, in card order."""
+        found = {"method": self.method, "reltol": tolerance(self.reltol), "abstol": tolerance(self.abstol), "vntol": "1e-6"}
+        found.update(self.others)
+        return found
 
     def card(self):
-        return f"method={self.method} reltol={tolerance(self.reltol)} abstol={tolerance(self.abstol)} vntol=1e-6"
+        return " ".join(f"{name}={text}" for name, text in self.settings().items())
 
     def label(self):
-        return f"{self.method}-reltol{tolerance(self.reltol)}-abstol{tolerance(self.abstol)}-step{self.step_ps:g}ps"
+        return f"{self.method}-reltol{tolerance(self.reltol)}-abstol{tolerance(self.abstol)}-step{self.step_ps:g}ps" + \
+            "".join(f"-{name}{text}" for name, text in self.others)
 
 
 def tolerance(value):
@@ -165,6 +202,11 @@ class Bench(Held):
         header_file.write_text(header)
         deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff, options)
         self.session = Session(deck, self.folder)
+        try:
+            self.options_held = ngspice_options.read_back(self.session, options.settings())
+        except RunError:
+            self.session.close()
+            raise
         self.vdd = corner.vdd
         self.state = None
         self.levels = {}

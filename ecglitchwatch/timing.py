@@ -22,6 +22,7 @@ from string import Template
 import numpy as np
 
 from . import cells
+from . import options as ngspice_options
 from .errors import RunError, UsageError
 from .session import Held, Session
 from .strike import DEFAULT_OPTIONS, RAIL_TOLERANCE, _printed, node, read_wrdata
@@ -314,6 +315,11 @@ class TimingBench(Held):
         header_file.write_text(header)
         deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, options)
         self.session = Session(deck, self.folder, name="timing.cir")
+        try:
+            self.options_held = ngspice_options.read_back(self.session, options.settings())
+        except RunError:
+            self.session.close()
+            raise
         self.vdd = corner.vdd
         self.runs = 0
         self.run_seconds = 0.0

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import CASES
-from ecglitchwatch import baseline, files
+from ecglitchwatch import baseline, cli, files
 from ecglitchwatch.errors import UsageError
 
 CELL = "sky130_fd_sc_hd__inv_8"
@@ -128,6 +128,39 @@ def test_unknown_section(rendered):
     lines[index] = "[extras]"
     rewrite(rendered, lines)
     assert "[extras]" in expect_line_error(rendered, index)
+
+
+def without_curves(path, state):
+    """The made-up diff baseline at path with every [curves] row of state dropped; returns the line of its [states] row."""
+    lines = (CASES / "diff_baseline.txt").read_text().splitlines()
+    kept = [line for line in lines if not (line.startswith(f"{state} ") and len(line.split()) == len(baseline.CURVE_COLUMNS))]
+    assert len(lines) - len(kept) > 1
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rewrite(path, kept)
+    return kept.index(next(line for line in kept if line.startswith(f"{state} "))) + 1
+
+
+def test_state_without_curves(tmp_path):
+    path = tmp_path / "baseline.txt"
+    number = without_curves(path, "tt Y A")
+    with pytest.raises(UsageError) as caught:
+        baseline.parse(path)
+    assert f"{path}:{number}: state tt Y A has no [curves] rows" in str(caught.value)
+
+
+def test_diff_of_a_run_state_without_curves(tmp_path):
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    (committed / f"{CELL}.txt").write_text((CASES / "diff_baseline.txt").read_text())
+    (committed / "bounds.toml").write_text("charge_bound_fC = 0.05\nwidth_bound_ps = 0.3\nqcrit_spread_fC = 0.02\n"
+                                           "width_spread_ps = 0.15\nrun = \"made up\"\n")
+    out = tmp_path / "out"
+    path = out / "baselines" / "hd" / f"{CELL}.txt"
+    number = without_curves(path, "ss Y A")
+    cli.record_run(out, [CELL], ["tt", "ss"], None, "done")
+    with pytest.raises(UsageError) as caught:
+        cli.run_diff(out, committed, lambda text, end="": None)
+    assert f"{path}:{number}: state ss Y A has no [curves] rows" in str(caught.value)
 
 
 def test_missing_file(tmp_path):

@@ -4,6 +4,8 @@ import copy
 import json
 from argparse import Namespace
 
+import pytest
+
 from conftest import CASES
 from ecglitchwatch import baseline, characterise, cli, files, kits
 from ecglitchwatch.errors import RunError, UsageError
@@ -31,7 +33,7 @@ def project_with_baseline(tmp_path):
 
 
 def arguments(out, **extra):
-    return Namespace(kit=kits.HD.name, cells=[CELL], corners=["tt", "ss", "ff"], jobs=1, out=str(out), update_baselines=True, **extra)
+    return Namespace(kit=kits.HD.name, cells=[CELL], corners=["tt", "ss", "ff"], jobs=1, out=str(out), update_baselines=True, option=[], step_ps=None, **extra)
 
 
 def test_a_failed_job_leaves_the_committed_baselines_untouched(tmp_path, monkeypatch, capsys):
@@ -70,7 +72,7 @@ def test_check_runs_the_chosen_states_and_diffs(tmp_path, monkeypatch, capsys):
     project = project_with_baseline(tmp_path)
     asked = {}
 
-    def fake_run(kit_name, cells, corners, project_folder, run_root, workers, chosen=None):
+    def fake_run(kit_name, cells, corners, project_folder, run_root, workers, options=None, chosen=None):
         asked.update(cells=cells, corners=corners, chosen=chosen)
         result = copy.deepcopy(RESULT)
         result["states"] = [state for state in result["states"] if state["when"] == "A"]
@@ -78,7 +80,7 @@ def test_check_runs_the_chosen_states_and_diffs(tmp_path, monkeypatch, capsys):
         return [result], []
 
     monkeypatch.setattr(characterise, "run_all", fake_run)
-    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=["A"], jobs=1, out=str(project / "check"),
+    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=["A"], jobs=1, option=[], step_ps=None, out=str(project / "check"),
                       baselines=str(project / "baselines" / "hd"))
     assert cli._check(kits.HD, check, project) == 1
     assert asked == {"cells": [CELL], "corners": ["tt"], "chosen": ["A"]}
@@ -86,10 +88,62 @@ def test_check_runs_the_chosen_states_and_diffs(tmp_path, monkeypatch, capsys):
     assert "at tt in A" in printed and "sky130_fd_sc_hd__inv_8 tt Y A: Qcrit" in printed and "beyond the charge bound of 0.05 fC" in printed
 
 
+def never(*arguments, **keywords):
+    raise AssertionError("a run started")
+
+
+def check_line(project, *extra):
+    return ["check", "--cell", CELL, "--corner", "tt", "--out", str(project / "check"),
+            "--baselines", str(project / "baselines" / "hd"), *extra]
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("reltoll=1e-4", "unknown ngspice option 'reltoll'"),
+    ("method=gearx", "method must be trap or gear, not 'gearx'"),
+    ("reltol", "an option is written NAME=VALUE, not 'reltol'"),
+    ("reltol=1e-2x", "reltol must be a number above 0 and at most 1, written as a plain number"),
+    ("temp=27", "the corner sets the temperature"),
+])
+def test_an_option_is_refused_before_any_run(tmp_path, monkeypatch, capsys, setting, message):
+    project = project_with_baseline(tmp_path)
+    monkeypatch.setattr(characterise, "run_all", never)
+    assert cli.main(check_line(project, "--option", setting)) == 2
+    assert message in capsys.readouterr().err
+    assert not (project / "check").exists()
+    assert cli.main(["characterise", "--out", str(project / "build"), "--option", setting]) == 2
+    assert not (project / "build").exists()
+
+
+def test_check_reads_the_baseline_and_bounds_before_any_run(tmp_path, monkeypatch, capsys):
+    project = project_with_baseline(tmp_path)
+    monkeypatch.setattr(characterise, "run_all", never)
+    assert cli.main(check_line(project, "--state", "!B")) == 2
+    assert "has no state '!B' at tt (it has !A A)" in capsys.readouterr().err
+    (project / "baselines" / "hd" / "bounds.toml").unlink()
+    assert cli.main(check_line(project)) == 2
+    assert "missing bounds" in capsys.readouterr().err
+    assert not (project / "check").exists()
+
+
+def test_options_and_step_reach_the_run(tmp_path, monkeypatch):
+    project = project_with_baseline(tmp_path)
+    asked = {}
+
+    def fake_run(*arguments, options=None, chosen=None, **keywords):
+        asked["options"] = options
+        return [], [(CELL, "tt", RunError("stopped after the options were taken"))]
+
+    monkeypatch.setattr(characterise, "run_all", fake_run)
+    assert cli.main(check_line(project, "--option", "reltol=1e-2", "--option", "gmin=1e-13", "--step-ps", "0.5")) == 3
+    assert asked["options"].card() == "method=trap reltol=1e-2 abstol=1e-12 vntol=1e-6 gmin=1e-13"
+    assert asked["options"].step_ps == 0.5
+    assert cli.main(check_line(project, "--option", "reltol=1e-2", "--option", "reltol=1e-4")) == 2
+
+
 def test_check_of_a_failed_run_fails(tmp_path, monkeypatch):
     project = project_with_baseline(tmp_path)
     monkeypatch.setattr(characterise, "run_all", lambda *arguments, **keywords: ([], [(CELL, "tt", RunError("ngspice exited"))]))
-    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=None, jobs=1, out=str(project / "check"),
+    check = Namespace(kit=kits.HD.name, cell=CELL, corner="tt", state=None, jobs=1, option=[], step_ps=None, out=str(project / "check"),
                       baselines=str(project / "baselines" / "hd"))
     assert cli._check(kits.HD, check, project) == 3
     assert json.loads((project / "check" / "run.json").read_text())["status"] == "failed"

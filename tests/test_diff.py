@@ -68,7 +68,7 @@ def test_width_shift_against_the_width_bound(tmp_path, width, faults):
     found = comparison.faults()
     assert len(found) == faults
     if faults:
-        assert "width at 32.0000 fC" in found[0] and "new.txt:" in found[0]
+        assert "width at 32.0000 fC" in found[0] and "diff_baseline.txt:" in found[0]
 
 
 def test_widths_close_to_qcrit_are_not_compared(tmp_path):
@@ -107,12 +107,12 @@ def test_level_change_is_a_fault(tmp_path):
 
 def test_missing_and_extra_states_name_file_and_line(tmp_path):
     missing = [("ss Y A low", None)] + [(f"ss Y A {charge} ", None) for charge in ("25.0000", "26.9087", "32.0000", "38.0546")]
-    with pytest.raises(UsageError, match=r"diff_baseline.txt:10: state ss Y A is missing from the run's"):
+    with pytest.raises(UsageError, match=r"diff_baseline.txt:17: state ss Y A is missing from the run's"):
         run(tmp_path, *missing)
 
     extra = copy(tmp_path, "extra.txt", ("ss Y A 38.0546 ", "ss Y A 38.0546 14.000 0 -\nss Y B 25.0000 0.000 0 -"),
                  ("ss Y A low", state_line(("ss", "Y", "A"), 25.0) + "\nss Y B low 25.0000 - - - - 0.650000 16.5000 0.041000 0.8400 7.0000 21.0000 none"))
-    with pytest.raises(UsageError, match=r"extra.txt:11: state ss Y B is not in the baseline"):
+    with pytest.raises(UsageError, match=r"extra.txt:18: state ss Y B is not in the baseline"):
         diff.compare_cell(CELL, baseline.parse(CASES / "diff_baseline.txt"), baseline.parse(extra), BOUNDS, CORNERS)
 
 
@@ -127,12 +127,12 @@ def test_states_out_of_scope_are_not_missing(tmp_path):
 
 
 def test_missing_grid_row_is_an_error(tmp_path):
-    with pytest.raises(UsageError, match=r"new.txt:\d+: tt Y !A has no table row at grid charge 38.0546 fC, which .*diff_baseline.txt:20 has"):
+    with pytest.raises(UsageError, match=r"new.txt:\d+: tt Y !A has no table row at grid charge 38.0546 fC, which .*diff_baseline.txt:27 has"):
         run(tmp_path, ("tt Y !A 38.0546 ", None))
 
 
 def test_garbled_line_and_missing_file(tmp_path):
-    with pytest.raises(UsageError, match=r"new.txt:19: column width_ps is not a number"):
+    with pytest.raises(UsageError, match=r"new.txt:26: column width_ps is not a number"):
         run(tmp_path, ("tt Y !A 32.0000 ", "tt Y !A 32.0000 2O.000 0 -"))
     with pytest.raises(UsageError, match=r"missing baseline .*nothere.txt"):
         baseline.parse(tmp_path / "nothere.txt")
@@ -234,7 +234,7 @@ def test_run_diff_exit_codes(tmp_path):
     out, committed = layout(tmp_path / "moved", "done", ("tt Y !A high", state_line(("tt", "Y", "!A"), 20.06)))
     printed = []
     assert cli.run_diff(out, committed, lambda text, end="": printed.append(text)) == 1
-    assert "beyond a bound:" in printed[0] and printed[0].rstrip().endswith("diff: 1 rows beyond a bound")
+    assert "beyond a bound:" in printed[0] and printed[0].rstrip().endswith("diff: 1 rows beyond a bound; same conditions")
 
 
 def test_run_diff_refuses_a_failed_or_missing_run(tmp_path):
@@ -287,7 +287,7 @@ def test_held_out_and_refined_rows_are_not_compared(tmp_path):
 
 
 def test_a_charge_of_zero_is_refused_with_its_line(tmp_path):
-    with pytest.raises(UsageError, match=r"new.txt:14: a charge must be positive"):
+    with pytest.raises(UsageError, match=r"new.txt:21: a charge must be positive"):
         run(tmp_path, ("tt Y !A 20.0000 ", "tt Y !A 0.0000 0.000 0 -"))
 
 
@@ -298,7 +298,7 @@ def test_committed_baseline_missing_or_garbled(tmp_path):
 
     out, committed = layout(tmp_path / "garbled")
     copy(committed, f"{CELL}.txt", ("ss Y A 26.9087 ", "ss Y A 26.9087 6.000 2 -"))
-    with pytest.raises(UsageError, match=rf"committed/{CELL}.txt:33: garbled curve row"):
+    with pytest.raises(UsageError, match=rf"committed/{CELL}.txt:40: garbled curve row"):
         cli.run_diff(out, committed)
 
 

@@ -84,6 +84,20 @@ def test_diode_line_recovers_u_and_r():
     assert r_diode == pytest.approx(R_DIODE_OHM, rel=0.01)
 
 
+def test_diode_line_includes_the_knee_point():
+    # the knee at 0.7 V lies off the line (v - 0.6 V) / 30 ohm that the six points above it follow
+    overdrive = np.arange(21) * 0.05
+    diode = np.zeros(21)
+    diode[14] = 2e-3
+    diode[15:] = (overdrive[15:] - 0.6) / R_DIODE_OHM
+    conductance, intercept = np.polyfit(overdrive[14:], diode[14:], 1)
+    assert -intercept / conductance != pytest.approx(0.6, rel=0.01)
+
+    u, r_diode = diode_line(overdrive, overdrive / R_OHM + diode)
+    assert u == pytest.approx(-intercept / conductance, rel=1e-6)
+    assert r_diode == pytest.approx(1 / conductance, rel=1e-6)
+
+
 def garbled(kind):
     overdrive, extra = diode_sweep()
     if kind == "nan current":

@@ -1,7 +1,11 @@
 """Choices of the playback bench that need no simulation."""
 
+import importlib.util
+import sys
+
 import pytest
 
+from conftest import TESTS
 from ecglitchwatch import playback
 from ecglitchwatch.errors import RunError
 
@@ -45,3 +49,32 @@ def test_worst_refuses_nothing_to_judge():
         playback.worst([])
     with pytest.raises(RunError, match="fit"):
         playback.worst([row(0.3, None, 0.0)])
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("playback_bench", TESTS.parent / "benches" / "playback.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("vdd, temp, refused", [("1.9", "25", True), ("1.8", "27", True), ("1.8", "25", False)])
+def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vdd, temp, refused):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["playback.py", str(tmp_path / "corner.lib")])
+    # the bench puts the project on sys.path as it loads
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    played = []
+    monkeypatch.setattr(playback, "play", lambda *arguments: played.append(arguments) or ([], {}))
+
+    code = bench_module().main()
+    if refused:
+        assert code == 2 and played == []
+        assert f"signoff runs it at {vdd} V {temp} C" in capsys.readouterr().err
+    else:
+        assert code == 0 and len(played) == 1
