@@ -192,3 +192,52 @@ Row 18 comes from the first sign-off run with all six cells, whose playback fail
        ratio still counts held-out points alone.
      - ``tests/test_fit.py`` (residual by hand, the rule on both sides of 1), ``tests/test_liberty.py``,
        and the ``glitch_fit`` playback row at every corner.
+
+Rows 19 to 21 are findings 10, 11 and 15 of the review of the plan's third part (the three user
+changes, timed paths and studies), in "Design review of the architecture". Its other findings
+belong to the timed paths and the studies, which are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The width gate, not the charge bound, limits Qcrit, and its bound was measured at tt
+       only. xor2_1 at tt in state !A&B has its first compared width at 11.31 fC on a slope of
+       about 200 ps per unit of ln Q, so a Qcrit shift of 0.005 fC moves it 0.12 ps, past the
+       0.1 ps width bound. At ss the slopes are steeper, and no spread was measured there.
+     - high
+     - No gate changes. The bound run characterises the CI sample at tt, ss and ff, and each
+       bound is the rule's value for the largest spread over the corners. The diff prints beside
+       each width shift the part that the state's own Qcrit shift explains, as information.
+     - The bound run named in ``doc/charge_bound.md`` (largest spread at each corner),
+       ``test_the_largest_spread_over_the_corners_sets_each_bound`` in ``tests/test_bound.py``,
+       and ``test_explained_width_shift_by_hand`` in ``tests/test_diff.py``.
+   * - 20
+     - ngspice takes an unknown option in silence. ``reltoll=1e-4`` would run at reltol 1e-3
+       while the conditions showed reltol changed, and ``method=gearx`` runs trapezoidal with
+       only "unsupported integration method" in its output.
+     - high
+     - Each option name and value is checked against our own table of ngspice options before
+       anything runs. After the first operating point of every session, ngspice's ``option``
+       listing is read back, and a value not taken fails the run with its name. "unsupported"
+       and "not allowed" are among the session's error patterns.
+     - ``tests/test_options.py`` (each limit and just past it, a value ngspice changes in
+       silence, a missing or garbled listing), ``test_an_option_is_refused_before_any_run`` in
+       ``tests/test_commands.py``, and ``test_an_option_change_is_named_and_moves_qcrit`` in
+       ``tests/test_scenarios.py``, which CI runs.
+   * - 21
+     - Corner-comparison histograms would put every state in an overflow bin. The diff's bins
+       are a quarter of the bound, eight on each side (0.1 fC in all), while tt to ss moves inv_8
+       Y !A from 24.677 to 20.321 fC.
+     - low
+     - ``diff --corners`` uses the ungated bin widths of the tau_fit histogram, and adds a
+       histogram of the Qcrit shift in percent.
+     - ``tests/test_corners.py`` (shifts by hand, both orders, a state at one corner only, a
+       garbled row) and ``test_render_on_every_committed_baseline``.

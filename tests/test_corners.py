@@ -210,3 +210,36 @@ def test_render_on_every_committed_baseline():
     assert "bound" not in text
     assert text.endswith(f"corners: {held} states at both tt and ss, {len(comparison.widths())} widths compared, "
                          f"0 states at one corner only, not gated\n")
+
+
+def test_the_command_exits_0_and_fails_only_on_a_missing_or_garbled_input(tmp_path, monkeypatch, capsys):
+    from ecglitchwatch import cli
+
+    assert cli.main(["diff", "--corners", "tt", "ff", "--baselines", str(COMMITTED)]) == 0
+    assert "ecglitchwatch diff --corners: " in capsys.readouterr().out
+    assert cli.main(["diff", "--corners", "tt", "sf", "--baselines", str(COMMITTED)]) == 2
+    assert "unknown corner 'sf'" in capsys.readouterr().err
+
+    folder = tmp_path / "baselines"
+    shutil.copytree(COMMITTED, folder)
+    (folder / f"{XOR}.txt").unlink()
+    assert cli.main(["diff", "--corners", "tt", "ss", "--baselines", str(folder)]) == 2
+    assert f"missing baseline {folder / XOR}.txt" in capsys.readouterr().err
+
+    assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(tmp_path / "none")]) == 2
+    assert "missing run record" in capsys.readouterr().err
+    assert cli.main(["diff", "--from-run", "--out", str(tmp_path / "none")]) == 2
+    assert "--from-run goes with --corners" in capsys.readouterr().err
+
+
+def test_the_command_reads_a_run_that_holds_both_corners(tmp_path, capsys):
+    from ecglitchwatch import cli
+
+    out = tmp_path / "build"
+    (out / "baselines" / "hd").mkdir(parents=True)
+    shutil.copy(COMMITTED / f"{INV}.txt", out / "baselines" / "hd" / f"{INV}.txt")
+    cli.record_run(out, [INV], ["tt", "ss"], None, "done")
+    assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 0
+    assert f"{INV} Y !A high 24.6772 20.3205 -4.3567" in capsys.readouterr().out
+    assert cli.main(["diff", "--corners", "tt", "ff", "--from-run", "--out", str(out)]) == 2
+    assert "has no corner ff (it ran tt, ss)" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 """The regression diff on made-up baselines: bounds, compared charges, worst rows, histograms and broken inputs."""
 
 import json
+import math
 
 import pytest
 
@@ -319,3 +320,30 @@ def test_a_run_record_with_states_that_are_not_a_list(tmp_path):
     (out / "run.json").write_text(json.dumps(record))
     with pytest.raises(UsageError, match="garbled run record"):
         cli.run_diff(out, committed)
+
+
+@pytest.mark.parametrize("new_qcrit, expected", [
+    # slope at 32 fC from its neighbours 26.9087 and 38.0546 fC: 10 ps / ln(2^0.5) = 28.8539 ps
+    (20.4, -0.5714),  # -28.8539 x ln(20.4 / 20) = -28.8539 x 0.019803
+    (19.6, +0.5829),  # -28.8539 x ln(19.6 / 20) = -28.8539 x -0.020203
+])
+def test_explained_width_shift_by_hand(tmp_path, new_qcrit, expected):
+    old = baseline.parse(CASES / "diff_baseline.txt")
+    assert diff.explained_shift(old["curves"][("tt", "Y", "!A")], 32.0, 20.0, new_qcrit) == pytest.approx(expected, abs=1e-4)
+    new = baseline.parse(copy(tmp_path, "new.txt", ("tt Y !A high", state_line(("tt", "Y", "!A"), new_qcrit))))
+    comparison = diff.compare_cell(CELL, old, new, BOUNDS, {"tt", "ss"})
+    width = next(width for width in comparison.widths() if width.key == ("tt", "Y", "!A") and width.charge_fc == 32.0)
+    assert width.explained_ps == pytest.approx(expected, abs=1e-3)
+
+
+def test_explained_shift_at_the_last_row_and_refusals():
+    old = baseline.parse(CASES / "diff_baseline.txt")
+    points = old["curves"][("tt", "Y", "!A")]
+    # last row, one-sided: 5 ps / ln(45.2548 / 38.0546) = 28.8539 ps
+    assert diff.local_slope(points, 45.2548) == pytest.approx(28.8539, abs=1e-4)
+    # a held-out row is no neighbour: 22.6274 fC takes 20 and 26.9087 fC
+    assert diff.local_slope(points, 22.6274) == pytest.approx(15 / math.log(26.9087 / 20), abs=1e-4)
+    with pytest.raises(ValueError, match="no table row at 21.2732"):
+        diff.local_slope(points, 21.2732)
+    with pytest.raises(ValueError, match="Qcrit must be positive"):
+        diff.explained_shift(points, 32.0, 0.0, 20.0)

@@ -20,17 +20,35 @@ The run writes `build/reports/characterise.md`, `build/reports/node_model.md` (o
 
 ## Diffing a run against the baselines
 
-After a run, this compares the run's baselines under `build/` with the committed ones in `baselines/hd/`, prints a row per output-state with its shifts, histograms of the Qcrit, width and tau_fit shifts, and the rows beyond a bound:
+After a run, this compares the run's baselines under `build/` with the committed ones in `baselines/hd/`, prints the conditions that differ, a row per output-state with its shifts, histograms of the Qcrit, width and tau_fit shifts, and the rows beyond a bound:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff
 
-Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt under 16 combinations of ngspice options, which took 43 minutes on eight cores (see `doc/charge_bound.md`).
+Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for its run and time).
+
+Every baseline records the conditions of its run in its header, one `# name: value` line each. They are the ngspice version, our session's own settings (`ngbehavior=hsa` among them), every ngspice option as ngspice holds it, the step, load and strike taus, the netlist kind, a SHA-256 of each extracted netlist and of every model file that the corner reads, and the PDK's version file. The diff prints a Conditions block before the shifts, with every condition that differs between the baseline and the run, old and new side by side, or "same conditions". A difference is reported and not failed, and the last line names the changed conditions (`diff: 1 rows beyond a bound; changed: models tt`).
 
 For a quick look at one cell, this characterises inv_8 at tt alone (both states, about a minute with two workers) and diffs it:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch check --cell sky130_fd_sc_hd__inv_8 --corner tt
 
-`--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`.
+`--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`. `check` reads the committed baseline and the bounds before its first strike, so a missing or garbled file stops it at once.
+
+## The three changes we check
+
+A model drop needs no flag. Point `PDK_ROOT` at the new PDK and run `check` or `make`, and the Conditions block names each model file whose digest changed.
+
+An ngspice option or the transient step is set on `characterise` and `check` (and through `make ARGS="--option reltol=1e-2"`):
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch check --cell sky130_fd_sc_hd__inv_8 --corner tt --option reltol=1e-2 --step-ps 0.5
+
+`--option NAME=VALUE` can be given more than once. It sets the `.options` card of the strike and timing decks, and `--step-ps` the strike deck's transient step (0.1 ps by default). Each name and value is checked against our own table of ngspice options (`ecglitchwatch/options.py`) before anything runs, because ngspice-45 takes an unknown option in silence. After the first operating point of every session, ngspice's own `option` listing is read back, and a value that ngspice does not hold fails the run with its name. Without these flags a run gives the committed baselines.
+
+A corner switch is compared by `diff --corners`, from the committed baselines or, with `--from-run`, from the run under `--out`:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff --corners tt ss
+
+For every output-state it prints the Qcrit shift of corner B against corner A in fC and in percent, the width shift at each grid charge that both corners compare with the part the Qcrit shift explains, and the tau_fit shift, with their histograms. It also gives the least-Qcrit state of each output and level at each corner, and the states held at one corner only. A corner switch is expected to move every figure, so the command exits with 0 unless a file is missing or garbled. `doc/method.md` gives the figures of a run of each change on inv_8 at tt.
 
 This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores):
 
