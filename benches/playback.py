@@ -21,11 +21,16 @@ def main():
             print(f"playback: {', '.join(missing)} not set; run it through signoff", file=sys.stderr)
             return 2
         corner = kits.HD.corner(os.environ["SIGNOFF_CORNER"])
-        if abs(float(os.environ["SIGNOFF_VDD"]) - corner.vdd) > 1e-9 or abs(float(os.environ["SIGNOFF_TEMP"]) - corner.temp) > 1e-9:
+        try:
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        except (ValueError, OSError) as error:
+            print(f"playback: garbled corner from signoff: {error}", file=sys.stderr)
+            return 2
+        if abs(vdd - corner.vdd) > 1e-9 or abs(temp - corner.temp) > 1e-9:
             print(f"playback: corner {corner.name} is {corner.vdd} V {corner.temp} C here, but signoff runs it at "
                   f"{os.environ['SIGNOFF_VDD']} V {os.environ['SIGNOFF_TEMP']} C", file=sys.stderr)
             return 2
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         rows, figures = playback.play(sys.argv[1], corner, header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "playback")
     except BenchError as error:
         print(f"playback: {error}", file=sys.stderr)

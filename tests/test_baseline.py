@@ -209,3 +209,13 @@ def test_garbled_other_flipped(result, tmp_path, word):
     lines[index] = " ".join(words)
     rewrite(path, lines)
     expect_line_error(path, index)
+
+
+def test_curves_of_a_state_that_states_lacks(tmp_path):
+    lines = (CASES / "diff_baseline.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("ss Y A low")]
+    path = tmp_path / "baseline.txt"
+    rewrite(path, kept)
+    number = kept.index("ss Y A 25.0000 0.000 0 -") + 1
+    with pytest.raises(UsageError, match=rf"baseline.txt:{number}: \[curves\] rows of ss Y A, which \[states\] does not have"):
+        baseline.parse(path)

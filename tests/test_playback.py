@@ -78,3 +78,19 @@ def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vd
         assert f"signoff runs it at {vdd} V {temp} C" in capsys.readouterr().err
     else:
         assert code == 0 and len(played) == 1
+
+
+@pytest.mark.parametrize("name, value, message", [("SIGNOFF_VDD", "1.8V", "could not convert"), ("SIGNOFF_TEMP", "", "not set"),
+                                                  ("SIGNOFF_HEADER", "/nonexistent/header.spice", "No such file")])
+def test_bench_refuses_a_garbled_corner(tmp_path, monkeypatch, capsys, name, value, message):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path), name: value}
+    for key, text in environment.items():
+        monkeypatch.setenv(key, text)
+    monkeypatch.setattr(sys, "argv", ["playback.py", str(tmp_path / "corner.lib")])
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played a garbled corner"))
+    assert bench_module().main() == 2
+    assert message in capsys.readouterr().err

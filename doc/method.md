@@ -17,7 +17,7 @@ The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha
 | td | 50 ps | well after the operating point |
 | window | td + 500 ps, doubled at most twice until the output has returned past Vdd/2 | the run fails after that |
 | step | `.tran 0.1p`, which also caps the internal step at 0.1 ps | |
-| options | `method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6` | ngspice's defaults, written out so that a baseline names them |
+| options | `method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6` | ngspice's defaults, written out so that a baseline names them. `--option` and `--step-ps` change the options and the step (see Regression scenarios) |
 
 We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smaller than tau_alpha (Eq. 6 drops the tau_beta term). At 1 ps the tau_beta term is below 1% of the tau_alpha term 5.8 ps after td, the current peaks 2.0 ps after td, and the 0.1 ps step puts 20 points on the rising edge. A smaller tau_beta would need a finer step for the same edge. What the choice costs in Qcrit and tau_fit is the tau-beta study, which is not run yet.
 
@@ -238,6 +238,23 @@ ABC cannot map with the six cells on its own (`abc -liberty`), because its mappe
 `ecglitchwatch diff` reads the baselines that a run wrote under `build/baselines/hd/` and the committed ones in `baselines/hd/`, and matches their rows by corner, output, input state and grid charge. The run's own record (`build/run.json`) says which cells, corners and states were run, and every committed state in that scope must be in the run and the other way round. A run whose record says it failed is not diffed.
 
 Qcrit is held to the charge bound. The width is held to the width bound at the grid charges 2^(n/4) fC that lie a quarter octave or more above both Qcrits of the state. Closer to Qcrit the width rises as the square root of ln(Q/Qcrit) and moves steeply with Qcrit itself, so a width there would only count the Qcrit shift a second time. Held-out points and the table points added by refinement are not compared, because their charges follow Qcrit. A state whose held level changed is a fault of its own. The shifts of the inflexion charge, k, tau_fit, r, c and Q_min are printed and not gated.
+
+Every baseline header holds the conditions of its run, one `# name: value` line each, below the line `# conditions of the run, one name: value each`. The diff compares the run's conditions with the baseline's for the cells and corners it ran and prints every one that differs, or "same conditions", before the shifts. A condition that the baseline lacks is reported as missing, never as the same. The conditions are:
+
+| Name | Value |
+|---|---|
+| `ngspice` | the version that `ngspice -v` prints |
+| `session` | our own `.spiceinit` lines (`set num_threads=1`, `set ng_nomodcheck` and `set ngbehavior=hsa`, which moves the ff PMOS current at Vdd/2 by 3%) |
+| `option NAME` | every option of our table, as ngspice's `option` listing holds it after the first operating point |
+| `step_ps`, `load_fF`, `tau_alpha_ps`, `tau_beta_ps` | the strike deck's step, load and taus |
+| `netlist kind`, `netlist CELL` | how the netlist was extracted, and a SHA-256 of the extracted file |
+| `pdk` | open_pdks, sky130_fd_pr and sky130_fd_sc_hd versions from the PDK's `.config/nodeinfo.json` |
+| `models CORNER` | the corner's section, the count of model files it reads and a SHA-256 over their list in read order |
+| `model CORNER FILE` | a SHA-256 of each model file that the corner's section reads, directly or through an include, in the order ngspice first reads it |
+
+The last line of the diff names the changed conditions (an option by its name, every model file of a corner as `models tt`). The corner of a run is all that a model condition is compared for, so a check at tt does not report the ss files.
+
+Beside each width shift the diff prints the part that the state's own Qcrit shift explains. A curve that moves along ln Q with its Qcrit moves right when Qcrit rises, so that part is minus the local slope dW/d(ln Q) of the committed curve times the change in ln Qcrit. The slope is the central difference between the table rows on either side of the charge (one-sided at the ends). This is information only. A width shift that the Qcrit shift explains in full is still beyond the width bound when it is larger than the bound.
 
 The histograms have bins a quarter of the bound wide, eight on each side of zero, so the bound lies four bins out and is marked. A bin above zero holds (low, high] and one below it [low, high), so a shift exactly at the bound lands inside it. The tau_fit histogram has no bound and takes a bin width of 1, 2 or 5 times a power of ten that spans its largest shift. The values beyond eight bins are counted apart.
 
