@@ -251,6 +251,8 @@ def histogram(values, width):
 def render_histogram(title, unit, values, limit=None, decimals=3, noun="values"):
     """A histogram for the terminal; a bound, where given, sets the bins to a quarter of it and is marked."""
     width = limit / BINS_PER_BOUND if limit else nice_width(values)
+    # enough decimals that every bin edge differs from the next
+    decimals = max(decimals, -math.floor(math.log10(width) + 1e-9))
     below, counts, above = histogram(values, width)
     scale = max([1, below, above] + counts)
     bar = (lambda count: "#" * math.ceil(40 * count / scale)) if scale > 40 else (lambda count: "#" * count)

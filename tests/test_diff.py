@@ -347,3 +347,10 @@ def test_explained_shift_at_the_last_row_and_refusals():
         diff.local_slope(points, 21.2732)
     with pytest.raises(ValueError, match="Qcrit must be positive"):
         diff.explained_shift(points, 32.0, 0.0, 20.0)
+
+
+def test_small_ungated_bins_keep_distinct_edges():
+    # tau_fit shifts of a few tenths of a femtosecond take bins of 0.00005 ps, past the four decimals asked for
+    text = diff.render_histogram("tau_fit shift", "ps", [-0.0003, -0.0002], None, 4, "states")
+    edges = [line.split()[0] for line in text.splitlines()[2:-1]]
+    assert len(set(edges)) == len(edges) == 16 and "[-0.00030, -0.00025)" in text

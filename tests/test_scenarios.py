@@ -39,28 +39,29 @@ def check(tmp_path, pdk_root, *extra):
     done = subprocess.run([sys.executable, "-m", "ecglitchwatch", "check", "--cell", CELL, "--corner", "tt", "--jobs", "2",
                            "--out", str(tmp_path / "check"), *extra], cwd=PROJECT, env=environment, capture_output=True, text=True,
                           check=False)
-    return done.returncode, done.stdout + done.stderr
+    # the report is on stdout, the progress lines on stderr
+    return done.returncode, done.stdout + done.stderr, done.stdout
 
 
 def test_a_model_drop_is_named_and_moves_qcrit(tmp_path):
     root = linked_pdk(tmp_path / "dropped", lambda text: text.replace(PARAMETER, DROPPED))
-    code, printed = check(tmp_path, root, "--state", "A")
+    code, printed, report = check(tmp_path, root, "--state", "A")
     assert code == 1, printed
     assert f"  model tt {CHANGED}: sha256 " in printed and "  models tt: " in printed
     assert "beyond a bound: sky130_fd_sc_hd__inv_8 tt Y A: Qcrit" in printed and "beyond the charge bound" in printed
-    assert "; changed: models tt" in printed
+    assert report.rstrip().endswith("rows beyond a bound; changed: models tt")
 
 
 def test_the_same_models_through_links_give_same_conditions(tmp_path):
     root = linked_pdk(tmp_path / "same")
-    code, printed = check(tmp_path, root, "--state", "A")
+    code, printed, report = check(tmp_path, root, "--state", "A")
     assert code == 0, printed
-    assert "Conditions: same conditions" in printed and printed.rstrip().endswith("; same conditions")
+    assert "Conditions: same conditions" in printed and report.rstrip().endswith("; same conditions")
 
 
 def test_an_option_change_is_named_and_moves_qcrit(tmp_path):
-    code, printed = check(tmp_path, kits.HD.root().parent, "--state", "!A", "--option", "reltol=1e-2")
+    code, printed, report = check(tmp_path, kits.HD.root().parent, "--state", "!A", "--option", "reltol=1e-2")
     assert code == 1, printed
     assert "  option reltol: 0.001 -> 0.01 (inv_8)" in printed
     assert "beyond a bound: sky130_fd_sc_hd__inv_8 tt Y !A: Qcrit" in printed
-    assert printed.rstrip().endswith("; changed: reltol")
+    assert report.rstrip().endswith("; changed: reltol")
