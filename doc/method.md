@@ -262,6 +262,23 @@ The two bounds come from `ecglitchwatch bound`, which characterises the CI sampl
 
 The bound run at commit bb6b867 took 42.9 minutes on eight workers (11,396 strikes, 20,463 s of job time). Its largest Qcrit spread is 0.0038 fC (inv_8 in state A) and its largest width spread 0.047 ps (xor2_1 in state A&!B at 11.3 fC), so the charge bound is 0.05 fC and the width bound 0.1 ps. Both bounds are the least step of their rule, well above twice the spreads. abstol moved nothing. Each pair of variants that differ only in abstol gave the same figures to the last written digit. Against the first variant, the variants with a 0.05 ps step moved Qcrit by at most 0.0021 fC and a width by at most 0.045 ps, those with gear moved Qcrit by at most 0.0035 fC, and reltol 1e-4 with trap moved it by at most 0.0011 fC. The r, c, r' and u of the node model come from operating points, AC runs and DC sweeps, which the transient options do not touch, and they did not move. The first variant is the setting of every other run, and its tt baselines equal the committed ones (from the run at commit 8e6c172) in all 14 states and 261 compared widths.
 
+## Regression scenarios
+
+The bench exists to show what three changes do to a cell's sensitivity: a model drop, an ngspice option and a corner switch. Each is named on the command line or found by the conditions, and the diff reports both the change and its shifts. We ran each on inv_8 at tt (states !A and A) at commit cee0a3b, with two workers and the bounds of that commit (0.05 fC and 0.1 ps).
+
+| Change | Command | Conditions block | Qcrit shift (fC) | Worst width shift (ps) | Exit |
+|---|---|---|---|---|---|
+| model drop | `PDK_ROOT=DROPPED check --cell sky130_fd_sc_hd__inv_8 --corner tt` | `models tt` and `model tt libs.tech/combined/continuous/parameters_fet_tt.spice` | A -0.3872 (35.2126 to 34.8254), !A 0.0000 | A +0.438 at 64 fC, of which the Qcrit shift explains +0.255, and 14 more widths of A past the bound. !A +0.067 at 64 fC | 1 (16 rows) |
+| `reltol=1e-2` | `check ... --option reltol=1e-2` | `option reltol: 0.001 -> 0.01` | !A +0.0890 (24.6772 to 24.7662), A +0.0181 | !A -0.019 at 32 fC (explained -0.143), A +0.016 at 64 fC | 1 (1 row) |
+| 0.5 ps step | `check ... --step-ps 0.5` | `step_ps: 0.1 -> 0.5` | !A -0.0143, A +0.0036 | A +0.092 at 512 fC, !A +0.090 at 512 fC | 0 |
+| tt to ss | `diff --corners tt ss` | none (the two corners of the committed baselines) | !A -4.3567 (-17.65%), A -9.3223 (-26.47%) | !A +17.336 at 45.25 fC (explained +7.283), A +13.153 at 53.82 fC (explained +7.841) | 0 |
+
+DROPPED is a PDK root of symbolic links to the real one, except for `parameters_fet_tt.spice`, whose `sw_vth0` of sky130_fd_pr__nfet_01v8 is raised from 0 to 0.005 (about +15 mV on the NMOS threshold). Only state A moves, because in state A the struck output is held low by the NMOS. The Conditions block names the changed file by its digest, and the verdict reads `diff: 16 rows beyond a bound; changed: models tt`. The `tests/test_scenarios.py` run of CI makes the same drop and checks state A, and also checks the same models through links, which must give "same conditions" and exit 0.
+
+reltol moves the Qcrit of state !A past the charge bound, while its widths barely move. The explained part of the width shift (-0.143 ps) is larger than the shift itself, so the search's own stopping point moved more than the curve did. The 0.5 ps step stays within both bounds, and each strike ran about three times as fast (the check took 12 s against 40 s). The corner switch moves every figure, and inv_8 keeps the same least-Qcrit state for each level at both corners. Less than half of each worst width shift is explained by the Qcrit shift, so at ss the glitch is also wider at the same charge above Qcrit.
+
+Without `--option` and `--step-ps` a run gives the committed baselines. `make ARGS=--update-baselines` at commit d634d93, which added the conditions, wrote every state and curve row and every Liberty file as committed before and changed only the headers.
+
 ## Restoring-length study
 
 `ecglitchwatch study restoring-length` measures how far Qcrit moves when the transistors that hold a struck output are made twice as long, in every cell at tt. For each output and level it takes the state of least Qcrit in the committed baseline, and finds the restoring transistors from that state's operating point. A transistor conducts when its gate drive is more than Vdd/2, taken against its lower end for an NMOS and its upper end for a PMOS. The restoring transistors are those on a path of conducting transistors from the output to VPWR (held high) or VGND (held low) that passes through no other port. That is one transistor in fa_1, two in series in a21oi_1 and xor2_1, the two parallel fingers of mux2_2's output stage and the eight of inv_8, the four A fingers of nand3_4 held high, and all twelve NMOS of its three-high stack held low. Their `l=` is doubled in a copy of the extracted netlist, and Qcrit is searched on both netlists with the search of every characterisation. `tests/test_restoring.py` checks the search for restoring transistors in ngspice on an inverter and a two-input NAND of our own (`tests/cases/restoring_cells.spice`), in every state.
