@@ -4,7 +4,7 @@
 
 The regression diff holds every Qcrit to one absolute charge bound and every compared width to one width bound. Both bounds come from the spread that ngspice's own options leave in our figures, so that a shift beyond them is a change in the models, the netlists or the method, and not noise of the simulator.
 
-The CI sample (inv_8, nand3_4, xor2_1) is characterised at tt under every combination of the options below, 16 variants in all, with the same search, grid and tables as a release. The first variant is the one that every other run uses.
+The CI sample (inv_8, nand3_4, xor2_1) is characterised at tt, ss, ff under every combination of the options below, 16 variants in all, with the same search, grid and tables as a release. The first variant is the one that every other run uses.
 
 | option | values |
 |---|---|
@@ -13,38 +13,46 @@ The CI sample (inv_8, nand3_4, xor2_1) is characterised at tt under every combin
 | abstol | 1e-12, 1e-13 |
 | transient step | 0.1 ps, 0.05 ps |
 
-The spread of a state is the greatest value less the least over all variants, for Qcrit and for the width at each grid charge that the diff compares (a quarter octave or more above the greatest Qcrit of that state). The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread.
+The spread of a state at a corner is the greatest value less the least over all variants, for Qcrit and for the width at each grid charge that the diff compares (a quarter octave or more above the greatest Qcrit of that state). Each bound is set by the largest spread over the states of every corner. The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread.
 
 ## Shift of each variant from the first
 
 | method | reltol | abstol | step (ps) | job time (s) | largest Qcrit shift (fC) | where | largest width shift (ps) | where, at charge (fC) |
 |---|---|---|---|---|---|---|---|---|
-| trap | 1e-3 | 1e-12 | 0.1 | 809 | +0.0000 | inv_8 Y !A | +0.000 | inv_8 Y !A, 32.0000 |
-| trap | 1e-3 | 1e-12 | 0.05 | 1562 | +0.0021 | xor2_1 X !A&B | -0.045 | xor2_1 X !A&B, 11.3137 |
-| trap | 1e-3 | 1e-13 | 0.1 | 882 | +0.0000 | inv_8 Y !A | +0.000 | inv_8 Y !A, 32.0000 |
-| trap | 1e-3 | 1e-13 | 0.05 | 1494 | +0.0021 | xor2_1 X !A&B | -0.045 | xor2_1 X !A&B, 11.3137 |
-| trap | 1e-4 | 1e-12 | 0.1 | 991 | -0.0011 | nand3_4 Y !A&!B&!C | -0.017 | nand3_4 Y A&B&!C, 90.5097 |
-| trap | 1e-4 | 1e-12 | 0.05 | 1781 | -0.0008 | nand3_4 Y !A&!B&!C | -0.018 | xor2_1 X !A&B, 22.6274 |
-| trap | 1e-4 | 1e-13 | 0.1 | 720 | -0.0011 | nand3_4 Y !A&!B&!C | -0.017 | nand3_4 Y A&B&!C, 90.5097 |
-| trap | 1e-4 | 1e-13 | 0.05 | 1735 | -0.0008 | nand3_4 Y !A&!B&!C | -0.018 | xor2_1 X !A&B, 22.6274 |
-| gear | 1e-3 | 1e-12 | 0.1 | 872 | +0.0035 | inv_8 Y A | +0.020 | xor2_1 X !A&!B, 304.4370 |
-| gear | 1e-3 | 1e-12 | 0.05 | 1812 | +0.0017 | nand3_4 Y A&B&C | -0.041 | xor2_1 X A&!B, 13.4543 |
-| gear | 1e-3 | 1e-13 | 0.1 | 996 | +0.0035 | inv_8 Y A | +0.020 | xor2_1 X !A&!B, 304.4370 |
-| gear | 1e-3 | 1e-13 | 0.05 | 1692 | +0.0017 | nand3_4 Y A&B&C | -0.041 | xor2_1 X A&!B, 13.4543 |
-| gear | 1e-4 | 1e-12 | 0.1 | 882 | +0.0035 | inv_8 Y A | -0.018 | nand3_4 Y A&B&!C, 90.5097 |
-| gear | 1e-4 | 1e-12 | 0.05 | 1676 | +0.0007 | nand3_4 Y A&!B&!C | -0.019 | xor2_1 X !A&B, 22.6274 |
-| gear | 1e-4 | 1e-13 | 0.1 | 898 | +0.0035 | inv_8 Y A | -0.018 | nand3_4 Y A&B&!C, 90.5097 |
-| gear | 1e-4 | 1e-13 | 0.05 | 1660 | +0.0007 | nand3_4 Y A&!B&!C | -0.019 | xor2_1 X !A&B, 22.6274 |
+| trap | 1e-3 | 1e-12 | 0.1 | 1685 | +0.0000 | inv_8 tt Y !A | +0.000 | inv_8 tt Y !A, 32.0000 |
+| trap | 1e-3 | 1e-12 | 0.05 | 4073 | +0.0026 | xor2_1 ff X !A&B | -0.062 | xor2_1 ss X A&!B, 11.3137 |
+| trap | 1e-3 | 1e-13 | 0.1 | 2117 | +0.0000 | inv_8 tt Y !A | -0.001 | xor2_1 ss X A&!B, 256.0000 |
+| trap | 1e-3 | 1e-13 | 0.05 | 3540 | +0.0026 | xor2_1 ff X !A&B | -0.062 | xor2_1 ss X A&!B, 11.3137 |
+| trap | 1e-4 | 1e-12 | 0.1 | 1987 | -0.0013 | nand3_4 ff Y !A&B&C | -0.039 | xor2_1 ss X !A&!B, 76.1093 |
+| trap | 1e-4 | 1e-12 | 0.05 | 3787 | -0.0011 | inv_8 ff Y A | -0.040 | xor2_1 ss X !A&!B, 76.1093 |
+| trap | 1e-4 | 1e-13 | 0.1 | 2742 | -0.0013 | nand3_4 ff Y !A&B&C | -0.039 | xor2_1 ss X !A&!B, 76.1093 |
+| trap | 1e-4 | 1e-13 | 0.05 | 3524 | -0.0011 | inv_8 ff Y A | -0.040 | xor2_1 ss X !A&!B, 76.1093 |
+| gear | 1e-3 | 1e-12 | 0.1 | 2295 | +0.0058 | inv_8 ff Y A | +0.023 | xor2_1 ss X !A&!B, 362.0387 |
+| gear | 1e-3 | 1e-12 | 0.05 | 3629 | +0.0022 | nand3_4 ff Y !A&B&C | -0.058 | xor2_1 ss X A&!B, 11.3137 |
+| gear | 1e-3 | 1e-13 | 0.1 | 2075 | +0.0058 | inv_8 ff Y A | +0.023 | xor2_1 ss X !A&!B, 362.0387 |
+| gear | 1e-3 | 1e-13 | 0.05 | 3900 | +0.0022 | nand3_4 ff Y !A&B&C | -0.058 | xor2_1 ss X A&!B, 11.3137 |
+| gear | 1e-4 | 1e-12 | 0.1 | 2289 | +0.0057 | inv_8 ff Y A | -0.038 | xor2_1 ss X !A&!B, 76.1093 |
+| gear | 1e-4 | 1e-12 | 0.05 | 3898 | -0.0008 | nand3_4 ff Y !A&B&C | -0.040 | xor2_1 ss X !A&!B, 76.1093 |
+| gear | 1e-4 | 1e-13 | 0.1 | 2039 | +0.0057 | inv_8 ff Y A | -0.038 | xor2_1 ss X !A&!B, 76.1093 |
+| gear | 1e-4 | 1e-13 | 0.05 | 3591 | -0.0008 | nand3_4 ff Y !A&B&C | -0.040 | xor2_1 ss X !A&!B, 76.1093 |
+
+## Largest spread at each corner
+
+| corner | Qcrit spread (fC) | where | width spread (ps) | where, at charge (fC) |
+|---|---|---|---|---|
+| tt | 0.0038 | inv_8 tt Y A | 0.047 | xor2_1 tt X A&!B, 11.3137 |
+| ss | 0.0021 | inv_8 ss Y A | 0.062 | xor2_1 ss X A&!B, 11.3137 |
+| ff | 0.0069 | inv_8 ff Y A | 0.042 | xor2_1 ff X A&B, 90.5097 |
 
 ## Bounds
 
 | figure | largest spread | where | bound |
 |---|---|---|---|
-| Qcrit | 0.0038 fC | inv_8 Y A | 0.05 fC |
-| width | 0.047 ps | xor2_1 X A&!B at 11.3137 fC | 0.1 ps |
+| Qcrit | 0.0069 fC | inv_8 ff Y A | 0.05 fC |
+| width | 0.062 ps | xor2_1 ss X A&!B at 11.3137 fC | 0.2 ps |
 
 The bounds are kept in `baselines/hd/bounds.toml`, which `ecglitchwatch diff` reads and states in its output. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.
 
 ## Run
 
-ecglitchwatch bound at commit bb6b867, 16 variants, 11396 strike runs, 8 workers, 42.9 min (20463 s of job time). The job time above is the sum over the variant's jobs.
+ecglitchwatch bound at commit 36eae64, 16 variants, 34190 strike runs, 7 workers, 112.8 min (47172 s of job time). The job time above is the sum over the variant's jobs.

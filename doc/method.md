@@ -258,13 +258,21 @@ Beside each width shift the diff prints the part that the state's own Qcrit shif
 
 The histograms have bins a quarter of the bound wide, eight on each side of zero, so the bound lies four bins out and is marked. A bin above zero holds (low, high] and one below it [low, high), so a shift exactly at the bound lands inside it. The tau_fit histogram has no bound and takes a bin width of 1, 2 or 5 times a power of ten that spans its largest shift. The values beyond eight bins are counted apart.
 
-The two bounds come from `ecglitchwatch bound`, which characterises the CI sample at tt under all 16 combinations of method (trap, gear), reltol (1e-3, 1e-4), abstol (1e-12, 1e-13) and transient step (0.1 ps, 0.05 ps). The spread of a state is the greatest value less the least over the 16 variants. The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread. `doc/charge_bound.md` has every variant's largest shift from the first, and `baselines/hd/bounds.toml` keeps the bounds with their spreads. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread, so a bound raised without its spread is caught. A spread and a bound changed together are not.
+The two bounds come from `ecglitchwatch bound`, which characterises the CI sample at tt, ss and ff under all 16 combinations of method (trap, gear), reltol (1e-3, 1e-4), abstol (1e-12, 1e-13) and transient step (0.1 ps, 0.05 ps). The spread of a state at a corner is the greatest value less the least over the 16 variants. The charge bound is the least positive multiple of 0.05 fC that is at least twice the largest Qcrit spread over the states of every corner, and the width bound the least positive multiple of 0.1 ps that is at least twice the largest width spread. `doc/charge_bound.md` has every variant's largest shift from the first and the largest spread at each corner, and `baselines/hd/bounds.toml` keeps the bounds with their spreads. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread, so a bound raised without its spread is caught. A spread and a bound changed together are not.
 
-The bound run at commit bb6b867 took 42.9 minutes on eight workers (11,396 strikes, 20,463 s of job time). Its largest Qcrit spread is 0.0038 fC (inv_8 in state A) and its largest width spread 0.047 ps (xor2_1 in state A&!B at 11.3 fC), so the charge bound is 0.05 fC and the width bound 0.1 ps. Both bounds are the least step of their rule, well above twice the spreads. abstol moved nothing. Each pair of variants that differ only in abstol gave the same figures to the last written digit. Against the first variant, the variants with a 0.05 ps step moved Qcrit by at most 0.0021 fC and a width by at most 0.045 ps, those with gear moved Qcrit by at most 0.0035 fC, and reltol 1e-4 with trap moved it by at most 0.0011 fC. The r, c, r' and u of the node model come from operating points, AC runs and DC sweeps, which the transient options do not touch, and they did not move. The first variant is the setting of every other run, and its tt baselines equal the committed ones (from the run at commit 8e6c172) in all 14 states and 261 compared widths.
+The bound run at commit 36eae64 took 112.8 minutes on seven workers (34,190 strikes, 47,172 s of job time), and for its first 48 minutes it shared the eight cores with a characterisation on four workers. The largest spreads at each corner were:
+
+| Corner | Qcrit spread (fC) | Where | Width spread (ps) | Where |
+|---|---|---|---|---|
+| tt | 0.0038 | inv_8 Y A | 0.047 | xor2_1 X A&!B at 11.31 fC |
+| ss | 0.0021 | inv_8 Y A | 0.062 | xor2_1 X A&!B at 11.31 fC |
+| ff | 0.0069 | inv_8 Y A | 0.042 | xor2_1 X A&B at 90.51 fC |
+
+So the charge bound stays at 0.05 fC, and the width bound goes from 0.1 ps (the tt-only run at commit bb6b867, whose largest width spread was the same 0.047 ps) to 0.2 ps, set by the ss spread of xor2_1 in state A&!B at its first compared charge. That is the state whose slope the review found steepest at ss (273 ps per unit of ln Q), and its first compared charge is where the slope is greatest. abstol moved nothing again. Against the first variant, a 0.05 ps step moved a width by at most 0.062 ps and Qcrit by at most 0.0026 fC, gear moved Qcrit by at most 0.0058 fC (inv_8 at ff in state A), and reltol 1e-4 moved a width by at most 0.040 ps. The first variant is the setting of every other run, and its baselines equal the committed ones in all 42 states of the sample at the three corners.
 
 ## Regression scenarios
 
-The bench exists to show what three changes do to a cell's sensitivity: a model drop, an ngspice option and a corner switch. Each is named on the command line or found by the conditions, and the diff reports both the change and its shifts. We ran each on inv_8 at tt (states !A and A) at commit cee0a3b, with two workers and the bounds of that commit (0.05 fC and 0.1 ps).
+The bench exists to show what three changes do to a cell's sensitivity: a model drop, an ngspice option and a corner switch. Each is named on the command line or found by the conditions, and the diff reports both the change and its shifts. We ran each on inv_8 at tt (states !A and A) at commit cee0a3b, with two workers and the bounds of that commit (0.05 fC and 0.1 ps). The width bound of 0.2 ps that the bound run later set leaves every verdict as it was, because each width of the model drop beyond the old bound moved 0.314 ps or more.
 
 | Change | Command | Conditions block | Qcrit shift (fC) | Worst width shift (ps) | Exit |
 |---|---|---|---|---|---|
