@@ -7,6 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import options as ngspice_options
 from .errors import RunError, UsageError
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -95,6 +96,15 @@ class Session:
 
 class Held:
     """A bench that holds one Session as self.session and closes it at the end of a with block."""
+
+    def open_session(self, deck, wanted, name="deck.cir"):
+        """Start self.session on deck in self.folder, and read back the options ngspice holds against wanted."""
+        self.session = Session(deck, self.folder, name)
+        try:
+            self.options_held = ngspice_options.read_back(self.session, wanted)
+        except RunError:
+            self.session.close()
+            raise
 
     def close(self):
         self.session.close()

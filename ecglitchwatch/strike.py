@@ -14,9 +14,9 @@ from string import Template
 import numpy as np
 
 from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
-from . import options as ngspice_options
 from .errors import RunError, UsageError
-from .session import Held, Session
+from . import options as ngspice_options
+from .session import Held
 
 WINDOW_PS = 500.0
 EXTENSIONS = 2
@@ -201,12 +201,7 @@ class Bench(Held):
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
         deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff, options)
-        self.session = Session(deck, self.folder)
-        try:
-            self.options_held = ngspice_options.read_back(self.session, options.settings())
-        except RunError:
-            self.session.close()
-            raise
+        self.open_session(deck, options.settings())
         self.vdd = corner.vdd
         self.state = None
         self.levels = {}

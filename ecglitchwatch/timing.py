@@ -22,9 +22,8 @@ from string import Template
 import numpy as np
 
 from . import cells
-from . import options as ngspice_options
 from .errors import RunError, UsageError
-from .session import Held, Session
+from .session import Held
 from .strike import DEFAULT_OPTIONS, RAIL_TOLERANCE, _printed, node, read_wrdata
 from .sweep import error_ratio
 
@@ -314,12 +313,7 @@ class TimingBench(Held):
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
         deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, options)
-        self.session = Session(deck, self.folder, name="timing.cir")
-        try:
-            self.options_held = ngspice_options.read_back(self.session, options.settings())
-        except RunError:
-            self.session.close()
-            raise
+        self.open_session(deck, options.settings(), name="timing.cir")
         self.vdd = corner.vdd
         self.runs = 0
         self.run_seconds = 0.0
