@@ -1,6 +1,7 @@
 """Recorded conditions: the model files a corner reads, the baseline header, and the Conditions block of the diff."""
 
 import json
+import subprocess
 
 import pytest
 
@@ -133,6 +134,11 @@ def test_a_model_drop_changes_one_digest(tmp_path, monkeypatch):
     found = conditions.compare(before, after, {"tt"})
     assert [name for name, *_ in found] == ["models tt", "model tt models/params.spice"]
     assert before["pdk"] == "no .config/nodeinfo.json"
+
+    # the digest against coreutils' own
+    printed = subprocess.run(["sha256sum", str(root / "models" / "params.spice")], capture_output=True, text=True, check=True).stdout
+    assert after["model tt models/params.spice"] == f"sha256 {printed.split()[0]}"
+    assert after["netlist cell"] == f"sha256 {subprocess.run(['sha256sum', str(netlist)], capture_output=True, text=True, check=True).stdout.split()[0]}"
 
 
 def test_the_pdk_version_file(tmp_path, monkeypatch):
