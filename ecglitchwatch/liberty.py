@@ -211,25 +211,38 @@ def template(cell, arc):
     ])
 
 
-def timing_group(cell, arc):
-    """One arc's timing group: its sense and four tables, every entry that of the slowest side state."""
+def _timing(cell, arc, sense, tables, when=None):
     index_1, index_2 = _index(arc)
-    tables = []
+    groups = []
     for name in TIMING_TABLES:
-        rows = arc["tables"][name]["values_ps"]
+        rows = tables[name]["values_ps"]
         if len(rows) != len(arc["index_1_ps"]) or any(len(row) != len(arc["index_2_ff"]) for row in rows):
-            raise UsageError(f"arc {arc['related']} to {arc['pin']}: table {name} does not fit its index of "
-                             f"{len(arc['index_1_ps'])} by {len(arc['index_2_ff'])}")
-        tables.append(Group(name, [template_name(cell, arc)], [
+            raise UsageError(f"arc {arc['related']} to {arc['pin']}{'' if when is None else ' when ' + when}: table {name} "
+                             f"does not fit its index of {len(arc['index_1_ps'])} by {len(arc['index_2_ff'])}")
+        groups.append(Group(name, [template_name(cell, arc)], [
             Attribute("index_1", [index_1]),
             Attribute("index_2", [index_2]),
             Attribute("values", [series([value / PS_PER_NS for value in row], DELAY_DECIMALS) for row in rows]),
         ]))
-    return Group("timing", [], [
+    attributes = [
         Attribute("related_pin", EscapedString(arc["related"])),
-        Attribute("timing_sense", arc["sense"]),
+        Attribute("timing_sense", sense),
         Attribute("timing_type", "combinational"),
-    ], tables)
+    ]
+    if when is not None:
+        attributes += [Attribute("when", EscapedString(when)), Attribute("sdf_cond", EscapedString(when))]
+    return Group("timing", [], attributes, groups)
+
+
+def timing_groups(cell, arc):
+    """One arc's timing groups: a conditional group per side state where it has several, then the default group,
+    whose every entry is that of the slowest side state.
+
+    The default group comes last because OpenSTA writes an SDF's IOPATHs in the reverse order of the
+    Liberty's groups, and a plain IOPATH read after a COND one would overwrite the conditional delays.
+    """
+    conditional = [_timing(cell, arc, entry["sense"], entry["tables"], entry["when"]) for entry in arc.get("conditional", [])]
+    return conditional + [_timing(cell, arc, arc["sense"], arc["tables"])]
 
 
 def kept_arcs(result, output):
@@ -262,7 +275,8 @@ def cell_group(result, kit, with_timing=True):
             *related,
             Attribute("function", EscapedString(result["functions"][output])),
             *heaviest,
-        ], [timing_group(result["cell"], arc) for arc in arcs] + [glitch_group(index, state) for index, state in enumerate(states)]))
+        ], [group for arc in arcs for group in timing_groups(result["cell"], arc)]
+            + [glitch_group(index, state) for index, state in enumerate(states)]))
     return Group("cell", [result["cell"]], [Attribute("area", number(result["area_um2"], DECIMALS["area"]))], groups)
 
 
@@ -455,25 +469,61 @@ def _table(path, where, group):
 
 
 def read_timing(path):
-    """{cell: {(output, related pin): {"sense": ..., table name: (index_1 in ns, index_2 in pF, rows of values in ns)}}}."""
+    """{cell: {(output, related pin): arc}} of every combinational arc in a library.
+
+    An arc is {"sense": ..., table name: (index_1 in ns, index_2 in pF, rows of values in ns),
+    "conditional": {when: the same with "sdf_cond"}}, the default group's tables at the top.
+    """
     library = _parse(path)
     found = {}
     for cell in library.get_groups("cell"):
         cell_name = _text(cell.args[0]) if cell.args else None
         arcs = found.setdefault(cell_name, {})
+        conditional = {}
         for pin in cell.get_groups("pin"):
             output = _text(pin.args[0]) if pin.args else None
             for group in pin.get_groups("timing"):
                 related = _text(group.get("related_pin"))
-                where = f"cell {cell_name} pin {output} timing from {related}"
                 if not isinstance(related, str):
                     raise UsageError(f"{path}: cell {cell_name} pin {output}: a timing group without related_pin")
-                if (output, related) in arcs:
+                when, condition = _text(group.get("when")), _text(group.get("sdf_cond"))
+                where = f"cell {cell_name} pin {output} timing from {related}" + ("" if when is None else f" when {when}")
+                if when is not None and (not isinstance(when, str) or not when.strip()):
+                    raise UsageError(f"{path}: {where}: when is not a quoted condition")
+                if (when is None) != (condition is None) or (when is not None and condition != when):
+                    raise UsageError(f"{path}: {where}: sdf_cond must repeat when, and comes only with it")
+                place = conditional.setdefault((output, related), {}) if when is not None else arcs
+                key = when if when is not None else (output, related)
+                if key in place:
                     raise UsageError(f"{path}: {where}: a second timing group")
-                arc = arcs[(output, related)] = {"sense": _text(group.get("timing_sense"))}
+                arc = place[key] = {"sense": _text(group.get("timing_sense"))}
+                if when is not None:
+                    arc["sdf_cond"] = condition
                 for name in TIMING_TABLES:
                     tables = group.get_groups(name)
                     if len(tables) != 1:
                         raise UsageError(f"{path}: {where}: {len(tables)} {name} tables, not one")
                     arc[name] = _table(path, f"{where} {name}", tables[0])
+        for (output, related), entries in conditional.items():
+            if (output, related) not in arcs:
+                raise UsageError(f"{path}: cell {cell_name} pin {output} timing from {related}: conditional arcs without a default arc")
+            arcs[(output, related)]["conditional"] = entries
+        for arc in arcs.values():
+            arc.setdefault("conditional", {})
+    return found
+
+
+def read_functions(path):
+    """{cell: {output: function}} of a library."""
+    library = _parse(path)
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _text(cell.args[0]) if cell.args else None
+        outputs = found.setdefault(cell_name, {})
+        for pin in cell.get_groups("pin"):
+            function = _text(pin.get("function"))
+            if function is not None:
+                if not isinstance(function, str):
+                    raise UsageError(f"{path}: cell {cell_name} pin {_text(pin.args[0])}: function is not a quoted expression")
+                outputs[_text(pin.args[0])] = function
     return found

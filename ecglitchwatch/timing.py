@@ -3,9 +3,10 @@
 A TimingBench holds one cell at one corner in one ngspice session. The switching input is a
 straight ramp whose 20% to 80% time is the table's input transition, every other input is held
 in a side state, and every output carries the table's load as a capacitor. Side states and senses
-come from the cell's own truth table. Each entry of a written table is that of the slowest side
-state, which is kept beside it. After the grid, fresh runs at the centre of every grid cell are
-compared with the table's bilinear value, and an index point is added where one misses.
+come from the cell's own truth table. Each entry of the default table is that of the slowest side
+state, and an arc with more than one side state also gets a conditional table of each. After the
+grid, fresh runs at the centre of every grid cell are compared with each table's bilinear value,
+and an index point is added where one misses.
 
 Times are in ps and loads in fF here; Liberty gets ns and pF.
 """
@@ -463,24 +464,32 @@ class Arc:
     def of(self, out_edge):
         return [series for series in self.series if series.out_edge == out_edge]
 
-    def value(self, table, slew_ps, load_ff):
-        """(slowest value, the side state that set it) of one table at a point, every series of the table's edge run there."""
+    def conditions(self):
+        """Side states that get a conditional arc of their own: every one, where the arc has more than one."""
+        return [side_name(side) for side, _ in self.sides] if len(self.sides) > 1 else []
+
+    def value(self, table, slew_ps, load_ff, side=None):
+        """(slowest value, the side state that set it) of one table at a point, every series of the table's edge run there.
+
+        side, where given, names the one side state of a conditional table.
+        """
         out_edge, kind = TABLES[table]
-        chosen = self.of(out_edge)
+        chosen = [series for series in self.of(out_edge) if side is None or series.name == side]
         values = [getattr(series.at(slew_ps, load_ff), f"{kind}_ps") for series in chosen]
         index, value = slowest(values)
         return value, chosen[index].name
 
     def tables(self):
-        """{table: (values in ps as written, side state of each entry)} on the current grid."""
+        """{(side state or None for the default, table): (values in ps as written, side state of each entry)} on the current grid."""
         found = {}
-        for table in TABLES:
-            values, setters = [], []
-            for slew in self.index_1:
-                row = [self.value(table, slew, load) for load in self.index_2]
-                values.append([_round_ps(value) for value, _ in row])
-                setters.append([name for _, name in row])
-            found[table] = (values, setters)
+        for side in (None, *self.conditions()):
+            for table in TABLES:
+                values, setters = [], []
+                for slew in self.index_1:
+                    row = [self.value(table, slew, load, side) for load in self.index_2]
+                    values.append([_round_ps(value) for value, _ in row])
+                    setters.append([name for _, name in row])
+                found[(side, table)] = (values, setters)
         return found
 
     def centres(self):
@@ -488,28 +497,32 @@ class Arc:
                 for i in range(len(self.index_1) - 1) for j in range(len(self.index_2) - 1)]
 
     def check(self, tables):
-        """{table: worst between-point row} and the misses as (table, i, j)."""
+        """{table label: worst between-point row} and the misses as (side state or None, table, i, j).
+
+        A conditional table's label is the table's name, "when" and its side state.
+        """
         worst, misses = {}, []
-        for table, (values, _) in tables.items():
+        for (side, table), (values, _) in tables.items():
+            label = table if side is None else f"{table} when {side}"
             for slew, load, i, j in self.centres():
-                measured, setter = self.value(table, slew, load)
+                measured, setter = self.value(table, slew, load, side)
                 written = bilinear(self.index_1, self.index_2, values, slew, load)
                 ratio = error_ratio(written, measured)
                 row = {"ratio": ratio, "error_ps": written - measured, "slew_ps": slew, "load_ff": load,
                        "table_ps": written, "ngspice_ps": measured, "side_state": setter}
-                if table not in worst or ratio > worst[table]["ratio"]:
-                    worst[table] = row
+                if label not in worst or ratio > worst[label]["ratio"]:
+                    worst[label] = row
                 if ratio > 1:
-                    misses.append((table, i, j))
+                    misses.append((side, table, i, j))
         return worst, misses
 
-    def axis_errors(self, table, i, j, values):
+    def axis_errors(self, table, i, j, values, side=None):
         """The worst error ratio at the two midpoints of the cell's edges along each axis."""
         along_1 = [(midpoint(self.index_1[i], self.index_1[i + 1]), self.index_2[at]) for at in (j, j + 1)]
         along_2 = [(self.index_1[at], midpoint(self.index_2[j], self.index_2[j + 1])) for at in (i, i + 1)]
         errors = []
         for points in (along_1, along_2):
-            ratios = [error_ratio(bilinear(self.index_1, self.index_2, values, slew, load), self.value(table, slew, load)[0])
+            ratios = [error_ratio(bilinear(self.index_1, self.index_2, values, slew, load), self.value(table, slew, load, side)[0])
                       for slew, load in points]
             errors.append(max(ratios))
         return errors
@@ -523,8 +536,8 @@ class Arc:
                 break
             self.rounds += 1
             adding_1, adding_2 = set(), set()
-            for table, i, j in misses:
-                first, second = self.axis_errors(table, i, j, tables[table][0])
+            for side, table, i, j in misses:
+                first, second = self.axis_errors(table, i, j, tables[(side, table)][0], side)
                 if first >= second or first > 1:
                     adding_1.add(midpoint(self.index_1[i], self.index_1[i + 1]))
                 if second > first or second > 1:
@@ -534,11 +547,16 @@ class Arc:
             self.added["index_1_ps"] += sorted(adding_1)
             self.added["index_2_ff"] += sorted(adding_2)
         worst_ratio = max(row["ratio"] for row in worst.values())
+        senses = {side_name(side): sense for side, sense in self.sides}
         return {
             "pin": self.output, "related": self.related, "sense": self.sense,
             "side_states": [{"when": side_name(side), "sense": sense} for side, sense in self.sides],
             "index_1_ps": self.index_1, "index_2_ff": self.index_2, "added": self.added, "rounds": self.rounds,
-            "tables": {table: {"values_ps": values, "set_by": setters} for table, (values, setters) in tables.items()},
+            "tables": {table: {"values_ps": values, "set_by": setters} for (side, table), (values, setters) in tables.items()
+                       if side is None},
+            "conditional": [{"when": name, "sense": f"{senses[name]}_unate",
+                             "tables": {table: {"values_ps": tables[(name, table)][0]} for table in TABLES}}
+                            for name in self.conditions()],
             "between": worst, "between_points": len(self.centres()), "between_ratio": worst_ratio, "kept": worst_ratio <= 1,
             "runs": sum(len(series.found) for series in self.series),
         }
