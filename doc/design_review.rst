@@ -194,9 +194,9 @@ Row 18 comes from the first sign-off run with all six cells, whose playback fail
        and the ``glitch_fit`` playback row at every corner.
 
 Rows 19 to 21 are findings 10, 11 and 15 of the review of the plan's third part (the three user
-changes, timed paths and studies), in "Design review of the architecture". Its other findings
-belong to the timed paths and the studies, which are not built yet and stand in
-``signoff/pending``.
+changes, timed paths and studies), in "Design review of the architecture". Rows 22 to 24 below
+are its findings on the timed paths. Finding 13 belongs to the studies, which are not built yet
+and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,53 @@ belong to the timed paths and the studies, which are not built yet and stand in
        histogram of the Qcrit shift in percent.
      - ``tests/test_corners.py`` (shifts by hand, both orders, a state at one corner only, a
        garbled row) and ``test_render_on_every_committed_baseline``.
+
+Rows 22 to 24 are findings 9, 12 and 14 of the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Reading the SDF back changes the delays of non-unate arcs. With the kit's tt Liberty, whose
+       non-unate arcs carry no conditions, ``write_sdf`` gave plain ``IOPATH A X`` lines, and after
+       ``read_sdf`` xor2_1's fall delay went from 143.9 to 203.3 ps with no warning. The default
+       three digits also round every arc to 1 ps.
+     - high
+     - An arc with several side states gets a conditional timing group per side state (``when``
+       and ``sdf_cond``), and the chain's side inputs are tied, so OpenSTA times and writes the
+       tied state's arc as a COND IOPATH. The SDF is written with ``-digits 6``, read back by a
+       second OpenSTA run and compared arc by arc. The default group is written after its
+       conditional groups, because OpenSTA writes the IOPATHs in reverse order and a plain
+       IOPATH read last would overwrite every COND one. Our own check of the SDF text against
+       the first run's arc delays runs beside the round trip.
+     - ``test_sdf_round_trip_keeps_both_senses_of_a_non_unate_arc`` and
+       ``test_conditional_arc_is_picked_where_it_differs_from_the_default`` in
+       ``tests/test_paths.py``, and ``ecglitchwatch paths`` in ``.ci/run``, which fails on an
+       arc that the SDF text does not give and lists one that the round trip changes.
+   * - 23
+     - The path gate breaks when a cell or arc is left out of a corner's Liberty. A model drop
+       that drops a21oi_1 from the tt Liberty leaves a fixed chain that no longer links, and CI
+       fails for an item that may stay open.
+     - medium
+     - Each corner's chain is the fixed list of stages less those whose arc the corner's Liberty
+       does not hold. A chain with fewer than six stages, or with no conditional arc, stands on
+       ``signoff/pending`` by corner. Instances and nets keep their names at every corner.
+     - ``test_library_without_a_cell_still_gives_a_chain`` in ``tests/test_paths.py`` (mux2_2
+       left out at tt, and the gate still passes), and the ff chain of ``ecglitchwatch paths``,
+       which holds only inv_8 and nand3_4.
+   * - 24
+     - A load outside the Liberty's index is extrapolated in silence. a21oi_1 driving 150 fF, past
+       its 74.2 fF index at tt, gave a 2.9 ns slew with no warning, and a net's SPEF value plus its
+       fan-out pin capacitance can pass the index when the SPEF value alone does not.
+     - medium
+     - The net capacitances are chosen so that each stage's total load and input slew lie inside
+       its arc's index at every corner, and the check reads both from ``report_checks -fields
+       {cap slew input_pin}`` and fails a stage outside them.
+     - ``test_a_stage_just_past_its_index_fails_and_one_just_inside_passes`` in
+       ``tests/test_paths.py``, and every run of ``ecglitchwatch paths``.

@@ -7,7 +7,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, pending, report, restoring
+from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring
 from . import options as ngspice_options
 from .bounds import BOUNDS_FILE, read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -27,11 +27,12 @@ def _results(folder, kit, cell_names, corner_names):
     return found
 
 
-def write_models(results, kit, out, project, progress=print, timing_left_out=frozenset()):
+def write_models(results, kit, out, project, progress=print, timing_left_out=frozenset(), conditions_left_out=frozenset()):
     """Baselines, Liberty fragments and merged libraries under out; returns the misses.
 
     timing_left_out holds the (cell, corner) pairs whose timing stands on the pending list, and
-    their fragments keep the glitch groups only.
+    their fragments keep the glitch groups only. conditions_left_out holds the corners whose
+    conditional arcs stand on the list, and there every arc keeps its default group only.
     """
     out = Path(out)
     misses = []
@@ -47,8 +48,11 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
         left_out = (result["cell"], result["corner"]) in timing_left_out
         if left_out and result.get("timing"):
             misses.append(f"kit {result['cell']} {result['corner']}: timing left out of the Liberty, as signoff/pending lists it")
+        unconditional = result["corner"] in conditions_left_out
+        if unconditional and not left_out and any(arc.get("conditional") for arc in result.get("timing", [])):
+            misses.append(f"when {result['corner']}: conditional arcs of {result['cell']} left out of the Liberty, as signoff/pending lists it")
         try:
-            text = liberty.fragment(result, kit, with_timing=not left_out)
+            text = liberty.fragment(result, kit, with_timing=not left_out, with_conditions=not unconditional)
         except liberty.TableMiss as miss:
             misses.append(f"table {result['cell']} {result['corner']}: {miss}")
             fragment_path.unlink(missing_ok=True)
@@ -187,9 +191,17 @@ def main(argv=None):
     studying.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     studying.add_argument("--out", default="build")
 
+    timed = commands.add_parser("paths", help="time the chain of cells in OpenSTA and in ngspice at each corner, and gate the error")
+    timed.add_argument("--kit", default=KIT)
+    timed.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    timed.add_argument("--out", default="build")
+    timed.add_argument("--liberty", default=None, help="the folder of the corners' libraries (default: OUT/liberty)")
+    timed.add_argument("--jobs", type=int, default=None, help="workers, one corner and one ngspice thread each (default: all cores)")
+    timed.add_argument("--update", action="store_true", help="also write the chains' Verilog and SPEF to paths/")
+
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
     waiting.add_argument("list")
-    waiting.add_argument("--misses", help="a run's reports/misses.txt")
+    waiting.add_argument("--misses", nargs="+", help="a run's reports/misses.txt, and reports/paths_misses.txt")
 
     arguments = parser.parse_args(argv)
     project = Path.cwd()
@@ -212,6 +224,8 @@ def main(argv=None):
             return _bound(kit, arguments, project)
         if arguments.command == "study":
             return _study(kit, arguments, project)
+        if arguments.command == "paths":
+            return _paths(kit, arguments, project)
         if arguments.command == "pending":
             problems = pending.check(arguments.list, arguments.misses)
             for problem in problems:
@@ -366,6 +380,9 @@ def _characterise(kit, arguments, project):
     for cell, corner in left_out:
         kit.check_cell(cell)
         kit.corner(corner)
+    unconditional = pending.conditions_left_out(project / "signoff" / "pending")
+    for corner in unconditional:
+        kit.corner(corner)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
                                              options=options, with_timing=True)
@@ -378,7 +395,7 @@ def _characterise(kit, arguments, project):
         print("ecglitchwatch: no baseline or Liberty was written" + (", and the committed baselines were left as they were"
                                                                      if arguments.update_baselines else ""), file=sys.stderr)
         return max(error.exit_code for _, _, error in failures)
-    misses = write_models(results, kit, out, project, timing_left_out=left_out)
+    misses = write_models(results, kit, out, project, timing_left_out=left_out, conditions_left_out=unconditional)
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
@@ -430,3 +447,35 @@ def _bound(kit, arguments, project):
     print(f"largest width spread {measured['width'][0]:.3f} ps, width bound {width:.1f} ps")
     print(f"wrote {project / BOUNDS_FILE} and {project / 'doc' / 'charge_bound.md'}")
     return 0
+
+
+def _paths(kit, arguments, project):
+    out = Path(arguments.out)
+    folder = Path(arguments.liberty) if arguments.liberty else out / "liberty"
+    corners = [kit.corner(name) for name in arguments.corners]
+    libraries = {corner.name: folder / f"{liberty.library_name(kit, corner)}.lib" for corner in corners}
+    for path in libraries.values():
+        if not path.exists():
+            raise UsageError(f"missing library {path}")
+    records, failed = paths.run_all(kit, corners, libraries, project, out / "paths", arguments.jobs)
+    for corner, error in failed:
+        print(f"ecglitchwatch: paths at {corner} failed: {error}", file=sys.stderr)
+    if failed:
+        return max(error.exit_code for _, error in failed)
+    records.sort(key=lambda record: arguments.corners.index(record["corner"]))
+    text = paths.report(records, f"Timed paths: OpenSTA against ngspice, libraries under {folder}")
+    reports = out / "reports"
+    files.write(reports / "paths.md", text)
+    files.write(reports / "paths_misses.txt", "".join(f"{line}\n" for line in paths.misses(records)))
+    if arguments.update:
+        for record in records:
+            for suffix in ("v", "spef"):
+                files.write(project / "paths" / f"chain_{record['corner']}.{suffix}",
+                            (out / "paths" / record["corner"] / f"chain.{suffix}").read_text())
+    print(text, end="")
+    for line in paths.misses(records):
+        print(f"miss: {line}")
+    problems = paths.failures(records)
+    for line in problems:
+        print(f"ecglitchwatch: {line}", file=sys.stderr)
+    return 1 if problems else 0

@@ -40,13 +40,25 @@ def timing_left_out(path):
     return found
 
 
+def conditions_left_out(path):
+    """{corner} whose conditional arcs stand on the list as timing:when:CORNER, which the Liberty leaves out."""
+    found = set()
+    for number, key, _ in read(path):
+        if key.startswith("timing:when:"):
+            corner = key.removeprefix("timing:when:")
+            if not re.fullmatch(r"\w+", corner):
+                raise UsageError(f"{path}:{number}: a timing:when row names one corner, as timing:when:CORNER")
+            found.add(corner)
+    return found
+
+
 def accuracy_rows(rows):
     return [(number, key) for number, key, _ in rows if any(fnmatch.fnmatchcase(key, pattern) for pattern in ACCURACY)]
 
 
 def miss_key(miss):
     """The pending key of a miss line: 'table CELL CORNER: ...', 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
-    'timing' followed by CELL CORNER OUTPUT RELATED, or 'kit CELL CORNER: ...'."""
+    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when CORNER: ...', or 'paths CORNER KIND: ...'."""
     words = miss.split(":")[0].split()
     if len(words) == 5 and words[0] == "timing":
         return f"timing:between:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
@@ -58,6 +70,10 @@ def miss_key(miss):
         return f"glitch:fit:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 5 and words[0] == "solver":
         return f"node:solver:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    if len(words) == 3 and words[0] == "paths":
+        return f"paths:{words[2]}:{words[1]}"
+    if len(words) == 2 and words[0] == "when":
+        return f"timing:when:{words[1]}"
     raise UsageError(f"unparsed miss line: {miss!r}")
 
 
@@ -66,15 +82,15 @@ def unlisted(misses, rows):
     return [miss for miss in misses if not any(fnmatch.fnmatchcase(miss_key(miss), key) for key in keys)]
 
 
-def check(pending_path, misses_path=None):
+def check(pending_path, misses_paths=()):
     """Problems with the list, each a line; an empty list is a pass."""
     rows = read(pending_path)
     problems = [f"{pending_path}:{number}: {key} is an accuracy gate, which fails CI and never waits on the list"
                 for number, key in accuracy_rows(rows)]
-    if misses_path is not None:
+    for path in [misses_paths] if isinstance(misses_paths, (str, Path)) else misses_paths or ():
         try:
-            misses = [line for line in Path(misses_path).read_text().splitlines() if line.strip()]
+            misses = [line for line in Path(path).read_text().splitlines() if line.strip()]
         except OSError as error:
-            raise UsageError(f"missing misses report {misses_path}: {error.strerror}") from None
+            raise UsageError(f"missing misses report {path}: {error.strerror}") from None
         problems += [f"{miss} is not on {pending_path} (as {miss_key(miss)})" for miss in unlisted(misses, rows)]
     return problems

@@ -289,3 +289,62 @@ def test_read_timing_refuses_broken_timing_groups(tmp_path, result, edit, messag
     assert path.read_text() != text
     with pytest.raises(UsageError, match=rf"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y {message}"):
         liberty.read_timing(path)
+
+
+def conditional_arc():
+    """timing_arc() from A with two side states of B, each conditional table its own."""
+    arc = timing_arc()
+    arc.update(related="A", sense="non_unate", side_states=[{"when": "!B", "sense": "positive"}, {"when": "B", "sense": "negative"}])
+    arc["conditional"] = [{"when": when, "sense": sense, "tables": {name: {"values_ps": [[value + shift for value in row]
+                                                                                       for row in table["values_ps"]]}
+                                                                  for name, table in arc["tables"].items()}}
+                          for when, sense, shift in (("!B", "positive_unate", -7.0), ("B", "negative_unate", -3.0))]
+    return arc
+
+
+def with_pin_b(result):
+    result["inputs"] = [*result["inputs"], "B"]
+    result["pins"]["B"] = dict(result["pins"]["A"])
+    result["timing"] = [conditional_arc()]
+
+
+def test_conditional_arcs_come_before_the_default_with_when_and_sdf_cond(tmp_path, result):
+    with_pin_b(result)
+    path = written(tmp_path, "inv_8.lib", result)
+    groups = output_pin(path.read_text()).get_groups("timing")
+    assert [(liberty._text(group.get("when")), liberty._text(group.get("sdf_cond")), group.get("timing_sense")) for group in groups] == [
+        ("!B", "!B", "positive_unate"), ("B", "B", "negative_unate"), (None, None, "non_unate")]
+    found = liberty.read_timing(path)[result["cell"]][("Y", "A")]
+    assert sorted(found["conditional"]) == ["!B", "B"] and found["conditional"]["B"]["sense"] == "negative_unate"
+    for when, shift in (("!B", -7.0), ("B", -3.0)):
+        _, _, values = found["conditional"][when]["cell_fall"]
+        assert values[1][2] == pytest.approx((conditional_arc()["tables"]["cell_fall"]["values_ps"][1][2] + shift) / 1000, abs=1e-12)
+    opensta_reads_timing(tmp_path, path, result["cell"])
+
+
+def first_condition(old, new):
+    def edit(text):
+        return text.replace(old, new, 1)
+    return edit
+
+
+def without_default(text):
+    start = text.index('      timing () {\n        related_pin : "A";\n        timing_sense : non_unate;')
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (first_condition('sdf_cond : "!B";', 'sdf_cond : "B";'), "timing from A when !B: sdf_cond must repeat when"),
+    (first_condition('        sdf_cond : "!B";\n', ""), "timing from A when !B: sdf_cond must repeat when"),
+    (first_condition('when : "B";\n        sdf_cond : "B";', 'when : "!B";\n        sdf_cond : "!B";'), "timing from A when !B: a second timing group"),
+    (without_default, "timing from A: conditional arcs without a default arc"),
+], ids=["sdf-cond-differs", "no-sdf-cond", "when-twice", "no-default"])
+def test_read_timing_refuses_broken_conditional_arcs(tmp_path, result, edit, message):
+    with_pin_b(result)
+    path = written(tmp_path, "inv_8.lib", result)
+    text = path.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    with pytest.raises(UsageError, match=rf"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y {message}"):
+        liberty.read_timing(path)

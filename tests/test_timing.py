@@ -432,3 +432,38 @@ def test_kit_ranges_refuses_edited_text(old, new, message):
     with pytest.raises(UsageError) as caught:
         timing.kit_ranges(KIT_TABLES.replace(old, new, 1), "stage_ab", "kit_tables.lib")
     assert message in str(caught.value)
+
+
+# Conditional tables of an arc with several side states
+def xor_arc(monkeypatch, delay):
+    """An xor2_1 arc from A whose series answer delay(side state, slew, load), every output slew its own."""
+    monkeypatch.setattr(timing.Series, "at", lambda series, slew_ps, load_ff: timing.Edge(
+        delay(series.name, slew_ps, load_ff), 5.0 + 0.1 * slew_ps + 0.2 * load_ff, 1.0, 1.0))
+    bench = types.SimpleNamespace(cell=cells.Cell("stage", ("A", "B", "X"), ("A", "B"), ("X",), (), 1.0))
+    return timing.Arc(bench, {"X": XOR2}, "X", "A", [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0])
+
+
+def test_conditional_tables_hold_each_side_state_and_the_default_the_slowest(monkeypatch):
+    found = xor_arc(monkeypatch, lambda side, slew, load: (30.0 if side == "!B" else 20.0) + 0.3 * slew + 0.5 * load).characterise()
+    assert [(entry["when"], entry["sense"]) for entry in found["conditional"]] == [("!B", "positive_unate"), ("B", "negative_unate")]
+    by_side = {entry["when"]: entry["tables"] for entry in found["conditional"]}
+    assert by_side["!B"]["cell_rise"]["values_ps"][1][2] == 30.0 + 30.0 + 50.0
+    assert by_side["B"]["cell_rise"]["values_ps"][1][2] == 20.0 + 30.0 + 50.0
+    assert found["tables"]["cell_rise"]["values_ps"][1][2] == 30.0 + 30.0 + 50.0
+    assert found["tables"]["cell_rise"]["set_by"][1][2] == "!B"
+    assert set(by_side["B"]) == set(timing.TABLES) and found["kept"] and found["rounds"] == 0
+
+
+def test_an_arc_with_one_side_state_has_no_conditional_table(monkeypatch):
+    assert characterised(monkeypatch, lambda slew, load: 20.0 + 0.3 * slew + 0.5 * load)["conditional"] == []
+
+
+@pytest.mark.parametrize("bent", ["!B", "B"])
+def test_a_conditional_table_that_misses_adds_index_points(monkeypatch, bent):
+    def delay(side, slew, load):
+        return 400.0 + 0.3 * slew + 0.5 * load + (0.02 * load ** 2 if side == bent else 0.0)
+
+    found = xor_arc(monkeypatch, lambda side, slew, load: delay(side, slew, load) - (300.0 if side == bent else 0.0)).characterise()
+    assert found["added"]["index_2_ff"] and found["added"]["index_1_ps"] == []
+    assert any(label.endswith(f"when {bent}") for label in found["between"])
+    assert found["kept"]

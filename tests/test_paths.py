@@ -1,0 +1,365 @@
+"""Timed paths: the chain, OpenSTA's reports and SDF, the index check and the 10% gate."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, FAULTS, PACKAGE, TESTS
+from ecglitchwatch import kits, liberty, paths, pending
+from ecglitchwatch.errors import RunError, UsageError
+
+PROJECT = TESTS.parent
+TT = PROJECT / "liberty" / "ecglitchwatch_hd_tt.lib"
+KIT = kits.HD
+
+
+def library(corner):
+    return PROJECT / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
+
+
+def timed(tmp_path, stages, library_path=TT):
+    """OpenSTA alone on a chain of stages: (placed stages, {edge: (points, arrival)})."""
+    placed, _ = paths.chain(library_path, stages)
+    (tmp_path / "chain.v").write_text(paths.verilog(placed, "a test"))
+    (tmp_path / "chain.spef").write_text(paths.spef(placed, "a test"))
+    output = paths.run_sta(tmp_path, "time", paths.settings(placed, library_path, tmp_path / "chain.v", tmp_path / "chain.spef",
+                                                            sdf_out=tmp_path / "chain.sdf"))
+    parts = paths.sections(output)
+    return placed, {edge: paths.parse_path(parts[edge]) for edge in ("rise", "fall")}
+
+
+def by_hand(table, slew_ns, load_pf):
+    """Bilinear value of a Liberty table (index_1, index_2, values) at one point, worked out in full."""
+    index_1, index_2, values = table
+    i = max(k for k in range(len(index_1) - 1) if index_1[k] <= slew_ns)
+    j = max(k for k in range(len(index_2) - 1) if index_2[k] <= load_pf)
+    x1, x2, y1, y2 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+    q11, q21, q12, q22 = values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1]
+    return (q11 * (x2 - slew_ns) * (y2 - load_pf) + q21 * (slew_ns - x1) * (y2 - load_pf)
+            + q12 * (x2 - slew_ns) * (load_pf - y1) + q22 * (slew_ns - x1) * (load_pf - y1)) / ((x2 - x1) * (y2 - y1))
+
+
+# Liberty functions
+@pytest.mark.parametrize("function, levels, value", [
+    ("(!A&B)|(A&!B)", {"A": 1, "B": 1}, 0),
+    ("(!A&B)|(A&!B)", {"A": 1, "B": 0}, 1),
+    ("!((A1&A2)|B1)", {"A1": 1, "A2": 1, "B1": 0}, 0),
+    ("!((A1&A2)|B1)", {"A1": 0, "A2": 1, "B1": 0}, 1),
+    ("(A0&!S)|(A1&S)", {"A0": 1, "A1": 0, "S": 1}, 0),
+])
+def test_evaluate(function, levels, value):
+    assert paths.evaluate(function, levels) == value
+
+
+@pytest.mark.parametrize("function", ["(A&B", "A&&B", "A B", "A^B", "", "C"])
+def test_evaluate_refuses_garbled_functions(function):
+    with pytest.raises(UsageError):
+        paths.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_stage_senses_and_a_side_state_that_blocks():
+    xor = "(!A&B)|(A&!B)"
+    assert paths.stage_sense(xor, paths.Stage("xor2_1", "A", "X", (("B", 1),), 1.0)) == "negative"
+    assert paths.stage_sense(xor, paths.Stage("xor2_1", "A", "X", (("B", 0),), 1.0)) == "positive"
+    with pytest.raises(UsageError, match="does not pass an edge"):
+        paths.stage_sense("!((A1&A2)|B1)", paths.Stage("a21oi_1", "A1", "Y", (("A2", 1), ("B1", 1)), 1.0))
+
+
+# The chain of each committed library
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_chain_files_are_generated_from_the_committed_libraries(corner):
+    placed, _ = paths.chain(library(corner))
+    source = f"liberty/ecglitchwatch_hd_{corner}.lib"
+    assert (PROJECT / "paths" / f"chain_{corner}.v").read_text() == paths.verilog(placed, source)
+    assert (PROJECT / "paths" / f"chain_{corner}.spef").read_text() == paths.spef(placed, source)
+
+
+def test_chain_holds_a_non_unate_arc_and_six_stages_at_tt():
+    placed, left = paths.chain(TT)
+    assert left == [] and len(placed) >= paths.MIN_STAGES
+    assert [entry.when for entry in placed if entry.when] and paths.coverage(placed, "tt") == []
+
+
+def test_library_without_a_cell_still_gives_a_chain(tmp_path):
+    fragments = sorted((PROJECT / "liberty" / "cells" / "tt").glob("*.lib"))
+    kept = [path for path in fragments if "mux2_2" not in path.name]
+    merged = tmp_path / "ecglitchwatch_hd_tt.lib"
+    merged.write_text(liberty.merge(kept, "tt", KIT))
+    placed, left = paths.chain(merged)
+    assert [stage.cell for _, stage, _ in left] == ["mux2_2", "mux2_2"]
+    assert "mux2_2" not in [entry.stage.cell for entry in placed] and len(placed) == len(paths.STAGES) - 2
+    names = [entry.instance for entry in placed]
+    assert names == sorted(names, key=lambda name: int(name[1:])) and "u3" not in names
+
+
+def test_coverage_names_a_short_chain_without_conditions():
+    placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
+    assert [line.split(":")[0] for line in paths.coverage(placed, "tt")] == ["paths tt stages", "paths tt non_unate"]
+    assert [pending.miss_key(line) for line in paths.coverage(placed, "tt")] == ["paths:stages:tt", "paths:non_unate:tt"]
+
+
+# OpenSTA against our own tables, worked by hand
+def test_one_stage_delay_is_the_bilinear_value_of_our_table(tmp_path):
+    stage = paths.Stage("inv_8", "A", "Y", (), 7.3)
+    placed, found = timed(tmp_path, [stage])
+    arc = liberty.read_timing(TT)[placed[0].cell][("Y", "A")]
+    load_pf = (7.3 + paths.OUTPUT_LOAD_FF) / 1000
+    for edge, table in (("rise", "cell_fall"), ("fall", "cell_rise")):
+        points, arrival = found[edge]
+        assert points[-2].cap_ff == pytest.approx(7.3 + paths.OUTPUT_LOAD_FF, abs=1e-3)
+        assert arrival / 1000 == pytest.approx(by_hand(arc[table], paths.TRANSITION_PS / 1000, load_pf), abs=2e-6)
+
+
+def test_conditional_arc_is_picked_where_it_differs_from_the_default(tmp_path):
+    arc = liberty.read_timing(TT)["sky130_fd_sc_hd__xor2_1"][("X", "A")]
+    load_pf = (6.0 + paths.OUTPUT_LOAD_FF) / 1000
+    differing = []
+    for level, when in ((0, "!B"), (1, "B")):
+        folder = tmp_path / when.replace("!", "not_")
+        folder.mkdir()
+        placed, found = timed(folder, [paths.Stage("xor2_1", "A", "X", (("B", level),), 6.0)])
+        assert placed[0].when == when
+        for edge in ("rise", "fall"):
+            points, arrival = found[edge]
+            table = "cell_rise" if points[-1].edge == "rise" else "cell_fall"
+            conditional = by_hand(arc["conditional"][when][table], paths.TRANSITION_PS / 1000, load_pf)
+            default = by_hand(arc[table], paths.TRANSITION_PS / 1000, load_pf)
+            assert arrival / 1000 == pytest.approx(conditional, abs=2e-6)
+            if abs(conditional - default) > 1e-3:
+                differing.append((when, edge))
+    assert len(differing) >= 2
+
+
+def test_sdf_round_trip_keeps_both_senses_of_a_non_unate_arc(tmp_path):
+    stages = [paths.Stage("xor2_1", "A", "X", (("B", 0),), 3.0), paths.Stage("xor2_1", "A", "X", (("B", 1),), 3.0)]
+    placed, found = timed(tmp_path, stages)
+    assert [entry.when for entry in placed] == ["!B", "B"]
+    again = paths.run_sta(tmp_path, "sdf", paths.settings(placed, TT, tmp_path / "chain.v", tmp_path / "chain.spef",
+                                                          sdf_in=tmp_path / "chain.sdf"))
+    text = (tmp_path / "chain.sdf").read_text()
+    assert "(COND !B" in text and "(COND B" in text
+    delays = paths.sdf_delays(text)
+    for edge in ("rise", "fall"):
+        first, _ = found[edge]
+        second, _ = paths.parse_path(paths.sections(again)[edge])
+        assert paths.round_trip(first, second) == []
+        points = paths.stage_points(first, placed)
+        assert paths.sdf_misses(placed, points, delays) == []
+        senses = [points[entry.instance][1].edge for entry in placed]
+        assert senses[0] != senses[1] or edge == senses[0]
+
+
+# OpenSTA's report read strictly
+REPORT = """Startpoint: in (input port)
+Endpoint: out (output port)
+Path Group: unconstrained
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+                           0.000000    0.000000 ^ input external delay
+   0.019152    0.050000    0.000000    0.000000 ^ in (in)
+               0.050000    0.000000    0.000000 ^ u0/A (sky130_fd_sc_hd__inv_8)
+   0.013000    0.020929    0.033278    0.033278 v u0/Y (sky130_fd_sc_hd__inv_8)
+               0.020929    0.000000    0.033278 v out (out)
+                                       0.033278   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
+"""
+
+
+def test_parse_path():
+    points, arrival = paths.parse_path(REPORT)
+    assert [point.pin for point in points] == ["in", "u0/A", "u0/Y", "out"]
+    assert [point.edge for point in points] == ["rise", "rise", "fall", "fall"]
+    assert points[2].cap_ff == pytest.approx(13.0) and points[2].slew_ps == pytest.approx(20.929)
+    assert points[1].cap_ff is None and points[2].delay_ps == pytest.approx(33.278) and arrival == pytest.approx(33.278)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("   0.013000    0.020929    0.033278    0.033278 v u0/Y", "   0.013000    0.02O929    0.033278    0.033278 v u0/Y", "unparsed line"),
+    ("v u0/Y (sky130_fd_sc_hd__inv_8)", "v u0/Y sky130_fd_sc_hd__inv_8", "unparsed line"),
+    ("                                       0.033278   data arrival time\n", "", "no points or no data arrival time"),
+    ("0.033278   data arrival time", "0.043278   data arrival time", "is not the last point's time"),
+    ("        Cap        Slew", "        Load       Slew", "no heading"),
+], ids=["letter-in-number", "no-parentheses", "no-arrival", "arrival-differs", "heading"])
+def test_parse_path_refuses_garbled_reports(old, new, message):
+    assert old in REPORT
+    with pytest.raises(RunError, match=message):
+        paths.parse_path(REPORT.replace(old, new, 1))
+
+
+def test_sections_and_annotation():
+    parts = paths.sections("noise\n@@annotation\nFound 1 unannotated drivers.\n in\nFound 0 partially unannotated drivers.\n@@rise\nx\n")
+    assert set(parts) == {"annotation", "rise"}
+    paths.parse_annotation(parts["annotation"])
+    with pytest.raises(RunError, match="without our parasitics: n3"):
+        paths.parse_annotation("Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n n3\n")
+    with pytest.raises(RunError, match="without our parasitics"):
+        paths.parse_annotation("Found 2 unannotated drivers.\n in\n n3\nFound 0 partially unannotated drivers.\n")
+    with pytest.raises(RunError, match="no counts"):
+        paths.parse_annotation("")
+    with pytest.raises(RunError, match="section rise twice"):
+        paths.sections("@@rise\n@@rise\n")
+
+
+def test_missing_spef_fails_opensta(tmp_path):
+    placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
+    (tmp_path / "chain.v").write_text(paths.verilog(placed, "a test"))
+    with pytest.raises(RunError, match="OpenSTA on"):
+        paths.run_sta(tmp_path, "time", paths.settings(placed, TT, tmp_path / "chain.v", tmp_path / "absent.spef"))
+
+
+def test_a_warning_fails_opensta(tmp_path):
+    placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
+    (tmp_path / "chain.v").write_text(paths.verilog(placed, "a test"))
+    (tmp_path / "chain.spef").write_text(paths.spef(placed, "a test").replace("*I u0:Y O", "*I u9:Y O"))
+    with pytest.raises(RunError, match="Warning"):
+        paths.run_sta(tmp_path, "time", paths.settings(placed, TT, tmp_path / "chain.v", tmp_path / "chain.spef"))
+
+
+# The index check
+def index_case(slew_ps, load_ff):
+    placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
+    points = {"u0": (paths.Point("u0/A", "c", "rise", None, slew_ps, 0.0, 0.0), paths.Point("u0/Y", "c", "fall", load_ff, 20.0, 30.0, 30.0))}
+    return paths.index_misses(placed, points, liberty.read_timing(TT))
+
+
+def test_a_stage_just_past_its_index_fails_and_one_just_inside_passes():
+    index_1, index_2, _ = liberty.read_timing(TT)["sky130_fd_sc_hd__inv_8"][("Y", "A")]["cell_rise"]
+    first_slew, last_slew, last_load = index_1[0] * 1000, index_1[-1] * 1000, index_2[-1] * 1000
+    assert index_case(first_slew * 1.0001, last_load * 0.9999) == []
+    assert index_case(last_slew * 0.9999, index_2[0] * 1000 * 1.0001) == []
+    assert any("load" in line for line in index_case(50.0, last_load * 1.0001))
+    assert any("input slew" in line for line in index_case(first_slew * 0.9999, 10.0))
+    assert any("input slew" in line for line in index_case(last_slew * 1.0001, 10.0))
+
+
+# The SDF text
+SDF = """(DELAYFILE
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__xor2_1")
+  (INSTANCE u0)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.187604::0.187604) (0.175485::0.175485))
+    (COND B
+     (IOPATH A X (0.234505::0.234505) (0.219356::0.219356)))
+    (COND !B
+     (IOPATH A X (0.150084::0.150084) (0.140388::0.140388)))
+    (IOPATH B X (0.000000::0.000000))
+   )
+  )
+ )
+)
+"""
+
+
+def test_sdf_delays_by_condition():
+    delays = paths.sdf_delays(SDF)
+    assert delays[("u0", "B", "A", "X")] == pytest.approx((234.505, 219.356))
+    assert delays[("u0", "!B", "A", "X")] == pytest.approx((150.084, 140.388))
+    assert delays[("u0", "", "A", "X")] == pytest.approx((187.604, 175.485))
+    assert delays[("u0", "", "B", "X")] == (0.0, 0.0)
+    with pytest.raises(UsageError, match="garbled triple"):
+        paths.sdf_delays(SDF.replace("(0.150084::0.150084)", "(0.150084::x)"))
+    with pytest.raises(UsageError, match="twice"):
+        paths.sdf_delays(SDF.replace("(COND B\n", "(COND !B\n"))
+
+
+def test_sdf_text_against_the_arc_delays():
+    placed, _ = paths.chain(TT, [paths.Stage("xor2_1", "A", "X", (("B", 1),), 5.0)])
+    delays = paths.sdf_delays(SDF)
+    for edge, delay, missed in (("rise", 234.505, False), ("fall", 219.356, False), ("rise", 234.507, True), ("rise", 187.604, True)):
+        points = {"u0": (None, paths.Point("u0/X", "c", edge, 5.0, 20.0, delay, delay))}
+        assert bool(paths.sdf_misses(placed, points, delays)) == missed
+    bare = SDF.replace("(COND B\n     (IOPATH A X (0.234505::0.234505) (0.219356::0.219356)))\n", "")
+    points = {"u0": (None, paths.Point("u0/X", "c", "rise", 5.0, 20.0, 234.505, 234.505))}
+    assert paths.sdf_misses(placed, points, paths.sdf_delays(bare)) == ["u0: no IOPATH A X under COND B"]
+
+
+def test_round_trip_rounding():
+    first = [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)]
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0009, 100.0009)]) == []
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0011, 100.0011)]) == [("u0/X", 100.0, 100.0011)]
+    with pytest.raises(RunError, match="other pins"):
+        paths.round_trip(first, [paths.Point("u1/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)])
+
+
+# The 10% gate
+def rows(rise, fall):
+    return [{"corner": "tt", "edge": "rise", "sta_ps": rise[0], "ngspice_ps": rise[1]},
+            {"corner": "tt", "edge": "fall", "sta_ps": fall[0], "ngspice_ps": fall[1]}]
+
+
+@pytest.mark.parametrize("sta, passed", [(1099.9, True), (1100.1, False), (900.1, True), (899.9, False)])
+def test_gate_just_inside_and_just_past_ten_percent(sta, passed):
+    judged, _ = paths.judge(rows((sta, 1000.0), (500.0, 500.0)))
+    assert judged[0]["passed"] is passed and judged[1]["passed"]
+
+
+@pytest.mark.parametrize("rise, fall, edge", [((1080.0, 1000.0), (505.0, 500.0), "rise"), ((1010.0, 1000.0), (540.0, 500.0), "fall")])
+def test_worst_edge_in_both_orders(rise, fall, edge):
+    _, worst = paths.judge(rows(rise, fall))
+    assert worst["edge"] == edge
+
+
+@pytest.mark.parametrize("sta, ngspice", [(None, 100.0), (100.0, None), (100.0, 0.0), (float("nan"), 100.0), (100.0, -5.0)])
+def test_gate_refuses_a_missing_result(sta, ngspice):
+    with pytest.raises(RunError, match="no path error"):
+        paths.judge(rows((sta, ngspice), (500.0, 500.0)))
+    with pytest.raises(RunError, match="no timed path"):
+        paths.judge([])
+
+
+def test_failures_name_the_path_past_the_limit():
+    record = {"corner": "ss", "edges": rows((1200.0, 1000.0), (500.0, 500.0)), "index_misses": [], "sdf_misses": []}
+    for row in record["edges"]:
+        row["corner"] = "ss"
+    (line,) = paths.failures([record])
+    assert line.startswith("timed path ss rise") and "20.00% past 10%" in line
+    assert pending.accuracy_rows([(1, "paths:timed_path:ss", "no")])
+
+
+# ngspice on the same chain, and a swapped edge planted in a copy
+PROBE = """
+import json, sys
+from pathlib import Path
+import ecglitchwatch
+from ecglitchwatch import kits, paths
+
+project, folder = Path(sys.argv[1]), Path(sys.argv[2])
+stages = [paths.Stage("nand3_4", "A", "Y", (("B", 1), ("C", 1)), 60.0), paths.Stage("inv_8", "A", "Y", (), 8.0)]
+record = paths.run_corner(kits.HD, kits.HD.corner("tt"), project / "liberty" / "ecglitchwatch_hd_tt.lib", project, folder, stages=stages)
+print(json.dumps({"package": ecglitchwatch.__file__, "edges": record["edges"], "failures": paths.failures([record])}))
+"""
+
+
+def probe(root, folder):
+    done = subprocess.run([sys.executable, "-c", PROBE, str(PROJECT), str(folder)], env=dict(os.environ, PYTHONPATH=str(root)),
+                          cwd=root, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout.strip().splitlines()[-1])
+    assert Path(found["package"]).resolve().is_relative_to(Path(root).resolve())
+    return found
+
+
+def test_ngspice_path_passes_and_a_swapped_edge_fails(tmp_path):
+    clean = probe(PROJECT, tmp_path / "clean")
+    rise, fall = (row["ngspice_ps"] for row in clean["edges"])
+    assert abs(rise - fall) / min(rise, fall) > paths.LIMIT
+    assert clean["failures"] == []
+
+    copy = tmp_path / "copy"
+    shutil.copytree(PACKAGE, copy / "ecglitchwatch", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(PROJECT / "paths", copy / "paths")
+    subprocess.run(["patch", "-p1", "--batch", "-d", str(copy), "-i", str(FAULTS / "paths_edge_swapped.patch")],
+                   check=True, capture_output=True, text=True)
+    swapped = probe(copy, tmp_path / "swapped")
+    assert [line.split(":")[0] for line in swapped["failures"]] == ["timed path tt rise", "timed path tt fall"]

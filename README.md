@@ -1,8 +1,8 @@
 # ecglitchwatch
 
-ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells.
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. Leakage, energy, timed paths and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. Leakage, energy and everything else still to come are listed in `signoff/pending`.
 
 ## Running it
 
@@ -34,6 +34,14 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 
 `--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`. `check` reads the committed baseline and the bounds before its first strike, so a missing or garbled file stops it at once.
 
+## Timed paths
+
+A chain of our cells is timed by OpenSTA on the written Liberty and simulated by ngspice at transistor level, and every path must agree within 10%:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths
+
+It reads the libraries under `build/liberty/` (or the folder given with `--liberty`), builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/`. `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to `build/reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/chain_CORNER.v` and `paths/chain_CORNER.spef`, written by `ecglitchwatch paths --liberty liberty --update`. `doc/method.md` describes the chain and gives the figures of a named run.
+
 ## The three changes we check
 
 A model drop needs no flag. Point `PDK_ROOT` at the new PDK and run `check` or `make`, and the Conditions block names each model file whose digest changed.
@@ -62,7 +70,7 @@ This runs the restoring-length study, which doubles the length of the transistor
 |---|---|
 | ngspice (45) | every strike, timing run, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
 | `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
-| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; Yosys also maps two small designs onto the written cells in the tests |
+| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times the chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
 | the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF, and the kit's Liberty of each corner, of which only the ends of each arc's index are read, to set the range of our own grid |
 
@@ -75,10 +83,11 @@ This runs the restoring-length study, which doubles the length of the transistor
 | `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench, the timing testbench and the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
 | `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
+| `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and each corner's chain of the committed libraries as Verilog and SPEF (generated) |
 | `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
 | `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, glitch groups and timing tables both, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, and runs `signoff run signoff/hd.toml` on those libraries. It then prints `signoff/pending` and fails if the diff failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.
+CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, glitch groups and timing tables both, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, times the chain of `ecglitchwatch paths` on those libraries at the three corners, and runs `signoff run signoff/hd.toml` on them. It then prints `signoff/pending` and fails if the diff or the timed paths failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.
