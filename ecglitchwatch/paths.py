@@ -25,6 +25,8 @@ TRANSITION_PS = 50.0  # the chain's input ramp, 20% to 80%
 OUTPUT_LOAD_FF = 5.0  # set_load on the chain's output port
 OTHER_OUTPUT_FF = 2.0  # a net that only an unused output drives
 DIGITS = 6  # of every OpenSTA report and of the SDF, in ns
+# Two printings of one delay, each rounded to DIGITS decimals, can differ by one unit in the last place.
+ROUNDING_PS = 1.5 * 10 ** -DIGITS * 1000
 SCRIPT = Path(__file__).resolve().parent.parent / "paths" / "chain.tcl"
 PREFIX = "sky130_fd_sc_hd__"
 
@@ -421,8 +423,8 @@ def check_edges(placed, points, input_edge):
                            f"where the chain's senses give {edge}")
 
 
-def round_trip(first, second, tolerance_ps=10 ** -DIGITS * 1000):
-    """Points whose delay the SDF round trip changed by more than the printed rounding: (pin, before, after) in ps."""
+def round_trip(first, second, tolerance_ps=ROUNDING_PS):
+    """Points whose delay the SDF round trip changed by more than the rounding: (pin, before, after) in ps."""
     if [point.pin for point in first] != [point.pin for point in second]:
         raise RunError("the path read back from the SDF runs through other pins")
     return [(a.pin, a.delay_ps, b.delay_ps) for a, b in zip(first, second) if abs(a.delay_ps - b.delay_ps) > tolerance_ps]
@@ -458,7 +460,7 @@ def sdf_delays(text):
     return found
 
 
-def sdf_misses(placed, points, delays, tolerance_ps=10 ** -DIGITS * 1000):
+def sdf_misses(placed, points, delays, tolerance_ps=ROUNDING_PS):
     """Stages whose SDF IOPATH for their arc does not give OpenSTA's arc delay of the first run."""
     found = []
     for entry in placed:

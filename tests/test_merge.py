@@ -114,3 +114,23 @@ def test_merge_refuses_a_template_name_twice(tmp_path):
     second = fragment_file(tmp_path, timed("other__inv_8", "A"))
     with pytest.raises(UsageError, match=r"other__inv_8.lib: template inv_8_A_Y is also in .*sky130_fd_sc_hd__inv_8.lib"):
         liberty.merge([first, second], "tt", kits.HD)
+
+
+def test_conditions_left_out_keep_the_default_arc(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    result = copy.deepcopy(RESULT)
+    result["inputs"] = [*result["inputs"], "B"]
+    result["pins"]["B"] = dict(result["pins"]["A"])
+    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
+    result["timing"] = [{"pin": "Y", "related": "A", "sense": "non_unate", "kept": True, "index_1_ps": [10.0, 100.0],
+                         "index_2_ff": [0.5, 50.0], "tables": tables,
+                         "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
+                                         {"when": "B", "sense": "negative_unate", "tables": tables}]}]
+    fragment = out / "liberty" / "cells" / "tt" / f"{RESULT['cell']}.lib"
+    assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"ss"}) == []
+    assert sorted(liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]["conditional"]) == ["!B", "B"]
+
+    misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"tt"})
+    assert misses == [f"when tt: conditional arcs of {RESULT['cell']} left out of the Liberty, as signoff/pending lists it"]
+    found = liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]
+    assert found["conditional"] == {} and found["sense"] == "non_unate"

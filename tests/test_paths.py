@@ -96,6 +96,8 @@ def test_library_without_a_cell_still_gives_a_chain(tmp_path):
     assert "mux2_2" not in [entry.stage.cell for entry in placed] and len(placed) == len(paths.STAGES) - 2
     names = [entry.instance for entry in placed]
     assert names == sorted(names, key=lambda name: int(name[1:])) and "u3" not in names
+    record = paths.run_corner(KIT, KIT.corner("tt"), merged, PROJECT, tmp_path / "run")
+    assert len(record["edges"]) == 2 and paths.failures([record]) == [] and record["coverage"] == []
 
 
 def test_coverage_names_a_short_chain_without_conditions():
@@ -276,7 +278,8 @@ def test_sdf_delays_by_condition():
 def test_sdf_text_against_the_arc_delays():
     placed, _ = paths.chain(TT, [paths.Stage("xor2_1", "A", "X", (("B", 1),), 5.0)])
     delays = paths.sdf_delays(SDF)
-    for edge, delay, missed in (("rise", 234.505, False), ("fall", 219.356, False), ("rise", 234.507, True), ("rise", 187.604, True)):
+    for edge, delay, missed in (("rise", 234.505, False), ("fall", 219.356, False), ("rise", 234.506, False), ("rise", 234.507, True),
+                                ("fall", 219.354, True), ("rise", 187.604, True)):
         points = {"u0": (None, paths.Point("u0/X", "c", edge, 5.0, 20.0, delay, delay))}
         assert bool(paths.sdf_misses(placed, points, delays)) == missed
     bare = SDF.replace("(COND B\n     (IOPATH A X (0.234505::0.234505) (0.219356::0.219356)))\n", "")
@@ -286,8 +289,10 @@ def test_sdf_text_against_the_arc_delays():
 
 def test_round_trip_rounding():
     first = [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)]
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0009, 100.0009)]) == []
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0011, 100.0011)]) == [("u0/X", 100.0, 100.0011)]
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.001, 100.001)]) == []
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0014, 100.0014)]) == []
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0016, 100.0016)]) == [("u0/X", 100.0, 100.0016)]
+    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 99.9984, 99.9984)]) == [("u0/X", 100.0, 99.9984)]
     with pytest.raises(RunError, match="other pins"):
         paths.round_trip(first, [paths.Point("u1/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)])
 
@@ -363,3 +368,31 @@ def test_ngspice_path_passes_and_a_swapped_edge_fails(tmp_path):
                    check=True, capture_output=True, text=True)
     swapped = probe(copy, tmp_path / "swapped")
     assert [line.split(":")[0] for line in swapped["failures"]] == ["timed path tt rise", "timed path tt fall"]
+
+
+def without_conditions(text):
+    """A library's text with every conditional timing group taken out."""
+    kept, start = [], 0
+    for found in re.finditer(r"(?m)^\s*timing \(\) \{\n", text):
+        if found.start() < start:
+            continue
+        end, depth = found.end(), 1
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            end += 1
+        if "when :" in text[found.start():end]:
+            kept.append(text[start:found.start()])
+            start = end + 1
+    return "".join(kept) + text[start:]
+
+
+def test_a_non_unate_arc_without_its_conditions_leaves_the_chain(tmp_path):
+    stripped = tmp_path / "ecglitchwatch_hd_tt.lib"
+    stripped.write_text(without_conditions(TT.read_text()))
+    assert "sdf_cond" not in stripped.read_text() and "timing ()" in stripped.read_text()
+    placed, left = paths.chain(stripped)
+    reasons = {(stage.cell, stage.through, stage.output): reason for _, stage, reason in left}
+    assert sorted(reasons) == [("fa_1", "A", "SUM"), ("mux2_2", "S", "X"), ("xor2_1", "A", "X"), ("xor2_1", "B", "X")]
+    assert all("no conditional arc" in reason for reason in reasons.values())
+    assert {(entry.stage.cell, entry.stage.through): entry.when for entry in placed}[("mux2_2", "A0")] == ""
+    assert [line.split(":")[0] for line in paths.coverage(placed, "tt")] == ["paths tt non_unate"]

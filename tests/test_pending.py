@@ -93,3 +93,23 @@ def test_timing_left_out_rows(tmp_path):
             pending.timing_left_out(rows)
     with pytest.raises(UsageError, match="missing pending list"):
         pending.timing_left_out(tmp_path / "none")
+
+
+def test_conditions_left_out(tmp_path):
+    rows = write(tmp_path, "pending", "timing:when:ss   median 10.5%\ntiming:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n")
+    assert pending.conditions_left_out(rows) == {"ss"}
+    misses = write(tmp_path, "misses.txt", "when ss: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
+                                           "when tt: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n")
+    problems = pending.check(rows, misses)
+    assert len(problems) == 1 and "timing:when:tt" in problems[0]
+    with pytest.raises(UsageError, match="names one corner"):
+        pending.conditions_left_out(write(tmp_path, "pending2", "timing:when:ss/tt   garbled\n"))
+
+
+def test_path_misses_are_keyed_by_corner_and_kind(tmp_path):
+    rows = write(tmp_path, "pending", "paths:non_unate:ff   no non-unate arc at ff\n")
+    misses = write(tmp_path, "misses.txt", "paths ff non_unate: no stage\npaths ss sdf: u2/X rise: 1 ps became 2 ps\n")
+    assert [pending.miss_key(line) for line in misses.read_text().splitlines()] == ["paths:non_unate:ff", "paths:sdf:ss"]
+    other = write(tmp_path, "other.txt", "")
+    problems = pending.check(rows, [other, misses])
+    assert len(problems) == 1 and "paths:sdf:ss" in problems[0]
