@@ -16,8 +16,7 @@ from . import cells, kits
 from .errors import RunError, UsageError
 from .session import Held
 from .strike import DEFAULT_OPTIONS, node, read_wrdata
-from .timing import (EDGES, EXTENSIONS, FIRST_SETTLE_PS, POINTS_PER_WINDOW, SETTLE, SLEW_HIGH, SLEW_LOW, START_PS,
-                     STEP_MARGIN, STEP_RETRIES, STEPS_PER_EDGE, Edge, Unsettled, measure)
+from .timing import EDGES, FIRST_SETTLE_PS, SETTLE, SLEW_HIGH, SLEW_LOW, START_PS, STEPS_PER_EDGE, Edge, measure, settled
 
 NAME = re.compile(r"[A-Za-z_]\w*")
 GROUND_NAMES = ("0", "gnd")  # ngspice takes gnd for its ground node
@@ -209,22 +208,9 @@ class ChainBench(Held):
             raise UsageError(f"the expected delay must be a number of ps, not {expected_ps!r}")
         if not (isinstance(transition_ps, (int, float)) and math.isfinite(transition_ps) and transition_ps > 0):
             raise UsageError(f"the input transition must be a positive number of ps, not {transition_ps!r}")
-        ramp = transition_ps / (SLEW_HIGH - SLEW_LOW)
-        settle = max(SETTLE * expected_ps, FIRST_SETTLE_PS)
-        for _ in range(EXTENSIONS + 1):
-            stop = START_PS + ramp + settle
-            step = min(transition_ps / STEPS_PER_EDGE, stop / POINTS_PER_WINDOW)
-            try:
-                for _ in range(STEP_RETRIES + 1):
-                    found = self.run(input_edge, output_edge, transition_ps, stop, step)
-                    if found.slew_ps >= STEPS_PER_EDGE * step:
-                        return found
-                    step = STEP_MARGIN * found.slew_ps / STEPS_PER_EDGE
-                raise RunError(f"{self.where(input_edge, output_edge, transition_ps)}: the output's slew stays under {STEPS_PER_EDGE} time steps")
-            except Unsettled:
-                settle *= 2
-        raise RunError(f"{self.where(input_edge, output_edge, transition_ps)}: the output has not settled "
-                       f"{START_PS + ramp + settle / 2:.6g} ps into the run")
+        return settled(lambda stop, step: self.run(input_edge, output_edge, transition_ps, stop, step),
+                       transition_ps / (SLEW_HIGH - SLEW_LOW), max(SETTLE * expected_ps, FIRST_SETTLE_PS),
+                       transition_ps / STEPS_PER_EDGE, self.where(input_edge, output_edge, transition_ps))
 
     def delay(self, input_edge, output_edge, transition_ps, expected_ps):
         """(delay, slew) in ps of the path: the input's 50% to the output's, and the output's 20% to 80% time."""

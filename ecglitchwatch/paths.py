@@ -28,7 +28,6 @@ DIGITS = 6  # of every OpenSTA report and of the SDF, in ns
 # Two printings of one delay, each rounded to DIGITS decimals, can differ by one unit in the last place.
 ROUNDING_PS = 1.5 * 10 ** -DIGITS * 1000
 SCRIPT = Path(__file__).resolve().parent.parent / "paths" / "chain.tcl"
-PREFIX = "sky130_fd_sc_hd__"
 
 
 @dataclass(frozen=True)
@@ -126,26 +125,24 @@ def stage_sense(function, stage):
 class Placed:
     number: int  # place in STAGES, which names the instance and its net at every corner
     stage: Stage
+    cell: str
     sense: str
     when: str  # the conditional arc that OpenSTA must pick, or "" for the default arc
     arc_sense: str  # the Liberty sense of that arc
+    others: tuple  # the cell's other outputs, each on a net of its own
 
     @property
     def instance(self):
         return f"u{self.number}"
 
-    @property
-    def cell(self):
-        return PREFIX + self.stage.cell
 
-
-def chain(library_path, stages=STAGES):
+def chain(library_path, stages=STAGES, kit=kits.HD):
     """(placed stages, left-out stages with their reason) of the corner whose library is library_path."""
     arcs = liberty.read_timing(library_path)
     functions = liberty.read_functions(library_path)
     placed, left = [], []
     for number, stage in enumerate(stages):
-        cell = PREFIX + stage.cell
+        cell = f"{kit.name}__{stage.cell}"
         arc = arcs.get(cell, {}).get((stage.output, stage.through))
         if arc is None:
             left.append((number, stage, f"the library holds no arc of {stage.cell} from {stage.through} to {stage.output}"))
@@ -166,7 +163,8 @@ def chain(library_path, stages=STAGES):
         if arc_sense != f"{sense}_unate":
             raise UsageError(f"{library_path}: {stage.cell} from {stage.through} to {stage.output}"
                              f"{' when ' + when if when else ''} is {arc_sense}, but the function makes it {sense}")
-        placed.append(Placed(number, stage, sense, when, arc_sense))
+        others = tuple(pin for pin in functions[cell] if pin != stage.output)
+        placed.append(Placed(number, stage, cell, sense, when, arc_sense, others))
     return placed, left
 
 
@@ -178,7 +176,7 @@ def output_edge(placed, input_edge):
 
 
 def coverage(placed, corner):
-    """Misses of the chain's own reach: fewer than MIN_STAGES stages, or no arc that is non-unate without its ties."""
+    """Misses of the chain's own reach: fewer than MIN_STAGES stages, or no stage timed by a conditional arc."""
     found = []
     if len(placed) < MIN_STAGES:
         found.append(f"paths {corner} stages: the chain holds {len(placed)} stages, fewer than {MIN_STAGES}")
@@ -194,16 +192,9 @@ def nets(placed):
         found[-1][2].append((entry.instance, entry.stage.through))
         name = "out" if place == len(placed) - 1 else f"n{entry.number}"
         found.append([name, (entry.instance, entry.stage.output), [], entry.stage.net_ff])
-        for other in others(entry):
+        for other in entry.others:
             found.insert(-1, [f"n{entry.number}_{other}", (entry.instance, other), [], OTHER_OUTPUT_FF])
     return [tuple(net) for net in found]
-
-
-def others(entry):
-    return [pin for pin in OUTPUTS.get(entry.stage.cell, ()) if pin != entry.stage.output]
-
-
-OUTPUTS = {"fa_1": ("COUT", "SUM")}  # cells with more than one output
 
 
 def connections(placed):

@@ -11,7 +11,6 @@ and an index point is added where one misses.
 Times are in ps and loads in fF here; Liberty gets ns and pF.
 """
 
-import bisect as bisection
 import math
 import re
 import time
@@ -372,6 +371,24 @@ class TimingBench(Held):
         return times, vin, vout
 
 
+def settled(edge_at, ramp_ps, settle_ps, step_ps, where):
+    """The Edge of edge_at(stop, step), its window doubled until the output settles and its step cut until the output's slew
+    spans STEPS_PER_EDGE steps. The window ends settle_ps after the ramp, and the step starts at step_ps or less."""
+    for _ in range(EXTENSIONS + 1):
+        stop = START_PS + ramp_ps + settle_ps
+        step = min(step_ps, stop / POINTS_PER_WINDOW)
+        try:
+            for _ in range(STEP_RETRIES + 1):
+                found = edge_at(stop, step)
+                if found.slew_ps >= STEPS_PER_EDGE * step:
+                    return found
+                step = STEP_MARGIN * found.slew_ps / STEPS_PER_EDGE
+            raise RunError(f"{where}: the output's slew stays under {STEPS_PER_EDGE} time steps")
+        except Unsettled:
+            settle_ps *= 2
+    raise RunError(f"{where}: the output has not settled {START_PS + ramp_ps + settle_ps / 2:.6g} ps into the run")
+
+
 class Series:
     """The runs of one side state and input edge, each point measured once."""
 
@@ -391,20 +408,8 @@ class Series:
 
     def _measured(self, slew_ps, load_ff, settle_ps, slew_guess_ps):
         """One point, its window doubled until the output settles and its step cut until the output's slew spans enough steps."""
-        ramp = slew_ps / (SLEW_HIGH - SLEW_LOW)
-        for _ in range(EXTENSIONS + 1):
-            stop = START_PS + ramp + settle_ps
-            step = min(slew_guess_ps / STEPS_PER_EDGE, stop / POINTS_PER_WINDOW)
-            try:
-                for _ in range(STEP_RETRIES + 1):
-                    found = self.edge(slew_ps, load_ff, stop, step)
-                    if found.slew_ps >= STEPS_PER_EDGE * step:
-                        return found
-                    step = STEP_MARGIN * found.slew_ps / STEPS_PER_EDGE
-                raise RunError(f"{self.where(slew_ps, load_ff)}: the output's slew stays under {STEPS_PER_EDGE} time steps")
-            except Unsettled:
-                settle_ps *= 2
-        raise RunError(f"{self.where(slew_ps, load_ff)}: the output has not settled {START_PS + ramp + settle_ps / 2:.6g} ps into the run")
+        return settled(lambda stop, step: self.edge(slew_ps, load_ff, stop, step), slew_ps / (SLEW_HIGH - SLEW_LOW), settle_ps,
+                       slew_guess_ps / STEPS_PER_EDGE, self.where(slew_ps, load_ff))
 
     def where(self, slew_ps, load_ff):
         return (f"{self.bench.cell.name} at {self.bench.corner.name}: {self.pin} {self.input_edge} to {self.output} in {self.name} "

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, FAULTS, PACKAGE, TESTS
+from conftest import FAULTS, PACKAGE, TESTS
 from ecglitchwatch import kits, liberty, paths, pending
 from ecglitchwatch.errors import RunError, UsageError
 
@@ -396,3 +396,12 @@ def test_a_non_unate_arc_without_its_conditions_leaves_the_chain(tmp_path):
     assert all("no conditional arc" in reason for reason in reasons.values())
     assert {(entry.stage.cell, entry.stage.through): entry.when for entry in placed}[("mux2_2", "A0")] == ""
     assert [line.split(":")[0] for line in paths.coverage(placed, "tt")] == ["paths tt non_unate"]
+
+
+def test_a_missing_tool_or_library_fails(tmp_path, monkeypatch):
+    done = subprocess.run([sys.executable, "-m", "ecglitchwatch", "paths", "--liberty", str(tmp_path), "--out", str(tmp_path / "out")],
+                          cwd=PROJECT, env=dict(os.environ, PYTHONPATH=str(PROJECT)), capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2 and "missing library" in done.stderr
+    monkeypatch.setattr(paths.shutil, "which", lambda name: None)
+    with pytest.raises(UsageError, match="not on PATH"):
+        paths.run_sta(tmp_path, "time", {})

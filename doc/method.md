@@ -164,6 +164,8 @@ Every arc from an input to an output gets `cell_rise`, `cell_fall`, `rise_transi
 
 The side states of an arc come from our own truth table, which the timing job measures with one operating point per input state. A side state is used only if changing the input changes the output there, and its sense is positive when the output follows the input. An arc is positive or negative unate when all its side states agree, and non-unate otherwise (xor2_1's A and B, mux2_2's S and fa_1's inputs to SUM). Each entry of a table is the largest value over every side state and input edge that gives the table's output edge, so a non-unate arc has one timing group whose `cell_rise` holds, at each point, the slower of its rising-input and falling-input side states. The side state that set each entry is kept in the results (`set_by`). a21oi_1's B1 has three side states, fa_1's inputs have four to SUM and two to COUT, and the whole library has 37 side states in 18 arcs per corner.
 
+An arc with more than one side state also gets a conditional timing group per side state, whose `when` and `sdf_cond` name the state (`when : "!B"`), whose sense is that state's, and whose tables hold that state alone. These are the 31 side states of the 12 arcs that have several, and they come from the same runs as the default tables, because every side state is run at every grid point anyway. A path through a tied side input is then timed with the tied state's own delays (see "Timed paths"). The conditional groups of an arc are written ahead of its default group, for the SDF reason given there. The between-point check and its added index points cover the conditional tables like the default ones, and an arc is kept only when all of its tables pass. In the run of `make ARGS=--update-baselines` at commit 71cae6c, which wrote the committed libraries, the worst conditional table had a between-point ratio of 0.877 at tt (a21oi_1 B1 to Y, `cell_fall` when !A1&A2) and 0.958 at ss (xor2_1 B to X, `cell_fall` when A). A corner can leave its conditional arcs out while keeping the default groups, and it does so when the pending list holds a `timing:when:CORNER` row. At ss it does, because signoff's `reference` check compares each conditional table with the kit's table of the whole arc. The kit ships no conditional tables, and its tables match our default groups better than any single side state. With the conditional arcs, signoff's ss median was 10.54% over 13,800 entries (its run on the libraries of commit 142b57e), past the specification's 10%, and without them it is 9.54% over 5,480. The per-arc medians of that run's `reference.ss.csv` show why (fa_1 A to SUM: 8.10% for the default, 9.66% to 12.84% for its four side states). At tt it is 7.22% over 13,088 entries with them.
+
 ### Grid
 
 Our grid has 8 points per axis in geometric progression, rounded to four significant digits, from the first to the last index point of the kit's own tables of that arc at that corner. Only those two ends are read from the kit's Liberty, and where the kit's tables of one arc differ, the range that they all cover is used. The kit's grids have 7 points, so our interior points are our own. Signoff's `reference` check compares each of our entries that lies inside a kit table of the same arc, so the whole grid is compared. Each output pin's `max_capacitance` is the last load point of its arcs, and each arc has its own table template of its own size, because ABC refuses a table whose index differs in size from its template's.
@@ -232,6 +234,67 @@ That run ended in SIGNOFF PASS, and the whole of `.ci/run` took 526 s on eight c
 Yosys maps three small designs of ours (`tests/cases/compare4.v`, a 4-bit magnitude comparator, `add2.v`, a 2-bit adder with carry in and out, and `select_parity.v`, a 4-bit 2:1 selector with the parity of both words) onto each corner's written library, and proves the mapped netlist equal to the source with a miter and `sat -prove`. The cells' functions in that proof are read from the written library, so they are our own truth tables.
 
 ABC cannot map with the six cells on its own (`abc -liberty`), because its mappers need a two-input NAND or AND among the cells, and we have none. So full adders are extracted first (`extract_fa`) and become fa_1, ABC maps the rest to Yosys's NAND, XOR, MUX and AOI3 gates (`abc -g`), and `tests/cases/hd_gates_map.v` binds those to nand3_4, xor2_1, mux2_2 and a21oi_1, with inv_8 for NOT. NAND2 is nand3_4 with C tied high, so that each input switches alone as in its characterised arc. Only gates whose cell the corner's library holds are offered to ABC, and any cell of another kind left in the netlist fails the test. Between them the three designs use all six cells. The plain `abc -liberty` mapping is kept in `tests/test_mapping.py` as an expected failure, and stands on `signoff/pending` as `plan:abc_liberty`.
+
+## Timed paths
+
+`signoff` judges single arcs, so a whole path is ours to check. `ecglitchwatch paths` times a chain of our cells in OpenSTA on the written Liberty and runs the same chain in ngspice at transistor level, and each path must agree within 10% (abs(sta - ngspice) / ngspice). This is an accuracy gate. It never stands on `signoff/pending`, and CI fails when it is missed.
+
+### The chain
+
+The chain is a fixed list of thirteen stages in `ecglitchwatch/paths.py`, each driving the next one's input. Side inputs are tied to a constant in the netlist, so that the edge passes.
+
+| Instance | Cell | Arc | Side inputs | Sense | Net (fF) |
+|---|---|---|---|---|---|
+| u0 | inv_8 | A to Y | | negative | 12 |
+| u1 | nand3_4 | A to Y | B=1, C=1 | negative | 6 |
+| u2 | xor2_1 | A to X | B=1 | negative | 4 |
+| u3 | mux2_2 | A0 to X | A1=1, S=0 | positive | 3 |
+| u4 | mux2_2 | S to X | A0=1, A1=0 | negative | 5 |
+| u5 | a21oi_1 | A1 to Y | A2=1, B1=0 | negative | 4 |
+| u6 | fa_1 | A to SUM | B=1, CIN=0 | negative | 3 |
+| u7 | fa_1 | CIN to COUT | A=1, B=0 | positive | 6 |
+| u8 | nand3_4 | B to Y | A=1, C=1 | negative | 8 |
+| u9 | inv_8 | A to Y | | negative | 10 |
+| u10 | nand3_4 | C to Y | A=1, B=1 | negative | 4 |
+| u11 | xor2_1 | B to X | A=0 | positive | 10 |
+| u12 | inv_8 | A to Y | | negative | 8 |
+
+Each corner's chain is this list less the stages whose arc the corner's library does not hold, and a non-unate arc also needs the conditional arc of its tied state. Instances and nets keep their names, so u8 is the same stage at every corner. The other output of each fa_1 drives a net of 2 fF and nothing else. The input is a straight ramp whose 20% to 80% time is 50 ps, as `set_input_transition 0.05` tells OpenSTA, and the output port carries 5 fF (`set_load`). A chain with fewer than six stages, or with no conditional arc, is written to the run's misses as `paths CORNER stages` or `paths CORNER non_unate`, and must stand on the pending list.
+
+### Conditional arcs
+
+An arc with more than one side state has a conditional timing group for each, with `when` and `sdf_cond` naming the state, ahead of its default group (see "Side states and sense"). OpenSTA takes the tied inputs of the netlist as constants, and then times only the conditional arc whose `when` holds, so a stage through xor2_1 with B tied high is timed by xor2_1's B arc and not by the slower of its two states. A non-unate arc whose conditional arcs the library does not hold leaves the chain, because its default group holds both senses.
+
+### Net capacitances and the index check
+
+Our SPEF gives one lumped capacitance per net, placed on the driver's pin, with every reader joined to it by a resistor of zero. OpenSTA ignores the capacitance of a net whose pins are not all joined in its resistor network, so the zero resistors are needed, and `report_parasitic_annotation` must then find every driver but the input port annotated. ngspice gets a capacitor of the same value on each net, and the output load on the output net. The capacitances were picked so that each stage's total load (net plus fan-out pin) and input slew lie inside its arc's index at tt, ss and ff. OpenSTA extrapolates past an index with no warning, so the check reads the load and slew of every stage from `report_checks -fields {cap slew input_pin}` and fails a stage outside them.
+
+### SDF
+
+The first OpenSTA run (`paths/chain.tcl`) writes the chain's SDF with `write_sdf -digits 6`. A second run reads it with `read_sdf` and times the same two paths, and every arc delay must come back within the printed rounding (1 fs). A conditional arc is written as a COND IOPATH and the default arc as a plain one. OpenSTA writes the IOPATHs of a pin pair in the reverse order of the Liberty's groups, and its SDF reader applies a plain IOPATH to every arc of the pair, conditional ones included. That is why the default group comes last in our Liberty. Written first, its IOPATH would come last in the SDF and overwrite every COND delay on reading, which is what the design review saw with the kit's tables. Beside the round trip, our own reader takes each stage's IOPATH from the SDF text (the COND of its tied state, or the plain one) and compares it with the first run's arc delay. A round-trip change is a miss that may stand on the pending list as `paths:sdf:CORNER`, while an IOPATH that is missing or wrong in the SDF text fails the check. Any OpenSTA warning or error fails the run.
+
+### ngspice
+
+`ecglitchwatch/chain_bench.py` builds the chain from the C-extracted netlists that `signoff extract` writes, with the corner's models, supplies and a tie to VPWR or VGND for each tied input, and runs it in one ngspice session with one thread. The delay runs from 50% of the input to 50% of the output. The window and step follow the timing deck's rule: the window first ends twice OpenSTA's delay after the ramp and doubles until the output has settled, and the step is at most a twentieth of the input transition and a 200th of the window, cut again where the output's slew spans fewer than 20 steps. On a four-stage chain of inv_8 and nand3_4 at tt, a step ten times finer moved the delay by at most 0.014% (`tests/test_chain_bench.py`), and one stage of inv_8 gave the timing deck's delay and slew exactly.
+
+A planted bug in `tests/faults/paths_edge_swapped.patch` makes the bench measure the other input edge, so that OpenSTA's rise path is compared with ngspice's fall path. `tests/test_paths.py` applies it to a copy of the package and runs a two-stage path (nand3_4 into 60 fF, then inv_8) whose rise and fall delays differ by more than 10%. The gate fails both edges on the copy and passes on the package.
+
+### Results
+
+These figures come from `ecglitchwatch paths --liberty liberty` on commit 5a7f139 with no local change, whose libraries were written by `make ARGS=--update-baselines` at commit 71cae6c. It took 28 s of wall time and 50 s of CPU on eight cores, with one worker per corner.
+
+| Corner | Stages | Input edge | OpenSTA (ps) | From SDF (ps) | ngspice (ps) | Error |
+|---|---|---|---|---|---|---|
+| tt | 13 | rise | 2381.19 | 2381.19 | 2377.81 | 0.14% |
+| tt | 13 | fall | 2924.29 | 2924.29 | 2927.95 | 0.13% |
+| ss | 9 | rise | 1884.69 | 1884.68 | 1845.70 | 2.11% |
+| ss | 9 | fall | 2076.60 | 2076.60 | 2098.96 | 1.07% |
+| ff | 6 | rise | 302.51 | 302.51 | 300.68 | 0.61% |
+| ff | 6 | fall | 318.79 | 318.79 | 321.70 | 0.90% |
+
+Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. At ss the 0.01 ps step in the rise path's SDF column is u10's fall arc, 164.250 ps in the first run and 164.251 ps from the SDF, one unit in the last written digit. The tt chain holds all thirteen stages with six conditional arcs. The ss chain has nine, because the conditional arcs are left out at ss (see "Side states and sense") and a non-unate arc cannot be timed for one sense without them. So u2, u4, u6 and u11 leave it, and u3 and u7 are timed with their default arc, the slowest side state, while ngspice runs the tied one. The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff. Neither chain has a non-unate arc, and each stands on the pending list as `paths:non_unate:CORNER`.
+
+The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
 ## Regression diff
 
@@ -317,4 +380,4 @@ The Qcrit of 21.3646 fC that the check found with the whole characterisation is 
 
 ## Not built yet
 
-Leakage and energy, the timed paths, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
+Leakage and energy, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
