@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import __version__, cells, kits, liberty, timing
+from .chain_bench import ChainBench
 from .errors import BenchError, RunError, UsageError
 
 LIMIT = 0.10  # abs(sta - ngspice) / ngspice of a whole path
@@ -415,10 +416,10 @@ def check_edges(placed, points, input_edge):
 
 
 def round_trip(first, second, tolerance_ps=ROUNDING_PS):
-    """Points whose delay the SDF round trip changed by more than the rounding: (pin, before, after) in ps."""
+    """(before, after) of the points whose delay the SDF round trip changed by more than the rounding, or whose edge it turned."""
     if [point.pin for point in first] != [point.pin for point in second]:
         raise RunError("the path read back from the SDF runs through other pins")
-    return [(a.pin, a.delay_ps, b.delay_ps) for a, b in zip(first, second) if abs(a.delay_ps - b.delay_ps) > tolerance_ps]
+    return [(a, b) for a, b in zip(first, second) if abs(a.delay_ps - b.delay_ps) > tolerance_ps or a.edge != b.edge]
 
 
 # SDF text
@@ -493,8 +494,6 @@ def judge(rows):
 
 def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES):
     """Time the corner's chain in OpenSTA and ngspice; returns its record."""
-    from .chain_bench import ChainBench
-
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
@@ -503,7 +502,7 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
     if not library.exists():
         raise UsageError(f"missing library {library}")
     started = time.perf_counter()
-    placed, left = chain(library, stages)
+    placed, left = chain(library, stages, kit)
     if not placed:
         raise UsageError(f"{library}: no stage of the chain is held in the library")
     source = source or str(library)
@@ -535,7 +534,8 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
             raise RunError(f"OpenSTA's {edge} path starts with a {points[0].edge}")
         check_edges(placed, by_stage, edge)
         record["index_misses"] += index_misses(placed, by_stage, arcs)
-        record["sdf_changes"] += [f"{pin} {edge}: {before:.4f} ps became {after:.4f} ps" for pin, before, after in round_trip(points, back)]
+        record["sdf_changes"] += [f"{a.pin} {edge}: {a.delay_ps:.4f} ps on a {a.edge} became {b.delay_ps:.4f} ps on a {b.edge}"
+                                  for a, b in round_trip(points, back)]
         record["sdf_misses"] += [f"{edge} {line}" for line in sdf_misses(placed, by_stage, delays)]
         arrivals[edge] = (arrival, arrival_back, points[-1].edge)
 
@@ -545,8 +545,6 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
     with ChainBench(kit, corner, folder / "ngspice", netlists, instances, capacitors(placed), "in", "out") as bench:
         for edge in timing.EDGES:
             arrival, arrival_back, out_edge = arrivals[edge]
-            if out_edge != output_edge(placed, edge):
-                raise RunError(f"OpenSTA's {edge} path ends with a {out_edge}, where the chain's senses give {output_edge(placed, edge)}")
             measured, slew = bench.delay(edge, out_edge, TRANSITION_PS, arrival)
             record["edges"].append({"corner": corner.name, "edge": edge, "output_edge": out_edge, "sta_ps": arrival,
                                     "sdf_ps": arrival_back, "ngspice_ps": measured, "ngspice_slew_ps": slew})

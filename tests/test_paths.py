@@ -289,12 +289,16 @@ def test_sdf_text_against_the_arc_delays():
 
 def test_round_trip_rounding():
     first = [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)]
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.001, 100.001)]) == []
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0014, 100.0014)]) == []
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 100.0016, 100.0016)]) == [("u0/X", 100.0, 100.0016)]
-    assert paths.round_trip(first, [paths.Point("u0/X", "c", "rise", 1.0, 1.0, 99.9984, 99.9984)]) == [("u0/X", 100.0, 99.9984)]
+
+    def back(delay, edge="rise", pin="u0/X"):
+        return [paths.Point(pin, "c", edge, 1.0, 1.0, delay, delay)]
+
+    assert paths.round_trip(first, back(100.001)) == [] and paths.round_trip(first, back(100.0014)) == []
+    assert paths.round_trip(first, back(100.0016)) == [(first[0], back(100.0016)[0])]
+    assert paths.round_trip(first, back(99.9984)) == [(first[0], back(99.9984)[0])]
+    assert paths.round_trip(first, back(100.0, "fall")) == [(first[0], back(100.0, "fall")[0])]
     with pytest.raises(RunError, match="other pins"):
-        paths.round_trip(first, [paths.Point("u1/X", "c", "rise", 1.0, 1.0, 100.0, 100.0)])
+        paths.round_trip(first, back(100.0, pin="u1/X"))
 
 
 # The 10% gate
