@@ -467,15 +467,17 @@ def _paths(kit, arguments, project):
     reports = out / "reports"
     files.write(reports / "paths.md", text)
     files.write(reports / "paths_misses.txt", "".join(f"{line}\n" for line in paths.misses(records)))
-    if arguments.update:
-        for record in records:
-            for suffix in ("v", "spef"):
-                files.write(project / "paths" / f"chain_{record['corner']}.{suffix}",
-                            (out / "paths" / record["corner"] / f"chain.{suffix}").read_text())
     print(text, end="")
     for line in paths.misses(records):
         print(f"miss: {line}")
     problems = paths.failures(records)
     for line in problems:
         print(f"ecglitchwatch: {line}", file=sys.stderr)
-    return 1 if problems else 0
+    if problems:
+        return 1
+    if arguments.update:
+        for record in records:
+            for suffix in ("v", "spef"):
+                files.write(project / "paths" / f"chain_{record['corner']}.{suffix}",
+                            (out / "paths" / record["corner"] / f"chain.{suffix}").read_text())
+    return 0

@@ -40,7 +40,7 @@ A chain of our cells is timed by OpenSTA on the written Liberty and simulated by
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths
 
-It reads the libraries under `build/liberty/` (or the folder given with `--liberty`), builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/`. `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to `build/reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/chain_CORNER.v` and `paths/chain_CORNER.spef`, written by `ecglitchwatch paths --liberty liberty --update`. `doc/method.md` describes the chain and gives the figures of a named run.
+It reads the libraries under `build/liberty/` (or the folder given with `--liberty`), builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/`. `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to `build/reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/chain_CORNER.v` and `paths/chain_CORNER.spef`, written by `ecglitchwatch paths --liberty liberty --update`, which writes them only when every check has passed. `doc/method.md` describes the chain and gives the figures of a named run.
 
 ## The three changes we check
 
