@@ -283,6 +283,11 @@ def without_cell_fall(text):
 ], ids=["table-missing", "second-group", "index-falls", "values-count", "values-nan"])
 def test_read_timing_refuses_broken_timing_groups(tmp_path, result, edit, message):
     result["timing"] = [timing_arc()]
+    refused(tmp_path, result, edit, message)
+
+
+def refused(tmp_path, result, edit, message):
+    """The result's fragment with one edit must be refused by read_timing with message."""
     path = written(tmp_path, "inv_8.lib", result)
     text = path.read_text()
     path.write_text(edit(text))
@@ -342,9 +347,4 @@ def without_default(text):
 ], ids=["sdf-cond-differs", "no-sdf-cond", "when-twice", "no-default"])
 def test_read_timing_refuses_broken_conditional_arcs(tmp_path, result, edit, message):
     with_pin_b(result)
-    path = written(tmp_path, "inv_8.lib", result)
-    text = path.read_text()
-    path.write_text(edit(text))
-    assert path.read_text() != text
-    with pytest.raises(UsageError, match=rf"inv_8.lib: cell sky130_fd_sc_hd__inv_8 pin Y {message}"):
-        liberty.read_timing(path)
+    refused(tmp_path, result, edit, message)
