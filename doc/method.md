@@ -294,6 +294,8 @@ These figures come from `ecglitchwatch paths --liberty liberty` on commit 5a7f13
 
 Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. At ss the 0.01 ps step in the rise path's SDF column is u10's fall arc, 164.250 ps in the first run and 164.251 ps from the SDF, one unit in the last written digit. The tt chain holds all thirteen stages with six conditional arcs. The ss chain has nine, because the conditional arcs are left out at ss (see "Side states and sense") and a non-unate arc cannot be timed for one sense without them. So u2, u4, u6 and u11 leave it, and u3 and u7 are timed with their default arc, the slowest side state, while ngspice runs the tied one. The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff. Neither chain has a non-unate arc, and each stands on the pending list as `paths:non_unate:CORNER`.
 
+CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run below it took 22 s at tt, 17 s at ss and 5 s at ff, one worker a corner, and gave the figures above to the last digit. With the conditional arcs, signoff's `arcs` check judges 613 items where it judged 365. The whole `.ci/run` on a clean clone with an empty HOME took 1,267 s on eight cores (commit fd10dc8) and 3,035 s on two cores under `taskset -c 0,1` (commit 5c55a07), inside the specification's 60 minutes. In the two-core run the unit tests took 260 s, and signoff's `logic`, `arcs` and `spec` checks took 475 s, 483 s and 599 s and its faults 173 s.
+
 The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
 ## Regression diff
