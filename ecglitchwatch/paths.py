@@ -129,7 +129,7 @@ class Placed:
     cell: str
     sense: str
     when: str  # the conditional arc that OpenSTA must pick, or "" for the default arc
-    arc_sense: str  # the Liberty sense of that arc
+    arc: dict  # that arc as liberty.read_timing gives it, with its sense and tables
     others: tuple  # the cell's other outputs, each on a net of its own
 
     @property
@@ -154,18 +154,18 @@ def chain(library_path, stages=STAGES, kit=kits.HD):
             if when not in arc["conditional"]:
                 raise UsageError(f"{library_path}: {stage.cell} from {stage.through} to {stage.output} has no arc when {when} "
                                  f"(it has {', '.join(arc['conditional'])})")
-            arc_sense = arc["conditional"][when]["sense"]
+            arc = arc["conditional"][when]
         elif arc["sense"] == "non_unate":
             left.append((number, stage, f"the library holds no conditional arc of {stage.cell} from {stage.through} to "
                                         f"{stage.output}, whose default arc is non-unate"))
             continue
         else:
-            when, arc_sense = "", arc["sense"]
-        if arc_sense != f"{sense}_unate":
+            when = ""
+        if arc["sense"] != f"{sense}_unate":
             raise UsageError(f"{library_path}: {stage.cell} from {stage.through} to {stage.output}"
-                             f"{' when ' + when if when else ''} is {arc_sense}, but the function makes it {sense}")
+                             f"{' when ' + when if when else ''} is {arc['sense']}, but the function makes it {sense}")
         others = tuple(pin for pin in functions[cell] if pin != stage.output)
-        placed.append(Placed(number, stage, cell, sense, when, arc_sense, others))
+        placed.append(Placed(number, stage, cell, sense, when, arc, others))
     return placed, left
 
 
@@ -384,19 +384,16 @@ def stage_points(points, placed):
     return found
 
 
-def index_misses(placed, points, arcs):
+def index_misses(placed, points):
     """Stages whose input slew or total load lies outside their arc's index: OpenSTA would extrapolate in silence."""
     found = []
     for entry in placed:
         through, output = points[entry.instance]
-        arc = arcs[entry.cell][(entry.stage.output, entry.stage.through)]
-        if entry.when:
-            arc = arc["conditional"][entry.when]
+        if through.slew_ps is None or output.cap_ff is None:
+            raise RunError(f"the path report gives no slew at {through.pin} or no load at {output.pin}")
         for table in liberty.TIMING_TABLES:
-            index_1, index_2, _ = arc[table]
+            index_1, index_2, _ = entry.arc[table]
             slews, loads = (index_1[0] * 1000, index_1[-1] * 1000), (index_2[0] * 1000, index_2[-1] * 1000)
-            if through.slew_ps is None or output.cap_ff is None:
-                raise RunError(f"the path report gives no slew at {through.pin} or no load at {output.pin}")
             if not slews[0] <= through.slew_ps <= slews[1]:
                 found.append(f"{entry.instance} ({entry.stage.cell}): input slew {through.slew_ps:.3f} ps outside {table}'s "
                              f"{slews[0]:g} to {slews[1]:g} ps")
@@ -513,7 +510,6 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
     # OpenSTA, then again from its own SDF
     timed = run_sta(folder, "time", settings(placed, library, files["verilog"], files["spef"], sdf_out=files["sdf"]))
     again = run_sta(folder, "sdf", settings(placed, library, files["verilog"], files["spef"], sdf_in=files["sdf"]))
-    arcs = liberty.read_timing(library)
     record = {"corner": corner.name, "library": source, "stages": [_describe(entry) for entry in placed],
               "left_out": [f"{stage.cell} {stage.through} to {stage.output}: {reason}" for _, stage, reason in left],
               "edges": [], "coverage": coverage(placed, corner.name), "index_misses": [], "sdf_changes": [], "sdf_misses": []}
@@ -533,7 +529,7 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
         if points[0].edge != edge:
             raise RunError(f"OpenSTA's {edge} path starts with a {points[0].edge}")
         check_edges(placed, by_stage, edge)
-        record["index_misses"] += index_misses(placed, by_stage, arcs)
+        record["index_misses"] += index_misses(placed, by_stage)
         record["sdf_changes"] += [f"{a.pin} {edge}: {a.delay_ps:.4f} ps on a {a.edge} became {b.delay_ps:.4f} ps on a {b.edge}"
                                   for a, b in round_trip(points, back)]
         record["sdf_misses"] += [f"{edge} {line}" for line in sdf_misses(placed, by_stage, delays)]

@@ -230,7 +230,7 @@ def test_a_warning_fails_opensta(tmp_path):
 def index_case(slew_ps, load_ff):
     placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
     points = {"u0": (paths.Point("u0/A", "c", "rise", None, slew_ps, 0.0, 0.0), paths.Point("u0/Y", "c", "fall", load_ff, 20.0, 30.0, 30.0))}
-    return paths.index_misses(placed, points, liberty.read_timing(TT))
+    return paths.index_misses(placed, points)
 
 
 def test_a_stage_just_past_its_index_fails_and_one_just_inside_passes():
@@ -241,6 +241,8 @@ def test_a_stage_just_past_its_index_fails_and_one_just_inside_passes():
     assert any("load" in line for line in index_case(50.0, last_load * 1.0001))
     assert any("input slew" in line for line in index_case(first_slew * 0.9999, 10.0))
     assert any("input slew" in line for line in index_case(last_slew * 1.0001, 10.0))
+    with pytest.raises(RunError, match="gives no slew"):
+        index_case(None, 10.0)
 
 
 # The SDF text
