@@ -4,7 +4,9 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 
-.PHONY: all setup extract characterise test
+STUDY_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 nand2_1 nor2_1)
+
+.PHONY: all setup extract extract-studies characterise studies test
 
 all: characterise
 
@@ -23,6 +25,14 @@ extract: setup
 
 characterise: extract
 	$(RUN) -m ecglitchwatch characterise $(ARGS)
+
+# kit cells that the studies characterise beside the library's own
+extract-studies: setup
+	signoff extract signoff/hd.toml $(STUDY_CELLS) --out build/signoff/extract-studies
+
+studies: extract extract-studies
+	$(RUN) -m ecglitchwatch study tau-beta $(ARGS)
+	$(RUN) -m ecglitchwatch study table-1 $(ARGS)
 
 test: extract
 	$(RUN) -m pytest -q tests

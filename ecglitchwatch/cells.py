@@ -61,7 +61,7 @@ def lef_macro(lef, cell):
 
 
 def load(kit, cell, netlist):
-    kit.check_cell(cell)
+    kit.check_known(cell)
     ports = subckt_ports(netlist, cell)
     area, pins = lef_macro(kit.path(kit.lef), cell)
     missing = [port for port in ports if port not in pins]

@@ -16,14 +16,14 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, __version__, cells, conditions, kits, timing
+from . import __version__, cells, conditions, kits, timing
 from . import node as node_model
 from .errors import BenchError, RunError, UsageError
 from .files import write
 from .fit import diode_line, fit_eq17, residual_ratio
 from .search import find_qcrit, least
 from .solver import Node
-from .strike import DEFAULT_OPTIONS, Bench
+from .strike import DEFAULT_OPTIONS, DEFAULT_SETUP, Bench
 from .sweep import build_table, error_ratio, held_out_errors, table_widths
 
 PINS = "pins"
@@ -70,7 +70,7 @@ def characterise_state(bench, state, output, level):
         extracted = node_model.extract(bench, state, output, level)
         circuit = Node(extracted["r_ohm"], extracted["c_f"], bench.vdd, level, r_diode, u)
         node = node_model.assess(circuit, search.qcrit_fc, {charge: glitch.width_ps for charge, glitch in held.items()},
-                                 bench.folder / "node", title=name)
+                                 bench.folder / "node", title=name, setup=bench.setup)
     except ValueError as error:
         raise RunError(f"{name}: node model: {error}") from None
 
@@ -150,19 +150,20 @@ def ngspice_version():
     return "unknown"
 
 
-def open_bench(kit_name, cell_name, corner_name, project, folder, options):
+def open_bench(kit_name, cell_name, corner_name, project, folder, options, setup=DEFAULT_SETUP):
+    """A strike bench on a cell of the kit's library, or on a cell that a study characterises."""
     kit = kits.kit(kit_name)
     corner = kit.corner(corner_name)
-    kit.check_cell(cell_name)
+    kit.check_known(cell_name)
     netlist = kit.netlist(cell_name, project)
     cell = cells.load(kit, cell_name, netlist)
-    return kit, corner, cell, netlist, Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist, options=options)
+    return kit, corner, cell, netlist, Bench(cell, corner, kit, folder, kits.header(kit, corner), netlist, setup, options)
 
 
-def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_OPTIONS):
+def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_OPTIONS, setup=DEFAULT_SETUP):
     """Truth table, functions and pin capacitance of one cell at one corner."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options)
+    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options, setup)
     with bench:
         truth = {output: [] for output in cell.outputs}
         for state in cell.states():
@@ -177,18 +178,18 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
         "kit": kit.name, "cell": cell.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "inputs": list(cell.inputs), "outputs": list(cell.outputs), "ports": list(cell.ports), "area_um2": cell.area,
         "truth": truth, "functions": functions, "pins": pins,
-        "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": LOAD_FF,
-                "tau_alpha_ps": TAU_ALPHA_PS, "tau_beta_ps": TAU_BETA_PS, "options": options.card(),
+        "run": {"version": __version__, "commit": commit(project), "ngspice": ngspice_version(), "netlist": str(netlist), "load_ff": setup.load_ff,
+                "tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps, "options": options.card(),
                 "step_ps": options.step_ps},
-        "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version()),
+        "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version(), setup),
         "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
     }
 
 
-def state_job(kit_name, cell_name, corner_name, output, index, project, folder, options=DEFAULT_OPTIONS):
+def state_job(kit_name, cell_name, corner_name, output, index, project, folder, options=DEFAULT_OPTIONS, setup=DEFAULT_SETUP):
     """One output struck in one static input state, at the level the operating point holds it."""
     started = time.perf_counter()
-    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options)
+    kit, corner, cell, netlist, bench = open_bench(kit_name, cell_name, corner_name, project, folder, options, setup)
     with bench:
         state = cell.states()[index]
         level = bench.held_levels(state)[output]
@@ -313,11 +314,13 @@ def kit_grids(kit, cell_names, corner_names):
     return grids
 
 
-def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_OPTIONS, chosen=None, with_timing=False):
+def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_OPTIONS, chosen=None, with_timing=False,
+              setup=DEFAULT_SETUP):
     """Every job of the run, longest first: the state and timing jobs of the cells with most devices, then the pins jobs.
 
-    The options travel last in each job, after its run folder. with_timing adds one job per arc,
-    the first arc of each cell and corner also running the fine-step reference.
+    The options travel after each job's run folder, and the strike jobs' setup after them.
+    with_timing adds one job per arc, the first arc of each cell and corner also running the
+    fine-step reference.
     """
     jobs = []
     grids = kit_grids(kit, cell_names, corner_names) if with_timing else {}
@@ -328,11 +331,11 @@ def plan_jobs(kit, cell_names, corner_names, project, run_root, options=DEFAULT_
         indices = chosen_indices(cell, chosen)
         for corner in corner_names:
             folder = Path(run_root) / f"{cell_name}-{corner}"
-            jobs.append((0, (PINS, kit.name, cell_name, corner, project, folder / PINS, options)))
+            jobs.append((0, (PINS, kit.name, cell_name, corner, project, folder / PINS, options, setup)))
             for index in indices:
                 for output in cell.outputs:
                     jobs.append((devices, ("state", kit.name, cell_name, corner, output, index, project, folder / f"{output}-{index}",
-                                           options)))
+                                           options, setup)))
             if not with_timing:
                 continue
             for place, (output, related) in enumerate((output, pin) for output in cell.outputs for pin in cell.inputs):
@@ -356,20 +359,21 @@ def describe(job, result=None):
 
 
 def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None, progress=None, executor=None,
-            options=DEFAULT_OPTIONS, chosen=None, with_timing=False):
+            options=DEFAULT_OPTIONS, chosen=None, with_timing=False, setup=DEFAULT_SETUP):
     """Every job of the cells at the corners, one ngspice thread per worker, assembled per (cell, corner).
 
     Returns (results, failures). Any failed job fails its (cell, corner). Each finished job
     prints one progress line. chosen, where given, limits the run to those input states;
-    with_timing adds the delay and slew tables of every arc.
+    with_timing adds the delay and slew tables of every arc. setup holds the strike bench's load
+    and taus. A study's cells are taken as well as the library's, and write no Liberty from here.
     """
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     kit = kits.kit(kit_name)
     for name in cell_names:
-        kit.check_cell(name)
+        kit.check_known(name)
     for name in corner_names:
         kit.corner(name)
-    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root, options, chosen, with_timing)
+    jobs = plan_jobs(kit, cell_names, corner_names, project, run_root, options, chosen, with_timing, setup)
     workers = workers or len(os.sched_getaffinity(0))
     heads, rows, arcs, failures = {}, {}, {}, {}
     pool = executor or ProcessPoolExecutor(max_workers=min(workers, len(jobs)))

@@ -7,7 +7,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring
+from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies
 from . import options as ngspice_options
 from .bounds import BOUNDS_FILE, read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -186,10 +186,13 @@ def main(argv=None):
     bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
 
     studying = commands.add_parser("study", help="run a study of the method and write its report under doc/")
-    studying.add_argument("name", choices=["restoring-length"])
+    studying.add_argument("name", choices=["restoring-length", "tau-beta", "table-1"])
     studying.add_argument("--kit", default=KIT)
     studying.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     studying.add_argument("--out", default="build")
+    studying.add_argument("--tau-beta", type=float, nargs="+", default=list(studies.TAU_BETAS_PS), metavar="PS",
+                          help="the tau-beta study's values of tau_beta in ps (default: 0.5 1 2)")
+    studying.add_argument("--reuse", action="store_true", help="write the report of tau-beta or table-1 from the results already under --out")
 
     timed = commands.add_parser("paths", help="time the chain of cells in OpenSTA and in ngspice at each corner, and gate the error")
     timed.add_argument("--kit", default=KIT)
@@ -417,6 +420,10 @@ def _characterise(kit, arguments, project):
 
 def _study(kit, arguments, project):
     out = Path(arguments.out) / "study" / arguments.name
+    if arguments.name in ("tau-beta", "table-1"):
+        return _study_method(kit, arguments, project, out)
+    if arguments.reuse:
+        raise UsageError("--reuse goes with the tau-beta and table-1 studies")
     rows, bounds, record = restoring.run(kit, project, out, arguments.jobs)
     chosen = restoring.write(kit, project, rows, bounds, record)
     shutil.rmtree(out / "runs", ignore_errors=True)
@@ -429,6 +436,21 @@ def _study(kit, arguments, project):
         print("ecglitchwatch: no row moves Qcrit beyond the charge bound, so no cell can carry the fault", file=sys.stderr)
         return 1
     print(f"picked {chosen['cell']} {chosen['output']} {chosen['level']} in state {chosen['state']}")
+    return 0
+
+
+def _study_method(kit, arguments, project, out):
+    """The tau-beta or the Table 1 study: its runs (or the saved results with --reuse), then its report."""
+    if arguments.name == "tau-beta":
+        values = studies.tau_betas(arguments.tau_beta)
+        data = studies.load(out) if arguments.reuse else studies.run_tau_beta(kit, project, out, values, arguments.jobs)
+        written = [studies.write_tau_beta(project, data)]
+    else:
+        data = studies.load(out) if arguments.reuse else studies.run_table_one(kit, project, out, arguments.jobs)
+        written = list(studies.write_table_one(project, data, arguments.out))
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    print(f"{studies.run_line(data)}")
+    print("wrote " + " and ".join(str(path) for path in written))
     return 0
 
 

@@ -12,7 +12,7 @@ import json
 import re
 from pathlib import Path
 
-from . import LOAD_FF, TAU_ALPHA_PS, TAU_BETA_PS, kits
+from . import kits
 from .errors import UsageError
 from .session import SPICEINIT
 
@@ -50,8 +50,8 @@ def _relative(kit, path):
         return str(path)
 
 
-def gather(kit, corner, cell_name, netlist, options, held, ngspice):
-    """[(name, value)] of one cell at one corner; held is every table option as ngspice holds it."""
+def gather(kit, corner, cell_name, netlist, options, held, ngspice, setup):
+    """[(name, value)] of one cell at one corner; held is every table option as ngspice holds it, setup the strike bench's load and taus."""
     files = kits.model_files(kit, corner)
     listed = [(_relative(kit, path), digest(path)) for path in files]
     together = hashlib.sha256("".join(f"{name} {value}\n" for name, value in listed).encode()).hexdigest()
@@ -60,9 +60,9 @@ def gather(kit, corner, cell_name, netlist, options, held, ngspice):
         ("session", "; ".join(SPICEINIT.strip().splitlines())),
         *[(f"option {name}", text) for name, text in sorted(held.items())],
         ("step_ps", f"{options.step_ps:g}"),
-        ("load_fF", f"{LOAD_FF:g}"),
-        ("tau_alpha_ps", f"{TAU_ALPHA_PS:g}"),
-        ("tau_beta_ps", f"{TAU_BETA_PS:g}"),
+        ("load_fF", f"{setup.load_ff:g}"),
+        ("tau_alpha_ps", f"{setup.tau_alpha_ps:g}"),
+        ("tau_beta_ps", f"{setup.tau_beta_ps:g}"),
         ("netlist kind", NETLIST_KIND),
         (f"netlist {cell_name}", f"sha256 {digest(netlist)}"),
         ("pdk", pdk_version(kit)),

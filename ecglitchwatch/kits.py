@@ -29,6 +29,7 @@ class Kit:
     corners: tuple
     cells: tuple
     sample: tuple = ()
+    studied: tuple = ()  # kit cells that studies characterise, never written to the Liberty or the baselines
     extracted: str = "build/extracted/{cell}.spice"
     devices: dict = field(default_factory=dict)
     liberty: str = ""  # the kit's Liberty of a corner, by its conditions; read for the index ranges only
@@ -44,6 +45,12 @@ class Kit:
     def check_cell(self, cell):
         if cell not in self.cells:
             raise UsageError(f"unknown cell {cell!r} for kit {self.name} (known: {', '.join(self.cells)})")
+        return cell
+
+    def check_known(self, cell):
+        """A cell of the library or one that a study characterises."""
+        if cell not in self.cells + self.studied:
+            raise UsageError(f"unknown cell {cell!r} for kit {self.name} (known: {', '.join(self.cells + self.studied)})")
         return cell
 
     def rail(self, level):
@@ -69,7 +76,7 @@ class Kit:
     def netlist(self, cell, project="."):
         found = Path(project) / self.extracted.format(cell=cell)
         if not found.exists():
-            raise UsageError(f"missing extracted netlist {found} (run: signoff extract signoff/hd.toml)")
+            raise UsageError(f"missing extracted netlist {found} (run: signoff extract signoff/hd.toml {cell})")
         return found
 
 
@@ -88,6 +95,7 @@ HD = Kit(
     ),
     cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a21oi_1", "mux2_2", "fa_1", "nand3_4", "xor2_1", "inv_8")),
     sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "nand3_4", "xor2_1")),
+    studied=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "inv_2", "inv_4", "nand2_1", "nor2_1")),
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
     liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib",
     version_file=".config/nodeinfo.json",

@@ -15,7 +15,7 @@ from . import STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
 from .errors import RunError
 from .session import Session
 from .solver import EXTENSIONS, STEPS, WINDOW_PS, glitches
-from .strike import NoReturn, ipeak, measure, read_wrdata
+from .strike import DEFAULT_SETUP, NoReturn, measure, read_wrdata
 from .sweep import error_ratio
 
 FREQUENCY_HZ = 1e9
@@ -63,7 +63,7 @@ def solver_ratio(solver_ps, ngspice_ps):
     return abs(solver_ps - ngspice_ps) / max(SOLVER_SHARE * abs(ngspice_ps), SOLVER_FLOOR_PS)
 
 
-def build_deck(node, title):
+def build_deck(node, title, setup=DEFAULT_SETUP):
     text = resources.files(__package__).joinpath("decks/node.sp").read_text()
     strike = "Gstrike 0 n shape 0 0" if node.level == "low" else "Gstrike n 0 shape 0 0"
     diode = "* none"
@@ -73,23 +73,23 @@ def build_deck(node, title):
         diode = f"Bdiode 0 n I = max({-node.u_v:.10g} - V(n), 0) / {node.r_diode_ohm:.10g}"
     return Template(text).substitute(
         title=title, rail=f"{node.vdd if node.level == 'high' else 0:.10g}", r_ohm=f"{node.r_ohm:.10g}", c_f=f"{node.c_f:.10g}",
-        td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{TAU_ALPHA_PS:g}", tau_beta=f"{TAU_BETA_PS:g}", strike=strike, diode=diode,
+        td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{setup.tau_alpha_ps:g}", tau_beta=f"{setup.tau_beta_ps:g}", strike=strike, diode=diode,
     )
 
 
 class NodeDeck(Session):
     """One equivalent circuit in its own ngspice session."""
 
-    def __init__(self, node, folder, title="equivalent circuit"):
-        super().__init__(build_deck(node, title), folder, name="node.cir")
-        self.node = node
+    def __init__(self, node, folder, title="equivalent circuit", setup=DEFAULT_SETUP):
+        super().__init__(build_deck(node, title, setup), folder, name="node.cir")
+        self.node, self.setup = node, setup
         self.written = 0
 
     def glitches(self, charges_fc):
         """(width ps, extreme V) per charge; the window doubles as the solver's does."""
         found = []
         for charge in charges_fc:
-            self.command([f"alter gstrike gain = {ipeak(charge):.10e}"], kind="state")
+            self.command([f"alter gstrike gain = {self.setup.ipeak(charge):.10e}"], kind="state")
             window = WINDOW_PS
             for extension in range(EXTENSIONS + 1):
                 self.written += 1
@@ -111,8 +111,8 @@ class NodeDeck(Session):
         return found
 
 
-def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit"):
-    """Eqs. 8 and 9, and both circuits at the held-out charges, in the solver and in ngspice.
+def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit", setup=DEFAULT_SETUP):
+    """Eqs. 8 and 9, and both circuits at the held-out charges, in the solver and in ngspice, struck with setup's taus.
 
     held_widths maps each held-out charge to its transistor-level width. The node model is the
     diode circuit, and its error against the transistor-level cell is reported, not gated. The
@@ -122,11 +122,12 @@ def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit"):
         raise ValueError("no held-out charges to compare the node model at")
     charges = sorted(held_widths)
     rc_node = node.without_diode()
-    rc_solver = [width for width, _ in glitches(rc_node, charges, STEPS)]
-    diode_solver = [width for width, _ in glitches(node, charges, STEPS)]
-    with NodeDeck(rc_node, Path(folder) / "rc", title + ", RC node") as deck:
+    taus = {"tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps}
+    rc_solver = [width for width, _ in glitches(rc_node, charges, STEPS, **taus)]
+    diode_solver = [width for width, _ in glitches(node, charges, STEPS, **taus)]
+    with NodeDeck(rc_node, Path(folder) / "rc", title + ", RC node", setup) as deck:
         rc_ngspice = [width for width, _ in deck.glitches(charges)]
-    with NodeDeck(node, Path(folder) / "diode", title + ", with the drain diode") as deck:
+    with NodeDeck(node, Path(folder) / "diode", title + ", with the drain diode", setup) as deck:
         diode_ngspice = [width for width, _ in deck.glitches(charges)]
 
     points, solver_rows = [], []
@@ -139,8 +140,8 @@ def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit"):
                             abs(diode_solver[index] - diode_ngspice[index]), "diode", charge))
     worst_node = max(points, key=lambda point: point[3])
     worst_solver = max(solver_rows)
-    t_max = t_max_ps(node.r_ohm, node.c_f)
-    q_min = q_min_fc(node.r_ohm, node.c_f, node.vdd)
+    t_max = t_max_ps(node.r_ohm, node.c_f, setup.tau_alpha_ps)
+    q_min = q_min_fc(node.r_ohm, node.c_f, node.vdd, **taus)
     return {
         "r_ohm": node.r_ohm, "c_f": node.c_f, "t_max_ps": t_max, "q_min_fc": q_min, "q_min_ratio": q_min / qcrit_fc,
         "points": points,

@@ -22,7 +22,6 @@ WINDOW_PS = 500.0
 EXTENSIONS = 2
 RAIL_TOLERANCE = 0.10
 SOURCE_CHARGE_TOLERANCE = 0.005
-SOURCE_PEAK_PS = 2.0
 SOURCE_PEAK_TOLERANCE_PS = 0.15
 RAMP_PS = 100.0
 RAMP_START_PS = 100.0
@@ -120,7 +119,46 @@ def ipeak(charge_fc, tau_alpha_ps=TAU_ALPHA_PS, tau_beta_ps=TAU_BETA_PS):
     return charge_fc * 1e-15 / ((tau_alpha_ps - tau_beta_ps) * 1e-12)
 
 
-def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF, options=DEFAULT_OPTIONS):
+def peak_ps(tau_alpha_ps, tau_beta_ps):
+    """When Eq. 1's current peaks after td: tau_alpha tau_beta ln(tau_alpha / tau_beta) / (tau_alpha - tau_beta)."""
+    return tau_alpha_ps * tau_beta_ps * math.log(tau_alpha_ps / tau_beta_ps) / (tau_alpha_ps - tau_beta_ps)
+
+
+@dataclass(frozen=True)
+class Setup:
+    """The strike bench's own values: the output load in fF and the two time constants of Eq. 1 in ps.
+
+    They pass as one value through the bench, its deck, the charge conversion, the node model and
+    the run's conditions, so that a study can set them and every run records them.
+    """
+
+    load_ff: float = LOAD_FF
+    tau_alpha_ps: float = TAU_ALPHA_PS
+    tau_beta_ps: float = TAU_BETA_PS
+
+    def __post_init__(self):
+        for name in ("load_ff", "tau_alpha_ps", "tau_beta_ps"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise UsageError(f"{name} must be a number, not {value!r}")
+        if self.load_ff < 0:
+            raise UsageError(f"the output load must not be negative, not {self.load_ff:g} fF")
+        if not self.tau_alpha_ps > 0:
+            raise UsageError(f"tau_alpha must be above 0, not {self.tau_alpha_ps:g} ps")
+        if not 0 < self.tau_beta_ps < self.tau_alpha_ps:
+            raise UsageError(f"tau_beta must lie above 0 and below tau_alpha ({self.tau_alpha_ps:g} ps), not {self.tau_beta_ps:g} ps")
+
+    def ipeak(self, charge_fc):
+        return ipeak(charge_fc, self.tau_alpha_ps, self.tau_beta_ps)
+
+    def peak_ps(self):
+        return peak_ps(self.tau_alpha_ps, self.tau_beta_ps)
+
+
+DEFAULT_SETUP = Setup()
+
+
+def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS):
     text = resources.files(__package__).joinpath("decks/strike.sp").read_text()
     supplies = []
     for pin in cell.supplies:
@@ -132,7 +170,7 @@ def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF, options=DEFA
     for pin in cell.outputs:
         net = node(pin)
         outputs += [
-            f"Cload_{pin} {net} 0 {load_ff:g}f",
+            f"Cload_{pin} {net} 0 {setup.load_ff:g}f",
             f"Ghigh_{pin} {net} {high} shape 0 0",
             f"Glow_{pin} {low} {net} shape 0 0",
             f"Rforce_{pin} {net} force_{net} 1e12",
@@ -145,7 +183,7 @@ def build_deck(cell, corner, header, netlist, kit, load_ff=LOAD_FF, options=DEFA
         cell=cell.name, corner=corner.name, header=header, netlist=netlist, options=options.card(),
         supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs),
         ports=" ".join(node(port) for port in cell.ports),
-        td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{TAU_ALPHA_PS:g}", tau_beta=f"{TAU_BETA_PS:g}",
+        td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{setup.tau_alpha_ps:g}", tau_beta=f"{setup.tau_beta_ps:g}",
         saves=" ".join(saves),
     )
 
@@ -193,14 +231,14 @@ def read_wrdata(path, columns):
 class Bench(Held):
     """One cell at one corner, in one ngspice session."""
 
-    def __init__(self, cell, corner, kit, folder, header, netlist, load_ff=LOAD_FF, options=DEFAULT_OPTIONS):
+    def __init__(self, cell, corner, kit, folder, header, netlist, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS):
         self.cell, self.corner, self.kit = cell, corner, kit
-        self.options = options
+        self.setup, self.options = setup, options
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
-        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, load_ff, options)
+        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, setup, options)
         self.open_session(deck, options.settings())
         self.vdd = corner.vdd
         self.state = None
@@ -277,7 +315,7 @@ class Bench(Held):
         levels = self.held_levels(state) if others else {}
         self.set_state(state)
         source = f"g{level}_{node(output)}"
-        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}"], kind="state")
+        self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}"], kind="state")
         vectors = " ".join(f"v({node(pin)})" for pin in [output] + others)
         try:
             stop = WINDOW_PS
@@ -303,7 +341,7 @@ class Bench(Held):
             self.session.command([f"alter {source} gain = 0"], kind="state")
 
     def check_source(self, charge_fc=1.0):
-        """Every strike source must deliver +Q with its peak 2.0 ps after td; a wrong sign, charge or shape stops the session."""
+        """Every strike source must deliver +Q with its peak where Eq. 1 puts it after td; a wrong sign, charge or shape stops the session."""
         state = self.cell.states()[0]
         self.set_state(state)
         for output in self.cell.outputs:
@@ -313,16 +351,12 @@ class Bench(Held):
     def _check_one_source(self, output, level, charge_fc):
         source = f"g{level}_{node(output)}"
         path = self.folder / f"source_{node(output)}_{level}.txt"
-        self.session.command([f"alter {source} gain = {ipeak(charge_fc):.10e}", f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
+        self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}", f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
                               f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
         times, (current,) = read_wrdata(path, 1)
         charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15
         peak = float(times[np.argmax(current)] * 1e12 - STRIKE_DELAY_PS)
-        problems = []
-        if abs(charge - charge_fc) > SOURCE_CHARGE_TOLERANCE * charge_fc:
-            problems.append(f"it delivers {charge:.4g} fC where {charge_fc:g} fC was asked")
-        if abs(peak - SOURCE_PEAK_PS) > SOURCE_PEAK_TOLERANCE_PS:
-            problems.append(f"its current peaks {peak:.3g} ps after td, not {SOURCE_PEAK_PS:g} ps")
+        problems = source_problems(charge, peak, charge_fc, self.setup)
         if problems:
             raise RunError(f"strike source {source} is wrong: " + " and ".join(problems) + f" (deck {self.session.deck})")
         path.unlink()
@@ -371,6 +405,22 @@ class Bench(Held):
         times, (current,) = read_wrdata(path, 1)
         path.unlink()
         return float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2)
+
+
+def source_problems(charge_fc, peak_ps_found, asked_fc, setup):
+    """What is wrong with a strike source that delivered charge_fc with its current peaking peak_ps_found after td.
+
+    The charge must be the one asked within 0.5%, and the peak where Eq. 1 puts it for the
+    setup's taus within 0.15 ps.
+    """
+    problems = []
+    if abs(charge_fc - asked_fc) > SOURCE_CHARGE_TOLERANCE * asked_fc:
+        problems.append(f"it delivers {charge_fc:.4g} fC where {asked_fc:g} fC was asked")
+    expected = setup.peak_ps()
+    if abs(peak_ps_found - expected) > SOURCE_PEAK_TOLERANCE_PS:
+        problems.append(f"its current peaks {peak_ps_found:.3g} ps after td, not {expected:.3g} ps "
+                        f"(tau_alpha {setup.tau_alpha_ps:g} ps, tau_beta {setup.tau_beta_ps:g} ps)")
+    return problems
 
 
 def _printed(output, name):

@@ -95,7 +95,7 @@ def case_cell(name):
 
 
 def open_bench(name, folder):
-    return strike.Bench(case_cell(name), CORNER, kits.HD, folder, HEADER, CASES / f"{name}.spice", load_ff=0)
+    return strike.Bench(case_cell(name), CORNER, kits.HD, folder, HEADER, CASES / f"{name}.spice", strike.Setup(load_ff=0))
 
 
 def patched_copy(folder, patch_name):
@@ -113,21 +113,26 @@ import ecglitchwatch
 from ecglitchwatch import cells, kits, strike
 from ecglitchwatch.errors import RunError
 
-name, netlist, folder = sys.argv[1:4]
+name, netlist, folder, tau_beta = sys.argv[1:5]
 cell = cells.Cell(name, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ("VGND", "VNB", "VPB", "VPWR"), 1.0)
 corner = kits.Corner("tt", "tt", 1.8, 25, "none")
 outcome = {"package": ecglitchwatch.__file__, "error": None, "message": ""}
 try:
-    strike.Bench(cell, corner, kits.HD, folder, ".temp 25\\n.param vdd=1.8\\n", netlist, load_ff=0).close()
+    setup = strike.Setup(load_ff=0, tau_beta_ps=float(tau_beta)) if tau_beta else strike.Setup(load_ff=0)
+    strike.Bench(cell, corner, kits.HD, folder, ".temp 25\\n.param vdd=1.8\\n", netlist, setup).close()
 except RunError as error:
     outcome.update(error=type(error).__name__, message=str(error))
 print(json.dumps(outcome))
 """
 
 
-def probe_bench(root, name, folder):
-    """Open a Bench on a test subcircuit with the package found under root; the outcome as a dict."""
-    done = subprocess.run([sys.executable, "-c", PROBE, name, str(CASES / f"{name}.spice"), str(folder)],
+def probe_bench(root, name, folder, tau_beta_ps=None):
+    """Open a Bench on a test subcircuit with the package found under root; the outcome as a dict.
+
+    tau_beta_ps, where given, sets the strike's tau_beta; the default setup is used otherwise.
+    """
+    done = subprocess.run([sys.executable, "-c", PROBE, name, str(CASES / f"{name}.spice"), str(folder),
+                           "" if tau_beta_ps is None else repr(tau_beta_ps)],
                           env=dict(os.environ, PYTHONPATH=str(root)), cwd=root, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     outcome = json.loads(done.stdout.strip().splitlines()[-1])

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES
 from ecglitchwatch import baseline, conditions, kits
-from ecglitchwatch.strike import DEFAULT_OPTIONS
+from ecglitchwatch.strike import DEFAULT_OPTIONS, DEFAULT_SETUP
 from ecglitchwatch.errors import UsageError
 
 HEADER = {"ngspice": "ngspice-45", "option reltol": "0.001", "step_ps": "0.1",
@@ -126,7 +126,8 @@ def test_a_model_drop_changes_one_digest(tmp_path, monkeypatch):
     netlist.write_text(".subckt cell a\n.ends\n")
 
     def gathered():
-        return dict(conditions.gather(kit, kit.corners[0], "cell", netlist, DEFAULT_OPTIONS, {"reltol": "0.001"}, "ngspice-45"))
+        return dict(conditions.gather(kit, kit.corners[0], "cell", netlist, DEFAULT_OPTIONS, {"reltol": "0.001"}, "ngspice-45",
+                                     DEFAULT_SETUP))
 
     before = gathered()
     (root / "models" / "params.spice").write_text(".param vth=0.005\n")

@@ -58,7 +58,7 @@ def test_r_and_c_of_a_known_node(tmp_path):
 
 def test_c_includes_the_load(tmp_path):
     params = case_params("rc_node_high")
-    bench = strike.Bench(case_cell("rc_node_high"), CORNER, kits.HD, tmp_path / "run", HEADER, CASES / "rc_node_high.spice", load_ff=5)
+    bench = strike.Bench(case_cell("rc_node_high"), CORNER, kits.HD, tmp_path / "run", HEADER, CASES / "rc_node_high.spice", strike.Setup(load_ff=5))
     with bench:
         found = node_model.extract(bench, HELD, "Y", "high")
     assert found["c_f"] == pytest.approx(params["cnode"] + 5e-15, rel=0.01)

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ecglitchwatch import characterise
+from ecglitchwatch import characterise, strike
 from ecglitchwatch.strike import Glitch
 
 VDD = 1.8
@@ -17,6 +17,7 @@ class TwoOutputBench:
     """Y held high with Z beside it. Z flips in the same run as Y crosses Vdd/2."""
 
     vdd = VDD
+    setup = strike.DEFAULT_SETUP
     cell = SimpleNamespace(name="made_up_two_outputs")
     corner = SimpleNamespace(name="tt")
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import TESTS
-from ecglitchwatch import characterise, kits
+from ecglitchwatch import characterise, kits, strike
 from ecglitchwatch.errors import RunError, UsageError
 
 NAND = "sky130_fd_sc_hd__nand3_4"
@@ -55,7 +55,8 @@ def test_plan_is_longest_first_and_complete():
     # the adder has the most devices of the three, the inverter the fewest
     cells_in_order = [job[2] for job in states]
     assert cells_in_order[:32] == [ADDER] * 32 and cells_in_order[-4:] == [INVERTER] * 4
-    folders = [job[-2] for job in jobs]
+    # the run folder, then the options and the strike setup
+    folders = [job[-3] for job in jobs]
     assert len(set(folders)) == len(folders)
 
 
@@ -79,7 +80,7 @@ def test_failed_job_fails_its_cell_and_corner_only(monkeypatch):
         plan += [("state", "kit", cell_name, "tt", "Y", index, ".", f"{cell_name}{index}") for index in (0, 1)]
     monkeypatch.setattr(characterise, "_job", fake_job)
     monkeypatch.setattr(characterise, "plan_jobs", lambda *arguments: plan)
-    monkeypatch.setattr(kits.Kit, "check_cell", lambda self, name: None)
+    monkeypatch.setattr(kits.Kit, "check_known", lambda self, name: None)
     lines = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         results, failures = characterise.run_all(kits.HD.name, ["good", "broken"], ["tt"], ".", "runs",
@@ -97,7 +98,7 @@ def test_failed_job_keeps_its_exit_code(monkeypatch):
             (characterise.PINS, "kit", "broken", "tt", ".", "pins"), ("state", "kit", "broken", "tt", "Y", 1, ".", "b1")]
     monkeypatch.setattr(characterise, "_job", fake_job)
     monkeypatch.setattr(characterise, "plan_jobs", lambda *arguments: plan)
-    monkeypatch.setattr(kits.Kit, "check_cell", lambda self, name: None)
+    monkeypatch.setattr(kits.Kit, "check_known", lambda self, name: None)
     with ThreadPoolExecutor(max_workers=1) as pool:
         results, failures = characterise.run_all(kits.HD.name, ["unknown", "broken"], ["tt"], ".", "runs",
                                                  progress=lambda line: None, executor=pool)
@@ -111,7 +112,7 @@ def test_plan_of_chosen_states_and_an_unknown_state():
     jobs = characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", chosen=["A&B&C", "!A&!B&!C"])
     states = [job for job in jobs if job[0] != characterise.PINS]
     assert sorted(job[5] for job in states) == [0, 7] and len(jobs) == 3
-    assert all(job[-1] == characterise.DEFAULT_OPTIONS for job in jobs)
+    assert all(job[-2] == characterise.DEFAULT_OPTIONS and job[-1] == characterise.DEFAULT_SETUP for job in jobs)
     with pytest.raises(UsageError, match="has no input state 'A&D'"):
         characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", chosen=["A&D"])
 
@@ -161,3 +162,9 @@ def test_plan_refuses_an_arc_the_kit_has_no_table_of(monkeypatch):
     monkeypatch.setattr(characterise, "kit_grids", lambda *arguments: {})
     with pytest.raises(UsageError, match="has no table of"):
         characterise.plan_jobs(kits.HD, [INVERTER], ["tt"], str(TESTS.parent), "runs", with_timing=True)
+
+
+def test_plan_carries_the_strike_setup():
+    setup = strike.Setup(load_ff=7.5, tau_beta_ps=2.0)
+    jobs = characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", setup=setup)
+    assert len(jobs) == 9 and all(job[-1] == setup for job in jobs)

@@ -11,7 +11,7 @@ FULL_ADDER = "sky130_fd_sc_hd__fa_1"
 
 def open_two_outputs(folder):
     cell = cells.Cell("two_outputs", ("A", *SUPPLIES, "Y", "Z"), ("A",), ("Y", "Z"), SUPPLIES, 1.0)
-    return strike.Bench(cell, CORNER, kits.HD, folder, HEADER, CASES / "two_outputs.spice", load_ff=0)
+    return strike.Bench(cell, CORNER, kits.HD, folder, HEADER, CASES / "two_outputs.spice", strike.Setup(load_ff=0))
 
 
 def test_other_output_flips_with_the_struck_one(tmp_path):

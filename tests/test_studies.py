@@ -1,0 +1,217 @@
+"""The tau-beta and Table 1 studies: their figures against hand calculations, their limits and their refusals."""
+
+import math
+
+import pytest
+
+from conftest import PACKAGE, patched_copy, probe_bench
+from ecglitchwatch import cli, studies, strike
+from ecglitchwatch.errors import RunError, UsageError
+
+# ln Q off the line by +d or -d, a pattern orthogonal to 1 and to tw = 0..7, so the fit stays the line
+PATTERN = (1, -1, -1, 1, -1, 1, 1, -1)
+
+
+def curve(k_fc, tau_ps, offset=0.0):
+    return [(k_fc * math.exp(width / tau_ps + offset * sign), width) for width, sign in zip(range(0, 80, 10), PATTERN)]
+
+
+def test_table_one_figures_by_hand():
+    exact = studies.curve_figures(curve(2.0, 5.15))
+    assert exact["tau_fit_ps"] == pytest.approx(5.15, rel=1e-9)
+    # (5.15 - 5) / 5
+    assert exact["tau_error_pct"] == pytest.approx(3.0, abs=1e-9)
+    assert exact["fit_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    # each point off by a factor e^(+-0.02): mean of 1 - e^-0.02 and e^0.02 - 1 is sinh(0.02) = 2.000133%
+    scattered = studies.curve_figures(curve(2.0, 5.15, 0.02))
+    assert scattered["tau_fit_ps"] == pytest.approx(5.15, rel=1e-9)
+    assert scattered["fit_error_pct"] == pytest.approx(2.000133, abs=1e-6)
+
+    # a shorter tau_fit gives a negative tau error
+    assert studies.tau_error_pct(4.9) == pytest.approx(-2.0)
+
+
+def test_figures_of_a_state():
+    state = {"output": "Y", "when": "!A", "level": "high", "qcrit_fc": 3.2, "q_inflexion_fc": 9.5,
+             "fit": {"k_fc": 0.1, "tau_ps": 5.15, "fit_error_pct": 2.5, "points": 20},
+             "fit_error_ratio": 0.4, "fit_residual_ratio": 0.6, "fit_note": ""}
+    found = studies.figures(state)
+    assert found["tau_error_pct"] == pytest.approx(3.0)
+    assert found["fit_error_pct"] == 2.5 and found["kept"]
+    assert studies.figures({**state, "fit": None, "fit_error_ratio": None, "fit_residual_ratio": None})["tau_error_pct"] is None
+
+
+def test_too_short_a_curve_has_no_figures():
+    with pytest.raises(ValueError, match="fewer than 5"):
+        studies.curve_figures(curve(2.0, 5.15)[:4])
+
+
+def test_fanout_load():
+    assert studies.fanout_load_ff(4, 1.7) == pytest.approx(6.8)
+    assert studies.fanout_load_ff(1, 2.35) == pytest.approx(2.35)
+    for fanout in (0, -2, 2.0, True, None):
+        with pytest.raises(UsageError, match="fan-out must be a whole number of at least 1"):
+            studies.fanout_load_ff(fanout, 1.7)
+    for pin in (0.0, -1.7, math.nan, math.inf, None):
+        with pytest.raises(UsageError, match="input capacitance must be a positive number"):
+            studies.fanout_load_ff(2, pin)
+
+
+def test_input_capacitance_is_the_mean_of_rise_and_fall():
+    head = {"cell": "sky130_fd_sc_hd__inv_1", "pins": {"A": {"rise_ff": 2.2, "fall_ff": 2.6, "when": ""}}}
+    assert studies.input_capacitance_ff(head) == pytest.approx(2.4)
+    with pytest.raises(RunError, match="no measured capacitance of pin B"):
+        studies.input_capacitance_ff(head, "B")
+
+
+def test_expected_peak_against_the_formula_by_hand():
+    # tau_alpha tau_beta ln(tau_alpha / tau_beta) / (tau_alpha - tau_beta), worked out for tau_alpha = 5 ps
+    for tau_beta, worked in ((0.5, 2.5 * 2.302585 / 4.5), (1.0, 5 * 1.609438 / 4), (2.0, 10 * 0.916291 / 3)):
+        assert strike.Setup(tau_beta_ps=tau_beta).peak_ps() == pytest.approx(worked, abs=1e-5)
+    assert strike.Setup(tau_beta_ps=0.5).peak_ps() == pytest.approx(1.2792, abs=1e-4)
+    assert strike.Setup(tau_beta_ps=2.0).peak_ps() == pytest.approx(3.0543, abs=1e-4)
+
+
+def test_source_limits_follow_the_taus():
+    setup = strike.Setup(tau_beta_ps=2.0)
+    expected = setup.peak_ps()
+    assert strike.source_problems(1.0, expected + 0.149, 1.0, setup) == []
+    assert strike.source_problems(1.0, expected - 0.149, 1.0, setup) == []
+    late = strike.source_problems(1.0, expected + 0.151, 1.0, setup)
+    early = strike.source_problems(1.0, expected - 0.151, 1.0, setup)
+    assert len(late) == 1 and "peaks 3.21 ps after td, not 3.05 ps" in late[0]
+    assert len(early) == 1 and "not 3.05 ps" in early[0]
+    # the fixed 2.0 ps of the first bench refused every strike at 2 ps, and 2.0 ps is now refused there
+    assert strike.source_problems(1.0, 2.0, 1.0, setup)
+    assert strike.source_problems(1.0, 2.0, 1.0, strike.DEFAULT_SETUP) == []
+
+    assert strike.source_problems(1.0049, expected, 1.0, setup) == []
+    assert strike.source_problems(0.9951, expected, 1.0, setup) == []
+    for charge in (1.0051, 0.9949):
+        problems = strike.source_problems(charge, expected, 1.0, setup)
+        assert len(problems) == 1 and "where 1 fC was asked" in problems[0]
+
+
+def test_source_at_other_taus_in_ngspice(tmp_path):
+    for tau_beta in (0.5, 2.0):
+        outcome = probe_bench(PACKAGE.parent, "rc_node_high", tmp_path / f"run_{tau_beta}", tau_beta)
+        assert outcome["error"] is None, outcome["message"]
+
+    late = probe_bench(patched_copy(tmp_path / "late", "strike_peak_late_020.patch"), "rc_node_high", tmp_path / "run_late", 2.0)
+    assert late["error"] == "RunError"
+    assert "not 3.05 ps" in late["message"] and "tau_beta 2 ps" in late["message"] and "delivers" not in late["message"]
+
+
+def test_setup_refuses_taus_and_loads():
+    for tau_beta in (0.0, -0.5, 5.0, 6.0):
+        with pytest.raises(UsageError, match=r"tau_beta must lie above 0 and below tau_alpha \(5 ps\)"):
+            strike.Setup(tau_beta_ps=tau_beta)
+    for value in (math.nan, math.inf, True, "1"):
+        with pytest.raises(UsageError, match="tau_beta_ps must be a number"):
+            strike.Setup(tau_beta_ps=value)
+    with pytest.raises(UsageError, match="tau_alpha must be above 0"):
+        strike.Setup(tau_alpha_ps=0.0, tau_beta_ps=-1.0)
+    with pytest.raises(UsageError, match="load must not be negative"):
+        strike.Setup(load_ff=-0.1)
+    assert strike.Setup(tau_beta_ps=4.99).tau_beta_ps == 4.99
+
+
+def test_tau_beta_values():
+    assert studies.tau_betas([2, 0.5, 1, 1.0]) == [0.5, 1.0, 2.0]
+    with pytest.raises(UsageError, match="needs the committed tau_beta of 1 ps"):
+        studies.tau_betas([0.5, 2])
+    with pytest.raises(UsageError, match="tau_beta must lie above 0"):
+        studies.tau_betas([0, 1])
+    with pytest.raises(UsageError, match="at least two"):
+        studies.tau_betas([1])
+
+
+def test_unknown_study_name(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["study", "nostudy"])
+    assert stopped.value.code == 2
+    assert "invalid choice: 'nostudy'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values, message", [(["0", "1"], "tau_beta must lie above 0"), (["1", "5"], "below tau_alpha (5 ps)"),
+                                             (["1", "-2"], "tau_beta must lie above 0")])
+def test_study_refuses_a_tau_beta(values, message, capsys):
+    assert cli.main(["study", "tau-beta", "--tau-beta", *values]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_study_without_the_extracted_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["study", "table-1", "--out", str(tmp_path / "build")]) == 2
+    told = capsys.readouterr().err
+    assert "missing extracted netlist" in told
+    assert "build/extracted/sky130_fd_sc_hd__inv_1.spice (run: signoff extract signoff/hd.toml sky130_fd_sc_hd__inv_1)" in told
+    assert not (tmp_path / "doc").exists()
+
+    assert cli.main(["study", "table-1", "--reuse", "--out", str(tmp_path / "build")]) == 2
+    assert "missing study results" in capsys.readouterr().err
+    assert cli.main(["study", "restoring-length", "--reuse"]) == 2
+
+
+def test_fig8_spread_picks_the_worst():
+    even = [(1.0, 0.0), (2.0, 10.0), (4.0, 20.0), (8.0, 30.0)]
+    wider = [(1.0, 0.0), (2.0, 12.0), (4.0, 20.0), (8.0, 30.0)]
+    for tables in ({1: even, 2: wider}, {1: wider, 2: even}):
+        ratio, charge, widths, count = studies.fig8_spread(tables)
+        # at 2 fC the widths are 10 and 12 ps, 2 ps apart against max(5% of 10 ps, 2 ps)
+        assert ratio == pytest.approx(1.0) and charge == pytest.approx(2.0) and count == 13
+        assert sorted(widths.values()) == pytest.approx([10.0, 12.0])
+    past = [(1.0, 0.0), (2.0, 12.1), (4.0, 20.0), (8.0, 30.0)]
+    assert studies.fig8_spread({1: even, 2: past})[0] == pytest.approx(1.05)
+
+    # between its points a curve is interpolated as the Liberty's tables are: at 2^(1/2) fC the second lies halfway
+    # in ln Q, at sqrt(100 / 2) ps, where the first has a point at 5 ps
+    low = studies.fig8_spread({1: [(1.0, 0.0), (2.0, 10.0), (2.0 ** 0.5, 5.0)], 2: [(1.0, 0.0), (2.0, 10.0)]})
+    assert low[0] == pytest.approx((math.sqrt(50) - 5) / 2) and low[1] == pytest.approx(2.0 ** 0.5)
+
+    with pytest.raises(ValueError, match="at least two curves"):
+        studies.fig8_spread({1: even})
+    with pytest.raises(ValueError, match="share no grid charge"):
+        studies.fig8_spread({1: [(1.1, 0.0), (1.15, 3.0)], 2: [(1.12, 0.0), (1.16, 2.0)]})
+
+
+def state(when, level, qcrit):
+    return {"output": "Y", "when": when, "level": level, "qcrit_fc": qcrit, "q_inflexion_fc": None, "fit": None,
+            "fit_error_ratio": None, "fit_residual_ratio": None, "fit_note": "no table point passes the far rail by u"}
+
+
+def test_level_figures_take_the_least_qcrit():
+    for order in ((8.1, 7.9), (7.9, 8.1)):
+        result = {"states": [state("!A&!B", "high", order[0]), state("!A&B", "high", order[1]), state("A&B", "low", 9.0)]}
+        found = studies.level_figures(result)
+        assert list(found) == ["high", "low"]
+        assert found["high"]["qcrit_fc"] == 7.9 and found["high"]["when"] == ("!A&B" if order[0] > order[1] else "!A&!B")
+
+
+def variant(cell, tau_beta, states):
+    return {"label": f"{cell} {tau_beta}", "cell": cell, "setup": {"load_ff": 5.0, "tau_alpha_ps": 5.0, "tau_beta_ps": tau_beta},
+            "result": {"states": states}}
+
+
+def test_tau_rows_and_their_slope():
+    data = {"variants": [variant("inv", 0.5, [state("!A", "high", 10.0)]), variant("inv", 1.0, [state("!A", "high", 10.5)]),
+                         variant("inv", 2.0, [state("!A", "high", 12.0)])]}
+    (cell, output, when, level, by_tau), = studies.tau_rows(data)
+    assert (cell, output, when, level) == ("inv", "Y", "!A", "high")
+    # (12 - 10) fC over 1.5 ps
+    assert studies.per_ps(by_tau, "qcrit_fc") == pytest.approx(4 / 3)
+    assert studies.per_ps(by_tau, "tau_fit_ps") is None
+
+    with pytest.raises(UsageError, match="no run of inv at the committed tau_beta"):
+        studies.tau_rows({"variants": data["variants"][::2]})
+    with pytest.raises(RunError, match="held at another level"):
+        studies.tau_rows({"variants": data["variants"][:2] + [variant("inv", 2.0, [state("!A", "low", 12.0)])]})
+    with pytest.raises(UsageError, match="missing at some tau_beta"):
+        studies.tau_rows({"variants": data["variants"][:2] + [variant("inv", 2.0, [state("A", "low", 12.0)])]})
+
+
+def test_drive_strength_from_the_name():
+    assert [studies.drive(cell) for cell in studies.FIGURE_CELLS] == [1, 2, 4, 8]
+    with pytest.raises(UsageError, match="no drive strength"):
+        studies.drive("sky130_fd_sc_hd__inv")
