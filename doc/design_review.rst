@@ -34,13 +34,14 @@ row in ``signoff/pending``.
        swapping the two constants gives the same current, while swapping the arguments of the
        EXP source reverses it and the search crashes instead of catching anything.
      - high
-     - Every session opens with a strike-source check (+Q within 0.5%, peak 2.0 ps after td). The
-       value swap is its own fault, caught by the Eq. 8 hand calculation. The search starts at
-       a fixed 2 fC.
+     - Every session opens with a strike-source check (+Q within 0.5%, peak where Eq. 1 puts it
+       after td, 2.01 ps for our taus). The value swap is its own fault. The search starts at a
+       fixed 2 fC.
      - ``tests/test_rc_node.py`` (swapped source refused, 1.006 refused and 1.004 accepted), the
        sign-off fault ``tau_swap_in_source`` for the swapped arguments, and the sign-off fault
-       ``tau_swap_values`` for the swapped values, caught by
-       ``test_eq8_eq9_against_worked_values`` in ``tests/test_node.py``.
+       ``tau_swap_values`` for the swapped values. The Eq. 8 hand calculation in
+       ``tests/test_node.py`` caught that one until row 25, and the strike setup now refuses the
+       swapped values when the package is loaded.
    * - 3
      - The CI budget left out playback and the fault copies, which together took it to 40 to 52
        minutes on 2 cores before installs and tests.
@@ -195,8 +196,7 @@ Row 18 comes from the first sign-off run with all six cells, whose playback fail
 
 Rows 19 to 21 are findings 10, 11 and 15 of the review of the plan's third part (the three user
 changes, timed paths and studies), in "Design review of the architecture". Rows 22 to 24 below
-are its findings on the timed paths. Finding 13 belongs to the studies, which are not built yet
-and stand in ``signoff/pending``.
+are its findings on the timed paths, and row 25 its finding 13 on the studies.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +291,29 @@ Rows 22 to 24 are findings 9, 12 and 14 of the same review.
        {cap slew input_pin}`` and fails a stage outside them.
      - ``test_a_stage_just_past_its_index_fails_and_one_just_inside_passes`` in
        ``tests/test_paths.py``, and every run of ``ecglitchwatch paths``.
+
+Row 25 is finding 13 of the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The tau-beta study stops at the strike-source check. The check wanted the current's peak
+       2.0 ps after td within 0.15 ps, but Eq. 1 peaks at 1.28 ps for tau_beta = 0.5 ps and at
+       3.05 ps for 2 ps, and tau_beta was a package constant that no command could set.
+     - medium
+     - The load and both taus form one strike setup, which passes through the bench, the deck,
+       the charge conversion, the node model and the run's conditions. The source check takes
+       its expected peak from the setup's taus, tau_alpha tau_beta ln(tau_alpha/tau_beta) /
+       (tau_alpha - tau_beta), with the same 0.15 ps and 0.5% limits. A tau_beta that is not
+       above 0 and below tau_alpha is refused.
+     - ``test_expected_peak_against_the_formula_by_hand``, ``test_source_limits_follow_the_taus``
+       and ``test_source_at_other_taus_in_ngspice`` (0.5 and 2 ps accepted, a source 0.2 ps late
+       at 2 ps refused) in ``tests/test_studies.py``, and ``ecglitchwatch study tau-beta``, whose
+       sessions at 0.5 and 2 ps passed the check.

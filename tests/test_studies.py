@@ -115,6 +115,8 @@ def test_setup_refuses_taus_and_loads():
     with pytest.raises(UsageError, match="load must not be negative"):
         strike.Setup(load_ff=-0.1)
     assert strike.Setup(tau_beta_ps=4.99).tau_beta_ps == 4.99
+    assert strike.Setup(tau_beta_ps=0.01).tau_beta_ps == 0.01
+    assert strike.Setup(load_ff=0.0).load_ff == 0.0
 
 
 def test_tau_beta_values():
@@ -215,3 +217,11 @@ def test_drive_strength_from_the_name():
     assert [studies.drive(cell) for cell in studies.FIGURE_CELLS] == [1, 2, 4, 8]
     with pytest.raises(UsageError, match="no drive strength"):
         studies.drive("sky130_fd_sc_hd__inv")
+
+
+def test_garbled_results_fail(tmp_path, capsys):
+    folder = tmp_path / "build" / "study" / "tau-beta"
+    folder.mkdir(parents=True)
+    (folder / "results.json").write_text('{"record": {"study": "tau-beta"}, "variants": [')
+    assert cli.main(["study", "tau-beta", "--reuse", "--out", str(tmp_path / "build")]) == 2
+    assert "results.json" in capsys.readouterr().err

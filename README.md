@@ -58,9 +58,21 @@ A corner switch is compared by `diff --corners`, from the committed baselines or
 
 For every output-state it prints the Qcrit shift of corner B against corner A in fC and in percent, the width shift at each grid charge that both corners compare with the part the Qcrit shift explains, and the tau_fit shift, with their histograms. It also gives the least-Qcrit state of each output and level at each corner, and the states held at one corner only. A corner switch is expected to move every figure, so the command exits with 0 unless a file is missing or garbled. `doc/method.md` gives the figures of a run of each change on inv_8 at tt.
 
+## Studies
+
+Three studies check the method itself. None of them writes to the Liberty or the baselines, and CI runs only their unit tests.
+
 This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores):
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study restoring-length
+
+The tau-beta study characterises the CI sample at tt with tau_beta of 0.5, 1 and 2 ps (`--tau-beta` sets other values, and 1 ps must be among them) and writes `doc/studies/tau_beta.md`. The Table 1 study repeats the paper's Table 1 on inv_1, inv_2, inv_4, nand2_1 and nor2_1, each loaded by a fan-out of its own measured input capacitance, writes `doc/studies/table_1.md` and draws the paper's Fig. 8 as `build/plots/fig8_charge_over_size.png`. Its cells are not in the library, so their netlists are extracted first. `make studies` does both:
+
+    make extract-studies
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study tau-beta
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study table-1
+
+Each study keeps its results in `build/study/NAME/results.json`, and `--reuse` writes the report again from them without a run. The reports name the run that made them, with its CPU time.
 
 `make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, each file through a temporary file renamed over it, and only after every job of the run has succeeded. A run with a failed job leaves them as they were. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
 
@@ -86,7 +98,7 @@ This runs the restoring-length study, which doubles the length of the transistor
 | `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and each corner's chain of the committed libraries as Verilog and SPEF (generated) |
 | `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
-| `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`) and the design review table |
+| `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`), the tau-beta and Table 1 studies (`studies/`, written by `ecglitchwatch study tau-beta` and `study table-1`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 

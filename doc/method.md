@@ -8,7 +8,7 @@ Every output-state (one output of one cell at one corner, in one static input st
 
 The deck template is `ecglitchwatch/decks/strike.sp`. Inputs are held by DC sources at 0 V or Vdd, VPWR and VPB sit at Vdd, VGND and VNB at 0 V, and every output carries a 5 fF load. That is about two inv_1 inputs: an eighth of the 19.2 fF that we measure on inv_8's input at tt is 2.4 fF. Every output also carries its own pair of strike sources, which stay at zero gain unless that output is struck.
 
-The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain and the time constants live only in the template's source line. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its sources, both of every output. One strike of 1 fC from each source must integrate to +1 fC within 0.5%, with its current peaking 2.0 ps after td (within 0.15 ps). A wrong sign, charge or shape stops the session. `tests/test_two_outputs.py` plants a reversed source on fa_1's second output (SUM) alone in a copy of the package, and the check refuses it.
+The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain. The load and both taus form the bench's strike setup (`strike.Setup`), which fills the template's load and source lines, converts charge to Ipeak, drives the node model and is recorded in the run's conditions. A study can set it, and a tau_beta that is not above 0 and below tau_alpha is refused. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its sources, both of every output. One strike of 1 fC from each source must integrate to +1 fC within 0.5%, with its current peaking where Eq. 1 puts it, tau_alpha tau_beta ln(tau_alpha/tau_beta)/(tau_alpha - tau_beta) after td (2.01 ps for our taus), within 0.15 ps. A wrong sign, charge or shape stops the session. `tests/test_two_outputs.py` plants a reversed source on fa_1's second output (SUM) alone in a copy of the package, and the check refuses it.
 
 | Parameter | Value | Reason |
 |---|---|---|
@@ -19,7 +19,7 @@ The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha
 | step | `.tran 0.1p`, which also caps the internal step at 0.1 ps | |
 | options | `method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6` | ngspice's defaults, written out so that a baseline names them. `--option` and `--step-ps` change the options and the step (see Regression scenarios) |
 
-We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smaller than tau_alpha (Eq. 6 drops the tau_beta term). At 1 ps the tau_beta term is below 1% of the tau_alpha term 5.8 ps after td, the current peaks 2.0 ps after td, and the 0.1 ps step puts 20 points on the rising edge. A smaller tau_beta would need a finer step for the same edge. What the choice costs in Qcrit and tau_fit is the tau-beta study, which is not run yet.
+We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smaller than tau_alpha (Eq. 6 drops the tau_beta term). At 1 ps the tau_beta term is below 1% of the tau_alpha term 5.8 ps after td, the current peaks 2.01 ps after td, and the 0.1 ps step puts 20 points on the rising edge. A smaller tau_beta would need a finer step for the same edge. What the choice does to Qcrit, the inflexion and tau_fit is measured by the tau-beta study (see Studies below), whose report `doc/studies/tau_beta.md` ends with the reason drawn from its figures.
 
 Each strike writes the output waveform with `wrdata`, and Python measures it. The width is the time between the first crossing of Vdd/2 away from the held rail and the crossing back, each interpolated linearly between samples. The extreme voltage is the minimum for a high output and the maximum for a low one. No crossing is a width of zero, which the extreme confirms. One crossing with no return after the last extension, or more than two crossings, is an error. ngspice's `meas` is not used for crossings, because it reports a missing crossing as an error, and below Qcrit a missing crossing is the expected result.
 
@@ -352,11 +352,27 @@ reltol moves the Qcrit of state !A past the charge bound, while its widths barel
 
 Without `--option` and `--step-ps` a run gives the committed baselines. `make ARGS=--update-baselines` at commit d634d93, which added the conditions, wrote every state and curve row and every Liberty file as committed before and changed only the headers.
 
-## Restoring-length study
+## Studies
+
+`ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py` and `tests/test_studies.py`).
+
+### Restoring length
 
 `ecglitchwatch study restoring-length` measures how far Qcrit moves when the transistors that hold a struck output are made twice as long, in every cell at tt. For each output and level it takes the state of least Qcrit in the committed baseline, and finds the restoring transistors from that state's operating point. A transistor conducts when its gate drive is more than Vdd/2, taken against its lower end for an NMOS and its upper end for a PMOS. The restoring transistors are those on a path of conducting transistors from the output to VPWR (held high) or VGND (held low) that passes through no other port. That is one transistor in fa_1, two in series in a21oi_1 and xor2_1, the two parallel fingers of mux2_2's output stage and the eight of inv_8, the four A fingers of nand3_4 held high, and all twelve NMOS of its three-high stack held low. Their `l=` is doubled in a copy of the extracted netlist, and Qcrit is searched on both netlists with the search of every characterisation. `tests/test_restoring.py` checks the search for restoring transistors in ngspice on an inverter and a two-input NAND of our own (`tests/cases/restoring_cells.spice`), in every state.
 
 The command writes `doc/restoring_length.md`, whose table is the run at commit 28bd01c, and the fault's patch. The first run, at commit 5a33f0c, gave the same table and the same patch. Every one of the 14 rows moves Qcrit beyond the 0.05 fC charge bound, by 0.17 to 3.07 fC (0.8% to 8.7%). Thirteen shifts are negative, as a weaker restoring current predicts. The fourteenth is nand3_4 held low in state A&B&C, where Qcrit rises by 0.1666 fC when all twelve NMOS of the stack are doubled. The longer channels add gate charge at the output as well as weakening the stack. The fault's check of that state (below) reported r up 51.8% (1.99 to 3.02 kohm) and c up 22.7% (18.49 to 22.70 fF). With rc at 37 ps before and 69 ps after, against a tau_alpha of 5 ps, the struck node's capacitance weighs more than its restoring current, so Qcrit goes up. The study picks this row for the fault because it moves Qcrit least of all the rows beyond the bound.
+
+### tau_beta
+
+`ecglitchwatch study tau-beta` characterises the CI sample (inv_8, nand3_4 and xor2_1) at tt with tau_beta of 0.5, 1 and 2 ps and the method otherwise unchanged. It writes `doc/studies/tau_beta.md`, whose tables are the run at commit a327cde (2,134 strike runs, 5.3 minutes on eight workers, 2,361 s of CPU time).
+
+Qcrit rises with tau_beta in all 14 output-states, by 0.47% to 5.83% per picosecond of tau_beta (median 1.83%). inv_8 held low moves most, from 34.48 fC at 0.5 ps to 37.56 fC at 2 ps. In the 11 states whose fit error at 1 ps is below 4%, tau_fit rises by 0.19 to 0.30 ps per picosecond of tau_beta. In the three whose fit error is 12% to 18% (nand3_4 in A&B&!C, xor2_1 in !A&!B and A&B) it moves by -0.60 to +0.15 ps per picosecond. At 0.5 ps the median distance of tau_fit from tau_alpha is 0.74 ps against 0.89 ps at 1 ps, so a shorter tau_beta closes only a small part of the gap between our tau_fit and the paper's. The same 13 of 14 fits meet the accuracy bound at every tau_beta. The run at 1 ps gave all 614 tt rows of the three committed baselines (states and curves) to the last written digit.
+
+### Table 1 and Fig. 8
+
+`ecglitchwatch study table-1` repeats the paper's Table 1 ("Soft error generation analysis in combinational logic circuits", Section 4) with the kit's inv_1 at fan-outs 2, 4 and 8, inv_2 and inv_4 at fan-out 2, and nand2_1 and nor2_1 at fan-out 2. Their netlists come from `signoff extract signoff/hd.toml CELL ...` (`make extract-studies`). Fan-out N loads the output with N times the input capacitance of pin A of the same cell, measured by our pin-capacitance run (2.42 fF on inv_1, for example). The report, `doc/studies/table_1.md`, sets each row beside the paper's, and the paper's size 3 inverter beside inv_4. It is the run at commit a327cde (1,051 strike runs, 1.1 minutes on eight workers, 462 s of CPU time).
+
+At fan-out 2 our tau_fit is 5.60 to 6.03 ps (12% to 21% above tau_alpha) over the inverters, nand and nor at both levels, where the paper's is 5.13 to 5.19 ps. It grows with the load, most of all in inv_1 held low (5.60, 6.12 and 9.69 ps at fan-outs 2, 4 and 8), where the paper's stays at 5.13 to 5.16 ps. Every fit meets the accuracy bound at its held-out points (worst ratio 0.179). The study also draws the paper's Fig. 8, charge divided by drive strength against width for inv_1 to inv_8 at fan-out 2, as `build/plots/fig8_charge_over_size.png`. inv_2, inv_4 and inv_8 fall together within the width bound below and above the inflexion, as the paper's curves do, and inv_1 does not.
 
 ## Planted faults
 
@@ -366,11 +382,11 @@ Each fault of the specification is a patch under `tests/faults/` that `signoff r
 |---|---|---|
 | `charge_in_pc` | each Qcrit written to the baseline in pC under its fC column | `ecglitchwatch check` of inv_8 at tt in state A, beyond the charge bound |
 | `tau_swap_in_source` | tau_alpha and tau_beta swapped in the EXP line of the strike deck | the strike source check that opens every session, run by `tests/test_rc_node.py::test_strike_charge` |
-| `tau_swap_values` | the values of tau_alpha and tau_beta swapped where they are defined | `test_eq8_eq9_against_worked_values`, the hand calculation of Eqs. 8 and 9 |
+| `tau_swap_values` | the values of tau_alpha and tau_beta swapped where they are defined | the strike setup, which refuses a tau_beta not below tau_alpha when the package is loaded, so `test_eq8_eq9_against_worked_values` stops at its import |
 | `restoring_length` | the twelve restoring NMOS of nand3_4 in state A&B&C doubled in length, in the copy's extracted netlist under `build/` | `ecglitchwatch check` of nand3_4 at tt in state A&B&C, beyond the charge bound |
 | `merge_thresholds` | 10% to 90% slew thresholds in the merged library header | the `rebuilt` check of `signoff run` |
 
-The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) and the unit EXP shape both change sign, so the strike current of Eq. 1 is the same and the strike source check passes. Eq. 8 uses tau_alpha alone, and at rc = 20 ps it gives 3.153 ps instead of 9.242 ps. We ran each command once on a copy of commit 5a33f0c with its patch applied, before the faults were in `signoff/hd.toml`.
+The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) and the unit EXP shape both change sign, so the strike current of Eq. 1 is the same and the strike source check alone would pass. Eq. 8 uses tau_alpha alone, and at rc = 20 ps it gives 3.153 ps instead of 9.242 ps, which is how the fault was caught until the taus became the strike setup's values. Since commit a327cde the setup refuses the swapped values before any test runs, and the fault's `says` is that refusal. We ran each command once on a copy of commit 5a33f0c with its patch applied, before the faults were in `signoff/hd.toml`, and the table below is that run.
 
 | Fault | What the command printed |
 |---|---|
@@ -382,4 +398,4 @@ The Qcrit of 21.3646 fC that the check found with the whole characterisation is 
 
 ## Not built yet
 
-Leakage and energy, and the tau-beta and Table 1 studies are not built yet. Each has its row in `signoff/pending`.
+Leakage and energy are not built yet, and have their row in `signoff/pending`.
