@@ -13,6 +13,7 @@ ABSENT = "-"
 STATE_COLUMNS = ("corner", "output", "state", "level", "qcrit_fC", "q_inflexion_fC", "k_fC", "tau_fit_ps", "fit_error_pct",
                  "r_kohm", "c_fF", "r_diode_kohm", "u_V", "t_max_ps", "q_min_fC", "fit")
 CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out", "other_flipped")
+SEGMENT_COLUMNS = ("corner", "output", "state", "segment", "lower_fC", "upper_fC", "k_fC", "tau_ps", "points", "worst_ratio")
 NONE_FLIPPED = "none"
 NODE_COLUMNS = ("r_kohm", "c_fF", "t_max_ps", "q_min_fC")
 REQUIRED_COLUMNS = ("qcrit_fC", "r_diode_kohm", "u_V") + NODE_COLUMNS
@@ -58,6 +59,13 @@ def render(cell, results):
                    _number(state["r_diode_ohm"] / 1000, 6), _number(state["u_v"], 4), _number(node["t_max_ps"], 4),
                    _number(node["q_min_fc"], 4), fit_status(state)]
             lines.append(" ".join(row))
+    lines += ["", "[segments]", " ".join(SEGMENT_COLUMNS)]
+    for result in results:
+        for state in result["states"]:
+            for number, segment in enumerate(state.get("segments") or [], 1):
+                lines.append(" ".join([result["corner"], state["output"], state["when"], str(number), _number(segment["lower_fc"], 4),
+                                       _number(segment["upper_fc"], 4), _scientific(segment["k_fc"]), _number(segment["tau_ps"], 4),
+                                       str(segment["points"]), _number(segment["worst_ratio"], 4)]))
     lines += ["", "[curves]", " ".join(CURVE_COLUMNS)]
     for result in results:
         single = len(result["outputs"]) == 1
@@ -83,7 +91,8 @@ def _value(text, path, number, column):
 
 
 def parse(path):
-    """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held, other)]}}.
+    """Rows of a baseline: {'states': {(corner, output, state): dict}, 'curves': {(corner, output, state): [(charge, width, held, other)]},
+    'segments': {(corner, output, state): [dict]}}.
 
     other is None for a single-output cell, else the tuple of other outputs that the strike flipped.
     'conditions' is the header's {name: value}, or None where the header has no conditions block.
@@ -98,7 +107,7 @@ def parse(path):
         text = path.read_text()
     except OSError as error:
         raise UsageError(f"missing baseline {path}: {error.strerror}") from None
-    states, curves, lines = {}, {}, {}
+    states, curves, lines, segments = {}, {}, {}, {}
     section, header, found = None, None, None
     for number, line in enumerate(text.splitlines(), 1):
         if section is None and line.strip() == recorded.MARKER:
@@ -116,14 +125,14 @@ def parse(path):
             continue
         if re.fullmatch(r"\[\w+\]", line.strip()):
             section = line.strip()[1:-1]
-            if section not in ("states", "curves"):
+            if section not in ("states", "segments", "curves"):
                 raise UsageError(f"{path}:{number}: unknown section [{section}]")
             header = None
             continue
         words = line.split()
         if section is None:
             raise UsageError(f"{path}:{number}: line before any section")
-        expected = STATE_COLUMNS if section == "states" else CURVE_COLUMNS
+        expected = {"states": STATE_COLUMNS, "segments": SEGMENT_COLUMNS}.get(section, CURVE_COLUMNS)
         if header is None:
             if tuple(words) != expected:
                 raise UsageError(f"{path}:{number}: [{section}] header must be: {' '.join(expected)}")
@@ -146,6 +155,19 @@ def parse(path):
                 if row[column] is None:
                     raise UsageError(f"{path}:{number}: {column} is missing")
             states[key] = row
+        elif section == "segments":
+            found_rows = segments.setdefault(key, [])
+            if words[3] != str(len(found_rows) + 1):
+                raise UsageError(f"{path}:{number}: segment {words[3]!r} of {' '.join(key)} where segment {len(found_rows) + 1} belongs")
+            row = {"line": number, "points": _count(words[8], path, number)}
+            for column, word in zip(SEGMENT_COLUMNS[4:8] + SEGMENT_COLUMNS[9:], words[4:8] + words[9:]):
+                row[column] = _value(word, path, number, column)
+                if row[column] is None:
+                    raise UsageError(f"{path}:{number}: {column} is missing")
+            if not 0 < row["lower_fC"] < row["upper_fC"] or (found_rows and row["lower_fC"] != found_rows[-1]["upper_fC"]):
+                raise UsageError(f"{path}:{number}: segment {words[3]} of {' '.join(key)} must start where the one before ends "
+                                 "and rise")
+            found_rows.append(row)
         else:
             charge = _value(words[3], path, number, "charge_fC")
             width = _value(words[4], path, number, "width_ps")
@@ -172,4 +194,16 @@ def parse(path):
         raise UsageError(f"{path}:{states[key]['line']}: state {' '.join(key)} has no [curves] rows")
     for key in sorted(set(curves) - set(states)):
         raise UsageError(f"{path}:{lines[(key, curves[key][0][0])]}: [curves] rows of {' '.join(key)}, which [states] does not have")
-    return {"path": path, "states": states, "curves": curves, "lines": lines, "conditions": found}
+    for key in sorted(set(segments) - set(states)):
+        raise UsageError(f"{path}:{segments[key][0]['line']}: [segments] rows of {' '.join(key)}, which [states] does not have")
+    for key, row in states.items():
+        if (row["fit"] != "none") != (key in segments):
+            raise UsageError(f"{path}:{row['line']}: state {' '.join(key)} has fit {row['fit']} and "
+                             f"{len(segments.get(key, []))} [segments] rows")
+    return {"path": path, "states": states, "curves": curves, "lines": lines, "segments": segments, "conditions": found}
+
+
+def _count(text, path, number):
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise UsageError(f"{path}:{number}: column points is not a whole number: {text!r}")
+    return int(text)

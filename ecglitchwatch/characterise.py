@@ -20,7 +20,7 @@ from . import __version__, cells, conditions, kits, timing
 from . import node as node_model
 from .errors import BenchError, RunError, UsageError
 from .files import write
-from .fit import diode_line, fit_eq17, residual_ratio
+from .fit import diode_line, fit_eq17, split_eq17
 from .search import find_qcrit, least
 from .solver import Node
 from .strike import DEFAULT_OPTIONS, DEFAULT_SETUP, Bench
@@ -77,16 +77,22 @@ def characterise_state(bench, state, output, level):
     inflexion = inflexion_charge(table, u, 0.0 if level == "high" else bench.vdd, level)
     fit_points = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in table.items()
                                                  if glitch is not None and charge >= inflexion]
+    held_above = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in held.items() if charge >= inflexion]
     fit, note = (None, "no table point passes the far rail by u") if inflexion is None else fit_eq17(fit_points)
+    if fit and not held_above:
+        fit, note = None, "no held-out point lies above the inflexion"
+    # a valid split where there is one, else the closest miss, whose segments the baseline reports
+    chosen, best = split_eq17(fit_points, held_above, error_ratio) if fit else (None, None)
+    split = chosen or best
 
     held_rows = []
     for charge, measured, model, ratio in held_out_errors(table, held):
-        fit_width = fit.width(charge) if fit and charge >= inflexion else None
+        segment = split.segment(charge) if split and charge >= inflexion else None
+        fit_width = segment.fit.width(charge) if segment else None
         fit_ratio = error_ratio(fit_width, measured) if fit_width is not None else None
         held_rows.append([charge, measured, held[charge].extreme_v, model, ratio, fit_width, fit_ratio, list(held[charge].flipped)])
     fit_ratios = [row[6] for row in held_rows if row[6] is not None]
-    if fit and not fit_ratios:
-        fit, note = None, "no held-out point lies above the inflexion"
+    first = split.segments[0].fit if split else None
 
     return {
         "output": output,
@@ -102,12 +108,16 @@ def characterise_state(bench, state, output, level):
         "u_v": u,
         "r_diode_ohm": r_diode,
         "q_inflexion_fc": inflexion,
-        "fit": None if fit is None else {"k_fc": fit.k_fc, "tau_ps": fit.tau_ps, "tau_error_pct": fit.tau_error_pct,
-                                         "fit_error_pct": fit.fit_error_pct, "points": fit.points},
+        "fit": None if first is None else {"k_fc": first.k_fc, "tau_ps": first.tau_ps, "tau_error_pct": first.tau_error_pct,
+                                           "fit_error_pct": first.fit_error_pct, "points": first.points},
+        "segments": [] if split is None else [
+            {"lower_fc": segment.lower_fc, "upper_fc": segment.upper_fc, "k_fc": segment.fit.k_fc, "tau_ps": segment.fit.tau_ps,
+             "fit_error_pct": segment.fit.fit_error_pct, "points": segment.fit.points, "worst_ratio": segment.worst_ratio}
+            for segment in split.segments],
         "fit_note": note or "",
         "table_error_ratio": max(row[4] for row in held_rows),
         "fit_error_ratio": max(fit_ratios) if fit_ratios else None,
-        "fit_residual_ratio": residual_ratio(fit, fit_points, error_ratio) if fit else None,
+        "fit_residual_ratio": max(segment.own_ratio for segment in split.segments) if split else None,
         "node": node,
     }
 

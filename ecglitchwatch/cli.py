@@ -7,7 +7,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies
+from . import baseline, bound, breaks, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies
 from . import options as ngspice_options
 from .bounds import BOUNDS_FILE, read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -69,7 +69,8 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
             if state["fit"] is not None and not fit.kept(state):
                 misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
                               f"fit_error_ratio {_ratio(state.get('fit_error_ratio'))} "
-                              f"fit_residual_ratio {_ratio(state.get('fit_residual_ratio'))}")
+                              f"fit_residual_ratio {_ratio(state.get('fit_residual_ratio'))} "
+                              f"with {len(state.get('segments') or [])} Eq. 17 segments")
     for result in results:
         for state in result["states"]:
             node = state["node"]
@@ -186,7 +187,7 @@ def main(argv=None):
     bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
 
     studying = commands.add_parser("study", help="run a study of the method and write its report under doc/")
-    studying.add_argument("name", choices=["restoring-length", "tau-beta", "table-1"])
+    studying.add_argument("name", choices=["restoring-length", "tau-beta", "table-1", "breaks"])
     studying.add_argument("--kit", default=KIT)
     studying.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     studying.add_argument("--out", default="build")
@@ -402,10 +403,11 @@ def _characterise(kit, arguments, project):
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
-    (reports / "characterise.md").write_text(report.summary(results))
+    (reports / "characterise.md").write_text(report.summary(results) + "\n" + report.segment_summary(results))
     (reports / "node_model.md").write_text(report.node_model(results))
     (reports / "timing.md").write_text(report.timing(results))
     print(report.summary(results), end="")
+    print("\n" + report.segment_summary(results), end="")
     print("\n" + report.timing_summary(results), end="")
     print("\n" + report.node_summary(results), end="")
     for miss in misses:
@@ -424,6 +426,11 @@ def _study(kit, arguments, project):
         return _study_method(kit, arguments, project, out)
     if arguments.reuse:
         raise UsageError("--reuse goes with the tau-beta and table-1 studies")
+    if arguments.name == "breaks":
+        probes, record = breaks.run(kit, project, out, arguments.jobs)
+        print(f"wrote {breaks.write(project, probes, record)}")
+        shutil.rmtree(out / "runs", ignore_errors=True)
+        return 0
     rows, bounds, record = restoring.run(kit, project, out, arguments.jobs)
     chosen = restoring.write(kit, project, rows, bounds, record)
     shutil.rmtree(out / "runs", ignore_errors=True)

@@ -97,6 +97,7 @@ class StateShift:
     widths: list = field(default_factory=list)
     level_new: str = None
     line: str = ""
+    segments: tuple = (0, 0, ())
 
     @property
     def name(self):
@@ -178,12 +179,39 @@ def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
         state = StateShift(cell, key, before["level"], before["qcrit_fC"], after["qcrit_fC"],
                            _shift(after["qcrit_fC"], before["qcrit_fC"], 4), reported, (before["fit"], after["fit"]),
                            level_new=None if after["level"] == before["level"] else after["level"], line=f"{old['path']}:{before['line']}")
+        state.segments = segment_shifts(old.get("segments", {}).get(key, []), new.get("segments", {}).get(key, []))
         state.widths = _widths(cell, key, old, new, max(before["qcrit_fC"], after["qcrit_fC"]) * QUARTER_OCTAVE)
         for width in state.widths:
             # adding 0.0 turns a rounded -0.0 into 0.0
             width.explained_ps = round(explained_shift(old["curves"][key], width.charge_fc, before["qcrit_fC"], after["qcrit_fC"]), 3) + 0.0
         comparison.states.append(state)
     return comparison
+
+
+def segment_shifts(before, after):
+    """(segments before, segments after, [(number, k shift %, tau shift ps)] of each segment that both sides have)."""
+    shifts = [(number, _percent(new["k_fC"], old["k_fC"]), _shift(new["tau_ps"], old["tau_ps"], 4))
+              for number, (old, new) in enumerate(zip(before, after), 1)]
+    return len(before), len(after), tuple(shifts)
+
+
+def render_segments(states):
+    """Lines of the segments of every state with more than one on either side, and of every change of count."""
+    lines = []
+    for state in states:
+        old, new, shifts = state.segments
+        if max(old, new) <= 1:
+            continue
+        count = f"{old}" if old == new else f"{old}->{new}"
+        lines.append(f"  {state.name}: {count} segments" + "".join(
+            f", {number}: k {_cell_format(k, '+.2f')}% tau {_cell_format(tau, '+.4f')} ps" for number, k, tau in shifts))
+    counts = {}
+    for state in states:
+        counts[state.segments[1]] = counts.get(state.segments[1], 0) + 1
+    changed = sum(1 for state in states if state.segments[0] != state.segments[1])
+    head = (f"Eq. 17 segments, not gated: in the run {', '.join(f'{count} states with {number}' for number, count in sorted(counts.items()))}; "
+            f"{changed} states changed their count. A state with one segment on both sides shifts as its k and tau_fit above")
+    return [head] + lines
 
 
 def _widths(cell, key, old, new, floor_fc):
@@ -306,6 +334,8 @@ def render(comparison, title, conditions_block="", changed=()):
             _cell_format(reported["k_pct"], "+.2f"), _cell_format(reported["r_pct"], "+.3f"), _cell_format(reported["c_pct"], "+.3f"),
             _cell_format(reported["r_diode_pct"], "+.3f"), _cell_format(reported["u_V"], "+.4f"), _cell_format(reported["t_max_ps"], "+.4f"),
             _cell_format(reported["q_min_fC"], "+.4f"), fit]))
+    lines.append("")
+    lines += render_segments(comparison.states)
     lines.append("")
     lines.append(render_histogram("Qcrit shift", "fC", [state.qcrit_shift for state in comparison.states], bounds.charge_fc, 4, "states"))
     lines.append("")

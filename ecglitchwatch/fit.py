@@ -1,5 +1,6 @@
 """Eq. 17 fit above the inflexion, and the Fig. 5 line of the drain diode."""
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -9,6 +10,9 @@ from . import TAU_ALPHA_PS
 
 LEAST_POINTS = 5
 LEAST_SPAN_OCTAVES = 1.0
+# table charges are written to nine digits, so a span of exactly one octave can land a hair below it
+SPAN_SLACK = 1e-9
+MOST_SEGMENTS = 3
 BASELINE_SPAN_V = 0.15
 KNEE_SHARE = 0.10
 LEAST_LINE_POINTS = 5
@@ -45,7 +49,7 @@ def fit_eq17(points):
     if len(points) < LEAST_POINTS:
         return None, f"{len(points)} points above the inflexion, fewer than {LEAST_POINTS}"
     span = math.log2(points[-1][0] / points[0][0])
-    if span < LEAST_SPAN_OCTAVES:
+    if span < LEAST_SPAN_OCTAVES - SPAN_SLACK:
         return None, f"points above the inflexion span {span:.2f} octaves, less than {LEAST_SPAN_OCTAVES:g}"
     widths = np.array([width for _, width in points])
     logs = np.log([charge for charge, _ in points])
@@ -55,6 +59,104 @@ def fit_eq17(points):
     fit = Eq17(float(math.exp(intercept)), float(1 / slope), 0.0, len(points))
     fit.fit_error_pct = float(np.mean([abs(fit.charge(width) - charge) / charge for charge, width in points]) * 100)
     return fit, None
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One Eq. 17 line over the table points from lower_fc to upper_fc, both included.
+
+    own_ratio is its worst width error at those points and held_ratio at the held-out points
+    inside its range (None where there are none), both against max(5%, 2 ps).
+    """
+
+    lower_fc: float
+    upper_fc: float
+    fit: Eq17
+    own_ratio: float
+    held_ratio: float | None
+
+    @property
+    def worst_ratio(self):
+        return max(self.own_ratio, self.held_ratio or 0.0)
+
+    def holds(self, charge_fc):
+        return self.lower_fc * (1 - SPAN_SLACK) <= charge_fc <= self.upper_fc * (1 + SPAN_SLACK)
+
+
+@dataclass(frozen=True)
+class Split:
+    segments: tuple
+
+    @property
+    def worst_ratio(self):
+        return max(segment.worst_ratio for segment in self.segments)
+
+    @property
+    def valid(self):
+        return self.worst_ratio <= 1
+
+    @property
+    def breaks(self):
+        return tuple(segment.upper_fc for segment in self.segments[:-1])
+
+    def segment(self, charge_fc):
+        """The segment whose range holds charge_fc, the lower one at a break, or None."""
+        return next((segment for segment in self.segments if segment.holds(charge_fc)), None)
+
+
+def split_eq17(points, held, error_ratio, most=MOST_SEGMENTS):
+    """Eq. 17 in one to most segments over the table points at and above the inflexion.
+
+    points are the (charge fC, width ps) table points, held the held-out points above the
+    inflexion. A break lies on a table charge, which both neighbours share, and each segment is
+    fitted on its own points alone. A split is valid when every segment has at least five points
+    over at least an octave and meets the bound at its own points and at the held-out points in
+    its range. We take the fewest segments with a valid split, then the longest first segment,
+    then the least worst ratio, then the lower break charges.
+
+    Returns (chosen, best): chosen is the valid Split or None, and best the split of least worst
+    ratio over every one that could be fitted, which is what a miss reports. Both are None where
+    no split can be fitted at all.
+    """
+    points = sorted(points)
+    held = sorted(held)
+    fits = {}
+
+    def segment(first, last):
+        if (first, last) not in fits:
+            chosen = points[first:last + 1]
+            fit, _ = fit_eq17(chosen)
+            if fit is None:
+                fits[(first, last)] = None
+            else:
+                lower, upper = chosen[0][0], chosen[-1][0]
+                inside = [error_ratio(fit.width(charge), width) for charge, width in held if lower <= charge <= upper]
+                fits[(first, last)] = Segment(lower, upper, fit, max(error_ratio(fit.width(charge), width) for charge, width in chosen),
+                                              max(inside) if inside else None)
+        return fits[(first, last)]
+
+    best = None
+    for count in range(1, most + 1):
+        valid = []
+        for inner in itertools.combinations(range(1, len(points) - 1), count - 1):
+            bounds = (0, *inner, len(points) - 1)
+            found = [segment(first, last) for first, last in zip(bounds, bounds[1:])]
+            if any(entry is None for entry in found):
+                continue
+            split = Split(tuple(found))
+            if best is None or split.worst_ratio < best.worst_ratio:
+                best = split
+            if split.valid:
+                valid.append(split)
+        if valid:
+            return pick(valid), best
+    return None, best
+
+
+def pick(splits):
+    """Of splits with as many segments, the one whose first segment reaches furthest, then the least worst ratio,
+    then the lower break charges."""
+    return min(splits, key=lambda split: (-split.segments[0].upper_fc, split.worst_ratio, split.breaks))
 
 
 def residual_ratio(fit, points, error_ratio):

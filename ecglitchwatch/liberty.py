@@ -24,6 +24,7 @@ DEFINES = (
     ("inflexion_charge", "float"),
     ("fit_k", "float"),
     ("fit_tau", "float"),
+    ("fit_segments", "string"),
     ("charges", "string"),
     ("widths", "string"),
 )
@@ -186,6 +187,10 @@ def glitch_group(index, state):
     if fitting.kept(state):
         attributes.append(Attribute("fit_k", number(fit["k_fc"], DECIMALS["fit_k"])))
         attributes.append(Attribute("fit_tau", number(fit["tau_ps"] / PS_PER_NS, DECIMALS["fit_tau"])))
+        if len(state.get("segments") or []) > 1:
+            attributes.append(Attribute("fit_segments", EscapedString(", ".join(
+                f"{number(segment['upper_fc'], CHARGE_DECIMALS)} {number(segment['k_fc'], DECIMALS['fit_k'])} "
+                f"{number(segment['tau_ps'] / PS_PER_NS, DECIMALS['fit_tau'])}" for segment in state["segments"]))))
     attributes.append(Attribute("charges", series(charges, CHARGE_DECIMALS)))
     attributes.append(Attribute("widths", series(widths, WIDTH_DECIMALS)))
     return Group(GROUP, [EscapedString(str(index))], attributes)
@@ -394,9 +399,48 @@ def _float(path, where, group, name, required):
     return float(value)
 
 
+def _segment_lines(path):
+    """Line numbers of the fit_segments attributes of a Liberty file, in file order."""
+    return [number for number, line in enumerate(Path(path).read_text().splitlines(), 1)
+            if line.strip().startswith("fit_segments") and ":" in line]
+
+
+def segments(text, inflexion_fc, top_fc, k_fc, tau_ps, where):
+    """[{lower_fc, upper_fc, k_fc, tau_ps}] of a fit_segments string, upper charges in fC, k in fC and tau in ns.
+
+    The segments must follow one another from the inflexion to the top of the table, each with
+    a positive k and tau, and the first must be the group's fit_k and fit_tau.
+    """
+    found = []
+    for part in str(text).split(","):
+        words = part.split()
+        try:
+            upper, k, tau = (float(word) for word in words) if len(words) == 3 else (None, None, None)
+        except ValueError:
+            upper = None
+        if upper is None or not all(math.isfinite(value) for value in (upper, k, tau)) or k <= 0 or tau <= 0:
+            raise UsageError(f"{where}: garbled fit_segments entry {part.strip()!r}, where 'upper_charge k tau' belongs")
+        lower = found[-1]["upper_fc"] if found else inflexion_fc
+        if not upper > lower:
+            raise UsageError(f"{where}: fit_segments upper charge {upper:g} fC is not above {lower:g} fC")
+        found.append({"lower_fc": lower, "upper_fc": upper, "k_fc": k, "tau_ps": round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3)})
+    if len(found) < 2:
+        raise UsageError(f"{where}: fit_segments holds {len(found)} segment, and one segment is fit_k and fit_tau alone")
+    if not math.isclose(found[-1]["upper_fc"], top_fc, rel_tol=1e-9, abs_tol=1e-4):
+        raise UsageError(f"{where}: fit_segments ends at {found[-1]['upper_fc']:g} fC, not at the table's last charge {top_fc:g} fC")
+    if found[0]["k_fc"] != k_fc or found[0]["tau_ps"] != tau_ps:
+        raise UsageError(f"{where}: the first of fit_segments is not fit_k and fit_tau")
+    return found
+
+
 def read_glitch(path):
-    """{cell: [state dict]} of every glitch_generation group in a library, times in ps and charges in fC."""
+    """{cell: [state dict]} of every glitch_generation group in a library, times in ps and charges in fC.
+
+    Each state's segments run from the inflexion to the top of its table: one for a plain Eq. 17
+    fit, those of fit_segments where it has more, and none without a fit.
+    """
     library = _parse(path)
+    lines = iter(_segment_lines(path))
     found = {}
     for cell in library.get_groups("cell"):
         cell_name = _text(cell.args[0]) if cell.args else None
@@ -429,10 +473,24 @@ def read_glitch(path):
                 tau = _float(path, where, group, "fit_tau", False)
                 if (k is None) != (tau is None):
                     raise UsageError(f"{path}: {where}: fit_k and fit_tau come together")
+                tau = None if tau is None else round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3)
+                inflexion = _float(path, where, group, "inflexion_charge", False)
+                if k is not None and (inflexion is None or not charges[0] <= inflexion < charges[-1]):
+                    raise UsageError(f"{path}: {where}: a fit needs an inflexion_charge inside the table")
+                text = group.get("fit_segments")
+                if text is not None:
+                    line = next(lines, None)
+                    place = f"{path}:{line}: {where}" if line is not None else f"{path}: {where}"
+                    if k is None:
+                        raise UsageError(f"{place}: fit_segments without fit_k and fit_tau")
+                    pieces = segments(_text(text), inflexion, charges[-1], k, tau, place)
+                elif k is not None:
+                    pieces = [{"lower_fc": inflexion, "upper_fc": charges[-1], "k_fc": k, "tau_ps": tau}]
+                else:
+                    pieces = []
                 states.append({
                     "output": output, "index": index, "when": when, "level": level, "qcrit_fc": qcrit,
-                    "inflexion_fc": _float(path, where, group, "inflexion_charge", False),
-                    "k_fc": k, "tau_ps": None if tau is None else round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3),
+                    "inflexion_fc": inflexion, "k_fc": k, "tau_ps": tau, "segments": pieces,
                     "charges_fc": charges,
                     "widths_ps": [round(width * PS_PER_NS, WIDTH_DECIMALS - 3) for width in widths],
                 })

@@ -1,8 +1,9 @@
 """Playback of the written glitch models against fresh strikes on the transistor netlist.
 
 Each glitch_generation group of a corner's Liberty is struck at 0.99 and 1.01 of its critical
-charge, and at fresh charges a third of the way along four of its table intervals in ln Q. The
-worst table, fit and critical-charge errors over every cell in the Liberty are printed.
+charge, and at fresh charges a third of the way along table intervals in ln Q: the first, the
+last and one inside every Eq. 17 segment. The worst table, fit and critical-charge errors over
+every cell in the Liberty are printed.
 """
 
 import math
@@ -22,12 +23,28 @@ WORKERS = 2
 
 
 def intervals(model):
-    """The four table intervals struck: first, last and two between, two of them above the inflexion where there is a fit."""
-    count = len(model["charges_fc"]) - 1
+    """The table intervals struck: the first, the last and those inside the Eq. 17 segments, at least four where the table has them.
+
+    A plain fit has the first interval above the inflexion and one halfway from there to the
+    last. A fit in segments has the middle one of the intervals inside each segment. Without a
+    fit two intervals between the ends are taken.
+    """
+    charges = model["charges_fc"]
+    count = len(charges) - 1
     last = count - 1
-    if model["tau_ps"] is not None and model["inflexion_fc"] is not None:
-        above = next((index for index, charge in enumerate(model["charges_fc"][:-1]) if charge >= model["inflexion_fc"]), last)
+    pieces = model.get("segments") or []
+    if len(pieces) == 1:
+        above = next((index for index, charge in enumerate(charges[:-1]) if charge >= pieces[0]["lower_fc"]), last)
         middle = [above, (above + last) // 2]
+    elif pieces:
+        middle = []
+        for segment in pieces:
+            inside = [index for index in range(count)
+                      if charges[index] >= segment["lower_fc"] * (1 - 1e-9) and charges[index + 1] <= segment["upper_fc"] * (1 + 1e-9)]
+            if not inside:
+                raise UsageError(f"{model['output']} {model['when']}: no table interval lies inside the segment from "
+                                 f"{segment['lower_fc']:g} to {segment['upper_fc']:g} fC")
+            middle.append(inside[len(inside) // 2])
     else:
         middle = [count // 3, (2 * count) // 3]
     chosen = []
@@ -40,6 +57,14 @@ def intervals(model):
         if index not in chosen:
             chosen.append(index)
     return sorted(chosen)
+
+
+def fit_width(model, charge_fc):
+    """Eq. 17's width at charge_fc from the segment that holds it, or None below the inflexion or without a fit."""
+    for segment in model.get("segments") or []:
+        if segment["lower_fc"] <= charge_fc <= segment["upper_fc"]:
+            return segment["tau_ps"] * math.log(charge_fc / segment["k_fc"])
+    return None
 
 
 def judge_state(bench, model, inputs):
@@ -61,8 +86,9 @@ def judge_state(bench, model, inputs):
         charge = between(table[index][0], table[index + 1][0], SHARE)
         measured = bench.strike(state, output, level, charge).width_ps
         table_ratios.append(error_ratio(interpolate(table, charge), measured))
-        if model["tau_ps"] is not None and model["inflexion_fc"] is not None and charge >= model["inflexion_fc"]:
-            fit_ratios.append(error_ratio(model["tau_ps"] * math.log(charge / model["k_fc"]), measured))
+        modelled = fit_width(model, charge)
+        if modelled is not None:
+            fit_ratios.append(error_ratio(modelled, measured))
     return {"cell": bench.cell.name, "output": output, "when": model["when"], "qcrit_error_pct": qcrit_error,
             "table_error_ratio": max(table_ratios), "fit_error_ratio": max(fit_ratios) if fit_ratios else None}
 

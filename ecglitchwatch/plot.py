@@ -29,7 +29,15 @@ def curves(result, state):
         "transistor level": ([charge for charge, _ in measured], [width for _, width in measured]),
         "table": (dense, [interpolate(table, charge) for charge in dense]),
     }
-    if state["fit"] is not None:
+    pieces = state.get("segments") or []
+    if state["fit"] is not None and len(pieces) > 1:
+        charges, widths = [], []
+        for segment in pieces:
+            inside = [charge for charge in dense if segment["lower_fc"] <= charge <= segment["upper_fc"]]
+            charges += inside
+            widths += [segment["tau_ps"] * math.log(charge / segment["k_fc"]) for charge in inside]
+        found["Eq. 17 fit"] = (charges, widths)
+    elif state["fit"] is not None:
         fit = Eq17(state["fit"]["k_fc"], state["fit"]["tau_ps"], state["fit"]["fit_error_pct"], state["fit"]["points"])
         above = [charge for charge in dense if charge >= state["q_inflexion_fc"]]
         found["Eq. 17 fit"] = (above, [fit.width(charge) for charge in above])

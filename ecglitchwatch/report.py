@@ -43,6 +43,28 @@ def summary(results):
     return "\n".join(lines) + "\n"
 
 
+def segment_summary(results):
+    """Per corner, the states whose Eq. 17 fit holds with one, two and three segments, the misses and those without a fit."""
+    lines = ["| corner | one segment | two segments | three segments | misses | no fit |", "|---|---|---|---|---|---|"]
+    corners = list(dict.fromkeys(result["corner"] for result in results))
+    for corner in corners:
+        counts = {"kept": {}, "missed": 0, "none": 0}
+        for result in results:
+            if result["corner"] != corner:
+                continue
+            for state in result["states"]:
+                if state["fit"] is None:
+                    counts["none"] += 1
+                elif kept(state):
+                    number = len(state.get("segments") or [])
+                    counts["kept"][number] = counts["kept"].get(number, 0) + 1
+                else:
+                    counts["missed"] += 1
+        lines.append(f"| {corner} | {counts['kept'].get(1, 0)} | {counts['kept'].get(2, 0)} | {counts['kept'].get(3, 0)} | "
+                     f"{counts['missed']} | {counts['none']} |")
+    return "\n".join(lines) + "\n"
+
+
 def node_model(results):
     """One row per output-state: the node model's parameters, Eqs. 8 and 9 and its two width errors."""
     lines = ["| cell | corner | output | state | level | r (kohm) | c (fF) | r' (ohm) | u (V) | t_max (ps) | Q_min (fC) | Qcrit (fC) "

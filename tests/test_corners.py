@@ -1,5 +1,6 @@
 """The corner comparison on made-up baselines and on the committed ones."""
 
+import re
 import shutil
 
 import pytest
@@ -243,3 +244,24 @@ def test_the_command_reads_a_run_that_holds_both_corners(tmp_path, capsys):
     assert f"{INV} Y !A high 24.6772 20.3205 -4.3567" in capsys.readouterr().out
     assert cli.main(["diff", "--corners", "tt", "ff", "--from-run", "--out", str(out)]) == 2
     assert "has no corner ff (it ran tt, ss)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 2.000000e-02 6.2000 2"), "9 columns where \\[segments\\] has 10"),
+    (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 2.000000e-02 6.2000 2 0.5000 x"), "11 columns where \\[segments\\] has 10"),
+    (("tt X !A&!B 1 ", "tt Y !A&!B 1 32.0000 45.2548 1.000000e-01 5.8000 3 0.5000"), "\\[segments\\] rows of tt Y !A&!B, which \\[states\\] does not have"),
+    (("tt X !A&B 1 ", "tt X !A&B 2 22.6274 26.9087 2.000000e-02 6.2000 2 0.5000"), "segment '2' of tt X !A&B where segment 1 belongs"),
+    (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 garbled 6.2000 2 0.5000"), "column k_fC is not a number"),
+    (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 2.000000e-02 6.2000 2.5 0.5000"), "column points is not a whole number"),
+])
+def test_a_broken_segment_row_exits_2_with_its_file_and_line(tmp_path, capsys, change, message):
+    from ecglitchwatch import cli
+
+    out = tmp_path / "build"
+    (out / "baselines" / "hd").mkdir(parents=True)
+    path = copy(out / "baselines" / "hd", change)
+    cli.record_run(out, [XOR], ["tt", "ss"], None, "done")
+    number = next(index for index, line in enumerate(path.read_text().splitlines(), 1) if line.startswith(change[1][:12]))
+    assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 2
+    told = capsys.readouterr().err
+    assert f"{path}:{number}: " in told and re.search(message, told), told

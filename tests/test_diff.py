@@ -354,3 +354,20 @@ def test_small_ungated_bins_keep_distinct_edges():
     text = diff.render_histogram("tau_fit shift", "ps", [-0.0003, -0.0002], None, 4, "states")
     edges = [line.split()[0] for line in text.splitlines()[2:-1]]
     assert len(set(edges)) == len(edges) == 16 and "[-0.00030, -0.00025)" in text
+
+
+def test_segment_shifts_and_a_change_of_count_are_reported_not_gated(tmp_path):
+    two = copy(tmp_path, "two.txt", ("tt Y !A 1 ", "tt Y !A 1 38.0546 42.0000 1.000000e-01 5.7000 2 0.5000\n"
+                                                   "tt Y !A 2 42.0000 45.2548 2.000000e-01 9.0000 2 0.4000"))
+    for old, new, count in ((two, CASES / "diff_baseline.txt", "2->1"), (CASES / "diff_baseline.txt", two, "1->2")):
+        comparison = diff.compare_cell(CELL, baseline.parse(old), baseline.parse(new), BOUNDS, CORNERS)
+        assert comparison.faults() == []
+        text = diff.render(comparison, "title")
+        assert f"  {CELL} tt Y !A: {count} segments, 1: k +0.00% tau +0.0000 ps" in text
+        assert "1 states changed their count" in text
+    # k 0.1 -> 0.11 is +10%, tau 5.7 -> 5.75 is +0.05 ps
+    moved = copy(tmp_path, "moved.txt", ("tt Y !A 1 ", "tt Y !A 1 38.0546 42.0000 1.100000e-01 5.7500 2 0.5000\n"
+                                                     "tt Y !A 2 42.0000 45.2548 2.000000e-01 9.0000 2 0.4000"))
+    text = diff.render(diff.compare_cell(CELL, baseline.parse(two), baseline.parse(moved), BOUNDS, CORNERS), "title")
+    assert f"  {CELL} tt Y !A: 2 segments, 1: k +10.00% tau +0.0500 ps, 2: k +0.00% tau +0.0000 ps" in text
+    assert "0 states changed their count" in text

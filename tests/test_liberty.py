@@ -348,3 +348,63 @@ def without_default(text):
 def test_read_timing_refuses_broken_conditional_arcs(tmp_path, result, edit, message):
     with_pin_b(result)
     refused(tmp_path, result, edit, message)
+
+
+def segmented(result):
+    """The result with inv_8's !A fitted in two segments, the first its plain fit, breaking at 256 fC."""
+    other = copy.deepcopy(result)
+    state = other["states"][0]
+    fit = state["fit"]
+    state["segments"] = [
+        {"lower_fc": state["q_inflexion_fc"], "upper_fc": 256.0, "k_fc": fit["k_fc"], "tau_ps": fit["tau_ps"], "fit_error_pct": 1.0,
+         "points": 8, "worst_ratio": 0.4},
+        {"lower_fc": 256.0, "upper_fc": 512.0, "k_fc": 0.0123456, "tau_ps": 12.5, "fit_error_pct": 0.5, "points": 5, "worst_ratio": 0.3},
+    ]
+    return other
+
+
+def test_segments_round_trip_and_read_clean(tmp_path, result):
+    path = written(tmp_path, "inv_8.lib", segmented(result))
+    text = path.read_text()
+    assert 'fit_segments : "256.0000 0.0822582 0.0057215, 512.0000 0.0123456 0.0125000";' in text
+    assert text.count("fit_segments") == 2  # the define and the one state in segments
+    opensta_reads(tmp_path, path, ["sky130_fd_sc_hd__inv_8"])
+    yosys_reads(path)
+    states = liberty.read_glitch(path)["sky130_fd_sc_hd__inv_8"]
+    first, second = states[0]["segments"]
+    assert (first["lower_fc"], first["upper_fc"], first["k_fc"], first["tau_ps"]) == (76.1093, 256.0, 0.0822582, 5.7215)
+    assert (second["lower_fc"], second["upper_fc"], second["k_fc"], second["tau_ps"]) == (256.0, 512.0, 0.0123456, 12.5)
+    # a plain fit is one segment over the whole range above the inflexion
+    assert states[1]["segments"] == [{"lower_fc": 90.5097, "upper_fc": 512.0, "k_fc": states[1]["k_fc"], "tau_ps": states[1]["tau_ps"]}]
+
+
+def line_of(text, needle):
+    return next(number for number, line in enumerate(text.splitlines(), 1) if needle in line)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("0.0123456 0.0125000", "0.0123456 x"), "garbled fit_segments entry"),
+    (lambda text: text.replace("0.0123456 0.0125000", "0.0123456"), "garbled fit_segments entry"),
+    (lambda text: text.replace("0.0123456 0.0125000", "-0.0123456 0.0125000"), "garbled fit_segments entry"),
+    (lambda text: text.replace('"256.0000 0.0822582 0.0057215, 512.0000', '"512.0000 0.0822582 0.0057215, 256.0000'), "is not above 512"),
+    (lambda text: text.replace('"256.0000 0.0822582', '"50.0000 0.0822582'), "is not above 76.1093"),
+    (lambda text: text.replace("512.0000 0.0123456", "400.0000 0.0123456"), "not at the table's last charge 512"),
+    (lambda text: text.replace("256.0000 0.0822582", "256.0000 0.0822583"), "the first of fit_segments is not fit_k and fit_tau"),
+    (lambda text: text.replace(", 512.0000 0.0123456 0.0125000", ""), "holds 1 segment"),
+])
+def test_read_glitch_refuses_broken_segments_with_file_and_line(tmp_path, result, edit, message):
+    path = written(tmp_path, "inv_8.lib", segmented(result))
+    text = path.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    with pytest.raises(UsageError, match=message) as caught:
+        liberty.read_glitch(path)
+    assert str(caught.value).startswith(f"{path}:{line_of(text, 'fit_segments : ')}: cell sky130_fd_sc_hd__inv_8 pin Y")
+
+
+def test_segments_without_a_fit_are_refused(tmp_path, result):
+    path = written(tmp_path, "inv_8.lib", segmented(result))
+    text = path.read_text()
+    path.write_text(text.replace("fit_k : 0.0822582;", "").replace("fit_tau : 0.0057215;", ""))
+    with pytest.raises(UsageError, match="fit_segments without fit_k and fit_tau"):
+        liberty.read_glitch(path)

@@ -4,7 +4,7 @@ import pytest
 
 from ecglitchwatch import options
 from ecglitchwatch.errors import RunError, UsageError
-from ecglitchwatch.session import Session
+from ecglitchwatch.session import Held, Session
 from ecglitchwatch.strike import DEFAULT_OPTIONS, Options
 
 # ngspice-45's listing after `.options method=gear reltol=1e-2`, cut to the lines the table reads
@@ -131,3 +131,49 @@ def test_an_unsupported_value_fails_the_session(tmp_path, card, message):
     with pytest.raises(RunError, match=message):
         with Session(DECK.format(card=card), tmp_path) as session:
             options.read_back(session, {})
+
+
+def past(form, end):
+    """A value text just past one limit of a table entry: below the least (or at it, where it is refused), above the greatest."""
+    if end == "least":
+        if form.above_least:
+            return f"{form.least:g}"
+        return str(int(form.least) - 1) if form.kind == "integer" else f"{form.least - max(abs(form.least), 1) * 1e-6:.10g}"
+    return str(int(form.greatest) + 1) if form.kind == "integer" else f"{form.greatest * (1 + 1e-6):.10g}"
+
+
+LIMITS = [(name, end) for name, form in options.TABLE.items() if form.kind != "method"
+          for end in ("least", "greatest") if getattr(form, end) is not None]
+
+
+@pytest.mark.parametrize("name, end", LIMITS)
+def test_every_limit_of_the_table_just_past_it(name, end):
+    form = options.TABLE[name]
+    with pytest.raises(UsageError, match=f"option {name} must be"):
+        options.value(name, past(form, end))
+    # and the limit itself, where it is allowed
+    if not (end == "least" and form.above_least):
+        limit = getattr(form, end)
+        assert options.value(name, str(int(limit)) if form.kind == "integer" else f"{limit:g}")
+
+
+def test_the_limits_cover_the_table():
+    # every numeric option has a least value, and these have a greatest too
+    assert {name for name, end in LIMITS if end == "greatest"} == {"maxord", "xmu", "reltol", "pivrel"}
+    assert {name for name, end in LIMITS if end == "least"} == {name for name, form in options.TABLE.items() if form.kind != "method"}
+
+
+class HeldDeck(Held):
+    def __init__(self, folder, card, wanted):
+        self.folder = folder
+        self.open_session(DECK.format(card=card), wanted)
+
+
+def test_an_option_not_taken_fails_through_held_and_closes_its_session(tmp_path, monkeypatch):
+    closed = []
+    close = Session.close
+    monkeypatch.setattr(Session, "close", lambda session: closed.append(session) or close(session))
+    with pytest.raises(RunError, match=r"did not take option itl4=2.5"):
+        HeldDeck(tmp_path, "itl4=2.5", {"itl4": "2.5"})
+    assert len(closed) == 1 and closed[0].process.poll() is not None
+    HeldDeck(tmp_path / "taken", DEFAULT_OPTIONS.card(), DEFAULT_OPTIONS.settings()).close()

@@ -1,6 +1,7 @@
 """Choices of the playback bench that need no simulation."""
 
 import importlib.util
+import math
 import sys
 
 import pytest
@@ -10,10 +11,12 @@ from ecglitchwatch import playback
 from ecglitchwatch.errors import RunError
 
 
-def model(count, inflexion=None, tau=None):
+def model(count, inflexion=None, tau=None, breaks=()):
     charges = [20 * 2 ** (index / 4) for index in range(count + 1)]
-    return {"charges_fc": charges, "widths_ps": [float(index) for index in range(count + 1)],
-            "inflexion_fc": inflexion, "tau_ps": tau, "k_fc": 0.1 if tau else None}
+    edges = [inflexion, *breaks, charges[-1]]
+    pieces = [{"lower_fc": low, "upper_fc": high, "k_fc": 0.1, "tau_ps": tau} for low, high in zip(edges, edges[1:])] if tau else []
+    return {"output": "Y", "when": "!A", "charges_fc": charges, "widths_ps": [float(index) for index in range(count + 1)],
+            "inflexion_fc": inflexion, "tau_ps": tau, "k_fc": 0.1 if tau else None, "segments": pieces}
 
 
 def test_intervals_without_fit():
@@ -26,6 +29,24 @@ def test_intervals_with_fit_put_two_above_the_inflexion():
     assert chosen[0] == 0 and chosen[-1] == 11 and len(chosen) == 4
     above = [index for index in chosen if found["charges_fc"][index] >= found["inflexion_fc"]]
     assert len(above) >= 3
+
+
+def test_intervals_strike_every_segment():
+    charges = model(16)["charges_fc"]
+    found = model(16, inflexion=charges[2], tau=5.7, breaks=(charges[7], charges[12]))
+    chosen = playback.intervals(found)
+    # the middle interval inside each segment: [2, 7), [7, 12) and [12, 16)
+    assert chosen == [0, 4, 9, 14, 15]
+    for low, high in ((2, 7), (7, 12), (12, 16)):
+        assert any(low <= index < high for index in chosen)
+
+
+def test_fit_width_from_the_segment_that_holds_the_charge():
+    found = {"segments": [{"lower_fc": 20.0, "upper_fc": 80.0, "k_fc": 2.0, "tau_ps": 6.0},
+                          {"lower_fc": 80.0, "upper_fc": 320.0, "k_fc": 0.5, "tau_ps": 9.0}]}
+    assert playback.fit_width(found, 40.0) == pytest.approx(6.0 * math.log(20.0))
+    assert playback.fit_width(found, 160.0) == pytest.approx(9.0 * math.log(320.0))
+    assert playback.fit_width(found, 19.0) is None and playback.fit_width({"segments": []}, 40.0) is None
 
 
 def test_intervals_of_short_tables():
@@ -94,3 +115,24 @@ def test_bench_refuses_a_garbled_corner(tmp_path, monkeypatch, capsys, name, val
     monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played a garbled corner"))
     assert bench_module().main() == 2
     assert message in capsys.readouterr().err
+
+
+def test_bench_refuses_garbled_segments_with_exit_2(tmp_path, monkeypatch, capsys):
+    import json
+
+    from ecglitchwatch import files, kits, liberty
+    from test_liberty import CASE, line_of, segmented
+
+    path = files.write(tmp_path / "corner.lib", liberty.fragment(segmented(json.loads(CASE.read_text())), kits.HD))
+    text = path.read_text()
+    path.write_text(text.replace("0.0123456 0.0125000", "0.0123456 x"))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["playback.py", str(path)])
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    assert bench_module().main() == 2
+    assert f"playback: {path}:{line_of(text, 'fit_segments : ')}: " in capsys.readouterr().err

@@ -259,3 +259,17 @@ def test_the_fault_entry_plants_and_checks_the_committed_pick():
     entry = next(entry for entry in entries if entry["name"] == restoring.FAULT)
     assert entry["patch"] == restoring.PATCH
     assert f"check --cell {cell} --corner {restoring.CORNER} --state '{state}'" in entry["command"]
+
+
+class LevelBench:
+    def __init__(self, level):
+        self.level = level
+
+    def held_levels(self, state):
+        return {"Y": self.level}
+
+
+def test_a_state_held_at_the_other_level_fails_the_study():
+    restoring._held(LevelBench("high"), {"A": 0}, "Y", "high", "inv.spice")
+    with pytest.raises(RunError, match="Y is held low in !A with inv.spice, where the baseline holds it high"):
+        restoring._held(LevelBench("low"), {"A": 0}, "Y", "high", "inv.spice")

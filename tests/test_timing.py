@@ -467,3 +467,20 @@ def test_a_conditional_table_that_misses_adds_index_points(monkeypatch, bent):
     assert found["added"]["index_2_ff"] and found["added"]["index_1_ps"] == []
     assert any(label.endswith(f"when {bent}") for label in found["between"])
     assert found["kept"]
+
+
+@pytest.mark.parametrize("out_edge, start", [("rise", 0.2), ("fall", 0.8)])
+def test_an_output_starting_exactly_at_its_slew_threshold_is_refused(out_edge, start):
+    vdd = 1.8
+    times = np.linspace(0, 1e-9, 101)
+    vin = np.clip((times - 0.2e-9) / 0.2e-9, 0, 1) * vdd
+    final = vdd if out_edge == "rise" else 0.0
+    vout = start * vdd + (final - start * vdd) * np.clip((times - 0.3e-9) / 0.3e-9, 0, 1)
+    with pytest.raises(RunError, match=f"the output starts at {start * vdd:.4g} V"):
+        timing.measure(times, vin, vout, vdd, "rise", out_edge)
+
+
+def test_the_fine_step_reference_takes_the_corners_and_the_middle_of_the_grid():
+    # the slowest, heaviest corner of an 8 by 8 grid is (7, 7)
+    assert timing.fine_points(8, 8) == [(0, 0), (4, 4), (7, 7)]
+    assert timing.fine_points(7, 5) == [(0, 0), (3, 2), (6, 4)]
