@@ -317,3 +317,39 @@ Row 25 is finding 13 of the same review.
        and ``test_source_at_other_taus_in_ngspice`` (0.5 and 2 ps accepted, a source 0.2 ps late
        at 2 ps refused) in ``tests/test_studies.py``, and ``ecglitchwatch study tau-beta``, whose
        sessions at 0.5 and 2 ps passed the check.
+
+Rows 26 and 27 are findings 18 and 20 of the review of the plan's fourth part (Eq. 17 in
+segments, more kits, second stage, power, release and the three-kit budget).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - No release can ever be cut. A release is refused while any row stands on the pending list,
+       the four ``timing:kit:*/ff`` rows come from the kit's own tables and may never clear, and
+       three fa_1 SUM states at ss still miss with three segments (worst ratios 1.40, 1.02 and
+       1.02), because the top octave from 256 to 512 fC is too convex for one line.
+     - high
+     - The rule stands: no release is cut while the list holds a row. The states that miss with
+       three segments stay on the list with their segment count and worst ratio.
+     - The ``glitch:fit`` rows of ``signoff/pending`` after the run of Eq. 17 in segments (see
+       "Eq. 17 in segments" in ``doc/method.md``), and ``plan:release``, which stands until the
+       release command is built.
+   * - 27
+     - The segment tie-break turns a knee into the paper's fit. a21oi_1 at ss, Y held low in
+       A1&A2&!B1: every two-segment split with a break between 45.3 and 256 fC meets the bound,
+       and the least worst ratio picks 45.3 fC, so the first segment covers a one-octave knee
+       with tau_fit 29.4 ps.
+     - medium
+     - Among the splits with the fewest segments, the one whose first segment reaches furthest
+       wins, then the least worst ratio, then the lower break charges.
+     - ``test_the_longest_first_segment_wins``, ``test_then_the_least_worst_ratio`` and
+       ``test_then_the_lower_charges`` in ``tests/test_segments.py`` (each in both orders), and
+       the run of Eq. 17 in segments, which breaks that state at 256 fC with a first segment of
+       tau_fit 13.09 ps.

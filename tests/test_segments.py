@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from ecglitchwatch import fit as fitting
@@ -129,3 +130,40 @@ def test_a_segment_holds_its_range():
     chosen = split(64.0, 0.1)
     assert chosen.segment(64.0) is chosen.segments[0] and chosen.segment(64.1) is chosen.segments[1]
     assert chosen.segment(15.9) is None and chosen.segment(512.0) is chosen.segments[1]
+
+
+def committed_segments():
+    from conftest import TESTS
+    from ecglitchwatch import baseline
+
+    parsed = baseline.parse(TESTS.parent / "baselines" / "hd" / "sky130_fd_sc_hd__fa_1.txt")
+    key = ("tt", "SUM", "!A&!B&!CIN")
+    table = [(charge, width) for charge, width, held, _ in parsed["curves"][key] if not held]
+    return parsed["segments"][key], table
+
+
+def refit(rows, table):
+    """Each segment fitted again with numpy.polyfit on the committed table rows in its range: (points, tau, k)."""
+    found = []
+    for row in rows:
+        inside = [(charge, width) for charge, width in table if row["lower_fC"] <= charge <= row["upper_fC"]]
+        slope, intercept = np.polyfit([width for _, width in inside], [math.log(charge) for charge, _ in inside], 1)
+        found.append((len(inside), 1 / slope, math.exp(intercept)))
+    return found
+
+
+def test_fa_1_sum_segments_cover_the_rows_they_were_fitted_on():
+    rows, table = committed_segments()
+    assert len(rows) == 2
+    assert [points for points, _, _ in refit(rows, table)] == [row["points"] for row in rows]
+    assert rows[0]["lower_fC"] == min(charge for charge, _ in table if charge >= rows[0]["lower_fC"])
+    assert rows[-1]["upper_fC"] == table[-1][0]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the curve rows carry 0.1 aC and 1 fs, and the segment rows tau to 4 decimals, so a refit "
+                          "from the rows moves the first segment's tau by about 9e-6 and its k by about 5e-5 of their value")
+def test_fa_1_sum_segments_against_numpy_polyfit_on_the_committed_rows():
+    rows, table = committed_segments()
+    for row, (_, tau, k) in zip(rows, refit(rows, table)):
+        assert tau == pytest.approx(row["tau_ps"], rel=1e-6) and k == pytest.approx(row["k_fC"], rel=1e-6)

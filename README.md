@@ -1,6 +1,6 @@
 # ecglitchwatch
 
-ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
 
 It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. Leakage, energy and everything else still to come are listed in `signoff/pending`.
 
@@ -24,7 +24,7 @@ After a run, this compares the run's baselines under `build/` with the committed
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff
 
-Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for its run and time).
+Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either, and so are the k and tau of each Eq. 17 segment and a change in a state's count of segments. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for its run and time).
 
 Every baseline records the conditions of its run in its header, one `# name: value` line each. They are the ngspice version, our session's own settings (`ngbehavior=hsa` among them), every ngspice option as ngspice holds it, the step, load and strike taus, the netlist kind, a SHA-256 of each extracted netlist and of every model file that the corner reads, and the PDK's version file. The diff prints a Conditions block before the shifts, with every condition that differs between the baseline and the run, old and new side by side, or "same conditions". A difference is reported and not failed, and the last line names the changed conditions (`diff: 1 rows beyond a bound; changed: models tt`).
 
@@ -60,7 +60,7 @@ For every output-state it prints the Qcrit shift of corner B against corner A in
 
 ## Studies
 
-Three studies check the method itself. None of them writes to the Liberty or the baselines, and CI runs only their unit tests.
+Four studies check the method itself. None of them writes to the Liberty or the baselines, and CI runs only their unit tests.
 
 This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores):
 
@@ -72,7 +72,11 @@ The tau-beta study characterises the CI sample at tt with tau_beta of 0.5, 1 and
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study tau-beta
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study table-1
 
-Each study keeps its results in `build/study/NAME/results.json`, and `--reuse` writes the report again from them without a run. The reports name the run that made them, with its CPU time.
+The breaks study strikes fa_1's SUM held low in !A&!B&!CIN and xor2_1's X held low in !A&!B at tt again at every table charge above the inflexion, with every net saved, and writes `doc/studies/breaks.md` with what starts and stops at each break of their Eq. 17 segments. It reads the segments from the committed baselines:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study breaks
+
+The tau-beta and Table 1 studies keep their results in `build/study/NAME/results.json`, and `--reuse` writes the report again from them without a run. The reports name the run that made them, with its CPU time.
 
 `make ARGS="--update-baselines"` also rewrites the committed `baselines/` and `liberty/`, each file through a temporary file renamed over it, and only after every job of the run has succeeded. A run with a failed job leaves them as they were. The command itself is `python -m ecglitchwatch` inside `build/venv`, run from this folder with `PYTHONPATH` set to it (the Makefile does that). We never install the package, so every run and every copy of the project imports its own code. `python -m ecglitchwatch --help` lists the subcommands.
 

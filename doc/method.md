@@ -39,6 +39,35 @@ The inflexion is where the glitch passes its far rail by u and the drain diode c
 
 Eq. 17, ln Q = ln k + tw/tau_fit, is fitted by least squares to the table points at and above the inflexion. A state with fewer than five such points, or points spanning less than an octave, gets no fit and the reason is written down. The fit error is the mean of abs(Q_fit - Q)/Q over those points, as in the paper's Table 1, and the fit's width error is the same ratio as the table's, over the held-out points above the inflexion. A fit is written to the Liberty only when it also meets the bound at its own points, the table points above the inflexion. Those residuals are not counted in the reported fit ratio, because the fit has seen them, but a residual past the bound is a charge inside the fit's range where the written model is known to be wrong. Where a curve is not one exponential, the fit misses first at the ends of its range. On mux2_2 at ss (state !A0&A1&!S) the held-out points gave 0.984, while the residual at 512 fC was 1.436 and the playback found 1.005 at a fresh charge near the inflexion. A state whose fit misses either way is kept in the baseline, its fit is left out of the Liberty, and it stands on `signoff/pending`. A cell whose table misses at a corner is left out of that corner's Liberty and listed the same way.
 
+### Eq. 17 in segments
+
+One Eq. 17 line does not hold over the whole curve in every state. fa_1's SUM held low follows one exponential from its inflexion to about 180 fC at tt, and its width then rises many times faster with ln Q, so a single line through all of it misses at both ends. The fit step therefore takes one to three segments over the table points at and above the inflexion. A break lies on a table charge, which both neighbouring segments share, and each segment is fitted by least squares on its own table points alone. A split is valid when every segment holds at least five table points over at least an octave and meets max(5%, 2 ps) at its own points and at every held-out point inside its range. We try every break and every pair of breaks, take the fewest segments that give a valid split, and among those the split whose first segment reaches furthest, then the least worst ratio, then the lower break charges. The first segment must reach as far as it can, because it is the paper's fit. Were the least worst ratio to come first, a21oi_1 at ss in A1&A2&!B1 would report a one-octave knee above its inflexion with tau_fit 29.4 ps. One segment is the plain fit of every point, so a state that met the bound with one line keeps its k, tau_fit and fit error exactly.
+
+The first segment's k and tau_fit are the state's `fit_k` and `fit_tau`, its row in the baseline and the figures of the Table 1 study. A state with more than one segment also gets `fit_segments` in the Liberty, a string of `upper_charge k tau` per segment in fC, fC and ns, and the baseline's `[segments]` section has a row per segment of every fitted state (corner, output, state, segment number, lower and upper charge, k, tau, points and worst ratio). The Liberty reader of the playback bench refuses a `fit_segments` that is garbled, that does not rise from the inflexion to the table's last charge, or whose first segment is not `fit_k` and `fit_tau`, with its file and line. A state that misses with three segments keeps its closest split in the baseline (the one of least worst ratio), its fit is left out of the Liberty, and it stays on `signoff/pending` with its count and worst ratio.
+
+`make ARGS=--update-baselines` at commit 659dd43 (on six workers beside a CI run, 7,665 strikes) gave these counts, and the `signoff run` on its libraries gave the worst fit ratio of the playback bench at fresh charges, which strikes inside every segment of a state in the Liberty:
+
+| Corner | One segment | Two segments | Three segments | Misses | Worst playback fit ratio |
+|---|---|---|---|---|---|
+| tt | 40 | 6 | 0 | 0 | 0.699 (fa_1 SUM in !A&!B&!CIN, two segments) |
+| ss | 36 | 7 | 0 | 3 | 0.657 (nand3_4 in A&B&!C, one segment); 0.554 in two segments (fa_1 SUM in A&B&!CIN) |
+| ff | 41 | 5 | 0 | 0 | 0.672 (fa_1 SUM in !A&!B&!CIN, two segments) |
+
+The 117 states that met the bound with one line kept their state rows to the last written digit, and every curve row is as before. 18 of the 21 states that missed with one line now hold with two segments. Every one of them breaks at 256 fC, the lowest break that leaves its top segment an octave, with a first segment of tau_fit 6.64 to 13.09 ps and a top segment of 5.26 to 53.82 ps. fa_1's SUM held low at tt in !A&!B&!CIN, for example, has tau_fit 7.62 ps from its inflexion at 26.9 fC to 256 fC, where one line gave 16.38 ps, and 48.17 ps above. a21oi_1 at ss in A1&A2&!B1 gets 13.09 ps below 256 fC. Of its 11 valid two-segment splits, the least worst ratio (0.289) would have picked a break at 45.3 fC and a first segment of 29.41 ps. No state needs three segments. The three that still miss are fa_1's SUM held low at ss in !A&!B&!CIN, !A&B&CIN and A&!B&CIN. Their best split has two segments too, and its top segment misses at its own point at 256 fC (worst ratios 1.402, 1.019 and 1.017), because the octave from 256 to 512 fC is too convex for one line. A split with three segments cannot mend that, since the top segment can be no shorter than an octave. They stay on `signoff/pending`.
+
+What the cell does at a break was read with `ecglitchwatch study breaks`, which strikes a state again at every table charge from the one below its inflexion to 512 fC with every net saved (`doc/studies/breaks.md`, the run at commit 2edc538). At the extreme of each strike it reads which transistors conduct by the restoring study's gate-drive rule, which inner nets pass Vdd/2 and how far each diffusion net is driven past its rail. In fa_1's SUM held low at tt in !A&!B&!CIN the output is driven by X23 (PMOS) and X10 (NMOS), whose gates are the inner net a_995_47, held high.
+
+| Charge (fC) | Where | SUM's peak (V) | a_995_47 past Vdd (V) | Starts conducting |
+|---|---|---|---|---|
+| 22.6 | below the inflexion | 2.50 | 0.26 | |
+| 26.9 | inflexion | 2.81 | 0.33 | |
+| 38.1 | first segment | 3.25 | 0.39 | X23, in reverse from SUM to VPWR |
+| 215.3 | below the break | 8.73 | 0.90 | |
+| 256.0 | break | 9.89 | 0.99 | X24, in reverse from a_995_47 to a_738_413 |
+| 304.4 | above the break | 11.25 | 1.09 | |
+
+At the inflexion SUM's drain junctions pass u (SUM is 1.01 V past Vdd at 26.9 fC, against u = 0.876 V), as the inflexion's definition says. Above it the strike also lifts a_995_47 past Vdd through its coupling to SUM, by 0.26 V at 22.6 fC and 0.99 V at 256 fC. At 256 fC the gate drive of X24, a PMOS with its gate on a_76_199 (held at Vdd) and a_995_47 at one end, passes Vdd/2, so X24 starts to conduct from a_995_47. That is the only change of conduction between the rows on both sides of the break, and the width's rise per table step grows from 1.97 ps (181 to 215 fC) to 3.18 ps (215 to 256 fC) and 4.55 ps (256 to 304 fC). No inner net passes Vdd/2 at any charge up to 512 fC. In xor2_1's X held low at tt in !A&!B, also broken at 256 fC, nothing starts or stops between 215 and 304 fC. Its one change of conduction is X0 at 38 fC, inside the first segment, and across the break only the forward bias grows (a_35_297, the gate of X0 and X6, from 0.80 to 0.98 V past Vdd). So in fa_1's SUM the break charge is also where X24 starts to conduct, and in xor2_1 no device starts or stops at its break.
+
 ## Node model, Eqs. 8 and 9
 
 The paper explains the curve with two equivalent circuits of the struck node: r and c alone (Eq. 3, Fig. 4), and the same node with the forward-biased drain diode as a line of slope 1/r' beyond Vdd + u (Eq. 12, Fig. 6). We extract all four values for every output-state, in the same job as its table.
@@ -150,7 +179,7 @@ The committed Liberty comes from one run of `make ARGS="--update-baselines"` on 
 | fa_1 | ff | SUM | high | 8.599 | !A&!B&CIN | 5.94 to 6.34 | 0.443 | 0.070 | 0.099 | 4 of 4 |
 | fa_1 | ff | SUM | low | 11.800 | A&B&!CIN | 9.94 to 13.30 | 0.265 | 2.868 | 3.149 | 0 of 4 |
 
-All 138 output-states have a table that meets the bound, so every cell is in every corner's Liberty. All 138 have an Eq. 17 fit, and 117 of those meet the bound at both their held-out and their own points, with tau_fit from 5.58 to 16.03 ps (median 6.19 ps, 24% above the paper's 5 ps). The 21 fits that miss are left out of the Liberty and stand on `signoff/pending` by name with both ratios. Thirteen of them miss at the held-out points as well as at their own. Twelve are fa_1's SUM held low, in all four of its states held low, at every corner (ratios 1.33 to 6.05), whose curves follow one exponential up to 150 to 260 fC, after which the width's slope in ln Q grows 5 to 20 times. The thirteenth is xor2_1 in state !A&!B at ss (1.397). The other eight miss only at their own points. Seven of them miss at 512 fC, where the width turns up the same way: xor2_1 in state !A&!B at tt and ff, mux2_2 in state !A0&A1&!S at tt and ss and in A0&!A1&S at ss, and fa_1's COUT at ss in states !A&!B&CIN and !A&B&!CIN. The eighth, a21oi_1 in state A1&A2&!B1 at ss, misses at its inflexion (22.6 fC). nand3_4's state A&B&!C (tau_fit 8.82 ps at tt and 16.03 ps at ss) has the same shape and still meets the bound. u comes out at 0.77 to 1.02 V, and the inflexion charge lies between 22.6 and 108 fC.
+All 138 output-states have a table that meets the bound, so every cell is in every corner's Liberty. All 138 have an Eq. 17 fit, and 117 of those meet the bound at both their held-out and their own points, with tau_fit from 5.58 to 16.03 ps (median 6.19 ps, 24% above the paper's 5 ps). The 21 fits that miss with one line were left out of the Liberty and stood on `signoff/pending` by name with both ratios. Since the fit is made in segments (see "Eq. 17 in segments"), 18 of them hold with two segments, and only three fa_1 SUM states at ss stay on the list. Thirteen of them miss at the held-out points as well as at their own. Twelve are fa_1's SUM held low, in all four of its states held low, at every corner (ratios 1.33 to 6.05), whose curves follow one exponential up to 150 to 260 fC, after which the width's slope in ln Q grows 5 to 20 times. The thirteenth is xor2_1 in state !A&!B at ss (1.397). The other eight miss only at their own points. Seven of them miss at 512 fC, where the width turns up the same way: xor2_1 in state !A&!B at tt and ff, mux2_2 in state !A0&A1&!S at tt and ss and in A0&!A1&S at ss, and fa_1's COUT at ss in states !A&!B&CIN and !A&B&!CIN. The eighth, a21oi_1 in state A1&A2&!B1 at ss, misses at its inflexion (22.6 fC). nand3_4's state A&B&!C (tau_fit 8.82 ps at tt and 16.03 ps at ss) has the same shape and still meets the bound. u comes out at 0.77 to 1.02 V, and the inflexion charge lies between 22.6 and 108 fC.
 
 No strike on fa_1 took its other output past Vdd/2, in any state, at any corner, up to 512 fC (the `other_flipped` column of its baseline is `none` in every row). In the extracted netlist each output is driven by its own inverter and drives no gate inside the cell, so a strike on one output has no path to the other.
 
@@ -219,7 +248,7 @@ At ff the kit's tables are far from ours for the four cells with the smallest tr
 
 ## Playback
 
-`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`, for all six cells. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along four of its table intervals in ln Q (the first, the last, and two between, two of them above the inflexion where the Liberty has a fit). These are neither table points nor held-out points. In CI the sample (inv_8, nand3_4 and xor2_1) is characterised afresh and merged with the committed fragments of the other three cells. The `signoff run` of `.ci/run` on a clean clone of commit eacc27e with an empty HOME played back 46 output-states at each corner and printed:
+`signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`, for all six cells. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along table intervals in ln Q: the first, the last and some between, four in all where the table has them. With a plain fit the intervals between are the first above the inflexion and one halfway from there to the last. With a fit in segments they are the middle interval inside each segment, so every segment is struck. Without a fit they lie a third and two thirds of the way along the table. The fit's ratio at a fresh charge is taken from the segment that holds it. These are neither table points nor held-out points. In CI the sample (inv_8, nand3_4 and xor2_1) is characterised afresh and merged with the committed fragments of the other three cells. The `signoff run` of `.ci/run` on a clean clone of commit eacc27e with an empty HOME played back 46 output-states at each corner and printed:
 
 | Corner | table_error_ratio | fit_error_ratio | qcrit_error_pct |
 |---|---|---|---|
@@ -354,7 +383,7 @@ Without `--option` and `--step-ps` a run gives the committed baselines. `make AR
 
 ## Studies
 
-`ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py` and `tests/test_studies.py`).
+`ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py`, `tests/test_studies.py` and `tests/test_breaks.py`). The breaks study, which reads what a cell does at a break of its Eq. 17 segments, is described under "Eq. 17 in segments".
 
 ### Restoring length
 
