@@ -162,7 +162,7 @@ def test_fa_1_sum_segments_cover_the_rows_they_were_fitted_on():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: the curve rows carry 0.1 aC and 1 fs, and the segment rows tau to 4 decimals, so a refit "
-                          "from the rows moves the first segment's tau by about 9e-6 and its k by about 5e-5 of their value")
+                          "from the rows misses the first segment's tau by 1.2e-5 and its k by 5.4e-5 of their value")
 def test_fa_1_sum_segments_against_numpy_polyfit_on_the_committed_rows():
     rows, table = committed_segments()
     for row, (_, tau, k) in zip(rows, refit(rows, table)):
