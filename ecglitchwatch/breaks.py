@@ -10,16 +10,16 @@ is furthest from its rail, by the gate-drive rule of the restoring study.
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 from . import baseline, cells, files
 from .characterise import commit, ngspice_version, open_bench
-from .errors import BenchError, RunError, UsageError
+from .errors import UsageError
 from .restoring import conducts, transistors
 from .strike import DEFAULT_OPTIONS, node, read_wrdata
+from .studies import run_calls
 
 CORNER = "tt"
 DOCUMENT = "doc/studies/breaks.md"
@@ -86,7 +86,7 @@ def probe_job(kit_name, cell_name, output, when, charges, project, folder):
                          **read_strike(found, held, times, waves, output, level, corner.vdd, cell.ports, set(kit.supplies))})
     return {"cell": cell_name, "output": output, "when": when, "level": level, "vdd": corner.vdd, "held": held,
             "held_conducting": on_held, "kinds": {transistor.name: transistor.kind for transistor in found},
-            "rows": rows, "seconds": time.perf_counter() - started}
+            "rows": rows, "counters": {"job_seconds": time.perf_counter() - started}}
 
 
 def trace(bench, state, output, level, charge, nets, stop_ps):
@@ -107,7 +107,8 @@ def trace(bench, state, output, level, charge, nets, stop_ps):
 
 
 def run(kit, project, out, workers=None, progress=None):
-    """Every state of STATES at the charges beside its boundaries, from the committed baselines; returns the probes."""
+    """Every state of STATES at every table charge from the one below its inflexion, boundaries from the committed baselines;
+    returns the probes and the run record."""
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     work = []
     for cell, output, when in STATES:
@@ -121,23 +122,15 @@ def run(kit, project, out, workers=None, progress=None):
         charges = [charge for charge in table if charge >= marks[0][2][0]]
         work.append((cell, output, when, marks, charges))
     workers = workers or len(os.sched_getaffinity(0))
-    found, failures = {}, []
-    with ProcessPoolExecutor(max_workers=min(workers, len(work))) as pool:
-        futures = {pool.submit(probe_job, kit.name, cell, output, when, charges, str(project),
-                               Path(out) / "runs" / f"{cell}-{output}"): (cell, output, when, marks) for cell, output, when, marks, charges in work}
-        for future in as_completed(futures):
-            cell, output, when, marks = futures[future]
-            try:
-                result = future.result()
-            except Exception as error:  # a crash fails the study like a failed run
-                failures.append(f"{cell} {output} {when}: {error if isinstance(error, BenchError) else repr(error)}")
-                continue
-            result["marks"] = [[label, charge, list(pair)] for label, charge, pair in marks]
-            found[(cell, output)] = result
-            progress(f"{cell} {output} {when}: {len(result['rows'])} strikes, {result['seconds']:.0f} s")
-    if failures:
-        raise RunError("the breaks study failed: " + "; ".join(failures))
-    return [found[(cell, output)] for cell, output, _ in STATES], {"commit": commit(project), "ngspice": ngspice_version()}
+    calls = [((cell, output, when), probe_job, (kit.name, cell, output, when, charges, str(project), Path(out) / "runs" / f"{cell}-{output}"))
+             for cell, output, when, _, charges in work]
+    found = run_calls(calls, workers, progress)
+    probes = []
+    for cell, output, when, marks, _ in work:
+        probe = found[(cell, output, when)]
+        probe["marks"] = [[label, charge, list(pair)] for label, charge, pair in marks]
+        probes.append(probe)
+    return probes, {"commit": commit(project), "ngspice": ngspice_version()}
 
 
 def _short(cell):

@@ -171,8 +171,11 @@ def _children_cpu():
     return used.ru_utime + used.ru_stime
 
 
-def _pool(calls, workers, progress):
-    """{key: result} of every (key, function, arguments) call, one worker process each; any failure fails the study."""
+def run_calls(calls, workers, progress):
+    """{key: result} of every (key, function, arguments) call, one worker process each; any failure fails the study.
+
+    Each result carries counters with its job_seconds, which its progress line gives.
+    """
     results, failures = {}, []
     with ProcessPoolExecutor(max_workers=max(1, min(workers, len(calls)))) as pool:
         futures = {pool.submit(function, *arguments): key for key, function, arguments in calls}
@@ -203,7 +206,7 @@ def pins(kit, project, folder, names, workers, progress):
     """The pins job of each cell at tt with the default setup: truth table and input capacitance."""
     calls = [((name, "pins"), characterise.pins_job, (kit.name, name, CORNER, str(project), Path(folder) / "runs" / short(name) / "pins",
                                                       DEFAULT_OPTIONS, DEFAULT_SETUP)) for name in names]
-    return {key[0]: head for key, head in _pool(calls, workers, progress).items()}
+    return {key[0]: head for key, head in run_calls(calls, workers, progress).items()}
 
 
 def characterise_variants(kit, project, folder, variants, heads, found, workers, progress):
@@ -218,7 +221,7 @@ def characterise_variants(kit, project, folder, variants, heads, found, workers,
                 calls.append((devices, ((variant.label, output, index), characterise.state_job,
                                         (kit.name, variant.cell, CORNER, output, index, str(project), run, DEFAULT_OPTIONS, variant.setup))))
     calls.sort(key=lambda call: -call[0])
-    rows = _pool([call for _, call in calls], workers, progress)
+    rows = run_calls([call for _, call in calls], workers, progress)
     assembled = {}
     for variant in variants:
         mine = [row for (label, *_), row in rows.items() if label == variant.label]
