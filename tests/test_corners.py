@@ -253,6 +253,9 @@ def test_the_command_reads_a_run_that_holds_both_corners(tmp_path, capsys):
     (("tt X !A&B 1 ", "tt X !A&B 2 22.6274 26.9087 2.000000e-02 6.2000 2 0.5000"), "segment '2' of tt X !A&B where segment 1 belongs"),
     (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 garbled 6.2000 2 0.5000"), "column k_fC is not a number"),
     (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 26.9087 2.000000e-02 6.2000 2.5 0.5000"), "column points is not a whole number"),
+    (("tt X !A&B 1 ", "tt X !A&B 1 26.9087 22.6274 2.000000e-02 6.2000 2 0.5000"), "segment 1 of tt X !A&B must start where"),
+    (("tt X !A&B 1 ", "tt X !A&B 1 22.6274 24.6754 2.000000e-02 6.2000 2 0.5000\n"
+                      "tt X !A&B 2 25.0000 26.9087 3.000000e-02 9.0000 2 0.5000"), "segment 2 of tt X !A&B must start where"),
 ])
 def test_a_broken_segment_row_exits_2_with_its_file_and_line(tmp_path, capsys, change, message):
     from ecglitchwatch import cli
@@ -261,7 +264,8 @@ def test_a_broken_segment_row_exits_2_with_its_file_and_line(tmp_path, capsys, c
     (out / "baselines" / "hd").mkdir(parents=True)
     path = copy(out / "baselines" / "hd", change)
     cli.record_run(out, [XOR], ["tt", "ss"], None, "done")
-    number = next(index for index, line in enumerate(path.read_text().splitlines(), 1) if line.startswith(change[1][:12]))
+    number = next(index for index, line in enumerate(path.read_text().splitlines(), 1)
+                  if line.startswith(change[1].split("\n")[-1][:12]))
     assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 2
     told = capsys.readouterr().err
     assert f"{path}:{number}: " in told and re.search(message, told), told
