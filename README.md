@@ -6,7 +6,7 @@ It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C
 
 ## Running it
 
-On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run whose timing tables are in the committed Liberty (commit 12f0999, 156 glitch jobs and 54 timing jobs) took 17.9 minutes on eight cores, and gave the committed baselines of commit 8e6c172 again, apart from the commit named in their header (see `doc/method.md`). The run at commit d634d93 (48 minutes with four workers, beside a bound run) wrote the same rows and Liberty again and added the conditions of the run to each baseline header. Each finished job prints a progress line:
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run whose timing tables are in the committed Liberty (commit 12f0999, 156 glitch jobs and 54 timing jobs) took 17.9 minutes on eight cores, and gave the committed baselines of commit 8e6c172 again, apart from the commit named in their header (see `doc/method.md`). The run at commit d634d93 (48 minutes with four workers, beside a bound run) wrote the same rows and Liberty again and added the conditions of the run to each baseline header. The run at commit 659dd43 added the Eq. 17 segments (a `[segments]` section in each baseline and `fit_segments` in the Liberty) and changed only the 21 states that had missed with one line. Each finished job prints a progress line:
 
     make
 
