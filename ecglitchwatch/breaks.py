@@ -25,7 +25,6 @@ CORNER = "tt"
 DOCUMENT = "doc/studies/breaks.md"
 # fa_1's SUM held low, the state of the architecture's example, and one state of another cell with a break
 STATES = (("sky130_fd_sc_hd__fa_1", "SUM", "!A&!B&!CIN"), ("sky130_fd_sc_hd__xor2_1", "X", "!A&!B"))
-LABELS = ("inflexion", "break")
 
 
 def boundaries(parsed, key):

@@ -18,6 +18,11 @@ KNEE_SHARE = 0.10
 LEAST_LINE_POINTS = 5
 
 
+def tau_error_pct(tau_fit_ps, tau_alpha_ps=TAU_ALPHA_PS):
+    """The paper's tau error of Table 1: (tau_fit - tau_alpha) / tau_alpha, in percent."""
+    return (tau_fit_ps - tau_alpha_ps) / tau_alpha_ps * 100
+
+
 @dataclass
 class Eq17:
     k_fc: float
@@ -27,7 +32,7 @@ class Eq17:
 
     @property
     def tau_error_pct(self):
-        return (self.tau_ps - TAU_ALPHA_PS) / TAU_ALPHA_PS * 100
+        return tau_error_pct(self.tau_ps)
 
     def width(self, charge_fc):
         return self.tau_ps * math.log(charge_fc / self.k_fc)
@@ -131,8 +136,7 @@ def split_eq17(points, held, error_ratio, most=MOST_SEGMENTS):
             else:
                 lower, upper = chosen[0][0], chosen[-1][0]
                 inside = [error_ratio(fit.width(charge), width) for charge, width in held if lower <= charge <= upper]
-                fits[(first, last)] = Segment(lower, upper, fit, max(error_ratio(fit.width(charge), width) for charge, width in chosen),
-                                              max(inside) if inside else None)
+                fits[(first, last)] = Segment(lower, upper, fit, residual_ratio(fit, chosen, error_ratio), max(inside) if inside else None)
         return fits[(first, last)]
 
     best = None

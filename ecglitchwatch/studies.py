@@ -10,6 +10,7 @@ draws the paper's Fig. 8. Nothing of theirs is written to the Liberty or the bas
 import json
 import math
 import os
+import re
 import resource
 import statistics
 import sys
@@ -98,17 +99,12 @@ def drive(cell):
 
 # figures of one output-state
 
-def tau_error_pct(tau_fit_ps, tau_alpha_ps=TAU_ALPHA_PS):
-    """Table 1's tau error: (tau_fit - tau_alpha) / tau_alpha, in percent."""
-    return (tau_fit_ps - tau_alpha_ps) / tau_alpha_ps * 100
-
-
 def curve_figures(points, tau_alpha_ps=TAU_ALPHA_PS):
     """tau_fit, tau error and fit error of Eq. 17 fitted to (charge fC, width ps) points, as Table 1 defines them."""
     fit, reason = fitting.fit_eq17(points)
     if fit is None:
         raise ValueError(reason)
-    return {"tau_fit_ps": fit.tau_ps, "tau_error_pct": tau_error_pct(fit.tau_ps, tau_alpha_ps), "fit_error_pct": fit.fit_error_pct}
+    return {"tau_fit_ps": fit.tau_ps, "tau_error_pct": fitting.tau_error_pct(fit.tau_ps, tau_alpha_ps), "fit_error_pct": fit.fit_error_pct}
 
 
 def figures(state, tau_alpha_ps=TAU_ALPHA_PS):
@@ -118,7 +114,7 @@ def figures(state, tau_alpha_ps=TAU_ALPHA_PS):
         "output": state["output"], "when": state["when"], "level": state["level"],
         "qcrit_fc": state["qcrit_fc"], "inflexion_fc": state["q_inflexion_fc"],
         "tau_fit_ps": None if fit is None else fit["tau_ps"],
-        "tau_error_pct": None if fit is None else tau_error_pct(fit["tau_ps"], tau_alpha_ps),
+        "tau_error_pct": None if fit is None else fitting.tau_error_pct(fit["tau_ps"], tau_alpha_ps),
         "fit_error_pct": None if fit is None else fit["fit_error_pct"],
         "held_out_ratio": state["fit_error_ratio"], "residual_ratio": state["fit_residual_ratio"],
         "kept": fitting.kept(state), "note": state["fit_note"],
@@ -335,17 +331,32 @@ def per_ps(by_tau, name):
     return (by_tau[high][name] - by_tau[low][name]) / (high - low)
 
 
+def table_rows(text, corner=CORNER):
+    """The rows of a baseline's [states] and [curves] sections at corner, in file order."""
+    found, section = [], None
+    for line in text.splitlines():
+        if line.startswith("["):
+            section = line.strip()
+        elif section in ("[states]", "[curves]") and line.startswith(f"{corner} "):
+            found.append(line)
+    return found
+
+
 def baseline_check(data, project):
-    """(equal rows, compared rows, first differing pair or None): the committed tau_beta's tt rows against the committed baselines."""
-    equal, compared, first = 0, 0, None
+    """(equal rows, compared rows, first differing pair or None, commits): the committed tau_beta's tt rows against the committed
+    baselines, and the commits that their headers name."""
+    equal, compared, first, commits = 0, 0, None, []
     for variant in data["variants"]:
         if variant["setup"]["tau_beta_ps"] != TAU_BETA_PS:
             continue
         path = Path(project) / "baselines" / "hd" / f"{variant['cell']}.txt"
         if not path.exists():
             raise UsageError(f"missing baseline {path}")
-        committed = [line for line in path.read_text().splitlines() if line.startswith(f"{CORNER} ")]
-        ours = [line for line in baseline.render(variant["cell"], [variant["result"]]).splitlines() if line.startswith(f"{CORNER} ")]
+        text = path.read_text()
+        named = re.search(r"at commit (\S+)", text.splitlines()[0] if text else "")
+        commits.append(named[1] if named else "unknown")
+        committed = table_rows(text)
+        ours = table_rows(baseline.render(variant["cell"], [variant["result"]]))
         for index in range(max(len(committed), len(ours))):
             old = committed[index] if index < len(committed) else None
             new = ours[index] if index < len(ours) else None
@@ -354,7 +365,7 @@ def baseline_check(data, project):
                 equal += 1
             elif first is None:
                 first = (old, new)
-    return equal, compared, first
+    return equal, compared, first, sorted(set(commits))
 
 
 def _span(values, spec, unit=""):
@@ -431,7 +442,7 @@ def tau_beta_document(data, project, bound_fc):
             for value in values}
     fitted = {value: sum(by_tau[value]["tau_fit_ps"] is not None for *_, by_tau in rows) for value in values}
     kept = {value: sum(by_tau[value]["kept"] for *_, by_tau in rows) for value in values}
-    equal, compared, first = baseline_check(data, project)
+    equal, compared, first, commits = baseline_check(data, project)
     lines += [
         "",
         "## Per picosecond of tau_beta",
@@ -457,7 +468,7 @@ def tau_beta_document(data, project, bound_fc):
     lines += [
         "",
         f"The run at {TAU_BETA_PS:g} ps is the committed method, so its tt rows of the states and curves should equal the committed "
-        f"baselines. {equal} of {compared} rows are equal to the last written digit"
+        f"baselines, here those written at commit {', '.join(commits)}. {equal} of {compared} rows are equal to the last written digit"
         + ("." if first is None else f". The first that differs reads `{first[0]}` in the baseline and `{first[1]}` in this run."),
         "",
         "## Why 1 ps",

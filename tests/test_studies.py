@@ -6,6 +6,7 @@ import pytest
 
 from conftest import PACKAGE, patched_copy, probe_bench
 from ecglitchwatch import cli, studies, strike
+from ecglitchwatch import fit as fitting
 from ecglitchwatch.errors import RunError, UsageError
 
 # ln Q off the line by +d or -d, a pattern orthogonal to 1 and to tw = 0..7, so the fit stays the line
@@ -29,7 +30,7 @@ def test_table_one_figures_by_hand():
     assert scattered["fit_error_pct"] == pytest.approx(2.000133, abs=1e-6)
 
     # a shorter tau_fit gives a negative tau error
-    assert studies.tau_error_pct(4.9) == pytest.approx(-2.0)
+    assert fitting.tau_error_pct(4.9) == pytest.approx(-2.0)
 
 
 def test_figures_of_a_state():
@@ -225,3 +226,33 @@ def test_garbled_results_fail(tmp_path, capsys):
     (folder / "results.json").write_text('{"record": {"study": "tau-beta"}, "variants": [')
     assert cli.main(["study", "tau-beta", "--reuse", "--out", str(tmp_path / "build")]) == 2
     assert "results.json" in capsys.readouterr().err
+
+
+def test_the_baseline_check_compares_state_and_curve_rows_alone(tmp_path):
+    import copy
+    import json
+
+    from conftest import CASES
+    from ecglitchwatch import baseline
+
+    result = json.loads((CASES / "result_inv_8_tt.json").read_text())
+    result["run"]["commit"] = "abc1234"
+    folder = tmp_path / "baselines" / "hd"
+    folder.mkdir(parents=True)
+    (folder / f"{result['cell']}.txt").write_text(baseline.render(result["cell"], [result]))
+    # a run saved before the segments existed has none, and its state and curve rows still match
+    older = copy.deepcopy(result)
+    for state in older["states"]:
+        del state["segments"]
+    data = {"variants": [{"cell": result["cell"], "setup": {"tau_beta_ps": 1.0}, "result": older},
+                         {"cell": result["cell"], "setup": {"tau_beta_ps": 2.0}, "result": {}}]}
+    rows = len(result["states"]) + sum(len(state["table"]) + len(state["held_out"]) for state in result["states"])
+    assert studies.baseline_check(data, tmp_path) == (rows, rows, None, ["abc1234"])
+
+    older["states"][1]["qcrit_fc"] += 1e-3
+    equal, compared, first, _ = studies.baseline_check(data, tmp_path)
+    assert (equal, compared) == (rows - 1, rows) and first[0].startswith("tt Y A low 35.2126") and first[1].startswith("tt Y A low 35.2136")
+
+    (folder / f"{result['cell']}.txt").unlink()
+    with pytest.raises(UsageError, match="missing baseline"):
+        studies.baseline_check(data, tmp_path)

@@ -395,7 +395,7 @@ The command writes `doc/restoring_length.md`, whose table is the run at commit 2
 
 `ecglitchwatch study tau-beta` characterises the CI sample (inv_8, nand3_4 and xor2_1) at tt with tau_beta of 0.5, 1 and 2 ps and the method otherwise unchanged. It writes `doc/studies/tau_beta.md`, whose tables are the run at commit a327cde (2,134 strike runs, 5.3 minutes on eight workers, 2,361 s of CPU time).
 
-Qcrit rises with tau_beta in all 14 output-states, by 0.47% to 5.83% per picosecond of tau_beta (median 1.83%). inv_8 held low moves most, from 34.48 fC at 0.5 ps to 37.56 fC at 2 ps. In the 11 states whose fit error at 1 ps is below 4%, tau_fit rises by 0.19 to 0.30 ps per picosecond of tau_beta. In the three whose fit error is 12% to 18% (nand3_4 in A&B&!C, xor2_1 in !A&!B and A&B) it moves by -0.60 to +0.15 ps per picosecond. At 0.5 ps the median distance of tau_fit from tau_alpha is 0.74 ps against 0.89 ps at 1 ps, so a shorter tau_beta closes only a small part of the gap between our tau_fit and the paper's. The same 13 of 14 fits meet the accuracy bound at every tau_beta. The run at 1 ps gave all 614 tt rows of the three committed baselines (states and curves) to the last written digit.
+Qcrit rises with tau_beta in all 14 output-states, by 0.47% to 5.83% per picosecond of tau_beta (median 1.83%). inv_8 held low moves most, from 34.48 fC at 0.5 ps to 37.56 fC at 2 ps. In the 11 states whose fit error at 1 ps is below 4%, tau_fit rises by 0.19 to 0.30 ps per picosecond of tau_beta. In the three whose fit error is 12% to 18% (nand3_4 in A&B&!C, xor2_1 in !A&!B and A&B) it moves by -0.60 to +0.15 ps per picosecond. At 0.5 ps the median distance of tau_fit from tau_alpha is 0.74 ps against 0.89 ps at 1 ps, so a shorter tau_beta closes only a small part of the gap between our tau_fit and the paper's. The same 13 of 14 fits meet the accuracy bound at every tau_beta. The run at 1 ps gave all 614 tt rows of the three committed baselines (states and curves) to the last written digit, as they stood before the fit was made in segments. The report now compares against the baselines written at commit 659dd43, where 613 match and the one that differs is xor2_1's !A&!B state, whose fit became two segments. The study's fits are those of one line, because its run came before the segments.
 
 ### Table 1 and Fig. 8
 

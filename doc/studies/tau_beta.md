@@ -65,7 +65,7 @@ Each figure's change from 0.5 to 2 ps, divided by 1.5 ps, over the 14 output-sta
 | 1 | 14 of 14 | 13 of 14 | +0.58 to +5.79 |
 | 2 | 14 of 14 | 13 of 14 | +0.76 to +5.15 |
 
-The run at 1 ps is the committed method, so its tt rows of the states and curves should equal the committed baselines. 614 of 614 rows are equal to the last written digit.
+The run at 1 ps is the committed method, so its tt rows of the states and curves should equal the committed baselines, here those written at commit 659dd43. 613 of 614 rows are equal to the last written digit. The first that differs reads `tt X !A&!B low 10.6198 26.9087 2.043337e-02 8.0786 2.223 3.422222 7.6657 0.313521 0.8736 10.2397 8.1546 fitted` in the baseline and `tt X !A&!B low 10.6198 26.9087 1.600129e-01 10.7939 18.344 3.422222 7.6657 0.313521 0.8736 10.2397 8.1546 missed` in this run.
 
 ## Why 1 ps
 
