@@ -192,7 +192,8 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
                 "tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps, "options": options.card(),
                 "step_ps": options.step_ps},
         "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version(), setup),
-        "counters": {"strikes": 0, "strike_seconds": 0.0, "load_seconds": load_seconds, "job_seconds": time.perf_counter() - started},
+        "counters": {"strikes": 0, "repeats": 0, "strike_seconds": 0.0, "load_seconds": load_seconds,
+                     "job_seconds": time.perf_counter() - started},
     }
 
 
@@ -204,7 +205,7 @@ def state_job(kit_name, cell_name, corner_name, output, index, project, folder, 
         state = cell.states()[index]
         level = bench.held_levels(state)[output]
         row = characterise_state(bench, state, output, level)
-        row["counters"] = {"strikes": bench.strikes, "strike_seconds": bench.strike_seconds,
+        row["counters"] = {"strikes": bench.strikes, "repeats": bench.repeats, "strike_seconds": bench.strike_seconds,
                            "load_seconds": bench.session.seconds.get("load", 0.0), "job_seconds": time.perf_counter() - started}
     return row
 
@@ -278,15 +279,22 @@ def assemble(head, rows, chosen=None, arcs=()):
     arc_counters = [arc.pop("counters") for arc in written]
     timing_runs = sum(entry["runs"] for entry in arc_counters)
 
-    counters = [head["counters"]] + [row.pop("counters") for row in results]
+    per_state = [row.pop("counters") for row in results]
+    counters = [head["counters"]] + per_state
     searches = [row["search_runs"] for row in results]
     strikes = sum(entry["strikes"] for entry in counters)
+    strike_seconds = sum(entry["strike_seconds"] for entry in counters)
     return {
         **{key: value for key, value in head.items() if key != "counters"},
         "states": results, "least": least_found, "timing": written,
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,
                      "search_worst": max(searches) if searches else None, "strikes": strikes,
-                     "seconds_per_strike": sum(entry["strike_seconds"] for entry in counters) / strikes if strikes else None,
+                     "repeats": sum(entry["repeats"] for entry in counters), "strike_seconds": strike_seconds,
+                     "output_states": len(results),
+                     "seconds_per_strike": strike_seconds / strikes if strikes else None,
+                     "per_state": [{"output": row["output"], "when": row["when"], "level": row["level"], "strikes": entry["strikes"],
+                                    "repeats": entry["repeats"], "strike_seconds": entry["strike_seconds"]}
+                                   for row, entry in zip(results, per_state)],
                      "load_seconds": sum(entry["load_seconds"] for entry in counters),
                      "job_seconds": sum(entry["job_seconds"] for entry in counters + arc_counters), "jobs": len(counters) + len(arc_counters),
                      "timing_runs": timing_runs,
@@ -408,8 +416,12 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
                 arcs.setdefault(key, []).append(result)
             else:
                 rows.setdefault(key, []).append(result)
+            if job[0] == TIMING:
+                done_line = f"{counters['runs']} runs"
+            else:
+                done_line = f"{counters['strikes']} strikes, {counters['repeats']} run again on a longer rung, {counters['strike_seconds']:.1f} s striking"
             progress(f"[{done}/{len(jobs)}] {describe(job, None if job[0] in (PINS, TIMING) else result)}: "
-                     f"{counters['runs'] if job[0] == TIMING else counters['strikes']} runs, {counters['job_seconds']:.0f} s")
+                     f"{done_line}, {counters['job_seconds']:.0f} s")
     finally:
         if executor is None:
             pool.shutdown()
@@ -426,6 +438,17 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
             except BenchError as error:
                 failed.append((cell_name, corner, error))
     return results, failed
+
+
+def strike_counters(results):
+    """The strikes of a run per (cell, corner) and in all: strikes, those run again on a longer rung, and strike seconds."""
+    rows = [{"cell": result["cell"], "corner": result["corner"], "output_states": result["counters"]["output_states"],
+             "strikes": result["counters"]["strikes"], "repeats": result["counters"]["repeats"],
+             "strike_seconds": result["counters"]["strike_seconds"]} for result in results]
+    total = {name: sum(row[name] for row in rows) for name in ("output_states", "strikes", "repeats", "strike_seconds")}
+    total["seconds_per_strike"] = total["strike_seconds"] / total["strikes"] if total["strikes"] else None
+    total["seconds_per_output_state"] = total["strike_seconds"] / total["output_states"] if total["output_states"] else None
+    return {"total": total, "cells": rows}
 
 
 def save(result, folder):

@@ -272,10 +272,12 @@ def chosen_options(arguments):
 RUN_RECORD = "run.json"
 
 
-def record_run(out, cells, corners, chosen, status, failures=()):
-    """The run's own record under out, which diff reads: what was run and whether every job finished."""
+def record_run(out, cells, corners, chosen, status, failures=(), counters=None):
+    """The run's own record under out, which diff reads: what was run, whether every job finished, and its strike counters."""
     record = {"cells": list(cells), "corners": list(corners), "states": None if chosen is None else list(chosen),
               "status": status, "failures": [f"{cell} at {corner}: {error}" for cell, corner, error in failures]}
+    if counters is not None:
+        record["counters"] = counters
     files.write(Path(out) / RUN_RECORD, json.dumps(record, indent=1) + "\n")
 
 
@@ -366,7 +368,7 @@ def _check(kit, arguments, project):
         return max(error.exit_code for _, _, error in failures)
     characterise.save(results[0], out / "results")
     files.write(out / "baselines" / "hd" / f"{arguments.cell}.txt", baseline.render(arguments.cell, results))
-    record_run(out, [arguments.cell], [arguments.corner], arguments.state, "done")
+    record_run(out, [arguments.cell], [arguments.corner], arguments.state, "done", counters=characterise.strike_counters(results))
     shutil.rmtree(out / "runs", ignore_errors=True)
     return run_diff(out, arguments.baselines)
 
@@ -403,7 +405,8 @@ def _characterise(kit, arguments, project):
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
-    (reports / "characterise.md").write_text(report.summary(results) + "\n" + report.segment_summary(results))
+    (reports / "characterise.md").write_text(report.summary(results) + "\n" + report.segment_summary(results) + "\n"
+                                             + report.strike_summary(results))
     (reports / "node_model.md").write_text(report.node_model(results))
     (reports / "timing.md").write_text(report.timing(results))
     print(report.summary(results), end="")
@@ -412,7 +415,7 @@ def _characterise(kit, arguments, project):
     print("\n" + report.node_summary(results), end="")
     for miss in misses:
         print(f"miss: {miss}")
-    record_run(out, arguments.cells, arguments.corners, None, "done")
+    record_run(out, arguments.cells, arguments.corners, None, "done", counters=characterise.strike_counters(results))
     if arguments.update_baselines:
         update_committed(kit, out, project, arguments.cells)
         print("committed baselines/ and liberty/ rewritten")

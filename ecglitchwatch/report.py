@@ -17,7 +17,7 @@ def _format(value, spec):
 def summary(results):
     lines = ["| cell | corner | output | level | least Qcrit (fC) | state | tau_fit (ps) | worst table ratio | worst fit ratio | worst fit residual | fits kept |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    searches, strikes, seconds = [], 0, 0.0
+    searches, strikes, repeats, seconds, states = [], 0, 0, 0.0, 0
     for result in results:
         for output in result["outputs"]:
             for level in ("high", "low"):
@@ -34,12 +34,28 @@ def summary(results):
                              f"{sum(1 for state in rows if kept(state))} of {len(rows)} |")
         searches += result["counters"]["searches"]
         strikes += result["counters"]["strikes"]
-        seconds += result["counters"]["seconds_per_strike"] * result["counters"]["strikes"]
+        repeats += result["counters"]["repeats"]
+        seconds += result["counters"]["strike_seconds"]
+        states += result["counters"]["output_states"]
     lines.append("")
     if searches:
         lines.append(f"Qcrit searches: {len(searches)}, runs per search mean {statistics.mean(searches):.2f}, worst {max(searches)}.")
     if strikes:
-        lines.append(f"Strike runs: {strikes}, {seconds / strikes:.3f} s each on average.")
+        lines.append(f"Strikes: {strikes} over {states} output-states, {repeats} of them run again on a longer rung. "
+                     f"Strike time {seconds:.1f} s, {seconds / strikes:.3f} s per strike and {seconds / states:.2f} s per output-state.")
+    return "\n".join(lines) + "\n"
+
+
+def strike_summary(results):
+    """Per cell and corner, the strikes, those run again on a longer rung and the strike seconds."""
+    lines = ["| cell | corner | output-states | strikes | run again | strike time (s) | s per strike | s per output-state |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        counters = result["counters"]
+        states, strikes, seconds = counters["output_states"], counters["strikes"], counters["strike_seconds"]
+        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {states} | {strikes} | {counters['repeats']} | "
+                     f"{seconds:.1f} | {_format(seconds / strikes if strikes else None, '.3f')} | "
+                     f"{_format(seconds / states if states else None, '.2f')} |")
     return "\n".join(lines) + "\n"
 
 

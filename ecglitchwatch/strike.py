@@ -3,6 +3,8 @@
 A Bench holds one cell at one corner in one ngspice session. Inputs are set by altering their
 sources, a strike by altering the gain of a VCCS driven by the unit Eq. 1 shape, so the models
 are loaded once per job. Widths and extremes are measured here from each run's wrdata file.
+Each strike stops at a rung of a fixed ladder of lengths, the least that the waveform shows
+long enough, and starts from what the state's nearest lower charge needed.
 """
 
 import math
@@ -18,8 +20,12 @@ from .errors import RunError, UsageError
 from . import options as ngspice_options
 from .session import Held
 
-WINDOW_PS = 500.0
-EXTENSIONS = 2
+# strike lengths, td included; ngspice caps its step at the .tran step, so a shorter rung computes the same points
+LADDER_PS = (150.0, 200.0, 300.0, 400.0, 550.0, 1050.0, 2050.0)
+FIRST_RUNG_PS = 550.0
+TAIL_PS = 20.0
+DECAY_TAUS = 10
+CHECK_DECAY_TAUS = 20
 RAIL_TOLERANCE = 0.10
 SOURCE_CHARGE_TOLERANCE = 0.005
 SOURCE_PEAK_TOLERANCE_PS = 0.15
@@ -218,6 +224,57 @@ def measure(times, volts, vdd, level):
     return float((crossings[1] - crossings[0]) * 1e12), extreme
 
 
+def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None):
+    """Why a window that ends at stop_ps is too short for these outputs, or None where it is long enough.
+
+    It is long enough when the source has decayed, every output that crossed Vdd/2 has crossed
+    back, and over the last 20 ps every output, step by step, stays within 10% of its held rail
+    or moves towards it. More than two crossings is an error, as in measure.
+    """
+    if stop_ps < decayed_ps:
+        return f"the strike source decays only at {decayed_ps:g} ps"
+    times = np.asarray(times, float)
+    names = names or [f"output {index + 1}" for index in range(len(waves))]
+    for name, volts, level in zip(names, waves, levels):
+        try:
+            measure(times, volts, vdd, level)
+        except NoReturn as error:
+            return f"{name}: {error}"
+        tail = times >= (stop_ps - TAIL_PS) * 1e-12
+        distance = np.abs(np.asarray(volts, float)[tail] - (vdd if level == "high" else 0.0))
+        near = distance <= RAIL_TOLERANCE * vdd
+        away = np.flatnonzero((np.diff(distance) > 0) & ~(near[:-1] & near[1:]))
+        if away.size:
+            at = times[tail][away[0] + 1] * 1e12
+            return f"{name} moves away from its {level} rail at {at:.2f} ps, {distance[away[0] + 1]:.4g} V from it"
+    return None
+
+
+def least_rung(times, waves, levels, vdd, rungs, decayed_ps):
+    """The least rung at whose end the waveform, cut there, would have been long enough.
+
+    A run that stops earlier computes the same time points up to its stop, so the cut waveform
+    is what that rung would have given.
+    """
+    times = np.asarray(times, float)
+    for rung in rungs:
+        kept = times <= rung * 1e-12 * (1 + 1e-12)
+        if kept.sum() >= 3 and too_short(times[kept], [np.asarray(volts)[kept] for volts in waves], levels, vdd, rung, decayed_ps) is None:
+            return rung
+    raise RunError(f"no rung up to {rungs[-1]:g} ps holds the waveform")
+
+
+def start_rung(needed, charge_fc, first_ps=FIRST_RUNG_PS):
+    """The rung a strike of charge_fc starts on, from {charge: least rung long enough} of its state's earlier strikes.
+
+    It is the rung of the nearest charge at or below charge_fc (first_ps where there is none),
+    and never above the rung of a higher charge.
+    """
+    lower = [charge for charge in needed if charge <= charge_fc]
+    start = needed[max(lower)] if lower else first_ps
+    return min([start] + [rung for charge, rung in needed.items() if charge > charge_fc])
+
+
 def read_wrdata(path, columns):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -234,6 +291,12 @@ class Bench(Held):
     def __init__(self, cell, corner, kit, folder, header, netlist, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS):
         self.cell, self.corner, self.kit = cell, corner, kit
         self.setup, self.options = setup, options
+        self.decayed_ps = STRIKE_DELAY_PS + DECAY_TAUS * setup.tau_alpha_ps
+        self.rungs = tuple(rung for rung in LADDER_PS if rung >= self.decayed_ps)
+        if not self.rungs:
+            raise UsageError(f"a source with tau_alpha {setup.tau_alpha_ps:g} ps decays only at {self.decayed_ps:g} ps, "
+                             f"past the last rung of {LADDER_PS[-1]:g} ps")
+        self.first_rung = max(FIRST_RUNG_PS, self.rungs[0])
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
@@ -244,7 +307,9 @@ class Bench(Held):
         self.state = None
         self.levels = {}
         self.strikes = 0
+        self.repeats = 0
         self.strike_seconds = 0.0
+        self.needed = {}
         self.check_source()
 
     def _input_lines(self, state, ramp=None):
@@ -304,39 +369,46 @@ class Bench(Held):
         return self.levels[key]
 
     def strike(self, state, output, level, charge_fc):
-        """One strike of charge_fc on output, held at level; the window grows until every output has returned.
+        """One strike of charge_fc on output, held at level, on the least rung of the ladder that is long enough.
 
-        Every other output is measured in the same run, and those that crossed Vdd/2 are
-        returned in the glitch's flipped.
+        It starts on the rung that start_rung gives and takes the next rung while the window is
+        too short; past the last rung it raises NoReturn. Every other output is measured in the
+        same run, and those that crossed Vdd/2 are returned in the glitch's flipped.
         """
         if not charge_fc > 0 or not math.isfinite(charge_fc):
             raise RunError(f"strike charge must be positive, not {charge_fc}")
         others = [pin for pin in self.cell.outputs if pin != output]
         levels = self.held_levels(state) if others else {}
         self.set_state(state)
+        needed = self.needed.setdefault((tuple(sorted(state.items())), output), {})
+        start = start_rung(needed, charge_fc, self.first_rung)
+        wanted = [level] + [levels[pin] for pin in others]
         source = f"g{level}_{node(output)}"
         self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}"], kind="state")
         vectors = " ".join(f"v({node(pin)})" for pin in [output] + others)
+        self.strikes += 1
         try:
-            stop = WINDOW_PS
-            for extension in range(EXTENSIONS + 1):
-                self.strikes += 1
-                path = self.folder / f"strike{self.strikes}.txt"
+            for stop in self.rungs[self.rungs.index(start):]:
+                if stop != start:
+                    self.repeats += 1
+                path = self.folder / f"strike{self.strikes + self.repeats}.txt"
                 before = sum(self.session.seconds.values())
-                self.session.command([f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
+                self.session.command([f"tran {self.options.step_ps:g}p {stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
                 self.strike_seconds += sum(self.session.seconds.values()) - before
-                times, waves = read_wrdata(path, 1 + len(others))
-                try:
-                    width, extreme = measure(times, waves[0], self.vdd, level)
-                    flipped = tuple(pin for pin, volts in zip(others, waves[1:]) if measure(times, volts, self.vdd, levels[pin])[0] > 0)
-                except NoReturn:
-                    if extension == EXTENSIONS:
-                        raise
-                    path.unlink()
-                    stop *= 2
-                    continue
+                times, waves = read_wrdata(path, len(wanted))
+                if times[-1] < stop * 1e-12 * (1 - 1e-9):
+                    raise RunError(f"the waveform {path} ends at {times[-1] * 1e12:.4g} ps, short of its stop at {stop:g} ps")
+                reason = too_short(times, waves, wanted, self.vdd, stop, self.decayed_ps, [output] + others)
+                if reason is None:
+                    break
+                if stop == self.rungs[-1]:
+                    raise NoReturn(f"the window is too short at the last rung of {stop:g} ps: {reason}")
                 path.unlink()
-                return Glitch(charge_fc, width, extreme, STRIKE_DELAY_PS + stop, flipped)
+            width, extreme = measure(times, waves[0], self.vdd, level)
+            flipped = tuple(pin for pin, volts in zip(others, waves[1:]) if measure(times, volts, self.vdd, levels[pin])[0] > 0)
+            needed[charge_fc] = least_rung(times, waves, wanted, self.vdd, self.rungs, self.decayed_ps)
+            path.unlink()
+            return Glitch(charge_fc, width, extreme, stop, flipped)
         finally:
             self.session.command([f"alter {source} gain = 0"], kind="state")
 
@@ -351,7 +423,7 @@ class Bench(Held):
     def _check_one_source(self, output, level, charge_fc):
         source = f"g{level}_{node(output)}"
         path = self.folder / f"source_{node(output)}_{level}.txt"
-        self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}", f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + WINDOW_PS:g}p",
+        self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}", f"tran {self.options.step_ps:g}p {STRIKE_DELAY_PS + CHECK_DECAY_TAUS * self.setup.tau_alpha_ps:g}p",
                               f"wrdata {path.name} @{source}[i]", "destroy all", f"alter {source} gain = 0"], kind="check")
         times, (current,) = read_wrdata(path, 1)
         charge = float(np.sum((current[1:] + current[:-1]) * np.diff(times)) / 2) * 1e15
