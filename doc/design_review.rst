@@ -353,3 +353,43 @@ segments, more kits, second stage, power, release and the three-kit budget).
        ``test_then_the_lower_charges`` in ``tests/test_segments.py`` (each in both orders), and
        the run of Eq. 17 in segments, which breaks that state at 256 fC with a first segment of
        tau_fit 13.09 ps.
+
+Row 28 is finding 21 of the review of the plan's fifth part (the strike window, the measured CI
+budget and the hdll step). Row 29 is its finding 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The first window rule makes the kept sample dearer. The length a strike needs rises at
+       every step up in charge (xor2_1 held high at ss in !A&B from 349 ps at 7.3 fC to 839 ps
+       at 512 fC), so starting each strike from what the lower charge needed repeats nearly every
+       strike, and asking every output to settle within 10% of its rail pushed xor2_1 past the
+       old 550 ps that its return did not need.
+     - high
+     - Lengths come from a fixed ladder (150, 200, 300, 400, 550, 1,050 and 2,050 ps). A strike
+       starts on the least rung that its state's nearest lower charge was long enough at, read
+       from that charge's own waveform cut at each rung, never above a higher charge's rung, and
+       takes the next rung while the window is too short. A window is long enough when the
+       source has decayed, every crossing has returned, and over the last 20 ps every output
+       stays within 10% of its rail or moves towards it.
+     - ``tests/test_window.py`` (the rule on cut waveforms, the start rungs of 2, 8, 0.5, 32 and
+       16 fC worked by hand, the last rung on both sides of a return, a second output of fa_1
+       that has not returned, and inv_8 at tt and xor2_1 at ss struck in ngspice through the
+       rule and at the old 550 ps with the same width and extreme), and the full run of
+       ``make ARGS=--update-baselines`` that wrote every committed file again (see "Strike
+       window" in ``doc/method.md``).
+   * - 29
+     - A 35-minute plan misses 60 minutes on the slower host, because two hosts of one kind
+       differ by 1.79 times on the same work.
+     - high
+     - The plan is 33 minutes on the faster host, and each change's cost is measured as a ratio
+       against main's head, on the same host, one run after the other.
+     - The two ``.ci/run`` pairs of the strike window, on two cores and on eight (see "Strike
+       window" in ``doc/method.md``).

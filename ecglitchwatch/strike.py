@@ -24,6 +24,7 @@ from .session import Held
 LADDER_PS = (150.0, 200.0, 300.0, 400.0, 550.0, 1050.0, 2050.0)
 FIRST_RUNG_PS = 550.0
 TAIL_PS = 20.0
+STEPS_PER_RUNG = 100
 DECAY_TAUS = 10
 CHECK_DECAY_TAUS = 20
 RAIL_TOLERANCE = 0.10
@@ -292,9 +293,12 @@ class Bench(Held):
         self.cell, self.corner, self.kit = cell, corner, kit
         self.setup, self.options = setup, options
         self.decayed_ps = STRIKE_DELAY_PS + DECAY_TAUS * setup.tau_alpha_ps
-        self.rungs = tuple(rung for rung in LADDER_PS if rung >= self.decayed_ps)
+        # ngspice's first step follows a hundredth of the stop and its step cap a fiftieth, so a rung
+        # shorter than 100 steps would not compute the same time points as a longer one
+        shortest = max(self.decayed_ps, STEPS_PER_RUNG * options.step_ps)
+        self.rungs = tuple(rung for rung in LADDER_PS if rung >= shortest)
         if not self.rungs:
-            raise UsageError(f"a source with tau_alpha {setup.tau_alpha_ps:g} ps decays only at {self.decayed_ps:g} ps, "
+            raise UsageError(f"a strike needs {shortest:g} ps (tau_alpha {setup.tau_alpha_ps:g} ps, step {options.step_ps:g} ps), "
                              f"past the last rung of {LADDER_PS[-1]:g} ps")
         self.first_rung = max(FIRST_RUNG_PS, self.rungs[0])
         self.folder = Path(folder)

@@ -66,14 +66,14 @@ class Scripted:
         pass
 
 
-def scripted_bench(folder, shapes, monkeypatch, cell=None, setup=strike.DEFAULT_SETUP):
+def scripted_bench(folder, shapes, monkeypatch, cell=None, setup=strike.DEFAULT_SETUP, options=strike.DEFAULT_OPTIONS):
     """A Bench whose session is a Scripted one, with the deck built as usual and no source check."""
     def open_session(bench, deck, wanted, name="deck.cir"):
         bench.session = Scripted(bench.folder, shapes, setup)
 
     monkeypatch.setattr(strike.Bench, "open_session", open_session)
     monkeypatch.setattr(strike.Bench, "check_source", lambda bench: None)
-    return strike.Bench(cell or case_cell("scripted"), CORNER, kits.HD, folder, HEADER, folder / "none.spice", setup)
+    return strike.Bench(cell or case_cell("scripted"), CORNER, kits.HD, folder, HEADER, folder / "none.spice", setup, options)
 
 
 def one(shape):
@@ -159,6 +159,14 @@ def test_the_rungs_start_where_the_source_has_decayed(tmp_path, monkeypatch):
     assert late.rungs == (1050.0, 2050.0) and late.first_rung == 1050
     with pytest.raises(UsageError, match="past the last rung"):
         scripted_bench(tmp_path / "d", one(held), monkeypatch, setup=strike.Setup(load_ff=0, tau_alpha_ps=200.01))
+
+
+def test_no_rung_is_shorter_than_100_steps(tmp_path, monkeypatch):
+    # 1.5 ps: 150 ps is exactly 100 steps; 1.51 ps drops it; 20.51 ps leaves no rung
+    assert scripted_bench(tmp_path / "a", one(held), monkeypatch, options=strike.Options(step_ps=1.5)).rungs == strike.LADDER_PS
+    assert scripted_bench(tmp_path / "b", one(held), monkeypatch, options=strike.Options(step_ps=1.51)).rungs == strike.LADDER_PS[1:]
+    with pytest.raises(UsageError, match="step 20.51 ps"):
+        scripted_bench(tmp_path / "c", one(held), monkeypatch, options=strike.Options(step_ps=20.51))
 
 
 def test_more_than_two_crossings_stays_an_error():
