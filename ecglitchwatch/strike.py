@@ -228,21 +228,32 @@ def measure(times, volts, vdd, level):
 def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None):
     """Why a window that ends at stop_ps is too short for these outputs, or None where it is long enough.
 
-    It is long enough when the source has decayed, every output that crossed Vdd/2 has crossed
-    back, and over the last 20 ps every output, step by step, stays within 10% of its held rail
-    or moves towards it. More than two crossings is an error, as in measure.
+    waves[0] is the struck output. The window is long enough when the source has decayed, every
+    output that crossed Vdd/2 has crossed back, and over the last 20 ps every output, step by
+    step, stays within 10% of its held rail or moves towards it. More than two crossings is an
+    error, as in measure.
     """
     if stop_ps < decayed_ps:
         return f"the strike source decays only at {decayed_ps:g} ps"
     times = np.asarray(times, float)
     names = names or [f"output {index + 1}" for index in range(len(waves))]
-    for name, volts, level in zip(names, waves, levels):
+    for index, (name, volts, level) in enumerate(zip(names, waves, levels)):
+        volts = np.asarray(volts, float)
         try:
             measure(times, volts, vdd, level)
         except NoReturn as error:
             return f"{name}: {error}"
+
+        # ngspice places the last point on the stop itself, the one point that a longer rung does
+        # not share, so a figure taken from it asks for the next rung
+        beyond = volts <= vdd / 2 if level == "high" else volts >= vdd / 2
+        if beyond[-1] != beyond[-2]:
+            return f"{name} crosses Vdd/2 in the last step"
+        if index == 0 and (volts[-1] < volts[:-1].min() if level == "high" else volts[-1] > volts[:-1].max()):
+            return f"{name} has its extreme at the stop"
+
         tail = times >= (stop_ps - TAIL_PS) * 1e-12
-        distance = np.abs(np.asarray(volts, float)[tail] - (vdd if level == "high" else 0.0))
+        distance = np.abs(volts[tail] - (vdd if level == "high" else 0.0))
         near = distance <= RAIL_TOLERANCE * vdd
         away = np.flatnonzero((np.diff(distance) > 0) & ~(near[:-1] & near[1:]))
         if away.size:

@@ -143,6 +143,27 @@ def test_the_tail_starts_exactly_20_ps_before_the_end():
         assert (strike.too_short(times, waves, ["low"], VDD, 150, 100) is not None) == short, shape.__name__
 
 
+@pytest.mark.parametrize("return_ps, short", [(149.8, True), (149.4, False)], ids=["in the last step", "one step earlier"])
+def test_a_return_in_the_last_step_takes_the_next_rung(return_ps, short):
+    # ngspice lands its last point on the stop, where a longer rung has none, so a crossing there is not the longer rung's
+    times, waves = cut(glitch(60, return_ps), 150)
+    reason = strike.too_short(times, waves, ["high"], VDD, 150, 100, ["SUM"])
+    assert (reason == "SUM crosses Vdd/2 in the last step") if short else reason is None
+
+
+@pytest.mark.parametrize("last, short", [(1.70, True), (1.71, False)], ids=["below every earlier point", "equal to the least"])
+def test_the_struck_extreme_on_the_last_point_takes_the_next_rung(last, short):
+    # a small dip to 1.71 V, and a slide inside the band that ends on the last point
+    def sliding(t):
+        return np.interp(t, [0, 50, 60, 80, 120, 149.5, 150], [VDD, VDD, 1.71, 1.79, 1.79, 1.72, last])
+
+    times, waves = cut(sliding, 150)
+    reason = strike.too_short(times, waves, ["high"], VDD, 150, 100, ["Y"])
+    assert (reason == "Y has its extreme at the stop") if short else reason is None
+    # the same shape on an output that is not struck leaves the window long enough
+    assert strike.too_short(times, [held(times), waves[0]], ["high", "high"], VDD, 150, 100) is None
+
+
 def test_a_window_ending_exactly_where_the_source_has_decayed_is_long_enough():
     times, waves = cut(held, 150)
     assert strike.too_short(times, waves, ["high"], VDD, 150, 150) is None
@@ -368,10 +389,12 @@ def committed_qcrit(cell_name, corner, output, when):
     raise AssertionError(f"no state row {corner} {output} {when} in the baseline of {cell_name}")
 
 
+# fa_1's SUM at ff returns between 149.928 and 150 ps at 53.817371 fC, so 150 ps would take the crossing from the last point
 @pytest.mark.parametrize("cell_name, corner, when, output, lower, charge", [
     ("sky130_fd_sc_hd__inv_8", "tt", "!A", "Y", 20.0, 64.0),
     ("sky130_fd_sc_hd__xor2_1", "ss", "!A&B", "X", None, None),
-], ids=["inv_8 tt 64 fC", "xor2_1 ss held high just above Qcrit"])
+    ("sky130_fd_sc_hd__fa_1", "ff", "!A&!B&CIN", "SUM", 20.0, 53.817371),
+], ids=["inv_8 tt 64 fC", "xor2_1 ss held high just above Qcrit", "fa_1 ff SUM returning in the last step of 150 ps"])
 def test_the_rule_gives_the_same_glitch_as_550_ps(tmp_path, cell_name, corner, when, output, lower, charge):
     if charge is None:
         qcrit = committed_qcrit(cell_name, corner, output, when)

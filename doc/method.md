@@ -4,7 +4,7 @@ We characterise the C-extracted netlist of each cell, the one that `signoff extr
 
 ## Strike testbench
 
-Every output-state (one output of one cell at one corner, in one static input state) is a job of its own, and so are the truth table and pin capacitance of each cell at each corner. A job runs in one interactive ngspice session (`ngspice -p`, one thread) with its own run folder, and loads the models once. Jobs start longest first, by the transistor count of the cell, so that fa_1's 48 output-states do not leave the other cores idle at the end of a run. Each finished job prints one line to stderr, with the jobs done of the total, the cell, corner, output and state, its strike runs and its seconds.
+Every output-state (one output of one cell at one corner, in one static input state) is a job of its own, and so are the truth table and pin capacitance of each cell at each corner. A job runs in one interactive ngspice session (`ngspice -p`, one thread) with its own run folder, and loads the models once. Jobs start longest first, by the transistor count of the cell, so that fa_1's 48 output-states do not leave the other cores idle at the end of a run. Each finished job prints one line to stderr, with the jobs done of the total, the cell, corner, output and state, its strikes, how many of them were run again on a longer window, its strike seconds and its seconds.
 
 The deck template is `ecglitchwatch/decks/strike.sp`. Inputs are held by DC sources at 0 V or Vdd, VPWR and VPB sit at Vdd, VGND and VNB at 0 V, and every output carries a 5 fF load. That is about two inv_1 inputs: an eighth of the 19.2 fF that we measure on inv_8's input at tt is 2.4 fF. Every output also carries its own pair of strike sources, which stay at zero gain unless that output is struck.
 
@@ -15,13 +15,13 @@ The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha
 | tau_alpha | 5 ps | the paper's value ("Soft error generation analysis in combinational logic circuits", Section 4) |
 | tau_beta | 1 ps | see below |
 | td | 50 ps | well after the operating point |
-| window | td + 500 ps, doubled at most twice until the output has returned past Vdd/2 | the run fails after that |
+| window | a rung of the ladder 150, 200, 300, 400, 550, 1,050 and 2,050 ps (td included), the least that is long enough (see Strike window) | past the last rung the run fails |
 | step | `.tran 0.1p`, which also caps the internal step at 0.1 ps | |
 | options | `method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6` | ngspice's defaults, written out so that a baseline names them. `--option` and `--step-ps` change the options and the step (see Regression scenarios) |
 
 We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smaller than tau_alpha (Eq. 6 drops the tau_beta term). At 1 ps the tau_beta term is below 1% of the tau_alpha term 5.8 ps after td, the current peaks 2.01 ps after td, and the 0.1 ps step puts 20 points on the rising edge. A smaller tau_beta would need a finer step for the same edge. What the choice does to Qcrit, the inflexion and tau_fit is measured by the tau-beta study (see Studies below), whose report `doc/studies/tau_beta.md` ends with the reason drawn from its figures.
 
-Each strike writes the output waveform with `wrdata`, and Python measures it. The width is the time between the first crossing of Vdd/2 away from the held rail and the crossing back, each interpolated linearly between samples. The extreme voltage is the minimum for a high output and the maximum for a low one. No crossing is a width of zero, which the extreme confirms. One crossing with no return after the last extension, or more than two crossings, is an error. ngspice's `meas` is not used for crossings, because it reports a missing crossing as an error, and below Qcrit a missing crossing is the expected result.
+Each strike writes the output waveform with `wrdata`, and Python measures it. The width is the time between the first crossing of Vdd/2 away from the held rail and the crossing back, each interpolated linearly between samples. The extreme voltage is the minimum for a high output and the maximum for a low one. No crossing is a width of zero, which the extreme confirms. One crossing with no return at the last rung of the window, or more than two crossings, is an error. ngspice's `meas` is not used for crossings, because it reports a missing crossing as an error, and below Qcrit a missing crossing is the expected result.
 
 In a cell with two outputs (fa_1), the output that is not struck keeps its load and is measured in the same run, with the same rules. A strike whose glitch also takes the other output past Vdd/2 names it in the baseline's `other_flipped` column, because two wrong outputs from one strike is the case a user of a full adder cares about. The column is `none` when the other output held, and `-` for a cell with one output.
 
