@@ -18,7 +18,7 @@ from . import baseline, cells, files
 from .characterise import commit, ngspice_version, open_bench
 from .errors import UsageError
 from .restoring import conducts, transistors
-from .strike import DEFAULT_OPTIONS, node, read_wrdata
+from .strike import DEFAULT_OPTIONS, FIRST_RUNG_PS, node, read_wrdata
 from .studies import run_calls
 
 CORNER = "tt"
@@ -80,7 +80,8 @@ def probe_job(kit_name, cell_name, output, when, charges, project, folder):
         rows = []
         for charge in charges:
             glitch = bench.strike(state, output, level, charge)
-            times, waves = trace(bench, state, output, level, charge, nets, glitch.stop_ps)
+            # the window rule judges the outputs alone, so the inner nets keep at least the first rung
+            times, waves = trace(bench, state, output, level, charge, nets, max(glitch.stop_ps, FIRST_RUNG_PS))
             rows.append({"charge_fc": charge, "width_ps": glitch.width_ps,
                          **read_strike(found, held, times, waves, output, level, corner.vdd, cell.ports, set(kit.supplies))})
     return {"cell": cell_name, "output": output, "when": when, "level": level, "vdd": corner.vdd, "held": held,

@@ -192,7 +192,7 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
                 "tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps, "options": options.card(),
                 "step_ps": options.step_ps},
         "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version(), setup),
-        "counters": {"strikes": 0, "repeats": 0, "strike_seconds": 0.0, "load_seconds": load_seconds,
+        "counters": {"strikes": 0, "repeated": 0, "reruns": 0, "strike_seconds": 0.0, "load_seconds": load_seconds,
                      "job_seconds": time.perf_counter() - started},
     }
 
@@ -205,7 +205,7 @@ def state_job(kit_name, cell_name, corner_name, output, index, project, folder, 
         state = cell.states()[index]
         level = bench.held_levels(state)[output]
         row = characterise_state(bench, state, output, level)
-        row["counters"] = {"strikes": bench.strikes, "repeats": bench.repeats, "strike_seconds": bench.strike_seconds,
+        row["counters"] = {"strikes": bench.strikes, "repeated": bench.repeated, "reruns": bench.reruns, "strike_seconds": bench.strike_seconds,
                            "load_seconds": bench.session.seconds.get("load", 0.0), "job_seconds": time.perf_counter() - started}
     return row
 
@@ -289,11 +289,12 @@ def assemble(head, rows, chosen=None, arcs=()):
         "states": results, "least": least_found, "timing": written,
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,
                      "search_worst": max(searches) if searches else None, "strikes": strikes,
-                     "repeats": sum(entry["repeats"] for entry in counters), "strike_seconds": strike_seconds,
+                     "repeated": sum(entry["repeated"] for entry in counters), "reruns": sum(entry["reruns"] for entry in counters),
+                     "strike_seconds": strike_seconds,
                      "output_states": len(results),
                      "seconds_per_strike": strike_seconds / strikes if strikes else None,
                      "per_state": [{"output": row["output"], "when": row["when"], "level": row["level"], "strikes": entry["strikes"],
-                                    "repeats": entry["repeats"], "strike_seconds": entry["strike_seconds"]}
+                                    "repeated": entry["repeated"], "reruns": entry["reruns"], "strike_seconds": entry["strike_seconds"]}
                                    for row, entry in zip(results, per_state)],
                      "load_seconds": sum(entry["load_seconds"] for entry in counters),
                      "job_seconds": sum(entry["job_seconds"] for entry in counters + arc_counters), "jobs": len(counters) + len(arc_counters),
@@ -419,7 +420,8 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
             if job[0] == TIMING:
                 done_line = f"{counters['runs']} runs"
             else:
-                done_line = f"{counters['strikes']} strikes, {counters['repeats']} run again on a longer rung, {counters['strike_seconds']:.1f} s striking"
+                done_line = (f"{counters['strikes']} strikes, {counters['repeated']} run again on a longer rung in {counters['reruns']} more runs, "
+                             f"{counters['strike_seconds']:.1f} s striking")
             progress(f"[{done}/{len(jobs)}] {describe(job, None if job[0] in (PINS, TIMING) else result)}: "
                      f"{done_line}, {counters['job_seconds']:.0f} s")
     finally:
@@ -441,11 +443,10 @@ def run_all(kit_name, cell_names, corner_names, project, run_root, workers=None,
 
 
 def strike_counters(results):
-    """The strikes of a run per (cell, corner) and in all: strikes, those run again on a longer rung, and strike seconds."""
-    rows = [{"cell": result["cell"], "corner": result["corner"], "output_states": result["counters"]["output_states"],
-             "strikes": result["counters"]["strikes"], "repeats": result["counters"]["repeats"],
-             "strike_seconds": result["counters"]["strike_seconds"]} for result in results]
-    total = {name: sum(row[name] for row in rows) for name in ("output_states", "strikes", "repeats", "strike_seconds")}
+    """The strikes of a run per (cell, corner) and in all: strikes, those run again on a longer rung, their more runs, and strike seconds."""
+    names = ("output_states", "strikes", "repeated", "reruns", "strike_seconds")
+    rows = [{"cell": result["cell"], "corner": result["corner"], **{name: result["counters"][name] for name in names}} for result in results]
+    total = {name: sum(row[name] for row in rows) for name in names}
     total["seconds_per_strike"] = total["strike_seconds"] / total["strikes"] if total["strikes"] else None
     total["seconds_per_output_state"] = total["strike_seconds"] / total["output_states"] if total["output_states"] else None
     return {"total": total, "cells": rows}

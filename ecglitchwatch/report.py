@@ -17,7 +17,7 @@ def _format(value, spec):
 def summary(results):
     lines = ["| cell | corner | output | level | least Qcrit (fC) | state | tau_fit (ps) | worst table ratio | worst fit ratio | worst fit residual | fits kept |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    searches, strikes, repeats, seconds, states = [], 0, 0, 0.0, 0
+    searches, strikes, repeated, reruns, seconds, states = [], 0, 0, 0, 0.0, 0
     for result in results:
         for output in result["outputs"]:
             for level in ("high", "low"):
@@ -34,26 +34,27 @@ def summary(results):
                              f"{sum(1 for state in rows if kept(state))} of {len(rows)} |")
         searches += result["counters"]["searches"]
         strikes += result["counters"]["strikes"]
-        repeats += result["counters"]["repeats"]
+        repeated += result["counters"]["repeated"]
+        reruns += result["counters"]["reruns"]
         seconds += result["counters"]["strike_seconds"]
         states += result["counters"]["output_states"]
     lines.append("")
     if searches:
         lines.append(f"Qcrit searches: {len(searches)}, runs per search mean {statistics.mean(searches):.2f}, worst {max(searches)}.")
     if strikes:
-        lines.append(f"Strikes: {strikes} over {states} output-states, {repeats} of them run again on a longer rung. "
+        lines.append(f"Strikes: {strikes} over {states} output-states, {repeated} of them run again on a longer rung in {reruns} more runs. "
                      f"Strike time {seconds:.1f} s, {seconds / strikes:.3f} s per strike and {seconds / states:.2f} s per output-state.")
     return "\n".join(lines) + "\n"
 
 
 def strike_summary(results):
-    """Per cell and corner, the strikes, those run again on a longer rung and the strike seconds."""
-    lines = ["| cell | corner | output-states | strikes | run again | strike time (s) | s per strike | s per output-state |",
-             "|---|---|---|---|---|---|---|---|"]
+    """Per cell and corner, the strikes, those run again on a longer rung, their more runs and the strike seconds."""
+    lines = ["| cell | corner | output-states | strikes | run again | more runs | strike time (s) | s per strike | s per output-state |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         counters = result["counters"]
         states, strikes, seconds = counters["output_states"], counters["strikes"], counters["strike_seconds"]
-        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {states} | {strikes} | {counters['repeats']} | "
+        lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {states} | {strikes} | {counters['repeated']} | {counters['reruns']} | "
                      f"{seconds:.1f} | {_format(seconds / strikes if strikes else None, '.3f')} | "
                      f"{_format(seconds / states if states else None, '.2f')} |")
     return "\n".join(lines) + "\n"

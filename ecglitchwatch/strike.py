@@ -20,7 +20,7 @@ from .errors import RunError, UsageError
 from . import options as ngspice_options
 from .session import Held
 
-# strike lengths, td included; ngspice caps its step at the .tran step, so a shorter rung computes the same points
+# strike lengths, td included
 LADDER_PS = (150.0, 200.0, 300.0, 400.0, 550.0, 1050.0, 2050.0)
 FIRST_RUNG_PS = 550.0
 TAIL_PS = 20.0
@@ -225,13 +225,13 @@ def measure(times, volts, vdd, level):
     return float((crossings[1] - crossings[0]) * 1e12), extreme
 
 
-def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None):
+def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None, last=False):
     """Why a window that ends at stop_ps is too short for these outputs, or None where it is long enough.
 
     waves[0] is the struck output. The window is long enough when the source has decayed, every
     output that crossed Vdd/2 has crossed back, and over the last 20 ps every output, step by
     step, stays within 10% of its held rail or moves towards it. More than two crossings is an
-    error, as in measure.
+    error, as in measure. last marks the ladder's last rung, which no longer run follows.
     """
     if stop_ps < decayed_ps:
         return f"the strike source decays only at {decayed_ps:g} ps"
@@ -247,18 +247,18 @@ def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None):
         # ngspice places the last point on the stop itself, the one point that a longer rung does
         # not share, so a figure taken from it asks for the next rung
         beyond = volts <= vdd / 2 if level == "high" else volts >= vdd / 2
-        if beyond[-1] != beyond[-2]:
+        if not last and beyond[-1] != beyond[-2]:
             return f"{name} crosses Vdd/2 in the last step"
-        if index == 0 and (volts[-1] < volts[:-1].min() if level == "high" else volts[-1] > volts[:-1].max()):
+        if not last and index == 0 and (volts[-1] < volts[:-1].min() if level == "high" else volts[-1] > volts[:-1].max()):
             return f"{name} has its extreme at the stop"
 
         tail = times >= (stop_ps - TAIL_PS) * 1e-12
         distance = np.abs(volts[tail] - (vdd if level == "high" else 0.0))
         near = distance <= RAIL_TOLERANCE * vdd
-        away = np.flatnonzero((np.diff(distance) > 0) & ~(near[:-1] & near[1:]))
+        away = np.flatnonzero((np.diff(distance) >= 0) & ~(near[:-1] & near[1:]))
         if away.size:
             at = times[tail][away[0] + 1] * 1e12
-            return f"{name} moves away from its {level} rail at {at:.2f} ps, {distance[away[0] + 1]:.4g} V from it"
+            return f"{name} does not move towards its {level} rail at {at:.2f} ps, {distance[away[0] + 1]:.4g} V from it"
     return None
 
 
@@ -271,7 +271,8 @@ def least_rung(times, waves, levels, vdd, rungs, decayed_ps):
     times = np.asarray(times, float)
     for rung in rungs:
         kept = times <= rung * 1e-12 * (1 + 1e-12)
-        if kept.sum() >= 3 and too_short(times[kept], [np.asarray(volts)[kept] for volts in waves], levels, vdd, rung, decayed_ps) is None:
+        cut = [np.asarray(volts)[kept] for volts in waves]
+        if kept.sum() >= 3 and too_short(times[kept], cut, levels, vdd, rung, decayed_ps, last=rung == rungs[-1]) is None:
             return rung
     raise RunError(f"no rung up to {rungs[-1]:g} ps holds the waveform")
 
@@ -304,8 +305,8 @@ class Bench(Held):
         self.cell, self.corner, self.kit = cell, corner, kit
         self.setup, self.options = setup, options
         self.decayed_ps = STRIKE_DELAY_PS + DECAY_TAUS * setup.tau_alpha_ps
-        # ngspice's first step follows a hundredth of the stop and its step cap a fiftieth, so a rung
-        # shorter than 100 steps would not compute the same time points as a longer one
+        # A rung of 100 steps or more computes the same time points as a longer one, up to its stop.
+        # Below that, ngspice's first step and step cap would follow the stop, not the step.
         shortest = max(self.decayed_ps, STEPS_PER_RUNG * options.step_ps)
         self.rungs = tuple(rung for rung in LADDER_PS if rung >= shortest)
         if not self.rungs:
@@ -322,7 +323,8 @@ class Bench(Held):
         self.state = None
         self.levels = {}
         self.strikes = 0
-        self.repeats = 0
+        self.repeated = 0
+        self.reruns = 0
         self.strike_seconds = 0.0
         self.needed = {}
         self.check_source()
@@ -403,17 +405,19 @@ class Bench(Held):
         vectors = " ".join(f"v({node(pin)})" for pin in [output] + others)
         self.strikes += 1
         try:
-            for stop in self.rungs[self.rungs.index(start):]:
-                if stop != start:
-                    self.repeats += 1
-                path = self.folder / f"strike{self.strikes + self.repeats}.txt"
+            for climbed, stop in enumerate(self.rungs[self.rungs.index(start):]):
+                if climbed == 1:
+                    self.repeated += 1
+                if climbed:
+                    self.reruns += 1
+                path = self.folder / f"strike{self.strikes + self.reruns}.txt"
                 before = sum(self.session.seconds.values())
                 self.session.command([f"tran {self.options.step_ps:g}p {stop:g}p", f"wrdata {path.name} {vectors}", "destroy all"], kind="strike")
                 self.strike_seconds += sum(self.session.seconds.values()) - before
                 times, waves = read_wrdata(path, len(wanted))
                 if times[-1] < stop * 1e-12 * (1 - 1e-9):
                     raise RunError(f"the waveform {path} ends at {times[-1] * 1e12:.4g} ps, short of its stop at {stop:g} ps")
-                reason = too_short(times, waves, wanted, self.vdd, stop, self.decayed_ps, [output] + others)
+                reason = too_short(times, waves, wanted, self.vdd, stop, self.decayed_ps, [output] + others, stop == self.rungs[-1])
                 if reason is None:
                     break
                 if stop == self.rungs[-1]:

@@ -65,8 +65,8 @@ def test_a_finished_run_rewrites_and_diffs(tmp_path, monkeypatch):
     assert record["status"] == "done"
     # the strikes of every corner's result, three copies of one with 91 strikes over 2 output-states
     assert record["counters"]["total"]["strikes"] == 3 * 91 and record["counters"]["total"]["output_states"] == 6
-    assert [(entry["corner"], entry["repeats"]) for entry in record["counters"]["cells"]] == [("tt", 0), ("ss", 0), ("ff", 0)]
-    assert "| inv_8 | ss | 2 | 91 | 0 | 49.7 | 0.546 | 24.84 |" in (project / "build" / "reports" / "characterise.md").read_text()
+    assert [(entry["corner"], entry["repeated"], entry["reruns"]) for entry in record["counters"]["cells"]] == [("tt", 0, 0), ("ss", 0, 0), ("ff", 0, 0)]
+    assert "| inv_8 | ss | 2 | 91 | 0 | 0 | 49.7 | 0.546 | 24.84 |" in (project / "build" / "reports" / "characterise.md").read_text()
     assert cli.run_diff(project / "build", project / "baselines" / "hd", lambda text, end="": None) == 1
 
     assert cli._characterise(kits.HD, arguments(project / "build"), project) == 0

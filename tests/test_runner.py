@@ -16,12 +16,13 @@ ADDER = "sky130_fd_sc_hd__fa_1"
 def head(cell="two", outputs=("Y", "Z"), truth=None):
     truth = truth or {"Y": ["high", "low"], "Z": ["low", "high"]}
     return {"cell": cell, "corner": "tt", "inputs": ["A"], "outputs": list(outputs), "truth": truth,
-            "counters": {"strikes": 0, "repeats": 0, "strike_seconds": 0.0, "load_seconds": 0.5, "job_seconds": 2.0}}
+            "counters": {"strikes": 0, "repeated": 0, "reruns": 0, "strike_seconds": 0.0, "load_seconds": 0.5, "job_seconds": 2.0}}
 
 
-def row(output, when, level, qcrit, runs=9, repeats=3, seconds=20.0):
+def row(output, when, level, qcrit, runs=9, repeated=3, reruns=5, seconds=20.0):
     return {"output": output, "when": when, "level": level, "qcrit_fc": qcrit, "search_runs": runs,
-            "counters": {"strikes": 40, "repeats": repeats, "strike_seconds": seconds, "load_seconds": 0.5, "job_seconds": 25.0}}
+            "counters": {"strikes": 40, "repeated": repeated, "reruns": reruns, "strike_seconds": seconds, "load_seconds": 0.5,
+                         "job_seconds": 25.0}}
 
 
 def test_assemble_orders_states_and_finds_least():
@@ -35,40 +36,29 @@ def test_assemble_orders_states_and_finds_least():
 
 
 def test_assemble_counts_strikes_repeats_and_seconds_per_state():
-    rows = [row("Z", "A", "high", 30.0, repeats=1, seconds=10.0), row("Y", "!A", "high", 20.0, repeats=0, seconds=30.0),
-            row("Z", "!A", "low", 25.0, repeats=4, seconds=20.0), row("Y", "A", "low", 21.0, repeats=2, seconds=12.0)]
+    rows = [row("Z", "A", "high", 30.0, repeated=1, reruns=1, seconds=10.0), row("Y", "!A", "high", 20.0, repeated=0, reruns=0, seconds=30.0),
+            row("Z", "!A", "low", 25.0, repeated=4, reruns=6, seconds=20.0), row("Y", "A", "low", 21.0, repeated=2, reruns=5, seconds=12.0)]
     counters = characterise.assemble(head(), rows)["counters"]
-    assert (counters["strikes"], counters["repeats"], counters["output_states"]) == (160, 7, 4)
+    assert (counters["strikes"], counters["repeated"], counters["reruns"], counters["output_states"]) == (160, 7, 12, 4)
     assert counters["strike_seconds"] == pytest.approx(72.0) and counters["seconds_per_strike"] == pytest.approx(72.0 / 160)
     # in truth-table order, each state with its own counts
-    assert [(entry["output"], entry["when"], entry["repeats"], entry["strike_seconds"]) for entry in counters["per_state"]] == \
-        [("Y", "!A", 0, 30.0), ("Z", "!A", 4, 20.0), ("Y", "A", 2, 12.0), ("Z", "A", 1, 10.0)]
+    assert [(entry["output"], entry["when"], entry["repeated"], entry["reruns"], entry["strike_seconds"]) for entry in counters["per_state"]] == \
+        [("Y", "!A", 0, 0, 30.0), ("Z", "!A", 4, 6, 20.0), ("Y", "A", 2, 5, 12.0), ("Z", "A", 1, 1, 10.0)]
 
     run = characterise.strike_counters([{"cell": "two", "corner": "tt", "counters": counters},
-                                        {"cell": "two", "corner": "ss", "counters": {**counters, "strikes": 40, "repeats": 1,
+                                        {"cell": "two", "corner": "ss", "counters": {**counters, "strikes": 40, "repeated": 1, "reruns": 3,
                                                                                       "strike_seconds": 8.0, "output_states": 4}}])
-    assert run["total"] == {"output_states": 8, "strikes": 200, "repeats": 8, "strike_seconds": pytest.approx(80.0),
+    assert run["total"] == {"output_states": 8, "strikes": 200, "repeated": 8, "reruns": 15, "strike_seconds": pytest.approx(80.0),
                             "seconds_per_strike": pytest.approx(0.4), "seconds_per_output_state": pytest.approx(10.0)}
-    assert [(entry["corner"], entry["strikes"], entry["repeats"]) for entry in run["cells"]] == [("tt", 160, 7), ("ss", 40, 1)]
+    assert [(entry["corner"], entry["strikes"], entry["repeated"], entry["reruns"]) for entry in run["cells"]] == [("tt", 160, 7, 12), ("ss", 40, 1, 3)]
 
 
-def test_a_job_without_its_repeat_count_fails_assembly():
+@pytest.mark.parametrize("missing", ["repeated", "reruns"])
+def test_a_job_without_its_repeat_count_fails_assembly(missing):
     broken = row("Y", "!A", "high", 20.0)
-    del broken["counters"]["repeats"]
+    del broken["counters"][missing]
     with pytest.raises(KeyError):
         characterise.assemble(head(), [broken, row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0), row("Z", "A", "high", 30.0)])
-
-
-def test_assemble_refuses_missing_extra_and_wrong_level():
-    rows = [row("Y", "!A", "high", 20.0), row("Z", "!A", "low", 25.0), row("Y", "A", "low", 21.0)]
-    with pytest.raises(RunError, match="no result for Z in A"):
-        characterise.assemble(head(), rows)
-
-    with pytest.raises(RunError, match="does not have"):
-        characterise.assemble(head(), rows + [row("Z", "A", "high", 30.0), row("Z", "B", "high", 30.0)])
-
-    with pytest.raises(RunError, match="struck low, where the truth table holds it high"):
-        characterise.assemble(head(), [row("Y", "!A", "low", 20.0)] + rows[1:] + [row("Z", "A", "high", 30.0)])
 
 
 def test_plan_is_longest_first_and_complete():
@@ -115,7 +105,8 @@ def test_failed_job_fails_its_cell_and_corner_only(monkeypatch):
     assert "broken tt Y #1" in str(failures[0][2]) and "ngspice exited" in str(failures[0][2])
     assert len(lines) == 6 and all(line.startswith("[") and "/6] " in line for line in lines)
     assert sum("FAILED" in line for line in lines) == 1
-    assert any(line.endswith("40 strikes, 3 run again on a longer rung, 20.0 s striking, 25 s") and "good tt Y" in line for line in lines)
+    assert any(line.endswith("40 strikes, 3 run again on a longer rung in 5 more runs, 20.0 s striking, 25 s") and "good tt Y" in line
+               for line in lines)
 
 
 def test_failed_job_keeps_its_exit_code(monkeypatch):

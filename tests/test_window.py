@@ -20,7 +20,7 @@ def glitch(fall_ps, return_ps, bottom=0.2):
     """A high output that falls through Vdd/2 at fall_ps, returns through it at return_ps and heads for Vdd after."""
     def volts(t):
         return np.interp(t, [0, fall_ps - 10, fall_ps, fall_ps + 10, return_ps - 10, return_ps, return_ps + 200, 1e6],
-                         [VDD, VDD, HALF, bottom, bottom, HALF, VDD, VDD])
+                         [VDD, VDD, HALF, bottom, bottom + 0.1, HALF, VDD, VDD])
     return volts
 
 
@@ -99,7 +99,7 @@ def test_a_return_that_turns_back_towards_half_is_too_short():
 
     times, waves = cut(turning, 200)
     reason = strike.too_short(times, waves, ["high"], VDD, 200, 100, ["Y"])
-    assert reason is not None and "Y moves away from its high rail" in reason
+    assert reason is not None and "Y does not move towards its high rail" in reason
     times, waves = cut(turning, 300)
     assert strike.too_short(times, waves, ["high"], VDD, 300, 100) is None
     assert strike.least_rung(times, waves, ["high"], VDD, strike.LADDER_PS, 100) == 300
@@ -162,6 +162,46 @@ def test_the_struck_extreme_on_the_last_point_takes_the_next_rung(last, short):
     assert (reason == "Y has its extreme at the stop") if short else reason is None
     # the same shape on an output that is not struck leaves the window long enough
     assert strike.too_short(times, [held(times), waves[0]], ["high", "high"], VDD, 150, 100) is None
+
+
+def test_the_struck_extreme_of_a_low_output_on_the_last_point_takes_the_next_rung():
+    def sliding(t):
+        return VDD - np.interp(t, [0, 50, 60, 80, 120, 149.5, 150], [VDD, VDD, 1.71, 1.79, 1.79, 1.72, 1.70])
+
+    times, waves = cut(sliding, 150)
+    assert strike.too_short(times, waves, ["low"], VDD, 150, 100, ["Y"]) == "Y has its extreme at the stop"
+
+
+@pytest.mark.parametrize("level", ["high"] * 3 + ["low"] * 3)
+@pytest.mark.parametrize("plateau, short", [(1.2, True), (1.7, False)], ids=["flat outside the band", "flat inside it"])
+def test_a_flat_stretch_outside_the_band_is_too_short(level, plateau, short):
+    # a shoulder after the dip, which neither stays within 10% of the rail nor moves towards it
+    def shoulder(t):
+        volts = np.interp(t, [0, 60, 100, 200, 400], [VDD, VDD, plateau, plateau, VDD])
+        return volts if level == "high" else VDD - volts
+
+    times, waves = cut(shoulder, 150)
+    assert (strike.too_short(times, waves, [level], VDD, 150, 100) is not None) == short
+
+
+def test_the_last_rung_takes_a_return_in_its_last_step(tmp_path, monkeypatch):
+    # no longer rung follows, so the point on the stop is the one the figure would have had before the ladder
+    bench = scripted_bench(tmp_path, one(glitch(60, 2049.8)), monkeypatch)
+    found = bench.strike(STATE, "Y", "high", 1.0)
+    times, waves = cut(glitch(60, 2049.8), 2050)
+    assert found.stop_ps == 2050 and (found.width_ps, found.extreme_v) == strike.measure(times, waves[0], VDD, "high")
+    assert found.width_ps == pytest.approx(2049.8 - 60, abs=0.5)
+    assert bench.needed[((("A", 0),), "Y")] == {1.0: 2050}
+
+
+def test_a_strike_that_climbs_four_rungs_is_one_strike_run_again_in_four_more_runs(tmp_path, monkeypatch):
+    shapes = {0.5: [glitch(60, 140)], 2.0: [glitch(60, 540)]}
+    bench = scripted_bench(tmp_path, lambda charge: shapes[round(charge, 6)], monkeypatch)
+    bench.strike(STATE, "Y", "high", 0.5)
+    assert bench.strike(STATE, "Y", "high", 2.0).stop_ps == 550
+    assert [stop for _, stop in bench.session.trans] == [550, 150, 200, 300, 400, 550]
+    assert (bench.strikes, bench.repeated, bench.reruns) == (2, 1, 4)
+    assert bench.strike_seconds == pytest.approx(6 * RUN_SECONDS)
 
 
 def test_a_window_ending_exactly_where_the_source_has_decayed_is_long_enough():
@@ -254,7 +294,7 @@ def test_strikes_start_on_the_rungs_the_rule_gives(tmp_path, monkeypatch):
     assert stops == {2.0: 550, 8.0: 300, 0.5: 200, 32.0: 400, 16.0: 300}
     assert [charge for charge, _ in runs] == pytest.approx([2.0, 8.0, 8.0, 0.5, 32.0, 32.0, 16.0])
     assert bench.needed[((("A", 0),), "Y")] == {2.0: 200, 8.0: 300, 0.5: 150, 32.0: 400, 16.0: 300}
-    assert (bench.strikes, bench.repeats) == (5, 2)
+    assert (bench.strikes, bench.repeated, bench.reruns) == (5, 2, 2)
     assert bench.strike_seconds == pytest.approx(7 * RUN_SECONDS)
 
 
@@ -274,7 +314,7 @@ def test_a_return_past_a_rung_takes_the_next_and_counts_a_repeat(tmp_path, monke
     bench.strike(STATE, "Y", "high", 0.5)
     found = bench.strike(STATE, "Y", "high", 2.0)
     assert found.stop_ps == 200 and bench.session.trans[-2:] == [(pytest.approx(2.0), 150), (pytest.approx(2.0), 200)]
-    assert (bench.strikes, bench.repeats) == (2, 1)
+    assert (bench.strikes, bench.repeated, bench.reruns) == (2, 1, 1)
     assert sorted(path.name for path in tmp_path.glob("strike*.txt")) == []
 
 
@@ -322,16 +362,38 @@ FULL_ADDER = cells.Cell("sky130_fd_sc_hd__fa_1", ("A", "B", "CIN", *SUPPLIES, "C
 ADDER_STATE = {"A": 0, "B": 0, "CIN": 0}
 
 
+def mirrored(shape):
+    def volts(t):
+        return VDD - shape(t)
+    return volts
+
+
 def test_a_second_output_that_has_crossed_and_not_returned_takes_the_next_rung(tmp_path, monkeypatch):
-    # COUT is struck and returns at 100 ps; SUM follows it through Vdd/2 at 120 ps and returns only at 250 ps
-    shapes = {0.5: [glitch(60, 100), held], 2.0: [glitch(60, 100), glitch(120, 250)]}
+    # COUT, held high, is struck and returns at 100 ps; SUM, held low, follows it through Vdd/2 at 120 ps and returns only at 250 ps
+    low = mirrored(held)
+    shapes = {0.5: [glitch(60, 100), low], 2.0: [glitch(60, 100), mirrored(glitch(120, 250))]}
     bench = scripted_bench(tmp_path, lambda charge: shapes[round(charge, 6)], monkeypatch, cell=FULL_ADDER)
-    bench.levels[tuple(sorted(ADDER_STATE.items()))] = {"COUT": "high", "SUM": "high"}
+    bench.levels[tuple(sorted(ADDER_STATE.items()))] = {"COUT": "high", "SUM": "low"}
     assert bench.strike(ADDER_STATE, "COUT", "high", 0.5).stop_ps == 550
     found = bench.strike(ADDER_STATE, "COUT", "high", 2.0)
     assert [stop for _, stop in bench.session.trans[1:]] == [150, 200, 300]
     assert found.stop_ps == 300 and found.flipped == ("SUM",) and found.width_ps == pytest.approx(40, abs=1e-6)
     assert bench.needed[(tuple(sorted(ADDER_STATE.items())), "COUT")][2.0] == 300
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss tests:window_band_drift: the rule lets an output drift inside its 10% band at the "
+                                       "end of a window, so a second output that leaves the band only after the stop is not seen")
+def test_a_second_output_drifting_inside_the_band_at_the_stop(tmp_path, monkeypatch):
+    # SUM, held high, starts to fall at 130 ps, is still inside the band (1.65 V) at 150 ps, crosses Vdd/2 at 250 ps and returns at 350 ps
+    def late(t):
+        return np.interp(t, [0, 130, 150, 250, 300, 350, 500, 1e6], [VDD, VDD, 1.65, HALF, 0.5, HALF, VDD, VDD])
+
+    shapes = {0.5: [glitch(60, 100), held], 2.0: [glitch(60, 100), late]}
+    bench = scripted_bench(tmp_path, lambda charge: shapes[round(charge, 6)], monkeypatch, cell=FULL_ADDER)
+    bench.levels[tuple(sorted(ADDER_STATE.items()))] = {"COUT": "high", "SUM": "high"}
+    bench.strike(ADDER_STATE, "COUT", "high", 0.5)
+    # a 550 ps run would see SUM flip
+    assert bench.strike(ADDER_STATE, "COUT", "high", 2.0).flipped == ("SUM",)
 
 
 def test_a_waveform_short_of_its_stop_fails(tmp_path, monkeypatch):
