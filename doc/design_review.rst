@@ -378,13 +378,17 @@ budget and the hdll step). Row 29 is its finding 22.
        from that charge's own waveform cut at each rung, never above a higher charge's rung, and
        takes the next rung while the window is too short. A window is long enough when the
        source has decayed, every crossing has returned, and over the last 20 ps every output
-       stays within 10% of its rail or moves towards it.
+       stays within 10% of its rail or moves towards it. The full run added one more condition:
+       no crossing in the last step and no struck extreme on the last point, because ngspice
+       places that point on the stop and a longer rung does not share it.
      - ``tests/test_window.py`` (the rule on cut waveforms, the start rungs of 2, 8, 0.5, 32 and
        16 fC worked by hand, the last rung on both sides of a return, a second output of fa_1
        that has not returned, and inv_8 at tt and xor2_1 at ss struck in ngspice through the
-       rule and at the old 550 ps with the same width and extreme), and the full run of
-       ``make ARGS=--update-baselines`` that wrote every committed file again (see "Strike
-       window" in ``doc/method.md``).
+       rule and at the old 550 ps with the same width and extreme, fa_1's SUM at ff among them
+       with its return in the last step of 150 ps), and the full run of
+       ``make ARGS=--update-baselines`` at commit 3abe107 that wrote every committed row and
+       Liberty file again (see "Strike window" in ``doc/method.md``). An output that drifts
+       inside its band at the stop is the listed miss ``tests:window_band_drift``.
    * - 29
      - A 35-minute plan misses 60 minutes on the slower host, because two hosts of one kind
        differ by 1.79 times on the same work.

@@ -389,7 +389,7 @@ class Bench(Held):
         """One strike of charge_fc on output, held at level, on the least rung of the ladder that is long enough.
 
         It starts on the rung that start_rung gives and takes the next rung while the window is
-        too short; past the last rung it raises NoReturn. Every other output is measured in the
+        too short. Past the last rung it raises NoReturn. Every other output is measured in the
         same run, and those that crossed Vdd/2 are returned in the glitch's flipped.
         """
         if not charge_fc > 0 or not math.isfinite(charge_fc):

@@ -6,7 +6,7 @@ It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C
 
 ## Running it
 
-On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run whose timing tables are in the committed Liberty (commit 12f0999, 156 glitch jobs and 54 timing jobs) took 17.9 minutes on eight cores, and gave the committed baselines of commit 8e6c172 again, apart from the commit named in their header (see `doc/method.md`). The run at commit d634d93 (48 minutes with four workers, beside a bound run) wrote the same rows and Liberty again and added the conditions of the run to each baseline header. The run at commit 659dd43 added the Eq. 17 segments (a `[segments]` section in each baseline and `fit_segments` in the Liberty) and changed only the 21 states that had missed with one line. Each finished job prints a progress line:
+On a fresh machine, this sets up the virtual environment, extracts the netlists, characterises the six cells at the three corners and writes baselines, Liberty fragments and the merged libraries under `build/`. The run whose timing tables are in the committed Liberty (commit 12f0999, 156 glitch jobs and 54 timing jobs) took 17.9 minutes on eight cores, and gave the committed baselines of commit 8e6c172 again, apart from the commit named in their header (see `doc/method.md`). The run at commit d634d93 (48 minutes with four workers, beside a bound run) wrote the same rows and Liberty again and added the conditions of the run to each baseline header. The run at commit 659dd43 added the Eq. 17 segments (a `[segments]` section in each baseline and `fit_segments` in the Liberty) and changed only the 21 states that had missed with one line. The run at commit 3abe107, the first with strike windows on a fixed ladder of lengths, wrote every baseline row and every Liberty file as committed again, with only the commit in the baseline headers changed, in 23.5 minutes on six workers (see "Strike window" in `doc/method.md`). Each finished job prints a progress line, which for a strike job gives its strikes, those run again on a longer window and its strike seconds:
 
     make
 
@@ -14,7 +14,7 @@ This runs the tests:
 
     make test
 
-The run writes `build/reports/characterise.md`, `build/reports/node_model.md` (one row per output-state, with the node model's parameters, Eqs. 8 and 9 and its width errors) and `build/reports/timing.md` (one row per timing arc, with its sense, side states, grid, added index points and worst between-point error). This draws every output-state's charge-versus-width curve, with its table, Eq. 17 fit and node model, as PNG under `build/plots/`:
+The run writes `build/reports/characterise.md` (with the strikes and strike seconds of each cell and corner, also kept in `build/run.json`), `build/reports/node_model.md` (one row per output-state, with the node model's parameters, Eqs. 8 and 9 and its width errors) and `build/reports/timing.md` (one row per timing arc, with its sense, side states, grid, added index points and worst between-point error). This draws every output-state's charge-versus-width curve, with its table, Eq. 17 fit and node model, as PNG under `build/plots/`:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch plot
 

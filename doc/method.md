@@ -8,7 +8,7 @@ Every output-state (one output of one cell at one corner, in one static input st
 
 The deck template is `ecglitchwatch/decks/strike.sp`. Inputs are held by DC sources at 0 V or Vdd, VPWR and VPB sit at Vdd, VGND and VNB at 0 V, and every output carries a 5 fF load. That is about two inv_1 inputs: an eighth of the 19.2 fF that we measure on inv_8's input at tt is 2.4 fF. Every output also carries its own pair of strike sources, which stay at zero gain unless that output is struck.
 
-The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain. The load and both taus form the bench's strike setup (`strike.Setup`), which fills the template's load and source lines, converts charge to Ipeak, drives the node model and is recorded in the run's conditions. A study can set it, and a tau_beta that is not above 0 and below tau_alpha is refused. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its sources, both of every output. One strike of 1 fC from each source must integrate to +1 fC within 0.5%, with its current peaking where Eq. 1 puts it, tau_alpha tau_beta ln(tau_alpha/tau_beta)/(tau_alpha - tau_beta) after td (2.01 ps for our taus), within 0.15 ps. A wrong sign, charge or shape stops the session. `tests/test_two_outputs.py` plants a reversed source on fa_1's second output (SUM) alone in a copy of the package, and the check refuses it.
+The strike is a VCCS driven by one unit shape, `EXP(0 1 td tau_beta td tau_alpha)`, which is exactly e^(-t/tau_alpha) - e^(-t/tau_beta) after td. Its gain is Ipeak, so a strike is set by altering one gain. The load and both taus form the bench's strike setup (`strike.Setup`), which fills the template's load and source lines, converts charge to Ipeak, drives the node model and is recorded in the run's conditions. A study can set it, and a tau_beta that is not above 0 and below tau_alpha is refused. An output held high is struck from the output to VNB, and one held low from VPB into the output. Every session opens with a check of its sources, both of every output. One strike of 1 fC from each source, run to td + 20 tau_alpha (150 ps), where Eq. 1's current has fallen below 1e-8 of its peak, must integrate to +1 fC within 0.5%, with its current peaking where Eq. 1 puts it, tau_alpha tau_beta ln(tau_alpha/tau_beta)/(tau_alpha - tau_beta) after td (2.01 ps for our taus), within 0.15 ps. A wrong sign, charge or shape stops the session. `tests/test_two_outputs.py` plants a reversed source on fa_1's second output (SUM) alone in a copy of the package, and the check refuses it.
 
 | Parameter | Value | Reason |
 |---|---|---|
@@ -24,6 +24,43 @@ We chose tau_beta = 1 ps because the paper's analysis needs tau_beta much smalle
 Each strike writes the output waveform with `wrdata`, and Python measures it. The width is the time between the first crossing of Vdd/2 away from the held rail and the crossing back, each interpolated linearly between samples. The extreme voltage is the minimum for a high output and the maximum for a low one. No crossing is a width of zero, which the extreme confirms. One crossing with no return at the last rung of the window, or more than two crossings, is an error. ngspice's `meas` is not used for crossings, because it reports a missing crossing as an error, and below Qcrit a missing crossing is the expected result.
 
 In a cell with two outputs (fa_1), the output that is not struck keeps its load and is measured in the same run, with the same rules. A strike whose glitch also takes the other output past Vdd/2 names it in the baseline's `other_flipped` column, because two wrong outputs from one strike is the case a user of a full adder cares about. The column is `none` when the other output held, and `-` for a cell with one output.
+
+### Strike window
+
+Most of a strike's cost is its transient, and most of a 550 ps transient comes after the glitch has returned. ngspice starts a transient with a tenth of the lesser of the step and a hundredth of the stop, and caps its internal step at the lesser of the step and a fiftieth of the stop. For any stop of 100 steps or more (10 ps at our 0.1 ps) both follow the step alone, so a run that stops earlier computes the same time points as a longer one, up to its stop. Only the last point differs, because ngspice places it on the stop itself.
+
+So each strike stops on a rung of a fixed ladder, 150, 200, 300, 400, 550, 1,050 and 2,050 ps from the start of the run (td included), and takes the least rung that is long enough. A window is long enough when all of these hold:
+
+- the source has decayed (td + 10 tau_alpha, 100 ps for our taus);
+- every output that crossed Vdd/2 has crossed back;
+- no output crosses Vdd/2 in the last step, and the struck output's extreme is not on the last point, because a longer rung does not share that point;
+- over the last 20 ps every output, from each sample to the next, stays within 10% of its held rail or moves towards it.
+
+The last condition guards against a second event that starts at the end of the window, and a flat step outside the 10% band does not count as moving towards the rail. A window that is too short is run again on the next rung. At the last rung there is no longer rung to match, so its last point counts like any other, and a window still too short there fails the strike (NoReturn, exit 3). More than two crossings stays an error. A rung shorter than td + 10 tau_alpha or than 100 steps is never used.
+
+The first strike of an output in an input state starts on 550 ps. Once a strike is accepted, its waveform is cut at each lower rung and judged again, which gives the least rung that it needed. A later strike of the same output and state starts on the rung that the nearest charge at or below it needed, and never above the rung of a higher charge already struck. The search and the table sweep mostly rise in charge and the need rises with charge, so a strike either fits its start rung or climbs one rung. For example, charges struck in the order 2, 8, 0.5, 32 and 16 fC, which need 200, 300, 150, 400 and 300 ps, start on 550, 200, 200, 300 and 300 ps (`tests/test_window.py` works this out by hand). The playback bench, the studies and `check` all strike through `Bench.strike`, so they follow the same rule. The breaks study traces the inner nets of the same strikes over the strike's rung but never less than 550 ps, because the rule judges the outputs alone.
+
+The rule looks only at the outputs up to the stop. An output that drifts away from its rail inside the 10% band at the stop and only then leaves the band is taken as settled, so a second output that crosses Vdd/2 after the stop would not be named in `other_flipped`. A synthetic case of that kind stands in `signoff/pending` as the listed miss `tests:window_band_drift`. No strike of the six cells at the three corners showed one, because the full run below wrote every row as before.
+
+The last-step condition was found by that run. At commit 2498aca, which did not have it, fa_1's SUM at ff in !A&!B&CIN returned between 149.928 and 150 ps at 53.82 fC, so the 150 ps rung took its crossing from the point on the stop. The width came out 98.584381 ps against 98.584387 ps at 550 ps, and the state's k moved from 4.101600e-06 to 4.101604e-06 fC. Every other row was equal.
+
+Each job counts its strikes, the strikes that were run again on a longer rung, the runs that this added, and its strike seconds. The progress line, `characterise.md` (a table per cell and corner) and the run record `run.json` give them.
+
+`make ARGS="--update-baselines --jobs 6"` on a clean clone of commit 3abe107 wrote every state, curve and segment row of the six baselines and every Liberty fragment and merged library exactly as committed, and changed only the commit named in each baseline's header. It ran on six cores beside the two-worker sample runs below and took 23.5 minutes of wall time, 7,820 s of CPU time (user and system, from `/usr/bin/time`) and 7,771 s of job time. It made 7,665 strikes over the 138 output-states, of which 168 were run again on a longer rung, in 175 more runs. The strikes took 2,735 s, 0.357 s a strike and 19.8 s an output-state. The run before it at commit 659dd43 made the same 7,665 strikes as 7,665 runs of 550 ps, so none of them had needed a longer window, but its time was not written down. The last full run whose time was, at commit 12f0999, took 17.9 minutes on eight cores and 8,365 s of job time. The side-by-side figures are therefore those of the sample and of CI below, each measured on this host in one sitting, the one after the other.
+
+`ecglitchwatch characterise` of the CI sample at tt and ss, with six workers on six otherwise idle cores, on commit f06e7dc (main's head before the ladder) and then on 3abe107. Both runs wrote the same baselines and Liberty fragments. The runs before are the strikes of the old code, each a run of 550 ps, and none was extended.
+
+| Cell | Corner | Output-states | Strikes | Runs before | Runs after | Strikes run again | s a strike, before | after | s an output-state, before | after | Strike time, after over before |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_8 | tt | 2 | 91 | 91 | 91 | 0 | 0.617 | 0.212 | 28.07 | 9.65 | 0.34 |
+| inv_8 | ss | 2 | 96 | 96 | 96 | 0 | 0.732 | 0.240 | 35.13 | 11.50 | 0.33 |
+| nand3_4 | tt | 8 | 382 | 382 | 384 | 2 | 1.289 | 0.361 | 61.57 | 17.26 | 0.28 |
+| nand3_4 | ss | 8 | 398 | 398 | 404 | 6 | 1.110 | 0.391 | 55.21 | 19.46 | 0.35 |
+| xor2_1 | tt | 4 | 239 | 239 | 255 | 13 | 0.552 | 0.299 | 32.98 | 17.84 | 0.54 |
+| xor2_1 | ss | 4 | 250 | 250 | 267 | 17 | 0.491 | 0.359 | 30.67 | 22.45 | 0.73 |
+| all | | 28 | 1,456 | 1,456 | 1,497 | 38 | 0.903 | 0.342 | 46.97 | 17.76 | 0.38 |
+
+xor2_1 held high at ss gains least, because its glitches need the longest windows. Its two states took 37.5 s and 31.4 s of strikes before (!A&B and A&!B) and 32.6 s and 27.2 s after, with 7 and 5 strikes run again. The whole command, timing jobs included, took 467 s of wall time and 2,239 s of CPU before, and 355 s and 1,406 s after (0.76 and 0.63). An earlier pair on two cores, whose before run shared the machine with the full run above and whose after run did so only for its first minutes, gave 0.34 for the strike time and is not used.
 
 ## Critical charge
 
