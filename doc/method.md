@@ -62,6 +62,16 @@ Each job counts its strikes, the strikes that were run again on a longer rung, t
 
 xor2_1 held high at ss gains least, because its glitches need the longest windows. Its two states took 37.5 s and 31.4 s of strikes before (!A&B and A&!B) and 32.6 s and 27.2 s after, with 7 and 5 strikes run again. The whole command, timing jobs included, took 467 s of wall time and 2,239 s of CPU before, and 355 s and 1,406 s after (0.76 and 0.63). An earlier pair on two cores, whose before run shared the machine with the full run above and whose after run did so only for its first minutes, gave 0.34 for the strike time and is not used.
 
+The whole `.ci/run` was timed on clean clones with an empty HOME, main's head before the ladder (f06e7dc) and then after it, the one after the other on this host. The playback is signoff's `spec` check, from the run's `report.json`. Every run ended in SIGNOFF PASS, and every diff found the 42 states and 790 widths within the bounds.
+
+| Cores | Else on the machine | Before | After | After over before | Playback before | Playback after |
+|---|---|---|---|---|---|---|
+| 2 (`taskset -c 0,1`) | nothing | 2,746 s | 1,633 s (9875781) | 0.59 | 516 s | 260 s |
+| 8 | nothing | 1,019 s | 781 s (987ebbd) | 0.77 | 164 s | 87 s |
+| 2 (`taskset -c 0,1`) | a full characterisation on the other six cores for most of each run | 2,896 s | 1,712 s (69eb054) | 0.59 | 527 s | 300 s |
+
+On two cores signoff's `logic` and `arcs` checks, which the ladder does not touch, also fell from 412 s and 417 s to 222 s and 226 s. signoff runs its checks side by side, so they shared the two cores with a shorter playback, but we have not measured them apart. The unit tests took 227 s before and 153 s after, and every bench's source check now stops at 150 ps rather than 550 ps. This host ran main's head in 2,746 s, where the host that timed 1760d0b took 1,457 s on the same work (f06e7dc adds only a locked limits file). That is 1.88 times slower, a little more than the factor of 1.8 between hosts that the plan allows for. On this host the change brings two-core CI to 1,633 s, 27.2 of the specification's 60 minutes.
+
 ## Critical charge
 
 Qcrit is the least charge whose glitch reaches Vdd/2. The search follows g(Q), the distance of the extreme voltage from Vdd/2, which is positive while Vdd/2 is not reached and moves smoothly with charge. It starts at 2 fC for every state, multiplies or divides by 4 until g changes sign (at most 10 steps), and then closes the bracket by regula falsi on ln Q in its Illinois form. An end kept twice in a row has its g halved, and a bisection step is taken only when an end has been kept three times. The search stops when the ends differ by less than 0.1% (at most 20 closing runs) and reports the upper end, a charge that was seen to cross. For each output we also report the least Qcrit over its states held high and over its states held low.
