@@ -229,9 +229,11 @@ def too_short(times, waves, levels, vdd, stop_ps, decayed_ps, names=None, last=F
     """Why a window that ends at stop_ps is too short for these outputs, or None where it is long enough.
 
     waves[0] is the struck output. The window is long enough when the source has decayed, every
-    output that crossed Vdd/2 has crossed back, and over the last 20 ps every output, step by
+    output that crossed Vdd/2 has crossed back, no crossing lies in the last step and the struck
+    output's extreme is not on the last point, and over the last 20 ps every output, step by
     step, stays within 10% of its held rail or moves towards it. More than two crossings is an
-    error, as in measure. last marks the ladder's last rung, which no longer run follows.
+    error, as in measure. last marks the ladder's last rung, which no longer run follows, so its
+    last point is judged like any other.
     """
     if stop_ps < decayed_ps:
         return f"the strike source decays only at {decayed_ps:g} ps"
