@@ -106,6 +106,21 @@ def test_short_row(rendered):
     expect_line_error(rendered, index)
 
 
+@pytest.mark.parametrize("upper, refused", [("76.1094", False), ("76.1093", True), ("76.1092", True)])
+def test_a_segment_must_rise_from_its_lower_to_its_upper_charge(rendered, upper, refused):
+    lines = read_lines(rendered)
+    index = first_row(lines, "segments")
+    words = lines[index].split()
+    assert words[4] == "76.1093"
+    words[5] = upper
+    lines[index] = " ".join(words)
+    rewrite(rendered, lines)
+    if refused:
+        assert "must start where the one before ends and rise" in expect_line_error(rendered, index)
+    else:
+        assert baseline.parse(rendered)["segments"][("tt", "Y", "!A")][0]["upper_fC"] == 76.1094
+
+
 def test_repeated_state(rendered):
     lines = read_lines(rendered)
     index = first_row(lines, "states")

@@ -42,6 +42,13 @@ def test_one_stage_matches_the_timing_bench(stage, tmp_path):
     assert stage.runs >= 2 and stage.run_seconds > 0
 
 
+# SETTLE times 20 ps is under FIRST_SETTLE_PS, and SETTLE times 80 ps over it
+@pytest.mark.parametrize("expected_ps, settle_ps", [(20.0, 100.0), (80.0, 160.0)])
+def test_the_first_window_ends_at_the_larger_of_the_settle_and_the_first_settle(stage, expected_ps, settle_ps):
+    found = stage.measured("rise", "fall", TRANSITION_PS, expected_ps)
+    assert found.stop_ps == timing.START_PS + TRANSITION_PS / (timing.SLEW_HIGH - timing.SLEW_LOW) + settle_ps
+
+
 def test_a_finer_step_moves_the_chain_little(tmp_path):
     with chain_bench.ChainBench(KIT, CORNER, tmp_path, netlists(INV, NAND), CHAIN, CHAIN_CAPACITORS, "a", "y") as bench:
         for edge in timing.EDGES:

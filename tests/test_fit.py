@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ecglitchwatch.fit import Eq17, diode_line, fit_eq17, kept, residual_ratio
-from ecglitchwatch.sweep import error_ratio
+from ecglitchwatch.sweep import _key, error_ratio
 
 K_FC = 0.08
 TAU_PS = 5.7
@@ -64,6 +64,19 @@ def test_five_points_short_of_an_octave_give_no_fit():
     fit, reason = fit_eq17(exact_points(count=5, low=100.0, high=100.0 * 2 ** 0.99))
     assert fit is None
     assert "0.99 octaves" in reason
+
+
+def test_five_sweep_charges_a_hair_short_of_an_octave_fit():
+    # the sweep's ten-digit key leaves these about 6.7e-10 octave short of one
+    charges = [_key(2 ** (n / 4)) for n in range(27, 32)]
+    assert 0 < 1 - math.log2(charges[-1] / charges[0]) < 1e-9
+    fit, reason = fit_eq17([(charge, TAU_PS * math.log(charge / K_FC)) for charge in charges])
+    assert reason is None and fit.points == 5
+
+
+def test_five_points_just_past_the_span_slack_give_no_fit():
+    fit, reason = fit_eq17(exact_points(count=5, low=100.0, high=200.0 * 2 ** -2e-9))
+    assert fit is None and "less than 1" in reason
 
 
 # diode line

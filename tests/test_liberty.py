@@ -402,6 +402,24 @@ def test_read_glitch_refuses_broken_segments_with_file_and_line(tmp_path, result
     assert str(caught.value).startswith(f"{path}:{line_of(text, 'fit_segments : ')}: cell sky130_fd_sc_hd__inv_8 pin Y")
 
 
+def test_a_first_segment_whose_tau_is_not_fit_tau_is_refused(tmp_path, result):
+    path = written(tmp_path, "inv_8.lib", segmented(result))
+    text = path.read_text()
+    assert "fit_tau : 0.0057215;" in text and '"256.0000 0.0822582 0.0057215,' in text
+    path.write_text(text.replace('"256.0000 0.0822582 0.0057215,', '"256.0000 0.0822582 0.0057216,'))
+    with pytest.raises(UsageError, match="the first of fit_segments is not fit_k and fit_tau"):
+        liberty.read_glitch(path)
+
+
+def test_segments_that_end_twice_at_the_same_charge_are_refused(tmp_path, result):
+    path = written(tmp_path, "inv_8.lib", segmented(result))
+    text = path.read_text()
+    assert ", 512.0000 0.0123456 0.0125000" in text
+    path.write_text(text.replace(", 512.0000 0.0123456 0.0125000", ", 256.0000 0.0123456 0.0125000, 512.0000 0.0123456 0.0125000"))
+    with pytest.raises(UsageError, match="fit_segments upper charge 256 fC is not above 256 fC"):
+        liberty.read_glitch(path)
+
+
 def test_segments_without_a_fit_are_refused(tmp_path, result):
     path = written(tmp_path, "inv_8.lib", segmented(result))
     text = path.read_text()

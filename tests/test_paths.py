@@ -245,6 +245,17 @@ def test_a_stage_just_past_its_index_fails_and_one_just_inside_passes():
         index_case(None, 10.0)
 
 
+def test_a_stage_at_exactly_its_last_index_slew_passes():
+    index_1, _, _ = liberty.read_timing(TT)["sky130_fd_sc_hd__inv_8"][("Y", "A")]["cell_rise"]
+    assert index_case(index_1[-1] * 1000, 10.0) == []
+
+
+def test_a_stage_at_exactly_its_first_index_load_passes_and_one_just_below_fails():
+    _, index_2, _ = liberty.read_timing(TT)["sky130_fd_sc_hd__inv_8"][("Y", "A")]["cell_rise"]
+    assert index_case(50.0, index_2[0] * 1000) == []
+    assert any("load" in line for line in index_case(50.0, index_2[0] * 1000 * 0.9999))
+
+
 # The SDF text
 SDF = """(DELAYFILE
  (CELL
@@ -313,6 +324,12 @@ def rows(rise, fall):
 def test_gate_just_inside_and_just_past_ten_percent(sta, passed):
     judged, _ = paths.judge(rows((sta, 1000.0), (500.0, 500.0)))
     assert judged[0]["passed"] is passed and judged[1]["passed"]
+
+
+def test_a_path_at_exactly_10_percent_passes():
+    judged, _ = paths.judge(rows((1100.0, 1000.0), (900.0, 1000.0)))
+    assert [row["error"] for row in judged] == [0.1, 0.1]
+    assert judged[0]["passed"] and judged[1]["passed"]
 
 
 @pytest.mark.parametrize("rise, fall, edge", [((1080.0, 1000.0), (505.0, 500.0), "rise"), ((1010.0, 1000.0), (540.0, 500.0), "fall")])

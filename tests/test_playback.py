@@ -49,6 +49,14 @@ def test_fit_width_from_the_segment_that_holds_the_charge():
     assert playback.fit_width(found, 19.0) is None and playback.fit_width({"segments": []}, 40.0) is None
 
 
+def test_fit_width_at_a_break_takes_the_lower_segment_and_ends_at_the_top():
+    found = {"segments": [{"lower_fc": 20.0, "upper_fc": 80.0, "k_fc": 2.0, "tau_ps": 6.0},
+                          {"lower_fc": 80.0, "upper_fc": 320.0, "k_fc": 0.5, "tau_ps": 9.0}]}
+    assert playback.fit_width(found, 80.0) == 6.0 * math.log(40.0)
+    assert playback.fit_width(found, 320.0) == 9.0 * math.log(640.0)
+    assert playback.fit_width(found, 320.5) is None
+
+
 def test_intervals_of_short_tables():
     assert playback.intervals(model(1)) == [0]
     assert playback.intervals(model(3)) == [0, 1, 2]
