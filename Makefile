@@ -34,5 +34,5 @@ studies: extract extract-studies
 	$(RUN) -m ecglitchwatch study tau-beta $(ARGS)
 	$(RUN) -m ecglitchwatch study table-1 $(ARGS)
 
-test: extract
+test: extract extract-studies
 	$(RUN) -m pytest -q tests

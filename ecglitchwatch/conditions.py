@@ -50,6 +50,14 @@ def _relative(kit, path):
         return str(path)
 
 
+def setup_conditions(setup):
+    """[(name, value)] of the strike bench's setup; a fan-out adds its gates and the digest of their netlist."""
+    found = [("load_fF", f"{setup.load_ff:g}"), ("tau_alpha_ps", f"{setup.tau_alpha_ps:g}"), ("tau_beta_ps", f"{setup.tau_beta_ps:g}")]
+    if setup.fanout is not None:
+        found += [("fanout", setup.fanout.describe()), (f"fanout netlist {setup.fanout.cell}", f"sha256 {digest(setup.fanout.netlist)}")]
+    return found
+
+
 def gather(kit, corner, cell_name, netlist, options, held, ngspice, setup):
     """[(name, value)] of one cell at one corner; held is every table option as ngspice holds it, setup the strike bench's load and taus."""
     files = kits.model_files(kit, corner)
@@ -60,9 +68,7 @@ def gather(kit, corner, cell_name, netlist, options, held, ngspice, setup):
         ("session", "; ".join(SPICEINIT.strip().splitlines())),
         *[(f"option {name}", text) for name, text in sorted(held.items())],
         ("step_ps", f"{options.step_ps:g}"),
-        ("load_fF", f"{setup.load_ff:g}"),
-        ("tau_alpha_ps", f"{setup.tau_alpha_ps:g}"),
-        ("tau_beta_ps", f"{setup.tau_beta_ps:g}"),
+        *setup_conditions(setup),
         ("netlist kind", NETLIST_KIND),
         (f"netlist {cell_name}", f"sha256 {digest(netlist)}"),
         ("pdk", pdk_version(kit)),

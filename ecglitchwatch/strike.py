@@ -15,7 +15,7 @@ from string import Template
 
 import numpy as np
 
-from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS
+from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS, cells
 from .errors import RunError, UsageError
 from . import options as ngspice_options
 from .session import Held
@@ -131,25 +131,64 @@ def peak_ps(tau_alpha_ps, tau_beta_ps):
     return tau_alpha_ps * tau_beta_ps * math.log(tau_alpha_ps / tau_beta_ps) / (tau_alpha_ps - tau_beta_ps)
 
 
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise UsageError(f"{name} must be a number, not {value!r}")
+
+
+@dataclass(frozen=True)
+class Fanout:
+    """Real gates as the load of every struck output: count copies of cell from netlist.
+
+    Input pin of each copy is on the struck net and every other input is tied to the rail of its
+    level in tied, a (pin, 0 or 1) pair each. The copies share the struck cell's supplies, and
+    each of their outputs carries load_ff to ground.
+    """
+
+    cell: str
+    netlist: str
+    count: int
+    pin: str = "A"
+    tied: tuple = ()
+    load_ff: float = 1.0
+
+    def __post_init__(self):
+        if isinstance(self.count, bool) or not isinstance(self.count, int) or self.count < 1:
+            raise UsageError(f"a fan-out must be a whole number of at least 1, not {self.count!r}")
+        _number("the fan-out's output load", self.load_ff)
+        if self.load_ff < 0:
+            raise UsageError(f"the fan-out's output load must not be negative, not {self.load_ff:g} fF")
+        pins = [pin for pin, _ in self.tied]
+        if self.pin in pins or len(set(pins)) != len(pins) or any(level not in (0, 1) or isinstance(level, bool) for _, level in self.tied):
+            raise UsageError(f"the fan-out's tied inputs {self.tied!r} must name each other input once, at 0 or 1")
+
+    def describe(self):
+        ties = ", ".join(f"{pin} tied {'high' if level else 'low'}" for pin, level in self.tied)
+        return (f"{self.count} x {self.cell}, {self.pin} on the struck net{', ' + ties if ties else ''}, "
+                f"{self.load_ff:g} fF on each output")
+
+
 @dataclass(frozen=True)
 class Setup:
-    """The strike bench's own values: the output load in fF and the two time constants of Eq. 1 in ps.
+    """The strike bench's own values: the output load in fF, the two time constants of Eq. 1 in ps and any gates as load.
 
     They pass as one value through the bench, its deck, the charge conversion, the node model and
-    the run's conditions, so that a study can set them and every run records them.
+    the run's conditions, so that a study can set them and every run records them. fanout, where
+    given, adds real gates beside the load capacitor.
     """
 
     load_ff: float = LOAD_FF
     tau_alpha_ps: float = TAU_ALPHA_PS
     tau_beta_ps: float = TAU_BETA_PS
+    fanout: Fanout | None = None
 
     def __post_init__(self):
         for name in ("load_ff", "tau_alpha_ps", "tau_beta_ps"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise UsageError(f"{name} must be a number, not {value!r}")
+            _number(name, getattr(self, name))
         if self.load_ff < 0:
             raise UsageError(f"the output load must not be negative, not {self.load_ff:g} fF")
+        if self.fanout is not None and not isinstance(self.fanout, Fanout):
+            raise UsageError(f"a fan-out must be a Fanout, not {self.fanout!r}")
         if not self.tau_alpha_ps > 0:
             raise UsageError(f"tau_alpha must be above 0, not {self.tau_alpha_ps:g} ps")
         if not 0 < self.tau_beta_ps < self.tau_alpha_ps:
@@ -165,8 +204,40 @@ class Setup:
 DEFAULT_SETUP = Setup()
 
 
-def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS):
+def fanout_lines(cell, load, kit, fanout):
+    """The gates that load each output of cell: the instances of load, a Cell, and the capacitors on their outputs."""
+    if fanout.pin not in load.inputs:
+        raise UsageError(f"{load.name} has no input {fanout.pin} to put on the struck net (inputs: {', '.join(load.inputs)})")
+    tied = dict(fanout.tied)
+    if set(tied) != set(load.inputs) - {fanout.pin}:
+        raise UsageError(f"the fan-out of {load.name} must tie each input but {fanout.pin} ({', '.join(sorted(set(load.inputs) - {fanout.pin})) or 'none'}), "
+                         f"not {', '.join(sorted(tied)) or 'none'}")
+    rails = {1: node(kit.rail("high")), 0: node(kit.rail("low"))}
+    lines = []
+    for pin in cell.outputs:
+        net = node(pin)
+        for copy in range(1, fanout.count + 1):
+            name = f"fanout_{net}_{copy}"
+            ports = []
+            for port in load.ports:
+                if port == fanout.pin:
+                    ports.append(net)
+                elif port in tied:
+                    ports.append(rails[tied[port]])
+                elif port in load.outputs:
+                    ports.append(f"{name}_{node(port)}")
+                else:
+                    ports.append(node(port))
+            lines.append(f"X{name} {' '.join(ports)} {load.name}")
+            lines += [f"C{name}_{node(port)} {name}_{node(port)} 0 {fanout.load_ff:g}f" for port in load.outputs]
+    return lines
+
+
+def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS, load=None):
+    """The strike deck of cell; load is the Cell of setup's fan-out, where it has one."""
     text = resources.files(__package__).joinpath("decks/strike.sp").read_text()
+    if (setup.fanout is None) != (load is None):
+        raise UsageError("a fan-out needs the Cell of its gates, and only a fan-out takes one")
     supplies = []
     for pin in cell.supplies:
         level = "{vdd}" if kit.supplies[pin] == "vdd" else "0"
@@ -186,9 +257,14 @@ def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=
         ]
         saves += [f"v({net})", f"@ghigh_{net}[i]", f"@glow_{net}[i]", f"i(vforce_{net})"]
     saves += [f"v({node(pin)})" for pin in cell.inputs] + [f"i(vin_{node(pin)})" for pin in cell.inputs]
+    fanout, netlists = [], [f".include {netlist}"]
+    if setup.fanout is not None:
+        fanout = ["* gates on the outputs"] + fanout_lines(cell, load, kit, setup.fanout)
+        if Path(setup.fanout.netlist).resolve() != Path(netlist).resolve():
+            netlists.append(f".include {Path(setup.fanout.netlist).resolve()}")
     return Template(text).substitute(
-        cell=cell.name, corner=corner.name, header=header, netlist=netlist, options=options.card(),
-        supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs),
+        cell=cell.name, corner=corner.name, header=header, netlists="\n".join(netlists), options=options.card(),
+        supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs + fanout),
         ports=" ".join(node(port) for port in cell.ports),
         td=f"{STRIKE_DELAY_PS:g}", tau_alpha=f"{setup.tau_alpha_ps:g}", tau_beta=f"{setup.tau_beta_ps:g}",
         saves=" ".join(saves),
@@ -300,6 +376,16 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def fanout_cell(kit, setup):
+    """The Cell of setup's fan-out gates from their netlist, or None without a fan-out."""
+    if setup.fanout is None:
+        return None
+    path = Path(setup.fanout.netlist)
+    if not path.is_file():
+        raise UsageError(f"missing netlist {path} of the fan-out's {setup.fanout.cell}")
+    return cells.load(kit, setup.fanout.cell, path)
+
+
 class Bench(Held):
     """One cell at one corner, in one ngspice session."""
 
@@ -319,7 +405,7 @@ class Bench(Held):
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
-        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, setup, options)
+        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, setup, options, fanout_cell(kit, setup))
         self.open_session(deck, options.settings())
         self.vdd = corner.vdd
         self.state = None

@@ -3,8 +3,9 @@
 Both run the method of every characterisation (the Qcrit search, the charge table with its
 held-out points, the inflexion and the Eq. 17 fit) and change only the strike bench's setup.
 The tau-beta study runs the CI sample at three values of tau_beta. The Table 1 study runs the
-paper's inverters, nand and nor at fan-out loads of their own measured input capacitance, and
-draws the paper's Fig. 8. Nothing of theirs is written to the Liberty or the baselines.
+paper's inverters, nand and nor loaded by real copies of themselves, again with a capacitor in
+place of the gates, and draws the paper's Fig. 8. Nothing of theirs is written to the Liberty or
+the baselines.
 """
 
 import json
@@ -19,7 +20,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import TAU_ALPHA_PS, TAU_BETA_PS, baseline, cells, characterise, files
+from . import TAU_ALPHA_PS, TAU_BETA_PS, baseline, cells, characterise, conditions, files, strike
 from . import fit as fitting
 from .bounds import read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -33,6 +34,9 @@ TABLE_DOCUMENT = "doc/studies/table_1.md"
 FIGURE = "fig8_charge_over_size.png"
 RESULTS = "results.json"
 LOAD_PIN = "A"
+GATE_LOAD_FF = 1.0
+GATES = "gates"
+CAPACITOR = "capacitor"
 HD = "sky130_fd_sc_hd__"
 
 
@@ -119,6 +123,37 @@ def figures(state, tau_alpha_ps=TAU_ALPHA_PS):
         "held_out_ratio": state["fit_error_ratio"], "residual_ratio": state["fit_residual_ratio"],
         "kept": fitting.kept(state), "note": state["fit_note"],
     }
+
+
+def side_levels(head, pin=LOAD_PIN):
+    """((input, level), ...) of every other input at its non-controlling level, from a pins job's truth table.
+
+    That is the one side state in which toggling pin moves an output (nand2_1's B high, nor2_1's
+    B low). A cell with no such state, or with more than one, has no non-controlling level.
+    """
+    inputs, truth = head["inputs"], head["truth"]
+    if pin not in inputs:
+        raise UsageError(f"{head['cell']} has no input {pin}")
+    every = cells.states(inputs)
+    if any(len(levels) != len(every) for levels in truth.values()):
+        raise RunError(f"{head['cell']}: the truth table does not hold one level per input state")
+    found = []
+    for index, state in enumerate(every):
+        if state[pin]:
+            continue
+        other = every.index({**state, pin: 1})
+        if any(levels[index] != levels[other] for levels in truth.values()):
+            found.append(tuple((name, level) for name, level in state.items() if name != pin))
+    if len(found) != 1:
+        raise UsageError(f"{head['cell']}: pin {pin} moves an output in {len(found)} side states, so its other inputs have no "
+                         "single non-controlling level")
+    return found[0]
+
+
+def gate_setup(kit, project, cell, fanout, head):
+    """The strike setup of fan-out N as the paper loads it: N copies of the cell and no load capacitor on the struck net."""
+    load = strike.Fanout(cell, str(kit.netlist(cell, project)), fanout, LOAD_PIN, side_levels(head), GATE_LOAD_FF)
+    return Setup(load_ff=0.0, fanout=load)
 
 
 def fanout_load_ff(fanout, pin_ff):
@@ -223,13 +258,21 @@ def characterise_variants(kit, project, folder, variants, heads, found, workers,
         mine = [row for (label, *_), row in rows.items() if label == variant.label]
         result = characterise.assemble(heads[variant.cell], mine)
         # the pins job ran with the default setup, and the variant's own is recorded in its place
-        setup = {"load_fF": f"{variant.setup.load_ff:g}", "tau_alpha_ps": f"{variant.setup.tau_alpha_ps:g}",
-                 "tau_beta_ps": f"{variant.setup.tau_beta_ps:g}"}
+        setup = conditions.setup_conditions(variant.setup)
         result["run"] = {**result["run"], "load_ff": variant.setup.load_ff, "tau_alpha_ps": variant.setup.tau_alpha_ps,
-                         "tau_beta_ps": variant.setup.tau_beta_ps}
-        result["conditions"] = [[name, setup.get(name, value)] for name, value in result["conditions"]]
+                         "tau_beta_ps": variant.setup.tau_beta_ps,
+                         "fanout": None if variant.setup.fanout is None else variant.setup.fanout.describe()}
+        result["conditions"] = _with_setup(result["conditions"], setup)
         assembled[variant.label] = result
     return assembled
+
+
+def _with_setup(found, setup):
+    """found, a list of [name, value], with the setup's conditions in place of those of the default setup."""
+    names = [name for name, _ in conditions.setup_conditions(DEFAULT_SETUP)]
+    at = next(index for index, (name, _) in enumerate(found) if name == names[0])
+    kept = [[name, value] for name, value in found if name not in names]
+    return kept[:at] + [[name, value] for name, value in setup] + kept[at:]
 
 
 def record(project, name, workers, started, cpu_before, results):
@@ -274,19 +317,28 @@ def run_tau_beta(kit, project, folder, values=TAU_BETAS_PS, workers=None, progre
 
 
 def run_table_one(kit, project, folder, workers=None, progress=None):
-    """The rows of Table 1 and the inverters of Fig. 8 at tt, each loaded by its fan-out of its own input capacitance."""
+    """The rows of Table 1 and the inverters of Fig. 8 at tt, each loaded by N real copies of its cell.
+
+    The rows of Table 1 also run with a capacitor of N times their own input capacitance in place
+    of the gates, the load that the study used before, to show what the load does.
+    """
     progress = _progress(progress)
     found = study_cells(kit, project, [row.cell for row in ROWS])
     workers = workers or len(os.sched_getaffinity(0))
     started, cpu = time.perf_counter(), _children_cpu()
     heads = pins(kit, project, folder, list(found), workers, progress)
     capacitance = {cell: input_capacitance_ff(head) for cell, head in heads.items()}
-    variants = [Variant(row.label, row.cell, Setup(load_ff=fanout_load_ff(row.fanout, capacitance[row.cell]))) for row in ROWS]
-    results = characterise_variants(kit, project, folder, variants, heads, found, workers, progress)
+    chosen = []
+    for row in ROWS:
+        chosen.append((row, GATES, Variant(row.label, row.cell, gate_setup(kit, project, row.cell, row.fanout, heads[row.cell]))))
+        if row.paper is not None:
+            chosen.append((row, CAPACITOR, Variant(f"{row.label} {CAPACITOR}", row.cell,
+                                                   Setup(load_ff=fanout_load_ff(row.fanout, capacitance[row.cell])))))
+    results = characterise_variants(kit, project, folder, [variant for *_, variant in chosen], heads, found, workers, progress)
     data = {"record": record(project, "table-1", workers, started, cpu, list(results.values())),
             "pins": {cell: heads[cell]["pins"] for cell in found},
-            "variants": [{"label": row.label, "cell": row.cell, "fanout": row.fanout, "setup": asdict(variant.setup),
-                          "result": results[row.label]} for row, variant in zip(ROWS, variants)]}
+            "variants": [{"label": variant.label, "cell": row.cell, "fanout": row.fanout, "load": load, "setup": asdict(variant.setup),
+                          "result": results[variant.label]} for row, load, variant in chosen]}
     save(folder, data)
     return data
 
@@ -612,7 +664,7 @@ def plot_fig8(data, path):
         axes.grid(True, which="both", linewidth=0.3)
         axes.legend(fontsize=8)
     figure.axes[0].set_ylabel("collected charge / size (fC)")
-    figure.suptitle("Fig. 8 repeated in sky130_fd_sc_hd at tt: inverters at fan-out 2", fontsize=11)
+    figure.suptitle("Fig. 8 repeated in sky130_fd_sc_hd at tt: inverters each driving two copies of themselves", fontsize=11)
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -625,24 +677,65 @@ def _paper(row):
     return [f"{paper.cell} {paper.size} FO{paper.fanout}", f"{paper.tau_ps:.2f}", f"{paper.tau_error_pct:g}", f"{paper.error_pct:g}"]
 
 
-def table_one_rows(data):
-    """[(row, load fF, level, figures)] of the rows of Table 1 in order, high before low."""
+def _variant(data, row, load):
+    label = row.label if load == GATES else f"{row.label} {load}"
     variants = _variants(data)
+    if label not in variants:
+        raise UsageError(f"the Table 1 study has no run of {label}")
+    if variants[label].get("load") != load:
+        raise UsageError(f"the Table 1 study's run {label} is not loaded by {load}")
+    return variants[label]
+
+
+def table_one_rows(data, load=GATES):
+    """[(row, setup, level, figures)] of the rows of Table 1 under one load, in order, high before low."""
     found = []
     for row in ROWS:
         if row.paper is None:
             continue
-        if row.label not in variants:
-            raise UsageError(f"the Table 1 study has no run of {row.label}")
-        variant = variants[row.label]
+        variant = _variant(data, row, load)
         for level, entry in level_figures(variant["result"]).items():
-            found.append((row, variant["setup"]["load_ff"], level, entry))
+            found.append((row, variant["setup"], level, entry))
     return found
+
+
+def width_at(state, charge_fc):
+    """The state's width at charge_fc from its table as the Liberty interpolates it; zero below Qcrit."""
+    table = [(point[0], point[1]) for point in state["table"]]
+    if charge_fc < table[0][0]:
+        return 0.0
+    return interpolate(table, charge_fc)
+
+
+def load_rows(data):
+    """[(row, level, capacitor fF, gates' state, capacitor's same state)] of every row of Table 1 and level, for the effect of the load.
+
+    Both loads are compared in the state of least Qcrit under the gates.
+    """
+    found = []
+    for row, _, level, entry in table_one_rows(data, GATES):
+        states = {}
+        for load in (GATES, CAPACITOR):
+            variant = _variant(data, row, load)
+            matching = [state for state in variant["result"]["states"] if state["when"] == entry["when"] and state["output"] == entry["output"]]
+            if len(matching) != 1:
+                raise UsageError(f"the Table 1 study's run {variant['label']} has no single state {entry['output']} {entry['when']}")
+            if matching[0]["level"] != level:
+                raise RunError(f"{variant['label']} {entry['when']} is held {matching[0]['level']} with a capacitor and {level} with gates")
+            states[load] = matching[0]
+        found.append((row, level, _variant(data, row, CAPACITOR)["setup"]["load_ff"], states[GATES], states[CAPACITOR]))
+    return found
+
+
+def _gates_label(setup):
+    fanout = setup["fanout"]
+    return f"{fanout['count']} x {short(fanout['cell'])}" + "".join(f", {pin} {'high' if level else 'low'}" for pin, level in fanout["tied"])
 
 
 def table_one_document(data, figure_path):
     variants = _variants(data)
-    rows = table_one_rows(data)
+    rows = table_one_rows(data, GATES)
+    loads = load_rows(data)
     lines = [
         "<!-- generated by ecglitchwatch study table-1 from its run; edit the generator, not this file -->",
         "",
@@ -650,21 +743,13 @@ def table_one_document(data, figure_path):
         "",
         "The paper checks Eq. 17 on PTM inverters, a nand and a nor at several sizes and fan-outs, and finds tau_fit within 5.13 to "
         f"5.19 ps of tau_alpha = {TAU_ALPHA_PS:g} ps, with a fit error of 2.4% to 2.6% (its Table 1, Section 4). We repeat those rows "
-        "with the kit's cells at tt, C-extracted by `signoff extract`, and the method of every characterisation. The load of fan-out "
-        f"N is N times the input capacitance of pin {LOAD_PIN} of the same cell, the mean of rise and fall from our own pin-capacitance "
-        "run, as the Liberty writes it. The paper's size 3 inverter is set beside inv_4, because the kit has no inv_3. For each row and "
-        "output level the table gives the input state of least Qcrit.",
-        "",
-        "## Input capacitance",
-        "",
-        "| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) |",
-        "|---|---|---|---|---|",
-    ]
-    for cell, pins in data["pins"].items():
-        for pin, found in pins.items():
-            lines.append(f"| {short(cell)} | {pin} | {found['rise_ff']:.4f} | {found['fall_ff']:.4f} | "
-                         f"{(found['rise_ff'] + found['fall_ff']) / 2:.4f} |")
-    lines += [
+        "with the kit's cells at tt, C-extracted by `signoff extract`, and the method of every characterisation. The paper loads its "
+        "smallest inverter with \"two inverters of the same size\" (Section 4), so fan-out N here is N copies of the same cell from "
+        f"the same extracted netlist. Input {LOAD_PIN} of each copy is on the struck net, its other inputs are tied to their "
+        "non-controlling level, found from our own truth table (nand2_1's B high, nor2_1's B low), its supplies are the struck "
+        f"cell's and its output carries {GATE_LOAD_FF:g} fF. The struck net has no load capacitor of its own. The paper's size 3 "
+        "inverter is set beside inv_4, because the kit has no inv_3. For each row and output level the table gives the input state "
+        "of least Qcrit.",
         "",
         "## Table 1",
         "",
@@ -673,12 +758,12 @@ def table_one_document(data, figure_path):
         "never saw, in units of max(5%, 2 ps), so above 1 is a miss. The paper's figures are as printed (its nor row gives 4.8% "
         "where (5.19 - 5)/5 is 3.8%).",
         "",
-        "| Cell | Fan-out | Load (fF) | Level | State | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) "
+        "| Cell | Fan-out | Load | Level | State | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) "
         "| Held-out ratio | Paper's row | Paper's tau (ps) | Paper's tau error (%) | Paper's error (%) |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for row, load, level, entry in rows:
-        lines.append("| " + " | ".join([short(row.cell), str(row.fanout), f"{load:.3f}", level, entry["when"], f"{entry['qcrit_fc']:.4f}",
+    for row, setup, level, entry in rows:
+        lines.append("| " + " | ".join([short(row.cell), str(row.fanout), _gates_label(setup), level, entry["when"], f"{entry['qcrit_fc']:.4f}",
                                         _f(entry["inflexion_fc"], ".2f"), _f(entry["tau_fit_ps"], ".3f"), _f(entry["tau_error_pct"], "+.1f"),
                                         _f(entry["fit_error_pct"], ".2f"), _f(entry["held_out_ratio"], ".3f")] + _paper(row)) + " |")
     missing = [f"{row.label} {level} ({entry['note'] or 'no fit'})" for row, _, level, entry in rows if entry["tau_fit_ps"] is None]
@@ -697,12 +782,106 @@ def table_one_document(data, figure_path):
                                             _f(entry["held_out_ratio"], ".3f")]) + " |")
     lines += ["", "## Where our tau_fit differs from the paper's", ""]
     lines += discussion(rows, missing)
+    lines += ["", "## Extra rows: a capacitor in place of the gates", "",
+              "These rows are not the paper's load. Each row of Table 1 is run again with the gates replaced by one capacitor of N "
+              f"times the input capacitance of pin {LOAD_PIN} of the same cell (the mean of rise and fall from our own pin-capacitance "
+              "run, as the Liberty writes it), the load that this study used before. Both loads are compared in the state of the main "
+              "table. The widths are taken at the inflexion charge under the gates, interpolated from each table as the Liberty's is.",
+              "",
+              "| Cell | Fan-out | Level | State | Capacitor (fF) | tau_fit, gates (ps) | tau_fit, capacitor (ps) | Fit error, gates (%) "
+              "| Fit error, capacitor (%) | Inflexion, gates (fC) | Inflexion, capacitor (fC) | Width at the gates' inflexion, gates (ps) "
+              "| Same, capacitor (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row, level, capacitor_ff, gates, capacitor in loads:
+        on_gates, on_capacitor = figures(gates), figures(capacitor)
+        at = gates["q_inflexion_fc"]
+        lines.append("| " + " | ".join([short(row.cell), str(row.fanout), level, gates["when"], f"{capacitor_ff:.3f}",
+                                        _f(on_gates["tau_fit_ps"], ".3f"), _f(on_capacitor["tau_fit_ps"], ".3f"),
+                                        _f(on_gates["fit_error_pct"], ".2f"), _f(on_capacitor["fit_error_pct"], ".2f"),
+                                        _f(at, ".2f"), _f(capacitor["q_inflexion_fc"], ".2f"),
+                                        "-" if at is None else f"{width_at(gates, at):.2f}",
+                                        "-" if at is None else f"{width_at(capacitor, at):.2f}"]) + " |")
+    lines += ["", *load_discussion(loads), "", "## Input capacitance", "",
+              "The capacitors of the extra rows are N times these figures.", "",
+              "| Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) |",
+              "|---|---|---|---|---|"]
+    for cell, pins in data["pins"].items():
+        for pin, found in pins.items():
+            lines.append(f"| {short(cell)} | {pin} | {found['rise_ff']:.4f} | {found['fall_ff']:.4f} | "
+                         f"{(found['rise_ff'] + found['fall_ff']) / 2:.4f} |")
     lines += ["", "## Fig. 8", "", f"`ecglitchwatch study table-1` draws the figure as `{figure_path}`, which is not committed. "
                                    "It plots the collected charge divided by the drive strength (the paper's gate size) against the "
-                                   "width, for inv_1, inv_2, inv_4 and inv_8 at fan-out 2. The inv_8 row is run for the figure alone.", ""]
+                                   "width, for inv_1, inv_2, inv_4 and inv_8, each loaded by two copies of itself. The inv_8 row is "
+                                   "run for the figure alone.", ""]
     lines += fig8_section(fig8_rows(data)) + [""]
     lines += ["## Run", "", f"{run_line(data)}.", ""]
     return "\n".join(lines)
+
+
+def load_discussion(loads):
+    """Plain sentences on what the capacitor does against the gates, from the measured figures alone."""
+    pairs = [(figures(gates), figures(capacitor)) for *_, gates, capacitor in loads]
+    taus = [(on_gates["tau_fit_ps"], on_capacitor["tau_fit_ps"]) for on_gates, on_capacitor in pairs
+            if on_gates["tau_fit_ps"] is not None and on_capacitor["tau_fit_ps"] is not None]
+    widths = []
+    for *_, gates, capacitor in loads:
+        at = gates["q_inflexion_fc"]
+        if at is not None and width_at(capacitor, at) > 0:
+            widths.append(100 * (width_at(capacitor, at) / width_at(gates, at) - 1))
+    if not taus or not widths:
+        return ["No row has a fit and a width under both loads, so the loads cannot be compared."]
+    shifts = [capacitor - gates for gates, capacitor in taus]
+    lower = sum(shift < 0 for shift in shifts)
+    sentence = (f"With the capacitor in place of the gates, tau_fit moves by {min(shifts):+.2f} to {max(shifts):+.2f} ps (median "
+                f"{statistics.median(shifts):+.2f} ps) and is lower in {lower} of {len(shifts)} rows and levels. At the gates' inflexion "
+                f"the capacitor's glitch width differs from the gates' by {min(widths):+.1f}% to {max(widths):+.1f}% (median "
+                f"{statistics.median(widths):+.1f}%).")
+    return [sentence]
+
+
+def discussion(rows, missing):
+    """Plain paragraphs on our tau_fit against the paper's, from the measured figures alone."""
+    fitted = [(row, level, entry) for row, _, level, entry in rows if entry["tau_fit_ps"] is not None]
+    if not fitted:
+        return ["No row has an Eq. 17 fit, so there is no tau_fit to compare."]
+    taus = [entry["tau_fit_ps"] for _, _, entry in fitted]
+    errors = [entry["tau_error_pct"] for _, _, entry in fitted]
+    fits = [entry["fit_error_pct"] for _, _, entry in fitted]
+    paper_taus = [row.tau_ps for row in PAPER]
+    paragraphs = [
+        f"Over the {len(fitted)} fitted rows and levels our tau_fit lies between {min(taus):.2f} and {max(taus):.2f} ps, a tau error "
+        f"of {min(errors):+.1f}% to {max(errors):+.1f}%, where the paper's lies between {min(paper_taus):.2f} and "
+        f"{max(paper_taus):.2f} ps ({min(row.tau_error_pct for row in PAPER):g}% to {max(row.tau_error_pct for row in PAPER):g}% "
+        f"as printed). Our fit error is {min(fits):.2f}% to {max(fits):.2f}%, against the paper's "
+        f"{min(row.error_pct for row in PAPER):g}% to {max(row.error_pct for row in PAPER):g}%."
+    ]
+    medians = {level: [entry["tau_fit_ps"] for _, found, entry in fitted if found == level] for level in ("high", "low")}
+    if all(medians.values()):
+        paragraphs[0] += (f" The median tau_fit is {statistics.median(medians['high']):.2f} ps with the output held high (the NMOS "
+                          f"drain struck) and {statistics.median(medians['low']):.2f} ps held low (the PMOS drain struck).")
+    for level in ("high", "low"):
+        mine = {(row.cell, row.fanout): entry for row, found, entry in fitted if found == level}
+
+        def tau(cell, fanout):
+            entry = mine.get((HD + cell, fanout))
+            return "no fit" if entry is None else f"{entry['tau_fit_ps']:.2f} ps"
+
+        paragraphs.append(
+            f"With the output held {level}, inv_1's tau_fit is {tau('inv_1', 2)}, {tau('inv_1', 4)} and {tau('inv_1', 8)} at fan-outs "
+            f"2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give {tau('inv_2', 2)} and "
+            f"{tau('inv_4', 2)} (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give {tau('nand2_1', 2)} "
+            f"and {tau('nor2_1', 2)} (the paper's 5.16 and 5.19 ps).")
+    ratios = [entry["held_out_ratio"] for _, _, entry in fitted if entry["held_out_ratio"] is not None]
+    if ratios:
+        paragraphs.append(f"The fits' worst held-out ratio is {max(ratios):.3f}, so "
+                          + ("every fit meets the accuracy bound at the charges it never saw."
+                             if max(ratios) <= 1 else "at least one fit misses the accuracy bound at the charges it never saw."))
+    if missing:
+        paragraphs.append(f"No Eq. 17 fit: {'; '.join(missing)}.")
+    lines = []
+    for paragraph in paragraphs:
+        lines += [paragraph, ""]
+    return lines[:-1]
 
 
 def fig8_section(rows):
@@ -735,47 +914,6 @@ def fig8_section(rows):
                   f"Without inv_1, inv_2 to inv_8 {told(False, 'below')} below the inflexion and {told(False, 'above')} above it. "
                   + verdict]
     return lines
-
-
-def discussion(rows, missing):
-    """Plain paragraphs on our tau_fit against the paper's, from the measured figures alone."""
-    fitted = [(row, level, entry) for row, _, level, entry in rows if entry["tau_fit_ps"] is not None]
-    if not fitted:
-        return ["No row has an Eq. 17 fit, so there is no tau_fit to compare."]
-    taus = [entry["tau_fit_ps"] for _, _, entry in fitted]
-    errors = [entry["tau_error_pct"] for _, _, entry in fitted]
-    fits = [entry["fit_error_pct"] for _, _, entry in fitted]
-    paper_taus = [row.tau_ps for row in PAPER]
-    paragraphs = [
-        f"Over the {len(fitted)} fitted rows and levels our tau_fit lies between {min(taus):.2f} and {max(taus):.2f} ps, a tau error "
-        f"of {min(errors):+.1f}% to {max(errors):+.1f}%, where the paper's lies between {min(paper_taus):.2f} and "
-        f"{max(paper_taus):.2f} ps ({min(row.tau_error_pct for row in PAPER):g}% to {max(row.tau_error_pct for row in PAPER):g}% "
-        f"as printed). Our fit error is {min(fits):.2f}% to {max(fits):.2f}%, against the paper's "
-        f"{min(row.error_pct for row in PAPER):g}% to {max(row.error_pct for row in PAPER):g}%."
-    ]
-    for level in ("high", "low"):
-        mine = {(row.cell, row.fanout): entry for row, found, entry in fitted if found == level}
-
-        def tau(cell, fanout):
-            entry = mine.get((HD + cell, fanout))
-            return "no fit" if entry is None else f"{entry['tau_fit_ps']:.2f} ps"
-
-        paragraphs.append(
-            f"With the output held {level}, inv_1's tau_fit is {tau('inv_1', 2)}, {tau('inv_1', 4)} and {tau('inv_1', 8)} at fan-outs "
-            f"2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give {tau('inv_2', 2)} and "
-            f"{tau('inv_4', 2)} (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give {tau('nand2_1', 2)} "
-            f"and {tau('nor2_1', 2)} (the paper's 5.16 and 5.19 ps).")
-    ratios = [entry["held_out_ratio"] for _, _, entry in fitted if entry["held_out_ratio"] is not None]
-    if ratios:
-        paragraphs.append(f"The fits' worst held-out ratio is {max(ratios):.3f}, so "
-                          + ("every fit meets the accuracy bound at the charges it never saw."
-                             if max(ratios) <= 1 else "at least one fit misses the accuracy bound at the charges it never saw."))
-    if missing:
-        paragraphs.append(f"No Eq. 17 fit: {'; '.join(missing)}.")
-    lines = []
-    for paragraph in paragraphs:
-        lines += [paragraph, ""]
-    return lines[:-1]
 
 
 def write_tau_beta(project, data):

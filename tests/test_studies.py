@@ -1,11 +1,18 @@
 """The tau-beta and Table 1 studies: their figures against hand calculations, their limits and their refusals."""
 
+import hashlib
+import json
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import PACKAGE, patched_copy, probe_bench
-from ecglitchwatch import cli, studies, strike
+from ecglitchwatch import cells, cli, conditions, kits, studies, strike
 from ecglitchwatch import fit as fitting
 from ecglitchwatch.errors import RunError, UsageError
 
@@ -256,3 +263,240 @@ def test_the_baseline_check_compares_state_and_curve_rows_alone(tmp_path):
     (folder / f"{result['cell']}.txt").unlink()
     with pytest.raises(UsageError, match="missing baseline"):
         studies.baseline_check(data, tmp_path)
+
+
+# fan-out as real gates
+
+PROJECT = PACKAGE.parent
+HD = "sky130_fd_sc_hd__"
+TRUTH = {"inv_1": (["A"], ["high", "low"]), "nand2_1": (["A", "B"], ["high", "high", "high", "low"]),
+         "nor2_1": (["A", "B"], ["high", "low", "low", "low"])}
+
+
+def head(name, inputs=None, levels=None):
+    found = TRUTH.get(name, (inputs, levels))
+    return {"cell": HD + name, "inputs": found[0], "truth": {"Y": found[1]}}
+
+
+def test_side_levels_from_the_truth_table():
+    assert studies.side_levels(head("inv_1")) == ()
+    assert studies.side_levels(head("nand2_1")) == (("B", 1),)
+    assert studies.side_levels(head("nor2_1")) == (("B", 0),)
+    # xor2's A moves Y whatever B is, and a buffer of B never moves with A
+    with pytest.raises(UsageError, match="moves an output in 2 side states"):
+        studies.side_levels(head("xor2", ["A", "B"], ["low", "high", "high", "low"]))
+    with pytest.raises(UsageError, match="moves an output in 0 side states"):
+        studies.side_levels(head("buf", ["A", "B"], ["low", "high", "low", "high"]))
+    with pytest.raises(RunError, match="one level per input state"):
+        studies.side_levels(head("nand", ["A", "B"], ["high", "high", "low"]))
+    with pytest.raises(UsageError, match="has no input A"):
+        studies.side_levels(head("inv", ["B"], ["high", "low"]))
+
+
+def fanout_deck(name, count):
+    kit = kits.HD
+    netlist = kit.netlist(HD + name, PROJECT)
+    cell = cells.load(kit, HD + name, netlist)
+    setup = studies.gate_setup(kit, PROJECT, HD + name, count, head(name))
+    deck = strike.build_deck(cell, kit.corner("tt"), "header.spice", netlist, kit, setup, strike.DEFAULT_OPTIONS,
+                             strike.fanout_cell(kit, setup))
+    return cell, deck.splitlines()
+
+
+@pytest.mark.parametrize("name, count, tied", [("inv_1", 2, {}), ("inv_1", 8, {}), ("nand2_1", 2, {"B": "vpwr"}),
+                                               ("nor2_1", 2, {"B": "vgnd"})])
+def test_the_fanout_deck_holds_n_gates_on_the_struck_net(name, count, tied):
+    cell, lines = fanout_deck(name, count)
+    gates = [line.split() for line in lines if line.startswith("Xfanout_")]
+    assert len(gates) == count and [line for line in lines if line.startswith("Xdut ")]
+    outputs = set()
+    for words in gates:
+        assert words[-1] == HD + name
+        wired = dict(zip(cell.ports, words[1:-1]))
+        assert wired["A"] == "y"
+        assert {pin: wired[pin] for pin in tied} == tied
+        assert all(wired[pin] == pin.lower() for pin in cell.supplies)
+        outputs.add(wired["Y"])
+        assert f"C{wired['Y']} {wired['Y']} 0 1f" in lines
+    assert len(outputs) == count and "y" not in outputs
+    # the gates are the whole load, so the struck net's own capacitor is zero
+    assert [line for line in lines if line.startswith("Cload_")] == ["Cload_Y y 0 0f"]
+    assert lines.count(f".include {kits.HD.netlist(HD + name, PROJECT)}") == 1
+
+
+def test_a_fanout_of_no_gates_or_fewer_is_refused():
+    for count in (0, -1, 2.0, True):
+        with pytest.raises(UsageError, match="fan-out must be a whole number of at least 1"):
+            studies.gate_setup(kits.HD, PROJECT, HD + "inv_1", count, head("inv_1"))
+    assert strike.Fanout(HD + "inv_1", "x.spice", 1).count == 1
+
+
+def test_a_fanout_ties_each_other_input_once():
+    for tied in ((("A", 1),), (("B", 1), ("B", 0)), (("B", 2),), (("B", True),)):
+        with pytest.raises(UsageError, match="must name each other input once"):
+            strike.Fanout(HD + "nand2_1", "x.spice", 2, tied=tied)
+    kit = kits.HD
+    netlist = kit.netlist(HD + "nand2_1", PROJECT)
+    cell = cells.load(kit, HD + "nand2_1", netlist)
+    with pytest.raises(UsageError, match=r"must tie each input but A \(B\), not none"):
+        strike.fanout_lines(cell, cell, kit, strike.Fanout(cell.name, str(netlist), 2))
+    with pytest.raises(UsageError, match="has no input Y"):
+        strike.fanout_lines(cell, cell, kit, strike.Fanout(cell.name, str(netlist), 2, pin="Y", tied=(("A", 1), ("B", 1))))
+    with pytest.raises(UsageError, match="needs the Cell of its gates"):
+        strike.build_deck(cell, kit.corner("tt"), "header.spice", netlist, kit, strike.Setup(fanout=strike.Fanout(cell.name, str(netlist), 2,
+                                                                                                                 tied=(("B", 1),))))
+
+
+def test_a_missing_fanout_netlist_fails_with_its_path(tmp_path):
+    missing = tmp_path / "nowhere" / "sky130_fd_sc_hd__inv_1.spice"
+    setup = strike.Setup(load_ff=0.0, fanout=strike.Fanout(HD + "inv_1", str(missing), 2))
+    with pytest.raises(UsageError, match=f"missing netlist {missing} of the fan-out's sky130_fd_sc_hd__inv_1"):
+        strike.fanout_cell(kits.HD, setup)
+    with pytest.raises(UsageError, match=f"missing extracted netlist {tmp_path}/build/extracted/sky130_fd_sc_hd__inv_1.spice"):
+        studies.gate_setup(kits.HD, tmp_path, HD + "inv_1", 2, head("inv_1"))
+
+
+def test_the_setup_conditions_name_the_gates_and_their_netlist():
+    assert conditions.setup_conditions(strike.DEFAULT_SETUP) == [("load_fF", "5"), ("tau_alpha_ps", "5"), ("tau_beta_ps", "1")]
+    netlist = kits.HD.netlist(HD + "nand2_1", PROJECT)
+    setup = studies.gate_setup(kits.HD, PROJECT, HD + "nand2_1", 2, head("nand2_1"))
+    assert conditions.setup_conditions(setup) == [
+        ("load_fF", "0"), ("tau_alpha_ps", "5"), ("tau_beta_ps", "1"),
+        ("fanout", "2 x sky130_fd_sc_hd__nand2_1, A on the struck net, B tied high, 1 fF on each output"),
+        ("fanout netlist sky130_fd_sc_hd__nand2_1", f"sha256 {hashlib.sha256(netlist.read_bytes()).hexdigest()}")]
+    # the pins job's conditions of the default setup give way to the variant's, in their place
+    recorded = [["ngspice", "ngspice-45"], ["load_fF", "5"], ["tau_alpha_ps", "5"], ["tau_beta_ps", "1"], ["netlist kind", "x"]]
+    placed = studies._with_setup(recorded, conditions.setup_conditions(setup))
+    assert [name for name, _ in placed] == ["ngspice", "load_fF", "tau_alpha_ps", "tau_beta_ps", "fanout",
+                                            "fanout netlist sky130_fd_sc_hd__nand2_1", "netlist kind"]
+    assert placed[1] == ["load_fF", "0"]
+
+
+def test_width_at_a_charge_of_a_state():
+    found = {"table": [[8.0, 0.0, 0.1, []], [16.0, 40.0, -0.2, []], [32.0, 60.0, -0.5, []]]}
+    assert studies.width_at(found, 7.9) == 0.0
+    assert studies.width_at(found, 16.0) == 40.0
+    # halfway in ln Q between 16 and 32 fC, the square root of the mean of 40^2 and 60^2
+    assert studies.width_at(found, 16.0 * 2 ** 0.5) == pytest.approx(math.sqrt((1600 + 3600) / 2))
+    with pytest.raises(ValueError, match="outside the table"):
+        studies.width_at(found, 33.0)
+
+
+def test_the_load_sentence_by_hand():
+    def fitted(tau, inflexion, table):
+        return {"output": "Y", "when": "!A", "level": "high", "qcrit_fc": table[0][0], "q_inflexion_fc": inflexion, "table": table,
+                "fit": {"k_fc": 0.1, "tau_ps": tau, "fit_error_pct": 2.0}, "fit_error_ratio": 0.1, "fit_residual_ratio": 0.1,
+                "fit_note": ""}
+
+    gates = fitted(9.0, 16.0, [[8.0, 0.0], [16.0, 80.0]])
+    capacitor = fitted(6.0, 16.0, [[8.0, 0.0], [16.0, 92.0]])
+    wider = fitted(9.5, 16.0, [[8.0, 0.0], [16.0, 88.0]])
+    for loads in ([(None, "high", 4.8, gates, capacitor), (None, "high", 4.8, gates, wider)],
+                  [(None, "high", 4.8, gates, wider), (None, "high", 4.8, gates, capacitor)]):
+        sentence, = studies.load_discussion(loads)
+        # tau_fit shifts of -3.0 and +0.5 ps; widths 92 and 88 ps against 80 ps, +15% and +10%
+        assert "moves by -3.00 to +0.50 ps (median -1.25 ps) and is lower in 1 of 2" in sentence
+        assert "by +10.0% to +15.0% (median +12.5%)" in sentence
+    assert "cannot be compared" in studies.load_discussion([(None, "high", 4.8, gates, {**capacitor, "fit": None})])[0]
+
+
+def test_a_run_without_its_load_is_refused():
+    data = {"variants": [{"label": "inv_1 FO2", "load": "gates"}, {"label": "inv_1 FO2 capacitor"}]}
+    row = studies.ROWS[0]
+    assert studies._variant(data, row, studies.GATES)["label"] == "inv_1 FO2"
+    with pytest.raises(UsageError, match="is not loaded by capacitor"):
+        studies._variant(data, row, studies.CAPACITOR)
+    with pytest.raises(UsageError, match="has no run of inv_1 FO4"):
+        studies._variant(data, studies.ROWS[1], studies.GATES)
+
+
+# second simulation: our own deck of inv_1 held high driving two inv_1, against the study's bench
+
+STUDY_STRIKE = """
+import json, sys
+import ecglitchwatch
+from ecglitchwatch import characterise, kits, studies, strike
+from ecglitchwatch.errors import BenchError
+
+project, folder, charge = sys.argv[1], sys.argv[2], float(sys.argv[3])
+name = "sky130_fd_sc_hd__inv_1"
+outcome = {"package": ecglitchwatch.__file__, "width_ps": None, "error": ""}
+try:
+    head = {"cell": name, "inputs": ["A"], "truth": {"Y": ["high", "low"]}}
+    setup = studies.gate_setup(kits.HD, project, name, 2, head)
+    *_, bench = characterise.open_bench(kits.HD.name, name, "tt", project, folder, strike.DEFAULT_OPTIONS, setup)
+    with bench:
+        outcome["width_ps"] = bench.strike({"A": 0}, "Y", "high", charge).width_ps
+except BenchError as error:
+    outcome["error"] = f"{type(error).__name__}: {error}"
+print(json.dumps(outcome))
+"""
+
+OWN_DECK = """* inv_1 held high at tt driving two inv_1, struck from its output to VNB
+.include {header}
+.include {netlist}
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+Vpwr vpwr 0 1.8
+Vpb vpb 0 1.8
+Vgnd vgnd 0 0
+Vnb vnb 0 0
+Va a 0 0
+Xstruck a vgnd vnb vpb vpwr y sky130_fd_sc_hd__inv_1
+Xgate1 y vgnd vnb vpb vpwr out1 sky130_fd_sc_hd__inv_1
+Xgate2 y vgnd vnb vpb vpwr out2 sky130_fd_sc_hd__inv_1
+Cout1 out1 0 1f
+Cout2 out2 0 1f
+* Eq. 1 from 50 ps, tau_beta 1 ps and tau_alpha 5 ps
+Istrike y vnb EXP(0 {ipeak:.10e} 50p 1p 50p 5p)
+.control
+tran 0.1p 550p
+wrdata glitch.txt v(y)
+quit
+.endc
+.end
+"""
+
+# 40 fC lies above the inflexion of this state (22.63 fC in the study's run)
+CHARGE_FC = 40.0
+
+
+def own_width_ps(folder):
+    """Width at 0.9 V of the glitch in our own deck's waveform, from its two crossings."""
+    times, volts = np.loadtxt(folder / "glitch.txt", usecols=(0, 1), unpack=True)
+    below = volts < 0.9
+    edges = np.flatnonzero(below[1:] != below[:-1])
+    assert len(edges) == 2, f"{len(edges)} crossings of 0.9 V"
+    crossings = [times[i] + (0.9 - volts[i]) * (times[i + 1] - times[i]) / (volts[i + 1] - volts[i]) for i in edges]
+    return (crossings[1] - crossings[0]) * 1e12
+
+
+def test_the_gate_load_against_our_own_deck(tmp_path):
+    own = tmp_path / "own"
+    own.mkdir()
+    (own / "header.spice").write_text(kits.header(kits.HD, kits.HD.corner("tt")))
+    (own / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (own / "deck.cir").write_text(OWN_DECK.format(header=own / "header.spice", netlist=kits.HD.netlist(HD + "inv_1", PROJECT),
+                                                  ipeak=CHARGE_FC * 1e-15 / 4e-12))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(own), OMP_NUM_THREADS="1")
+    running = {"own": subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=own, env=environment, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)}
+    roots = {"study": PROJECT, "left out": patched_copy(tmp_path / "left", "fanout_left_out.patch"),
+             "wrong pin": patched_copy(tmp_path / "wrong", "fanout_wrong_pin.patch")}
+    for name, root in roots.items():
+        running[name] = subprocess.Popen([sys.executable, "-c", STUDY_STRIKE, str(PROJECT), str(tmp_path / name.replace(" ", "_")),
+                                          repr(CHARGE_FC)], env=dict(os.environ, PYTHONPATH=str(root)), cwd=root,
+                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    outcomes = {}
+    for name, process in running.items():
+        output, errors = process.communicate(timeout=300)
+        assert process.returncode == 0, f"{name}: {errors or output}"
+        if name != "own":
+            outcomes[name] = json.loads(output.strip().splitlines()[-1])
+            assert Path(outcomes[name]["package"]).resolve().is_relative_to(Path(roots[name]).resolve())
+            assert outcomes[name]["error"] == "", f"{name}: {outcomes[name]['error']}"
+
+    expected = own_width_ps(own)
+    assert 60 < expected < 150
+    assert outcomes["study"]["width_ps"] == pytest.approx(expected, abs=0.1)
+    for name in ("left out", "wrong pin"):
+        assert abs(outcomes[name]["width_ps"] - expected) > 0.1, f"{name}: the comparison does not see the planted bug"

@@ -1,6 +1,6 @@
 * ecglitchwatch strike testbench: $cell at $corner
 .include $header
-.include $netlist
+$netlists
 .options $options
 
 * supplies and bodies
