@@ -355,7 +355,7 @@ segments, more kits, second stage, power, release and the three-kit budget).
        tau_fit 13.09 ps.
 
 Row 28 is finding 21 of the review of the plan's fifth part (the strike window, the measured CI
-budget and the hdll step). Row 29 is its finding 22.
+budget and the hdll step). Row 29 is its finding 22, and row 30 its finding 24.
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +397,17 @@ budget and the hdll step). Row 29 is its finding 22.
        against main's head, on the same host, one run after the other.
      - The two ``.ci/run`` pairs of the strike window, on two cores and on eight (see "Strike
        window" in ``doc/method.md``).
+   * - 30
+     - The Table 1 study compares unlike loads. The paper loads its inverter with two inverters of
+       the same size, and the study used a capacitor of N times the cell's input capacitance.
+       inv_1 held high at tt gives 103.53 ps at 26.91 fC and a slope of 5.74 ps per unit of ln Q
+       with 4.846 fF, and 90.86 ps and 8.90 ps driving two inv_1.
+     - medium
+     - Fan-out N is N copies of the struck cell from the same extracted netlist, A on the struck
+       net, the other inputs at the non-controlling level of our own truth table and 1 fF on each
+       output. The capacitor rows stay in the report as labelled extras.
+     - ``tests/test_studies.py`` (the deck's gates for inv_1 at fan-outs 2 and 8, nand2_1 and
+       nor2_1, the refused counts and ties, a missing netlist, and a deck of its own of inv_1
+       driving two inv_1 against the study's bench within 0.1 ps, which fails on the planted
+       patches ``fanout_left_out`` and ``fanout_wrong_pin``), and the study's run at commit
+       880c4dd (see "Table 1 and Fig. 8" in ``doc/method.md``).

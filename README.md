@@ -66,7 +66,7 @@ This runs the restoring-length study, which doubles the length of the transistor
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study restoring-length
 
-The tau-beta study characterises the CI sample at tt with tau_beta of 0.5, 1 and 2 ps (`--tau-beta` sets other values, and 1 ps must be among them) and writes `doc/studies/tau_beta.md`. The Table 1 study repeats the paper's Table 1 on inv_1, inv_2, inv_4, nand2_1 and nor2_1, each loaded by a fan-out of its own measured input capacitance, writes `doc/studies/table_1.md` and draws the paper's Fig. 8 as `build/plots/fig8_charge_over_size.png`. Its cells are not in the library, so their netlists are extracted first. `make studies` does both:
+The tau-beta study characterises the CI sample at tt with tau_beta of 0.5, 1 and 2 ps (`--tau-beta` sets other values, and 1 ps must be among them) and writes `doc/studies/tau_beta.md`. The Table 1 study repeats the paper's Table 1 on inv_1, inv_2, inv_4, nand2_1 and nor2_1, each loaded by N copies of itself as the paper loads its inverter, and again by a capacitor of N times its own input capacitance for comparison, writes `doc/studies/table_1.md` and draws the paper's Fig. 8 as `build/plots/fig8_charge_over_size.png`. Its cells are not in the library, so their netlists are extracted first. `make studies` does both:
 
     make extract-studies
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study tau-beta

@@ -446,9 +446,15 @@ Qcrit rises with tau_beta in all 14 output-states, by 0.47% to 5.83% per picosec
 
 ### Table 1 and Fig. 8
 
-`ecglitchwatch study table-1` repeats the paper's Table 1 ("Soft error generation analysis in combinational logic circuits", Section 4) with the kit's inv_1 at fan-outs 2, 4 and 8, inv_2 and inv_4 at fan-out 2, and nand2_1 and nor2_1 at fan-out 2. Their netlists come from `signoff extract signoff/hd.toml CELL ...` (`make extract-studies`). Fan-out N loads the output with N times the input capacitance of pin A of the same cell, measured by our pin-capacitance run (2.42 fF on inv_1, for example). The report, `doc/studies/table_1.md`, sets each row beside the paper's, and the paper's size 3 inverter beside inv_4. It is the run at commit a327cde (1,051 strike runs, 1.1 minutes on eight workers, 462 s of CPU time).
+`ecglitchwatch study table-1` repeats the paper's Table 1 ("Soft error generation analysis in combinational logic circuits", Section 4) with the kit's inv_1 at fan-outs 2, 4 and 8, inv_2 and inv_4 at fan-out 2, and nand2_1 and nor2_1 at fan-out 2. Their netlists come from `signoff extract signoff/hd.toml CELL ...` (`make extract-studies`). The paper loads its smallest inverter with "two inverters of the same size", so fan-out N is N copies of the struck cell from the same extracted netlist. Input A of each copy is on the struck net, and its other inputs are tied to the rail of their non-controlling level. The study takes that level from our own DC truth table as the one side state in which A moves the output, which makes nand2_1's B high and nor2_1's B low. Each copy's output carries 1 fF, and the struck net has no capacitor of its own. The gates are part of the strike setup (`strike.Fanout`), so the run's conditions name them with the digest of their netlist. The report, `doc/studies/table_1.md`, sets each row beside the paper's, and the paper's size 3 inverter beside inv_4. It is the run at commit 880c4dd (2,058 strike runs, 1.2 minutes on eight workers, 445 s of CPU time).
 
-At fan-out 2 our tau_fit is 5.60 to 6.03 ps (12% to 21% above tau_alpha) over the inverters, nand and nor at both levels, where the paper's is 5.13 to 5.19 ps. It grows with the load, most of all in inv_1 held low (5.60, 6.12 and 9.69 ps at fan-outs 2, 4 and 8), where the paper's stays at 5.13 to 5.16 ps. Every fit meets the accuracy bound at its held-out points (worst ratio 0.179). The study also draws the paper's Fig. 8, charge divided by drive strength against width for inv_1 to inv_8 at fan-out 2, as `build/plots/fig8_charge_over_size.png`. inv_2, inv_4 and inv_8 fall together within the width bound below and above the inflexion, as the paper's curves do, and inv_1 does not.
+With gates as the load our tau_fit is 5.85 to 18.76 ps over the rows and levels, where the paper's is 5.13 to 5.19 ps. An output held high gives the larger figures (median 9.14 ps, against 6.11 ps held low), and the gap grows with the fan-out. inv_1 gives 8.81, 12.44 and 18.76 ps at fan-outs 2, 4 and 8 held high, and 6.05, 6.76 and 11.06 ps held low. Every fit meets the accuracy bound at its held-out points (worst ratio 0.406).
+
+Each row of Table 1 also runs with a capacitor of N times the cell's own input capacitance in place of the gates, the load that the study used until commit 880c4dd (2.42 fF per fan-out on inv_1), and the report keeps those as extra rows beside the gate-loaded ones. The capacitor gives a lower tau_fit in all 14 rows and levels, by 0.07 to 12.19 ps (median 2.27 ps), and a glitch 10.8% to 27.0% wider at the gates' inflexion (median 13.6%). inv_1 held high at fan-out 2 is typical. It gives tau_fit 8.81 ps with two gates and 5.64 ps with 4.846 fF, and 88.95 against 102.32 ps at 22.63 fC. So a capacitor of the fan-out's pin capacitance is not the load that a glitch sees, and rows loaded that way are not the paper's.
+
+The second simulation of `tests/test_studies.py` checks the gate load. Its own deck, written without the study's code, holds inv_1 with A low driving two inv_1, each with 1 fF on its output, and is struck at 40 fC. The width from its waveform, 94.8317 ps, agrees with the study's bench within 1e-6 ps, and the test allows 0.1 ps. Two planted patches applied to a copy of the package (`fanout_left_out.patch` and `fanout_wrong_pin.patch`, the second putting the gates on the struck cell's input net) give 43.99 ps, and the test fails on each.
+
+The study also draws the paper's Fig. 8 from the gate-loaded rows, charge divided by drive strength against width for inv_1 to inv_8 each driving two copies of itself, as `build/plots/fig8_charge_over_size.png`. Above the inflexion the four curves fall together within the width bound (worst ratio 0.85 held high, 0.90 held low). Below it they do not. inv_1 parts from the others there (worst ratio 4.95 held high, 1.29 held low), and held high inv_2, inv_4 and inv_8 also miss, by 1.20 at 11.31 fC over size.
 
 ## Planted faults
 

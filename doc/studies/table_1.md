@@ -2,9 +2,78 @@
 
 # Study: the paper's Table 1 and Fig. 8 in sky130
 
-The paper checks Eq. 17 on PTM inverters, a nand and a nor at several sizes and fan-outs, and finds tau_fit within 5.13 to 5.19 ps of tau_alpha = 5 ps, with a fit error of 2.4% to 2.6% (its Table 1, Section 4). We repeat those rows with the kit's cells at tt, C-extracted by `signoff extract`, and the method of every characterisation. The load of fan-out N is N times the input capacitance of pin A of the same cell, the mean of rise and fall from our own pin-capacitance run, as the Liberty writes it. The paper's size 3 inverter is set beside inv_4, because the kit has no inv_3. For each row and output level the table gives the input state of least Qcrit.
+The paper checks Eq. 17 on PTM inverters, a nand and a nor at several sizes and fan-outs, and finds tau_fit within 5.13 to 5.19 ps of tau_alpha = 5 ps, with a fit error of 2.4% to 2.6% (its Table 1, Section 4). We repeat those rows with the kit's cells at tt, C-extracted by `signoff extract`, and the method of every characterisation. The paper loads its smallest inverter with "two inverters of the same size" (Section 4), so fan-out N here is N copies of the same cell from the same extracted netlist. Input A of each copy is on the struck net, its other inputs are tied to their non-controlling level, found from our own truth table (nand2_1's B high, nor2_1's B low), its supplies are the struck cell's and its output carries 1 fF. The struck net has no load capacitor of its own. The paper's size 3 inverter is set beside inv_4, because the kit has no inv_3. For each row and output level the table gives the input state of least Qcrit.
+
+## Table 1
+
+tau error is (tau_fit - 5 ps) / 5 ps and the fit error is the mean of abs(Q_fit - Q)/Q over the fit points above the inflexion, both as the paper defines them. The held-out ratio is the fit's worst width error at the charges that the fit never saw, in units of max(5%, 2 ps), so above 1 is a miss. The paper's figures are as printed (its nor row gives 4.8% where (5.19 - 5)/5 is 3.8%).
+
+| Cell | Fan-out | Load | Level | State | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) | Held-out ratio | Paper's row | Paper's tau (ps) | Paper's tau error (%) | Paper's error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 2 | 2 x inv_1 | high | !A | 6.6917 | 22.63 | 8.807 | +76.1 | 2.34 | 0.112 | inv 1 FO2 | 5.13 | 2.6 | 2.4 |
+| inv_1 | 2 | 2 x inv_1 | low | A | 8.6953 | 22.63 | 6.050 | +21.0 | 7.43 | 0.406 | inv 1 FO2 | 5.13 | 2.6 | 2.4 |
+| inv_1 | 4 | 4 x inv_1 | high | !A | 10.3898 | 32.00 | 12.445 | +148.9 | 4.26 | 0.143 | inv 1 FO4 | 5.14 | 2.8 | 2.4 |
+| inv_1 | 4 | 4 x inv_1 | low | A | 12.9684 | 38.05 | 6.755 | +35.1 | 8.47 | 0.250 | inv 1 FO4 | 5.14 | 2.8 | 2.4 |
+| inv_1 | 8 | 8 x inv_1 | high | !A | 17.6415 | 64.00 | 18.755 | +275.1 | 5.41 | 0.118 | inv 1 FO8 | 5.16 | 3.2 | 2.5 |
+| inv_1 | 8 | 8 x inv_1 | low | A | 21.2477 | 64.00 | 11.065 | +121.3 | 10.60 | 0.226 | inv 1 FO8 | 5.16 | 3.2 | 2.5 |
+| inv_2 | 2 | 2 x inv_2 | high | !A | 12.3100 | 38.05 | 8.985 | +79.7 | 7.72 | 0.266 | inv 2 FO2 | 5.15 | 3 | 2.5 |
+| inv_2 | 2 | 2 x inv_2 | low | A | 16.0003 | 45.25 | 5.853 | +17.1 | 3.82 | 0.157 | inv 2 FO2 | 5.15 | 3 | 2.5 |
+| inv_4 | 2 | 2 x inv_4 | high | !A | 24.7291 | 76.11 | 10.213 | +104.3 | 7.27 | 0.217 | inv 3 FO2 | 5.16 | 3.2 | 2.5 |
+| inv_4 | 2 | 2 x inv_4 | low | A | 31.7798 | 90.51 | 6.104 | +22.1 | 3.15 | 0.097 | inv 3 FO2 | 5.16 | 3.2 | 2.5 |
+| nand2_1 | 2 | 2 x nand2_1, B high | high | !A&B | 7.0115 | 22.63 | 9.141 | +82.8 | 1.70 | 0.067 | nand 1 FO2 | 5.16 | 3.2 | 2.5 |
+| nand2_1 | 2 | 2 x nand2_1, B high | low | A&B | 8.1728 | 22.63 | 9.244 | +84.9 | 3.11 | 0.181 | nand 1 FO2 | 5.16 | 3.2 | 2.5 |
+| nor2_1 | 2 | 2 x nor2_1, B low | high | !A&!B | 6.8149 | 22.63 | 6.939 | +38.8 | 3.61 | 0.064 | nor 1 FO2 | 5.19 | 4.8 | 2.6 |
+| nor2_1 | 2 | 2 x nor2_1, B low | low | !A&B | 9.3184 | 26.91 | 6.108 | +22.2 | 6.15 | 0.308 | nor 1 FO2 | 5.19 | 4.8 | 2.6 |
+
+Every output-state of the multi-state cells:
+
+| Cell | Fan-out | State | Level | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) | Held-out ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| nand2_1 | 2 | !A&!B | high | 8.5250 | 26.91 | 7.584 | +51.7 | 1.74 | 0.071 |
+| nand2_1 | 2 | !A&B | high | 7.0115 | 22.63 | 9.141 | +82.8 | 1.70 | 0.067 |
+| nand2_1 | 2 | A&!B | high | 7.0848 | 26.91 | 9.081 | +81.6 | 1.49 | 0.038 |
+| nand2_1 | 2 | A&B | low | 8.1728 | 22.63 | 9.244 | +84.9 | 3.11 | 0.181 |
+| nor2_1 | 2 | !A&!B | high | 6.8149 | 22.63 | 6.939 | +38.8 | 3.61 | 0.064 |
+| nor2_1 | 2 | !A&B | low | 9.3184 | 26.91 | 6.108 | +22.2 | 6.15 | 0.308 |
+| nor2_1 | 2 | A&!B | low | 9.3800 | 26.91 | 6.878 | +37.6 | 11.97 | 0.505 |
+| nor2_1 | 2 | A&B | low | 12.1139 | 26.91 | 6.151 | +23.0 | 6.27 | 0.393 |
+
+## Where our tau_fit differs from the paper's
+
+Over the 14 fitted rows and levels our tau_fit lies between 5.85 and 18.76 ps, a tau error of +17.1% to +275.1%, where the paper's lies between 5.13 and 5.19 ps (2.6% to 4.8% as printed). Our fit error is 1.70% to 10.60%, against the paper's 2.4% to 2.6%. The median tau_fit is 9.14 ps with the output held high (the NMOS drain struck) and 6.11 ps held low (the PMOS drain struck).
+
+With the output held high, inv_1's tau_fit is 8.81 ps, 12.44 ps and 18.76 ps at fan-outs 2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give 8.98 ps and 10.21 ps (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give 9.14 ps and 6.94 ps (the paper's 5.16 and 5.19 ps).
+
+With the output held low, inv_1's tau_fit is 6.05 ps, 6.76 ps and 11.06 ps at fan-outs 2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give 5.85 ps and 6.10 ps (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give 9.24 ps and 6.11 ps (the paper's 5.16 and 5.19 ps).
+
+The fits' worst held-out ratio is 0.406, so every fit meets the accuracy bound at the charges it never saw.
+
+## Extra rows: a capacitor in place of the gates
+
+These rows are not the paper's load. Each row of Table 1 is run again with the gates replaced by one capacitor of N times the input capacitance of pin A of the same cell (the mean of rise and fall from our own pin-capacitance run, as the Liberty writes it), the load that this study used before. Both loads are compared in the state of the main table. The widths are taken at the inflexion charge under the gates, interpolated from each table as the Liberty's is.
+
+| Cell | Fan-out | Level | State | Capacitor (fF) | tau_fit, gates (ps) | tau_fit, capacitor (ps) | Fit error, gates (%) | Fit error, capacitor (%) | Inflexion, gates (fC) | Inflexion, capacitor (fC) | Width at the gates' inflexion, gates (ps) | Same, capacitor (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 2 | high | !A | 4.846 | 8.807 | 5.642 | 2.34 | 2.90 | 22.63 | 22.63 | 88.95 | 102.32 |
+| inv_1 | 2 | low | A | 4.846 | 6.050 | 5.600 | 7.43 | 2.50 | 22.63 | 26.91 | 48.00 | 53.98 |
+| inv_1 | 4 | high | !A | 9.692 | 12.445 | 5.778 | 4.26 | 2.69 | 32.00 | 38.05 | 142.81 | 160.93 |
+| inv_1 | 4 | low | A | 9.692 | 6.755 | 6.120 | 8.47 | 5.17 | 38.05 | 38.05 | 75.39 | 86.17 |
+| inv_1 | 8 | high | !A | 19.384 | 18.755 | 6.562 | 5.41 | 5.55 | 64.00 | 64.00 | 264.66 | 299.80 |
+| inv_1 | 8 | low | A | 19.384 | 11.065 | 9.689 | 10.60 | 11.21 | 64.00 | 64.00 | 126.80 | 145.91 |
+| inv_2 | 2 | high | !A | 9.402 | 8.985 | 5.727 | 7.72 | 2.08 | 38.05 | 45.25 | 82.63 | 94.20 |
+| inv_2 | 2 | low | A | 9.402 | 5.853 | 5.775 | 3.82 | 2.55 | 45.25 | 45.25 | 47.09 | 52.19 |
+| inv_4 | 2 | high | !A | 19.201 | 10.213 | 5.922 | 7.27 | 1.51 | 76.11 | 90.51 | 82.90 | 95.24 |
+| inv_4 | 2 | low | A | 19.201 | 6.104 | 6.034 | 3.15 | 2.20 | 90.51 | 90.51 | 47.35 | 52.85 |
+| nand2_1 | 2 | high | !A&B | 4.967 | 9.141 | 5.619 | 1.70 | 2.47 | 22.63 | 26.91 | 91.83 | 107.92 |
+| nand2_1 | 2 | low | A&B | 4.967 | 9.244 | 5.622 | 3.11 | 2.53 | 22.63 | 26.91 | 69.55 | 88.32 |
+| nor2_1 | 2 | high | !A&!B | 4.898 | 6.939 | 5.650 | 3.61 | 2.67 | 22.63 | 26.91 | 180.46 | 203.62 |
+| nor2_1 | 2 | low | !A&B | 4.898 | 6.108 | 5.636 | 6.15 | 2.74 | 26.91 | 26.91 | 51.73 | 57.88 |
+
+With the capacitor in place of the gates, tau_fit moves by -12.19 to -0.07 ps (median -2.27 ps) and is lower in 14 of 14 rows and levels. At the gates' inflexion the capacitor's glitch width differs from the gates' by +10.8% to +27.0% (median +13.6%).
 
 ## Input capacitance
+
+The capacitors of the extra rows are N times these figures.
 
 | Cell | Pin | Rise (fF) | Fall (fF) | Capacitance (fF) |
 |---|---|---|---|---|
@@ -17,69 +86,25 @@ The paper checks Eq. 17 on PTM inverters, a nand and a nor at several sizes and 
 | nor2_1 | B | 2.5007 | 2.5005 | 2.5006 |
 | inv_8 | A | 19.1515 | 19.1519 | 19.1517 |
 
-## Table 1
-
-tau error is (tau_fit - 5 ps) / 5 ps and the fit error is the mean of abs(Q_fit - Q)/Q over the fit points above the inflexion, both as the paper defines them. The held-out ratio is the fit's worst width error at the charges that the fit never saw, in units of max(5%, 2 ps), so above 1 is a miss. The paper's figures are as printed (its nor row gives 4.8% where (5.19 - 5)/5 is 3.8%).
-
-| Cell | Fan-out | Load (fF) | Level | State | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) | Held-out ratio | Paper's row | Paper's tau (ps) | Paper's tau error (%) | Paper's error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 2 | 4.846 | high | !A | 7.6563 | 22.63 | 5.642 | +12.8 | 2.90 | 0.068 | inv 1 FO2 | 5.13 | 2.6 | 2.4 |
-| inv_1 | 2 | 4.846 | low | A | 9.3959 | 26.91 | 5.600 | +12.0 | 2.50 | 0.103 | inv 1 FO2 | 5.13 | 2.6 | 2.4 |
-| inv_1 | 4 | 9.692 | high | !A | 12.2511 | 38.05 | 5.778 | +15.6 | 2.69 | 0.033 | inv 1 FO4 | 5.14 | 2.8 | 2.4 |
-| inv_1 | 4 | 9.692 | low | A | 14.2495 | 38.05 | 6.120 | +22.4 | 5.17 | 0.110 | inv 1 FO4 | 5.14 | 2.8 | 2.4 |
-| inv_1 | 8 | 19.384 | high | !A | 21.2533 | 64.00 | 6.562 | +31.2 | 5.55 | 0.030 | inv 1 FO8 | 5.16 | 3.2 | 2.5 |
-| inv_1 | 8 | 19.384 | low | A | 23.5810 | 64.00 | 9.689 | +93.8 | 11.21 | 0.179 | inv 1 FO8 | 5.16 | 3.2 | 2.5 |
-| inv_2 | 2 | 9.402 | high | !A | 14.2272 | 45.25 | 5.727 | +14.5 | 2.08 | 0.045 | inv 2 FO2 | 5.15 | 3 | 2.5 |
-| inv_2 | 2 | 9.402 | low | A | 17.6429 | 45.25 | 5.775 | +15.5 | 2.55 | 0.089 | inv 2 FO2 | 5.15 | 3 | 2.5 |
-| inv_4 | 2 | 19.201 | high | !A | 28.9351 | 90.51 | 5.922 | +18.4 | 1.51 | 0.024 | inv 3 FO2 | 5.16 | 3.2 | 2.5 |
-| inv_4 | 2 | 19.201 | low | A | 35.8008 | 90.51 | 6.034 | +20.7 | 2.20 | 0.058 | inv 3 FO2 | 5.16 | 3.2 | 2.5 |
-| nand2_1 | 2 | 4.967 | high | !A&B | 8.1452 | 26.91 | 5.619 | +12.4 | 2.47 | 0.052 | nand 1 FO2 | 5.16 | 3.2 | 2.5 |
-| nand2_1 | 2 | 4.967 | low | A&B | 8.9351 | 26.91 | 5.622 | +12.4 | 2.53 | 0.065 | nand 1 FO2 | 5.16 | 3.2 | 2.5 |
-| nor2_1 | 2 | 4.898 | high | !A&!B | 7.7066 | 26.91 | 5.650 | +13.0 | 2.67 | 0.031 | nor 1 FO2 | 5.19 | 4.8 | 2.6 |
-| nor2_1 | 2 | 4.898 | low | !A&B | 9.8113 | 26.91 | 5.636 | +12.7 | 2.74 | 0.109 | nor 1 FO2 | 5.19 | 4.8 | 2.6 |
-
-Every output-state of the multi-state cells:
-
-| Cell | Fan-out | State | Level | Qcrit (fC) | Inflexion (fC) | tau_fit (ps) | tau error (%) | Fit error (%) | Held-out ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| nand2_1 | 2 | !A&!B | high | 9.7235 | 26.91 | 5.820 | +16.4 | 4.48 | 0.180 |
-| nand2_1 | 2 | !A&B | high | 8.1452 | 26.91 | 5.619 | +12.4 | 2.47 | 0.052 |
-| nand2_1 | 2 | A&!B | high | 8.2200 | 26.91 | 5.628 | +12.6 | 2.56 | 0.044 |
-| nand2_1 | 2 | A&B | low | 8.9351 | 26.91 | 5.622 | +12.4 | 2.53 | 0.065 |
-| nor2_1 | 2 | !A&!B | high | 7.7066 | 26.91 | 5.650 | +13.0 | 2.67 | 0.031 |
-| nor2_1 | 2 | !A&B | low | 9.8113 | 26.91 | 5.636 | +12.7 | 2.74 | 0.109 |
-| nor2_1 | 2 | A&!B | low | 9.8715 | 32.00 | 5.960 | +19.2 | 5.57 | 0.196 |
-| nor2_1 | 2 | A&B | low | 12.6578 | 32.00 | 5.625 | +12.5 | 2.19 | 0.131 |
-
-## Where our tau_fit differs from the paper's
-
-Over the 14 fitted rows and levels our tau_fit lies between 5.60 and 9.69 ps, a tau error of +12.0% to +93.8%, where the paper's lies between 5.13 and 5.19 ps (2.6% to 4.8% as printed). Our fit error is 1.51% to 11.21%, against the paper's 2.4% to 2.6%.
-
-With the output held high, inv_1's tau_fit is 5.64 ps, 5.78 ps and 6.56 ps at fan-outs 2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give 5.73 ps and 5.92 ps (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give 5.62 ps and 5.65 ps (the paper's 5.16 and 5.19 ps).
-
-With the output held low, inv_1's tau_fit is 5.60 ps, 6.12 ps and 9.69 ps at fan-outs 2, 4 and 8 (the paper's 5.13, 5.14 and 5.16 ps), inv_2 and inv_4 at fan-out 2 give 5.78 ps and 6.03 ps (the paper's 5.15 ps at size 2 and 5.16 ps at size 3), and nand2_1 and nor2_1 give 5.62 ps and 5.64 ps (the paper's 5.16 and 5.19 ps).
-
-The fits' worst held-out ratio is 0.179, so every fit meets the accuracy bound at the charges it never saw.
-
 ## Fig. 8
 
-`ecglitchwatch study table-1` draws the figure as `build/plots/fig8_charge_over_size.png`, which is not committed. It plots the collected charge divided by the drive strength (the paper's gate size) against the width, for inv_1, inv_2, inv_4 and inv_8 at fan-out 2. The inv_8 row is run for the figure alone.
+`ecglitchwatch study table-1` draws the figure as `build/plots/fig8_charge_over_size.png`, which is not committed. It plots the collected charge divided by the drive strength (the paper's gate size) against the width, for inv_1, inv_2, inv_4 and inv_8, each loaded by two copies of itself. The inv_8 row is run for the figure alone.
 
 At equal charge over size, the widths of the inverters are compared on the charge grid below each curve's inflexion and above it, against the width bound max(5%, 2 ps), and the worst ratio is given. A ratio up to 1 means that the curves cannot be told apart within the accuracy of our own tables.
 
 | Output held | Inverters | Region | Grid charges | Worst ratio | At charge / size (fC) | Widths there (ps) |
 |---|---|---|---|---|---|---|
-| high | inv_1, inv_2, inv_4, inv_8 | below the inflexion | 6 | 3.51 | 8.00 | 10.6, 17.7, 16.3, 16.2 |
-| high | inv_1, inv_2, inv_4, inv_8 | above the inflexion | 6 | 1.32 | 26.91 | 103.5, 97.1, 98.7, 98.9 |
-| high | inv_2, inv_4, inv_8 | below the inflexion | 6 | 0.73 | 8.00 | 17.7, 16.3, 16.2 |
-| high | inv_2, inv_4, inv_8 | above the inflexion | 6 | 0.36 | 26.91 | 97.1, 98.7, 98.9 |
-| low | inv_1, inv_2, inv_4, inv_8 | below the inflexion | 5 | 2.73 | 9.51 | 3.8, 9.2, 8.3, 8.2 |
-| low | inv_1, inv_2, inv_4, inv_8 | above the inflexion | 5 | 0.88 | 32.00 | 57.1, 54.7, 55.4, 55.5 |
-| low | inv_2, inv_4, inv_8 | below the inflexion | 5 | 0.50 | 9.51 | 9.2, 8.3, 8.2 |
-| low | inv_2, inv_4, inv_8 | above the inflexion | 6 | 0.30 | 26.91 | 53.5, 54.3, 54.3 |
+| high | inv_1, inv_2, inv_4, inv_8 | below the inflexion | 6 | 4.95 | 6.73 | 3.2, 13.1, 12.7, 12.8 |
+| high | inv_1, inv_2, inv_4, inv_8 | above the inflexion | 6 | 0.85 | 26.91 | 90.9, 87.2, 88.1, 88.5 |
+| high | inv_2, inv_4, inv_8 | below the inflexion | 6 | 1.20 | 11.31 | 45.7, 43.8, 43.1 |
+| high | inv_2, inv_4, inv_8 | above the inflexion | 8 | 0.37 | 38.05 | 91.1, 92.4, 92.7 |
+| low | inv_1, inv_2, inv_4, inv_8 | below the inflexion | 5 | 1.29 | 9.51 | 9.0, 11.6, 11.4, 11.5 |
+| low | inv_1, inv_2, inv_4, inv_8 | above the inflexion | 6 | 0.90 | 64.00 | 56.6, 54.2, 54.4, 54.3 |
+| low | inv_2, inv_4, inv_8 | below the inflexion | 5 | 0.50 | 13.45 | 23.9, 23.1, 22.9 |
+| low | inv_2, inv_4, inv_8 | above the inflexion | 6 | 0.10 | 26.91 | 48.7, 49.0, 48.9 |
 
-Below the inflexion the four curves do not fall together (worst ratio 3.51), and above it they do not fall together (worst ratio 1.32). Without inv_1, inv_2 to inv_8 fall together (worst ratio 0.73) below the inflexion and fall together (worst ratio 0.36) above it. So the inverters from inv_2 up fall together as the paper's curves of sizes 10 to 20 do (its Section 4), and inv_1 does not.
+Below the inflexion the four curves do not fall together (worst ratio 4.95), and above it they fall together (worst ratio 0.90). Without inv_1, inv_2 to inv_8 do not fall together (worst ratio 1.20) below the inflexion and fall together (worst ratio 0.37) above it. So the kit's inverters do not fall together as the paper's curves of sizes 10 to 20 do (its Section 4).
 
 ## Run
 
-`ecglitchwatch study table-1` at commit a327cde with ngspice-45, 1051 strike runs on 8 workers, 1.1 min, 462 s of CPU time (the workers and their ngspice processes).
+`ecglitchwatch study table-1` at commit 880c4dd with ngspice-45, 2058 strike runs on 8 workers, 1.2 min, 445 s of CPU time (the workers and their ngspice processes).
