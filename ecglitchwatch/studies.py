@@ -20,7 +20,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import TAU_ALPHA_PS, TAU_BETA_PS, baseline, cells, characterise, conditions, files, strike
+from . import TAU_ALPHA_PS, TAU_BETA_PS, baseline, cells, characterise, conditions, files, strike, timing
 from . import fit as fitting
 from .bounds import read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -131,19 +131,11 @@ def side_levels(head, pin=LOAD_PIN):
     That is the one side state in which toggling pin moves an output (nand2_1's B high, nor2_1's
     B low). A cell with no such state, or with more than one, has no non-controlling level.
     """
-    inputs, truth = head["inputs"], head["truth"]
-    if pin not in inputs:
-        raise UsageError(f"{head['cell']} has no input {pin}")
-    every = cells.states(inputs)
-    if any(len(levels) != len(every) for levels in truth.values()):
-        raise RunError(f"{head['cell']}: the truth table does not hold one level per input state")
     found = []
-    for index, state in enumerate(every):
-        if state[pin]:
-            continue
-        other = every.index({**state, pin: 1})
-        if any(levels[index] != levels[other] for levels in truth.values()):
-            found.append(tuple((name, level) for name, level in state.items() if name != pin))
+    for levels in head["truth"].values():
+        for side, _ in timing.side_states(head["inputs"], levels, pin):
+            if tuple(side.items()) not in found:
+                found.append(tuple(side.items()))
     if len(found) != 1:
         raise UsageError(f"{head['cell']}: pin {pin} moves an output in {len(found)} side states, so its other inputs have no "
                          "single non-controlling level")

@@ -287,9 +287,9 @@ def test_side_levels_from_the_truth_table():
         studies.side_levels(head("xor2", ["A", "B"], ["low", "high", "high", "low"]))
     with pytest.raises(UsageError, match="moves an output in 0 side states"):
         studies.side_levels(head("buf", ["A", "B"], ["low", "high", "low", "high"]))
-    with pytest.raises(RunError, match="one level per input state"):
+    with pytest.raises(UsageError, match="needs 4 levels of high or low"):
         studies.side_levels(head("nand", ["A", "B"], ["high", "high", "low"]))
-    with pytest.raises(UsageError, match="has no input A"):
+    with pytest.raises(UsageError, match=r"A is not an input \(B\)"):
         studies.side_levels(head("inv", ["B"], ["high", "low"]))
 
 
