@@ -329,6 +329,12 @@ def test_a_fanout_of_no_gates_or_fewer_is_refused():
         with pytest.raises(UsageError, match="fan-out must be a whole number of at least 1"):
             studies.gate_setup(kits.HD, PROJECT, HD + "inv_1", count, head("inv_1"))
     assert strike.Fanout(HD + "inv_1", "x.spice", 1).count == 1
+    for load in (-1e-9, math.nan, True):
+        with pytest.raises(UsageError, match="fan-out's output load must"):
+            strike.Fanout(HD + "inv_1", "x.spice", 2, load_ff=load)
+    assert strike.Fanout(HD + "inv_1", "x.spice", 2, load_ff=0.0).load_ff == 0.0
+    with pytest.raises(UsageError, match="a fan-out must be a Fanout"):
+        strike.Setup(fanout=2)
 
 
 def test_a_fanout_ties_each_other_input_once():
