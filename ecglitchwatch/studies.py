@@ -262,7 +262,10 @@ def characterise_variants(kit, project, folder, variants, heads, found, workers,
 def _with_setup(found, setup):
     """found, a list of [name, value], with the setup's conditions in place of those of the default setup."""
     names = [name for name, _ in conditions.setup_conditions(DEFAULT_SETUP)]
-    at = next(index for index, (name, _) in enumerate(found) if name == names[0])
+    held = [index for index, (name, _) in enumerate(found) if name == names[0]]
+    if len(held) != 1:
+        raise RunError(f"the pins job's conditions hold {names[0]} {len(held)} times, not once")
+    at = held[0]
     kept = [[name, value] for name, value in found if name not in names]
     return kept[:at] + [[name, value] for name, value in setup] + kept[at:]
 

@@ -376,6 +376,9 @@ def test_the_setup_conditions_name_the_gates_and_their_netlist():
     assert [name for name, _ in placed] == ["ngspice", "load_fF", "tau_alpha_ps", "tau_beta_ps", "fanout",
                                             "fanout netlist sky130_fd_sc_hd__nand2_1", "netlist kind"]
     assert placed[1] == ["load_fF", "0"]
+    for garbled in (recorded[:1] + recorded[2:], recorded + [["load_fF", "5"]]):
+        with pytest.raises(RunError, match="hold load_fF"):
+            studies._with_setup(garbled, conditions.setup_conditions(setup))
 
 
 def test_width_at_a_charge_of_a_state():
@@ -506,3 +509,30 @@ def test_the_gate_load_against_our_own_deck(tmp_path):
     assert outcomes["study"]["width_ps"] == pytest.approx(expected, abs=0.1)
     for name in ("left out", "wrong pin"):
         assert abs(outcomes[name]["width_ps"] - expected) > 0.1, f"{name}: the comparison does not see the planted bug"
+
+
+def load_data(capacitor_states):
+    def run(label, load, states):
+        return {"label": label, "load": load, "setup": {"load_ff": 4.846, "fanout": None}, "result": {"states": states}}
+
+    def held(when, level, qcrit):
+        return {**state(when, level, qcrit), "table": [[qcrit, 0.0], [2 * qcrit, 50.0]]}
+
+    gates = [held("!A", "high", 6.7), held("A", "low", 8.7)]
+    variants = []
+    for row in studies.ROWS:
+        if row.paper is not None:
+            variants += [run(row.label, studies.GATES, gates), run(f"{row.label} capacitor", studies.CAPACITOR, capacitor_states(held))]
+    return {"variants": variants}
+
+
+def test_the_loads_are_compared_in_one_state():
+    rows = studies.load_rows(load_data(lambda held: [held("A", "low", 9.4), held("!A", "high", 7.7)]))
+    assert len(rows) == 14
+    row, level, capacitor_ff, gates, capacitor = rows[0]
+    assert (row.label, level, capacitor_ff) == ("inv_1 FO2", "high", 4.846)
+    assert (gates["when"], gates["qcrit_fc"], capacitor["when"], capacitor["qcrit_fc"]) == ("!A", 6.7, "!A", 7.7)
+    with pytest.raises(UsageError, match="capacitor has no single state Y !A"):
+        studies.load_rows(load_data(lambda held: [held("A", "low", 9.4)]))
+    with pytest.raises(RunError, match="!A is held low with a capacitor and high with gates"):
+        studies.load_rows(load_data(lambda held: [held("!A", "low", 7.7), held("A", "low", 9.4)]))
