@@ -6,7 +6,13 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 
 STUDY_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 nand2_1 nor2_1)
 
-.PHONY: all setup extract extract-studies characterise studies test
+# the kit of make, make extract and make signoff (make KIT=sky130_fd_sc_hdll); its short name names its configuration
+KIT ?= sky130_fd_sc_hd
+SHORT_sky130_fd_sc_hd := hd
+SHORT_sky130_fd_sc_hdll := hdll
+SHORT = $(or $(SHORT_$(KIT)),$(error unknown KIT $(KIT) (known: sky130_fd_sc_hd sky130_fd_sc_hdll)))
+
+.PHONY: all setup extract extract-kits extract-studies characterise signoff studies test
 
 all: characterise
 
@@ -21,10 +27,19 @@ $(VENV)/.done: pyproject.toml
 setup: $(VENV)/.done
 
 extract: setup
+	signoff extract signoff/$(SHORT).toml
+
+# the netlists of every kit's library, which the tests read
+extract-kits: setup
 	signoff extract signoff/hd.toml
+	signoff extract signoff/hdll.toml
 
 characterise: extract
-	$(RUN) -m ecglitchwatch characterise $(ARGS)
+	$(RUN) -m ecglitchwatch characterise --kit $(KIT) $(ARGS)
+
+# sign-off of the kit's libraries that the last characterise wrote under its run folder
+signoff:
+	signoff run signoff/$(SHORT).toml
 
 # kit cells that the studies characterise beside the library's own
 extract-studies: setup
@@ -34,5 +49,5 @@ studies: extract extract-studies
 	$(RUN) -m ecglitchwatch study tau-beta $(ARGS)
 	$(RUN) -m ecglitchwatch study table-1 $(ARGS)
 
-test: extract extract-studies
+test: extract-kits extract-studies
 	$(RUN) -m pytest -q tests

@@ -15,7 +15,6 @@ from .errors import UsageError
 CHARGE_STEP_FC = 0.05
 WIDTH_STEP_PS = 0.1
 MARGIN = 2.0
-BOUNDS_FILE = "baselines/hd/bounds.toml"
 SAME = 1e-9
 
 

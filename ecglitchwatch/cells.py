@@ -63,7 +63,7 @@ def lef_macro(lef, cell):
 def load(kit, cell, netlist):
     kit.check_known(cell)
     ports = subckt_ports(netlist, cell)
-    area, pins = lef_macro(kit.path(kit.lef), cell)
+    area, pins = lef_macro(kit.view_path(kit.lef), cell)
     missing = [port for port in ports if port not in pins]
     if missing:
         raise UsageError(f"ports {missing} of {cell} in {netlist} are not in the LEF")

@@ -326,7 +326,7 @@ def kit_grids(kit, cell_names, corner_names):
     for corner_name in corner_names:
         corner = kit.corner(corner_name)
         path = kit.kit_liberty(corner)
-        text = path.read_text()
+        text = kits.read_text(path)
         for cell_name in cell_names:
             for (output, related), found in timing.kit_ranges(text, cell_name, str(path)).items():
                 grids[(cell_name, corner_name, output, related)] = timing.arc_grid(found)

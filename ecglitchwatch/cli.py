@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import baseline, bound, breaks, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies
 from . import options as ngspice_options
-from .bounds import BOUNDS_FILE, read_bounds
+from .bounds import read_bounds
 from .errors import BenchError, RunError, UsageError
 from .strike import Options
 
@@ -42,15 +42,15 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
     order = [corner.name for corner in kit.corners]
     for cell, found in sorted(by_cell.items()):
         found.sort(key=lambda result: order.index(result["corner"]))
-        files.write(out / "baselines" / "hd" / f"{cell}.txt", baseline.render(cell, found))
+        files.write(kit.baselines(out) / f"{cell}.txt", baseline.render(cell, found))
     for result in results:
-        fragment_path = out / "liberty" / "cells" / result["corner"] / f"{result['cell']}.lib"
+        fragment_path = kit.fragments(out, result["corner"]) / f"{result['cell']}.lib"
         left_out = (result["cell"], result["corner"]) in timing_left_out
         if left_out and result.get("timing"):
             misses.append(f"kit {result['cell']} {result['corner']}: timing left out of the Liberty, as signoff/pending lists it")
         unconditional = result["corner"] in conditions_left_out
         if unconditional and not left_out and any(arc.get("conditional") for arc in result.get("timing", [])):
-            misses.append(f"when {result['corner']}: conditional arcs of {result['cell']} left out of the Liberty, as signoff/pending lists it")
+            misses.append(f"when {kit.short}/{result['corner']}: conditional arcs of {result['cell']} left out of the Liberty, as signoff/pending lists it")
         try:
             text = liberty.fragment(result, kit, with_timing=not left_out, with_conditions=not unconditional)
         except liberty.TableMiss as miss:
@@ -97,8 +97,8 @@ def merge(kit, out, project, corner_names, characterised=None, progress=print):
     """
     out = Path(out)
     for corner in sorted(set(corner_names), key=[entry.name for entry in kit.corners].index):
-        fresh = {path.stem: path for path in sorted((out / "liberty" / "cells" / corner).glob("*.lib"))}
-        committed = {path.stem: path for path in sorted((Path(project) / "liberty" / "cells" / corner).glob("*.lib"))}
+        fresh = {path.stem: path for path in sorted(kit.fragments(out, corner).glob("*.lib"))}
+        committed = {path.stem: path for path in sorted(kit.fragments(project, corner).glob("*.lib"))}
         if characterised is not None:
             run = characterised.get(corner, set())
             fresh = {name: path for name, path in fresh.items() if name in run}
@@ -106,7 +106,7 @@ def merge(kit, out, project, corner_names, characterised=None, progress=print):
         chosen = {**committed, **fresh}
         if not chosen:
             raise UsageError(f"no Liberty fragment for corner {corner}")
-        target = out / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
+        target = out / "liberty" / f"{liberty.library_name(kit, kit.corner(corner))}.lib"
         files.write(target, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
         kept = sorted(set(committed) - set(fresh))
         progress(f"wrote {target} ({len(fresh)} fresh fragments" + (f", committed {', '.join(kept)})" if kept else ")"))
@@ -116,17 +116,17 @@ def update_committed(kit, out, project, cell_names):
     """Copy the run's baselines and fragments over the committed ones, then merge the committed libraries."""
     out, project = Path(out), Path(project)
     for cell in cell_names:
-        files.write(project / "baselines" / "hd" / f"{cell}.txt", (out / "baselines" / "hd" / f"{cell}.txt").read_text())
+        files.write(kit.baselines(project) / f"{cell}.txt", (kit.baselines(out) / f"{cell}.txt").read_text())
         for corner in kit.corners:
-            built = out / "liberty" / "cells" / corner.name / f"{cell}.lib"
-            committed = project / "liberty" / "cells" / corner.name / f"{cell}.lib"
+            built = kit.fragments(out, corner.name) / f"{cell}.lib"
+            committed = kit.fragments(project, corner.name) / f"{cell}.lib"
             if built.exists():
                 files.write(committed, built.read_text())
             else:
                 committed.unlink(missing_ok=True)
     for corner in kit.corners:
-        fragments = sorted((project / "liberty" / "cells" / corner.name).glob("*.lib"))
-        target = project / "liberty" / f"ecglitchwatch_hd_{corner.name}.lib"
+        fragments = sorted(kit.fragments(project, corner.name).glob("*.lib"))
+        target = project / "liberty" / f"{liberty.library_name(kit, corner)}.lib"
         if fragments:
             files.write(target, liberty.merge(fragments, corner, kit))
         else:
@@ -139,34 +139,35 @@ def main(argv=None):
 
     run = commands.add_parser("characterise", help="characterise cells at corners and write baselines and Liberty under --out")
     run.add_argument("--kit", default=KIT)
-    run.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
+    run.add_argument("--cells", nargs="+", default=None, help="default: the kit's cells")
     run.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     run.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
-    run.add_argument("--out", default="build")
+    run.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     run.add_argument("--update-baselines", action="store_true", help="also rewrite the committed baselines/ and liberty/")
     add_option_arguments(run)
 
     combine = commands.add_parser("merge", help="merge fragments under --out with the committed ones into each corner's library")
     combine.add_argument("--kit", default=KIT)
     combine.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    combine.add_argument("--out", default="build")
+    combine.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
 
     summary = commands.add_parser("report", help="summarise results under --out")
     summary.add_argument("--kit", default=KIT)
-    summary.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
+    summary.add_argument("--cells", nargs="+", default=None, help="default: the kit's cells")
     summary.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    summary.add_argument("--out", default="build")
+    summary.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
 
     drawing = commands.add_parser("plot", help="draw the charge-versus-width curves of every output-state as PNG under --out/plots")
     drawing.add_argument("--kit", default=KIT)
-    drawing.add_argument("--cells", nargs="+", default=list(kits.HD.cells))
+    drawing.add_argument("--cells", nargs="+", default=None, help="default: the kit's cells")
     drawing.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    drawing.add_argument("--out", default="build")
+    drawing.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
 
     comparing = commands.add_parser("diff", help="diff the baselines of the last run under --out against the committed ones, "
                                                  "or with --corners compare two corners")
-    comparing.add_argument("--out", default="build")
-    comparing.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+    comparing.add_argument("--kit", default=KIT)
+    comparing.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
+    comparing.add_argument("--baselines", default=None, help="the committed baselines and their bounds.toml (default: baselines/SHORT)")
     comparing.add_argument("--corners", nargs=2, metavar=("A", "B"), help="compare corner B against corner A, not gated")
     comparing.add_argument("--from-run", action="store_true", help="with --corners, read the baselines of the run under --out")
 
@@ -176,21 +177,21 @@ def main(argv=None):
     checking.add_argument("--corner", required=True)
     checking.add_argument("--state", nargs="+", default=None, help="input states by name, such as '!A&B' (default: all)")
     checking.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
-    checking.add_argument("--out", default="build/check")
-    checking.add_argument("--baselines", default="baselines/hd", help="the committed baselines and their bounds.toml")
+    checking.add_argument("--out", default=None, help="default: check under the kit's run folder")
+    checking.add_argument("--baselines", default=None, help="the committed baselines and their bounds.toml (default: baselines/SHORT)")
     add_option_arguments(checking)
 
     bounding = commands.add_parser("bound", help="characterise the CI sample at tt, ss and ff under the ngspice option variants and set the diff's bounds")
     bounding.add_argument("--kit", default=KIT)
     bounding.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
-    bounding.add_argument("--out", default="build")
+    bounding.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
 
     studying = commands.add_parser("study", help="run a study of the method and write its report under doc/")
     studying.add_argument("name", choices=["restoring-length", "tau-beta", "table-1", "breaks"])
     studying.add_argument("--kit", default=KIT)
     studying.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
-    studying.add_argument("--out", default="build")
+    studying.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     studying.add_argument("--tau-beta", type=float, nargs="+", default=list(studies.TAU_BETAS_PS), metavar="PS",
                           help="the tau-beta study's values of tau_beta in ps (default: 0.5 1 2)")
     studying.add_argument("--reuse", action="store_true", help="write the report of tau-beta or table-1 from the results already under --out")
@@ -198,19 +199,21 @@ def main(argv=None):
     timed = commands.add_parser("paths", help="time the chain of cells in OpenSTA and in ngspice at each corner, and gate the error")
     timed.add_argument("--kit", default=KIT)
     timed.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    timed.add_argument("--out", default="build")
+    timed.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     timed.add_argument("--liberty", default=None, help="the folder of the corners' libraries (default: OUT/liberty)")
     timed.add_argument("--jobs", type=int, default=None, help="workers, one corner and one ngspice thread each (default: all cores)")
     timed.add_argument("--update", action="store_true", help="also write the chains' Verilog and SPEF to paths/")
 
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
+    waiting.add_argument("--kit", default=KIT)
     waiting.add_argument("list")
     waiting.add_argument("--misses", nargs="+", help="a run's reports/misses.txt, and reports/paths_misses.txt")
 
     arguments = parser.parse_args(argv)
     project = Path.cwd()
     try:
-        kit = kits.kit(getattr(arguments, "kit", KIT))
+        kit = kits.kit(arguments.kit)
+        _kit_defaults(kit, arguments)
         if arguments.command == "characterise":
             return _characterise(kit, arguments, project)
         if arguments.command == "merge":
@@ -221,7 +224,7 @@ def main(argv=None):
                 return corner_diff(kit, arguments)
             if arguments.from_run:
                 raise UsageError("--from-run goes with --corners")
-            return run_diff(arguments.out, arguments.baselines)
+            return run_diff(arguments.out, arguments.baselines, kit=kit)
         if arguments.command == "check":
             return _check(kit, arguments, project)
         if arguments.command == "bound":
@@ -256,6 +259,16 @@ def main(argv=None):
         traceback.print_exc()
         return RunError.exit_code
     return 2
+
+
+def _kit_defaults(kit, arguments):
+    """The defaults that follow the kit: its run folder, its committed baselines and its cells."""
+    if getattr(arguments, "out", "") is None:
+        arguments.out = str(Path(kit.out) / "check") if arguments.command == "check" else kit.out
+    if getattr(arguments, "baselines", "") is None:
+        arguments.baselines = str(kit.baselines())
+    if getattr(arguments, "cells", "") is None:
+        arguments.cells = list(kit.cells)
 
 
 def add_option_arguments(parser):
@@ -302,7 +315,7 @@ def read_run(out):
     return record
 
 
-def run_diff(out, committed, printer=print):
+def run_diff(out, committed, printer=print, kit=kits.HD):
     """Diff the run under out against the committed baselines; returns the exit code."""
     record = read_run(out)
     bounds = read_bounds(Path(committed) / "bounds.toml")
@@ -310,12 +323,12 @@ def run_diff(out, committed, printer=print):
     differences = {}
     for cell in record["cells"]:
         old = baseline.parse(Path(committed) / f"{cell}.txt")
-        new = baseline.parse(Path(out) / "baselines" / "hd" / f"{cell}.txt")
+        new = baseline.parse(kit.baselines(out) / f"{cell}.txt")
         if new["conditions"] is None:
             raise UsageError(f"{new['path']}: the run's baseline records no conditions")
         differences[cell] = conditions.compare(old["conditions"], new["conditions"], set(record["corners"]))
         diff.compare_cell(cell, old, new, bounds, set(record["corners"]), record["states"], comparison)
-    title = f"ecglitchwatch diff: {Path(out) / 'baselines' / 'hd'} against {committed}, " \
+    title = f"ecglitchwatch diff: {kit.baselines(out)} against {committed}, " \
             f"{', '.join(record['cells'])} at {', '.join(record['corners'])}" + (f" in {' '.join(record['states'])}" if record["states"] else "")
     every = [difference for found in differences.values() for difference in found]
     printer(diff.render(comparison, title, conditions.render(differences), conditions.changed(every)), end="")
@@ -332,7 +345,7 @@ def corner_diff(kit, arguments):
         missing = [name for name in (first, second) if name not in record["corners"]]
         if missing:
             raise UsageError(f"the run under {arguments.out} has no corner {missing[0]} (it ran {', '.join(record['corners'])})")
-        folder, names = Path(arguments.out) / "baselines" / "hd", record["cells"]
+        folder, names = kit.baselines(arguments.out), record["cells"]
     else:
         folder, names = Path(arguments.baselines), list(kit.cells)
     comparison = corners.compare(corners.load(folder, names), first, second)
@@ -358,7 +371,7 @@ def _check(kit, arguments, project):
                              f"(it has {' '.join(sorted(held))})")
 
     record_run(out, [arguments.cell], [arguments.corner], arguments.state, "running")
-    (out / "baselines" / "hd" / f"{arguments.cell}.txt").unlink(missing_ok=True)
+    (kit.baselines(out) / f"{arguments.cell}.txt").unlink(missing_ok=True)
     results, failures = characterise.run_all(kit.name, [arguments.cell], [arguments.corner], project, out / "runs", arguments.jobs,
                                              options=options, chosen=arguments.state)
     if failures:
@@ -367,10 +380,10 @@ def _check(kit, arguments, project):
             print(f"ecglitchwatch: {cell} at {corner} failed: {error}", file=sys.stderr)
         return max(error.exit_code for _, _, error in failures)
     characterise.save(results[0], out / "results")
-    files.write(out / "baselines" / "hd" / f"{arguments.cell}.txt", baseline.render(arguments.cell, results))
+    files.write(kit.baselines(out) / f"{arguments.cell}.txt", baseline.render(arguments.cell, results))
     record_run(out, [arguments.cell], [arguments.corner], arguments.state, "done", counters=characterise.strike_counters(results))
     shutil.rmtree(out / "runs", ignore_errors=True)
-    return run_diff(out, arguments.baselines)
+    return run_diff(out, arguments.baselines, kit=kit)
 
 
 def _characterise(kit, arguments, project):
@@ -382,13 +395,10 @@ def _characterise(kit, arguments, project):
         kit.check_cell(cell)
     if arguments.update_baselines and set(arguments.corners) != {corner.name for corner in kit.corners}:
         raise UsageError("--update-baselines needs every corner, because a baseline holds them all")
-    left_out = pending.timing_left_out(project / "signoff" / "pending")
-    for cell, corner in left_out:
+    left_out = pending.timing_left_out(project / "signoff" / "pending", kit)
+    for cell, _ in left_out:
         kit.check_cell(cell)
-        kit.corner(corner)
-    unconditional = pending.conditions_left_out(project / "signoff" / "pending")
-    for corner in unconditional:
-        kit.corner(corner)
+    unconditional = pending.conditions_left_out(project / "signoff" / "pending", kit)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
                                              options=options, with_timing=True)
@@ -474,10 +484,10 @@ def _bound(kit, arguments, project):
             print("ecglitchwatch: no bound was written", file=sys.stderr)
             return max(error.exit_code for *_, error in failed)
         shutil.rmtree(root / "runs", ignore_errors=True)
-    measured, charge, width = bound.settle(root, project)
+    measured, charge, width = bound.settle(root, project, kit=kit)
     print(f"largest Qcrit spread {measured['qcrit'][0]:.4f} fC, charge bound {charge:.2f} fC")
     print(f"largest width spread {measured['width'][0]:.3f} ps, width bound {width:.1f} ps")
-    print(f"wrote {project / BOUNDS_FILE} and {project / 'doc' / 'charge_bound.md'}")
+    print(f"wrote {project / bound.bounds_file(kit)} and its section of {project / bound.DOCUMENT}")
     return 0
 
 

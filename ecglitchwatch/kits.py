@@ -1,6 +1,8 @@
 """Kit table, corners and the expanded model headers."""
 
+import gzip
 import os
+import zlib
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,7 +22,8 @@ class Corner:
 @dataclass(frozen=True)
 class Kit:
     name: str
-    pdk: str
+    short: str  # names the kit's libraries, fragment and baseline folders and signoff configuration
+    pdk: str  # the folder of the device models under PDK_ROOT
     models: str
     lef: str
     supplies: dict
@@ -34,6 +37,8 @@ class Kit:
     devices: dict = field(default_factory=dict)
     liberty: str = ""  # the kit's Liberty of a corner, by its conditions; read for the index ranges only
     version_file: str = ""  # the PDK's own version record, under its root
+    views: str = ""  # the folder of the cell views (LEF, kit Liberty) under PDK_ROOT, where not the models' folder
+    out: str = "build"  # the default folder of the kit's runs
 
     def corner(self, name):
         for corner in self.corners:
@@ -70,18 +75,50 @@ class Kit:
             raise UsageError(f"missing PDK file {found}")
         return found
 
+    def view_path(self, relative):
+        found = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (self.views or self.pdk) / relative
+        if not found.exists():
+            raise UsageError(f"missing PDK file {found}")
+        return found
+
     def kit_liberty(self, corner):
-        return self.path(self.liberty.format(conditions=corner.kit_liberty))
+        return self.view_path(self.liberty.format(conditions=corner.kit_liberty))
 
     def netlist(self, cell, project="."):
         found = Path(project) / self.extracted.format(cell=cell)
         if not found.exists():
-            raise UsageError(f"missing extracted netlist {found} (run: signoff extract signoff/hd.toml {cell})")
+            raise UsageError(f"missing extracted netlist {found} (run: signoff extract {self.configuration} {cell})")
         return found
+
+    @property
+    def configuration(self):
+        return f"signoff/{self.short}.toml"
+
+    def baselines(self, root="."):
+        return Path(root) / "baselines" / self.short
+
+    def fragments(self, root, corner_name):
+        """The folder of the kit's Liberty fragments of a corner, under root's liberty/cells/."""
+        return Path(root) / "liberty" / "cells" / self.short / corner_name
+
+
+def read_text(path):
+    """A kit file's text, gunzipped where its name ends in .gz; a missing or garbled file fails with its path."""
+    path = Path(path)
+    try:
+        if path.suffix == ".gz":
+            with gzip.open(path, "rt", errors="replace") as handle:
+                return handle.read()
+        return path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise UsageError(f"missing PDK file {path}") from None
+    except (OSError, EOFError, zlib.error) as error:
+        raise UsageError(f"{path}: garbled: {error}") from None
 
 
 HD = Kit(
     name="sky130_fd_sc_hd",
+    short="hd",
     pdk="sky130A",
     models="libs.tech/combined/sky130.lib.spice",
     lef="libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
@@ -94,14 +131,48 @@ HD = Kit(
         Corner("ff", "ff", 1.95, -40, "ff_n40C_1v95"),
     ),
     cells=tuple(f"sky130_fd_sc_hd__{name}" for name in ("a21oi_1", "mux2_2", "fa_1", "nand3_4", "xor2_1", "inv_8")),
-    sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "nand3_4", "xor2_1")),
+    # nand3_4 left the CI sample when hdll arrived; the restoring-length fault still checks it, clean and planted
+    sample=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_8", "xor2_1")),
     studied=tuple(f"sky130_fd_sc_hd__{name}" for name in ("inv_1", "inv_2", "inv_4", "nand2_1", "nor2_1")),
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
     liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib",
     version_file=".config/nodeinfo.json",
 )
 
-KITS = {HD.name: HD}
+# the hdll twins: hd's devices and model sections, the cell views and the kit Liberty of their own kit folder, and the
+# corners of that Liberty (ss and ff at other voltages and temperatures than hd's)
+HDLL = Kit(
+    name="sky130_fd_sc_hdll",
+    short="hdll",
+    pdk="sky130A",
+    views="sky130_fd_sc_hdll",
+    models="libs.tech/combined/sky130.lib.spice",
+    lef="lef/sky130_fd_sc_hdll_merged.lef",
+    supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"},
+    high_body="VPB",
+    low_body="VNB",
+    corners=(
+        Corner("tt", "tt", 1.80, 25, "tt_025C_1v80"),
+        Corner("ss", "ss", 1.44, -40, "ss_n40C_1v44"),
+        Corner("ff", "ff", 1.95, 100, "ff_100C_1v95"),
+    ),
+    cells=tuple(f"sky130_fd_sc_hdll__{name}" for name in ("a21oi_1", "mux2_2", "nand3_4", "xor2_1", "inv_8")),
+    sample=("sky130_fd_sc_hdll__inv_8",),
+    devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
+    liberty="nldm/sky130_fd_sc_hdll__{conditions}.lib.gz",
+    version_file=".config/nodeinfo.json",
+    out="build/hdll",
+)
+
+KITS = {HD.name: HD, HDLL.name: HDLL}
+
+
+def of_cell(cell):
+    """The kit whose library or studies hold the cell, or None."""
+    for entry in KITS.values():
+        if cell in entry.cells + entry.studied:
+            return entry
+    return None
 
 
 def kit(name):
@@ -119,19 +190,25 @@ def model_lines(kit_entry, process):
     return list(_section(library, process))
 
 
+SECTION = r"^[ \t]*\.lib[ \t]+{name}[ \t]*$(.*?)^[ \t]*\.endl"
+
+
 def _section(path, name):
-    text = path.read_text()
-    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    """The cards of a section, its .lib and .include cards followed; .lib and .LIB alike, cards indented or not."""
+    if not path.exists():
+        raise UsageError(f"missing model file {path}")
+    found = re.search(SECTION.format(name=re.escape(name)), path.read_text(errors="replace"), re.S | re.M | re.I)
     if not found:
         raise UsageError(f"{path} has no section {name}")
     for line in found[1].split("\n"):
         words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
+        card = words[0].lower() if words else ""
+        if card == ".lib" and len(words) >= 3:
             yield from _section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
+        elif card == ".include" and len(words) >= 2:
             yield f".include {path.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
+        elif card.startswith("."):
+            yield line.strip()
 
 
 def model_files(kit_entry, corner):
@@ -153,7 +230,7 @@ def model_files(kit_entry, corner):
     def section(path, name):
         if path not in found:
             found.append(path)
-        matched = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", read(path), re.S | re.M | re.I)
+        matched = re.search(SECTION.format(name=re.escape(name)), read(path), re.S | re.M | re.I)
         if not matched:
             raise UsageError(f"{path} has no section {name}")
         walk(path, matched[1])

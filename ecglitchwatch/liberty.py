@@ -86,7 +86,7 @@ def series(values, decimals):
 
 
 def library_name(kit, corner):
-    return f"ecglitchwatch_{kit.name.rsplit('_', 1)[-1]}_{corner.name}"
+    return f"ecglitchwatch_{kit.short}_{corner.name}"
 
 
 def supplies(kit):

@@ -4,6 +4,7 @@ import fnmatch
 import re
 from pathlib import Path
 
+from . import kits
 from .errors import UsageError
 
 # accuracy gates never wait on the list
@@ -28,27 +29,40 @@ def read(path):
     return rows
 
 
-def timing_left_out(path):
-    """{(cell, corner)} whose timing stands on the list as timing:kit:CELL/CORNER, which the Liberty leaves out."""
+def timing_left_out(path, kit):
+    """{(cell, corner)} of the kit whose timing stands on the list as timing:kit:CELL/CORNER, which the Liberty leaves out.
+
+    Rows of another kit's cells are that kit's; a row whose cell is in no kit, or whose corner is not
+    its kit's, is an error.
+    """
     found = set()
     for number, key, _ in read(path):
         if key.startswith("timing:kit:"):
             parts = key.removeprefix("timing:kit:").split("/")
             if len(parts) != 2 or not all(re.fullmatch(r"\w+", part) for part in parts):
                 raise UsageError(f"{path}:{number}: a timing:kit row names one cell and one corner, as timing:kit:CELL/CORNER")
-            found.add(tuple(parts))
+            owner = kits.of_cell(parts[0])
+            if owner is None:
+                raise UsageError(f"{path}:{number}: {parts[0]} is a cell of no kit")
+            owner.corner(parts[1])
+            if owner is kit:
+                found.add(tuple(parts))
     return found
 
 
-def conditions_left_out(path):
-    """{corner} whose conditional arcs stand on the list as timing:when:CORNER, which the Liberty leaves out."""
+def conditions_left_out(path, kit):
+    """{corner} of the kit whose conditional arcs stand on the list as timing:when:SHORT/CORNER, which the Liberty leaves out."""
     found = set()
     for number, key, _ in read(path):
         if key.startswith("timing:when:"):
-            corner = key.removeprefix("timing:when:")
-            if not re.fullmatch(r"\w+", corner):
-                raise UsageError(f"{path}:{number}: a timing:when row names one corner, as timing:when:CORNER")
-            found.add(corner)
+            parts = key.removeprefix("timing:when:").split("/")
+            owner = {entry.short: entry for entry in kits.KITS.values()}.get(parts[0])
+            if len(parts) != 2 or owner is None or not re.fullmatch(r"\w+", parts[1]):
+                raise UsageError(f"{path}:{number}: a timing:when row names a kit's short name and one of its corners, "
+                                 f"as timing:when:SHORT/CORNER")
+            owner.corner(parts[1])
+            if owner is kit:
+                found.add(parts[1])
     return found
 
 
@@ -58,14 +72,17 @@ def accuracy_rows(rows):
 
 def miss_key(miss):
     """The pending key of a miss line: 'table CELL CORNER: ...', 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
-    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when CORNER: ...', or 'paths CORNER KIND: ...'."""
+    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when SHORT/CORNER: ...', or 'paths CORNER KIND: ...'."""
     words = miss.split(":")[0].split()
     if len(words) == 5 and words[0] == "timing":
         return f"timing:between:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 3 and words[0] == "kit":
         return f"timing:kit:{words[1]}/{words[2]}"
     if len(words) == 3 and words[0] == "table":
-        return f"hd:liberty:{words[1]}/{words[2]}/present"
+        owner = kits.of_cell(words[1])
+        if owner is None:
+            raise UsageError(f"miss line of a cell of no kit: {miss!r}")
+        return f"{owner.short}:liberty:{words[1]}/{words[2]}/present"
     if len(words) == 5 and words[0] == "fit":
         return f"glitch:fit:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 5 and words[0] == "solver":

@@ -220,10 +220,10 @@ def run(kit, project, out, workers=None, progress=None):
     """Every cell's least states at tt, one job each; returns (rows, bounds, record)."""
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     project, out = Path(project), Path(out)
-    bounds = read_bounds(project / "baselines" / "hd" / "bounds.toml")
+    bounds = read_bounds(kit.baselines(project) / "bounds.toml")
     targets = []
     for cell in kit.cells:
-        parsed = baseline.parse(project / "baselines" / "hd" / f"{cell}.txt")
+        parsed = baseline.parse(kit.baselines(project) / f"{cell}.txt")
         for (output, level), (state, qcrit) in least_states(parsed).items():
             targets.append((cell, output, level, state, qcrit))
 

@@ -111,10 +111,14 @@ def test_options_card_and_refusals():
         Options(reltol=float("nan"))
 
 
-def test_ci_characterises_the_kit_sample():
-    text = (TESTS.parent / ".ci" / "run").read_text()
-    line = next(line for line in text.splitlines() if "--cells" in line)
-    assert tuple(line.split("--cells")[1].split()) == kits.HD.sample
+def test_ci_characterises_each_kit_sample():
+    text = (TESTS.parent / ".ci" / "run").read_text().replace("\\\n", " ")
+    lines = [line for line in text.splitlines() if "ecglitchwatch characterise" in line]
+    found = {}
+    for line in lines:
+        kit = line.split("--kit")[1].split()[0] if "--kit" in line else kits.HD.name
+        found[kit] = tuple(line.split("--cells")[1].split())
+    assert found == {kit.name: kit.sample for kit in kits.KITS.values()}
 
 
 def test_settle_writes_the_bounds_and_the_document(tmp_path):
@@ -135,7 +139,7 @@ def test_settle_writes_the_bounds_and_the_document(tmp_path):
     # expected: Qcrit from 20.000 to 20.015, width from 20.00 to 19.85
     assert measured["qcrit"][0] == pytest.approx(0.015) and charge == pytest.approx(0.05)
     assert measured["width"][0] == pytest.approx(0.15) and width == pytest.approx(0.3)
-    assert bounds.read_bounds(project / bounds.BOUNDS_FILE).charge_fc == pytest.approx(0.05)
+    assert bounds.read_bounds(project / bound.bounds_file(kits.HD)).charge_fc == pytest.approx(0.05)
     text = (project / "doc" / "charge_bound.md").read_text()
     assert text.count("| 150 |") == 16 and "| Qcrit | 0.0150 fC | inv_8 tt Y !A | 0.05 fC |" in text
     assert "| width | 0.150 ps | inv_8 tt Y !A at 32.0000 fC | 0.3 ps |" in text

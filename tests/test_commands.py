@@ -173,7 +173,7 @@ def test_characterise_reads_the_pending_list_before_it_runs(tmp_path, monkeypatc
 def test_a_timing_row_naming_no_cell_of_the_kit_is_refused(tmp_path, monkeypatch):
     project = project_with_baseline(tmp_path)
     monkeypatch.setattr(characterise, "run_all", lambda *arguments, **keywords: (_ for _ in ()).throw(AssertionError("ran")))
-    for row, message in (("timing:kit:sky130_fd_sc_hd__fa_2/ff   typo\n", "unknown cell"), ("timing:kit:sky130_fd_sc_hd__fa_1/fff   typo\n", "unknown corner")):
+    for row, message in (("timing:kit:sky130_fd_sc_hd__fa_2/ff   typo\n", "cell of no kit"), ("timing:kit:sky130_fd_sc_hd__fa_1/fff   typo\n", "unknown corner")):
         (project / "signoff" / "pending").write_text(row)
         try:
             cli._characterise(kits.HD, arguments(project / "build"), project)

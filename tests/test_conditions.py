@@ -102,7 +102,7 @@ def made_kit(tmp_path):
     with (root / "models" / "all.lib").open("a") as library:
         library.write(".lib shared\n.include shared.spice\n.endl\n")
     (root / "models" / "shared.spice").write_text("* shared\n")
-    kit = kits.Kit(name="madeup", pdk="madeup", models="models/all.lib", lef="", supplies={}, high_body="", low_body="",
+    kit = kits.Kit(name="madeup", short="madeup", pdk="madeup", models="models/all.lib", lef="", supplies={}, high_body="", low_body="",
                    corners=(kits.Corner("tt", "tt", 1.8, 25, ""),), cells=(), version_file=".config/nodeinfo.json")
     return kit, root
 

@@ -125,7 +125,7 @@ def test_mapped_design_uses_our_cells_and_equals_the_source(tmp_path, top, corne
 
 
 def test_a_library_with_two_cells_still_maps(tmp_path):
-    fragments = [PROJECT / "liberty" / "cells" / "tt" / f"{name}.lib" for name in (INVERTER, NAND)]
+    fragments = [PROJECT / "liberty" / "cells" / "hd" / "tt" / f"{name}.lib" for name in (INVERTER, NAND)]
     small = tmp_path / "small.lib"
     small.write_text(liberty.merge(fragments, kits.HD.corner("tt"), kits.HD))
     done, used, present = run_yosys(tmp_path, "compare4", small)

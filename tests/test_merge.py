@@ -24,7 +24,7 @@ def cells_in(path):
 
 
 def committed(project, result):
-    files.write(project / "liberty" / "cells" / "tt" / f"{result['cell']}.lib", liberty.fragment(result, kits.HD))
+    files.write(project / "liberty" / "cells" / "hd" / "tt" / f"{result['cell']}.lib", liberty.fragment(result, kits.HD))
 
 
 def test_committed_fragments_of_other_cells_are_kept(tmp_path):
@@ -48,7 +48,7 @@ def test_a_missed_cell_stays_out_although_a_committed_fragment_exists(tmp_path):
 
 def test_a_stale_fragment_under_out_is_not_taken_as_fresh(tmp_path):
     project, out = tmp_path / "project", tmp_path / "project" / "build"
-    files.write(out / "liberty" / "cells" / "tt" / "stale_cell.lib", liberty.fragment(renamed("stale_cell"), kits.HD))
+    files.write(out / "liberty" / "cells" / "hd" / "tt" / "stale_cell.lib", liberty.fragment(renamed("stale_cell"), kits.HD))
     cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None)
     assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
 
@@ -75,7 +75,7 @@ def test_timing_left_out_keeps_the_glitch_groups(tmp_path):
            "tables": {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}}
     result["timing"] = [arc]
     assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None) == []
-    fragment = out / "liberty" / "cells" / "tt" / f"{RESULT['cell']}.lib"
+    fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
     assert ("Y", "A") in liberty.read_timing(fragment)[RESULT["cell"]]
 
     misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, timing_left_out={(RESULT["cell"], "tt")})
@@ -126,11 +126,11 @@ def test_conditions_left_out_keep_the_default_arc(tmp_path):
                          "index_2_ff": [0.5, 50.0], "tables": tables,
                          "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
                                          {"when": "B", "sense": "negative_unate", "tables": tables}]}]
-    fragment = out / "liberty" / "cells" / "tt" / f"{RESULT['cell']}.lib"
+    fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
     assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"ss"}) == []
     assert sorted(liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]["conditional"]) == ["!B", "B"]
 
     misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"tt"})
-    assert misses == [f"when tt: conditional arcs of {RESULT['cell']} left out of the Liberty, as signoff/pending lists it"]
+    assert misses == [f"when hd/tt: conditional arcs of {RESULT['cell']} left out of the Liberty, as signoff/pending lists it"]
     found = liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]
     assert found["conditional"] == {} and found["sense"] == "non_unate"

@@ -87,7 +87,7 @@ def test_chain_holds_a_non_unate_arc_and_six_stages_at_tt():
 
 
 def test_library_without_a_cell_still_gives_a_chain(tmp_path):
-    fragments = sorted((PROJECT / "liberty" / "cells" / "tt").glob("*.lib"))
+    fragments = sorted((PROJECT / "liberty" / "cells" / "hd" / "tt").glob("*.lib"))
     kept = [path for path in fragments if "mux2_2" not in path.name]
     merged = tmp_path / "ecglitchwatch_hd_tt.lib"
     merged.write_text(liberty.merge(kept, "tt", KIT))

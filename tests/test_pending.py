@@ -2,7 +2,7 @@
 
 import pytest
 
-from ecglitchwatch import pending
+from ecglitchwatch import kits, pending
 from ecglitchwatch.errors import UsageError
 
 
@@ -81,7 +81,7 @@ def test_timing_left_out_rows(tmp_path):
     rows = write(tmp_path, "pending", "plan:power   no leakage yet\n"
                                       "timing:kit:sky130_fd_sc_hd__fa_1/ff   kit median error 28.6%\n"
                                       "timing:kit:sky130_fd_sc_hd__xor2_1/ff   kit median error 18.3%\n")
-    assert pending.timing_left_out(rows) == {("sky130_fd_sc_hd__fa_1", "ff"), ("sky130_fd_sc_hd__xor2_1", "ff")}
+    assert pending.timing_left_out(rows, kits.HD) == {("sky130_fd_sc_hd__fa_1", "ff"), ("sky130_fd_sc_hd__xor2_1", "ff")}
     misses = write(tmp_path, "misses.txt", "kit sky130_fd_sc_hd__fa_1 ff: timing left out of the Liberty\n"
                                            "kit sky130_fd_sc_hd__inv_8 ff: timing left out of the Liberty\n")
     problems = pending.check(rows, misses)
@@ -90,20 +90,40 @@ def test_timing_left_out_rows(tmp_path):
     for garbled in ("timing:kit:sky130_fd_sc_hd__fa_1   no corner\n", "timing:kit:fa_1/ff/A   one too many\n"):
         rows.write_text(garbled)
         with pytest.raises(UsageError, match="one cell and one corner"):
-            pending.timing_left_out(rows)
+            pending.timing_left_out(rows, kits.HD)
     with pytest.raises(UsageError, match="missing pending list"):
-        pending.timing_left_out(tmp_path / "none")
+        pending.timing_left_out(tmp_path / "none", kits.HD)
 
 
 def test_conditions_left_out(tmp_path):
-    rows = write(tmp_path, "pending", "timing:when:ss   median 10.5%\ntiming:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n")
-    assert pending.conditions_left_out(rows) == {"ss"}
-    misses = write(tmp_path, "misses.txt", "when ss: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
-                                           "when tt: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n")
+    rows = write(tmp_path, "pending", "timing:when:hd/ss   median 10.5%\ntiming:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n")
+    assert pending.conditions_left_out(rows, kits.HD) == {"ss"}
+    # hd's ss row is not hdll's ss, a corner of the same name at another voltage and temperature
+    assert pending.conditions_left_out(rows, kits.HDLL) == set()
+    misses = write(tmp_path, "misses.txt", "when hd/ss: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
+                                           "when hd/tt: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
+                                           "when hdll/ss: conditional arcs of sky130_fd_sc_hdll__xor2_1 left out of the Liberty\n")
     problems = pending.check(rows, misses)
-    assert len(problems) == 1 and "timing:when:tt" in problems[0]
-    with pytest.raises(UsageError, match="names one corner"):
-        pending.conditions_left_out(write(tmp_path, "pending2", "timing:when:ss/tt   garbled\n"))
+    assert len(problems) == 2 and "timing:when:hd/tt" in problems[0] and "timing:when:hdll/ss" in problems[1]
+    for garbled in ("timing:when:ss   no kit\n", "timing:when:ss/tt   no kit ss\n", "timing:when:nokit/ss   no such kit\n",
+                    "timing:when:hd/ss/tt   one too many\n"):
+        with pytest.raises(UsageError, match="names a kit's short name and one of its corners"):
+            pending.conditions_left_out(write(tmp_path, "pending2", garbled), kits.HD)
+    with pytest.raises(UsageError, match="unknown corner 'fff'"):
+        pending.conditions_left_out(write(tmp_path, "pending3", "timing:when:hdll/fff   typo\n"), kits.HD)
+
+
+def test_timing_rows_of_another_kit_are_its_own(tmp_path):
+    rows = write(tmp_path, "pending", "timing:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n"
+                                      "timing:kit:sky130_fd_sc_hdll__xor2_1/ss   median 12%\n")
+    assert pending.timing_left_out(rows, kits.HD) == {("sky130_fd_sc_hd__fa_1", "ff")}
+    assert pending.timing_left_out(rows, kits.HDLL) == {("sky130_fd_sc_hdll__xor2_1", "ss")}
+    for garbled, message in (("timing:kit:sky130_fd_sc_hd__fa_2/ff   typo\n", "cell of no kit"),
+                             ("timing:kit:sky130_fd_sc_hdll__fa_1/ff   no twin\n", "cell of no kit"),
+                             ("timing:kit:sky130_fd_sc_hdll__inv_8/fff   typo\n", "unknown corner")):
+        rows.write_text(garbled)
+        with pytest.raises(UsageError, match=message):
+            pending.timing_left_out(rows, kits.HD)
 
 
 def test_path_misses_are_keyed_by_corner_and_kind(tmp_path):

@@ -95,7 +95,7 @@ def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vd
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["playback.py", str(tmp_path / "corner.lib")])
+    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(tmp_path / "corner.lib")])
     # the bench puts the project on sys.path as it loads
     monkeypatch.setattr(sys, "path", list(sys.path))
     played = []
@@ -118,7 +118,7 @@ def test_bench_refuses_a_garbled_corner(tmp_path, monkeypatch, capsys, name, val
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path), name: value}
     for key, text in environment.items():
         monkeypatch.setenv(key, text)
-    monkeypatch.setattr(sys, "argv", ["playback.py", str(tmp_path / "corner.lib")])
+    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(tmp_path / "corner.lib")])
     monkeypatch.setattr(sys, "path", list(sys.path))
     monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played a garbled corner"))
     assert bench_module().main() == 2
@@ -140,7 +140,40 @@ def test_bench_refuses_garbled_segments_with_exit_2(tmp_path, monkeypatch, capsy
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["playback.py", str(path)])
+    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(path)])
     monkeypatch.setattr(sys, "path", list(sys.path))
     assert bench_module().main() == 2
     assert f"playback: {path}:{line_of(text, 'fit_segments : ')}: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kit_name, refused", [("sky130_fd_sc_hdll", False), ("sky130_fd_sc_hd", True)])
+def test_bench_resolves_hdll_ss_through_its_own_kit(tmp_path, monkeypatch, capsys, kit_name, refused):
+    # signoff runs hdll's ss at 1.44 V and -40 C (finding 23); hd's ss is 1.60 V and 100 C
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n")
+    environment = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.44", "SIGNOFF_TEMP": "-40", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", kit_name, str(tmp_path / "corner.lib")])
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    played = []
+    monkeypatch.setattr(playback, "play", lambda *arguments: played.append(arguments) or ([], {}))
+    code = bench_module().main()
+    if refused:
+        assert code == 2 and played == []
+        assert "corner ss of sky130_fd_sc_hd is 1.6 V 100 C here, but signoff runs it at 1.44 V -40 C" in capsys.readouterr().err
+    else:
+        assert code == 0 and len(played) == 1
+        corner, kit = played[0][1], played[0][5]
+        assert kit.name == "sky130_fd_sc_hdll" and (corner.name, corner.vdd, corner.temp) == ("ss", 1.44, -40)
+
+
+@pytest.mark.parametrize("argv", [["--kit", "nokit", "corner.lib"], ["corner.lib"], ["--kit", "sky130_fd_sc_hd"]])
+def test_bench_refuses_an_unknown_or_missing_kit(tmp_path, monkeypatch, capsys, argv):
+    monkeypatch.setattr(sys, "argv", ["playback.py", *argv])
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played without a kit"))
+    assert bench_module().main() == 2
+    err = capsys.readouterr().err
+    assert ("unknown kit 'nokit' (known: sky130_fd_sc_hd, sky130_fd_sc_hdll)" in err) if "nokit" in argv else ("usage:" in err)
