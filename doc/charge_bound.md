@@ -62,3 +62,51 @@ The bounds are kept in `baselines/hd/bounds.toml`, which `ecglitchwatch diff --k
 
 ecglitchwatch bound at commit 36eae64, 16 variants, 34190 strike runs, 7 workers, 112.8 min (47172 s of job time). The job time above is the sum over the variant's jobs.
 <!-- end of section sky130_fd_sc_hd -->
+
+<!-- section sky130_fd_sc_hdll: written by ecglitchwatch bound --kit sky130_fd_sc_hdll -->
+## sky130_fd_sc_hdll
+
+The CI sample (inv_8) at tt, ss, ff (1.8 V and 25 C, 1.44 V and -40 C, 1.95 V and 100 C).
+
+### Shift of each variant from the first
+
+| method | reltol | abstol | step (ps) | job time (s) | largest Qcrit shift (fC) | where | largest width shift (ps) | where, at charge (fC) |
+|---|---|---|---|---|---|---|---|---|
+| trap | 1e-3 | 1e-12 | 0.1 | 73 | +0.0000 | inv_8 tt Y !A | +0.000 | inv_8 tt Y !A, 32.0000 |
+| trap | 1e-3 | 1e-12 | 0.05 | 155 | +0.0010 | inv_8 ff Y !A | -0.009 | inv_8 ss Y !A, 22.6274 |
+| trap | 1e-3 | 1e-13 | 0.1 | 70 | +0.0000 | inv_8 tt Y !A | +0.000 | inv_8 tt Y !A, 32.0000 |
+| trap | 1e-3 | 1e-13 | 0.05 | 148 | +0.0010 | inv_8 ff Y !A | -0.009 | inv_8 ss Y !A, 22.6274 |
+| trap | 1e-4 | 1e-12 | 0.1 | 99 | -0.0009 | inv_8 ss Y !A | -0.007 | inv_8 ss Y !A, 26.9087 |
+| trap | 1e-4 | 1e-12 | 0.05 | 153 | -0.0009 | inv_8 tt Y A | -0.009 | inv_8 ss Y !A, 26.9087 |
+| trap | 1e-4 | 1e-13 | 0.1 | 78 | -0.0009 | inv_8 ss Y !A | -0.007 | inv_8 ss Y !A, 26.9087 |
+| trap | 1e-4 | 1e-13 | 0.05 | 131 | -0.0009 | inv_8 tt Y A | -0.009 | inv_8 ss Y !A, 26.9087 |
+| gear | 1e-3 | 1e-12 | 0.1 | 82 | +0.0041 | inv_8 ff Y A | +0.005 | inv_8 ss Y A, 512.0000 |
+| gear | 1e-3 | 1e-12 | 0.05 | 157 | +0.0035 | inv_8 ff Y !A | -0.010 | inv_8 ss Y !A, 22.6274 |
+| gear | 1e-3 | 1e-13 | 0.1 | 76 | +0.0041 | inv_8 ff Y A | +0.005 | inv_8 ss Y A, 512.0000 |
+| gear | 1e-3 | 1e-13 | 0.05 | 143 | +0.0035 | inv_8 ff Y !A | -0.010 | inv_8 ss Y !A, 22.6274 |
+| gear | 1e-4 | 1e-12 | 0.1 | 92 | +0.0040 | inv_8 ff Y A | -0.009 | inv_8 ss Y !A, 26.9087 |
+| gear | 1e-4 | 1e-12 | 0.05 | 171 | -0.0006 | inv_8 ss Y !A | -0.010 | inv_8 ss Y !A, 26.9087 |
+| gear | 1e-4 | 1e-13 | 0.1 | 102 | +0.0040 | inv_8 ff Y A | -0.009 | inv_8 ss Y !A, 26.9087 |
+| gear | 1e-4 | 1e-13 | 0.05 | 156 | -0.0006 | inv_8 ss Y !A | -0.010 | inv_8 ss Y !A, 26.9087 |
+
+### Largest spread at each corner
+
+| corner | Qcrit spread (fC) | where | width spread (ps) | where, at charge (fC) |
+|---|---|---|---|---|
+| tt | 0.0044 | inv_8 tt Y A | 0.006 | inv_8 tt Y !A, 362.0387 |
+| ss | 0.0020 | inv_8 ss Y A | 0.013 | inv_8 ss Y !A, 32.0000 |
+| ff | 0.0046 | inv_8 ff Y A | 0.006 | inv_8 ff Y A, 512.0000 |
+
+### Bounds
+
+| figure | largest spread | where | bound |
+|---|---|---|---|
+| Qcrit | 0.0046 fC | inv_8 ff Y A | 0.05 fC |
+| width | 0.013 ps | inv_8 ss Y !A at 32.0000 fC | 0.1 ps |
+
+The bounds are kept in `baselines/hdll/bounds.toml`, which `ecglitchwatch diff --kit sky130_fd_sc_hdll` reads and states in its output. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.
+
+### Run
+
+ecglitchwatch bound at commit 5d2932f, 16 variants, 4448 strike runs, 6 workers, 5.3 min (1887 s of job time). The job time above is the sum over the variant's jobs.
+<!-- end of section sky130_fd_sc_hdll -->
