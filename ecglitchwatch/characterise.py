@@ -327,6 +327,7 @@ def kit_grids(kit, cell_names, corner_names):
         corner = kit.corner(corner_name)
         path = kit.kit_liberty(corner)
         text = kits.read_text(path)
+        kits.check_kit_liberty(kit, corner, text, path)
         for cell_name in cell_names:
             for (output, related), found in timing.kit_ranges(text, cell_name, str(path)).items():
                 grids[(cell_name, corner_name, output, related)] = timing.arc_grid(found)

@@ -7,7 +7,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import baseline, bound, breaks, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies
+from . import baseline, bound, breaks, characterise, conditions, corners, diff, files, fit, kits, liberty, paths, pending, report, restoring, studies, twins
 from . import options as ngspice_options
 from .bounds import read_bounds
 from .errors import BenchError, RunError, UsageError
@@ -164,12 +164,14 @@ def main(argv=None):
     drawing.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
 
     comparing = commands.add_parser("diff", help="diff the baselines of the last run under --out against the committed ones, "
-                                                 "or with --corners compare two corners")
+                                                 "or with --corners compare two corners, or with --kits two kits' twin cells")
     comparing.add_argument("--kit", default=KIT)
     comparing.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     comparing.add_argument("--baselines", default=None, help="the committed baselines and their bounds.toml (default: baselines/SHORT)")
     comparing.add_argument("--corners", nargs=2, metavar=("A", "B"), help="compare corner B against corner A, not gated")
     comparing.add_argument("--from-run", action="store_true", help="with --corners, read the baselines of the run under --out")
+    comparing.add_argument("--kits", nargs=2, metavar=("A", "B"),
+                           help="compare the twin cells of kit B against those of kit A at tt from the committed baselines, not gated")
 
     checking = commands.add_parser("check", help="characterise one cell at one corner, in some input states or all, and diff it")
     checking.add_argument("--kit", default=KIT)
@@ -220,6 +222,8 @@ def main(argv=None):
             merge(kit, arguments.out, project, arguments.corners)
             return 0
         if arguments.command == "diff":
+            if arguments.kits:
+                return kit_diff(arguments, project)
             if arguments.corners:
                 return corner_diff(kit, arguments)
             if arguments.from_run:
@@ -350,6 +354,18 @@ def corner_diff(kit, arguments):
         folder, names = Path(arguments.baselines), list(kit.cells)
     comparison = corners.compare(corners.load(folder, names), first, second)
     print(corners.render(comparison, f"ecglitchwatch diff --corners: {folder}, {second} against {first}"), end="")
+    return 0
+
+
+def kit_diff(arguments, project):
+    """The twin cells of kit B against those of kit A at tt, from the committed baselines and fragments under project."""
+    if arguments.corners or arguments.from_run:
+        raise UsageError("--kits goes with neither --corners nor --from-run")
+    first, second = (kits.kit(name) for name in arguments.kits)
+    comparison = twins.compare(first, second, project)
+    title = f"ecglitchwatch diff --kits: {first.baselines(project)} and {second.baselines(project)}, " \
+            f"{second.name} against {first.name} at {twins.CORNER}"
+    print(twins.render(comparison, title), end="")
     return 0
 
 

@@ -89,6 +89,10 @@ class CornerComparison:
     def largest_shift(self):
         return max(self.states, key=lambda state: abs(state.qcrit_shift), default=None)
 
+    def moved(self):
+        """How many states are held at another level on side B."""
+        return sum(state.level_a != state.level_b for state in self.states)
+
     def worst_width(self):
         return max(self.widths(), key=lambda width: abs(width.shift_ps), default=None)
 
@@ -130,8 +134,13 @@ def compare(parsed_by_cell, corner_a, corner_b):
     return comparison
 
 
+def _path(parsed, corner):
+    """The file of a corner's rows, which a baseline merged from two files gives under 'paths'."""
+    return parsed.get("paths", {}).get(corner, parsed["path"])
+
+
 def _where(parsed, key):
-    return f"{parsed['path']}:{parsed['states'][key]['line']}"
+    return f"{_path(parsed, key[0])}:{parsed['states'][key]['line']}"
 
 
 def _compare_cell(comparison, cell, parsed):
@@ -182,7 +191,7 @@ def _widths(cell, key, parsed, corner_a, corner_b, qcrit_a, qcrit_b):
             explained = explained_shift(points_a, charge_a, qcrit_a, qcrit_b)
         except ValueError as error:
             raise UsageError(f"{_where(parsed, (corner_a, *key))}: {' '.join(key)} at {corner_a}: {error}") from None
-        line = f"{parsed['path']}:{parsed['lines'][((corner_b, *key), charge_b)]}"
+        line = f"{_path(parsed, corner_b)}:{parsed['lines'][((corner_b, *key), charge_b)]}"
         shifts.append(WidthShift(cell, key, charge_a, width_a, width_b, round(width_b - width_a, 3), explained, line))
     return shifts
 
@@ -191,10 +200,15 @@ def _format(value, spec):
     return "-" if value is None else format(value, spec)
 
 
-def render(comparison, title):
-    """The corner comparison for the terminal: a row per output-state, the histograms, the least-Qcrit states and the extremes."""
+def render(comparison, title, kind="corner", sections=(), summary=None):
+    """The corner comparison for the terminal: a row per output-state, the histograms, the least-Qcrit states and the extremes.
+
+    kind names the two sides in the text, such as kit where they are the tt rows of two kits.
+    sections holds the lines of further sections, printed ahead of the extremes, and summary
+    takes the place of the last line.
+    """
     corner_a, corner_b = comparison.corner_a, comparison.corner_b
-    lines = [title, f"corner {corner_b} against corner {corner_a}, not gated",
+    lines = [title, f"{kind} {corner_b} against {kind} {corner_a}, not gated",
              "widths are compared at the grid charges that both tables hold a quarter octave or more above both Qcrits",
              f"explained_ps is the part of the worst width shift that the Qcrit shift explains on the {corner_a} curve", ""]
     lines.append(f"cell output state level qcrit_{corner_a}_fC qcrit_{corner_b}_fC qcrit_shift_fC qcrit_shift_pct widths "
@@ -219,7 +233,7 @@ def render(comparison, title):
     lines.append(render_histogram("tau_fit shift", "ps", tau, None, 4, "states"))
     unfitted = len(comparison.states) - len(tau)
     if unfitted:
-        lines.append(f"  {unfitted} states without an Eq. 17 fit at one corner or both are not in this histogram")
+        lines.append(f"  {unfitted} states without an Eq. 17 fit at one {kind} or both are not in this histogram")
     lines.append("")
 
     lines.append("least Qcrit per output and level")
@@ -236,10 +250,11 @@ def render(comparison, title):
         lines.append(" ".join(row))
     lines.append("")
 
-    lines.append("states at one corner only" + ("" if comparison.one_sided else ": none"))
+    lines.append(f"states at one {kind} only" + ("" if comparison.one_sided else ": none"))
     for one in comparison.one_sided:
         lines.append(f"{one.cell} {one.corner} {' '.join(one.key)} {one.level} {one.qcrit:.4f} fC ({one.line})")
     lines.append("")
+    lines += sections
 
     for label, state in (("greatest", comparison.greatest_shift()), ("least", comparison.least_shift()),
                          ("largest", comparison.largest_shift())):
@@ -250,7 +265,9 @@ def render(comparison, title):
     lines.append("worst width shift: " + ("none compared" if widest is None else
                                           f"{widest.name} at {widest.charge_fc:.4f} fC, {widest.width_a_ps:.3f} -> {widest.width_b_ps:.3f} ps, "
                                           f"{widest.shift_ps:+.3f} ps of which the Qcrit shift explains {widest.explained_ps:+.3f} ps"))
-    moved = sum(state.level_a != state.level_b for state in comparison.states)
+    if summary is not None:
+        return "\n".join(lines + [summary]) + "\n"
+    moved = comparison.moved()
     lines.append(f"corners: {len(comparison.states)} states at both {corner_a} and {corner_b}, {len(comparison.widths())} widths compared, "
                  f"{len(comparison.one_sided)} states at one corner only" + (f", {moved} held at another level" if moved else "") + ", not gated")
     return "\n".join(lines) + "\n"

@@ -1,9 +1,10 @@
 """Kit table, corners and the expanded model headers."""
 
 import gzip
+import math
 import os
-import zlib
 import re
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -116,6 +117,36 @@ def read_text(path):
         raise UsageError(f"{path}: garbled: {error}") from None
 
 
+NOMINAL = (("nom_voltage", "vdd", "V"), ("nom_temperature", "temp", "C"))
+
+
+def check_kit_liberty(kit_entry, corner, text, path):
+    """Refuse a kit Liberty whose header does not hold the corner's voltage and temperature.
+
+    The header is the text before the first cell group. A row whose corners point at each
+    other's conditions fails here, before any range is read from the wrong tables.
+    """
+    cell = re.search(r"(?m)^[ \t]*cell[ \t]*\(", text)
+    head = text[:cell.start()] if cell else text
+    for attribute, field_name, unit in NOMINAL:
+        found = re.findall(rf"(?m)^[ \t]*{attribute}[ \t]*:[ \t]*([^;\n]*?)[ \t]*;", head)
+        if not found:
+            raise UsageError(f"{path}: no {attribute} in the library header")
+        if len(found) > 1:
+            raise UsageError(f"{path}: {attribute} given {len(found)} times in the library header")
+        written = found[0].strip("\"'")
+        try:
+            value = float(written)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise UsageError(f"{path}: {attribute} {found[0]!r} is not a number")
+        wanted = getattr(corner, field_name)
+        if not math.isclose(value, wanted, rel_tol=0, abs_tol=1e-9):
+            raise UsageError(f"{path}: {attribute} is {value:.10g} {unit}, not the {wanted:.10g} {unit} of corner {corner.name} "
+                             f"of kit {kit_entry.name}")
+
+
 HD = Kit(
     name="sky130_fd_sc_hd",
     short="hd",
@@ -194,7 +225,10 @@ SECTION = r"^[ \t]*\.lib[ \t]+{name}[ \t]*$(.*?)^[ \t]*\.endl"
 
 
 def _section(path, name):
-    """The cards of a section, its .lib and .include cards followed; .lib and .LIB alike, cards indented or not."""
+    """The cards of a section, its .lib and .include cards followed; .lib and .LIB alike, cards indented or not.
+
+    Every other line but comments and blank ones is copied, continuation lines and instances included.
+    """
     if not path.exists():
         raise UsageError(f"missing model file {path}")
     found = re.search(SECTION.format(name=re.escape(name)), path.read_text(errors="replace"), re.S | re.M | re.I)
@@ -207,7 +241,7 @@ def _section(path, name):
             yield from _section(path.parent / words[1], words[2])
         elif card == ".include" and len(words) >= 2:
             yield f".include {path.parent / words[1]}"
-        elif card.startswith("."):
+        elif card and not card.startswith("*"):
             yield line.strip()
 
 

@@ -167,3 +167,30 @@ def test_measure_refuses_variants_without_a_compared_width(tmp_path):
     parsed = {CELL: baseline.parse(path)}
     with pytest.raises(UsageError, match="no width at a compared grid charge"):
         bound.measure({"first": parsed, "second": parsed}, "first")
+
+
+def test_each_kit_writes_its_own_section_of_the_document():
+    hd = "<!-- section sky130_fd_sc_hd: written by ecglitchwatch bound --kit sky130_fd_sc_hd -->\n## sky130_fd_sc_hd\nhd figures\n" \
+         "<!-- end of section sky130_fd_sc_hd -->\n"
+    hdll = "<!-- section sky130_fd_sc_hdll: written by ecglitchwatch bound --kit sky130_fd_sc_hdll -->\n## sky130_fd_sc_hdll\n" \
+           "hdll figures\n<!-- end of section sky130_fd_sc_hdll -->\n"
+    first = bound.document(kits.HDLL, "", hdll)
+    both = bound.document(kits.HD, first, hd)
+    # kit table order, whichever kit wrote first, and each section kept as it was
+    assert both.index("hd figures") < both.index("hdll figures") and both.startswith(bound.head())
+    again = bound.document(kits.HDLL, both, hdll.replace("hdll figures", "new hdll figures"))
+    assert "hd figures" in again and "new hdll figures" in again and again.count("<!-- section ") == 2
+    for garbled in (both.replace("<!-- end of section sky130_fd_sc_hd -->\n", ""),
+                    both.replace("section sky130_fd_sc_hd:", "section nokit:").replace("end of section sky130_fd_sc_hd ", "end of section nokit ")):
+        with pytest.raises(UsageError, match="section"):
+            bound.document(kits.HDLL, garbled, hdll)
+
+
+def test_settle_refuses_a_run_of_another_kit(tmp_path):
+    root = tmp_path / "bound"
+    root.mkdir()
+    labels = [options.label() for options in bound.VARIANTS]
+    (root / "run.json").write_text(json.dumps({"kit": "sky130_fd_sc_hd", "variants": labels, "cells": [CELL], "corners": ["tt"]}))
+    with pytest.raises(UsageError, match="bound run of sky130_fd_sc_hd, not of sky130_fd_sc_hdll"):
+        bound.settle(root, tmp_path / "project", kit=kits.HDLL)
+    assert bound.bounds_file(kits.HDLL).as_posix() == "baselines/hdll/bounds.toml"

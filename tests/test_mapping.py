@@ -1,9 +1,10 @@
 """Yosys maps small designs of our own onto each written library, and proves the result equal to the source.
 
 ABC's own mappers need a two-input NAND or AND among the cells, which the six cells lack, so
-`abc -liberty` is kept as a listed miss. The mapping that passes turns full adders into fa_1,
-lets ABC use Yosys's NAND, XOR, MUX and AOI3 gates for the rest, and binds those to the cells
-that the corner's library holds. The proof reads the cells' functions from the library itself.
+`abc -liberty` is kept as a listed miss. The mapping that passes turns full adders into fa_1
+where the kit has one (hd), lets ABC use Yosys's NAND, XOR, MUX and AOI3 gates for the rest, and
+binds those to the cells that the corner's library holds, through each kit's own binding file.
+The proof reads the cells' functions from the library itself.
 """
 
 import os
@@ -18,13 +19,16 @@ from ecglitchwatch import kits, liberty
 
 PROJECT = TESTS.parent
 DESIGNS = ("compare4", "add2", "select_parity")
-CORNERS = [corner.name for corner in kits.HD.corners]
+KIT_CORNERS = [(kit.name, corner.name) for kit in kits.KITS.values() for corner in kit.corners]
 
 INVERTER = "sky130_fd_sc_hd__inv_8"
 NAND = "sky130_fd_sc_hd__nand3_4"
-ADDER = "sky130_fd_sc_hd__fa_1"
-# Yosys gate of abc -g, and the cell that tests/cases/hd_gates_map.v binds it to
-GATES = {"NAND": NAND, "XOR": "sky130_fd_sc_hd__xor2_1", "MUX": "sky130_fd_sc_hd__mux2_2", "AOI3": "sky130_fd_sc_hd__a21oi_1"}
+# Yosys gate of abc -g, and the cell of each kit that tests/cases/SHORT_gates_map.v binds it to
+ROLES = {"NAND": "nand3_4", "XOR": "xor2_1", "MUX": "mux2_2", "AOI3": "a21oi_1"}
+
+
+def cell_of(kit, name):
+    return f"{kit.name}__{name}"
 
 SCRIPT = """
 read_verilog "{source}"
@@ -52,23 +56,24 @@ sat -verify -prove-asserts -show-ports miter
 """
 
 
-def library(corner):
-    return PROJECT / "liberty" / f"ecglitchwatch_hd_{corner}.lib"
+def library(corner, kit=kits.HD):
+    return PROJECT / "liberty" / f"{liberty.library_name(kit, kit.corner(corner))}.lib"
 
 
 def cells_in(library_path):
     return set(re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', library_path.read_text(), re.M))
 
 
-def gate_mapping(present, gate_map=CASES / "hd_gates_map.v"):
+def gate_mapping(present, gate_map=None, kit=kits.HD):
     """Yosys commands that map onto the cells present: fa_1 first where it is there, then ABC's gates."""
-    if INVERTER not in present or NAND not in present:
-        pytest.fail(f"the library lacks {INVERTER} or {NAND}, without which no design can be mapped")
+    inverter, nand = cell_of(kit, "inv_8"), cell_of(kit, "nand3_4")
+    if inverter not in present or nand not in present:
+        pytest.fail(f"the library lacks {inverter} or {nand}, without which no design can be mapped")
     lines = []
-    if ADDER in present:
-        lines += ["extract_fa", f'techmap -map "{CASES / "hd_adder_map.v"}"']
-    gates = [gate for gate, cell in GATES.items() if cell in present]
-    lines += [f"abc -g {','.join(gates)}", f'techmap -map "{gate_map}"']
+    if cell_of(kit, "fa_1") in present:
+        lines += ["extract_fa", f'techmap -map "{CASES / f"{kit.short}_adder_map.v"}"']
+    gates = [gate for gate, name in ROLES.items() if cell_of(kit, name) in present]
+    lines += [f"abc -g {','.join(gates)}", f'techmap -map "{gate_map or CASES / f"{kit.short}_gates_map.v"}"']
     return "\n".join(lines)
 
 
@@ -90,12 +95,12 @@ def stat_cells(path):
     return counts
 
 
-def run_yosys(folder, top, library_path, mapping=None):
+def run_yosys(folder, top, library_path, mapping=None, kit=kits.HD):
     if not shutil.which("yosys"):
         pytest.fail("yosys is not on PATH")
     present = cells_in(library_path) if library_path.exists() else set()
     if mapping is None:
-        mapping = gate_mapping(present)
+        mapping = gate_mapping(present, kit=kit)
     cells = folder / "cells.txt"
     script = folder / "map.ys"
     script.write_text(SCRIPT.format(source=CASES / f"{top}.v", top=top, library=library_path, mapping=mapping, cells=cells,
@@ -110,18 +115,31 @@ def proved(folder):
     return "SAT proof finished - no model found: SUCCESS!" in (folder / "yosys.log").read_text()
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit_name, corner", KIT_CORNERS)
 @pytest.mark.parametrize("top", DESIGNS)
-def test_mapped_design_uses_our_cells_and_equals_the_source(tmp_path, top, corner):
-    assert library(corner).exists(), f"missing written library {library(corner)}"
-    done, used, present = run_yosys(tmp_path, top, library(corner))
+def test_mapped_design_uses_our_cells_and_equals_the_source(tmp_path, top, kit_name, corner):
+    kit = kits.kit(kit_name)
+    written = library(corner, kit)
+    assert written.exists(), f"missing written library {written}"
+    done, used, present = run_yosys(tmp_path, top, written, kit=kit)
     assert done.returncode == 0, done.stderr + done.stdout
     assert proved(tmp_path)
     assert used and set(used) <= present, used
-    if top == "add2" and ADDER in present:
-        assert used.get(ADDER) == 2, used
+    assert all(name.startswith(f"{kit.name}__") for name in used), used
+    if top == "add2" and cell_of(kit, "fa_1") in present:
+        assert used.get(cell_of(kit, "fa_1")) == 2, used
     if top == "select_parity":
-        assert {GATES["MUX"], GATES["XOR"]} <= set(used), used
+        assert {cell_of(kit, "mux2_2"), cell_of(kit, "xor2_1")} <= set(used), used
+
+
+def test_hdll_adds_through_the_gates_alone(tmp_path):
+    # hdll has no full adder, so add2 maps through abc -g with no extract_fa step
+    written = library("tt", kits.HDLL)
+    mapping = gate_mapping(cells_in(written), kit=kits.HDLL)
+    assert "extract_fa" not in mapping and "hdll_gates_map.v" in mapping
+    done, used, _ = run_yosys(tmp_path, "add2", written, kit=kits.HDLL)
+    assert done.returncode == 0 and proved(tmp_path), done.stderr + done.stdout
+    assert cell_of(kits.HDLL, "xor2_1") in used and not any("fa_1" in name for name in used), used
 
 
 def test_a_library_with_two_cells_still_maps(tmp_path):
@@ -174,10 +192,11 @@ def test_path_with_a_space(tmp_path):
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: ABC's mappers need a two-input NAND or AND among the cells; "
                           "&nf and amap crash and map stops with 'Could not match both phases'")
-@pytest.mark.parametrize("corner", CORNERS)
-def test_abc_liberty_maps_with_our_cells_alone(tmp_path, corner):
-    assert library(corner).exists()
-    done, used, present = run_yosys(tmp_path, "compare4", library(corner), f'abc -liberty "{library(corner)}"')
+@pytest.mark.parametrize("kit_name, corner", KIT_CORNERS)
+def test_abc_liberty_maps_with_our_cells_alone(tmp_path, kit_name, corner):
+    written = library(corner, kits.kit(kit_name))
+    assert written.exists()
+    done, used, present = run_yosys(tmp_path, "compare4", written, f'abc -liberty "{written}"')
     assert done.returncode == 0, done.stderr + done.stdout
     assert used and set(used) <= present
 

@@ -1,0 +1,155 @@
+"""Twin cells of two kits at tt, kit B against kit A, read from their committed baselines.
+
+A twin is the cell of kit B that has the same name within its library, and its output pins
+must carry the same functions as in kit A, as the two kits' tt Liberty fragments give them.
+Each twin pair's tt rows become two corners of one baseline, named by the kits' short names,
+which the corner comparison then reads. Nothing is held to a bound.
+"""
+
+import itertools
+import re
+from dataclasses import dataclass
+
+from . import baseline, corners, liberty
+from .errors import UsageError
+from .kits import Kit
+from .paths import evaluate
+
+CORNER = "tt"
+
+
+@dataclass
+class Twin:
+    name: str
+    cell_a: str
+    cell_b: str
+
+
+@dataclass
+class Alone:
+    name: str
+    cell: str
+    kit: str
+    other: str
+
+
+@dataclass
+class KitComparison:
+    kit_a: Kit
+    kit_b: Kit
+    twins: list
+    alone: list
+    states: corners.CornerComparison
+
+
+def base_name(kit, cell):
+    """The cell's name within its library, such as xor2_1."""
+    return cell.removeprefix(f"{kit.name}__")
+
+
+def pair(kit_a, kit_b):
+    """The twins of kit A's cells in kit B, and the cells of either kit that have none."""
+    if kit_a.name == kit_b.name:
+        raise UsageError(f"kit {kit_a.name} can't be compared with itself")
+    for kit in (kit_a, kit_b):
+        kit.corner(CORNER)
+    twins, alone = [], []
+    for cell in kit_a.cells:
+        name = base_name(kit_a, cell)
+        other = f"{kit_b.name}__{name}"
+        if other in kit_b.cells:
+            twins.append(Twin(name, cell, other))
+        else:
+            alone.append(Alone(name, cell, kit_a.name, kit_b.name))
+    paired = {twin.cell_b for twin in twins}
+    alone += [Alone(base_name(kit_b, cell), cell, kit_b.name, kit_a.name) for cell in kit_b.cells if cell not in paired]
+    if not twins:
+        raise UsageError(f"kits {kit_a.name} and {kit_b.name} share no cell")
+    return twins, alone
+
+
+def functions(kit, project, cell):
+    """The cell's tt Liberty fragment and the {output: function} that it gives."""
+    path = kit.fragments(project, CORNER) / f"{cell}.lib"
+    if not path.exists():
+        raise UsageError(f"missing Liberty fragment {path}")
+    found = liberty.read_functions(path).get(cell)
+    if not found:
+        raise UsageError(f"{path}: no output pin of {cell} with a function")
+    return path, found
+
+
+def pins(function):
+    return set(re.findall(r"[A-Za-z_]\w*", function))
+
+
+def truth_table(function, names, path):
+    """The function's value at every level of the pins named, a garbled function failing with its file."""
+    try:
+        return [evaluate(function, dict(zip(names, levels))) for levels in itertools.product((0, 1), repeat=len(names))]
+    except UsageError as error:
+        raise UsageError(f"{path}: {error}") from None
+
+
+def check_twin(kit_a, kit_b, project, twin):
+    """Refuse a twin whose outputs or their functions differ between the two kits' fragments."""
+    path_a, outputs_a = functions(kit_a, project, twin.cell_a)
+    path_b, outputs_b = functions(kit_b, project, twin.cell_b)
+    if set(outputs_a) != set(outputs_b):
+        raise UsageError(f"{twin.cell_b} is no twin of {twin.cell_a}: outputs {' '.join(sorted(outputs_b))} in {path_b}, "
+                         f"{' '.join(sorted(outputs_a))} in {path_a}")
+    # matched on the truth table, so the same function written another way is still a twin
+    for output, function in outputs_a.items():
+        names = sorted(pins(function) | pins(outputs_b[output]))
+        if truth_table(function, names, path_a) != truth_table(outputs_b[output], names, path_b):
+            raise UsageError(f"{twin.cell_b} is no twin of {twin.cell_a}: output {output} is {outputs_b[output]} in {path_b}, "
+                             f"{function} in {path_a}")
+
+
+def merged(sides):
+    """One baseline of a twin pair from [(kit, parsed baseline)], each kit's tt rows relabelled as a corner of its short name.
+
+    Line references keep pointing at each kit's own file, through the corner's entry under 'paths'.
+    """
+    found = {"path": sides[0][1]["path"], "paths": {}, "states": {}, "curves": {}, "lines": {}}
+    for kit, parsed in sides:
+        held = [key for key in parsed["states"] if key[0] == CORNER]
+        if not held:
+            raise UsageError(f"{parsed['path']}: no states at corner {CORNER}")
+        found["paths"][kit.short] = parsed["path"]
+        for key in held:
+            label = (kit.short, *key[1:])
+            found["states"][label] = parsed["states"][key]
+            found["curves"][label] = parsed["curves"][key]
+            for charge, *_ in parsed["curves"][key]:
+                found["lines"][(label, charge)] = parsed["lines"][(key, charge)]
+    return found
+
+
+def compare(kit_a, kit_b, project):
+    """Every twin of kit B against kit A at tt, from the committed baselines under project."""
+    twins, alone = pair(kit_a, kit_b)
+    for twin in twins:
+        check_twin(kit_a, kit_b, project, twin)
+
+    parsed = {}
+    for twin in twins:
+        sides = [(kit, baseline.parse(kit.baselines(project) / f"{cell}.txt")) for kit, cell in ((kit_a, twin.cell_a), (kit_b, twin.cell_b))]
+        parsed[twin.name] = merged(sides)
+    return KitComparison(kit_a, kit_b, twins, alone, corners.compare(parsed, kit_a.short, kit_b.short))
+
+
+def render(comparison, title):
+    """The twins' comparison as the corner comparison prints it, with the cells without a twin and a summary of their own."""
+    short_a, short_b = comparison.kit_a.short, comparison.kit_b.short
+    sections = ["cells without a twin" + ("" if comparison.alone else ": none")]
+    sections += [f"{alone.cell} of {alone.kit}: no twin in {alone.other}" for alone in comparison.alone]
+    sections.append("")
+
+    states = comparison.states
+    moved = states.moved()
+    names = " ".join(alone.name for alone in comparison.alone)
+    summary = (f"kits: {len(states.states)} twin states at {CORNER} in {short_a} and {short_b}, {len(states.widths())} widths compared, "
+               f"{len(states.one_sided)} states at one kit only" + (f", {moved} held at another level" if moved else "")
+               + f", {len(comparison.alone)} cells without a twin" + (f" ({names})" if names else "") + ", not gated")
+    return corners.render(states, title, kind="kit", sections=sections, summary=summary)

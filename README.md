@@ -2,7 +2,16 @@
 
 ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. Leakage, energy and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. Leakage, energy and everything else still to come are listed in `signoff/pending`.
+
+## Kits
+
+A kit is a row of the kit table in `ecglitchwatch/kits.py`, with a short name (hd, hdll) that names its libraries (`liberty/ecglitchwatch_hdll_tt.lib`), its fragment folders (`liberty/cells/hdll/tt/`), its baselines (`baselines/hdll/`) and its signoff configuration (`signoff/hdll.toml`). Every command takes `--kit` (default sky130_fd_sc_hd). Its run folder, committed baselines and cells then follow the kit, and a run of another kit than hd goes to `build/SHORT/` by default. `make` takes the kit as `KIT`:
+
+    make KIT=sky130_fd_sc_hdll ARGS="--update-baselines"
+    make signoff KIT=sky130_fd_sc_hdll
+
+The first characterises the five twins at the three corners and rewrites hdll's committed baselines and Liberty, and the second signs off the libraries that it wrote under `build/hdll/liberty/`. The committed hdll files come from the run named in `doc/method.md` ("hd against hdll").
 
 ## Running it
 
@@ -10,7 +19,7 @@ On a fresh machine, this sets up the virtual environment, extracts the netlists,
 
     make
 
-This runs the tests:
+This runs the tests (it extracts the netlists of both kits' libraries first):
 
     make test
 
@@ -24,7 +33,7 @@ After a run, this compares the run's baselines under `build/` with the committed
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff
 
-Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either, and so are the k and tau of each Eq. 17 segment and a change in a state's count of segments. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds live in `baselines/hd/bounds.toml`, which `ecglitchwatch bound` writes with `doc/charge_bound.md`. That command characterises the CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for its run and time).
+Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either, and so are the k and tau of each Eq. 17 segment and a change in a state's count of segments. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds are measured per kit and live in `baselines/SHORT/bounds.toml`, which `ecglitchwatch bound --kit KIT` writes with that kit's section of `doc/charge_bound.md`. That command characterises the kit's CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for each kit's run and time). `diff --kit sky130_fd_sc_hdll` diffs a run of hdll under `build/hdll/` against `baselines/hdll/`.
 
 Every baseline records the conditions of its run in its header, one `# name: value` line each. They are the ngspice version, our session's own settings (`ngbehavior=hsa` among them), every ngspice option as ngspice holds it, the step, load and strike taus, the netlist kind, a SHA-256 of each extracted netlist and of every model file that the corner reads, and the PDK's version file. The diff prints a Conditions block before the shifts, with every condition that differs between the baseline and the run, old and new side by side, or "same conditions". A difference is reported and not failed, and the last line names the changed conditions (`diff: 1 rows beyond a bound; changed: models tt`).
 
@@ -32,7 +41,7 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch check --cell sky130_fd_sc_hd__inv_8 --corner tt
 
-`--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/`. `check` reads the committed baseline and the bounds before its first strike, so a missing or garbled file stops it at once.
+`--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/` (for another kit, `build/SHORT/check/`). `check` reads the committed baseline and the bounds before its first strike, so a missing or garbled file stops it at once.
 
 ## Timed paths
 
@@ -57,6 +66,12 @@ A corner switch is compared by `diff --corners`, from the committed baselines or
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff --corners tt ss
 
 For every output-state it prints the Qcrit shift of corner B against corner A in fC and in percent, the width shift at each grid charge that both corners compare with the part the Qcrit shift explains, and the tau_fit shift, with their histograms. It also gives the least-Qcrit state of each output and level at each corner, and the states held at one corner only. A corner switch is expected to move every figure, so the command exits with 0 unless a file is missing or garbled. `doc/method.md` gives the figures of a run of each change on inv_8 at tt.
+
+The hdll twins are compared with hd's cells by `diff --kits`, from the committed baselines at each kit's tt:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff --kits sky130_fd_sc_hd sky130_fd_sc_hdll
+
+Each twin pair is matched by cell name and function, and each state by its input state, and the report has the same columns and histograms as `diff --corners`. fa_1 is reported as having no twin. It is not gated, and exits with 0 unless a file is missing or garbled.
 
 ## Studies
 
@@ -85,7 +100,7 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 | Tool | Used for |
 |---|---|
 | ngspice (45) | every strike, timing run, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
-| `signoff` | extraction of the netlists (`signoff extract signoff/hd.toml`) and the project's sign-off (`signoff run signoff/hd.toml`) |
+| `signoff` | extraction of the netlists (`signoff extract signoff/SHORT.toml`) and the project's sign-off (`signoff run signoff/SHORT.toml`, for each kit) |
 | OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times the chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
 | the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF, and the kit's Liberty of each corner, of which only the ends of each arc's index are read, to set the range of our own grid |
@@ -98,12 +113,12 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 |---|---|
 | `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench, the timing testbench and the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
-| `signoff/` | `hd.limits.toml` (locked), `hd.toml` and `pending` |
+| `signoff/` | each kit's `SHORT.limits.toml` (locked, copied from `../shared/lock`) and `SHORT.toml`, and `pending` |
 | `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and each corner's chain of the committed libraries as Verilog and SPEF (generated) |
-| `baselines/hd/` | one baseline file per cell, every corner in it, and `bounds.toml` with the diff's two bounds |
-| `liberty/` | the committed merged library per corner, and its per-cell fragments under `cells/` |
+| `baselines/SHORT/` | one baseline file per cell of the kit, every corner in it, and `bounds.toml` with the diff's two bounds |
+| `liberty/` | the committed merged library per kit and corner, and its per-cell fragments under `cells/SHORT/CORNER/` |
 | `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`), the tau-beta and Table 1 studies (`studies/`, written by `ecglitchwatch study tau-beta` and `study table-1`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses, runs the tests, characterises a sample of three cells (inv_8, nand3_4 and xor2_1) at the three corners afresh, glitch groups and timing tables both, diffs them against the committed baselines, merges their fresh fragments with the committed ones of the other three cells into `build/liberty/`, times the chain of `ecglitchwatch paths` on those libraries at the three corners, and runs `signoff run signoff/hd.toml` on them. It then prints `signoff/pending` and fails if the diff or the timed paths failed, if an accuracy gate stands on the list or if a miss of the fresh run is not listed.
+CI (`.ci/run`) installs what it uses and runs the tests. It characterises hd's sample (inv_8 and xor2_1) at the three corners afresh, glitch groups and timing tables both, and merges their fresh fragments with the committed ones of the other four cells into `build/liberty/`. It does the same for hdll's sample (inv_8) into `build/hdll/liberty/`, diffs each sample against its kit's committed baselines, compares the committed twins with `diff --kits`, times the chain of `ecglitchwatch paths` on hd's libraries at the three corners, and runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the libraries just written. nand3_4 left hd's sample when hdll arrived, and the restoring-length fault still checks it at tt, clean and planted. CI then prints `signoff/pending` and fails if a diff or the timed paths failed, if either sign-off is neither PASS nor OPEN, if an accuracy gate stands on the list or if a miss of a fresh run is not listed.
