@@ -411,3 +411,48 @@ budget and the hdll step). Row 29 is its finding 22, and row 30 its finding 24.
        driving two inv_1 against the study's bench within 0.1 ps, which fails on the planted
        patches ``fanout_left_out`` and ``fanout_wrong_pin``), and the study's run at commit
        880c4dd (see "Table 1 and Fig. 8" in ``doc/method.md``).
+
+Row 31 is finding 19 of the review of the plan's fourth part, and rows 32 and 33 are two of its
+lesser faults. Its third lesser fault (OSDI files loaded outside the recorded model files) comes
+with SG13G2, the first kit with compiled models, and stands as ``plan:sg13g2`` until that kit is
+built. Row 34 is finding 23 of the review of the plan's fifth part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The merge read every fragment of a corner's name, so an hdll fragment at ss (1.44 V,
+       -40 C) would have entered hd's ss library (1.60 V, 100 C).
+     - low
+     - Fragments lie under ``liberty/cells/SHORT/CORNER/``, and each kit's libraries are named by
+       its short name.
+     - ``test_two_kits_at_a_corner_of_one_name_merge_into_a_library_each`` and
+       ``test_a_fragment_in_the_other_kits_folder_is_refused`` in ``tests/test_kits.py``.
+   * - 33
+     - The model header expander took ``.lib`` sections written in lower case and cards at the
+       start of a line only, and the kit row had one PDK folder, where hdll's cell views lie in
+       another folder than its models.
+     - low
+     - The expander reads ``.lib`` and ``.LIB``, ``.endl`` and ``.ENDL`` and indented cards, and
+       keeps continuation lines. A kit row names the folder of its models and that of its cell
+       views (sky130A and sky130_fd_sc_hdll for hdll).
+     - ``test_the_expander_reads_upper_case_sections_and_indented_cards`` and
+       ``test_a_missing_section_fails_naming_it`` in ``tests/test_kits.py``, on model files of
+       our own in ``tests/cases/``.
+   * - 34
+     - The playback bench played hdll's corners with hd's values. signoff runs hdll's ss at
+       1.44 V and -40 C, and the bench looked the corner up in hd's row (1.60 V, 100 C), so it
+       exited 2, and ``playback.play()`` would also have refused hdll's cell names.
+     - medium
+     - The bench takes the kit on its command line in ``signoff/KIT.toml`` and resolves the
+       corner, the cells and the supplies through that kit's row.
+     - ``test_bench_resolves_hdll_ss_through_its_own_kit`` (hdll's row passes, hd's row is
+       refused) and ``test_bench_refuses_an_unknown_or_missing_kit`` in
+       ``tests/test_playback.py``, and the playback rows of ``signoff run signoff/hdll.toml``
+       at all three corners (see "hd against hdll" in ``doc/method.md``).

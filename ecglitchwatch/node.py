@@ -23,6 +23,13 @@ NGSPICE_STEP_PS = 0.1
 SOLVER_SHARE = 0.01
 SOLVER_FLOOR_PS = 0.2
 
+# A held-out charge whose glitch peaks this close to Vdd/2 in either circuit, in the solver or in
+# ngspice, is solved again at steps FINE times shorter. There the width turns on tens of
+# microvolts of the peak, which is below ngspice's own error at the plain 0.1 ps step
+# (hdll's a21oi_1 at ss, RC node at 6.442 fC: 2.015 ps in ngspice at 0.1 ps, 1.808 ps at 0.005 ps).
+THRESHOLD_BAND_V = 0.002
+FINE = 5
+
 
 def extract(bench, state, output, level):
     """r from the restoring current at Vdd/2, c from the output admittance at 1 GHz, load included."""
@@ -80,9 +87,9 @@ def build_deck(node, title, setup=DEFAULT_SETUP):
 class NodeDeck(Session):
     """One equivalent circuit in its own ngspice session."""
 
-    def __init__(self, node, folder, title="equivalent circuit", setup=DEFAULT_SETUP):
+    def __init__(self, node, folder, title="equivalent circuit", setup=DEFAULT_SETUP, step_ps=NGSPICE_STEP_PS):
         super().__init__(build_deck(node, title, setup), folder, name="node.cir")
-        self.node, self.setup = node, setup
+        self.node, self.setup, self.step_ps = node, setup, step_ps
         self.written = 0
 
     def glitches(self, charges_fc):
@@ -95,7 +102,7 @@ class NodeDeck(Session):
                 self.written += 1
                 path = self.folder / f"node{self.written}.txt"
                 stop = STRIKE_DELAY_PS + window
-                self.command([f"tran {NGSPICE_STEP_PS:g}p {stop:g}p 0 {NGSPICE_STEP_PS:g}p", f"wrdata {path.name} v(n)",
+                self.command([f"tran {self.step_ps:g}p {stop:g}p 0 {self.step_ps:g}p", f"wrdata {path.name} v(n)",
                                       "destroy all"], kind="node")
                 times, (volts,) = read_wrdata(path, 1)
                 try:
@@ -121,14 +128,18 @@ def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit", setu
     if not held_widths:
         raise ValueError("no held-out charges to compare the node model at")
     charges = sorted(held_widths)
-    rc_node = node.without_diode()
-    taus = {"tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps}
-    rc_solver = [width for width, _ in glitches(rc_node, charges, STEPS, **taus)]
-    diode_solver = [width for width, _ in glitches(node, charges, STEPS, **taus)]
-    with NodeDeck(rc_node, Path(folder) / "rc", title + ", RC node", setup) as deck:
-        rc_ngspice = [width for width, _ in deck.glitches(charges)]
-    with NodeDeck(node, Path(folder) / "diode", title + ", with the drain diode", setup) as deck:
-        diode_ngspice = [width for width, _ in deck.glitches(charges)]
+    rc_solver, diode_solver, rc_ngspice, diode_ngspice = both_circuits(node, charges, Path(folder), title, setup)
+
+    # near Vdd/2 again at the fine steps
+    near = [index for index, charge in enumerate(charges)
+            if any(abs(found[index][1] - node.vdd / 2) < THRESHOLD_BAND_V for found in (rc_solver, diode_solver, rc_ngspice, diode_ngspice))]
+    if near:
+        fine = both_circuits(node, [charges[index] for index in near], Path(folder) / "fine", title, setup, FINE)
+        for plain, refined in zip((rc_solver, diode_solver, rc_ngspice, diode_ngspice), fine):
+            for place, index in enumerate(near):
+                plain[index] = refined[place]
+    rc_solver, diode_solver, rc_ngspice, diode_ngspice = ([width for width, _ in found]
+                                                          for found in (rc_solver, diode_solver, rc_ngspice, diode_ngspice))
 
     points, solver_rows = [], []
     for index, charge in enumerate(charges):
@@ -141,7 +152,7 @@ def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit", setu
     worst_node = max(points, key=lambda point: point[3])
     worst_solver = max(solver_rows)
     t_max = t_max_ps(node.r_ohm, node.c_f, setup.tau_alpha_ps)
-    q_min = q_min_fc(node.r_ohm, node.c_f, node.vdd, **taus)
+    q_min = q_min_fc(node.r_ohm, node.c_f, node.vdd, setup.tau_alpha_ps, setup.tau_beta_ps)
     return {
         "r_ohm": node.r_ohm, "c_f": node.c_f, "t_max_ps": t_max, "q_min_fc": q_min, "q_min_ratio": q_min / qcrit_fc,
         "points": points,
@@ -149,4 +160,18 @@ def assess(node, qcrit_fc, held_widths, folder, title="equivalent circuit", setu
         "node_worst_fc": worst_node[0],
         "solver_ratio": worst_solver[0], "solver_error_ps": max(row[1] for row in solver_rows),
         "solver_worst": f"{worst_solver[2]} at {worst_solver[3]:.4g} fC",
+        "solver_fine_fc": [charges[index] for index in near],
     }
+
+
+def both_circuits(node, charges, folder, title, setup, fine=1):
+    """(width ps, extreme V) per charge of the RC and the diode circuit, in the solver and in ngspice, steps divided by fine."""
+    rc_node = node.without_diode()
+    taus = {"tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps}
+    rc_solver = glitches(rc_node, charges, STEPS * fine, **taus)
+    diode_solver = glitches(node, charges, STEPS * fine, **taus)
+    with NodeDeck(rc_node, folder / "rc", title + ", RC node", setup, NGSPICE_STEP_PS / fine) as deck:
+        rc_ngspice = deck.glitches(charges)
+    with NodeDeck(node, folder / "diode", title + ", with the drain diode", setup, NGSPICE_STEP_PS / fine) as deck:
+        diode_ngspice = deck.glitches(charges)
+    return rc_solver, diode_solver, rc_ngspice, diode_ngspice

@@ -147,3 +147,41 @@ def test_assess_picks_the_worst_solver_point_in_both_orders(tmp_path, monkeypatc
         assert found["solver_worst"] == worst
         assert found["solver_error_ps"] == pytest.approx(0.5, abs=1e-9)
         assert found["solver_ratio"] == pytest.approx(node_model.solver_ratio(ours["rc"][index], ours["rc"][index] + 0.5), rel=1e-9)
+
+
+# hdll's a21oi_1 at ss, Y held high in A1&!A2&!B1, from the run of make KIT=sky130_fd_sc_hdll at 5d2932f: at 6.442 fC the
+# RC node peaks about 0.1 mV past Vdd/2, and at the plain steps the solver and ngspice parted by 1.98 ps (ratio 9.9)
+THRESHOLD_NODE = solver.Node(63778.44784517427, 8.56446012160595e-15, 1.44, "high", 90.30051388351683, 0.9846225673575241)
+
+
+def test_a_charge_at_the_rc_nodes_own_threshold_is_solved_again_at_fine_steps(tmp_path):
+    found = node_model.assess(THRESHOLD_NODE, 5.587351585654918, {6.441961327: 86.29326862369253, 7.336032346: 152.4838897012427},
+                              tmp_path / "node")
+    assert found["solver_fine_fc"] == [6.441961327]
+    assert found["solver_ratio"] <= 1, found["solver_worst"]
+    # the RC widths at the threshold charge, solver and ngspice, both near the 1.81 ps of a 0.005 ps ngspice run
+    rc_solver, rc_ngspice = found["points"][0][4], found["points"][0][5]
+    assert rc_solver == pytest.approx(1.81, abs=0.05) and rc_ngspice == pytest.approx(1.81, abs=0.05)
+
+
+@pytest.mark.parametrize("distance_v, refined", [(0.00199, True), (-0.00199, True), (0.00201, False), (-0.00201, False)])
+def test_the_fine_steps_take_the_charges_inside_the_band_alone(tmp_path, monkeypatch, distance_v, refined):
+    node = solver.Node(1.5e3, 12e-15, VDD, "low", 40.0, 0.9)
+    calls = []
+
+    def planted(node, charges, folder, title, setup, fine=1):
+        calls.append((list(charges), fine))
+        # the second charge peaks at distance_v from Vdd/2 in ngspice's RC run alone
+        rows = [[(10.0 + fine, VDD / 4) for _ in charges] for _ in range(4)]
+        if fine == 1:
+            rows[2][1] = (10.0, VDD / 2 + distance_v)
+        return rows
+
+    monkeypatch.setattr(node_model, "both_circuits", planted)
+    found = node_model.assess(node, 20.0, {25.0: 10.0, 60.0: 10.0, 150.0: 10.0}, tmp_path)
+    assert calls[0] == ([25.0, 60.0, 150.0], 1)
+    if refined:
+        assert calls[1:] == [([60.0], node_model.FINE)] and found["solver_fine_fc"] == [60.0]
+        assert found["points"][1][4] == 10.0 + node_model.FINE and found["points"][0][4] == 11.0
+    else:
+        assert calls[1:] == [] and found["solver_fine_fc"] == []
