@@ -110,15 +110,26 @@ def glitches(node, charges_fc, steps=STEPS, window_ps=WINDOW_PS, method="trap", 
              tau_alpha_ps=TAU_ALPHA_PS, tau_beta_ps=TAU_BETA_PS):
     """(width ps, extreme V) per charge, measured at Vdd/2 as the bench measures a strike.
 
-    The window doubles, with the same step count, at most extensions times until every glitch
-    has returned; a glitch that has not returned by then raises NoReturn.
+    The window of a charge whose glitch has not returned doubles, with the same step count, at
+    most extensions times, and a glitch that has not returned by then raises NoReturn. Only those
+    charges run again, so every other charge keeps the step of the first window, as each charge
+    does in the ngspice deck of the same circuit.
     """
+    charges = list(np.atleast_1d(np.asarray(charges_fc, float)))
+    found = [None] * len(charges)
+    waiting = list(range(len(charges)))
     window = window_ps
     for extension in range(extensions + 1):
-        times, volts = waveforms(node, charges_fc, steps, window, method, tau_alpha_ps, tau_beta_ps)
-        try:
-            return [measure(times, volts[:, column], node.vdd, node.level) for column in range(volts.shape[1])]
-        except NoReturn:
-            if extension == extensions:
-                raise
-            window *= 2
+        times, volts = waveforms(node, [charges[index] for index in waiting], steps, window, method, tau_alpha_ps, tau_beta_ps)
+        late = []
+        for column, index in enumerate(waiting):
+            try:
+                found[index] = measure(times, volts[:, column], node.vdd, node.level)
+            except NoReturn:
+                if extension == extensions:
+                    raise
+                late.append(index)
+        if not late:
+            return found
+        waiting = late
+        window *= 2

@@ -109,3 +109,14 @@ def test_no_return_fails():
     slow = solver.Node(1e9, 10e-15, VDD, "high")
     with pytest.raises(solver.NoReturn):
         solver.glitches(slow, [60.0], steps=2000)
+
+
+def test_a_charge_keeps_its_step_when_another_charges_window_doubles():
+    # hdll's xor2_1 at ss, X held high in !A&B: the RC node at 512 fC needs a window of 4,000 ps, and 7.025 fC
+    # solved beside it at that window's step gave 8.88 ps against ngspice's 9.86 ps
+    node = solver.Node(63778.44784517427, 9.33201189100694e-15, 1.44, "high")
+    (small, _), (large, _) = solver.glitches(node, [7.025, 512.0])
+    assert small == solver.glitches(node, [7.025])[0][0] and large == solver.glitches(node, [512.0])[0][0]
+    assert small == pytest.approx(9.86, abs=0.2) and large > 2000
+    with pytest.raises(solver.NoReturn):
+        solver.glitches(node, [7.025, 512.0], extensions=2)
