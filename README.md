@@ -11,7 +11,7 @@ A kit is a row of the kit table in `ecglitchwatch/kits.py`, with a short name (h
     make KIT=sky130_fd_sc_hdll ARGS="--update-baselines"
     make signoff KIT=sky130_fd_sc_hdll
 
-The first characterises the five twins at the three corners and rewrites hdll's committed baselines and Liberty, and the second signs off the libraries that it wrote under `build/hdll/liberty/`. The committed hdll files come from the run named in `doc/method.md` ("hd against hdll").
+The first characterises the five twins at the three corners and rewrites hdll's committed baselines and Liberty, and the second signs off the libraries that it wrote under `build/hdll/liberty/`. The committed hdll files come from the run named in `doc/method.md` ("The hdll twins").
 
 ## Running it
 

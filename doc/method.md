@@ -311,6 +311,8 @@ Yosys maps three small designs of ours (`tests/cases/compare4.v`, a 4-bit magnit
 
 ABC cannot map with the six cells on its own (`abc -liberty`), because its mappers need a two-input NAND or AND among the cells, and we have none. So full adders are extracted first (`extract_fa`) and become fa_1, ABC maps the rest to Yosys's NAND, XOR, MUX and AOI3 gates (`abc -g`), and `tests/cases/hd_gates_map.v` binds those to nand3_4, xor2_1, mux2_2 and a21oi_1, with inv_8 for NOT. NAND2 is nand3_4 with C tied high, so that each input switches alone as in its characterised arc. Only gates whose cell the corner's library holds are offered to ABC, and any cell of another kind left in the netlist fails the test. Between them the three designs use all six cells. The plain `abc -liberty` mapping is kept in `tests/test_mapping.py` as an expected failure, and stands on `signoff/pending` as `plan:abc_liberty`.
 
+Each hdll library is mapped the same way through its own binding file, `tests/cases/hdll_gates_map.v`. hdll has no full adder, so `add2` maps through `abc -g` alone, and every design of the three is proved equal to its source at tt, ss and ff. At ff the library holds xor2_1, a21oi_1 and mux2_2 without timing (see "The hdll twins"), and they are still mapped by their function.
+
 ## Timed paths
 
 `signoff` judges single arcs, so a whole path is ours to check. `ecglitchwatch paths` times a chain of our cells in OpenSTA on the written Liberty and runs the same chain in ngspice at transistor level, and each path must agree within 10% (abs(sta - ngspice) / ngspice). This is an accuracy gate. It never stands on `signoff/pending`, and CI fails when it is missed.
@@ -411,6 +413,8 @@ The bound run at commit 36eae64 took 112.8 minutes on seven workers (34,190 stri
 
 So the charge bound stays at 0.05 fC, and the width bound goes from 0.1 ps (the tt-only run at commit bb6b867, whose largest width spread was the same 0.047 ps) to 0.2 ps, set by the ss spread of xor2_1 in state A&!B at its first compared charge. That is the state whose slope the review found steepest at ss (273 ps per unit of ln Q), and its first compared charge is where the slope is greatest. abstol moved nothing again. Against the first variant, a 0.05 ps step moved a width by at most 0.062 ps and Qcrit by at most 0.0026 fC, gear moved Qcrit by at most 0.0058 fC (inv_8 at ff in state A), and reltol 1e-4 moved a width by at most 0.040 ps. The first variant is the setting of every other run, and its baselines equal the committed ones in all 42 states of the sample at the three corners.
 
+hdll's bounds are its own, from `ecglitchwatch bound --kit sky130_fd_sc_hdll` at commit 5d2932f on hdll's sample (inv_8) at its three corners: 4,448 strike runs in 5.3 minutes on six workers, 1,887 s of job time. The largest spreads were 0.0046 fC of Qcrit (inv_8 Y A at ff) and 0.013 ps of width (inv_8 Y !A at ss, at 32 fC), so the charge bound is 0.05 fC and the width bound 0.1 ps, kept in `baselines/hdll/bounds.toml` (see `doc/charge_bound.md`).
+
 ## Regression scenarios
 
 The bench exists to show what three changes do to a cell's sensitivity: a model drop, an ngspice option and a corner switch. Each is named on the command line or found by the conditions, and the diff reports both the change and its shifts. We ran each on inv_8 at tt (states !A and A) at commit cee0a3b, with two workers and the bounds of that commit (0.05 fC and 0.1 ps). The width bound of 0.2 ps that the bound run later set leaves every verdict as it was, because each width of the model drop beyond the old bound moved 0.314 ps or more.
@@ -428,6 +432,58 @@ reltol moves the Qcrit of state !A past the charge bound, while its widths barel
 
 Without `--option` and `--step-ps` a run gives the committed baselines. `make ARGS=--update-baselines` at commit d634d93, which added the conditions, wrote every state and curve row and every Liberty file as committed before and changed only the headers.
 
+## The hdll twins
+
+sky130_fd_sc_hdll holds twins of five of our six cells (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder). They use hd's devices and the same sections of `libs.tech/combined/sky130.lib.spice`, at the corners of the hdll kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The kit row names sky130A as the folder of the models and sky130_fd_sc_hdll as the folder of the cell views (the merged LEF and the gzipped Liberty of each corner). Every run reads `nom_voltage` and `nom_temperature` from the header of each corner's kit Liberty and refuses a corner whose values differ, before the index ranges are read. The netlists come from `signoff extract signoff/hdll.toml`, C-extracted like hd's. The search, grid, window, fit, node model and timing rules are hd's, and so is the bound rule (the bounds themselves are measured per kit, see `doc/charge_bound.md`).
+
+The extracted twins differ from hd's cells in their PMOS. Every PMOS of the five hdll netlists is 0.18 um long where hd's are 0.15 um, with the same widths, and every NMOS is as in hd.
+
+### Characterisation
+
+The committed baselines and Liberty of hdll are those of `make KIT=sky130_fd_sc_hdll ARGS="--update-baselines --jobs 6"` at commit ba22d83. It ran 141 jobs in 8.5 minutes on six workers (2,809 s of job time), with 4,997 strikes over 90 output-states (1,183 s striking, 0.237 s a strike) and 16,954 timing runs. Two runs before it, at commits 5d2932f and dd5ae7f, wrote the same baseline rows. They found the two faults of the solver check and the ff median described below.
+
+| Cell | tt high | tt low | ss high | ss low | ff high | ff low |
+|---|---|---|---|---|---|---|
+| a21oi_1 | 7.89 | 9.10 | 5.58 | 6.65 | 8.91 | 10.19 |
+| mux2_2 | 10.11 | 13.41 | 6.55 | 9.39 | 11.59 | 15.06 |
+| nand3_4 | 19.55 | 21.56 | 12.72 | 15.33 | 22.53 | 23.97 |
+| xor2_1 | 8.50 | 9.71 | 6.10 | 7.17 | 9.50 | 10.77 |
+| inv_8 | 25.10 | 35.67 | 14.74 | 23.74 | 29.87 | 40.63 |
+
+The table gives the least Qcrit in fC over the input states of each output and held level. hdll's ss is its coldest and lowest-voltage corner, and every least Qcrit there is below tt's.
+
+Of the 90 output-states, 89 keep their Eq. 17 fit (26, 27 and 27 with one segment at tt, ss and ff, the rest with two). xor2_1's X held low in !A&!B at ss misses with two segments. Its top segment, the octave from 256 to 512 fC, reaches a worst ratio of 1.159 at its own points, like fa_1's SUM states at hd's ss. It stands on `signoff/pending` as a `glitch:fit` row and its fit is left out of the Liberty. All 36 timing arcs pass the between-point check (worst ratio 0.994, mux2_2 at tt), with 38 index points added in all.
+
+The first run found two faults in the check of our solver against ngspice on the node model's circuits, in four states of a21oi_1 and xor2_1 at ss and one of xor2_1 at tt (worst ratio 9.9). The solver doubled the window for every charge of a call when one glitch had not returned, so hdll's xor2_1 at ss, whose RC node at 512 fC needs 4,000 ps, solved 7.025 fC at a 0.2 ps step (8.88 ps against ngspice's 9.86 ps). Only the charges that have not returned now run again on the longer window, as each charge does in the ngspice deck. The second fault is a held-out charge whose RC glitch peaks about 0.1 mV past Vdd/2 (a21oi_1 at ss, 6.442 fC), where the width turns on less than ngspice's own error at its 0.1 ps step (2.015 ps at 0.1 ps, 1.808 ps at 0.005 ps). A charge whose glitch peaks within 2 mV of Vdd/2 in either circuit is now solved again at steps five times shorter in both. The run at ba22d83 has no solver miss.
+
+### Sign-off
+
+`make signoff KIT=sky130_fd_sc_hdll` on the libraries of that run ended in SIGNOFF PASS. Its `arcs` check passed 468 items and its kit medians and playback figures were:
+
+| Corner | Kit median error | Delays | Slews | Entries | table_error_ratio | fit_error_ratio | qcrit_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 6.96% | 7.90% | 5.65% | 6,160 | 0.584 | 0.393 | 0 |
+| ss | 9.42% | 7.92% | 10.37% | 6,152 | 0.625 | 0.499 | 0 |
+| ff | 5.90% | 4.85% | 8.00% | 1,268 | 0.328 | 0.516 | 0 |
+
+At ff the medians come from inv_8 and nand3_4 alone. With the timing of all five cells (the libraries of dd5ae7f) the ff median was 13.05% over 6,724 entries, with xor2_1 at 18.6%, a21oi_1 at 15.3% and mux2_2 at 11.9%, while the `arcs` check passed all 636 of its items. Those three cells keep their pins and glitch groups at ff, their timing is left out of the ff library, and each stands on `signoff/pending` as `timing:kit:CELL/ff` with its measured error. At ss the median passes although a21oi_1 (15.5%) and xor2_1 (13.3%) are past 10% on their own.
+
+As at hd's ff, the kit's hdll ff tables follow the older discrete models of `libs.tech/ngspice`. The hdll kit's Liberty declares `slew_derate_from_library : 0.75`, where hd's kit and our own libraries declare 1. A one-off run of our timing bench with each model set in turn, at index points of the kit's own conditional tables of xor2_1 A to X (both side states, from 10 ps and 0.5 fF to 1,500 ps and 70.7 fF) and a21oi_1 A1 to Y (A2 high and B1 low, at 68.7 fF), with the input ramps scaled by that derate, gave delays 2.7% to 11.3% under the kit's tables with the discrete models and 5.5% to 32.5% over them with the combined models. That run was not part of the project. Our bench reads the kit's index as plain 20% to 80% input transitions, which only sets the range of our own grid. How signoff's reference check treats the kit's derate was not examined.
+
+### hd against hdll
+
+`ecglitchwatch diff --kits sky130_fd_sc_hd sky130_fd_sc_hdll` on the committed baselines (hd's of its own runs, hdll's of the run at ba22d83) compares 30 twin states at tt and 614 widths. fa_1 is reported as having no twin. Every state holds the same level in both kits.
+
+| Cell | States | Qcrit shift (fC) | Qcrit shift | tau_fit shift (ps), median | Worst width shift (ps) | Where |
+|---|---|---|---|---|---|---|
+| a21oi_1 | 8 | +0.049 to +0.063 | +0.52% to +0.78% | +0.021 | +34.50 | Y high in A1&!A2&!B1 at 512 fC |
+| mux2_2 | 8 | +0.076 to +0.092 | +0.57% to +0.91% | +0.282 | +6.60 | X high in A0&!A1&!S at 512 fC |
+| nand3_4 | 8 | +0.290 to +0.483 | +1.48% to +1.72% | +0.058 | +11.87 | Y high in A&B&!C at 512 fC |
+| xor2_1 | 4 | +0.177 to +0.208 | +1.69% to +2.50% | +0.057 | +42.52 | X high in !A&B at 512 fC |
+| inv_8 | 2 | +0.418 to +0.457 | +1.30% to +1.69% | +0.022 | +3.59 | Y high in !A at 512 fC |
+
+Every twin needs a little more charge to upset at tt, 0.52% to 2.50% (median +0.91%). The width shifts have a median of +3.40 ps, and the largest lie at the top of the grid in states held high, where the output is restored through the PMOS. At 512 fC xor2_1's X held high in !A&B widens from 281.86 to 324.38 ps, of which the Qcrit shift explains -0.13 ps. tau_fit moves by -1.10 to +2.15 ps (median +0.05 ps).
+
 ## Studies
 
 `ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py`, `tests/test_studies.py` and `tests/test_breaks.py`). The breaks study, which reads what a cell does at a break of its Eq. 17 segments, is described under "Eq. 17 in segments".
@@ -440,7 +496,7 @@ The command writes `doc/restoring_length.md`, whose table is the run at commit 2
 
 ### tau_beta
 
-`ecglitchwatch study tau-beta` characterises the CI sample (inv_8, nand3_4 and xor2_1) at tt with tau_beta of 0.5, 1 and 2 ps and the method otherwise unchanged. It writes `doc/studies/tau_beta.md`, whose tables are the run at commit a327cde (2,134 strike runs, 5.3 minutes on eight workers, 2,361 s of CPU time).
+`ecglitchwatch study tau-beta` characterises the CI sample at tt (inv_8, nand3_4 and xor2_1 at the time of its run) with tau_beta of 0.5, 1 and 2 ps and the method otherwise unchanged. It writes `doc/studies/tau_beta.md`, whose tables are the run at commit a327cde (2,134 strike runs, 5.3 minutes on eight workers, 2,361 s of CPU time).
 
 Qcrit rises with tau_beta in all 14 output-states, by 0.47% to 5.83% per picosecond of tau_beta (median 1.83%). inv_8 held low moves most, from 34.48 fC at 0.5 ps to 37.56 fC at 2 ps. In the 11 states whose fit error at 1 ps is below 4%, tau_fit rises by 0.19 to 0.30 ps per picosecond of tau_beta. In the three whose fit error is 12% to 18% (nand3_4 in A&B&!C, xor2_1 in !A&!B and A&B) it moves by -0.60 to +0.15 ps per picosecond. At 0.5 ps the median distance of tau_fit from tau_alpha is 0.74 ps against 0.89 ps at 1 ps, so a shorter tau_beta closes only a small part of the gap between our tau_fit and the paper's. The same 13 of 14 fits meet the accuracy bound at every tau_beta. The run at 1 ps gave all 614 tt rows of the three committed baselines (states and curves) to the last written digit, as they stood before the fit was made in segments. The report now compares against the baselines written at commit 659dd43, where 613 match and the one that differs is xor2_1's !A&!B state, whose fit became two segments. The study's fits are those of one line, because its run came before the segments.
 
@@ -480,4 +536,4 @@ The Qcrit of 21.3646 fC that the check found with the whole characterisation is 
 
 ## Not built yet
 
-Leakage and energy are not built yet, and have their row in `signoff/pending`.
+Leakage and energy, SG13G2, the second stage, the release command and the timed paths of hdll's libraries are not built yet, and each has its row in `signoff/pending`.
