@@ -426,6 +426,18 @@ built. Row 34 is finding 23 of the review of the plan's fifth part.
      - Severity
      - Fix
      - Covered by
+   * - 31
+     - The three-kit CI budget passes 60 minutes on 2 cores. ``.ci/run`` took about 39 minutes
+       on 2 cores at the ratio then measured, an SG13G2 strike costs 1.1 to 1.6 s against hd's
+       0.65 s, and the planned total reached about 60 minutes before the second stage.
+     - medium
+     - The budget uses measured figures, nand3_4 leaves hd's CI sample when the second kit
+       arrives, a cheaper strike run comes before any further cut, and each kit's share is
+       measured under ``taskset -c 0,1`` when it lands.
+     - The ``.ci/run`` runs of 4157026 (1,307 s), bb9ccd8 (1,193 s) and e0b23a1 (1,193 s), the
+       one after the other on one host, and each kit's share from the times of the files the
+       last one wrote (see "The hdll twins" in ``doc/method.md``). SG13G2's share is measured
+       when it lands.
    * - 32
      - The merge read every fragment of a corner's name, so an hdll fragment at ss (1.44 V,
        -40 C) would have entered hd's ss library (1.60 V, 100 C).

@@ -103,7 +103,7 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 | `signoff` | extraction of the netlists (`signoff extract signoff/SHORT.toml`) and the project's sign-off (`signoff run signoff/SHORT.toml`, for each kit) |
 | OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times the chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
-| the sky130A PDK under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), the cells' layout and LEF, and the kit's Liberty of each corner, of which only the ends of each arc's index are read, to set the range of our own grid |
+| the sky130A PDK and the sky130_fd_sc_hdll kit under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`, for both kits), the cells' layout and LEF, and the kit's Liberty of each corner (gzipped for hdll), of which only the header's voltage and temperature and the ends of each arc's index are read, to check the corner and to set the range of our own grid |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`. That list also holds every part of the plan that is not built yet and every Eq. 17 fit left out of the Liberty, and no release is cut while it holds a row.
 

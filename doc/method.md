@@ -470,6 +470,18 @@ At ff the medians come from inv_8 and nand3_4 alone. With the timing of all five
 
 As at hd's ff, the kit's hdll ff tables follow the older discrete models of `libs.tech/ngspice`. The hdll kit's Liberty declares `slew_derate_from_library : 0.75`, where hd's kit and our own libraries declare 1. A one-off run of our timing bench with each model set in turn, at index points of the kit's own conditional tables of xor2_1 A to X (both side states, from 10 ps and 0.5 fF to 1,500 ps and 70.7 fF) and a21oi_1 A1 to Y (A2 high and B1 low, at 68.7 fF), with the input ramps scaled by that derate, gave delays 2.7% to 11.3% under the kit's tables with the discrete models and 5.5% to 32.5% over them with the combined models. That run was not part of the project. Our bench reads the kit's index as plain 20% to 80% input transitions, which only sets the range of our own grid. How signoff's reference check treats the kit's derate was not examined.
 
+### CI
+
+CI characterises hdll's sample (inv_8) afresh at the three corners with its timing, diffs it against `baselines/hdll/`, compares the committed twins with `diff --kits`, and runs `signoff run signoff/hdll.toml` whole on the library that it has just merged. nand3_4 left hd's sample at the same time, and the restoring-length fault still checks it at tt, clean and planted. Clean clones with an empty HOME under `taskset -c 0,1` ran `.ci/run` the one after the other on one host: 4157026 in 1,307 s, main's head before this change (bb9ccd8) in 1,193 s and the change (e0b23a1) in 1,193 s, which ended in SIGNOFF PASS for both kits. The change takes 0.91 times 4157026, against the ceiling of 1.5, and 1.00 times main's head. The first two runs shared the host with a characterisation and a bound run on the other six cores, and the third with lighter work. From the times of the files that the change's run wrote, its 19.9 minutes split as below.
+
+| CI item on 2 cores, commit e0b23a1 | Wall time |
+|---|---|
+| installs and extraction of both kits' netlists | 0.9 min |
+| unit tests | 2.5 min |
+| hd: sample inv_8 and xor2_1 at 3 corners, diffs, timed paths, `signoff run` on six cells (4.6 min) | 11.6 min |
+| hdll: sample inv_8 at 3 corners (2.8 min), diff, `diff --kits`, `signoff run` on five cells (2.0 min) | 4.9 min |
+| total | 19.9 min |
+
 ### hd against hdll
 
 `ecglitchwatch diff --kits sky130_fd_sc_hd sky130_fd_sc_hdll` on the committed baselines (hd's of its own runs, hdll's of the run at ba22d83) compares 30 twin states at tt and 614 widths. fa_1 is reported as having no twin. Every state holds the same level in both kits.
