@@ -67,20 +67,17 @@ class Kit:
             raise UsageError(f"kit {self.name} has no single rail for the level {level!r}")
         return found[0]
 
-    def root(self):
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
+    def root(self, folder=None):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (folder or self.pdk)
 
-    def path(self, relative):
-        found = self.root() / relative
+    def path(self, relative, folder=None):
+        found = self.root(folder) / relative
         if not found.exists():
             raise UsageError(f"missing PDK file {found}")
         return found
 
     def view_path(self, relative):
-        found = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (self.views or self.pdk) / relative
-        if not found.exists():
-            raise UsageError(f"missing PDK file {found}")
-        return found
+        return self.path(relative, self.views)
 
     def kit_liberty(self, corner):
         return self.view_path(self.liberty.format(conditions=corner.kit_liberty))
@@ -224,17 +221,26 @@ def model_lines(kit_entry, process):
 SECTION = r"^[ \t]*\.lib[ \t]+{name}[ \t]*$(.*?)^[ \t]*\.endl"
 
 
+def _read_model(path):
+    if not path.exists():
+        raise UsageError(f"missing model file {path}")
+    return path.read_text(errors="replace")
+
+
+def _section_text(path, name):
+    """The text of a model file's section; .lib and .LIB alike, indented or not."""
+    found = re.search(SECTION.format(name=re.escape(name)), _read_model(path), re.S | re.M | re.I)
+    if not found:
+        raise UsageError(f"{path} has no section {name}")
+    return found[1]
+
+
 def _section(path, name):
-    """The cards of a section, its .lib and .include cards followed; .lib and .LIB alike, cards indented or not.
+    """The cards of a section, its .lib and .include cards followed.
 
     Every other line but comments and blank ones is copied, continuation lines and instances included.
     """
-    if not path.exists():
-        raise UsageError(f"missing model file {path}")
-    found = re.search(SECTION.format(name=re.escape(name)), path.read_text(errors="replace"), re.S | re.M | re.I)
-    if not found:
-        raise UsageError(f"{path} has no section {name}")
-    for line in found[1].split("\n"):
+    for line in _section_text(path, name).split("\n"):
         words = [word.strip("\"'") for word in line.split()]
         card = words[0].lower() if words else ""
         if card == ".lib" and len(words) >= 3:
@@ -256,18 +262,10 @@ def model_files(kit_entry, corner):
     def card_words(line):
         return [word.strip("\"'") for word in line.split()]
 
-    def read(path):
-        if not path.exists():
-            raise UsageError(f"missing model file {path}")
-        return path.read_text(errors="replace")
-
     def section(path, name):
         if path not in found:
             found.append(path)
-        matched = re.search(SECTION.format(name=re.escape(name)), read(path), re.S | re.M | re.I)
-        if not matched:
-            raise UsageError(f"{path} has no section {name}")
-        walk(path, matched[1])
+        walk(path, _section_text(path, name))
 
     def walk(path, text):
         for line in text.split("\n"):
@@ -278,7 +276,7 @@ def model_files(kit_entry, corner):
                 included = Path(os.path.normpath(path.parent / words[1]))
                 if included not in found:
                     found.append(included)
-                    walk(included, read(included))
+                    walk(included, _read_model(included))
 
     section(kit_entry.path(kit_entry.models), corner.process)
     return found

@@ -87,17 +87,22 @@ def bench_module():
     return module
 
 
-@pytest.mark.parametrize("vdd, temp, refused", [("1.9", "25", True), ("1.8", "27", True), ("1.8", "25", False)])
-def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vdd, temp, refused):
+def set_signoff_corner(monkeypatch, tmp_path, kit_name, library, corner="tt", vdd="1.8", temp="25", **changed):
+    """The environment and command line that signoff gives the bench, with some variables changed."""
     header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    header.write_text(f".temp {temp}\n")
+    environment = {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path), **changed}
     for name, value in environment.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(tmp_path / "corner.lib")])
+    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", kit_name, str(library)])
     # the bench puts the project on sys.path as it loads
     monkeypatch.setattr(sys, "path", list(sys.path))
+
+
+@pytest.mark.parametrize("vdd, temp, refused", [("1.9", "25", True), ("1.8", "27", True), ("1.8", "25", False)])
+def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vdd, temp, refused):
+    set_signoff_corner(monkeypatch, tmp_path, "sky130_fd_sc_hd", tmp_path / "corner.lib", vdd=vdd, temp=temp)
     played = []
     monkeypatch.setattr(playback, "play", lambda *arguments: played.append(arguments) or ([], {}))
 
@@ -112,14 +117,7 @@ def test_bench_refuses_a_corner_unlike_the_kit(tmp_path, monkeypatch, capsys, vd
 @pytest.mark.parametrize("name, value, message", [("SIGNOFF_VDD", "1.8V", "could not convert"), ("SIGNOFF_TEMP", "", "not set"),
                                                   ("SIGNOFF_HEADER", "/nonexistent/header.spice", "No such file")])
 def test_bench_refuses_a_garbled_corner(tmp_path, monkeypatch, capsys, name, value, message):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path), name: value}
-    for key, text in environment.items():
-        monkeypatch.setenv(key, text)
-    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(tmp_path / "corner.lib")])
-    monkeypatch.setattr(sys, "path", list(sys.path))
+    set_signoff_corner(monkeypatch, tmp_path, "sky130_fd_sc_hd", tmp_path / "corner.lib", **{name: value})
     monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played a garbled corner"))
     assert bench_module().main() == 2
     assert message in capsys.readouterr().err
@@ -134,14 +132,7 @@ def test_bench_refuses_garbled_segments_with_exit_2(tmp_path, monkeypatch, capsy
     path = files.write(tmp_path / "corner.lib", liberty.fragment(segmented(json.loads(CASE.read_text())), kits.HD))
     text = path.read_text()
     path.write_text(text.replace("0.0123456 0.0125000", "0.0123456 x"))
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 25\n")
-    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", "sky130_fd_sc_hd", str(path)])
-    monkeypatch.setattr(sys, "path", list(sys.path))
+    set_signoff_corner(monkeypatch, tmp_path, "sky130_fd_sc_hd", path)
     assert bench_module().main() == 2
     assert f"playback: {path}:{line_of(text, 'fit_segments : ')}: " in capsys.readouterr().err
 
@@ -149,14 +140,7 @@ def test_bench_refuses_garbled_segments_with_exit_2(tmp_path, monkeypatch, capsy
 @pytest.mark.parametrize("kit_name, refused", [("sky130_fd_sc_hdll", False), ("sky130_fd_sc_hd", True)])
 def test_bench_resolves_hdll_ss_through_its_own_kit(tmp_path, monkeypatch, capsys, kit_name, refused):
     # signoff runs hdll's ss at 1.44 V and -40 C (finding 23); hd's ss is 1.60 V and 100 C
-    header = tmp_path / "header.spice"
-    header.write_text(".temp -40\n")
-    environment = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.44", "SIGNOFF_TEMP": "-40", "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    for name, value in environment.items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(sys, "argv", ["playback.py", "--kit", kit_name, str(tmp_path / "corner.lib")])
-    monkeypatch.setattr(sys, "path", list(sys.path))
+    set_signoff_corner(monkeypatch, tmp_path, kit_name, tmp_path / "corner.lib", corner="ss", vdd="1.44", temp="-40")
     played = []
     monkeypatch.setattr(playback, "play", lambda *arguments: played.append(arguments) or ([], {}))
     code = bench_module().main()
