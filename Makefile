@@ -10,7 +10,8 @@ STUDY_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 nand2_1 nor2_1)
 KIT ?= sky130_fd_sc_hd
 SHORT_sky130_fd_sc_hd := hd
 SHORT_sky130_fd_sc_hdll := hdll
-SHORT = $(or $(SHORT_$(KIT)),$(error unknown KIT $(KIT) (known: sky130_fd_sc_hd sky130_fd_sc_hdll)))
+SHORT_sg13g2_stdcell := sg13g2
+SHORT = $(or $(SHORT_$(KIT)),$(error unknown KIT $(KIT) (known: sky130_fd_sc_hd sky130_fd_sc_hdll sg13g2_stdcell)))
 
 .PHONY: all setup extract extract-kits extract-studies characterise signoff studies test
 
@@ -33,6 +34,7 @@ extract: setup
 extract-kits: setup
 	signoff extract signoff/hd.toml
 	signoff extract signoff/hdll.toml
+	signoff extract signoff/sg13g2.toml
 
 characterise: extract
 	$(RUN) -m ecglitchwatch characterise --kit $(KIT) $(ARGS)

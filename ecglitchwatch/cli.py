@@ -417,7 +417,7 @@ def _characterise(kit, arguments, project):
     unconditional = pending.conditions_left_out(project / "signoff" / "pending", kit)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
-                                             options=options, with_timing=True)
+                                             options=options, with_timing=kit.timed)
     for result in results:
         characterise.save(result, out / "results")
     if failures:
@@ -467,7 +467,7 @@ def _study(kit, arguments, project):
         print(f"{row['cell']} {row['output']} {row['level']} {row['state']}: {', '.join(name for name, *_ in row['transistors'])} doubled, "
               f"Qcrit {row['qcrit_before_fc']:.4f} -> {row['qcrit_after_fc']:.4f} fC, shift {row['shift_fc']:+.4f} fC"
               + (" beyond the charge bound" if row["beyond"] else " within the charge bound"))
-    print(f"wrote {project / restoring.DOCUMENT}" + (f" and {project / restoring.PATCH}" if chosen else ""))
+    print(f"wrote {project / restoring.document_path(kit)}" + (f" and {project / restoring.patch_path(kit)}" if chosen else ""))
     if chosen is None:
         print("ecglitchwatch: no row moves Qcrit beyond the charge bound, so no cell can carry the fault", file=sys.stderr)
         return 1

@@ -2,9 +2,10 @@
 
 A condition is one `name: value` pair: the ngspice version and our session settings, every
 ngspice option as ngspice holds it, the step, load and strike taus, the netlist and its digest,
-the PDK's version file, and a SHA-256 of every model file that a corner's header reads, in the
-order ngspice reads them. The diff compares the run's conditions with the baseline's and reports
-every difference, so a shift can be put down to its cause.
+the PDK's version file, a SHA-256 of every model file that a corner's header reads, in the
+order ngspice reads them, and one of every compiled (OSDI) device model that the sessions load.
+The diff compares the run's conditions with the baseline's and reports every difference, so a
+shift can be put down to its cause.
 """
 
 import hashlib
@@ -74,7 +75,17 @@ def gather(kit, corner, cell_name, netlist, options, held, ngspice, setup):
         ("pdk", pdk_version(kit)),
         (f"models {corner.name}", f"{kit.models} section {corner.process}, {len(listed)} files in read order, sha256 {together}"),
         *[(f"model {corner.name} {name}", f"sha256 {value}") for name, value in listed],
+        *osdi_conditions(kit),
     ]
+
+
+def osdi_conditions(kit):
+    """[(name, value)] of the compiled device models that the sessions load, in their load order; none for a kit without them."""
+    paths = kit.osdi_paths()
+    if not paths:
+        return []
+    return [("osdi", f"{len(paths)} files in load order: {', '.join(path.name for path in paths)}"),
+            *[(f"osdi {_relative(kit, path)}", f"sha256 {digest(path)}") for path in paths]]
 
 
 def merge(results):

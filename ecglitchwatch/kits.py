@@ -14,7 +14,7 @@ from .errors import UsageError
 @dataclass(frozen=True)
 class Corner:
     name: str
-    process: str
+    process: str  # the section of the kit's model library
     vdd: float
     temp: float
     kit_liberty: str
@@ -28,6 +28,8 @@ class Kit:
     models: str
     lef: str
     supplies: dict
+    # the strike's return nodes: a source on an output held high returns to low_body, one held low to high_body. A body
+    # that is not a rail is a well pin in the Liberty; one that is a rail (SG13G2's VDD and VSS) is that rail's pin
     high_body: str
     low_body: str
     corners: tuple
@@ -40,6 +42,19 @@ class Kit:
     version_file: str = ""  # the PDK's own version record, under its root
     views: str = ""  # the folder of the cell views (LEF, kit Liberty) under PDK_ROOT, where not the models' folder
     out: str = "build"  # the default folder of the kit's runs
+    power: str = "VPWR"  # the supply pins that hold an output high and low
+    ground: str = "VGND"
+    osdi: tuple = ()  # compiled device models under the models' folder, loaded before the model library in this order
+    timed: bool = True  # whether its cells get delay and slew tables yet
+    prefix: str = ""  # what the library's cell names start with, where not the kit's name and two underscores
+
+    @property
+    def cell_prefix(self):
+        return self.prefix or f"{self.name}__"
+
+    def base_name(self, cell):
+        """The cell's name within its library, such as xor2_1."""
+        return cell.removeprefix(self.cell_prefix)
 
     def corner(self, name):
         for corner in self.corners:
@@ -60,12 +75,22 @@ class Kit:
         return cell
 
     def rail(self, level):
-        """The supply port that holds an output at level (VPWR for high, VGND for low in hd)."""
-        value, body = {"high": ("vdd", self.high_body), "low": ("0", self.low_body)}.get(level, (None, None))
-        found = [pin for pin, held in self.supplies.items() if held == value and pin != body]
-        if len(found) != 1:
-            raise UsageError(f"kit {self.name} has no single rail for the level {level!r}")
-        return found[0]
+        """The supply port that holds an output at level (VPWR for high, VGND for low in hd, VDD and VSS in SG13G2)."""
+        pin, value = {"high": (self.power, "vdd"), "low": (self.ground, "0")}.get(level, (None, None))
+        if pin is None or self.supplies.get(pin) != value:
+            raise UsageError(f"kit {self.name} has no rail for the level {level!r}")
+        return pin
+
+    def strike_return(self, level):
+        """The node that a strike source on an output held at level returns to."""
+        pin = {"high": self.low_body, "low": self.high_body}.get(level)
+        if pin is None or pin not in self.supplies:
+            raise UsageError(f"kit {self.name} has no strike return for the level {level!r}")
+        return pin
+
+    def osdi_paths(self):
+        """The compiled device models that a session loads, in their order; a missing one fails with its path."""
+        return [self.path(relative) for relative in self.osdi]
 
     def root(self, folder=None):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (folder or self.pdk)
@@ -192,7 +217,37 @@ HDLL = Kit(
     out="build/hdll",
 )
 
-KITS = {HD.name: HD, HDLL.name: HDLL}
+# IHP's SG13G2: PSP 103 models run from the kit's compiled OSDI files, loaded as signoff's decks load them; each transistor
+# is a subcircuit around them with its body on its own rail, so the strikes return to the rails and the Liberty has no
+# well pins. Its timing tables come with the next step (signoff/pending, plan:sg13g2_timing)
+SG13G2 = Kit(
+    name="sg13g2_stdcell",
+    short="sg13g2",
+    pdk="ihp-sg13g2",
+    views="ihp-sg13g2/libs.ref/sg13g2_stdcell",
+    models="libs.tech/ngspice/models/cornerMOSlv.lib",
+    lef="lef/sg13g2_stdcell.lef",
+    supplies={"VDD": "vdd", "VSS": "0"},
+    high_body="VDD",
+    low_body="VSS",
+    power="VDD",
+    ground="VSS",
+    corners=(
+        Corner("tt", "mos_tt", 1.20, 25, "typ_1p20V_25C"),
+        Corner("ss", "mos_ss", 1.08, 125, "slow_1p08V_125C"),
+        Corner("ff", "mos_ff", 1.32, -40, "fast_1p32V_m40C"),
+    ),
+    cells=tuple(f"sg13g2_{name}" for name in ("a21oi_1", "mux2_2", "nand3_1", "xor2_1", "inv_8")),
+    sample=("sg13g2_inv_8",),
+    devices={"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos"},
+    liberty="lib/sg13g2_stdcell_{conditions}.lib",
+    osdi=tuple(f"libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")),
+    timed=False,
+    prefix="sg13g2_",
+    out="build/sg13g2",
+)
+
+KITS = {HD.name: HD, HDLL.name: HDLL, SG13G2.name: SG13G2}
 
 
 def of_cell(cell):

@@ -93,12 +93,14 @@ def supplies(kit):
     """(pin, pg_type, voltage) of the kit's supply pins, primary power and ground first."""
     found = []
     for pin, net in kit.supplies.items():
-        if pin == kit.high_body:
+        if pin in (kit.rail("high"), kit.rail("low")):
+            kind = "primary_power" if pin == kit.power else "primary_ground"
+        elif pin == kit.high_body:
             kind = "nwell"
         elif pin == kit.low_body:
             kind = "pwell"
         else:
-            kind = "primary_ground" if net == "0" else "primary_power"
+            raise UsageError(f"kit {kit.name}: supply pin {pin} is neither a rail nor a body")
         found.append((PG_ORDER.index(kind), pin, kind, net))
     return [(pin, kind, net) for _, pin, kind, net in sorted(found)]
 

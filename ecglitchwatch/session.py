@@ -24,14 +24,18 @@ ERRORS = re.compile(
 class Session:
     """An ngspice process holding one deck. The output of every command is checked for errors."""
 
-    def __init__(self, deck, folder, name="deck.cir", executable="ngspice"):
+    def __init__(self, deck, folder, name="deck.cir", executable="ngspice", osdi=()):
+        """osdi: compiled device models, loaded by the start-up file before the deck and its model library are read."""
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         if not shutil.which(executable):
             raise UsageError(f"{executable} is not on PATH")
+        for path in osdi:
+            if not Path(path).is_file():
+                raise UsageError(f"missing OSDI file {path}")
         self.deck = self.folder / name
         self.deck.write_text(deck)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "".join(f"osdi {Path(path).resolve()}\n" for path in osdi))
         self.log = open(self.folder / "session.log", "w")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1")
         self.process = subprocess.Popen(
@@ -98,8 +102,8 @@ class Held:
     """A bench that holds one Session as self.session and closes it at the end of a with block."""
 
     def open_session(self, deck, wanted, name="deck.cir"):
-        """Start self.session on deck in self.folder, and read back the options ngspice holds against wanted."""
-        self.session = Session(deck, self.folder, name)
+        """Start self.session on deck in self.folder with self.kit's compiled models, and read back the options ngspice holds against wanted."""
+        self.session = Session(deck, self.folder, name, osdi=self.kit.osdi_paths())
         try:
             self.options_held = ngspice_options.read_back(self.session, wanted)
         except RunError:

@@ -244,7 +244,7 @@ def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=
         supplies.append(f"Vsupply_{pin} {node(pin)} 0 {level}")
     inputs = [f"Vin_{pin} {node(pin)} 0 DC 0 PWL(0 0 1n 0 2n 0 3n 0)" for pin in cell.inputs]
     outputs, saves = [], []
-    high, low = node(kit.low_body), node(kit.high_body)
+    high, low = node(kit.strike_return("high")), node(kit.strike_return("low"))
     for pin in cell.outputs:
         net = node(pin)
         outputs += [

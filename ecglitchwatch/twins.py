@@ -44,7 +44,7 @@ class KitComparison:
 
 def base_name(kit, cell):
     """The cell's name within its library, such as xor2_1."""
-    return cell.removeprefix(f"{kit.name}__")
+    return kit.base_name(cell)
 
 
 def pair(kit_a, kit_b):
@@ -56,7 +56,7 @@ def pair(kit_a, kit_b):
     twins, alone = [], []
     for cell in kit_a.cells:
         name = base_name(kit_a, cell)
-        other = f"{kit_b.name}__{name}"
+        other = f"{kit_b.cell_prefix}{name}"
         if other in kit_b.cells:
             twins.append(Twin(name, cell, other))
         else:

@@ -128,8 +128,8 @@ def test_a_missing_fragment_fails_with_its_path(project, capsys):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--kits", HD, "nokit"], f"unknown kit 'nokit' (known: {HD}, {HDLL})"),
-    (["--kits", "nokit", HDLL], f"unknown kit 'nokit' (known: {HD}, {HDLL})"),
+    (["--kits", HD, "nokit"], f"unknown kit 'nokit' (known: {', '.join(kits.KITS)})"),
+    (["--kits", "nokit", HDLL], f"unknown kit 'nokit' (known: {', '.join(kits.KITS)})"),
     (["--kits", HD, HD], f"kit {HD} can't be compared with itself"),
     (["--kits", HD, HDLL, "--corners", "tt", "ss"], "--kits goes with neither --corners nor --from-run"),
     (["--kits", HD, HDLL, "--from-run"], "--kits goes with neither --corners nor --from-run"),

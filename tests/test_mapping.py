@@ -19,7 +19,8 @@ from ecglitchwatch import kits, liberty
 
 PROJECT = TESTS.parent
 DESIGNS = ("compare4", "add2", "select_parity")
-KIT_CORNERS = [(kit.name, corner.name) for kit in kits.KITS.values() for corner in kit.corners]
+# SG13G2's mapping comes with its timing tables (signoff/pending, plan:sg13g2_timing)
+KIT_CORNERS = [(kit.name, corner.name) for kit in kits.KITS.values() if kit.timed for corner in kit.corners]
 
 INVERTER = "sky130_fd_sc_hd__inv_8"
 NAND = "sky130_fd_sc_hd__nand3_4"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ecglitchwatch import options
+from ecglitchwatch import kits, options
 from ecglitchwatch.errors import RunError, UsageError
 from ecglitchwatch.session import Held, Session
 from ecglitchwatch.strike import DEFAULT_OPTIONS, Options
@@ -165,7 +165,7 @@ def test_the_limits_cover_the_table():
 
 class HeldDeck(Held):
     def __init__(self, folder, card, wanted):
-        self.folder = folder
+        self.folder, self.kit = folder, kits.HD
         self.open_session(DECK.format(card=card), wanted)
 
 

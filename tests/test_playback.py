@@ -160,4 +160,4 @@ def test_bench_refuses_an_unknown_or_missing_kit(tmp_path, monkeypatch, capsys, 
     monkeypatch.setattr(playback, "play", lambda *arguments: pytest.fail("played without a kit"))
     assert bench_module().main() == 2
     err = capsys.readouterr().err
-    assert ("unknown kit 'nokit' (known: sky130_fd_sc_hd, sky130_fd_sc_hdll)" in err) if "nokit" in argv else ("usage:" in err)
+    assert ("unknown kit 'nokit' (known: sky130_fd_sc_hd, sky130_fd_sc_hdll, sg13g2_stdcell)" in err) if "nokit" in argv else ("usage:" in err)

@@ -91,7 +91,7 @@ def test_missing_subcircuit_or_end_fails(tmp_path):
 
 def test_rail_of_each_level():
     assert (KIT.rail("high"), KIT.rail("low")) == ("VPWR", "VGND")
-    with pytest.raises(UsageError, match="no single rail for the level 'mid'"):
+    with pytest.raises(UsageError, match="has no rail for the level 'mid'"):
         KIT.rail("mid")
 
 
