@@ -27,8 +27,10 @@ def _results(folder, kit, cell_names, corner_names):
     return found
 
 
-def write_models(results, kit, out, project, progress=print, timing_left_out=frozenset(), conditions_left_out=frozenset()):
+def write_models(results, kit, out, project, progress=print, timing_left_out=frozenset(), conditions_left_out=frozenset(), alone=False):
     """Baselines, Liberty fragments and merged libraries under out; returns the misses.
+
+    alone leaves the committed fragments out of the libraries, which then hold this run's cells only.
 
     timing_left_out holds the (cell, corner) pairs whose timing stands on the pending list, and
     their fragments keep the glitch groups only. conditions_left_out holds the corners whose
@@ -80,7 +82,7 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
     characterised = {}
     for result in results:
         characterised.setdefault(result["corner"], set()).add(result["cell"])
-    merge(kit, out, project, list(characterised), characterised, progress)
+    merge(kit, out, project, list(characterised), characterised, progress, alone)
     return misses
 
 
@@ -88,7 +90,7 @@ def _ratio(value):
     return "missing" if value is None else f"{value:.3f}"
 
 
-def merge(kit, out, project, corner_names, characterised=None, progress=print):
+def merge(kit, out, project, corner_names, characterised=None, progress=print, alone=False):
     """Each corner's library from the fresh fragments under out, and the committed ones of cells not built afresh.
 
     characterised maps a corner to the cells of this run. Only their fragments under out count
@@ -98,7 +100,7 @@ def merge(kit, out, project, corner_names, characterised=None, progress=print):
     out = Path(out)
     for corner in sorted(set(corner_names), key=[entry.name for entry in kit.corners].index):
         fresh = {path.stem: path for path in sorted(kit.fragments(out, corner).glob("*.lib"))}
-        committed = {path.stem: path for path in sorted(kit.fragments(project, corner).glob("*.lib"))}
+        committed = {} if alone else {path.stem: path for path in sorted(kit.fragments(project, corner).glob("*.lib"))}
         if characterised is not None:
             run = characterised.get(corner, set())
             fresh = {name: path for name, path in fresh.items() if name in run}
@@ -144,6 +146,7 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     run.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     run.add_argument("--update-baselines", action="store_true", help="also rewrite the committed baselines/ and liberty/")
+    run.add_argument("--alone", action="store_true", help="libraries of this run's cells only, with no committed fragment merged")
     add_option_arguments(run)
 
     combine = commands.add_parser("merge", help="merge fragments under --out with the committed ones into each corner's library")
@@ -427,7 +430,7 @@ def _characterise(kit, arguments, project):
         print("ecglitchwatch: no baseline or Liberty was written" + (", and the committed baselines were left as they were"
                                                                      if arguments.update_baselines else ""), file=sys.stderr)
         return max(error.exit_code for _, _, error in failures)
-    misses = write_models(results, kit, out, project, timing_left_out=left_out, conditions_left_out=unconditional)
+    misses = write_models(results, kit, out, project, timing_left_out=left_out, conditions_left_out=unconditional, alone=arguments.alone)
     reports = out / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))

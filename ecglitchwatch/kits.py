@@ -219,7 +219,7 @@ HDLL = Kit(
 
 # IHP's SG13G2: PSP 103 models run from the kit's compiled OSDI files, loaded as signoff's decks load them; each transistor
 # is a subcircuit around them with its body on its own rail, so the strikes return to the rails and the Liberty has no
-# well pins. Its timing tables come with the next step (signoff/pending, plan:sg13g2_timing)
+# well pins. Its cells have no timing tables yet
 SG13G2 = Kit(
     name="sg13g2_stdcell",
     short="sg13g2",

@@ -208,9 +208,11 @@ def bilinear(index_1, index_2, values, x, y):
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j] + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
-def _block(text, start):
-    """The text between the brace that opens at or after start and its match."""
-    opening = text.index("{", start)
+def _block(text, start, where):
+    """The text between the brace that opens at or after start and its match; where names the group in an error."""
+    opening = text.find("{", start)
+    if opening < 0:
+        raise UsageError(f"{where}: no group opens")
     depth = 0
     for at in range(opening, len(text)):
         if text[at] == "{":
@@ -219,7 +221,7 @@ def _block(text, start):
             depth -= 1
             if depth == 0:
                 return text[opening + 1:at]
-    raise UsageError("unbalanced braces")
+    raise UsageError(f"{where}: unbalanced braces")
 
 
 def _numbers(line, where):
@@ -247,18 +249,18 @@ def kit_ranges(text, cell, where="the kit's Liberty"):
     head = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text)
     if not head:
         raise UsageError(f"{where} has no cell {cell}")
-    body = _block(text, head.end())
+    body = _block(text, head.end(), f"{where}: cell {cell}")
     ranges = {}
     for pin in re.finditer(r'(?m)^\s*pin\s*\(\s*"?(\w+)"?\s*\)', body):
-        pin_body = _block(body, pin.end())
+        pin_body = _block(body, pin.end(), f"{where}: cell {cell} pin {pin[1]}")
         for timing in re.finditer(r"(?m)^\s*timing\s*\(\s*\)", pin_body):
-            timing_body = _block(pin_body, timing.end())
+            timing_body = _block(pin_body, timing.end(), f"{where}: cell {cell} pin {pin[1]} timing")
             related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing_body)
             if not related:
                 raise UsageError(f"{where}: cell {cell} pin {pin[1]}: a timing group without related_pin")
             for table in re.finditer(r"(?m)^\s*(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(", timing_body):
-                table_body = _block(timing_body, table.end())
                 label = f"{where}: cell {cell} pin {pin[1]} related {related[1]} {table[1]}"
+                table_body = _block(timing_body, table.end(), label)
                 axes = []
                 for name in ("index_1", "index_2"):
                     line = re.search(rf"(?m){name}\s*(\([^;\n]*\)?\s*;?)", table_body)

@@ -1,7 +1,10 @@
 """Twin cells of two kits at tt, kit B against kit A, read from their committed baselines.
 
-A twin is the cell of kit B that has the same name within its library, and its output pins
-must carry the same functions as in kit A, as the two kits' tt Liberty fragments give them.
+A cell's twin is first the cell of kit B that has the same name within its library, and its
+output pins must carry the same functions as in kit A, as the two kits' tt Liberty fragments
+give them. A cell of kit A without a namesake takes the first cell in kit B's order, not yet
+a twin, whose outputs have the same names and the same truth tables. Such a pair is matched by
+function, and its two cells may differ in drive, as hd's nand3_4 and SG13G2's nand3_1 do.
 Each twin pair's tt rows become two corners of one baseline, named by the kits' short names,
 which the corner comparison then reads. Nothing is held to a bound.
 """
@@ -20,9 +23,12 @@ CORNER = "tt"
 
 @dataclass
 class Twin:
-    name: str
+    name: str  # both base names, such as nand3_4/nand3_1, where matched by function
     cell_a: str
     cell_b: str
+    matched: str = "name"  # or "function"
+    drive_a: int | None = None  # where matched by function
+    drive_b: int | None = None
 
 
 @dataclass
@@ -47,21 +53,42 @@ def base_name(kit, cell):
     return kit.base_name(cell)
 
 
-def pair(kit_a, kit_b):
-    """The twins of kit A's cells in kit B, and the cells of either kit that have none."""
+def drive(name):
+    """The drive of a base name, the number after its last underscore (4 of nand3_4), or None."""
+    _, _, last = name.rpartition("_")
+    return int(last) if last.isdigit() else None
+
+
+def pair(kit_a, kit_b, project):
+    """The twins of kit A's cells in kit B, and the cells of either kit that have none.
+
+    Twins by name come first, so that a cell of kit B is never taken by function from its
+    own namesake.
+    """
     if kit_a.name == kit_b.name:
         raise UsageError(f"kit {kit_a.name} can't be compared with itself")
     for kit in (kit_a, kit_b):
         kit.corner(CORNER)
-    twins, alone = [], []
+    found = {}
     for cell in kit_a.cells:
         name = base_name(kit_a, cell)
         other = f"{kit_b.cell_prefix}{name}"
         if other in kit_b.cells:
-            twins.append(Twin(name, cell, other))
-        else:
-            alone.append(Alone(name, cell, kit_a.name, kit_b.name))
-    paired = {twin.cell_b for twin in twins}
+            found[cell] = Twin(name, cell, other)
+    paired = {twin.cell_b for twin in found.values()}
+
+    for cell in kit_a.cells:
+        if cell in found:
+            continue
+        for other in [other for other in kit_b.cells if other not in paired]:
+            if difference(kit_a, kit_b, project, cell, other) is None:
+                name_a, name_b = base_name(kit_a, cell), base_name(kit_b, other)
+                found[cell] = Twin(f"{name_a}/{name_b}", cell, other, matched="function", drive_a=drive(name_a), drive_b=drive(name_b))
+                paired.add(other)
+                break
+
+    twins = [found[cell] for cell in kit_a.cells if cell in found]
+    alone = [Alone(base_name(kit_a, cell), cell, kit_a.name, kit_b.name) for cell in kit_a.cells if cell not in found]
     alone += [Alone(base_name(kit_b, cell), cell, kit_b.name, kit_a.name) for cell in kit_b.cells if cell not in paired]
     if not twins:
         raise UsageError(f"kits {kit_a.name} and {kit_b.name} share no cell")
@@ -91,19 +118,25 @@ def truth_table(function, names, path):
         raise UsageError(f"{path}: {error}") from None
 
 
-def check_twin(kit_a, kit_b, project, twin):
-    """Refuse a twin whose outputs or their functions differ between the two kits' fragments."""
-    path_a, outputs_a = functions(kit_a, project, twin.cell_a)
-    path_b, outputs_b = functions(kit_b, project, twin.cell_b)
+def difference(kit_a, kit_b, project, cell_a, cell_b):
+    """Why cell B of kit B does not do what cell A of kit A does, by their fragments, or None where it does."""
+    path_a, outputs_a = functions(kit_a, project, cell_a)
+    path_b, outputs_b = functions(kit_b, project, cell_b)
     if set(outputs_a) != set(outputs_b):
-        raise UsageError(f"{twin.cell_b} is no twin of {twin.cell_a}: outputs {' '.join(sorted(outputs_b))} in {path_b}, "
-                         f"{' '.join(sorted(outputs_a))} in {path_a}")
+        return f"outputs {' '.join(sorted(outputs_b))} in {path_b}, {' '.join(sorted(outputs_a))} in {path_a}"
     # matched on the truth table, so the same function written another way is still a twin
     for output, function in outputs_a.items():
         names = sorted(pins(function) | pins(outputs_b[output]))
         if truth_table(function, names, path_a) != truth_table(outputs_b[output], names, path_b):
-            raise UsageError(f"{twin.cell_b} is no twin of {twin.cell_a}: output {output} is {outputs_b[output]} in {path_b}, "
-                             f"{function} in {path_a}")
+            return f"output {output} is {outputs_b[output]} in {path_b}, {function} in {path_a}"
+    return None
+
+
+def check_twin(kit_a, kit_b, project, twin):
+    """Refuse a twin whose outputs or their functions differ between the two kits' fragments."""
+    found = difference(kit_a, kit_b, project, twin.cell_a, twin.cell_b)
+    if found is not None:
+        raise UsageError(f"{twin.cell_b} is no twin of {twin.cell_a}: {found}")
 
 
 def merged(sides):
@@ -128,9 +161,10 @@ def merged(sides):
 
 def compare(kit_a, kit_b, project):
     """Every twin of kit B against kit A at tt, from the committed baselines under project."""
-    twins, alone = pair(kit_a, kit_b)
+    twins, alone = pair(kit_a, kit_b, project)
     for twin in twins:
-        check_twin(kit_a, kit_b, project, twin)
+        if twin.matched == "name":
+            check_twin(kit_a, kit_b, project, twin)
 
     parsed = {}
     for twin in twins:
@@ -139,17 +173,31 @@ def compare(kit_a, kit_b, project):
     return KitComparison(kit_a, kit_b, twins, alone, corners.compare(parsed, kit_a.short, kit_b.short))
 
 
+def _format_drive(value):
+    return "-" if value is None else str(value)
+
+
 def render(comparison, title):
-    """The twins' comparison as the corner comparison prints it, with the cells without a twin and a summary of their own."""
-    short_a, short_b = comparison.kit_a.short, comparison.kit_b.short
+    """The twins' comparison as the corner comparison prints it, with the cells without a twin, the twins matched by function
+    and a summary of their own.
+    """
+    kit_a, kit_b = comparison.kit_a, comparison.kit_b
+    short_a, short_b = kit_a.short, kit_b.short
     sections = ["cells without a twin" + ("" if comparison.alone else ": none")]
     sections += [f"{alone.cell} of {alone.kit}: no twin in {alone.other}" for alone in comparison.alone]
     sections.append("")
+    by_function = [twin for twin in comparison.twins if twin.matched == "function"]
+    for twin in by_function:
+        sections.append(f"{base_name(kit_a, twin.cell_a)} of {kit_a.name} against {base_name(kit_b, twin.cell_b)} of {kit_b.name}: "
+                        f"matched by function, drive {_format_drive(twin.drive_a)} against {_format_drive(twin.drive_b)}")
+    if by_function:
+        sections.append("")
 
     states = comparison.states
     moved = states.moved()
     names = " ".join(alone.name for alone in comparison.alone)
     summary = (f"kits: {len(states.states)} twin states at {CORNER} in {short_a} and {short_b}, {len(states.widths())} widths compared, "
                f"{len(states.one_sided)} states at one kit only" + (f", {moved} held at another level" if moved else "")
-               + f", {len(comparison.alone)} cells without a twin" + (f" ({names})" if names else "") + ", not gated")
+               + f", {len(comparison.alone)} cells without a twin" + (f" ({names})" if names else "")
+               + (f", {len(by_function)} twins matched by function" if by_function else "") + ", not gated")
     return corners.render(states, title, kind="kit", sections=sections, summary=summary)

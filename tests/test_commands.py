@@ -33,7 +33,7 @@ def project_with_baseline(tmp_path):
 
 
 def arguments(out, **extra):
-    return Namespace(kit=kits.HD.name, cells=[CELL], corners=["tt", "ss", "ff"], jobs=1, out=str(out), update_baselines=True, option=[], step_ps=None, **extra)
+    return Namespace(kit=kits.HD.name, cells=[CELL], corners=["tt", "ss", "ff"], jobs=1, out=str(out), update_baselines=True, option=[], step_ps=None, alone=False, **extra)
 
 
 def test_a_failed_job_leaves_the_committed_baselines_untouched(tmp_path, monkeypatch, capsys):

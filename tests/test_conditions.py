@@ -1,12 +1,14 @@
 """Recorded conditions: the model files a corner reads, the baseline header, and the Conditions block of the diff."""
 
 import json
+import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import CASES
-from ecglitchwatch import baseline, conditions, kits
+from conftest import CASES, TESTS
+from ecglitchwatch import baseline, characterise, conditions, kits, session
 from ecglitchwatch.strike import DEFAULT_OPTIONS, DEFAULT_SETUP
 from ecglitchwatch.errors import UsageError
 
@@ -166,3 +168,88 @@ def test_the_real_kit_reads_its_models_in_order():
     assert str(found[1]).endswith("continuous/parameters_fet_tt.spice") and len(set(found)) == len(found)
     assert all(".." not in path.parts for path in found)
 
+
+# compiled device models of SG13G2
+
+OSDI = ["libs.tech/ngspice/osdi/mosvar.osdi", "libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+        "libs.tech/ngspice/osdi/r3_cmc.osdi"]
+
+
+def linked_kit(tmp_path, monkeypatch):
+    """A PDK root under tmp_path: the real ihp-sg13g2 linked in, but for copies of its OSDI files; PDK_ROOT points at it."""
+    real = kits.SG13G2.root()
+    root = tmp_path / "pdk" / kits.SG13G2.pdk
+    osdi = root / "libs.tech" / "ngspice" / "osdi"
+    for folder in (root, root / "libs.tech", root / "libs.tech" / "ngspice"):
+        folder.mkdir(parents=True)
+        for entry in (real / folder.relative_to(root)).iterdir():
+            if entry.name not in ("libs.tech", "ngspice", "osdi"):
+                (folder / entry.name).symlink_to(entry)
+    osdi.mkdir()
+    for relative in OSDI:
+        shutil.copy(real / relative, root / relative)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return root
+
+
+def sha256sum(path):
+    return subprocess.run(["sha256sum", str(path)], capture_output=True, text=True, check=True).stdout.split()[0]
+
+
+def test_the_osdi_files_are_recorded_in_load_order(tmp_path, monkeypatch):
+    root = linked_kit(tmp_path, monkeypatch)
+    assert kits.SG13G2.osdi_paths() == [root / relative for relative in OSDI]
+    assert conditions.osdi_conditions(kits.SG13G2) == [
+        ("osdi", "4 files in load order: mosvar.osdi, psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi"),
+        *[(f"osdi {relative}", f"sha256 {sha256sum(root / relative)}") for relative in OSDI]]
+    assert conditions.osdi_conditions(kits.HD) == [] and kits.HD.osdi_paths() == []
+
+
+def test_one_changed_byte_of_an_osdi_file_changes_its_condition_alone(tmp_path, monkeypatch):
+    root = linked_kit(tmp_path, monkeypatch)
+    netlist = kits.SG13G2.netlist("sg13g2_inv_8", TESTS.parent)
+
+    def gathered():
+        return dict(conditions.gather(kits.SG13G2, kits.SG13G2.corner("tt"), "sg13g2_inv_8", netlist, DEFAULT_OPTIONS,
+                                      {"reltol": "0.001"}, "ngspice-45", DEFAULT_SETUP))
+
+    before = gathered()
+    assert [name for name in before if name.startswith("osdi")] == ["osdi", *[f"osdi {relative}" for relative in OSDI]]
+    changed = root / OSDI[1]
+    data = bytearray(changed.read_bytes())
+    data[len(data) // 2] ^= 1
+    changed.write_bytes(bytes(data))
+    after = gathered()
+    found = conditions.compare(before, after, {"tt"})
+    assert found == [(f"osdi {OSDI[1]}", before[f"osdi {OSDI[1]}"], f"sha256 {sha256sum(changed)}")]
+    assert found[0][1] != found[0][2]
+    assert conditions.changed(found) == [f"osdi {OSDI[1]}"]
+
+
+def test_a_missing_osdi_file_fails_with_its_path(tmp_path, monkeypatch):
+    root = linked_kit(tmp_path, monkeypatch)
+    missing = root / OSDI[2]
+    missing.unlink()
+    with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(missing))}$") as error:
+        kits.SG13G2.osdi_paths()
+    assert error.value.exit_code == 2
+    with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(missing))}$"):
+        conditions.osdi_conditions(kits.SG13G2)
+    with pytest.raises(UsageError, match=rf"^missing OSDI file {re.escape(str(missing))}$") as error:
+        session.Session("* divider\nV1 a 0 1\nR1 a 0 1k\n.end\n", tmp_path / "run", osdi=[root / OSDI[0], missing])
+    assert error.value.exit_code == 2
+    assert not (tmp_path / "run" / ".spiceinit").exists()
+
+
+def test_an_sg13g2_bench_loads_its_osdi_files(tmp_path):
+    kit, corner, cell, netlist, bench = characterise.open_bench(kits.SG13G2.name, "sg13g2_inv_8", "tt", str(TESTS.parent),
+                                                               tmp_path / "bench", DEFAULT_OPTIONS)
+    with bench:
+        # the strike sources were checked as the bench opened, one run for each level
+        assert bench.session.runs["check"] == 2
+        assert bench.options_held["method"] == "trap" and bench.options_held["reltol"] == "0.001"
+        assert bench.options_held["abstol"] == "1e-12" and bench.options_held["vntol"] == "1e-06"
+    lines = (tmp_path / "bench" / ".spiceinit").read_text().splitlines()
+    assert [line for line in lines if line.startswith("osdi ")] == [f"osdi {(kit.root() / relative).resolve()}" for relative in OSDI]
+    assert lines[:3] == session.SPICEINIT.splitlines()
+    assert not list((tmp_path / "bench").glob("source_*"))

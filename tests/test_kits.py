@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES, TESTS
-from ecglitchwatch import bound, characterise, cli, files, kits, liberty, paths, pending, studies
+from ecglitchwatch import bound, cells, characterise, cli, files, kits, liberty, paths, pending, strike, studies
 from ecglitchwatch.errors import UsageError
 
 PROJECT = TESTS.parent
@@ -57,6 +57,14 @@ def test_hdll_reads_its_own_gzipped_liberty():
         Path("nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz"), Path("nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz"),
         Path("nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz")]
     assert [(corner.name, corner.vdd, corner.temp) for corner in kits.HDLL.corners] == [("tt", 1.80, 25), ("ss", 1.44, -40), ("ff", 1.95, 100)]
+
+
+def test_sg13g2_reads_its_own_plain_liberty():
+    assert [kits.SG13G2.kit_liberty(corner).relative_to(kits.SG13G2.view_path(".")) for corner in kits.SG13G2.corners] == [
+        Path("lib/sg13g2_stdcell_typ_1p20V_25C.lib"), Path("lib/sg13g2_stdcell_slow_1p08V_125C.lib"),
+        Path("lib/sg13g2_stdcell_fast_1p32V_m40C.lib")]
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in kits.SG13G2.corners] == [
+        ("tt", "mos_tt", 1.20, 25), ("ss", "mos_ss", 1.08, 125), ("ff", "mos_ff", 1.32, -40)]
 
 
 @pytest.mark.parametrize("kit_name, corner_name", [(kit.name, name) for kit in kits.KITS.values() for name in ("ss", "ff")])
@@ -162,6 +170,95 @@ def test_a_missing_gzipped_kit_liberty_fails_with_its_path(tmp_path, monkeypatch
         kits.read_text(path)
     with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(path))}$"):
         characterise.kit_grids(row, ["stage_ab"], ["ss"])
+
+
+# plain kit Liberty of SG13G2 under a made-up PDK root
+
+def sg13g2_liberty(tmp_path, monkeypatch, corner_name):
+    """Where SG13G2's kit Liberty of the corner lies once PDK_ROOT is tmp_path; its folder is made, the file is not."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    path = tmp_path / kits.SG13G2.views / kits.SG13G2.liberty.format(conditions=kits.SG13G2.corner(corner_name).kit_liberty)
+    path.parent.mkdir(parents=True)
+    return path
+
+
+def sg13g2_text():
+    return kits.read_text(kits.SG13G2.kit_liberty(kits.SG13G2.corner("tt")))
+
+
+@pytest.mark.parametrize("kind", ["random bytes", "cut in the header"])
+def test_a_garbled_sg13g2_liberty_fails_with_its_path(tmp_path, monkeypatch, kind):
+    whole = sg13g2_text()
+    path = sg13g2_liberty(tmp_path, monkeypatch, "tt")
+    if kind == "random bytes":
+        path.write_bytes(random.Random(130).randbytes(4096))
+    else:
+        path.write_text(whole[:whole.index("  nom_temperature")])
+    corner = kits.SG13G2.corner("tt")
+    assert kits.SG13G2.kit_liberty(corner) == path
+    with pytest.raises(UsageError, match=rf"^{re.escape(str(path))}: no nom_voltage in the library header$"):
+        kits.check_kit_liberty(kits.SG13G2, corner, kits.read_text(path), path)
+    with pytest.raises(UsageError, match=rf"^{re.escape(str(path))}: no nom_voltage in the library header$"):
+        characterise.kit_grids(kits.SG13G2, ["sg13g2_inv_8"], ["tt"])
+
+
+@pytest.mark.parametrize("kind", ["cut in the cell group", "cut after the cell name"])
+def test_an_sg13g2_liberty_cut_in_a_cell_fails_with_its_path(tmp_path, monkeypatch, kind):
+    whole = sg13g2_text()
+    head = whole.index("cell (sg13g2_inv_8)")
+    path = sg13g2_liberty(tmp_path, monkeypatch, "tt")
+    path.write_text(whole[:head + 2000] if kind == "cut in the cell group" else whole[:head + len("cell (sg13g2_inv_8)")])
+    with pytest.raises(UsageError, match=rf"^{re.escape(str(path))}: "):
+        characterise.kit_grids(kits.SG13G2, ["sg13g2_inv_8"], ["tt"])
+
+
+def test_a_missing_sg13g2_liberty_fails_with_its_path(tmp_path, monkeypatch):
+    path = sg13g2_liberty(tmp_path, monkeypatch, "ff")
+    with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(path))}$"):
+        kits.SG13G2.kit_liberty(kits.SG13G2.corner("ff"))
+    with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(path))}$"):
+        kits.read_text(path)
+    with pytest.raises(UsageError, match=rf"^missing PDK file {re.escape(str(path))}$"):
+        characterise.kit_grids(kits.SG13G2, ["sg13g2_inv_8"], ["ff"])
+
+
+# rails, strike returns and supply pins
+
+def test_sg13g2_holds_and_strikes_against_its_rails():
+    kit = kits.SG13G2
+    assert (kit.rail("high"), kit.rail("low")) == ("VDD", "VSS")
+    assert (kit.strike_return("high"), kit.strike_return("low")) == ("VSS", "VDD")
+    assert liberty.supplies(kit) == [("VDD", "primary_power", "vdd"), ("VSS", "primary_ground", "0")]
+    # hd's strikes return to the bodies, which are well pins apart from the rails
+    assert (kits.HD.strike_return("high"), kits.HD.strike_return("low")) == ("VNB", "VPB")
+    assert liberty.supplies(kits.HD) == [("VPWR", "primary_power", "vdd"), ("VGND", "primary_ground", "0"), ("VPB", "nwell", "vdd"),
+                                         ("VNB", "pwell", "0")]
+
+
+def test_the_sg13g2_liberty_has_rail_pins_and_no_wells():
+    kit = kits.SG13G2
+    result = result_at(kit, "sg13g2_inv_8", "tt")
+    result["ports"] = ["Y", "A", "VDD", "VSS"]
+    text = liberty.fragment(result, kit)
+    library = parse_liberty(text)
+    assert liberty._text(library.args[0]) == "ecglitchwatch_sg13g2_tt"
+    assert library.get_attributes("voltage_map") == [["VDD", 1.2], ["VSS", 0]]
+    (cell,) = library.get_groups("cell")
+    assert [(group.args, group.get("voltage_name"), group.get("pg_type")) for group in cell.get_groups("pg_pin")] == [
+        (["VDD"], "VDD", "primary_power"), (["VSS"], "VSS", "primary_ground")]
+    assert [(pin.args, pin.get("related_power_pin"), pin.get("related_ground_pin")) for pin in cell.get_groups("pin")] == [
+        (["A"], "VDD", "VSS"), (["Y"], "VDD", "VSS")]
+    assert "nwell" not in text and "pwell" not in text
+    kits.check_kit_liberty(kit, kit.corner("tt"), text, "fragment")
+
+
+@pytest.mark.parametrize("kit, cell_name, high, low", [(kits.HD, "sky130_fd_sc_hd__inv_8", "vnb", "vpb"),
+                                                      (kits.SG13G2, "sg13g2_inv_8", "vss", "vdd")], ids=["hd", "sg13g2"])
+def test_the_strike_sources_return_to_the_kit_bodies(kit, cell_name, high, low):
+    netlist = kit.netlist(cell_name, PROJECT)
+    cell = cells.load(kit, cell_name, netlist)
+    lines = strike.build_deck(cell, kit.corner("tt"), "header.spice", netlist, kit).splitlines()
+    assert [line for line in lines if line.startswith(("Ghigh_", "Glow_"))] == [f"Ghigh_Y y {high} shape 0 0", f"Glow_Y {low} y shape 0 0"]
 
 
 # fragments and libraries of two kits
@@ -282,6 +379,7 @@ def test_an_unknown_kit_is_refused_on_every_command(tmp_path, monkeypatch, capsy
 def test_library_names_carry_the_short_name():
     assert liberty.library_name(kits.HD, kits.HD.corner("tt")) == "ecglitchwatch_hd_tt"
     assert liberty.library_name(kits.HDLL, kits.HDLL.corner("ss")) == "ecglitchwatch_hdll_ss"
+    assert liberty.library_name(kits.SG13G2, kits.SG13G2.corner("tt")) == "ecglitchwatch_sg13g2_tt"
 
 
 def test_every_kit_has_a_short_name_of_its_own_and_its_configuration():

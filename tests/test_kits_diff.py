@@ -1,6 +1,7 @@
 """The twin comparison of two kits at tt on made-up baselines and fragments."""
 
 import dataclasses
+import itertools
 import math
 import re
 import shutil
@@ -10,9 +11,10 @@ import pytest
 from conftest import CASES
 from ecglitchwatch import cli, kits, twins
 
-HD, HDLL = kits.HD.name, kits.HDLL.name
+HD, HDLL, SG13G2 = kits.HD.name, kits.HDLL.name, kits.SG13G2.name
 XOR_A, XOR_B = f"{HD}__xor2_1", f"{HDLL}__xor2_1"
 INV_B = f"{HDLL}__inv_8"
+NAND_HD, NAND_SG13G2 = f"{HD}__nand3_4", "sg13g2_nand3_1"
 
 
 @pytest.fixture
@@ -26,11 +28,11 @@ def project(tmp_path, monkeypatch):
     return root
 
 
-def set_qcrit(project, state, qcrit):
-    """Set the Qcrit of one state row of hdll's made-up xor2_1."""
-    path = project / "baselines" / "hdll" / f"{XOR_B}.txt"
+def set_qcrit(project, state, qcrit, path=None, output="X"):
+    """Set the Qcrit of one state row of hdll's made-up xor2_1, or of the baseline at path."""
+    path = path or project / "baselines" / "hdll" / f"{XOR_B}.txt"
     lines = path.read_text().splitlines()
-    hits = [index for index, line in enumerate(lines) if line.startswith(f"tt X {state} ") and len(line.split()) == 16]
+    hits = [index for index, line in enumerate(lines) if line.startswith(f"tt {output} {state} ") and len(line.split()) == 16]
     assert len(hits) == 1
     words = lines[hits[0]].split()
     words[4] = f"{qcrit:.4f}"
@@ -137,3 +139,141 @@ def test_a_missing_fragment_fails_with_its_path(project, capsys):
 def test_unknown_kit_and_refused_options_exit_2(project, capsys, arguments, message):
     assert cli.main(["diff", *arguments]) == 2
     assert message in capsys.readouterr().err
+
+
+def test_twins_by_name_print_no_pair_by_function(project, capsys):
+    twins_found, _ = twins.pair(kits.kit(HD), kits.kit(HDLL), project)
+    assert [twin.matched for twin in twins_found] == ["name", "name"]
+    assert [(twin.drive_a, twin.drive_b) for twin in twins_found] == [(None, None), (None, None)]
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 0
+    assert "matched by function" not in capsys.readouterr().out
+
+
+# hd against SG13G2, whose only three-input NAND is nand3_1
+
+@pytest.fixture
+def sg13g2_project(tmp_path, monkeypatch):
+    """The made-up project of tests/cases/twins_sg13g2, with hd's fa_1, nand3_4 and xor2_1 and SG13G2's nand3_1, xor2_1 and inv_8."""
+    root = tmp_path / "project"
+    shutil.copytree(CASES / "twins_sg13g2", root)
+    monkeypatch.setitem(kits.KITS, HD, dataclasses.replace(kits.HD, cells=tuple(f"{HD}__{name}" for name in ("fa_1", "nand3_4", "xor2_1"))))
+    monkeypatch.setitem(kits.KITS, SG13G2, dataclasses.replace(kits.SG13G2, cells=tuple(f"sg13g2_{name}" for name in ("nand3_1", "xor2_1", "inv_8"))))
+    monkeypatch.chdir(root)
+    return root
+
+
+def compare_sg13g2(project):
+    return twins.compare(kits.kit(HD), kits.kit(SG13G2), project)
+
+
+def fragment(project, kit, cell):
+    return project / "liberty" / "cells" / kit.short / "tt" / f"{cell}.lib"
+
+
+def test_nand3_4_and_nand3_1_pair_by_function_with_their_drives(sg13g2_project, capsys):
+    found, alone = twins.pair(kits.kit(HD), kits.kit(SG13G2), sg13g2_project)
+    assert [(twin.name, twin.cell_a, twin.cell_b, twin.matched, twin.drive_a, twin.drive_b) for twin in found] == [
+        ("nand3_4/nand3_1", NAND_HD, NAND_SG13G2, "function", 4, 1),
+        ("xor2_1", XOR_A, "sg13g2_xor2_1", "name", None, None),
+    ]
+    assert [(one.cell, one.kit) for one in alone] == [(f"{HD}__fa_1", HD), ("sg13g2_inv_8", SG13G2)]
+
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 0
+    text = capsys.readouterr().out
+    assert ("\ncells without a twin\n"
+            f"{HD}__fa_1 of {HD}: no twin in {SG13G2}\n"
+            f"sg13g2_inv_8 of {SG13G2}: no twin in {HD}\n\n"
+            f"nand3_4 of {HD} against nand3_1 of {SG13G2}: matched by function, drive 4 against 1\n\n") in text
+    assert text.endswith("kits: 5 twin states at tt in hd and sg13g2, 13 widths compared, 0 states at one kit only, "
+                         "2 cells without a twin (fa_1 inv_8), 1 twins matched by function, not gated\n")
+
+    assert cli.main(["diff", "--kits", SG13G2, HD]) == 0
+    text = capsys.readouterr().out
+    assert f"\nnand3_1 of {SG13G2} against nand3_4 of {HD}: matched by function, drive 1 against 4\n" in text
+    assert "\nnand3_1/nand3_4 Y A&B&C low 5.3000 21.2000 +15.9000 +300.00 " in text
+
+
+def test_qcrit_and_width_shift_of_a_pair_by_function_by_hand(sg13g2_project):
+    state = shift_of(compare_sg13g2(sg13g2_project), "nand3_4/nand3_1", "A&B&C")
+    # 21.2 -> 5.3 fC is -15.9 fC, -15.9 / 21.2 = -75.00%
+    assert (state.qcrit_a, state.qcrit_b, state.qcrit_shift) == (21.2, 5.3, -15.9)
+    assert state.qcrit_pct == pytest.approx(-75.0)
+
+    # floor 21.2 * 2^(1/4) = 25.21 fC, so 22.6274 fC is left out
+    assert [width.charge_fc for width in state.widths] == [26.9087, 32.0, 38.0546]
+    worst = state.widths[0]
+    assert (worst.width_a_ps, worst.width_b_ps, worst.shift_ps) == (8.0, 36.0, 28.0)
+    # hd slope at 26.9087 fC (13.000 - 3.000) ps / ln(32 / 22.6274) = 10 / (ln 2 / 2) ps, times -ln(5.3 / 21.2) = 2 ln 2, is +40 ps
+    assert worst.explained_ps == pytest.approx(40.0, abs=1e-3)
+    line = (sg13g2_project / "baselines" / "sg13g2" / f"{NAND_SG13G2}.txt").read_text().splitlines().index("tt Y A&B&C 26.9087 36.000 0 -") + 1
+    assert worst.line == f"{sg13g2_project / 'baselines' / 'sg13g2' / NAND_SG13G2}.txt:{line}"
+
+    text = twins.render(compare_sg13g2(sg13g2_project), "made up")
+    assert "\nnand3_4/nand3_1 Y A&B&C low 21.2000 5.3000 -15.9000 -75.00 3 +28.000@26.9087 +40.000 - none\n" in text
+    assert "\nleast Qcrit shift: nand3_4/nand3_1 Y A&B&C, 21.2000 -> 5.3000 fC, -15.9000 fC (-75.00%)\n" in text
+
+
+@pytest.mark.parametrize("first, second, greatest, least", [
+    (20.5, 3.0, "!A&B&C", "A&!B&C"),
+    (2.9, 21.0, "A&!B&C", "!A&B&C"),
+])
+def test_greatest_and_least_qcrit_shift_of_a_pair_by_function_in_both_orders(sg13g2_project, first, second, greatest, least):
+    # from hd's 19.2 and 19.5 fC, with A&B&C (-15.9 fC) and xor2_1's -12.4 and -7.6 fC between them
+    path = sg13g2_project / "baselines" / "sg13g2" / f"{NAND_SG13G2}.txt"
+    set_qcrit(sg13g2_project, "!A&B&C", first, path, "Y")
+    set_qcrit(sg13g2_project, "A&!B&C", second, path, "Y")
+    comparison = compare_sg13g2(sg13g2_project)
+    assert comparison.states.greatest_shift().key == ("Y", greatest)
+    assert comparison.states.least_shift().key == ("Y", least)
+    text = twins.render(comparison, "made up")
+    assert f"\ngreatest Qcrit shift: nand3_4/nand3_1 Y {greatest}," in text and f"\nleast Qcrit shift: nand3_4/nand3_1 Y {least}," in text
+
+
+def test_a_cell_of_b_paired_by_name_is_not_taken_by_function(sg13g2_project, monkeypatch):
+    # hd's inv_1 comes first and does what SG13G2's inv_8 does, but inv_8 has its namesake in hd
+    monkeypatch.setitem(kits.KITS, HD, dataclasses.replace(kits.HD, cells=(f"{HD}__inv_1", f"{HD}__inv_8")))
+    monkeypatch.setitem(kits.KITS, SG13G2, dataclasses.replace(kits.SG13G2, cells=("sg13g2_inv_8",)))
+    text = fragment(sg13g2_project, kits.SG13G2, "sg13g2_inv_8").read_text()
+    for cell in ("inv_1", "inv_8"):
+        fragment(sg13g2_project, kits.HD, f"{HD}__{cell}").write_text(text.replace("sg13g2_inv_8", f"{HD}__{cell}"))
+    found, alone = twins.pair(kits.kit(HD), kits.kit(SG13G2), sg13g2_project)
+    assert [(twin.cell_a, twin.cell_b, twin.matched) for twin in found] == [(f"{HD}__inv_8", "sg13g2_inv_8", "name")]
+    assert [one.cell for one in alone] == [f"{HD}__inv_1"]
+
+
+@pytest.mark.parametrize("folder, cell", [("sg13g2", NAND_SG13G2), ("sg13g2", "sg13g2_xor2_1"), ("hd", NAND_HD)])
+def test_a_missing_baseline_of_a_pair_with_sg13g2_fails_with_its_path(sg13g2_project, capsys, folder, cell):
+    (sg13g2_project / "baselines" / folder / f"{cell}.txt").unlink()
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 2
+    assert f"missing baseline {sg13g2_project / 'baselines' / folder / cell}.txt" in capsys.readouterr().err
+
+
+def test_a_missing_fragment_of_a_cell_tried_by_function_fails_with_its_path(sg13g2_project, capsys):
+    # fa_1 is tried against nand3_1 and then inv_8, which no cell of hd has by name
+    path = fragment(sg13g2_project, kits.SG13G2, "sg13g2_inv_8")
+    path.unlink()
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 2
+    assert f"missing Liberty fragment {path}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kit, cell, change, minterm", [
+    (kits.SG13G2, NAND_SG13G2, ("!(A&B&C)", "!(A&B&C)&(A|B|C)"), (0, 0, 0)),
+    (kits.HD, NAND_HD, ("!A|!B|!C", "(!A|!B|!C)&(A|!B|C)"), (0, 1, 0)),
+])
+def test_functions_one_minterm_apart_are_not_paired_by_function(sg13g2_project, capsys, kit, cell, change, minterm):
+    path = fragment(sg13g2_project, kit, cell)
+    path.write_text(path.read_text().replace(*change))
+    levels = list(itertools.product((0, 1), repeat=3))
+    before, after = (twins.truth_table(function, ["A", "B", "C"], path) for function in change)
+    assert [levels[index] for index in range(len(levels)) if before[index] != after[index]] == [minterm]
+
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 0
+    text = capsys.readouterr().out
+    assert ("\ncells without a twin\n"
+            f"{HD}__fa_1 of {HD}: no twin in {SG13G2}\n"
+            f"{NAND_HD} of {HD}: no twin in {SG13G2}\n"
+            f"{NAND_SG13G2} of {SG13G2}: no twin in {HD}\n"
+            f"sg13g2_inv_8 of {SG13G2}: no twin in {HD}\n\n") in text
+    assert "matched by function" not in text and "\nnand3_4/nand3_1 " not in text
+    assert text.endswith("kits: 2 twin states at tt in hd and sg13g2, 6 widths compared, 0 states at one kit only, "
+                         "4 cells without a twin (fa_1 nand3_4 nand3_1 inv_8), not gated\n")

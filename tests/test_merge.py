@@ -35,6 +35,23 @@ def test_committed_fragments_of_other_cells_are_kept(tmp_path):
     assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["other_cell", "sky130_fd_sc_hd__inv_8"]
 
 
+def test_alone_leaves_the_committed_fragments_out(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, renamed("other_cell"))
+    cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None, alone=True)
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
+
+
+def test_alone_with_its_one_cell_missed_writes_no_library(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, RESULT)
+    missed = copy.deepcopy(RESULT)
+    missed["states"][0]["table_error_ratio"] = 1.0001
+    with pytest.raises(UsageError, match="no Liberty fragment for corner tt"):
+        cli.write_models([missed], kits.HD, out, project, progress=lambda text: None, alone=True)
+    assert not (out / "liberty" / "ecglitchwatch_hd_tt.lib").exists()
+
+
 def test_a_missed_cell_stays_out_although_a_committed_fragment_exists(tmp_path):
     project, out = tmp_path / "project", tmp_path / "project" / "build"
     committed(project, RESULT)

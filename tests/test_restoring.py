@@ -273,3 +273,74 @@ def test_a_state_held_at_the_other_level_fails_the_study():
     restoring._held(LevelBench("high"), {"A": 0}, "Y", "high", "inv.spice")
     with pytest.raises(RunError, match="Y is held low in !A with inv.spice, where the baseline holds it high"):
         restoring._held(LevelBench("low"), {"A": 0}, "Y", "high", "inv.spice")
+
+
+# SG13G2's transistors, lengths in SPICE numbers
+
+FIXTURES = CASES.parent / "fixtures"
+SG13G2 = kits.SG13G2
+INVERTER = FIXTURES / "sg13g2_inv_8.spice"
+AND_OR_INVERTER = FIXTURES / "sg13g2_a21oi_1.spice"
+
+
+def test_sg13g2_transistors_as_extracted():
+    found = restoring.transistors(INVERTER, "sg13g2_inv_8", SG13G2)
+    assert [(t.name, t.kind, t.drain, t.gate, t.source) for t in found] == [
+        ("X0", "nfet", "VSS", "A", "Y"), ("X1", "pfet", "VDD", "A", "Y"), ("X2", "nfet", "Y", "A", "VSS"), ("X3", "pfet", "Y", "A", "VDD")]
+    found += restoring.transistors(AND_OR_INVERTER, "sg13g2_a21oi_1", SG13G2)
+    assert len(found) == 10 and all(t.length_um == pytest.approx(0.13, abs=1e-12) for t in found)
+
+
+def test_sg13g2_restoring_transistors_of_each_level():
+    ports = cells.subckt_ports(AND_OR_INVERTER, "sg13g2_a21oi_1")
+    found = restoring.transistors(AND_OR_INVERTER, "sg13g2_a21oi_1", SG13G2)
+    # Y high with A1 high, A2 and B1 low: through X3 and X5, and X4 is off
+    high = {"A1": 1.2, "A2": 0.0, "B1": 0.0, "Y": 1.2, "net1": 0.0, "net2": 1.2, "VDD": 1.2, "VSS": 0.0}
+    assert [t.name for t in restoring.restoring(found, high, "Y", SG13G2.rail("high"), 1.2, ports)] == ["X3", "X5"]
+    # Y low with A1 and A2 high, B1 low: the stack X1 and X2
+    low = {"A1": 1.2, "A2": 1.2, "B1": 0.0, "Y": 0.0, "net1": 0.0, "net2": 0.0, "VDD": 1.2, "VSS": 0.0}
+    assert [t.name for t in restoring.restoring(found, low, "Y", SG13G2.rail("low"), 1.2, ports)] == ["X1", "X2"]
+
+    inverter = restoring.transistors(INVERTER, "sg13g2_inv_8", SG13G2)
+    volts = {"A": 0.0, "Y": 1.2, "VDD": 1.2, "VSS": 0.0}
+    assert [t.name for t in restoring.restoring(inverter, volts, "Y", "VDD", 1.2, ("Y", "A", "VDD", "VSS"))] == ["X1", "X3"]
+    volts = {"A": 1.2, "Y": 0.0, "VDD": 1.2, "VSS": 0.0}
+    assert [t.name for t in restoring.restoring(inverter, volts, "Y", "VSS", 1.2, ("Y", "A", "VDD", "VSS"))] == ["X0", "X2"]
+
+
+def test_doubling_an_sg13g2_length_keeps_its_suffix():
+    text = INVERTER.read_text()
+    doubled = restoring.scale_lengths(text, "sg13g2_inv_8", ["X1"], 2.0)
+    changed = [(old, new) for old, new in zip(text.split("\n"), doubled.split("\n")) if old != new]
+    assert changed == [("X1 VDD A Y VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.2184p ps=1.51u w=1.12u l=0.13u pre_layout=0",
+                        "X1 VDD A Y VDD sg13_lv_pmos ad=0.3808p pd=2.92u as=0.2184p ps=1.51u w=1.12u l=0.26u pre_layout=0")]
+    assert doubled.count("\n") == text.count("\n")
+
+
+def test_a_netlist_without_the_kits_devices_is_refused(tmp_path):
+    with pytest.raises(UsageError, match=r"instance XP is not one of the kit's transistors \(sg13_lv_nmos, sg13_lv_pmos\)"):
+        restoring.transistors(NETLIST, "restoring_inv", SG13G2)
+    with pytest.raises(UsageError, match=r"instance X0 is not one of the kit's transistors \(sky130_fd_pr__nfet_01v8, "):
+        restoring.transistors(INVERTER, "sg13g2_inv_8", KIT)
+    netlist = files.write(tmp_path / "case.spice", ".subckt case Y A VDD VSS\nCw0 A Y 6.7146e-16\n.ends case\n")
+    with pytest.raises(UsageError, match="case has no transistor of the models sg13_lv_nmos, sg13_lv_pmos"):
+        restoring.transistors(netlist, "case", SG13G2)
+
+
+@pytest.mark.parametrize("text, micrometres, number, suffix", [
+    ("0.15", 0.15, 0.15, ""), ("0.13u", 0.13, 0.13, "u"), ("130n", 0.13, 130.0, "n"), ("0.13um", 0.13, 0.13, "um"),
+    ("1e-1u", 0.1, 0.1, "u"),
+])
+def test_spice_lengths(text, micrometres, number, suffix):
+    found = restoring.spice_length(text)
+    assert found == (pytest.approx(micrometres, rel=1e-12), number, suffix)
+
+
+@pytest.mark.parametrize("text", ["short", "0.13x", ""])
+def test_a_length_that_is_no_spice_number_is_refused(text):
+    with pytest.raises(ValueError):
+        restoring.spice_length(text)
+
+
+def test_a_scaled_length_keeps_its_suffix():
+    assert [restoring.scaled_length(text, 2.0) for text in ("0.13u", "0.15", "130n", "0.13um")] == ["0.26u", "0.3", "260n", "0.26um"]

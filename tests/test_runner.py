@@ -1,11 +1,12 @@
 """Job planning, assembly of output-state rows and the runner's handling of failed jobs."""
 
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import TESTS
-from ecglitchwatch import characterise, kits, strike
+from ecglitchwatch import cells, characterise, kits, strike
 from ecglitchwatch.errors import RunError, UsageError
 
 NAND = "sky130_fd_sc_hd__nand3_4"
@@ -184,3 +185,40 @@ def test_plan_carries_the_strike_setup():
     setup = strike.Setup(load_ff=7.5, tau_beta_ps=2.0)
     jobs = characterise.plan_jobs(kits.HD, [NAND], ["tt"], str(TESTS.parent), "runs", setup=setup)
     assert len(jobs) == 9 and all(job[-1] == setup for job in jobs)
+
+
+class CountingBench:
+    """A bench that has struck and run again a known number of times."""
+
+    strikes, repeated, reruns, strike_seconds = 2, 1, 4, 1.5
+
+    def __init__(self):
+        self.session = SimpleNamespace(seconds={"load": 0.25})
+
+    def held_levels(self, state):
+        return {"Y": "low" if state["A"] else "high"}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+
+def test_a_state_job_records_the_bench_counters(monkeypatch):
+    cell = cells.Cell(INVERTER, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), ("VGND", "VNB", "VPB", "VPWR"), 1.0)
+
+    def opened(kit_name, cell_name, corner_name, project, folder, options, setup):
+        return kits.HD, kits.HD.corner(corner_name), cell, "inv_8.spice", CountingBench()
+
+    def struck(bench, state, output, level):
+        return {"output": output, "when": cells.when(state), "level": level}
+
+    monkeypatch.setattr(characterise, "open_bench", opened)
+    monkeypatch.setattr(characterise, "characterise_state", struck)
+    row = characterise.state_job(kits.HD.name, INVERTER, "tt", "Y", 0, ".", "runs")
+    assert (row["output"], row["when"], row["level"]) == ("Y", "!A", "high")
+    counters = row["counters"]
+    assert {name: counters[name] for name in ("strikes", "repeated", "reruns", "strike_seconds")} == \
+        {"strikes": 2, "repeated": 1, "reruns": 4, "strike_seconds": 1.5}
+    assert counters["load_seconds"] == 0.25 and counters["job_seconds"] >= 0
