@@ -17,7 +17,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import baseline, characterise, diff, files, kits
-from .bounds import CHARGE_STEP_FC, WIDTH_STEP_PS, rule
+from .bounds import CHARGE_STEP_FC, WIDTH_STEP_PS, read_bounds, rule
 from .errors import UsageError
 from .strike import Options, tolerance
 
@@ -178,8 +178,54 @@ def head(variants=VARIANTS):
     ])
 
 
-def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None):
-    """The kit's section of doc/charge_bound.md: each variant's largest shift, the spreads, the bounds and the run."""
+def comparison(kit, spread_q, spread_w, charge, width, others):
+    """Lines that set the kit's largest spreads and bounds beside those of the other kits, [(kit, Bounds or None)]."""
+    if not others:
+        return []
+    tt = kit.corner("tt")
+    lines = [
+        "### Against the other kits",
+        "",
+        "| kit | tt supply (V) | largest Qcrit spread (fC) | largest width spread (ps) | charge bound (fC) | width bound (ps) |",
+        "|---|---|---|---|---|---|",
+        f"| {kit.name} | {tt.vdd:g} | {spread_q:.4f} | {spread_w:.3f} | {charge:.2f} | {width:.1f} |",
+    ]
+    words = []
+    for other, found in others:
+        if found is None:
+            lines.append(f"| {other.name} | {other.corner('tt').vdd:g} | no bounds measured | | | |")
+            continue
+        lines.append(f"| {other.name} | {other.corner('tt').vdd:g} | {found.qcrit_spread_fc:.4f} | {found.width_spread_ps:.3f} | "
+                     f"{found.charge_fc:.2f} | {found.width_ps:.1f} |")
+        words.append(f"{_times(spread_q, found.qcrit_spread_fc)} {other.short}'s Qcrit spread and {_times(spread_w, found.width_spread_ps)} "
+                     f"its width spread, so {_same(charge, found.charge_fc, 'charge')} and {_same(width, found.width_ps, 'width')}")
+    lines.append("")
+    if words:
+        lines += [f"The largest spreads of {kit.short} are " + ". They are ".join(words) + ".", ""]
+    return lines
+
+
+def _times(value, other):
+    return "the same as" if value == other else f"{value / other:.2f} times" if other > 0 else "larger than"
+
+
+def _same(value, other, name):
+    return f"the {name} bounds are equal" if value == other else f"the {name} bounds differ ({value:g} against {other:g})"
+
+
+def other_bounds(kit, project):
+    """[(kit, Bounds or None)] of every other kit, from its committed bounds file, None where it has none yet."""
+    found = []
+    for other in kits.KITS.values():
+        if other.name == kit.name:
+            continue
+        path = Path(project) / bounds_file(other)
+        found.append((other, read_bounds(path) if path.exists() else None))
+    return found
+
+
+def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None, others=()):
+    """The kit's section of doc/charge_bound.md: each variant's largest shift, the spreads, the bounds, the other kits' and the run."""
     charge = rule(measured["qcrit"][0], CHARGE_STEP_FC)
     width = rule(measured["width"][0], WIDTH_STEP_PS)
     job_seconds = job_seconds or {}
@@ -225,6 +271,7 @@ def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None):
         f"The bounds are kept in `{bounds_file(kit)}`, which `ecglitchwatch diff --kit {kit.name}` reads and states in its output. "
         "The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.",
         "",
+        *comparison(kit, spread_q[0], spread_w[0], charge, width, others),
         "### Run",
         "",
         f"{run_line(run_record)}. The job time above is the sum over the variant's jobs.",
@@ -277,8 +324,9 @@ def settle(root, project, variants=VARIANTS, kit=kits.HD):
     job_seconds = {label: sum(characterise.load_result(root / label / "results" / cell / f"{corner}.json")["counters"]["job_seconds"]
                               for cell in record["cells"] for corner in record["corners"]) for label in labels}
     measured = measure(parsed, labels[0])
+    others = other_bounds(kit, project)
     _, charge, width = write_bounds(project / bounds_file(kit), measured, run_line(record))
     path = project / DOCUMENT
-    files.write(path, document(kit, path.read_text() if path.exists() else "", section(kit, measured, record, variants, job_seconds),
-                               variants))
+    files.write(path, document(kit, path.read_text() if path.exists() else "",
+                               section(kit, measured, record, variants, job_seconds, others), variants))
     return measured, charge, width

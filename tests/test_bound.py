@@ -194,3 +194,32 @@ def test_settle_refuses_a_run_of_another_kit(tmp_path):
     with pytest.raises(UsageError, match="bound run of sky130_fd_sc_hd, not of sky130_fd_sc_hdll"):
         bound.settle(root, tmp_path / "project", kit=kits.HDLL)
     assert bound.bounds_file(kits.HDLL).as_posix() == "baselines/hdll/bounds.toml"
+
+
+def write_other_bounds(project, kit, qcrit_spread, width_spread):
+    bound.write_bounds(project / bound.bounds_file(kit), {"qcrit": (qcrit_spread,), "width": (width_spread,)}, "made-up run")
+
+
+def test_the_section_sets_the_spreads_beside_the_other_kits(tmp_path):
+    project = tmp_path / "project"
+    # hd: 0.0069 fC and 0.062 ps give 0.05 fC and 0.2 ps; hdll's file is missing
+    write_other_bounds(project, kits.HD, 0.0069, 0.062)
+    others = bound.other_bounds(kits.SG13G2, project)
+    assert [(kit.short, found is None) for kit, found in others] == [("hd", False), ("hdll", True)]
+    lines = "\n".join(bound.comparison(kits.SG13G2, 0.0139, 0.012, 0.05, 0.1, others))
+    assert "| sg13g2_stdcell | 1.2 | 0.0139 | 0.012 | 0.05 | 0.1 |" in lines
+    assert "| sky130_fd_sc_hd | 1.8 | 0.0069 | 0.062 | 0.05 | 0.2 |" in lines
+    assert "| sky130_fd_sc_hdll | 1.8 | no bounds measured | | | |" in lines
+    # 0.0139 / 0.0069 = 2.01 and 0.012 / 0.062 = 0.19
+    assert ("The largest spreads of sg13g2 are 2.01 times hd's Qcrit spread and 0.19 times its width spread, so the charge bounds "
+            "are equal and the width bounds differ (0.1 against 0.2).") in lines
+    assert bound.comparison(kits.SG13G2, 0.0139, 0.012, 0.05, 0.1, []) == []
+
+
+def test_a_garbled_bounds_file_of_another_kit_fails(tmp_path):
+    project = tmp_path / "project"
+    path = project / bound.bounds_file(kits.HDLL)
+    path.parent.mkdir(parents=True)
+    path.write_text("charge_bound_fC = 0.05\n")
+    with pytest.raises(UsageError, match="width_bound_ps must be a number"):
+        bound.other_bounds(kits.SG13G2, project)

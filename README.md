@@ -2,16 +2,20 @@
 
 ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. Leakage, energy and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. IHP's sg13g2_stdcell is the third kit and the first of another process, with sg13g2_a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). Its transistors are PSP 103 models, which ngspice runs from the kit's compiled OSDI files. Its cells have glitch groups and pin capacitance so far, and no timing tables yet. Leakage, energy, SG13G2's timing and everything else still to come are listed in `signoff/pending`.
 
 ## Kits
 
-A kit is a row of the kit table in `ecglitchwatch/kits.py`, with a short name (hd, hdll) that names its libraries (`liberty/ecglitchwatch_hdll_tt.lib`), its fragment folders (`liberty/cells/hdll/tt/`), its baselines (`baselines/hdll/`) and its signoff configuration (`signoff/hdll.toml`). Every command takes `--kit` (default sky130_fd_sc_hd). Its run folder, committed baselines and cells then follow the kit, and a run of another kit than hd goes to `build/SHORT/` by default. `make` takes the kit as `KIT`:
+A kit is a row of the kit table in `ecglitchwatch/kits.py`, with a short name (hd, hdll, sg13g2) that names its libraries (`liberty/ecglitchwatch_hdll_tt.lib`), its fragment folders (`liberty/cells/hdll/tt/`), its baselines (`baselines/hdll/`) and its signoff configuration (`signoff/hdll.toml`). Every command takes `--kit` (default sky130_fd_sc_hd). Its run folder, committed baselines and cells then follow the kit, and a run of another kit than hd goes to `build/SHORT/` by default. `make` takes the kit as `KIT`:
 
     make KIT=sky130_fd_sc_hdll ARGS="--update-baselines"
     make signoff KIT=sky130_fd_sc_hdll
 
-The first characterises the five twins at the three corners and rewrites hdll's committed baselines and Liberty, and the second signs off the libraries that it wrote under `build/hdll/liberty/`. The committed hdll files come from the run named in `doc/method.md` ("The hdll twins").
+The first characterises the five twins at the three corners and rewrites hdll's committed baselines and Liberty, and the second signs off the libraries that it wrote under `build/hdll/liberty/`. The committed hdll files come from the run named in `doc/method.md` ("The hdll twins"), and SG13G2's from the run named in its section ("SG13G2").
+
+A kit row also names the pins that hold an output high and low (VPWR and VGND in hd, VDD and VSS in SG13G2) and, apart from them, the node that each strike source returns to. In SG13G2 every transistor's body is on its own rail, so its strikes return to VSS and VDD and its Liberty has primary_power and primary_ground pins only. A kit with compiled device models lists its OSDI files, and every session loads them before the model library, as `signoff`'s own decks do.
+
+CI signs off SG13G2's sample (inv_8) alone, on libraries that hold the sample's fresh fragments only (`characterise --alone`, `signoff/sg13g2_sample.toml`), because its PSP runs cost about twice hd's. The whole SG13G2 library is signed off by `make signoff KIT=sg13g2_stdcell` (`signoff/sg13g2.toml`), which is run in every change that rewrites SG13G2's committed fragments, and `doc/method.md` gives that run's verdict. No other kit is narrowed in CI: hd and hdll are signed off whole.
 
 ## Running it
 
@@ -35,7 +39,7 @@ After a run, this compares the run's baselines under `build/` with the committed
 
 Qcrit is held to the charge bound, and the width to the width bound at every grid charge a quarter octave or more above both the old and the new Qcrit. Beside each width shift the diff prints the part that the state's own Qcrit shift explains, which is not gated. The inflexion charge, k, tau_fit and the node model are shown with their shifts and are not gated either, and so are the k and tau of each Eq. 17 segment and a change in a state's count of segments. The command exits with 1 when a bound is exceeded, with 2 for a missing or garbled file, a missing or extra state or a missing table row, and with 3 when the run under `build/` failed. Every row beyond a bound names its line in the committed baseline. The bounds are measured per kit and live in `baselines/SHORT/bounds.toml`, which `ecglitchwatch bound --kit KIT` writes with that kit's section of `doc/charge_bound.md`. That command characterises the kit's CI sample at tt, ss and ff under 16 combinations of ngspice options (see `doc/charge_bound.md` for each kit's run and time). `diff --kit sky130_fd_sc_hdll` diffs a run of hdll under `build/hdll/` against `baselines/hdll/`.
 
-Every baseline records the conditions of its run in its header, one `# name: value` line each. They are the ngspice version, our session's own settings (`ngbehavior=hsa` among them), every ngspice option as ngspice holds it, the step, load and strike taus, the netlist kind, a SHA-256 of each extracted netlist and of every model file that the corner reads, and the PDK's version file. The diff prints a Conditions block before the shifts, with every condition that differs between the baseline and the run, old and new side by side, or "same conditions". A difference is reported and not failed, and the last line names the changed conditions (`diff: 1 rows beyond a bound; changed: models tt`).
+Every baseline records the conditions of its run in its header, one `# name: value` line each. They are the ngspice version, our session's own settings (`ngbehavior=hsa` among them), every ngspice option as ngspice holds it, the step, load and strike taus, the netlist kind, a SHA-256 of each extracted netlist and of every model file that the corner reads, a SHA-256 of every compiled (OSDI) model file that the sessions load (SG13G2's four), and the PDK's version file. The diff prints a Conditions block before the shifts, with every condition that differs between the baseline and the run, old and new side by side, or "same conditions". A difference is reported and not failed, and the last line names the changed conditions (`diff: 1 rows beyond a bound; changed: models tt`).
 
 For a quick look at one cell, this characterises inv_8 at tt alone (both states, about a minute with two workers) and diffs it:
 
@@ -71,13 +75,13 @@ The hdll twins are compared with hd's cells by `diff --kits`, from the committed
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch diff --kits sky130_fd_sc_hd sky130_fd_sc_hdll
 
-Each twin pair is matched by cell name and function, and each state by its input state, and the report has the same columns and histograms as `diff --corners`. fa_1 is reported as having no twin. It is not gated, and exits with 0 unless a file is missing or garbled.
+Each twin pair is matched by cell name and function, and each state by its input state, and the report has the same columns and histograms as `diff --corners`. fa_1 is reported as having no twin. It is not gated, and exits with 0 unless a file is missing or garbled. `diff --kits sky130_fd_sc_hd sg13g2_stdcell` compares hd with SG13G2 the same way. A cell that has no namesake in the other kit is paired with the first cell there whose outputs have the same truth tables, and the report says so with both drives (hd's nand3_4 against SG13G2's nand3_1, drive 4 against 1).
 
 ## Studies
 
 Four studies check the method itself. None of them writes to the Liberty or the baselines, and CI runs only their unit tests.
 
-This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores):
+This runs the restoring-length study, which doubles the length of the transistors that hold each output in every cell at tt, writes the table to `doc/restoring_length.md` and the planted fault of the bench to `tests/faults/restoring_length.patch` (under a minute on eight cores). With `--kit sg13g2_stdcell` it writes `doc/restoring_length_sg13g2.md` and `tests/faults/restoring_length_sg13g2.patch`:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch study restoring-length
 
@@ -104,6 +108,7 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 | OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times the chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
 | the sky130A PDK and the sky130_fd_sc_hdll kit under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`, for both kits), the cells' layout and LEF, and the kit's Liberty of each corner (gzipped for hdll), of which only the header's voltage and temperature and the ends of each arc's index are read, to check the corner and to set the range of our own grid |
+| the ihp-sg13g2 PDK under `$PDK_ROOT` | SG13G2's models (`libs.tech/ngspice/models/cornerMOSlv.lib`, sections mos_tt, mos_ss and mos_ff, and the four OSDI files of `libs.tech/ngspice/osdi`), the layout and LEF of sg13g2_stdcell, and the header of its Liberty of each corner |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands on `signoff/pending`. That list also holds every part of the plan that is not built yet and every Eq. 17 fit left out of the Liberty, and no release is cut while it holds a row.
 
@@ -113,7 +118,7 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 |---|---|
 | `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench, the timing testbench and the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
-| `signoff/` | each kit's `SHORT.limits.toml` (locked, copied from `../shared/lock`) and `SHORT.toml`, and `pending` |
+| `signoff/` | each kit's `SHORT.limits.toml` (locked, copied from `../shared/lock`) and `SHORT.toml`, `sg13g2_sample.toml` (CI's sign-off of SG13G2's sample), and `pending` |
 | `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and each corner's chain of the committed libraries as Verilog and SPEF (generated) |
 | `baselines/SHORT/` | one baseline file per cell of the kit, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per kit and corner, and its per-cell fragments under `cells/SHORT/CORNER/` |
