@@ -413,9 +413,10 @@ budget and the hdll step). Row 29 is its finding 22, and row 30 its finding 24.
        880c4dd (see "Table 1 and Fig. 8" in ``doc/method.md``).
 
 Row 31 is finding 19 of the review of the plan's fourth part, and rows 32 and 33 are two of its
-lesser faults. Its third lesser fault (OSDI files loaded outside the recorded model files) comes
-with SG13G2, the first kit with compiled models, and stands as ``plan:sg13g2`` until that kit is
-built. Row 34 is finding 23 of the review of the plan's fifth part.
+lesser faults. Its third lesser fault (OSDI files loaded outside the recorded model files) is row
+35, and row 36 is the SG13G2 part of row 33. Row 34 is finding 23 of the review of the plan's fifth
+part, and row 37 is the SG13G2 part of its finding 22. Rows 38 to 40 are findings 25, 26 and 28 of
+the review of the plan's sixth part. Its finding 27 comes with SG13G2's timing step.
 
 .. list-table::
    :header-rows: 1
@@ -468,3 +469,63 @@ built. Row 34 is finding 23 of the review of the plan's fifth part.
        refused) and ``test_bench_refuses_an_unknown_or_missing_kit`` in
        ``tests/test_playback.py``, and the playback rows of ``signoff run signoff/hdll.toml``
        at all three corners (see "hd against hdll" in ``doc/method.md``).
+   * - 35
+     - OSDI files were loaded outside the recorded model files, so a replaced ``psp103.osdi``
+       would have gone unseen by the diff.
+     - low
+     - Every session's start-up file loads the kit's OSDI files before the deck, and the run's
+       conditions record a SHA-256 of each beside the model files' digests. A missing OSDI file
+       is exit 2 with its path.
+     - ``test_the_osdi_files_are_recorded_in_load_order``,
+       ``test_one_changed_byte_of_an_osdi_file_changes_its_condition_alone``,
+       ``test_a_missing_osdi_file_fails_with_its_path`` and
+       ``test_an_sg13g2_bench_loads_its_osdi_files`` in ``tests/test_conditions.py``, and the four
+       digests in every SG13G2 baseline of the run at commit 8bd2dc5.
+   * - 36
+     - The model header expander rejected SG13G2's ``.LIB`` sections and indented cards.
+     - low
+     - The expander of row 33 reads them, and follows the section's ``.include`` of
+       ``sg13g2_moslv_mod.lib`` and that file's ``.include`` of ``sg13g2_moslv_parm.lib``.
+     - Row 33's tests, ``test_one_changed_byte_of_an_osdi_file_changes_its_condition_alone`` (the
+       whole conditions of sg13g2_inv_8 at tt, on the kit's ``cornerMOSlv.lib``), and the run at
+       commit 8bd2dc5, whose baselines record the three model files of each corner.
+   * - 37
+     - A 35-minute plan misses 60 minutes on the slower host (finding 22), and SG13G2's PSP
+       runs cost about twice hd's.
+     - high
+     - SG13G2's CI signs off the library of its sample alone, and its whole library is signed off
+       by ``make signoff KIT=sg13g2_stdcell`` in every change that rewrites it.
+     - ``signoff/sg13g2_sample.toml`` on libraries written by ``characterise --alone``
+       (``test_alone_leaves_the_committed_fragments_out`` in ``tests/test_merge.py``), the
+       whole-library sign-off at commit 398f35e (SIGNOFF PASS) and the CI times of the change
+       (see "SG13G2" and "CI with three kits" in ``doc/method.md``).
+   * - 38
+     - SG13G2's bodies are its rails, and the kit row could not say so. ``kit.rail("high")`` found
+       no rail, the Liberty writer made VDD an nwell pin and found no primary_power, and the
+       strike's return nodes came from the same fields.
+     - medium
+     - The kit row names its power and ground pins and, apart from them, the node each strike
+       source returns to. A body that is a rail is that rail's pin in the Liberty.
+     - ``test_sg13g2_holds_and_strikes_against_its_rails``,
+       ``test_the_sg13g2_liberty_has_rail_pins_and_no_wells`` and
+       ``test_the_strike_sources_return_to_the_kit_bodies`` (hd and SG13G2) in
+       ``tests/test_kits.py``, and the whole-library sign-off at commit 398f35e.
+   * - 39
+     - The restoring-length study could not read SG13G2's lengths: ``l=0.13u`` was refused as
+       not a number, so neither the study nor the fault's patch could be made.
+     - medium
+     - Lengths are read and written as SPICE numbers with their scale suffix (0.13u doubled is
+       0.26u).
+     - ``test_sg13g2_transistors_as_extracted``, ``test_sg13g2_restoring_transistors_of_each_level``,
+       ``test_doubling_an_sg13g2_length_keeps_its_suffix``, ``test_spice_lengths`` and
+       ``test_a_netlist_without_the_kits_devices_is_refused`` in ``tests/test_restoring.py``, on
+       lines copied from the extracted netlists into ``tests/fixtures/``, and the study at commit
+       cdde421 (``doc/restoring_length_sg13g2.md``).
+   * - 40
+     - SG13G2's libraries would have been named ``ecglitchwatch_stdcell_tt`` from the last word
+       of the kit's name, and signoff would have found no library.
+     - low
+     - Each kit row has a short name (hd, hdll, sg13g2) for its libraries, fragment and baseline
+       folders and configurations.
+     - ``test_library_names_carry_the_short_name`` in ``tests/test_kits.py``, and the
+       whole-library sign-off at commit 398f35e on ``ecglitchwatch_sg13g2_CORNER.lib``.

@@ -23,7 +23,7 @@ On a fresh machine, this sets up the virtual environment, extracts the netlists,
 
     make
 
-This runs the tests (it extracts the netlists of both kits' libraries first):
+This runs the tests (it extracts the netlists of every kit's library first):
 
     make test
 

@@ -496,6 +496,72 @@ CI characterises hdll's sample (inv_8) afresh at the three corners with its timi
 
 Every twin needs a little more charge to upset at tt, 0.52% to 2.50% (median +0.91%). The width shifts have a median of +3.40 ps, and the largest lie at the top of the grid in states held high, where the output is restored through the PMOS. At 512 fC xor2_1's X held high in !A&B widens from 281.86 to 324.38 ps, of which the Qcrit shift explains -0.13 ps. tau_fit moves by -1.10 to +2.15 ps (median +0.05 ps).
 
+## SG13G2
+
+IHP's sg13g2_stdcell is the first kit of another process. Its five cells are a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 (it has no full adder, and nand3_1 is its only three-input NAND), at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). The netlists come from `signoff extract signoff/sg13g2.toml`, C-extracted by Magic like hd's. Each transistor is an `X` instance of the subcircuit `sg13_lv_nmos` or `sg13_lv_pmos`, which wraps a PSP 103 model, and its length is written with a scale suffix (`l=0.13u`). The search, grid, window, fit, node model and bound rules are hd's. The cells have no timing tables yet, so SG13G2's Liberty holds pins, pin capacitance and glitch groups only.
+
+### Models and session
+
+ngspice runs PSP from the kit's compiled OSDI files. Every session's start-up file loads the four files of `libs.tech/ngspice/osdi` (mosvar, psp103, psp103_nqs and r3_cmc, in that order) before the deck is read, as the decks that `signoff` writes under `build/signoff/` do. The header then expands section mos_tt, mos_ss or mos_ff of `libs.tech/ngspice/models/cornerMOSlv.lib`, which sets the corner's parameters and includes `sg13g2_moslv_mod.lib` and, from it, `sg13g2_moslv_parm.lib`. `signoff`'s decks also load the kit's high-voltage MOS, resistor, capacitor, HBT and diode sections and the bond pad models. The extracted cells use none of those devices, so our header loads the low-voltage MOS section alone. The playback bench runs on `signoff`'s own header, so it strikes the cells with that whole set. The conditions of a run record the three model files and a SHA-256 of each OSDI file, and a replaced compiled model shows as a changed condition in the diff.
+
+SG13G2 has only VDD and VSS, and every transistor's body is on its own rail. The kit row names VDD and VSS as its power and ground pins and, apart from them, the node each strike source returns to. A source on an output held high returns to VSS and one held low to VDD, and the Liberty has primary_power and primary_ground pins and no well pins. The option read-back and the strike-source check run in a PSP session unchanged and pass at every corner. Our session sets `ngbehavior=hsa`, where `signoff`'s does not. A one-off script struck inv_8 in !A at tt at 26.5, 40 and 200 fC with and without that setting and got the same widths (2.4344, 14.6011 and 31.4273 ps) and extremes (0.58639, 0.10442 and -1.019 V). That script was not part of the project.
+
+### Characterisation
+
+The committed baselines and Liberty of SG13G2 are those of `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 6"` at commit 8bd2dc5. It ran 105 jobs in 7.4 minutes on six workers (2,660 s of job time), with 5,172 strikes over 90 output-states (2,079 s striking, 0.402 s a strike, where hdll's run at ba22d83 took 0.237 s) and 41 strikes run again on a longer rung.
+
+| Cell | tt high | tt low | ss high | ss low | ff high | ff low |
+|---|---|---|---|---|---|---|
+| a21oi_1 | 6.22 | 6.75 | 5.22 | 5.47 | 7.53 | 8.21 |
+| mux2_2 | 9.90 | 11.42 | 7.73 | 8.44 | 13.09 | 14.83 |
+| nand3_1 | 7.85 | 7.00 | 6.45 | 5.87 | 9.79 | 8.24 |
+| xor2_1 | 6.35 | 6.76 | 5.32 | 5.48 | 7.71 | 8.21 |
+| inv_8 | 26.07 | 30.58 | 19.44 | 21.49 | 36.16 | 41.66 |
+
+The table gives the least Qcrit in fC over the input states of each output and held level. The least Qcrit ranges from 5.22 fC (a21oi_1 held high at ss) to 41.66 fC (inv_8 held low at ff). SG13G2's ss is its hottest and lowest-voltage corner, and every least Qcrit there is below tt's.
+
+All 90 output-states keep their Eq. 17 fit, each with one segment. tau_fit lies between 5.34 ps (xor2_1 in !A&B at ss) and 8.42 ps (xor2_1 in !A&!B at ss). The worst table ratio at the held-out points is 0.946 (nand3_1 held low in A&B&C at ss), and the worst fit ratio 0.246 (nand3_1 held high at tt). Our solver agrees with ngspice on the node model's circuits within 0.012 ps in every state. The run wrote no miss.
+
+### Sign-off
+
+`make signoff KIT=sg13g2_stdcell` at commit 398f35e, on the libraries of that run, ended in SIGNOFF PASS in 140 s. Its `logic` check passed 15 items, `arcs` 36 (the pin capacitance of every input, charge over swing in ngspice), `rebuilt` 18, `liberty` 57 and the restoring-length fault 1. The `reference` check was not applicable, because the libraries hold no delay or slew table to compare with the kit's, and `liberty` noted every arc as left out. The playback bench gave:
+
+| Corner | table_error_ratio | fit_error_ratio | qcrit_error_pct |
+|---|---|---|---|
+| tt | 0.508 | 0.285 | 0 |
+| ss | 0.978 | 0.221 | 0 |
+| ff | 0.377 | 0.273 | 0 |
+
+At every corner the worst table error is nand3_1 held low in A&B&C and the worst fit error nand3_1 held high in !A&B&!C. At ss that table error is 0.978 of its bound, the closest margin of any kit so far.
+
+SG13G2's whole library is signed off by this command, which is run in every change that rewrites SG13G2's committed fragments. CI signs off the sample alone, as below.
+
+### Bound
+
+`ecglitchwatch bound --kit sg13g2_stdcell` at commit 8bd2dc5 ran inv_8 at the three corners under the 16 variants in 14.1 minutes on six workers (5,034 s of job time). Its largest spreads are 0.0139 fC (inv_8 held low at ff) and 0.012 ps, so the rule gives a charge bound of 0.05 fC and a width bound of 0.1 ps. The Qcrit spread at 1.2 V is 2.01 times hd's and 3.02 times hdll's at 1.8 V, and its width spread 0.19 and 0.92 times theirs. So the spreads differ, but the bounds are those of hdll, and hd's width bound (0.2 ps, set by xor2_1) is wider. `doc/charge_bound.md` has the section.
+
+### Restoring length
+
+`ecglitchwatch study restoring-length --kit sg13g2_stdcell` at commit cdde421 looks for `sg13_lv_nmos` and `sg13_lv_pmos` instances and doubles their `l=` with its suffix (0.13u to 0.26u). It wrote `doc/restoring_length_sg13g2.md` from 10 jobs and 162 strike runs (100 s of job time). Every row moves Qcrit beyond the 0.05 fC bound, by -3.73 fC (inv_8 held high) to +0.39 fC (nand3_1 held low). As in hd, the three stacks that hold an output low through two or three series NMOS (a21oi_1, nand3_1 and xor2_1) get a higher Qcrit when doubled. The study picks a21oi_1 held high in !A1&A2&!B1 (X3 and X4 doubled, 6.2208 to 6.1306 fC), the least shift beyond the bound at 1.8 times it, and writes `tests/faults/restoring_length_sg13g2.patch`. Both SG13G2 configurations carry the fault, and its check of that state took 70 s in the sample's sign-off.
+
+### CI
+
+CI characterises SG13G2's sample (inv_8) afresh at the three corners, diffs it against `baselines/sg13g2/`, compares the committed baselines with hd's by `diff --kits`, and runs `signoff run signoff/sg13g2_sample.toml`. That configuration includes the same locked limits file and lists inv_8 alone, and it signs off libraries that hold the sample's fresh fragments only (`characterise --alone`), because `signoff` judges every cell of a library that it is given. SG13G2 is narrowed in CI and hd and hdll are not, because a strike in a PSP session costs about twice one on sky130's models (0.402 s a strike in the run above, 0.237 s in hdll's run at ba22d83), and the CI budget of "ecglitchwatch architecture" ("Budgets") holds SG13G2's sample and not its whole library. The whole library is signed off by `make signoff KIT=sg13g2_stdcell` instead, as above. The CI times are under "CI with three kits" below.
+
+### hd against SG13G2
+
+`ecglitchwatch diff --kits sky130_fd_sc_hd sg13g2_stdcell` on the committed baselines (hd's of its own runs, SG13G2's of the run at 8bd2dc5) compares 30 states at tt and 615 widths. nand3_4 has no namesake in SG13G2 and is matched with nand3_1 by function, drive 4 against 1. fa_1 is reported as having no counterpart. Every state holds the same level in both kits.
+
+| Cell | States | Qcrit shift (fC) | Qcrit shift | tau_fit shift (ps), median | Worst width shift (ps) | Where |
+|---|---|---|---|---|---|---|
+| a21oi_1 | 8 | -2.716 to -1.443 | -25.37% to -18.25% | -0.246 | -128.57 | Y high in A1&!A2&!B1 at 512 fC |
+| mux2_2 | 8 | -1.917 to -0.094 | -14.37% to -0.94% | -0.345 | -24.17 | X high in A0&A1&!S at 26.91 fC |
+| nand3_4 against nand3_1 | 8 | -18.525 to -11.408 | -66.99% to -59.23% | -0.457 | +100.14 | Y low in A&B&C at 26.91 fC |
+| xor2_1 | 4 | -2.773 to -1.941 | -29.08% to -23.37% | -0.428 | -141.28 | X high in !A&B at 430.54 fC |
+| inv_8 | 2 | -4.628 to +1.390 | -13.14% to +5.63% | -0.187 | -13.57 | Y high in !A at 53.82 fC |
+
+At 1.2 V an SG13G2 cell needs less charge to upset than its hd counterpart at 1.8 V in 29 of 30 states, with a median shift of -22.0%. The one exception is inv_8 held high, whose Qcrit rises from 24.68 to 26.07 fC. mux2_2 held high moves least (-0.94% to -1.20%), and the same cell held low moves -14.2% to -14.4%. nand3_1 against nand3_4 moves most, -59% to -67%, which is the drive difference as well as the process. The widths shrink in most states (median -4.87 ps), and the largest shifts lie at the top of the grid in states held high (xor2_1 X in !A&B from 280.97 to 139.69 ps at 430.54 fC). tau_fit moves by -3.36 to +0.74 ps (median -0.31 ps), and SG13G2's tau_fit of 5.34 to 8.42 ps over its three corners lies closer to the paper's 5.13 to 5.19 ps than hd's 5.58 to 16.03 ps.
+
 ## Studies
 
 `ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py`, `tests/test_studies.py` and `tests/test_breaks.py`). The breaks study, which reads what a cell does at a break of its Eq. 17 segments, is described under "Eq. 17 in segments".
@@ -505,6 +571,8 @@ Every twin needs a little more charge to upset at tt, 0.52% to 2.50% (median +0.
 `ecglitchwatch study restoring-length` measures how far Qcrit moves when the transistors that hold a struck output are made twice as long, in every cell at tt. For each output and level it takes the state of least Qcrit in the committed baseline, and finds the restoring transistors from that state's operating point. A transistor conducts when its gate drive is more than Vdd/2, taken against its lower end for an NMOS and its upper end for a PMOS. The restoring transistors are those on a path of conducting transistors from the output to VPWR (held high) or VGND (held low) that passes through no other port. That is one transistor in fa_1, two in series in a21oi_1 and xor2_1, the two parallel fingers of mux2_2's output stage and the eight of inv_8, the four A fingers of nand3_4 held high, and all twelve NMOS of its three-high stack held low. Their `l=` is doubled in a copy of the extracted netlist, and Qcrit is searched on both netlists with the search of every characterisation. `tests/test_restoring.py` checks the search for restoring transistors in ngspice on an inverter and a two-input NAND of our own (`tests/cases/restoring_cells.spice`), in every state.
 
 The command writes `doc/restoring_length.md`, whose table is the run at commit 28bd01c, and the fault's patch. The first run, at commit 5a33f0c, gave the same table and the same patch. Every one of the 14 rows moves Qcrit beyond the 0.05 fC charge bound, by 0.17 to 3.07 fC (0.8% to 8.7%). Thirteen shifts are negative, as a weaker restoring current predicts. The fourteenth is nand3_4 held low in state A&B&C, where Qcrit rises by 0.1666 fC when all twelve NMOS of the stack are doubled. The longer channels add gate charge at the output as well as weakening the stack. The fault's check of that state (below) reported r up 51.8% (1.99 to 3.02 kohm) and c up 22.7% (18.49 to 22.70 fF). With rc at 37 ps before and 69 ps after, against a tau_alpha of 5 ps, the struck node's capacitance weighs more than its restoring current, so Qcrit goes up. The study picks this row for the fault because it moves Qcrit least of all the rows beyond the bound.
+
+With `--kit sg13g2_stdcell` the study runs on SG13G2's five cells and writes `doc/restoring_length_sg13g2.md` and its own patch (see "Restoring length" under "SG13G2").
 
 ### tau_beta
 
@@ -534,6 +602,7 @@ Each fault of the specification is a patch under `tests/faults/` that `signoff r
 | `tau_swap_in_source` | tau_alpha and tau_beta swapped in the EXP line of the strike deck | the strike source check that opens every session, run by `tests/test_rc_node.py::test_strike_charge` |
 | `tau_swap_values` | the values of tau_alpha and tau_beta swapped where they are defined | the strike setup, which refuses a tau_beta not below tau_alpha when the package is loaded, so `test_eq8_eq9_against_worked_values` stops at its import |
 | `restoring_length` | the twelve restoring NMOS of nand3_4 in state A&B&C doubled in length, in the copy's extracted netlist under `build/` | `ecglitchwatch check` of nand3_4 at tt in state A&B&C, beyond the charge bound |
+| `restoring_length` of both SG13G2 configurations | the two restoring PMOS of sg13g2_a21oi_1 in state !A1&A2&!B1 doubled in length (0.13u to 0.26u), in the copy's extracted netlist | `ecglitchwatch check --kit sg13g2_stdcell` of that state at tt, beyond the charge bound |
 | `merge_thresholds` | 10% to 90% slew thresholds in the merged library header | the `rebuilt` check of `signoff run` |
 
 The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) and the unit EXP shape both change sign, so the strike current of Eq. 1 is the same and the strike source check alone would pass. Eq. 8 uses tau_alpha alone, and at rc = 20 ps it gives 3.153 ps instead of 9.242 ps, which is how the fault was caught until the taus became the strike setup's values. Since commit a327cde the setup refuses the swapped values before any test runs, and the fault's `says` is that refusal. We ran each command once on a copy of commit 5a33f0c with its patch applied, before the faults were in `signoff/hd.toml`, and the table below is that run.
@@ -546,6 +615,8 @@ The swapped values need a fault of their own. Ipeak = Q/(tau_alpha - tau_beta) a
 
 The Qcrit of 21.3646 fC that the check found with the whole characterisation is the study's own figure for that row, so the study's search and the check agree at that point. The same check on an unpatched copy found every shift within the bounds. A check took 32 s (inv_8) and 52 s (nand3_4) with two workers.
 
+SG13G2's fault was run by `signoff run signoff/sg13g2_sample.toml` at commit 398f35e. On the planted copy the check printed Qcrit 6.2208 -> 6.1306 fC (-0.0902 fC) and 25 widths beyond the width bound (the widest +79.91 ps at 512 fC, 122.09 to 201.99 ps), 26 rows beyond a bound in all, with the changed netlist named as a condition. On the clean copy it found every shift within the bounds. The fault took 70 s.
+
 ## Not built yet
 
-Leakage and energy, SG13G2, the second stage, the release command and the timed paths of hdll's libraries are not built yet, and each has its row in `signoff/pending`.
+Leakage and energy, SG13G2's timing tables and mapping, the second stage, the release command and the timed paths of hdll's and SG13G2's libraries are not built yet, and each has its row in `signoff/pending`.
