@@ -437,8 +437,9 @@ the review of the plan's sixth part. Its finding 27 comes with SG13G2's timing s
        measured under ``taskset -c 0,1`` when it lands.
      - The ``.ci/run`` runs of 4157026 (1,307 s), bb9ccd8 (1,193 s) and e0b23a1 (1,193 s), the
        one after the other on one host, and each kit's share from the times of the files the
-       last one wrote (see "The hdll twins" in ``doc/method.md``). SG13G2's share is measured
-       when it lands.
+       last one wrote (see "The hdll twins" in ``doc/method.md``). SG13G2's share, 3.3 minutes,
+       is from the runs of 4157026 (1,307 s), 46e274a (1,210 s) and d06bebe (1,415 s) the one
+       after the other on one host (see "CI with three kits" in ``doc/method.md``).
    * - 32
      - The merge read every fragment of a corner's name, so an hdll fragment at ss (1.44 V,
        -40 C) would have entered hd's ss library (1.60 V, 100 C).

@@ -546,7 +546,29 @@ SG13G2's whole library is signed off by this command, which is run in every chan
 
 ### CI
 
-CI characterises SG13G2's sample (inv_8) afresh at the three corners, diffs it against `baselines/sg13g2/`, compares the committed baselines with hd's by `diff --kits`, and runs `signoff run signoff/sg13g2_sample.toml`. That configuration includes the same locked limits file and lists inv_8 alone, and it signs off libraries that hold the sample's fresh fragments only (`characterise --alone`), because `signoff` judges every cell of a library that it is given. SG13G2 is narrowed in CI and hd and hdll are not, because a strike in a PSP session costs about twice one on sky130's models (0.402 s a strike in the run above, 0.237 s in hdll's run at ba22d83), and the CI budget of "ecglitchwatch architecture" ("Budgets") holds SG13G2's sample and not its whole library. The whole library is signed off by `make signoff KIT=sg13g2_stdcell` instead, as above. The CI times are under "CI with three kits" below.
+CI characterises SG13G2's sample (inv_8) afresh at the three corners, diffs it against `baselines/sg13g2/`, compares the committed baselines with hd's by `diff --kits`, and runs `signoff run signoff/sg13g2_sample.toml`. That configuration includes the same locked limits file and lists inv_8 alone, and it signs off libraries that hold the sample's fresh fragments only (`characterise --alone`), because `signoff` judges every cell of a library that it is given. SG13G2 is narrowed in CI and hd and hdll are not, because a strike in a PSP session costs about twice one on sky130's models (0.402 s a strike in the run above, 0.237 s in hdll's run at ba22d83), and the CI budget of "ecglitchwatch architecture" ("Budgets") holds SG13G2's sample and not its whole library. The whole library is signed off by `make signoff KIT=sg13g2_stdcell` instead, as above.
+
+### CI with three kits
+
+Clean clones with an empty HOME under `taskset -c 0,1` ran `.ci/run` the one after the other on one host, in two rounds. In the second round nothing else ran on the host. In the first the other six cores ran SG13G2's characterisation, bound, restoring-length study, sign-off and unit tests during 4157026's and main's head's runs, and nothing during the change's.
+
+| Round | 4157026 | main's head before this change (46e274a) | the change | change against 4157026 | change against main's head |
+|---|---|---|---|---|---|
+| second | 1,307 s | 1,210 s | 1,415 s (d06bebe) | 1.08 | 1.17 |
+| first | 1,669 s | 1,307 s | 1,676 s (398f35e) | 1.00 | 1.28 |
+
+Every run was green, and the change's ended in SIGNOFF PASS for hd, hdll and SG13G2's sample. d06bebe differs from 398f35e only in documents. The ceiling is 1.5 times 4157026. The first round's 4157026 was slowed by the work beside it, so its ratios are the less fair, and the change's two runs differ by 261 s with nothing beside either, which is this host's spread between runs. From the times of the files that the second round's change wrote, its 23.6 minutes split as below, with main's head's beside them.
+
+| CI item on 2 cores | d06bebe | 46e274a |
+|---|---|---|
+| installs and extraction of every kit's netlists | 1.1 min | 0.9 min |
+| unit tests | 2.2 min | 2.4 min |
+| hd: sample inv_8 and xor2_1 at 3 corners, diffs, timed paths, `signoff run` on six cells | 11.8 min | 12.0 min |
+| hdll: sample inv_8 at 3 corners, diff, `diff --kits`, `signoff run` on five cells | 5.4 min | 4.9 min |
+| SG13G2: sample inv_8 at 3 corners (1.8 min), diff, `diff --kits`, `signoff run` on the sample (1.3 min) | 3.2 min | |
+| total | 23.6 min | 20.2 min |
+
+With its extraction (0.15 min of the first row) SG13G2's share is 3.3 minutes, as the plan gives it.
 
 ### hd against SG13G2
 
