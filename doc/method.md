@@ -532,7 +532,7 @@ All 90 output-states keep their Eq. 17 fit, each with one segment. tau_fit lies 
 | ss | 0.978 | 0.221 | 0 |
 | ff | 0.377 | 0.273 | 0 |
 
-At every corner the worst table error is nand3_1 held low in A&B&C and the worst fit error nand3_1 held high in !A&B&!C. At ss that table error is 0.978 of its bound, the closest margin of any kit so far.
+At every corner the worst table error is nand3_1 held low in A&B&C and the worst fit error nand3_1 held high in !A&B&!C. At ss that table error is 0.978 of its bound, which leaves little margin. The characterisation's own held-out points gave that state 0.946 at ss.
 
 SG13G2's whole library is signed off by this command, which is run in every change that rewrites SG13G2's committed fragments. CI signs off the sample alone, as below.
 
