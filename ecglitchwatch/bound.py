@@ -141,7 +141,7 @@ def write_bounds(path, measured, run_line):
 
 
 def _where(cell, key):
-    return f"{cell.split('__', 1)[-1]} {' '.join(key)}"
+    return f"{kits.base_name(cell)} {' '.join(key)}"
 
 
 DOCUMENT = "doc/charge_bound.md"
@@ -233,7 +233,7 @@ def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None, othe
         f"<!-- section {kit.name}: written by ecglitchwatch bound --kit {kit.name} -->",
         f"## {kit.name}",
         "",
-        f"The CI sample ({', '.join(cell.split('__', 1)[-1] for cell in run_record['cells'])}) at "
+        f"The CI sample ({', '.join(kits.base_name(cell) for cell in run_record['cells'])}) at "
         f"{', '.join(run_record['corners'])} ({', '.join(f'{corner.vdd:g} V and {corner.temp:g} C' for corner in kit.corners)}).",
         "",
         "### Shift of each variant from the first",

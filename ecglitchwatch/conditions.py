@@ -155,7 +155,7 @@ def render(differences_by_cell):
     grouped = {}
     for cell, differences in differences_by_cell.items():
         for difference in differences:
-            grouped.setdefault(difference, []).append(cell.removeprefix("sky130_fd_sc_hd__"))
+            grouped.setdefault(difference, []).append(kits.base_name(cell))
     if not grouped:
         return "Conditions: same conditions\n"
     text = ["Conditions: baseline -> run"]

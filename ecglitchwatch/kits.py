@@ -258,6 +258,12 @@ def of_cell(cell):
     return None
 
 
+def base_name(cell):
+    """A cell's name within its kit's library (xor2_1), or the name as given for a cell of no kit."""
+    found = of_cell(cell)
+    return found.base_name(cell) if found else cell
+
+
 def kit(name):
     if name not in KITS:
         raise UsageError(f"unknown kit {name!r} (known: {', '.join(KITS)})")

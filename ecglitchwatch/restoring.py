@@ -285,10 +285,6 @@ def run(kit, project, out, workers=None, progress=None):
     return ordered, bounds, record
 
 
-def _short(cell):
-    return kits.of_cell(cell).base_name(cell) if kits.of_cell(cell) else cell
-
-
 def _names(row):
     return ", ".join(name for name, *_ in row["transistors"])
 
@@ -330,7 +326,7 @@ def document(rows, bounds, record, chosen, kit=kits.HD):
         lengths = sorted({length for *_, length in row["transistors"]})
         before = round(row["qcrit_before_fc"], 4)
         lines.append("| " + " | ".join([
-            _short(row["cell"]), row["output"], row["level"], row["state"], f"{_names(row)} ({_holders(row)})",
+            kits.base_name(row["cell"]), row["output"], row["level"], row["state"], f"{_names(row)} ({_holders(row)})",
             ", ".join(f"{length:g} to {length * FACTOR:g}" for length in lengths), f"{row['qcrit_baseline_fc']:.4f}",
             f"{before:.4f}", f"{round(row['qcrit_after_fc'], 4):.4f}", f"{row['shift_fc']:+.4f}",
             f"{100 * row['shift_fc'] / before:+.1f}", "yes" if row["beyond"] else "no"]) + " |")

@@ -48,11 +48,6 @@ class KitComparison:
     states: corners.CornerComparison
 
 
-def base_name(kit, cell):
-    """The cell's name within its library, such as xor2_1."""
-    return kit.base_name(cell)
-
-
 def drive(name):
     """The drive of a base name, the number after its last underscore (4 of nand3_4), or None."""
     _, _, last = name.rpartition("_")
@@ -71,7 +66,7 @@ def pair(kit_a, kit_b, project):
         kit.corner(CORNER)
     found = {}
     for cell in kit_a.cells:
-        name = base_name(kit_a, cell)
+        name = kit_a.base_name(cell)
         other = f"{kit_b.cell_prefix}{name}"
         if other in kit_b.cells:
             found[cell] = Twin(name, cell, other)
@@ -82,14 +77,14 @@ def pair(kit_a, kit_b, project):
             continue
         for other in [other for other in kit_b.cells if other not in paired]:
             if difference(kit_a, kit_b, project, cell, other) is None:
-                name_a, name_b = base_name(kit_a, cell), base_name(kit_b, other)
+                name_a, name_b = kit_a.base_name(cell), kit_b.base_name(other)
                 found[cell] = Twin(f"{name_a}/{name_b}", cell, other, matched="function", drive_a=drive(name_a), drive_b=drive(name_b))
                 paired.add(other)
                 break
 
     twins = [found[cell] for cell in kit_a.cells if cell in found]
-    alone = [Alone(base_name(kit_a, cell), cell, kit_a.name, kit_b.name) for cell in kit_a.cells if cell not in found]
-    alone += [Alone(base_name(kit_b, cell), cell, kit_b.name, kit_a.name) for cell in kit_b.cells if cell not in paired]
+    alone = [Alone(kit_a.base_name(cell), cell, kit_a.name, kit_b.name) for cell in kit_a.cells if cell not in found]
+    alone += [Alone(kit_b.base_name(cell), cell, kit_b.name, kit_a.name) for cell in kit_b.cells if cell not in paired]
     if not twins:
         raise UsageError(f"kits {kit_a.name} and {kit_b.name} share no cell")
     return twins, alone
@@ -188,7 +183,7 @@ def render(comparison, title):
     sections.append("")
     by_function = [twin for twin in comparison.twins if twin.matched == "function"]
     for twin in by_function:
-        sections.append(f"{base_name(kit_a, twin.cell_a)} of {kit_a.name} against {base_name(kit_b, twin.cell_b)} of {kit_b.name}: "
+        sections.append(f"{kit_a.base_name(twin.cell_a)} of {kit_a.name} against {kit_b.base_name(twin.cell_b)} of {kit_b.name}: "
                         f"matched by function, drive {_format_drive(twin.drive_a)} against {_format_drive(twin.drive_b)}")
     if by_function:
         sections.append("")

@@ -253,3 +253,9 @@ def test_an_sg13g2_bench_loads_its_osdi_files(tmp_path):
     assert [line for line in lines if line.startswith("osdi ")] == [f"osdi {(kit.root() / relative).resolve()}" for relative in OSDI]
     assert lines[:3] == session.SPICEINIT.splitlines()
     assert not list((tmp_path / "bench").glob("source_*"))
+
+
+def test_the_conditions_block_names_cells_within_their_kits():
+    found = [("option reltol", "0.001", "0.01")]
+    text = conditions.render({"sky130_fd_sc_hdll__inv_8": found, "sg13g2_nand3_1": found, "made_up_cell": found})
+    assert "  option reltol: 0.001 -> 0.01 (inv_8, nand3_1, made_up_cell)" in text

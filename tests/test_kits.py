@@ -393,3 +393,8 @@ def test_every_kit_has_a_short_name_of_its_own_and_its_configuration():
         assert data["name"] == kit.short
         assert data["include"] == f"signoff/{kit.short}.limits.toml"
         assert data["library"]["cells"] == list(kit.cells)
+
+
+def test_base_names_of_every_kit():
+    assert [kits.base_name(cell) for cell in ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hdll__xor2_1", "sg13g2_nand3_1", "nokit__inv_1")] == \
+        ["fa_1", "xor2_1", "nand3_1", "nokit__inv_1"]

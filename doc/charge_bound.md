@@ -114,43 +114,43 @@ ecglitchwatch bound at commit 5d2932f, 16 variants, 4448 strike runs, 6 workers,
 <!-- section sg13g2_stdcell: written by ecglitchwatch bound --kit sg13g2_stdcell -->
 ## sg13g2_stdcell
 
-The CI sample (sg13g2_inv_8) at tt, ss, ff (1.2 V and 25 C, 1.08 V and 125 C, 1.32 V and -40 C).
+The CI sample (inv_8) at tt, ss, ff (1.2 V and 25 C, 1.08 V and 125 C, 1.32 V and -40 C).
 
 ### Shift of each variant from the first
 
 | method | reltol | abstol | step (ps) | job time (s) | largest Qcrit shift (fC) | where | largest width shift (ps) | where, at charge (fC) |
 |---|---|---|---|---|---|---|---|---|
-| trap | 1e-3 | 1e-12 | 0.1 | 188 | +0.0000 | sg13g2_inv_8 tt Y !A | +0.000 | sg13g2_inv_8 tt Y !A, 32.0000 |
-| trap | 1e-3 | 1e-12 | 0.05 | 390 | +0.0027 | sg13g2_inv_8 ss Y !A | +0.009 | sg13g2_inv_8 ss Y A, 45.2548 |
-| trap | 1e-3 | 1e-13 | 0.1 | 215 | +0.0000 | sg13g2_inv_8 tt Y !A | +0.000 | sg13g2_inv_8 tt Y !A, 32.0000 |
-| trap | 1e-3 | 1e-13 | 0.05 | 283 | +0.0027 | sg13g2_inv_8 ss Y !A | +0.009 | sg13g2_inv_8 ss Y A, 45.2548 |
-| trap | 1e-4 | 1e-12 | 0.1 | 249 | -0.0066 | sg13g2_inv_8 ff Y A | -0.005 | sg13g2_inv_8 tt Y A, 53.8174 |
-| trap | 1e-4 | 1e-12 | 0.05 | 441 | -0.0079 | sg13g2_inv_8 ff Y A | -0.008 | sg13g2_inv_8 ss Y A, 512.0000 |
-| trap | 1e-4 | 1e-13 | 0.1 | 267 | -0.0066 | sg13g2_inv_8 ff Y A | -0.005 | sg13g2_inv_8 tt Y A, 53.8174 |
-| trap | 1e-4 | 1e-13 | 0.05 | 417 | -0.0079 | sg13g2_inv_8 ff Y A | -0.008 | sg13g2_inv_8 ss Y A, 512.0000 |
-| gear | 1e-3 | 1e-12 | 0.1 | 217 | +0.0064 | sg13g2_inv_8 ff Y !A | +0.008 | sg13g2_inv_8 ss Y A, 45.2548 |
-| gear | 1e-3 | 1e-12 | 0.05 | 345 | +0.0056 | sg13g2_inv_8 ff Y !A | +0.008 | sg13g2_inv_8 ss Y A, 45.2548 |
-| gear | 1e-3 | 1e-13 | 0.1 | 216 | +0.0064 | sg13g2_inv_8 ff Y !A | +0.008 | sg13g2_inv_8 ss Y A, 45.2548 |
-| gear | 1e-3 | 1e-13 | 0.05 | 398 | +0.0056 | sg13g2_inv_8 ff Y !A | +0.008 | sg13g2_inv_8 ss Y A, 45.2548 |
-| gear | 1e-4 | 1e-12 | 0.1 | 290 | +0.0020 | sg13g2_inv_8 ff Y !A | -0.007 | sg13g2_inv_8 tt Y A, 53.8174 |
-| gear | 1e-4 | 1e-12 | 0.05 | 441 | -0.0065 | sg13g2_inv_8 ff Y A | -0.007 | sg13g2_inv_8 ss Y A, 512.0000 |
-| gear | 1e-4 | 1e-13 | 0.1 | 244 | +0.0020 | sg13g2_inv_8 ff Y !A | -0.007 | sg13g2_inv_8 tt Y A, 53.8174 |
-| gear | 1e-4 | 1e-13 | 0.05 | 433 | -0.0065 | sg13g2_inv_8 ff Y A | -0.007 | sg13g2_inv_8 ss Y A, 512.0000 |
+| trap | 1e-3 | 1e-12 | 0.1 | 188 | +0.0000 | inv_8 tt Y !A | +0.000 | inv_8 tt Y !A, 32.0000 |
+| trap | 1e-3 | 1e-12 | 0.05 | 390 | +0.0027 | inv_8 ss Y !A | +0.009 | inv_8 ss Y A, 45.2548 |
+| trap | 1e-3 | 1e-13 | 0.1 | 215 | +0.0000 | inv_8 tt Y !A | +0.000 | inv_8 tt Y !A, 32.0000 |
+| trap | 1e-3 | 1e-13 | 0.05 | 283 | +0.0027 | inv_8 ss Y !A | +0.009 | inv_8 ss Y A, 45.2548 |
+| trap | 1e-4 | 1e-12 | 0.1 | 249 | -0.0066 | inv_8 ff Y A | -0.005 | inv_8 tt Y A, 53.8174 |
+| trap | 1e-4 | 1e-12 | 0.05 | 441 | -0.0079 | inv_8 ff Y A | -0.008 | inv_8 ss Y A, 512.0000 |
+| trap | 1e-4 | 1e-13 | 0.1 | 267 | -0.0066 | inv_8 ff Y A | -0.005 | inv_8 tt Y A, 53.8174 |
+| trap | 1e-4 | 1e-13 | 0.05 | 417 | -0.0079 | inv_8 ff Y A | -0.008 | inv_8 ss Y A, 512.0000 |
+| gear | 1e-3 | 1e-12 | 0.1 | 217 | +0.0064 | inv_8 ff Y !A | +0.008 | inv_8 ss Y A, 45.2548 |
+| gear | 1e-3 | 1e-12 | 0.05 | 345 | +0.0056 | inv_8 ff Y !A | +0.008 | inv_8 ss Y A, 45.2548 |
+| gear | 1e-3 | 1e-13 | 0.1 | 216 | +0.0064 | inv_8 ff Y !A | +0.008 | inv_8 ss Y A, 45.2548 |
+| gear | 1e-3 | 1e-13 | 0.05 | 398 | +0.0056 | inv_8 ff Y !A | +0.008 | inv_8 ss Y A, 45.2548 |
+| gear | 1e-4 | 1e-12 | 0.1 | 290 | +0.0020 | inv_8 ff Y !A | -0.007 | inv_8 tt Y A, 53.8174 |
+| gear | 1e-4 | 1e-12 | 0.05 | 441 | -0.0065 | inv_8 ff Y A | -0.007 | inv_8 ss Y A, 512.0000 |
+| gear | 1e-4 | 1e-13 | 0.1 | 244 | +0.0020 | inv_8 ff Y !A | -0.007 | inv_8 tt Y A, 53.8174 |
+| gear | 1e-4 | 1e-13 | 0.05 | 433 | -0.0065 | inv_8 ff Y A | -0.007 | inv_8 ss Y A, 512.0000 |
 
 ### Largest spread at each corner
 
 | corner | Qcrit spread (fC) | where | width spread (ps) | where, at charge (fC) |
 |---|---|---|---|---|
-| tt | 0.0088 | sg13g2_inv_8 tt Y A | 0.009 | sg13g2_inv_8 tt Y A, 512.0000 |
-| ss | 0.0051 | sg13g2_inv_8 ss Y !A | 0.012 | sg13g2_inv_8 ss Y A, 45.2548 |
-| ff | 0.0139 | sg13g2_inv_8 ff Y A | 0.007 | sg13g2_inv_8 ff Y A, 430.5390 |
+| tt | 0.0088 | inv_8 tt Y A | 0.009 | inv_8 tt Y A, 512.0000 |
+| ss | 0.0051 | inv_8 ss Y !A | 0.012 | inv_8 ss Y A, 45.2548 |
+| ff | 0.0139 | inv_8 ff Y A | 0.007 | inv_8 ff Y A, 430.5390 |
 
 ### Bounds
 
 | figure | largest spread | where | bound |
 |---|---|---|---|
-| Qcrit | 0.0139 fC | sg13g2_inv_8 ff Y A | 0.05 fC |
-| width | 0.012 ps | sg13g2_inv_8 ss Y A at 45.2548 fC | 0.1 ps |
+| Qcrit | 0.0139 fC | inv_8 ff Y A | 0.05 fC |
+| width | 0.012 ps | inv_8 ss Y A at 45.2548 fC | 0.1 ps |
 
 The bounds are kept in `baselines/sg13g2/bounds.toml`, which `ecglitchwatch diff --kit sg13g2_stdcell` reads and states in its output. The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.
 
