@@ -219,7 +219,7 @@ HDLL = Kit(
 
 # IHP's SG13G2: PSP 103 models run from the kit's compiled OSDI files, loaded as signoff's decks load them; each transistor
 # is a subcircuit around them with its body on its own rail, so the strikes return to the rails and the Liberty has no
-# well pins. Its cells have no timing tables yet
+# well pins
 SG13G2 = Kit(
     name="sg13g2_stdcell",
     short="sg13g2",
@@ -242,7 +242,6 @@ SG13G2 = Kit(
     devices={"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos"},
     liberty="lib/sg13g2_stdcell_{conditions}.lib",
     osdi=tuple(f"libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")),
-    timed=False,
     prefix="sg13g2_",
     out="build/sg13g2",
 )

@@ -19,17 +19,20 @@ from ecglitchwatch import kits, liberty
 
 PROJECT = TESTS.parent
 DESIGNS = ("compare4", "add2", "select_parity")
-# SG13G2's mapping comes with its timing tables (signoff/pending, plan:sg13g2_timing)
-KIT_CORNERS = [(kit.name, corner.name) for kit in kits.KITS.values() if kit.timed for corner in kit.corners]
+KIT_CORNERS = [(kit.name, corner.name) for kit in kits.KITS.values() for corner in kit.corners]
 
 INVERTER = "sky130_fd_sc_hd__inv_8"
 NAND = "sky130_fd_sc_hd__nand3_4"
-# Yosys gate of abc -g, and the cell of each kit that tests/cases/SHORT_gates_map.v binds it to
-ROLES = {"NAND": "nand3_4", "XOR": "xor2_1", "MUX": "mux2_2", "AOI3": "a21oi_1"}
+# Yosys gate of abc -g, and the function of the cell of each kit that tests/cases/SHORT_gates_map.v binds it to
+ROLES = {"NAND": "nand3", "XOR": "xor2", "MUX": "mux2", "AOI3": "a21oi"}
 
 
-def cell_of(kit, name):
-    return f"{kit.name}__{name}"
+def cell_of(kit, function):
+    """The kit's one cell of a function (nand3 is hd's nand3_4 and SG13G2's nand3_1), or a name no library holds."""
+    found = [cell for cell in kit.cells if kit.base_name(cell).rsplit("_", 1)[0] == function]
+    if len(found) > 1:
+        pytest.fail(f"kit {kit.name} has {len(found)} cells of {function}: {', '.join(found)}")
+    return found[0] if found else f"{kit.cell_prefix}{function}"
 
 SCRIPT = """
 read_verilog "{source}"
@@ -67,11 +70,11 @@ def cells_in(library_path):
 
 def gate_mapping(present, gate_map=None, kit=kits.HD):
     """Yosys commands that map onto the cells present: fa_1 first where it is there, then ABC's gates."""
-    inverter, nand = cell_of(kit, "inv_8"), cell_of(kit, "nand3_4")
+    inverter, nand = cell_of(kit, "inv"), cell_of(kit, "nand3")
     if inverter not in present or nand not in present:
         pytest.fail(f"the library lacks {inverter} or {nand}, without which no design can be mapped")
     lines = []
-    if cell_of(kit, "fa_1") in present:
+    if cell_of(kit, "fa") in present:
         lines += ["extract_fa", f'techmap -map "{CASES / f"{kit.short}_adder_map.v"}"']
     gates = [gate for gate, name in ROLES.items() if cell_of(kit, name) in present]
     lines += [f"abc -g {','.join(gates)}", f'techmap -map "{gate_map or CASES / f"{kit.short}_gates_map.v"}"']
@@ -126,21 +129,34 @@ def test_mapped_design_uses_our_cells_and_equals_the_source(tmp_path, top, kit_n
     assert done.returncode == 0, done.stderr + done.stdout
     assert proved(tmp_path)
     assert used and set(used) <= present, used
-    assert all(name.startswith(f"{kit.name}__") for name in used), used
-    if top == "add2" and cell_of(kit, "fa_1") in present:
-        assert used.get(cell_of(kit, "fa_1")) == 2, used
+    assert all(name in kit.cells for name in used), used
+    if top == "add2" and cell_of(kit, "fa") in present:
+        assert used.get(cell_of(kit, "fa")) == 2, used
     if top == "select_parity":
-        assert {cell_of(kit, "mux2_2"), cell_of(kit, "xor2_1")} <= set(used), used
+        assert {cell_of(kit, "mux2"), cell_of(kit, "xor2")} <= set(used), used
 
 
-def test_hdll_adds_through_the_gates_alone(tmp_path):
-    # hdll has no full adder, so add2 maps through abc -g with no extract_fa step
-    written = library("tt", kits.HDLL)
-    mapping = gate_mapping(cells_in(written), kit=kits.HDLL)
-    assert "extract_fa" not in mapping and "hdll_gates_map.v" in mapping
-    done, used, _ = run_yosys(tmp_path, "add2", written, kit=kits.HDLL)
+@pytest.mark.parametrize("kit", [kits.HDLL, kits.SG13G2], ids=lambda kit: kit.short)
+def test_a_kit_without_a_full_adder_adds_through_the_gates_alone(tmp_path, kit):
+    # hdll and SG13G2 have no full adder, so add2 maps through abc -g with no extract_fa step
+    written = library("tt", kit)
+    mapping = gate_mapping(cells_in(written), kit=kit)
+    assert "extract_fa" not in mapping and f"{kit.short}_gates_map.v" in mapping
+    done, used, _ = run_yosys(tmp_path, "add2", written, kit=kit)
     assert done.returncode == 0 and proved(tmp_path), done.stderr + done.stdout
-    assert cell_of(kits.HDLL, "xor2_1") in used and not any("fa_1" in name for name in used), used
+    assert cell_of(kit, "xor2") in used and not any("fa_1" in name for name in used), used
+
+
+def test_sg13g2_binds_its_nand_to_nand3_1(tmp_path):
+    written = library("tt", kits.SG13G2)
+    done, used, _ = run_yosys(tmp_path, "compare4", written, kit=kits.SG13G2)
+    assert done.returncode == 0 and proved(tmp_path), done.stderr + done.stdout
+    assert used.get("sg13g2_nand3_1", 0) > 0 and "sg13g2_inv_8" in used, used
+
+
+def test_the_function_of_a_cell_names_one_cell_of_each_kit():
+    assert cell_of(kits.HD, "nand3") == "sky130_fd_sc_hd__nand3_4" and cell_of(kits.SG13G2, "nand3") == "sg13g2_nand3_1"
+    assert cell_of(kits.HDLL, "fa") == "sky130_fd_sc_hdll__fa" and cell_of(kits.HD, "fa") == "sky130_fd_sc_hd__fa_1"
 
 
 def test_a_library_with_two_cells_still_maps(tmp_path):
