@@ -162,7 +162,8 @@ class ChainBench(Held):
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
         header_file.write_text(kits.header(kit, corner))
-        self.open_session(build_deck(self.chain, corner, header_file.resolve(), options), options.settings(), name="chain.cir")
+        self.chain_deck = build_deck(self.chain, corner, header_file.resolve(), options)
+        self.open_session(self.chain_deck, options.settings(), name="chain.cir")
         self.vdd = corner.vdd
         self.runs = 0
         self.run_seconds = 0.0

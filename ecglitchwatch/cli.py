@@ -90,14 +90,16 @@ def _ratio(value):
     return "missing" if value is None else f"{value:.3f}"
 
 
-def merge(kit, out, project, corner_names, characterised=None, progress=print, alone=False):
+def merge(kit, out, project, corner_names, characterised=None, progress=print, alone=False, target=None):
     """Each corner's library from the fresh fragments under out, and the committed ones of cells not built afresh.
 
     characterised maps a corner to the cells of this run. Only their fragments under out count
     as fresh, and a committed fragment of such a cell is never used, so a cell whose table
-    missed stays out. Without it, every fragment under out is fresh.
+    missed stays out. Without it, every fragment under out is fresh. The libraries go to
+    target, or to out's liberty folder.
     """
     out = Path(out)
+    folder = Path(target) if target else out / "liberty"
     for corner in sorted(set(corner_names), key=[entry.name for entry in kit.corners].index):
         fresh = {path.stem: path for path in sorted(kit.fragments(out, corner).glob("*.lib"))}
         committed = {} if alone else {path.stem: path for path in sorted(kit.fragments(project, corner).glob("*.lib"))}
@@ -108,10 +110,10 @@ def merge(kit, out, project, corner_names, characterised=None, progress=print, a
         chosen = {**committed, **fresh}
         if not chosen:
             raise UsageError(f"no Liberty fragment for corner {corner}")
-        target = out / "liberty" / f"{liberty.library_name(kit, kit.corner(corner))}.lib"
-        files.write(target, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
+        library = folder / f"{liberty.library_name(kit, kit.corner(corner))}.lib"
+        files.write(library, liberty.merge([chosen[name] for name in sorted(chosen)], kit.corner(corner), kit))
         kept = sorted(set(committed) - set(fresh))
-        progress(f"wrote {target} ({len(fresh)} fresh fragments" + (f", committed {', '.join(kept)})" if kept else ")"))
+        progress(f"wrote {library} ({len(fresh)} fresh fragments" + (f", committed {', '.join(kept)})" if kept else ")"))
 
 
 def update_committed(kit, out, project, cell_names):
@@ -153,6 +155,7 @@ def main(argv=None):
     combine.add_argument("--kit", default=KIT)
     combine.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     combine.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
+    combine.add_argument("--liberty", default=None, help="the folder of the merged libraries (default: OUT/liberty)")
 
     summary = commands.add_parser("report", help="summarise results under --out")
     summary.add_argument("--kit", default=KIT)
@@ -207,7 +210,7 @@ def main(argv=None):
     timed.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     timed.add_argument("--liberty", default=None, help="the folder of the corners' libraries (default: OUT/liberty)")
     timed.add_argument("--jobs", type=int, default=None, help="workers, one corner and one ngspice thread each (default: all cores)")
-    timed.add_argument("--update", action="store_true", help="also write the chains' Verilog and SPEF to paths/")
+    timed.add_argument("--update", action="store_true", help="also write the chains' Verilog and SPEF to paths/SHORT/")
 
     waiting = commands.add_parser("pending", help="check the pending list: no accuracy gate on it, and every miss of a run listed")
     waiting.add_argument("--kit", default=KIT)
@@ -222,7 +225,7 @@ def main(argv=None):
         if arguments.command == "characterise":
             return _characterise(kit, arguments, project)
         if arguments.command == "merge":
-            merge(kit, arguments.out, project, arguments.corners)
+            merge(kit, arguments.out, project, arguments.corners, target=arguments.liberty)
             return 0
         if arguments.command == "diff":
             if arguments.kits:
@@ -524,7 +527,7 @@ def _paths(kit, arguments, project):
     if failed:
         return max(error.exit_code for _, error in failed)
     records.sort(key=lambda record: arguments.corners.index(record["corner"]))
-    text = paths.report(records, f"Timed paths: OpenSTA against ngspice, libraries under {folder}")
+    text = paths.report(records, f"Timed paths of {kit.name}: OpenSTA against ngspice, libraries under {folder}")
     reports = out / "reports"
     files.write(reports / "paths.md", text)
     files.write(reports / "paths_misses.txt", "".join(f"{line}\n" for line in paths.misses(records)))
@@ -539,6 +542,6 @@ def _paths(kit, arguments, project):
     if arguments.update:
         for record in records:
             for suffix in ("v", "spef"):
-                files.write(project / "paths" / f"chain_{record['corner']}.{suffix}",
+                files.write(paths.committed(project, kit, record["corner"], suffix),
                             (out / "paths" / record["corner"] / f"chain.{suffix}").read_text())
     return 0

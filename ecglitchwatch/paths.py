@@ -42,7 +42,7 @@ class Stage:
 
 # Every stage drives the next one's through pin, and the last drives the output port. The net
 # capacitances keep each stage's total load and input slew inside its arc's index at tt, ss and ff.
-STAGES = (
+HD_STAGES = (
     Stage("inv_8", "A", "Y", (), 12.0),
     Stage("nand3_4", "A", "Y", (("B", 1), ("C", 1)), 6.0),
     Stage("xor2_1", "A", "X", (("B", 1),), 4.0),
@@ -57,6 +57,32 @@ STAGES = (
     Stage("xor2_1", "B", "X", (("A", 0),), 10.0),
     Stage("inv_8", "A", "Y", (), 8.0),
 )
+
+# hd's chain without its full adder, which hdll lacks
+HDLL_STAGES = tuple(stage for stage in HD_STAGES if stage.cell != "fa_1")
+
+# SG13G2's index starts at an input slew of 18.6 ps, which inv_8 into nand3_1 gives only past about 20 fF at ff
+SG13G2_STAGES = (
+    Stage("inv_8", "A", "Y", (), 30.0),
+    Stage("nand3_1", "A", "Y", (("B", 1), ("C", 1)), 6.0),
+    Stage("xor2_1", "A", "X", (("B", 1),), 4.0),
+    Stage("mux2_2", "A0", "X", (("A1", 1), ("S", 0)), 3.0),
+    Stage("mux2_2", "S", "X", (("A0", 1), ("A1", 0)), 5.0),
+    Stage("a21oi_1", "A1", "Y", (("A2", 1), ("B1", 0)), 4.0),
+    Stage("nand3_1", "B", "Y", (("A", 1), ("C", 1)), 8.0),
+    Stage("inv_8", "A", "Y", (), 10.0),
+    Stage("nand3_1", "C", "Y", (("A", 1), ("B", 1)), 4.0),
+    Stage("xor2_1", "B", "X", (("A", 0),), 10.0),
+    Stage("inv_8", "A", "Y", (), 8.0),
+)
+
+STAGES = {"hd": HD_STAGES, "hdll": HDLL_STAGES, "sg13g2": SG13G2_STAGES}
+
+
+def kit_stages(kit):
+    if kit.short not in STAGES:
+        raise UsageError(f"kit {kit.name} has no chain of stages (chains: {', '.join(STAGES)})")
+    return STAGES[kit.short]
 
 
 # Boolean functions as Liberty writes ours
@@ -124,7 +150,7 @@ def stage_sense(function, stage):
 
 @dataclass(frozen=True)
 class Placed:
-    number: int  # place in STAGES, which names the instance and its net at every corner
+    number: int  # place in the kit's chain, which names the instance and its net at every corner
     stage: Stage
     cell: str
     sense: str
@@ -137,13 +163,16 @@ class Placed:
         return f"u{self.number}"
 
 
-def chain(library_path, stages=STAGES, kit=kits.HD):
-    """(placed stages, left-out stages with their reason) of the corner whose library is library_path."""
+def chain(library_path, stages=None, kit=kits.HD):
+    """(placed stages, left-out stages with their reason) of the corner whose library is library_path.
+
+    stages defaults to the kit's own chain.
+    """
     arcs = liberty.read_timing(library_path)
     functions = liberty.read_functions(library_path)
     placed, left = [], []
-    for number, stage in enumerate(stages):
-        cell = f"{kit.name}__{stage.cell}"
+    for number, stage in enumerate(kit_stages(kit) if stages is None else stages):
+        cell = f"{kit.cell_prefix}{stage.cell}"
         arc = arcs.get(cell, {}).get((stage.output, stage.through))
         if arc is None:
             left.append((number, stage, f"the library holds no arc of {stage.cell} from {stage.through} to {stage.output}"))
@@ -176,13 +205,18 @@ def output_edge(placed, input_edge):
     return edge
 
 
-def coverage(placed, corner):
+def where(kit, corner):
+    """A chain's kit and corner as its miss lines and pending rows name them (hd/tt)."""
+    return f"{kit.short}/{corner}"
+
+
+def coverage(placed, kit, corner):
     """Misses of the chain's own reach: fewer than MIN_STAGES stages, or no stage timed by a conditional arc."""
     found = []
     if len(placed) < MIN_STAGES:
-        found.append(f"paths {corner} stages: the chain holds {len(placed)} stages, fewer than {MIN_STAGES}")
+        found.append(f"paths {where(kit, corner)} stages: the chain holds {len(placed)} stages, fewer than {MIN_STAGES}")
     if not any(entry.when for entry in placed):
-        found.append(f"paths {corner} non_unate: no stage of the chain has a non-unate or conditional arc in the library")
+        found.append(f"paths {where(kit, corner)} non_unate: no stage of the chain has a non-unate or conditional arc in the library")
     return found
 
 
@@ -489,7 +523,7 @@ def judge(rows):
     return judged, worst
 
 
-def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES):
+def run_corner(kit, corner, library, project, folder, source=None, stages=None):
     """Time the corner's chain in OpenSTA and ngspice; returns its record."""
     folder = Path(folder).resolve()
     if folder.exists():
@@ -510,9 +544,9 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
     # OpenSTA, then again from its own SDF
     timed = run_sta(folder, "time", settings(placed, library, files["verilog"], files["spef"], sdf_out=files["sdf"]))
     again = run_sta(folder, "sdf", settings(placed, library, files["verilog"], files["spef"], sdf_in=files["sdf"]))
-    record = {"corner": corner.name, "library": source, "stages": [_describe(entry) for entry in placed],
+    record = {"kit": kit.short, "corner": corner.name, "library": source, "stages": [_describe(entry) for entry in placed],
               "left_out": [f"{stage.cell} {stage.through} to {stage.output}: {reason}" for _, stage, reason in left],
-              "edges": [], "coverage": coverage(placed, corner.name), "index_misses": [], "sdf_changes": [], "sdf_misses": []}
+              "edges": [], "coverage": coverage(placed, kit, corner.name), "index_misses": [], "sdf_changes": [], "sdf_misses": []}
     first_parts, second_parts = sections(timed), sections(again)
     for parts, name in ((first_parts, "time"), (second_parts, "sdf")):
         missing = [key for key in ("annotation", "rise", "fall") if key not in parts]
@@ -542,11 +576,16 @@ def run_corner(kit, corner, library, project, folder, source=None, stages=STAGES
         for edge in timing.EDGES:
             arrival, arrival_back, out_edge = arrivals[edge]
             measured, slew = bench.delay(edge, out_edge, TRANSITION_PS, arrival)
-            record["edges"].append({"corner": corner.name, "edge": edge, "output_edge": out_edge, "sta_ps": arrival,
+            record["edges"].append({"kit": kit.short, "corner": corner.name, "edge": edge, "output_edge": out_edge, "sta_ps": arrival,
                                     "sdf_ps": arrival_back, "ngspice_ps": measured, "ngspice_slew_ps": slew})
         record["ngspice_runs"], record["ngspice_seconds"] = bench.runs, bench.run_seconds
     record["seconds"] = time.perf_counter() - started
     return record
+
+
+def committed(project, kit, corner_name, suffix):
+    """The committed Verilog (v) or SPEF (spef) of a kit's chain at a corner."""
+    return Path(project) / "paths" / kit.short / f"chain_{corner_name}.{suffix}"
 
 
 def _corner_job(arguments):
@@ -578,13 +617,17 @@ def _describe(entry):
             + f", {entry.stage.net_ff:g} fF")
 
 
+def _named(record):
+    return f"{record['kit']}/{record['corner']}"
+
+
 def misses(records):
     """Lines for the run's misses report: coverage and SDF round-trip changes, which may stand on the pending list."""
     found = []
     for record in records:
         found += record["coverage"]
         for line in record["sdf_changes"]:
-            found.append(f"paths {record['corner']} sdf: {line}")
+            found.append(f"paths {_named(record)} sdf: {line}")
     return found
 
 
@@ -592,11 +635,11 @@ def failures(records):
     """What fails the check outright: a path past the limit, a stage outside its index, an SDF that does not give the arc."""
     rows = [row for record in records for row in record["edges"]]
     judged, _ = judge(rows)
-    found = [f"timed path {row['corner']} {row['edge']}: OpenSTA {row['sta_ps']:.2f} ps against ngspice {row['ngspice_ps']:.2f} ps, "
+    found = [f"timed path {_named(row)} {row['edge']}: OpenSTA {row['sta_ps']:.2f} ps against ngspice {row['ngspice_ps']:.2f} ps, "
              f"error {100 * row['error']:.2f}% past {100 * LIMIT:g}%" for row in judged if not row["passed"]]
     for record in records:
-        found += [f"paths {record['corner']} index: {line}" for line in record["index_misses"]]
-        found += [f"paths {record['corner']} sdf text: {line}" for line in record["sdf_misses"]]
+        found += [f"paths {_named(record)} index: {line}" for line in record["index_misses"]]
+        found += [f"paths {_named(record)} sdf text: {line}" for line in record["sdf_misses"]]
     return found
 
 
@@ -608,9 +651,9 @@ def report(records, title):
     for row in judged:
         lines.append(f"| {row['corner']} | {row['edge']} | {row['output_edge']} | {stages[row['corner']]} | {row['sta_ps']:.2f} | "
                      f"{row['sdf_ps']:.2f} | {row['ngspice_ps']:.2f} | {100 * row['error']:.2f}% | {'yes' if row['passed'] else 'no'} |")
-    lines += ["", f"Worst: {worst['corner']} {worst['edge']}, {100 * worst['error']:.2f}% against the limit of {100 * LIMIT:g}%.", ""]
+    lines += ["", f"Worst: {_named(worst)} {worst['edge']}, {100 * worst['error']:.2f}% against the limit of {100 * LIMIT:g}%.", ""]
     for record in records:
-        lines += [f"## {record['corner']}", "", f"Library {record['library']}, {record['ngspice_runs']} ngspice runs in "
+        lines += [f"## {_named(record)}", "", f"Library {record['library']}, {record['ngspice_runs']} ngspice runs in "
                   f"{record['ngspice_seconds']:.1f} s, {record['seconds']:.1f} s in all.", ""]
         lines += [f"- {line}" for line in record["stages"]]
         lines += [f"- left out: {line}" for line in record["left_out"]]

@@ -72,7 +72,7 @@ def accuracy_rows(rows):
 
 def miss_key(miss):
     """The pending key of a miss line: 'table CELL CORNER: ...', 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
-    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when SHORT/CORNER: ...', or 'paths CORNER KIND: ...'."""
+    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when SHORT/CORNER: ...', or 'paths SHORT/CORNER KIND: ...'."""
     words = miss.split(":")[0].split()
     if len(words) == 5 and words[0] == "timing":
         return f"timing:between:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
@@ -88,6 +88,11 @@ def miss_key(miss):
     if len(words) == 5 and words[0] == "solver":
         return f"node:solver:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 3 and words[0] == "paths":
+        parts = words[1].split("/")
+        owner = {entry.short: entry for entry in kits.KITS.values()}.get(parts[0])
+        if len(parts) != 2 or owner is None:
+            raise UsageError(f"a paths miss names a kit's short name and one of its corners, as paths SHORT/CORNER: {miss!r}")
+        owner.corner(parts[1])
         return f"paths:{words[2]}:{words[1]}"
     if len(words) == 2 and words[0] == "when":
         return f"timing:when:{words[1]}"

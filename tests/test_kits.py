@@ -222,6 +222,22 @@ def test_a_missing_sg13g2_liberty_fails_with_its_path(tmp_path, monkeypatch):
         characterise.kit_grids(kits.SG13G2, ["sg13g2_inv_8"], ["ff"])
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('index_1 ("0.0186, 0.0966,', 'index_1 ("0.0186, O.0966,', "garbled index line"),
+    ('index_2 ("0.001, 0.1872,', 'index_2 ("0.1872, 0.001,', "does not rise"),
+    ('related_pin : "A";', 'related : "A";', "a timing group without related_pin"),
+], ids=["letter", "falling", "no-related-pin"])
+def test_a_garbled_table_of_an_sg13g2_cell_fails_the_index_read_with_its_path(tmp_path, monkeypatch, old, new, message):
+    whole = sg13g2_text()
+    head = whole.index("cell (sg13g2_inv_8)")
+    assert old in whole[head:head + 3000]
+    path = sg13g2_liberty(tmp_path, monkeypatch, "tt")
+    path.write_text(whole[:head] + whole[head:].replace(old, new, 1))
+    with pytest.raises(UsageError, match=rf"^{re.escape(str(path))}: cell sg13g2_inv_8 .*{message}"):
+        characterise.kit_grids(kits.SG13G2, ["sg13g2_inv_8"], ["tt"])
+    assert characterise.kit_grids(kits.SG13G2, ["sg13g2_xor2_1"], ["tt"])
+
+
 # rails, strike returns and supply pins
 
 def test_sg13g2_holds_and_strikes_against_its_rails():

@@ -42,6 +42,25 @@ def test_alone_leaves_the_committed_fragments_out(tmp_path):
     assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
 
 
+def test_the_whole_libraries_of_an_alone_run_go_to_a_folder_of_their_own(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, renamed("other_cell"))
+    cli.write_models([RESULT], kits.HD, out, project, progress=lambda text: None, alone=True)
+    cli.merge(kits.HD, out, project, ["tt"], progress=lambda text: None, target=out / "whole")
+    assert cells_in(out / "whole" / "ecglitchwatch_hd_tt.lib") == ["other_cell", "sky130_fd_sc_hd__inv_8"]
+    assert cells_in(out / "liberty" / "ecglitchwatch_hd_tt.lib") == ["sky130_fd_sc_hd__inv_8"]
+
+
+def test_the_merge_command_takes_the_folder_of_its_libraries(tmp_path, monkeypatch):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    committed(project, renamed("other_cell"))
+    files.write(kits.HD.fragments(out, "tt") / f"{RESULT['cell']}.lib", liberty.fragment(RESULT, kits.HD))
+    monkeypatch.chdir(project)
+    assert cli.main(["merge", "--out", "build", "--liberty", "build/whole", "--corners", "tt"]) == 0
+    assert cells_in(out / "whole" / "ecglitchwatch_hd_tt.lib") == ["other_cell", "sky130_fd_sc_hd__inv_8"]
+    assert not (out / "liberty" / "ecglitchwatch_hd_tt.lib").exists()
+
+
 def test_alone_with_its_one_cell_missed_writes_no_library(tmp_path):
     project, out = tmp_path / "project", tmp_path / "project" / "build"
     committed(project, RESULT)

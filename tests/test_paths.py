@@ -1,5 +1,6 @@
 """Timed paths: the chain, OpenSTA's reports and SDF, the index check and the 10% gate."""
 
+import dataclasses
 import json
 import os
 import re
@@ -11,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from conftest import FAULTS, PACKAGE, TESTS
-from ecglitchwatch import kits, liberty, paths, pending
+from ecglitchwatch import chain_bench, kits, liberty, paths, pending
 from ecglitchwatch.errors import RunError, UsageError
 
 PROJECT = TESTS.parent
@@ -72,18 +73,28 @@ def test_stage_senses_and_a_side_state_that_blocks():
 
 
 # The chain of each committed library
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_committed_chain_files_are_generated_from_the_committed_libraries(corner):
-    placed, _ = paths.chain(library(corner))
-    source = f"liberty/ecglitchwatch_hd_{corner}.lib"
-    assert (PROJECT / "paths" / f"chain_{corner}.v").read_text() == paths.verilog(placed, source)
-    assert (PROJECT / "paths" / f"chain_{corner}.spef").read_text() == paths.spef(placed, source)
+@pytest.mark.parametrize("kit, corner", [(kit, corner.name) for kit in kits.KITS.values() for corner in kit.corners],
+                         ids=lambda value: getattr(value, "short", value))
+def test_committed_chain_files_are_generated_from_the_committed_libraries(kit, corner):
+    source = f"liberty/{liberty.library_name(kit, kit.corner(corner))}.lib"
+    placed, _ = paths.chain(PROJECT / source, kit=kit)
+    assert paths.committed(PROJECT, kit, corner, "v").read_text() == paths.verilog(placed, source)
+    assert paths.committed(PROJECT, kit, corner, "spef").read_text() == paths.spef(placed, source)
+
+
+def test_every_kit_has_a_chain_of_its_own_cells():
+    for kit in kits.KITS.values():
+        stages = paths.kit_stages(kit)
+        assert len(stages) >= paths.MIN_STAGES
+        assert {f"{kit.cell_prefix}{stage.cell}" for stage in stages} <= set(kit.cells), kit.name
+    with pytest.raises(UsageError, match="no chain of stages"):
+        paths.kit_stages(dataclasses.replace(kits.HD, short="nokit"))
 
 
 def test_chain_holds_a_non_unate_arc_and_six_stages_at_tt():
     placed, left = paths.chain(TT)
     assert left == [] and len(placed) >= paths.MIN_STAGES
-    assert [entry.when for entry in placed if entry.when] and paths.coverage(placed, "tt") == []
+    assert [entry.when for entry in placed if entry.when] and paths.coverage(placed, KIT, "tt") == []
 
 
 def test_library_without_a_cell_still_gives_a_chain(tmp_path):
@@ -93,17 +104,64 @@ def test_library_without_a_cell_still_gives_a_chain(tmp_path):
     merged.write_text(liberty.merge(kept, "tt", KIT))
     placed, left = paths.chain(merged)
     assert [stage.cell for _, stage, _ in left] == ["mux2_2", "mux2_2"]
-    assert "mux2_2" not in [entry.stage.cell for entry in placed] and len(placed) == len(paths.STAGES) - 2
+    assert "mux2_2" not in [entry.stage.cell for entry in placed] and len(placed) == len(paths.HD_STAGES) - 2
     names = [entry.instance for entry in placed]
     assert names == sorted(names, key=lambda name: int(name[1:])) and "u3" not in names
     record = paths.run_corner(KIT, KIT.corner("tt"), merged, PROJECT, tmp_path / "run")
     assert len(record["edges"]) == 2 and paths.failures([record]) == [] and record["coverage"] == []
 
 
+# SG13G2's chain, on its own rails
+SG13G2_TT = PROJECT / "liberty" / "ecglitchwatch_sg13g2_tt.lib"
+
+
+def sg13g2_chain(library_path=SG13G2_TT):
+    placed, left = paths.chain(library_path, kit=kits.SG13G2)
+    wired = paths.connections(placed)
+    instances = [(entry.instance, entry.cell, wired[entry.instance]) for entry in placed]
+    netlists = {entry.cell: kits.SG13G2.netlist(entry.cell, PROJECT) for entry in placed}
+    return placed, left, chain_bench.Chain(kits.SG13G2, netlists, instances, paths.capacitors(placed), "in", "out")
+
+
+def test_the_sg13g2_chain_ties_its_side_inputs_to_vdd_and_vss():
+    placed, left, built = sg13g2_chain()
+    assert left == [] and all(entry.cell.startswith("sg13g2_") for entry in placed)
+    tied = {(entry.instance, pin): level for entry in placed for pin, level in entry.stage.ties}
+    assert sorted(set(tied.values())) == [0, 1]
+    found = {}
+    for name, cell_name, nodes in built.instances:
+        for port, net in zip(built.cells[cell_name].ports, nodes):
+            if (name, port) in tied:
+                found[(name, port)] = net
+    assert found == {key: "vdd" if level else "vss" for key, level in tied.items()}
+    deck = chain_bench.build_deck(built, kits.SG13G2.corner("tt"), "header.spice")
+    assert not re.search(r"\b(vpwr|vgnd|vpb|vnb)\b", deck, re.I)
+    assert "Vsupply_VDD vdd 0 {vdd}" in deck and "Vsupply_VSS vss 0 0" in deck
+    assert "1'b1" in paths.verilog(placed, "a test") and "VDD" not in paths.verilog(placed, "a test")
+
+
+def test_an_sg13g2_stage_whose_cell_has_no_arc_leaves_the_chain(tmp_path):
+    corner = kits.SG13G2.corner("tt")
+    fragments = sorted(kits.SG13G2.fragments(PROJECT, "tt").glob("*.lib"))
+    stripped = [tmp_path / path.name for path in fragments]
+    for source, target in zip(fragments, stripped):
+        text = source.read_text()
+        if "xor2_1" in source.name:
+            text = re.sub(r"(?ms)^      timing \(\) \{.*?^      \}\n", "", text)
+            assert "related_pin" not in text
+        target.write_text(text)
+    merged = tmp_path / "ecglitchwatch_sg13g2_tt.lib"
+    merged.write_text(liberty.merge(stripped, corner, kits.SG13G2))
+    placed, left, _ = sg13g2_chain(merged)
+    assert [(stage.cell, stage.through) for _, stage, _ in left] == [("xor2_1", "A"), ("xor2_1", "B")]
+    assert all("holds no arc of xor2_1" in reason for _, _, reason in left)
+    assert len(placed) == len(paths.SG13G2_STAGES) - 2 and "sg13g2_xor2_1" not in {entry.cell for entry in placed}
+
+
 def test_coverage_names_a_short_chain_without_conditions():
     placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
-    assert [line.split(":")[0] for line in paths.coverage(placed, "tt")] == ["paths tt stages", "paths tt non_unate"]
-    assert [pending.miss_key(line) for line in paths.coverage(placed, "tt")] == ["paths:stages:tt", "paths:non_unate:tt"]
+    assert [line.split(":")[0] for line in paths.coverage(placed, KIT, "tt")] == ["paths hd/tt stages", "paths hd/tt non_unate"]
+    assert [pending.miss_key(line) for line in paths.coverage(placed, KIT, "tt")] == ["paths:stages:hd/tt", "paths:non_unate:hd/tt"]
 
 
 # OpenSTA against our own tables, worked by hand
@@ -315,9 +373,9 @@ def test_round_trip_rounding():
 
 
 # The 10% gate
-def rows(rise, fall):
-    return [{"corner": "tt", "edge": "rise", "sta_ps": rise[0], "ngspice_ps": rise[1]},
-            {"corner": "tt", "edge": "fall", "sta_ps": fall[0], "ngspice_ps": fall[1]}]
+def rows(rise, fall, kit="hd"):
+    return [{"kit": kit, "corner": "tt", "edge": "rise", "sta_ps": rise[0], "ngspice_ps": rise[1]},
+            {"kit": kit, "corner": "tt", "edge": "fall", "sta_ps": fall[0], "ngspice_ps": fall[1]}]
 
 
 @pytest.mark.parametrize("sta, passed", [(1099.9, True), (1100.1, False), (900.1, True), (899.9, False)])
@@ -347,12 +405,37 @@ def test_gate_refuses_a_missing_result(sta, ngspice):
 
 
 def test_failures_name_the_path_past_the_limit():
-    record = {"corner": "ss", "edges": rows((1200.0, 1000.0), (500.0, 500.0)), "index_misses": [], "sdf_misses": []}
+    record = {"kit": "hd", "corner": "ss", "edges": rows((1200.0, 1000.0), (500.0, 500.0)), "index_misses": [], "sdf_misses": []}
     for row in record["edges"]:
         row["corner"] = "ss"
     (line,) = paths.failures([record])
-    assert line.startswith("timed path ss rise") and "20.00% past 10%" in line
-    assert pending.accuracy_rows([(1, "paths:timed_path:ss", "no")])
+    assert line.startswith("timed path hd/ss rise") and "20.00% past 10%" in line
+    assert pending.accuracy_rows([(1, "paths:timed_path:hd/ss", "no")])
+
+
+def record_of(kit, rise, fall):
+    edges = [{**row, "output_edge": row["edge"], "sdf_ps": row["sta_ps"]} for row in rows(rise, fall, kit)]
+    return {"kit": kit, "corner": "tt", "edges": edges, "index_misses": [], "sdf_misses": []}
+
+
+# the gate of the chains of hdll and SG13G2, just inside, exactly at and just past 10% on either side of ngspice
+@pytest.mark.parametrize("kit", ["hdll", "sg13g2"])
+@pytest.mark.parametrize("sta, passed", [(1100.0, True), (900.0, True), (1100.1, False), (899.9, False), (1099.9, True), (900.1, True)])
+def test_gate_of_another_kit(kit, sta, passed):
+    found = paths.failures([record_of(kit, (sta, 1000.0), (400.0, 400.0))])
+    assert found == ([] if passed else [found[0]])
+    if not passed:
+        assert found[0].startswith(f"timed path {kit}/tt rise: OpenSTA {sta:.2f} ps against ngspice 1000.00 ps")
+
+
+@pytest.mark.parametrize("kit", ["hdll", "sg13g2"])
+@pytest.mark.parametrize("rise, fall, edge", [((1080.0, 1000.0), (505.0, 500.0), "rise"), ((1010.0, 1000.0), (540.0, 500.0), "fall")])
+def test_worst_edge_of_another_kit_in_both_orders(kit, rise, fall, edge):
+    _, worst = paths.judge(rows(rise, fall, kit))
+    assert (worst["kit"], worst["edge"]) == (kit, edge)
+    assert f"Worst: {kit}/tt {edge}," in paths.report([{**record_of(kit, rise, fall), "library": "made.lib", "stages": [],
+                                                        "left_out": [], "coverage": [], "sdf_changes": [], "ngspice_runs": 2,
+                                                        "ngspice_seconds": 1.0, "seconds": 2.0}], "a test")
 
 
 # ngspice on the same chain, and a swapped edge planted in a copy
@@ -418,7 +501,7 @@ def test_a_non_unate_arc_without_its_conditions_leaves_the_chain(tmp_path):
     assert sorted(reasons) == [("fa_1", "A", "SUM"), ("mux2_2", "S", "X"), ("xor2_1", "A", "X"), ("xor2_1", "B", "X")]
     assert all("no conditional arc" in reason for reason in reasons.values())
     assert {(entry.stage.cell, entry.stage.through): entry.when for entry in placed}[("mux2_2", "A0")] == ""
-    assert [line.split(":")[0] for line in paths.coverage(placed, "tt")] == ["paths tt non_unate"]
+    assert [line.split(":")[0] for line in paths.coverage(placed, KIT, "tt")] == ["paths hd/tt non_unate"]
 
 
 def test_a_missing_tool_or_library_fails(tmp_path, monkeypatch):

@@ -126,10 +126,23 @@ def test_timing_rows_of_another_kit_are_its_own(tmp_path):
             pending.timing_left_out(rows, kits.HD)
 
 
-def test_path_misses_are_keyed_by_corner_and_kind(tmp_path):
-    rows = write(tmp_path, "pending", "paths:non_unate:ff   no non-unate arc at ff\n")
-    misses = write(tmp_path, "misses.txt", "paths ff non_unate: no stage\npaths ss sdf: u2/X rise: 1 ps became 2 ps\n")
-    assert [pending.miss_key(line) for line in misses.read_text().splitlines()] == ["paths:non_unate:ff", "paths:sdf:ss"]
+def test_path_misses_are_keyed_by_kit_corner_and_kind(tmp_path):
+    rows = write(tmp_path, "pending", "paths:non_unate:hdll/ff   no non-unate arc at ff\n")
+    misses = write(tmp_path, "misses.txt", "paths hdll/ff non_unate: no stage\npaths sg13g2/ss sdf: u2/X rise: 1 ps became 2 ps\n"
+                                           "paths hd/ff non_unate: no stage\n")
+    assert [pending.miss_key(line) for line in misses.read_text().splitlines()] == [
+        "paths:non_unate:hdll/ff", "paths:sdf:sg13g2/ss", "paths:non_unate:hd/ff"]
     other = write(tmp_path, "other.txt", "")
     problems = pending.check(rows, [other, misses])
-    assert len(problems) == 1 and "paths:sdf:ss" in problems[0]
+    assert len(problems) == 2 and "paths:sdf:sg13g2/ss" in problems[0] and "paths:non_unate:hd/ff" in problems[1]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("paths ff non_unate: no stage", "as paths SHORT/CORNER"),
+    ("paths nokit/ff non_unate: no stage", "as paths SHORT/CORNER"),
+    ("paths hd/ff/x stages: too few", "as paths SHORT/CORNER"),
+    ("paths sg13g2/fff stages: too few", "unknown corner"),
+], ids=["no-kit", "unknown-kit", "three-parts", "unknown-corner"])
+def test_a_path_miss_without_its_kit_and_corner_fails(line, message):
+    with pytest.raises(UsageError, match=message):
+        pending.miss_key(line)
