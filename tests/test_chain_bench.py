@@ -27,38 +27,33 @@ def stage(tmp_path_factory):
         yield bench
 
 
-# The second simulation: the same cell, transition and load on the timing deck
-def test_one_stage_matches_the_timing_bench(stage, tmp_path):
-    netlist = KIT.netlist(INV, TESTS.parent)
-    cell = cells.load(KIT, INV, netlist)
+def against_the_timing_bench(stage, kit, cell_name, folder):
+    """{edge: (delay, slew)} of the one-stage chain, each checked against the timing deck on the same cell, transition and load."""
+    netlist = kit.netlist(cell_name, TESTS.parent)
     found = {}
-    with timing.TimingBench(cell, CORNER, KIT, tmp_path, kits.header(KIT, CORNER), netlist) as bench:
+    with timing.TimingBench(cells.load(kit, cell_name, netlist), stage.corner, kit, folder, kits.header(kit, stage.corner), netlist) as bench:
         for edge in timing.EDGES:
             series = timing.Series(bench, "A", {}, "negative", edge, "Y", TRANSITION_PS)
             reference = series.at(TRANSITION_PS, LOAD_FF)
             found[edge] = stage.delay(edge, series.out_edge, TRANSITION_PS, 20.0)
             assert found[edge] == pytest.approx((reference.delay_ps, reference.slew_ps), rel=0.005), edge
     assert abs(found["rise"][0] / found["fall"][0] - 1) > 0.05
+    return found
+
+
+# The second simulation: the same cell, transition and load on the timing deck
+def test_one_stage_matches_the_timing_bench(stage, tmp_path):
+    against_the_timing_bench(stage, KIT, INV, tmp_path)
     assert stage.runs >= 2 and stage.run_seconds > 0
 
 
-# The same second simulation in SG13G2, whose chain runs on VDD and VSS and loads the kit's OSDI models
+# The same in SG13G2, whose chain runs on VDD and VSS and loads the kit's OSDI models
 def test_one_sg13g2_stage_matches_the_timing_bench(tmp_path):
     kit, cell_name = kits.SG13G2, "sg13g2_inv_8"
-    corner = kit.corner("tt")
-    netlist = kit.netlist(cell_name, TESTS.parent)
-    found = {}
-    with chain_bench.ChainBench(kit, corner, tmp_path / "chain", {cell_name: netlist}, [("u1", cell_name, {"A": "a", "Y": "y"})],
-                                STAGE_CAPACITORS, "a", "y") as stage:
+    with chain_bench.ChainBench(kit, kit.corner("tt"), tmp_path / "chain", {cell_name: kit.netlist(cell_name, TESTS.parent)},
+                                [("u1", cell_name, {"A": "a", "Y": "y"})], STAGE_CAPACITORS, "a", "y") as stage:
         assert "Vsupply_VDD vdd 0 {vdd}" in stage.chain_deck and "vpwr" not in stage.chain_deck.lower()
-        with timing.TimingBench(cells.load(kit, cell_name, netlist), corner, kit, tmp_path / "timing", kits.header(kit, corner),
-                                netlist) as bench:
-            for edge in timing.EDGES:
-                series = timing.Series(bench, "A", {}, "negative", edge, "Y", TRANSITION_PS)
-                reference = series.at(TRANSITION_PS, LOAD_FF)
-                found[edge] = stage.delay(edge, series.out_edge, TRANSITION_PS, 20.0)
-                assert found[edge] == pytest.approx((reference.delay_ps, reference.slew_ps), rel=0.005), edge
-    assert abs(found["rise"][0] / found["fall"][0] - 1) > 0.05
+        against_the_timing_bench(stage, kit, cell_name, tmp_path / "timing")
 
 
 # SETTLE times 20 ps is under FIRST_SETTLE_PS, and SETTLE times 80 ps over it

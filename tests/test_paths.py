@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from conftest import FAULTS, PACKAGE, TESTS
-from ecglitchwatch import chain_bench, kits, liberty, paths, pending
+from ecglitchwatch import chain_bench, cli, kits, liberty, paths, pending
 from ecglitchwatch.errors import RunError, UsageError
 
 PROJECT = TESTS.parent
@@ -162,6 +162,14 @@ def test_coverage_names_a_short_chain_without_conditions():
     placed, _ = paths.chain(TT, [paths.Stage("inv_8", "A", "Y", (), 5.0)])
     assert [line.split(":")[0] for line in paths.coverage(placed, KIT, "tt")] == ["paths hd/tt stages", "paths hd/tt non_unate"]
     assert [pending.miss_key(line) for line in paths.coverage(placed, KIT, "tt")] == ["paths:stages:hd/tt", "paths:non_unate:hd/tt"]
+
+
+@pytest.mark.parametrize("count, short", [(paths.MIN_STAGES, False), (paths.MIN_STAGES - 1, True)])
+def test_a_chain_of_exactly_the_least_stages_is_not_short(count, short):
+    stages = [paths.Stage("inv_8", "A", "Y", (), 5.0)] * (count - 1) + [paths.Stage("xor2_1", "A", "X", (("B", 1),), 5.0)]
+    placed, _ = paths.chain(SG13G2_TT, stages, kits.SG13G2)
+    assert len(placed) == count
+    assert [line.split(":")[0] for line in paths.coverage(placed, kits.SG13G2, "tt")] == (["paths sg13g2/tt stages"] if short else [])
 
 
 # OpenSTA against our own tables, worked by hand
@@ -473,7 +481,7 @@ def test_ngspice_path_passes_and_a_swapped_edge_fails(tmp_path):
     subprocess.run(["patch", "-p1", "--batch", "-d", str(copy), "-i", str(FAULTS / "paths_edge_swapped.patch")],
                    check=True, capture_output=True, text=True)
     swapped = probe(copy, tmp_path / "swapped")
-    assert [line.split(":")[0] for line in swapped["failures"]] == ["timed path tt rise", "timed path tt fall"]
+    assert [line.split(":")[0] for line in swapped["failures"]] == ["timed path hd/tt rise", "timed path hd/tt fall"]
 
 
 def without_conditions(text):
@@ -502,6 +510,22 @@ def test_a_non_unate_arc_without_its_conditions_leaves_the_chain(tmp_path):
     assert all("no conditional arc" in reason for reason in reasons.values())
     assert {(entry.stage.cell, entry.stage.through): entry.when for entry in placed}[("mux2_2", "A0")] == ""
     assert [line.split(":")[0] for line in paths.coverage(placed, KIT, "tt")] == ["paths hd/tt non_unate"]
+
+
+def test_update_writes_the_chain_files_of_its_kit_alone(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    (project / "liberty").mkdir(parents=True)
+    shutil.copy(PROJECT / "liberty" / "ecglitchwatch_hdll_tt.lib", project / "liberty")
+    (project / "build").mkdir()
+    (project / "build" / "extracted").symlink_to(PROJECT / "build" / "extracted")
+    monkeypatch.chdir(project)
+    assert cli.main(["paths", "--kit", "sky130_fd_sc_hdll", "--corners", "tt", "--liberty", "liberty", "--out", "build/hdll",
+                     "--jobs", "1", "--update"]) == 0
+    written = sorted(path.relative_to(project).as_posix() for path in (project / "paths").rglob("*"))
+    assert written == ["paths/hdll", "paths/hdll/chain_tt.spef", "paths/hdll/chain_tt.v"]
+    for suffix in ("v", "spef"):
+        assert paths.committed(project, kits.HDLL, "tt", suffix).read_text() == paths.committed(PROJECT, kits.HDLL, "tt", suffix).read_text()
+    assert (project / "build" / "hdll" / "reports" / "paths.md").read_text().startswith("# Timed paths of sky130_fd_sc_hdll")
 
 
 def test_a_missing_tool_or_library_fails(tmp_path, monkeypatch):

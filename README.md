@@ -2,7 +2,7 @@
 
 ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays.
 
-It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. IHP's sg13g2_stdcell is the third kit and the first of another process, with sg13g2_a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). Its transistors are PSP 103 models, which ngspice runs from the kit's compiled OSDI files. Its cells have glitch groups and pin capacitance so far, and no timing tables yet. Leakage, energy, SG13G2's timing and everything else still to come are listed in `signoff/pending`.
+It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. IHP's sg13g2_stdcell is the third kit and the first of another process, with sg13g2_a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). Its transistors are PSP 103 models, which ngspice runs from the kit's compiled OSDI files. Its cells have the same timing tables and conditional arcs as hd's, and Yosys maps onto them like onto the other kits. Leakage, energy and everything else still to come are listed in `signoff/pending`.
 
 ## Kits
 
@@ -52,8 +52,9 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 A chain of our cells is timed by OpenSTA on the written Liberty and simulated by ngspice at transistor level, and every path must agree within 10%:
 
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths --kit sg13g2_stdcell --liberty liberty
 
-It reads the libraries under `build/liberty/` (or the folder given with `--liberty`), builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/`. `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to `build/reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/chain_CORNER.v` and `paths/chain_CORNER.spef`, written by `ecglitchwatch paths --liberty liberty --update`, which writes them only when every check has passed. `doc/method.md` describes the chain and gives the figures of a named run.
+Every kit has a chain of its own cells. The command reads the kit's libraries under its run folder (`build/liberty/` for hd, `build/SHORT/liberty/` for another kit) or the folder given with `--liberty`, builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/` (`build/SHORT/paths/CORNER/`). `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to the run folder's `reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/SHORT/chain_CORNER.v` and `paths/SHORT/chain_CORNER.spef`, written by `ecglitchwatch paths --kit KIT --liberty liberty --update`, which writes them only when every check has passed. `doc/method.md` describes the chain and gives the figures of a named run.
 
 ## The three changes we check
 
@@ -105,7 +106,7 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 |---|---|
 | ngspice (45) | every strike, timing run, operating point, DC sweep, AC run and pin-capacitance run, and the node model's equivalent circuits |
 | `signoff` | extraction of the netlists (`signoff extract signoff/SHORT.toml`) and the project's sign-off (`signoff run signoff/SHORT.toml`, for each kit) |
-| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times the chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells in the tests |
+| OpenSTA (`sta`) and Yosys | reading every Liberty file we write, in the tests and in sign-off; OpenSTA also times each kit's chain of `ecglitchwatch paths` with its SPEF and SDF, and Yosys maps three small designs onto the written cells of every kit in the tests |
 | Python 3.11 with numpy, liberty-parser and matplotlib | the package, installed into `build/venv` by `make` (matplotlib only draws the plots) |
 | the sky130A PDK and the sky130_fd_sc_hdll kit under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`, for both kits), the cells' layout and LEF, and the kit's Liberty of each corner (gzipped for hdll), of which only the header's voltage and temperature and the ends of each arc's index are read, to check the corner and to set the range of our own grid |
 | the ihp-sg13g2 PDK under `$PDK_ROOT` | SG13G2's models (`libs.tech/ngspice/models/cornerMOSlv.lib`, sections mos_tt, mos_ss and mos_ff, and the four OSDI files of `libs.tech/ngspice/osdi`), the layout and LEF of sg13g2_stdcell, and the header of its Liberty of each corner |
@@ -119,11 +120,11 @@ The tau-beta and Table 1 studies keep their results in `build/study/NAME/results
 | `ecglitchwatch/` | the package; `decks/` holds the SPICE deck templates of the strike testbench, the timing testbench and the node model's equivalent circuits |
 | `benches/playback.py` | the `playback` command bench that `signoff` runs at every corner |
 | `signoff/` | each kit's `SHORT.limits.toml` (locked, copied from `../shared/lock`) and `SHORT.toml`, `sg13g2_sample.toml` (CI's sign-off of SG13G2's sample), and `pending` |
-| `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and each corner's chain of the committed libraries as Verilog and SPEF (generated) |
+| `paths/` | `chain.tcl`, the OpenSTA script of the timed paths, and under `SHORT/` each corner's chain of the kit's committed libraries as Verilog and SPEF (generated) |
 | `baselines/SHORT/` | one baseline file per cell of the kit, every corner in it, and `bounds.toml` with the diff's two bounds |
 | `liberty/` | the committed merged library per kit and corner, and its per-cell fragments under `cells/SHORT/CORNER/` |
 | `doc/` | the method, with its measured figures and the planted faults, the bound study (`charge_bound.md`, written by `ecglitchwatch bound`), the restoring-length study (`restoring_length.md`, written by `ecglitchwatch study restoring-length`), the tau-beta and Table 1 studies (`studies/`, written by `ecglitchwatch study tau-beta` and `study table-1`) and the design review table |
 | `tests/` | unit tests; `cases/` holds inputs we wrote, `faults/` the patches for planted faults |
 | `.ci/run` | what CI runs on every landing |
 
-CI (`.ci/run`) installs what it uses and runs the tests. It characterises hd's sample (inv_8 and xor2_1) at the three corners afresh, glitch groups and timing tables both, and merges their fresh fragments with the committed ones of the other four cells into `build/liberty/`. It does the same for hdll's sample (inv_8) into `build/hdll/liberty/`, diffs each sample against its kit's committed baselines, compares the committed twins with `diff --kits`, times the chain of `ecglitchwatch paths` on hd's libraries at the three corners, and runs `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` on the libraries just written. nand3_4 left hd's sample when hdll arrived, and the restoring-length fault still checks it at tt, clean and planted. CI then prints `signoff/pending` and fails if a diff or the timed paths failed, if either sign-off is neither PASS nor OPEN, if an accuracy gate stands on the list or if a miss of a fresh run is not listed.
+CI (`.ci/run`) installs what it uses and runs the tests. It characterises hd's sample (inv_8 and xor2_1) at the three corners afresh, glitch groups and timing tables both, and merges their fresh fragments with the committed ones of the other four cells into `build/liberty/`. It does the same for hdll's sample (inv_8) into `build/hdll/liberty/`, and for SG13G2's (inv_8) into libraries of its own (`build/sg13g2/liberty/`, see "Kits") and into whole libraries with the committed fragments of the other four cells (`build/sg13g2/whole/`, by `merge --liberty`). It diffs each sample against its kit's committed baselines, compares the committed baselines of the kits with `diff --kits`, times each kit's chain of `ecglitchwatch paths` at the three corners on the whole libraries just merged, and runs `signoff run signoff/hd.toml`, `signoff run signoff/hdll.toml` and `signoff run signoff/sg13g2_sample.toml` on the libraries just written. nand3_4 left hd's sample when hdll arrived, and the restoring-length fault still checks it at tt, clean and planted. CI then prints `signoff/pending` and fails if a diff or the timed paths of a kit failed, if a sign-off is neither PASS nor OPEN, if an accuracy gate stands on the list or if a miss of a fresh run is not listed.

@@ -313,13 +313,15 @@ ABC cannot map with the six cells on its own (`abc -liberty`), because its mappe
 
 Each hdll library is mapped the same way through its own binding file, `tests/cases/hdll_gates_map.v`. hdll has no full adder, so `add2` maps through `abc -g` alone, and every design of the three is proved equal to its source at tt, ss and ff. At ff the library holds xor2_1, a21oi_1 and mux2_2 without timing (see "The hdll twins"), and they are still mapped by their function.
 
+Each SG13G2 library is mapped through `tests/cases/sg13g2_gates_map.v`, which binds the NAND to nand3_1 (SG13G2's only three-input NAND) with C tied high. SG13G2 has no full adder either, and every design of the three is proved equal to its source at tt, ss and ff. The test takes each gate's cell by its function within the kit (nand3 is hd's and hdll's nand3_4 and SG13G2's nand3_1), so the same test runs for every kit.
+
 ## Timed paths
 
-`signoff` judges single arcs, so a whole path is ours to check. `ecglitchwatch paths` times a chain of our cells in OpenSTA on the written Liberty and runs the same chain in ngspice at transistor level, and each path must agree within 10% (abs(sta - ngspice) / ngspice). This is an accuracy gate. It never stands on `signoff/pending`, and CI fails when it is missed.
+`signoff` judges single arcs, so a whole path is ours to check. `ecglitchwatch paths --kit KIT` times a chain of the kit's cells in OpenSTA on the written Liberty and runs the same chain in ngspice at transistor level, and each path must agree within 10% (abs(sta - ngspice) / ngspice) in every kit. This is an accuracy gate. It never stands on `signoff/pending`, and CI fails when it is missed.
 
 ### The chain
 
-The chain is a fixed list of thirteen stages in `ecglitchwatch/paths.py`, each driving the next one's input. Side inputs are tied to a constant in the netlist, so that the edge passes.
+Each kit's chain is a fixed list of stages in `ecglitchwatch/paths.py`, each driving the next one's input. Side inputs are tied to a constant in the netlist, so that the edge passes. hd's chain has thirteen stages.
 
 | Instance | Cell | Arc | Side inputs | Sense | Net (fF) |
 |---|---|---|---|---|---|
@@ -337,7 +339,9 @@ The chain is a fixed list of thirteen stages in `ecglitchwatch/paths.py`, each d
 | u11 | xor2_1 | B to X | A=0 | positive | 10 |
 | u12 | inv_8 | A to Y | | negative | 8 |
 
-Each corner's chain is this list less the stages whose arc the corner's library does not hold, and a non-unate arc also needs the conditional arc of its tied state. Instances and nets keep their names, so u8 is the same stage at every corner. The other output of each fa_1 drives a net of 2 fF and nothing else. The input is a straight ramp whose 20% to 80% time is 50 ps, as `set_input_transition 0.05` tells OpenSTA, and the output port carries 5 fF (`set_load`). A chain with fewer than six stages, or with no conditional arc, is written to the run's misses as `paths CORNER stages` or `paths CORNER non_unate`, and must stand on the pending list.
+hdll's chain is hd's without the two fa_1 stages, because hdll has no full adder. Its eleven stages are numbered u0 to u10 in their order, with hd's net capacitances, so hdll's u6 is hd's u8 (nand3_4 B to Y). SG13G2's chain has the same eleven stages on SG13G2's cells, with nand3_1 in place of nand3_4. Its first net is 30 fF where hd's is 12 fF, because SG13G2's tables start at an input transition of 18.6 ps (hd's and hdll's at 10 ps), and inv_8 drove nand3_1 with 16.9 ps at tt and 15.0 ps at ff on 12 fF. Every other SG13G2 net is as in hdll.
+
+Each corner's chain is its kit's list less the stages whose arc the corner's library does not hold, and a non-unate arc also needs the conditional arc of its tied state. Instances and nets keep their names, so u8 is the same stage at every corner of a kit. The other output of each fa_1 drives a net of 2 fF and nothing else. The input is a straight ramp whose 20% to 80% time is 50 ps, as `set_input_transition 0.05` tells OpenSTA, and the output port carries 5 fF (`set_load`). A chain with fewer than six stages, or with no conditional arc, is written to the run's misses as `paths SHORT/CORNER stages` or `paths SHORT/CORNER non_unate`, and must stand on the pending list as `paths:stages:SHORT/CORNER` or `paths:non_unate:SHORT/CORNER`. The side inputs of a chain are tied to the kit's own rails, VPWR and VGND in hd and hdll and VDD and VSS in SG13G2, and `tests/test_paths.py` checks every tie of SG13G2's deck.
 
 ### Conditional arcs
 
@@ -353,7 +357,7 @@ The first OpenSTA run (`paths/chain.tcl`) writes the chain's SDF with `write_sdf
 
 ### ngspice
 
-`ecglitchwatch/chain_bench.py` builds the chain from the C-extracted netlists that `signoff extract` writes, with the corner's models, supplies and a tie to VPWR or VGND for each tied input, and runs it in one ngspice session with one thread. The delay runs from 50% of the input to 50% of the output. The window and step follow the timing deck's rule: the window first ends twice OpenSTA's delay after the ramp and doubles until the output has settled, and the step is at most a twentieth of the input transition and a 200th of the window, cut again where the output's slew spans fewer than 20 steps. On a four-stage chain of inv_8 and nand3_4 at tt, a step ten times finer moved the delay by at most 0.014% (`tests/test_chain_bench.py`), and one stage of inv_8 gave the timing deck's delay and slew exactly.
+`ecglitchwatch/chain_bench.py` builds the chain from the C-extracted netlists that `signoff extract` writes, with the corner's models, the kit's supplies and a tie to the kit's high or low rail for each tied input, and runs it in one ngspice session with one thread (in SG13G2, with the kit's OSDI files loaded as in every other session). The delay runs from 50% of the input to 50% of the output. The window and step follow the timing deck's rule: the window first ends twice OpenSTA's delay after the ramp and doubles until the output has settled, and the step is at most a twentieth of the input transition and a 200th of the window, cut again where the output's slew spans fewer than 20 steps. On a four-stage chain of inv_8 and nand3_4 at tt, a step ten times finer moved the delay by at most 0.014% (`tests/test_chain_bench.py`), and one stage of inv_8 gave the timing deck's delay and slew exactly. The same second simulation runs on one stage of sg13g2_inv_8 at tt (40 ps and 15 fF), whose chain deck must hold VDD and VSS and no sky130 supply. It gave the timing deck's delay and slew exactly (27.44 and 14.67 ps for a rising input, 29.12 and 17.84 ps for a falling one), where the test allows 0.5%.
 
 A planted bug in `tests/faults/paths_edge_swapped.patch` makes the bench measure the other input edge, so that OpenSTA's rise path is compared with ngspice's fall path. `tests/test_paths.py` applies it to a copy of the package and runs a two-stage path (nand3_4 into 60 fF, then inv_8) whose rise and fall delays differ by more than 10%. The gate fails both edges on the copy and passes on the package.
 
