@@ -416,7 +416,7 @@ Row 31 is finding 19 of the review of the plan's fourth part, and rows 32 and 33
 lesser faults. Its third lesser fault (OSDI files loaded outside the recorded model files) is row
 35, and row 36 is the SG13G2 part of row 33. Row 34 is finding 23 of the review of the plan's fifth
 part, and row 37 is the SG13G2 part of its finding 22. Rows 38 to 40 are findings 25, 26 and 28 of
-the review of the plan's sixth part. Its finding 27 comes with SG13G2's timing step.
+the review of the plan's sixth part, and row 41 is its finding 27.
 
 .. list-table::
    :header-rows: 1
@@ -530,3 +530,17 @@ the review of the plan's sixth part. Its finding 27 comes with SG13G2's timing s
        folders and configurations.
      - ``test_library_names_carry_the_short_name`` in ``tests/test_kits.py``, and the
        whole-library sign-off at commit 398f35e on ``ecglitchwatch_sg13g2_CORNER.lib``.
+   * - 41
+     - The CI ceiling assumed a host factor of 1.8, and the timing step had no budget line. The
+       slower host took 2,746 s where the faster took 1,457 s on the same work (1.885 times), so
+       the planned 31 minutes left under a minute, and SG13G2's sample timing (inv_8 at three
+       corners, 1,116 runs) and every kit's timed paths had no line.
+     - high
+     - The ceiling is a ratio against a fixed commit on the same host: a change's ``.ci/run`` on
+       2 cores takes at most 1.5 times that of 4157026, the one run after the other. SG13G2's
+       timing step lands only under it, and where the sum passes it the first saving is a cheaper
+       timing run that writes the same tables.
+     - The ``.ci/run`` runs of 4157026 (1,215 s), 29045a2 (1,290 s) and CHANGE_SECONDS, the one after
+       the other on one host under ``taskset -c 0,1``, which put SG13G2's timing step and the
+       timed paths of all three kits at CHANGE_RATIO times 4157026 (see "CI with SG13G2's timing"
+       in ``doc/method.md``).

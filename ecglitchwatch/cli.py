@@ -423,7 +423,7 @@ def _characterise(kit, arguments, project):
     unconditional = pending.conditions_left_out(project / "signoff" / "pending", kit)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
-                                             options=options, with_timing=kit.timed)
+                                             options=options, with_timing=True)
     for result in results:
         characterise.save(result, out / "results")
     if failures:

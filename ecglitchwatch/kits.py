@@ -45,7 +45,6 @@ class Kit:
     power: str = "VPWR"  # the supply pins that hold an output high and low
     ground: str = "VGND"
     osdi: tuple = ()  # compiled device models under the models' folder, loaded before the model library in this order
-    timed: bool = True  # whether its cells get delay and slew tables yet
     prefix: str = ""  # what the library's cell names start with, where not the kit's name and two underscores
 
     @property

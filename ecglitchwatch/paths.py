@@ -205,7 +205,7 @@ def output_edge(placed, input_edge):
     return edge
 
 
-def where(kit, corner):
+def chain_name(kit, corner):
     """A chain's kit and corner as its miss lines and pending rows name them (hd/tt)."""
     return f"{kit.short}/{corner}"
 
@@ -214,9 +214,9 @@ def coverage(placed, kit, corner):
     """Misses of the chain's own reach: fewer than MIN_STAGES stages, or no stage timed by a conditional arc."""
     found = []
     if len(placed) < MIN_STAGES:
-        found.append(f"paths {where(kit, corner)} stages: the chain holds {len(placed)} stages, fewer than {MIN_STAGES}")
+        found.append(f"paths {chain_name(kit, corner)} stages: the chain holds {len(placed)} stages, fewer than {MIN_STAGES}")
     if not any(entry.when for entry in placed):
-        found.append(f"paths {where(kit, corner)} non_unate: no stage of the chain has a non-unate or conditional arc in the library")
+        found.append(f"paths {chain_name(kit, corner)} non_unate: no stage of the chain has a non-unate or conditional arc in the library")
     return found
 
 

@@ -293,6 +293,18 @@ The whole `.ci/run` on that clone took 599 s on eight cores, and 1,666 s under `
 
 At ff the kit's tables are far from ours for the four cells with the smallest transistors, by 17.6% (mux2_2) to 28.6% (fa_1) at the median. A `signoff run --only liberty,arcs,reference` on the libraries of the run above, before those cells' timing was left out, put the corner's median at 16.7% and failed. Those tables follow the older discrete models of the kit (`libs.tech/ngspice`), not the combined models that we and signoff's `arcs` check simulate with. On xor2_1's A to X at 10 ps and 0.5 fF, 122.5 ps and 6.2 fF, and 650.7 ps and 33.2 fF, our timing bench with the discrete ff models gave rising delays of 51.4, 122.4 and 348.8 ps where the kit's table gives 53.9, 127.1 and 362.6 ps, while the combined models gave 63.6, 160.9 and 502.6 ps. That comparison was a one-off run of the bench with the other model header and is not part of the project. The four cells keep their pins and glitch groups at ff, their timing is left out of the ff library, and each stands on `signoff/pending` as `timing:kit:CELL/ff` with its measured error. `ecglitchwatch characterise` reads those rows and writes the cells' ff fragments without timing, so OpenSTA at ff finds no arc through them. Nothing else measures that error again, so a row is judged afresh by removing it, running `make` and then `signoff run signoff/hd.toml --only reference`. At ss the median passes, although nand3_4 (17.6%) and inv_8 (14.8%) are faster than the kit there.
 
+### Kit medians of the three kits
+
+signoff's `reference` check compares every entry of our delay and slew tables that lies inside a kit table of the same arc, and the median error of a corner must be at most 10% (extracted netlists). hd's and hdll's figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 64f79e6, on the libraries that it merged (each kit's CI sample afresh, the other cells from their committed fragments). SG13G2's come from `make signoff KIT=sg13g2_stdcell` at the same commit, on the whole library of its run at 6ac6997. A cell or arc that a corner's Liberty leaves out is not compared there, so hd's and hdll's ff medians are those of inv_8 and nand3_4 alone, and hd's ss median holds no conditional arc.
+
+| Corner | hd | hdll | SG13G2 |
+|---|---|---|---|
+| tt | 7.22% over 13,088 entries | 6.96% over 6,160 | 3.27% over 6,560 |
+| ss | 9.54% over 5,480 | 9.42% over 6,152 | 2.68% over 6,464 |
+| ff | 8.49% over 1,716 | 5.90% over 1,268 | 3.59% over 6,496 |
+
+The corners share their names only. hd's ss is 1.60 V at 100 C and hdll's 1.44 V at -40 C, hd's ff 1.95 V at -40 C and hdll's 1.95 V at 100 C, and SG13G2's corners are 1.20, 1.08 and 1.32 V. hdll's figures are those of its sign-off in "The hdll twins" to the last written digit. hd's match its `timing:when:hd/ss` row (7.22% at tt over 13,088 entries with the conditional arcs, 9.54% at ss without them). The table under "Results" came before the conditional arcs, with 4,928 entries at tt and 9.62% at ss. SG13G2's medians are the lowest of the three kits at every corner, and its whole library is compared at ff too. No SG13G2 cell is past 7% at any corner (inv_8 is furthest, at 5.28% to 6.95%), where hd's nand3_4 is at 17.6% at ss and hdll's a21oi_1 at 15.5% at ss.
+
 ## Playback
 
 `signoff run signoff/hd.toml` plays each corner's Liberty back through `benches/playback.py`, for all six cells. Each state is struck at 0.99 and 1.01 of its Qcrit, and at fresh charges a third of the way along table intervals in ln Q: the first, the last and some between, four in all where the table has them. With a plain fit the intervals between are the first above the inflexion and one halfway from there to the last. With a fit in segments they are the middle interval inside each segment, so every segment is struck. Without a fit they lie a third and two thirds of the way along the table. The fit's ratio at a fresh charge is taken from the segment that holds it. These are neither table points nor held-out points. In CI the sample (inv_8, nand3_4 and xor2_1) is characterised afresh and merged with the committed fragments of the other three cells. The `signoff run` of `.ci/run` on a clean clone of commit eacc27e with an empty HOME played back 46 output-states at each corner and printed:
@@ -374,9 +386,28 @@ These figures come from `ecglitchwatch paths --liberty liberty` on commit 5a7f13
 | ff | 6 | rise | 302.51 | 302.51 | 300.68 | 0.61% |
 | ff | 6 | fall | 318.79 | 318.79 | 321.70 | 0.90% |
 
-Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. At ss the 0.01 ps step in the rise path's SDF column is u10's fall arc, 164.250 ps in the first run and 164.251 ps from the SDF, one unit in the last written digit. The tt chain holds all thirteen stages with six conditional arcs. The ss chain has nine, because the conditional arcs are left out at ss (see "Side states and sense") and a non-unate arc cannot be timed for one sense without them. So u2, u4, u6 and u11 leave it, and u3 and u7 are timed with their default arc, the slowest side state, while ngspice runs the tied one. The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff. Neither chain has a non-unate arc, and each stands on the pending list as `paths:non_unate:CORNER`.
+The same command at commit 64f79e6 gave every figure of the table again to the last digit. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. At ss the 0.01 ps step in the rise path's SDF column is u10's fall arc, 164.250 ps in the first run and 164.251 ps from the SDF, one unit in the last written digit. The tt chain holds all thirteen stages with six conditional arcs. The ss chain has nine, because the conditional arcs are left out at ss (see "Side states and sense") and a non-unate arc cannot be timed for one sense without them. So u2, u4, u6 and u11 leave it, and u3 and u7 are timed with their default arc, the slowest side state, while ngspice runs the tied one. The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff. Neither chain has a non-unate arc, and each stands on the pending list as `paths:non_unate:CORNER`.
 
 CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run below it took 22 s at tt, 17 s at ss and 5 s at ff, one worker a corner, and gave the figures above to the last digit. With the conditional arcs, signoff's `arcs` check judges 613 items where it judged 365. The whole `.ci/run` on a clean clone with an empty HOME took 1,267 s on eight cores (commit fd10dc8) and 3,035 s on two cores under `taskset -c 0,1` (commit 5c55a07), inside the specification's 60 minutes. In the two-core run the unit tests took 260 s, and signoff's `logic`, `arcs` and `spec` checks took 475 s, 483 s and 599 s and its faults 173 s.
+
+hdll's and SG13G2's chains come from `ecglitchwatch paths --kit KIT --liberty liberty` at commit 64f79e6, on the committed libraries (hdll's of the run at ba22d83, SG13G2's of the run at 6ac6997). hdll's took 18 s of wall time (28 s of CPU) and SG13G2's 12 s (29 s of CPU) on eight cores, one worker a corner, and hd's 15 s.
+
+| Kit | Corner | Stages | Input edge | OpenSTA (ps) | From SDF (ps) | ngspice (ps) | Error |
+|---|---|---|---|---|---|---|---|
+| hdll | tt | 11 | rise | 1909.84 | 1909.84 | 1936.61 | 1.38% |
+| hdll | tt | 11 | fall | 2109.94 | 2109.94 | 2077.21 | 1.58% |
+| hdll | ss | 11 | rise | 6106.06 | 6106.07 | 6086.64 | 0.32% |
+| hdll | ss | 11 | fall | 6353.73 | 6353.73 | 6303.02 | 0.80% |
+| hdll | ff | 6 | rise | 376.75 | 376.75 | 368.37 | 2.28% |
+| hdll | ff | 6 | fall | 348.29 | 348.29 | 356.00 | 2.17% |
+| SG13G2 | tt | 11 | rise | 1109.52 | 1109.52 | 1091.66 | 1.64% |
+| SG13G2 | tt | 11 | fall | 1327.58 | 1327.58 | 1299.51 | 2.16% |
+| SG13G2 | ss | 11 | rise | 1760.88 | 1760.88 | 1737.28 | 1.36% |
+| SG13G2 | ss | 11 | fall | 2152.36 | 2152.36 | 2106.50 | 2.18% |
+| SG13G2 | ff | 11 | rise | 720.94 | 720.94 | 711.29 | 1.36% |
+| SG13G2 | ff | 11 | fall | 876.11 | 876.11 | 856.83 | 2.25% |
+
+The worst path of each kit is hd's ss rise (2.11%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.25%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds its conditional arcs, unlike hd's, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for it. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise moves by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.36% to 2.25%.
 
 The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
@@ -502,7 +533,7 @@ Every twin needs a little more charge to upset at tt, 0.52% to 2.50% (median +0.
 
 ## SG13G2
 
-IHP's sg13g2_stdcell is the first kit of another process. Its five cells are a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 (it has no full adder, and nand3_1 is its only three-input NAND), at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). The netlists come from `signoff extract signoff/sg13g2.toml`, C-extracted by Magic like hd's. Each transistor is an `X` instance of the subcircuit `sg13_lv_nmos` or `sg13_lv_pmos`, which wraps a PSP 103 model, and its length is written with a scale suffix (`l=0.13u`). The search, grid, window, fit, node model and bound rules are hd's. The cells have no timing tables yet, so SG13G2's Liberty holds pins, pin capacitance and glitch groups only.
+IHP's sg13g2_stdcell is the first kit of another process. Its five cells are a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 (it has no full adder, and nand3_1 is its only three-input NAND), at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). The netlists come from `signoff extract signoff/sg13g2.toml`, C-extracted by Magic like hd's. Each transistor is an `X` instance of the subcircuit `sg13_lv_nmos` or `sg13_lv_pmos`, which wraps a PSP 103 model, and its length is written with a scale suffix (`l=0.13u`). The search, grid, window, fit, node model, bound and timing rules are hd's.
 
 ### Models and session
 
@@ -512,7 +543,7 @@ SG13G2 has only VDD and VSS, and every transistor's body is on its own rail. The
 
 ### Characterisation
 
-The committed baselines and Liberty of SG13G2 are those of `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 6"` at commit 8bd2dc5. It ran 105 jobs in 7.4 minutes on six workers (2,660 s of job time), with 5,172 strikes over 90 output-states (2,079 s striking, 0.402 s a strike, where hdll's run at ba22d83 took 0.237 s) and 41 strikes run again on a longer rung.
+The glitch figures of SG13G2 come from `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 6"` at commit 8bd2dc5. It ran 105 jobs in 7.4 minutes on six workers (2,660 s of job time), with 5,172 strikes over 90 output-states (2,079 s striking, 0.402 s a strike, where hdll's run at ba22d83 took 0.237 s) and 41 strikes run again on a longer rung. The committed baselines and Liberty are those of the first run with timing tables (see "Timing" below), which wrote every baseline row and glitch group of that run again.
 
 | Cell | tt high | tt low | ss high | ss low | ff high | ff low |
 |---|---|---|---|---|---|---|
@@ -526,9 +557,43 @@ The table gives the least Qcrit in fC over the input states of each output and h
 
 All 90 output-states keep their Eq. 17 fit, each with one segment. tau_fit lies between 5.34 ps (xor2_1 in !A&B at ss) and 8.42 ps (xor2_1 in !A&!B at ss). The worst table ratio at the held-out points is 0.946 (nand3_1 held low in A&B&C at ss), and the worst fit ratio 0.246 (nand3_1 held high at tt). Our solver agrees with ngspice on the node model's circuits within 0.012 ps in every state. The run wrote no miss.
 
+### Timing
+
+SG13G2's cells get the timing tables of hd's rules: one timing group per related pin with the slowest side state, a conditional group per side state where an arc has more than one (13 side states in 6 arcs per corner, a21oi_1's B1, mux2_2's three inputs and xor2_1's two), written ahead of the default group, and 8 index points per axis inside the range of the kit's own tables of each arc. The kit's Liberty of each corner (`lib/sg13g2_stdcell_CORNER.lib` under `libs.ref/sg13g2_stdcell`, read for its header and its index ranges only) runs from an input transition of 18.6 to 2,507 ps at every corner, and to a load of 300 fF (a21oi_1, nand3_1 and xor2_1), 600 fF (mux2_2) or 2,400 fF (inv_8), from 1 fF. The timing deck runs in the same PSP session as the strikes, with the kit's OSDI files loaded.
+
+The committed baselines and Liberty are those of `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 7"` on a clean clone at commit 6ac6997. It ran 141 jobs in 11.0 minutes on seven workers, the clone's set-up and extraction included (4,255 s of job time), with 5,172 strikes (0.338 s a strike) and 14,352 timing runs (1,984 s, 0.138 s a run). Every baseline row is that of the run at 8bd2dc5, and a first run of the same characterisation code at 357d998, with edits to other modules in its working tree, had written every baseline row and Liberty file the same, apart from the commit in the baseline headers.
+
+| Cell | Corner | Timing runs | s per run | Added index points | Worst between-point ratio |
+|---|---|---|---|---|---|
+| a21oi_1 | tt | 1206 | 0.079 | 0 | 0.771 |
+| a21oi_1 | ss | 1203 | 0.065 | 0 | 0.753 |
+| a21oi_1 | ff | 1207 | 0.100 | 0 | 0.778 |
+| mux2_2 | tt | 1488 | 0.182 | 0 | 0.440 |
+| mux2_2 | ss | 1493 | 0.159 | 0 | 0.692 |
+| mux2_2 | ff | 1465 | 0.244 | 0 | 0.432 |
+| nand3_1 | tt | 723 | 0.067 | 0 | 0.796 |
+| nand3_1 | ss | 724 | 0.055 | 0 | 0.769 |
+| nand3_1 | ff | 725 | 0.081 | 0 | 0.973 |
+| xor2_1 | tt | 1064 | 0.113 | 1 | 0.688 |
+| xor2_1 | ss | 967 | 0.093 | 0 | 0.879 |
+| xor2_1 | ff | 971 | 0.132 | 0 | 0.661 |
+| inv_8 | tt | 357 | 0.325 | 2 | 0.978 |
+| inv_8 | ss | 351 | 0.251 | 2 | 0.997 |
+| inv_8 | ff | 408 | 0.333 | 3 | 0.961 |
+
+All 36 arcs pass the between-point check, with 8 index points added in all (inv_8's loads, whose kit range spans 1 to 2,400 fF, and one transition of xor2_1's B at tt). inv_8 at ss is closest to its bound (0.997, after two load points were added). The fine-step reference moved no delay or slew by more than 0.091% (mux2_2 at tt), against the 0.5% limit.
+
 ### Sign-off
 
-`make signoff KIT=sg13g2_stdcell` at commit 398f35e, on the libraries of that run, ended in SIGNOFF PASS in 140 s. Its `logic` check passed 15 items, `arcs` 36 (the pin capacitance of every input, charge over swing in ngspice), `rebuilt` 18, `liberty` 57 and the restoring-length fault 1. The `reference` check was not applicable, because the libraries hold no delay or slew table to compare with the kit's, and `liberty` noted every arc as left out. The playback bench gave:
+`make signoff KIT=sg13g2_stdcell` at commit 64f79e6, on the libraries of the run above, ended in SIGNOFF PASS. Its `logic` check passed 15 items, `liberty` 57, `rebuilt` 18, `reference` 3, `arcs` 666 and the restoring-length fault 1. The `arcs` check compared each delay and slew table with ngspice at one grid point, one between point and its sharp bends (every pin capacitance within its factor of 1.35 too), and its worst between point was 0.650 of max(5%, 2 ps) at tt (a21oi_1 B1 to Y slew when !A1&A2, 225.7 against 233.3 ps), 0.719 at ss (a21oi_1 B1 to Y slew when !A1&!A2, 525.8 against 545.3 ps) and 0.758 at ff (inv_8's rising delay, 37.8 against 39.3 ps). The kit medians and their split into delays and slews (from `models/reference.CORNER.csv`) were:
+
+| Corner | Kit median error | Delays | Slews | Entries | Furthest cell |
+|---|---|---|---|---|---|
+| tt | 3.27% | 3.44% | 3.01% | 6,560 | inv_8, 6.95% |
+| ss | 2.68% | 3.15% | 2.11% | 6,464 | inv_8, 5.28% |
+| ff | 3.59% | 3.46% | 3.75% | 6,496 | inv_8, 6.29% |
+
+No SG13G2 cell, arc or corner misses, so none is left out of the Liberty and none stands on `signoff/pending`. The other cells' medians lie between 1.86% (xor2_1 at ss) and 4.76% (a21oi_1 at ff). The playback bench gave the figures of the sign-off at 398f35e again:
 
 | Corner | table_error_ratio | fit_error_ratio | qcrit_error_pct |
 |---|---|---|---|
@@ -536,7 +601,7 @@ All 90 output-states keep their Eq. 17 fit, each with one segment. tau_fit lies 
 | ss | 0.978 | 0.221 | 0 |
 | ff | 0.377 | 0.273 | 0 |
 
-At every corner the worst table error is nand3_1 held low in A&B&C and the worst fit error nand3_1 held high in !A&B&!C. At ss that table error is 0.978 of its bound, which leaves little margin. The characterisation's own held-out points gave that state 0.946 at ss.
+At every corner the worst table error is nand3_1 held low in A&B&C and the worst fit error nand3_1 held high in !A&B&!C. At ss that table error is 0.978 of its bound, which leaves little margin. The characterisation's own held-out points gave that state 0.946 at ss. The first sign-off of the whole library, at 398f35e, had no timing to judge (`reference` was not applicable, and `arcs` passed 36 pin-capacitance items).
 
 SG13G2's whole library is signed off by this command, which is run in every change that rewrites SG13G2's committed fragments. CI signs off the sample alone, as below.
 
@@ -550,7 +615,7 @@ SG13G2's whole library is signed off by this command, which is run in every chan
 
 ### CI
 
-CI characterises SG13G2's sample (inv_8) afresh at the three corners, diffs it against `baselines/sg13g2/`, compares the committed baselines with hd's by `diff --kits`, and runs `signoff run signoff/sg13g2_sample.toml`. That configuration includes the same locked limits file and lists inv_8 alone, and it signs off libraries that hold the sample's fresh fragments only (`characterise --alone`), because `signoff` judges every cell of a library that it is given. SG13G2 is narrowed in CI and hd and hdll are not, because a strike in a PSP session costs about twice one on sky130's models (0.402 s a strike in the run above, 0.237 s in hdll's run at ba22d83), and the CI budget of "ecglitchwatch architecture" ("Budgets") holds SG13G2's sample and not its whole library. The whole library is signed off by `make signoff KIT=sg13g2_stdcell` instead, as above.
+CI characterises SG13G2's sample (inv_8) afresh at the three corners, with its timing tables, diffs it against `baselines/sg13g2/`, compares the committed baselines with hd's by `diff --kits`, and runs `signoff run signoff/sg13g2_sample.toml`, whose `arcs` and `reference` checks judge inv_8's tables alone. It also merges the sample's fresh fragments with the committed fragments of the other four cells into whole libraries under `build/sg13g2/whole/` (`merge --liberty`), and times SG13G2's chain on those (see "Timed paths"). That configuration includes the same locked limits file and lists inv_8 alone, and it signs off libraries that hold the sample's fresh fragments only (`characterise --alone`), because `signoff` judges every cell of a library that it is given. SG13G2 is narrowed in CI and hd and hdll are not, because a strike in a PSP session costs about twice one on sky130's models (0.402 s a strike in the run above, 0.237 s in hdll's run at ba22d83), and the CI budget of "ecglitchwatch architecture" ("Budgets") holds SG13G2's sample and not its whole library. The whole library is signed off by `make signoff KIT=sg13g2_stdcell` instead, as above.
 
 ### CI with three kits
 
@@ -645,4 +710,4 @@ SG13G2's fault was run by `signoff run signoff/sg13g2_sample.toml` at commit 398
 
 ## Not built yet
 
-Leakage and energy, SG13G2's timing tables and mapping, the second stage, the release command and the timed paths of hdll's and SG13G2's libraries are not built yet, and each has its row in `signoff/pending`.
+Leakage and energy, the second stage and the release command are not built yet, and each has its row in `signoff/pending`.
