@@ -540,7 +540,7 @@ the review of the plan's sixth part, and row 41 is its finding 27.
        2 cores takes at most 1.5 times that of 4157026, the one run after the other. SG13G2's
        timing step lands only under it, and where the sum passes it the first saving is a cheaper
        timing run that writes the same tables.
-     - The ``.ci/run`` runs of 4157026 (1,215 s), 29045a2 (1,290 s) and CHANGE_SECONDS, the one after
-       the other on one host under ``taskset -c 0,1``, which put SG13G2's timing step and the
-       timed paths of all three kits at CHANGE_RATIO times 4157026 (see "CI with SG13G2's timing"
-       in ``doc/method.md``).
+     - The ``.ci/run`` runs of 4157026, 29045a2 and 64f79e6, the one after the other on one host
+       under ``taskset -c 0,1`` in two rounds (1,215, 1,290 and 1,764 s, then 1,435, 1,509 and
+       1,830 s), which put SG13G2's timing step and the timed paths of all three kits at 1.45 and
+       1.28 times 4157026 (see "CI with SG13G2's timing" in ``doc/method.md``).

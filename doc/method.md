@@ -639,6 +639,30 @@ Every run was green, and the change's ended in SIGNOFF PASS for hd, hdll and SG1
 
 With its extraction (0.15 min of the first row) SG13G2's share is 3.3 minutes, as the plan gives it.
 
+### CI with SG13G2's timing
+
+SG13G2's timing step adds the timing of its sample (inv_8 at tt, ss and ff, 1,116 timing runs), the merge of its whole libraries, the timed paths of hdll and SG13G2, the `arcs` and `reference` checks of the sample's sign-off, and the new unit tests. Clean clones with an empty HOME under `taskset -c 0,1` ran `.ci/run` the one after the other on one host in two rounds, the second in the reverse order. Nothing else ran on the host, apart from about a minute of unit tests on the other cores early in the second round's first run.
+
+| Round | 4157026 | main's head before this change (29045a2) | the change (64f79e6) | change against 4157026 | change against main's head |
+|---|---|---|---|---|---|
+| first | 1,215 s | 1,290 s | 1,764 s | 1.45 | 1.37 |
+| second | 1,435 s | 1,509 s | 1,830 s | 1.28 | 1.21 |
+
+The ceiling is 1.5 times 4157026, and both rounds are under it. The change and main's head were green, with SIGNOFF PASS for hd, hdll and SG13G2's sample. 4157026's runs failed only `signoff`'s lock check, because `../shared/lock` now holds `sg13g2.limits.toml`, which the project copied in at d6bce61, after 4157026. Every other check of those runs passed, and each ran to its end, so their times count the whole of their work. The host was slower during the first round's change than during the rest of that round: the same hd and hdll jobs took 14% to 34% longer there than in main's head's run just before (hdll's inv_8 timing at tt 88 s against 62 s). So the first round's ratio is the less fair, and the second round's order puts the change first. The commits after 64f79e6 drop the kit row's `timed` field, rename a helper and change documents, so they add no CI work. From the times of the files that the second round's runs wrote, the 1,830 s of the change split as below, with main's head's beside them.
+
+| CI item on 2 cores, second round | 64f79e6 | 29045a2 |
+|---|---|---|
+| installs and extraction of every kit's netlists | 1.1 min | 1.2 min |
+| unit tests | 3.0 min | 2.7 min |
+| hd: sample inv_8 and xor2_1 at 3 corners, corner diff | 7.8 min | 7.4 min |
+| hdll: sample inv_8 at 3 corners | 3.0 min | 3.0 min |
+| SG13G2: sample inv_8 at 3 corners with its timing, whole libraries | 5.1 min | 1.4 min |
+| diffs and timed paths of every kit | 1.1 min | 0.4 min |
+| `signoff run` of hd, hdll and SG13G2's sample | 9.3 min | 9.2 min |
+| total | 30.5 min | 25.2 min |
+
+The change costs 321 s on this host in the second round, 0.22 of 4157026, where the plan gave SG13G2's timing step about 0.2. Of it, SG13G2's sample takes 224 s more (its three timing jobs 332 s of job time on two workers), the paths of hdll and SG13G2 39 s and the unit tests 20 s. The plan's remaining step, the second stage, is planned at about 0.15, which the first round's ratio would not leave room for. If it does not fit, the saving comes first, in the timing runs, as "ecglitchwatch architecture" ("Budgets") says.
+
 ### hd against SG13G2
 
 `ecglitchwatch diff --kits sky130_fd_sc_hd sg13g2_stdcell` on the committed baselines (hd's of its own runs, SG13G2's of the run at 8bd2dc5) compares 30 states at tt and 615 widths. nand3_4 has no namesake in SG13G2 and is matched with nand3_1 by function, drive 4 against 1. fa_1 is reported as having no counterpart. Every state holds the same level in both kits.
