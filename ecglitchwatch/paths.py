@@ -61,16 +61,17 @@ HD_STAGES = (
 # hd's chain without its full adder, which hdll lacks
 HDLL_STAGES = tuple(stage for stage in HD_STAGES if stage.cell != "fa_1")
 
-# SG13G2's index starts at an input slew of 18.6 ps, which inv_8 into nand3_1 gives only past about 20 fF at ff
+# SG13G2's index starts at an input slew of 18.6 ps, which inv_8 into nand3_1 passes at ff only past about 30 fF, so both
+# inv_8 stages that drive nand3_1 carry more to keep their slew well inside it
 SG13G2_STAGES = (
-    Stage("inv_8", "A", "Y", (), 30.0),
+    Stage("inv_8", "A", "Y", (), 60.0),
     Stage("nand3_1", "A", "Y", (("B", 1), ("C", 1)), 6.0),
     Stage("xor2_1", "A", "X", (("B", 1),), 4.0),
     Stage("mux2_2", "A0", "X", (("A1", 1), ("S", 0)), 3.0),
     Stage("mux2_2", "S", "X", (("A0", 1), ("A1", 0)), 5.0),
     Stage("a21oi_1", "A1", "Y", (("A2", 1), ("B1", 0)), 4.0),
     Stage("nand3_1", "B", "Y", (("A", 1), ("C", 1)), 8.0),
-    Stage("inv_8", "A", "Y", (), 10.0),
+    Stage("inv_8", "A", "Y", (), 25.0),
     Stage("nand3_1", "C", "Y", (("A", 1), ("B", 1)), 4.0),
     Stage("xor2_1", "B", "X", (("A", 0),), 10.0),
     Stage("inv_8", "A", "Y", (), 8.0),

@@ -351,7 +351,7 @@ Each kit's chain is a fixed list of stages in `ecglitchwatch/paths.py`, each dri
 | u11 | xor2_1 | B to X | A=0 | positive | 10 |
 | u12 | inv_8 | A to Y | | negative | 8 |
 
-hdll's chain is hd's without the two fa_1 stages, because hdll has no full adder. Its eleven stages are numbered u0 to u10 in their order, with hd's net capacitances, so hdll's u6 is hd's u8 (nand3_4 B to Y). SG13G2's chain has the same eleven stages on SG13G2's cells, with nand3_1 in place of nand3_4. Its first net is 30 fF where hd's is 12 fF, because SG13G2's tables start at an input transition of 18.6 ps (hd's and hdll's at 10 ps), and inv_8 drove nand3_1 with 16.9 ps at tt and 15.0 ps at ff on 12 fF. Every other SG13G2 net is as in hdll.
+hdll's chain is hd's without the two fa_1 stages, because hdll has no full adder. Its eleven stages are numbered u0 to u10 in their order, with hd's net capacitances, so hdll's u6 is hd's u8 (nand3_4 B to Y). SG13G2's chain has the same eleven stages on SG13G2's cells, with nand3_1 in place of nand3_4. SG13G2's tables start at an input transition of 18.6 ps (hd's and hdll's at 10 ps), and inv_8 drove nand3_1 with 16.9 ps at tt and 15.0 ps at ff on hd's 12 fF, and with 18.86 ps at ff on 30 fF, 1.4% inside the index. So the two inv_8 stages that drive nand3_1 carry 60 fF (u0) and 25 fF (u7), where hd's carry 12 and 10 fF, and every other SG13G2 net is as in hdll. The least margin of any SG13G2 stage is then 28% (u5's input slew at ff, 23.86 ps), against 61% in hdll (u9's load at tt) and 86% in hd (u1's input slew at ff).
 
 Each corner's chain is its kit's list less the stages whose arc the corner's library does not hold, and a non-unate arc also needs the conditional arc of its tied state. Instances and nets keep their names, so u8 is the same stage at every corner of a kit. The other output of each fa_1 drives a net of 2 fF and nothing else. The input is a straight ramp whose 20% to 80% time is 50 ps, as `set_input_transition 0.05` tells OpenSTA, and the output port carries 5 fF (`set_load`). A chain with fewer than six stages, or with no conditional arc, is written to the run's misses as `paths SHORT/CORNER stages` or `paths SHORT/CORNER non_unate`, and must stand on the pending list as `paths:stages:SHORT/CORNER` or `paths:non_unate:SHORT/CORNER`. The side inputs of a chain are tied to the kit's own rails, VPWR and VGND in hd and hdll and VDD and VSS in SG13G2, and `tests/test_paths.py` checks every tie of SG13G2's deck.
 
@@ -390,7 +390,7 @@ The same command at commit 64f79e6 gave every figure of the table again to the l
 
 CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run below it took 22 s at tt, 17 s at ss and 5 s at ff, one worker a corner, and gave the figures above to the last digit. With the conditional arcs, signoff's `arcs` check judges 613 items where it judged 365. The whole `.ci/run` on a clean clone with an empty HOME took 1,267 s on eight cores (commit fd10dc8) and 3,035 s on two cores under `taskset -c 0,1` (commit 5c55a07), inside the specification's 60 minutes. In the two-core run the unit tests took 260 s, and signoff's `logic`, `arcs` and `spec` checks took 475 s, 483 s and 599 s and its faults 173 s.
 
-hdll's and SG13G2's chains come from `ecglitchwatch paths --kit KIT --liberty liberty` at commit 64f79e6, on the committed libraries (hdll's of the run at ba22d83, SG13G2's of the run at 6ac6997). hdll's took 18 s of wall time (28 s of CPU) and SG13G2's 12 s (29 s of CPU) on eight cores, one worker a corner, and hd's 15 s.
+hdll's chain comes from `ecglitchwatch paths --kit sky130_fd_sc_hdll --liberty liberty` at commit 64f79e6, and SG13G2's from the same command on the commit that set its net capacitances of 60 and 25 fF (the child of 5573ddf), both on the committed libraries (hdll's of the run at ba22d83, SG13G2's of the run at 6ac6997). hdll's took 18 s of wall time (28 s of CPU) and SG13G2's 18 s (44 s of CPU) on eight cores, one worker a corner, and hd's 15 s.
 
 | Kit | Corner | Stages | Input edge | OpenSTA (ps) | From SDF (ps) | ngspice (ps) | Error |
 |---|---|---|---|---|---|---|---|
@@ -400,14 +400,14 @@ hdll's and SG13G2's chains come from `ecglitchwatch paths --kit KIT --liberty li
 | hdll | ss | 11 | fall | 6353.73 | 6353.73 | 6303.02 | 0.80% |
 | hdll | ff | 6 | rise | 376.75 | 376.75 | 368.37 | 2.28% |
 | hdll | ff | 6 | fall | 348.29 | 348.29 | 356.00 | 2.17% |
-| SG13G2 | tt | 11 | rise | 1109.52 | 1109.52 | 1091.66 | 1.64% |
-| SG13G2 | tt | 11 | fall | 1327.58 | 1327.58 | 1299.51 | 2.16% |
-| SG13G2 | ss | 11 | rise | 1760.88 | 1760.88 | 1737.28 | 1.36% |
-| SG13G2 | ss | 11 | fall | 2152.36 | 2152.36 | 2106.50 | 2.18% |
-| SG13G2 | ff | 11 | rise | 720.94 | 720.94 | 711.29 | 1.36% |
-| SG13G2 | ff | 11 | fall | 876.11 | 876.11 | 856.83 | 2.25% |
+| SG13G2 | tt | 11 | rise | 1138.04 | 1138.04 | 1121.09 | 1.51% |
+| SG13G2 | tt | 11 | fall | 1366.78 | 1366.78 | 1336.51 | 2.26% |
+| SG13G2 | ss | 11 | rise | 1806.95 | 1806.96 | 1785.88 | 1.18% |
+| SG13G2 | ss | 11 | fall | 2215.61 | 2215.62 | 2166.52 | 2.27% |
+| SG13G2 | ff | 11 | rise | 740.42 | 740.42 | 731.08 | 1.28% |
+| SG13G2 | ff | 11 | fall | 901.19 | 901.19 | 880.06 | 2.40% |
 
-The worst path of each kit is hd's ss rise (2.11%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.25%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds its conditional arcs, unlike hd's, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for it. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise moves by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.36% to 2.25%.
+The worst path of each kit is hd's ss rise (2.11%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.40%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds its conditional arcs, unlike hd's, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for it. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise and SG13G2's ss edges move by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.18% to 2.40%.
 
 The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
@@ -648,7 +648,7 @@ SG13G2's timing step adds the timing of its sample (inv_8 at tt, ss and ff, 1,11
 | first | 1,215 s | 1,290 s | 1,764 s | 1.45 | 1.37 |
 | second | 1,435 s | 1,509 s | 1,830 s | 1.28 | 1.21 |
 
-The ceiling is 1.5 times 4157026, and both rounds are under it. The change and main's head were green, with SIGNOFF PASS for hd, hdll and SG13G2's sample. 4157026's runs failed only `signoff`'s lock check, because `../shared/lock` now holds `sg13g2.limits.toml`, which the project copied in at d6bce61, after 4157026. Every other check of those runs passed, and each ran to its end, so their times count the whole of their work. The host was slower during the first round's change than during the rest of that round: the same hd and hdll jobs took 14% to 34% longer there than in main's head's run just before (hdll's inv_8 timing at tt 88 s against 62 s). So the first round's ratio is the less fair, and the second round's order puts the change first. The commits after 64f79e6 drop the kit row's `timed` field, rename a helper and change documents, so they add no CI work. From the times of the files that the second round's runs wrote, the 1,830 s of the change split as below, with main's head's beside them.
+The ceiling is 1.5 times 4157026, and both rounds are under it. The change and main's head were green, with SIGNOFF PASS for hd, hdll and SG13G2's sample. 4157026's runs failed only `signoff`'s lock check, because `../shared/lock` now holds `sg13g2.limits.toml`, which the project copied in at d6bce61, after 4157026. Every other check of those runs passed, and each ran to its end, so their times count the whole of their work. The host was slower during the first round's change than during the rest of that round: the same hd and hdll jobs took 14% to 34% longer there than in main's head's run just before (hdll's inv_8 timing at tt 88 s against 62 s). So the first round's ratio is the less fair, and the second round's order puts the change first. The commits after 64f79e6 drop the kit row's `timed` field, rename a helper, raise two net capacitances of SG13G2's chain (see "The chain") and change documents. They add no CI job or ngspice run, and SG13G2's chain took the same 9 ngspice runs with either set of capacitances. From the times of the files that the second round's runs wrote, the 1,830 s of the change split as below, with main's head's beside them.
 
 | CI item on 2 cores, second round | 64f79e6 | 29045a2 |
 |---|---|---|
