@@ -13,7 +13,7 @@ SHORT_sky130_fd_sc_hdll := hdll
 SHORT_sg13g2_stdcell := sg13g2
 SHORT = $(or $(SHORT_$(KIT)),$(error unknown KIT $(KIT) (known: sky130_fd_sc_hd sky130_fd_sc_hdll sg13g2_stdcell)))
 
-.PHONY: all setup extract extract-kits extract-studies characterise signoff studies test
+.PHONY: all setup extract extract-kits extract-studies extract-receivers characterise signoff studies test
 
 all: characterise
 
@@ -36,7 +36,13 @@ extract-kits: setup
 	signoff extract signoff/hdll.toml
 	signoff extract signoff/sg13g2.toml
 
-characterise: extract
+# each kit's receiver, the gate behind every struck output of a run with --receiver
+extract-receivers: setup
+	signoff extract signoff/hd.toml sky130_fd_sc_hd__inv_1 --out build/signoff/extract-receivers-hd
+	signoff extract signoff/hdll.toml sky130_fd_sc_hdll__inv_1 --out build/signoff/extract-receivers-hdll
+	signoff extract signoff/sg13g2.toml sg13g2_inv_1 --out build/signoff/extract-receivers-sg13g2
+
+characterise: extract extract-receivers
 	$(RUN) -m ecglitchwatch characterise --kit $(KIT) $(ARGS)
 
 # sign-off of the kit's libraries that the last characterise wrote under its run folder
@@ -51,5 +57,5 @@ studies: extract extract-studies
 	$(RUN) -m ecglitchwatch study tau-beta $(ARGS)
 	$(RUN) -m ecglitchwatch study table-1 $(ARGS)
 
-test: extract-kits extract-studies
+test: extract-kits extract-studies extract-receivers
 	$(RUN) -m pytest -q tests

@@ -1,10 +1,14 @@
-"""Command bench: plays the corner's glitch models back against fresh strikes in ngspice."""
+"""Command bench: plays the corner's glitch models back against fresh strikes in ngspice.
+
+A receiver that the models name is struck from its netlist extracted in this project.
+"""
 
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT))
 
 from ecglitchwatch import kits, playback  # noqa: E402
 from ecglitchwatch.errors import BenchError  # noqa: E402
@@ -34,13 +38,12 @@ def main(argv=None):
                   f"{os.environ['SIGNOFF_VDD']} V {os.environ['SIGNOFF_TEMP']} C", file=sys.stderr)
             return 2
         rows, figures = playback.play(argv[2], corner, header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "playback",
-                                      kit)
+                                      kit, PROJECT)
     except BenchError as error:
         print(f"playback: {error}", file=sys.stderr)
         return error.exit_code
     for row in rows:
-        fit = "-" if row["fit_error_ratio"] is None else f"{row['fit_error_ratio']:.4f}"
-        print(f"* {row['cell']} {row['output']} {row['when']}: table {row['table_error_ratio']:.4f} fit {fit} qcrit {row['qcrit_error_pct']:.4f} %")
+        print(playback.describe(row))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -544,3 +544,57 @@ the review of the plan's sixth part, and row 41 is its finding 27.
        under ``taskset -c 0,1`` in two rounds (1,215, 1,290 and 1,764 s, then 1,435, 1,509 and
        1,830 s), which put SG13G2's timing step and the timed paths of all three kits at 1.45 and
        1.28 times 4157026 (see "CI with SG13G2's timing" in ``doc/method.md``).
+   * - 42
+     - The second table's held-out points miss the receiver's switching range. On inv_8 with Y
+       held low (A) at ss, Qcrit 24.939 fC and Qcrit2 44.403 fC, the table reads 29.41 ps at
+       47.258 fC against 27.15 ps measured (ratio 1.13) while the interval's held-out midpoint
+       passes (0.846), so nothing is refined and the playback never strikes there.
+     - high
+     - In the second table every interval that ends at or below the second fit's start holds out
+       its quarter and three-quarter points beside its midpoint, and is refined on all three. The
+       playback also strikes the interval below the second fit's start where the second width
+       rises most.
+     - ``test_the_second_table_refines_a_quarter_point_below_the_fit_start`` and
+       ``test_the_quartered_intervals_end_at_the_fit_start`` in ``tests/test_receiver.py``,
+       ``test_rise_interval_in_both_orders`` and ``test_rise_interval_stays_below_the_fit_start``
+       in ``tests/test_playback.py``, and the trial runs of the CI samples (see "Second stage" in
+       ``doc/method.md``), where the same state gave Qcrit 24.939 and Qcrit2 44.403 fC again and its
+       refined table passed at 0.864.
+   * - 43
+     - A mixed state compares unlike loads without saying so. With hd behind a receiver and hdll
+       still on 5 fF, ``diff --kits`` reports inv_8's Qcrit shift in !A at tt as +1.569 fC where
+       the layout alone gives +0.418 fC.
+     - high
+     - ``diff --kits`` and ``diff --corners`` compare the load conditions of both sides (load, net
+       capacitance, receiver) and exit with 2 naming both loads where they differ. No kit is
+       switched alone. ``liberty.merge`` refuses a library of fragments of two loads, and
+       ``characterise --receiver`` needs ``--alone`` while the committed fragments are loaded by
+       the capacitor.
+     - ``test_twins_of_unlike_loads_exit_2_in_both_orders`` and
+       ``test_a_receiver_against_a_capacitor_exits_2_naming_both_loads`` in
+       ``tests/test_kits_diff.py``, ``test_a_receiver_against_a_capacitor_exits_2_naming_both`` in
+       ``tests/test_corners.py``, and
+       ``test_merge_refuses_a_receiver_fragment_beside_a_capacitor_one`` in
+       ``tests/test_propagation_liberty.py``.
+   * - 44
+     - The second stage's playback and extra strikes had no budget line. Fresh strikes for a second
+       group in every state would double hd's playback.
+     - high
+     - The playback takes both groups' widths from the same fresh strikes and adds only the
+       strikes at 0.99 and 1.01 of Qcrit2 and the one interval of finding 42. The Qcrit2 search
+       takes the first stage's runs where they share a charge. The cost of the receiver is
+       measured on the CI samples now and goes into the CI budget when the kits switch.
+     - ``test_a_receiver_state_adds_only_its_qcrit2_margins_and_the_rise_strike`` in
+       ``tests/test_playback.py``, and the strike counts with and without the receiver in "Second
+       stage" in ``doc/method.md``. No CI job runs a receiver yet.
+   * - 45
+     - "Filtered up to 512 fC" conflicted with the search rule, whose bracket goes from 512 to
+       2,048 fC and then closes above the grid or runs past its count.
+     - low
+     - The Qcrit2 search brackets no higher than 512 fC. A receiver output that has not reached
+       Vdd/2 at 512 fC is the measured result "filtered up to 512 fC", written with its extreme
+       voltage in the baseline and the Liberty.
+     - ``test_a_filtered_receiver_stops_at_512_fc``,
+       ``test_a_receiver_first_flipped_at_512_fc_gives_qcrit2_below_it`` and
+       ``test_the_bracket_cap_is_only_where_asked`` in ``tests/test_receiver.py``. No state of the
+       trial runs was filtered.

@@ -15,6 +15,12 @@ STATE_COLUMNS = ("corner", "output", "state", "level", "qcrit_fC", "q_inflexion_
 CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out", "other_flipped")
 SEGMENT_COLUMNS = ("corner", "output", "state", "segment", "lower_fC", "upper_fC", "k_fC", "tau_ps", "points", "worst_ratio")
 NONE_FLIPPED = "none"
+SECOND_STATE_COLUMNS = ("corner", "output", "state", "level", "qcrit2_fC", "fit_start_fC", "k_fC", "tau_fit_ps", "fit_error_pct",
+                        "extreme_V", "filtered_fC", "fit")
+SECOND_CURVE_COLUMNS = ("corner", "output", "state", "charge_fC", "width_ps", "held_out")
+SECOND_SECTIONS = ("second_states", "second_segments", "second_curves")
+COLUMNS = {"states": STATE_COLUMNS, "segments": SEGMENT_COLUMNS, "curves": CURVE_COLUMNS, "second_states": SECOND_STATE_COLUMNS,
+           "second_segments": SEGMENT_COLUMNS, "second_curves": SECOND_CURVE_COLUMNS}
 NODE_COLUMNS = ("r_kohm", "c_fF", "t_max_ps", "q_min_fC")
 REQUIRED_COLUMNS = ("qcrit_fC", "r_diode_kohm", "u_V") + NODE_COLUMNS
 
@@ -75,7 +81,48 @@ def render(cell, results):
             for charge, width, held, flipped in sorted(points):
                 other = ABSENT if single else (",".join(flipped) or NONE_FLIPPED)
                 lines.append(f"{result['corner']} {state['output']} {state['when']} {charge:.4f} {width:.3f} {held} {other}")
+    if _second_stage(cell, results):
+        lines.insert(3, "# second_ rows are the receiver output's figures, qcrit2_fC where its glitch reaches Vdd/2 and filtered_fC "
+                        "with extreme_V where it stayed short of Vdd/2 up to that charge")
+        lines += _render_second(results)
     return "\n".join(lines) + "\n"
+
+
+def _second_stage(cell, results):
+    """Whether the results carry a second stage; one state with it and another without is an error."""
+    held = {state.get("second") is not None for result in results for state in result["states"]}
+    if len(held) > 1:
+        raise UsageError(f"{cell}: some states have a second stage and others none")
+    return held == {True}
+
+
+def _render_second(results):
+    lines = ["", "[second_states]", " ".join(SECOND_STATE_COLUMNS)]
+    for result in results:
+        for state in result["states"]:
+            second = state["second"]
+            fit = second["fit"] or {}
+            filtered = second["qcrit_fc"] is None
+            lines.append(" ".join([
+                result["corner"], state["output"], state["when"], second["level"], _number(second["qcrit_fc"], 4),
+                _number(second["fit_start_fc"], 4), _scientific(fit.get("k_fc")), _number(fit.get("tau_ps"), 4),
+                _number(fit.get("fit_error_pct"), 3), _number(second["extreme_v"] if filtered else None, 4),
+                _number(second["filtered_fc"] if filtered else None, 4), fit_status(second)]))
+    lines += ["", "[second_segments]", " ".join(SEGMENT_COLUMNS)]
+    for result in results:
+        for state in result["states"]:
+            for number, segment in enumerate(state["second"].get("segments") or [], 1):
+                lines.append(" ".join([result["corner"], state["output"], state["when"], str(number), _number(segment["lower_fc"], 4),
+                                       _number(segment["upper_fc"], 4), _scientific(segment["k_fc"]), _number(segment["tau_ps"], 4),
+                                       str(segment["points"]), _number(segment["worst_ratio"], 4)]))
+    lines += ["", "[second_curves]", " ".join(SECOND_CURVE_COLUMNS)]
+    for result in results:
+        for state in result["states"]:
+            second = state["second"]
+            points = [(row[0], row[1], 0) for row in second["table"]] + [(row[0], row[1], 1) for row in second["held_out"]]
+            for charge, width, held in sorted(points):
+                lines.append(f"{result['corner']} {state['output']} {state['when']} {charge:.4f} {width:.3f} {held}")
+    return lines
 
 
 def _value(text, path, number, column):
@@ -97,7 +144,8 @@ def parse(path):
     other is None for a single-output cell, else the tuple of other outputs that the strike flipped.
     'conditions' is the header's {name: value}, or None where the header has no conditions block.
     Each state row keeps its line number under 'line', and 'lines' maps (key, charge) to the line
-    of each curve row.
+    of each curve row. 'second' holds the second stage's 'states', 'curves', 'segments' and
+    'lines' in the same form (other is None in its curves), or is empty where the file has none.
 
     A missing file, an unknown section, a short or long row, a garbled number or a repeated row
     is an error that names the file and line.
@@ -107,8 +155,9 @@ def parse(path):
         text = path.read_text()
     except OSError as error:
         raise UsageError(f"missing baseline {path}: {error.strerror}") from None
-    states, curves, lines, segments = {}, {}, {}, {}
-    section, header, found = None, None, None
+    first = {"states": {}, "curves": {}, "lines": {}, "segments": {}}
+    second = {"states": {}, "curves": {}, "lines": {}, "segments": {}}
+    section, header, found, seen = None, None, None, set()
     for number, line in enumerate(text.splitlines(), 1):
         if section is None and line.strip() == recorded.MARKER:
             if found is not None:
@@ -125,14 +174,15 @@ def parse(path):
             continue
         if re.fullmatch(r"\[\w+\]", line.strip()):
             section = line.strip()[1:-1]
-            if section not in ("states", "segments", "curves"):
+            if section not in COLUMNS:
                 raise UsageError(f"{path}:{number}: unknown section [{section}]")
+            seen.add(section)
             header = None
             continue
         words = line.split()
         if section is None:
             raise UsageError(f"{path}:{number}: line before any section")
-        expected = {"states": STATE_COLUMNS, "segments": SEGMENT_COLUMNS}.get(section, CURVE_COLUMNS)
+        expected = COLUMNS[section]
         if header is None:
             if tuple(words) != expected:
                 raise UsageError(f"{path}:{number}: [{section}] header must be: {' '.join(expected)}")
@@ -140,67 +190,153 @@ def parse(path):
             continue
         if len(words) != len(expected):
             raise UsageError(f"{path}:{number}: {len(words)} columns where [{section}] has {len(expected)}")
-        key = tuple(words[:3])
+        stage = second if section in SECOND_SECTIONS else first
         if section == "states":
-            if key in states:
-                raise UsageError(f"{path}:{number}: state {' '.join(key)} given twice")
-            if words[3] not in ("high", "low"):
-                raise UsageError(f"{path}:{number}: level must be high or low, not {words[3]!r}")
-            if words[-1] not in ("fitted", "missed", "none"):
-                raise UsageError(f"{path}:{number}: fit must be fitted, missed or none, not {words[-1]!r}")
-            row = {"level": words[3], "fit": words[-1], "line": number}
-            for column, word in zip(STATE_COLUMNS[4:-1], words[4:-1]):
-                row[column] = _value(word, path, number, column)
-            for column in REQUIRED_COLUMNS:
-                if row[column] is None:
-                    raise UsageError(f"{path}:{number}: {column} is missing")
-            states[key] = row
-        elif section == "segments":
-            found_rows = segments.setdefault(key, [])
-            if words[3] != str(len(found_rows) + 1):
-                raise UsageError(f"{path}:{number}: segment {words[3]!r} of {' '.join(key)} where segment {len(found_rows) + 1} belongs")
-            row = {"line": number, "points": _count(words[8], path, number)}
-            for column, word in zip(SEGMENT_COLUMNS[4:8] + SEGMENT_COLUMNS[9:], words[4:8] + words[9:]):
-                row[column] = _value(word, path, number, column)
-                if row[column] is None:
-                    raise UsageError(f"{path}:{number}: {column} is missing")
-            if not 0 < row["lower_fC"] < row["upper_fC"] or (found_rows and row["lower_fC"] != found_rows[-1]["upper_fC"]):
-                raise UsageError(f"{path}:{number}: segment {words[3]} of {' '.join(key)} must start where the one before ends "
-                                 "and rise")
-            found_rows.append(row)
+            _state_row(first["states"], words, path, number)
+        elif section == "second_states":
+            _second_state_row(second["states"], words, path, number)
+        elif section.endswith("segments"):
+            _segment_row(stage["segments"], words, path, number)
         else:
-            charge = _value(words[3], path, number, "charge_fC")
-            width = _value(words[4], path, number, "width_ps")
-            if charge is None or width is None or words[5] not in ("0", "1"):
-                raise UsageError(f"{path}:{number}: garbled curve row")
-            if charge <= 0 or width < 0:
-                raise UsageError(f"{path}:{number}: a charge must be positive and a width at least 0")
-            if words[6] == ABSENT:
-                other = None
-            elif words[6] == NONE_FLIPPED:
-                other = ()
-            elif re.fullmatch(r"[A-Z][A-Z0-9_]*(,[A-Z][A-Z0-9_]*)*", words[6]) and words[6].split(",")[0] != words[1]:
-                other = tuple(words[6].split(","))
-            else:
-                raise UsageError(f"{path}:{number}: other_flipped must be -, none or other outputs, not {words[6]!r}")
-            points = curves.setdefault(key, [])
-            if points and charge <= points[-1][0]:
-                raise UsageError(f"{path}:{number}: charges of {' '.join(key)} must rise")
-            points.append((charge, width, words[5] == "1", other))
-            lines[(key, charge)] = number
+            _curve_row(stage, words, path, number)
+
+    states, curves, lines, segments = first["states"], first["curves"], first["lines"], first["segments"]
     if section is None or not states:
         raise UsageError(f"{path}: no [states] rows")
+    _check_stage(path, first, "")
+    if seen & set(SECOND_SECTIONS):
+        _check_second(path, states, second)
+    else:
+        second = {}
+    return {"path": path, "states": states, "curves": curves, "lines": lines, "segments": segments, "conditions": found,
+            "second": second}
+
+
+def _state_row(states, words, path, number):
+    key = tuple(words[:3])
+    if key in states:
+        raise UsageError(f"{path}:{number}: state {' '.join(key)} given twice")
+    row = _levelled_row(words, path, number, STATE_COLUMNS)
+    for column in REQUIRED_COLUMNS:
+        if row[column] is None:
+            raise UsageError(f"{path}:{number}: {column} is missing")
+    states[key] = row
+
+
+def _levelled_row(words, path, number, columns):
+    if words[3] not in ("high", "low"):
+        raise UsageError(f"{path}:{number}: level must be high or low, not {words[3]!r}")
+    if words[-1] not in ("fitted", "missed", "none"):
+        raise UsageError(f"{path}:{number}: fit must be fitted, missed or none, not {words[-1]!r}")
+    row = {"level": words[3], "fit": words[-1], "line": number}
+    for column, word in zip(columns[4:-1], words[4:-1]):
+        row[column] = _value(word, path, number, column)
+    return row
+
+
+def _second_state_row(states, words, path, number):
+    """A [second_states] row: a Qcrit2 found, or filtered up to a charge with the receiver output's extreme there."""
+    key = tuple(words[:3])
+    name = " ".join(key)
+    if key in states:
+        raise UsageError(f"{path}:{number}: second state {name} given twice")
+    row = _levelled_row(words, path, number, SECOND_STATE_COLUMNS)
+    if row["qcrit2_fC"] is None and row["filtered_fC"] is None:
+        raise UsageError(f"{path}:{number}: second state {name} has neither a qcrit2_fC nor a filtered_fC")
+    if row["qcrit2_fC"] is not None and row["filtered_fC"] is not None:
+        raise UsageError(f"{path}:{number}: second state {name} has a qcrit2_fC and is filtered up to {row['filtered_fC']:g} fC")
+    charge = row["qcrit2_fC"] if row["filtered_fC"] is None else row["filtered_fC"]
+    if not charge > 0:
+        raise UsageError(f"{path}:{number}: second state {name} has a charge of {charge:g} fC, which must be positive")
+    if row["filtered_fC"] is None:
+        if row["extreme_V"] is not None:
+            raise UsageError(f"{path}:{number}: second state {name} has a qcrit2_fC, so extreme_V must be -")
+    else:
+        if row["extreme_V"] is None:
+            raise UsageError(f"{path}:{number}: filtered second state {name} has no extreme_V")
+        given = [column for column in ("fit_start_fC", "k_fC", "tau_fit_ps", "fit_error_pct") if row[column] is not None]
+        if given or row["fit"] != "none":
+            raise UsageError(f"{path}:{number}: filtered second state {name} has a fit ({', '.join(given) or 'fit ' + row['fit']})")
+    states[key] = row
+
+
+def _segment_row(segments, words, path, number):
+    key = tuple(words[:3])
+    found_rows = segments.setdefault(key, [])
+    if words[3] != str(len(found_rows) + 1):
+        raise UsageError(f"{path}:{number}: segment {words[3]!r} of {' '.join(key)} where segment {len(found_rows) + 1} belongs")
+    row = {"line": number, "points": _count(words[8], path, number)}
+    for column, word in zip(SEGMENT_COLUMNS[4:8] + SEGMENT_COLUMNS[9:], words[4:8] + words[9:]):
+        row[column] = _value(word, path, number, column)
+        if row[column] is None:
+            raise UsageError(f"{path}:{number}: {column} is missing")
+    if not 0 < row["lower_fC"] < row["upper_fC"] or (found_rows and row["lower_fC"] != found_rows[-1]["upper_fC"]):
+        raise UsageError(f"{path}:{number}: segment {words[3]} of {' '.join(key)} must start where the one before ends "
+                         "and rise")
+    found_rows.append(row)
+
+
+def _curve_row(stage, words, path, number):
+    """A [curves] or [second_curves] row; the second stage's has no other_flipped column."""
+    key = tuple(words[:3])
+    charge = _value(words[3], path, number, "charge_fC")
+    width = _value(words[4], path, number, "width_ps")
+    if charge is None or width is None or words[5] not in ("0", "1"):
+        raise UsageError(f"{path}:{number}: garbled curve row")
+    if charge <= 0 or width < 0:
+        raise UsageError(f"{path}:{number}: a charge must be positive and a width at least 0")
+    if len(words) == len(SECOND_CURVE_COLUMNS) or words[6] == ABSENT:
+        other = None
+    elif words[6] == NONE_FLIPPED:
+        other = ()
+    elif re.fullmatch(r"[A-Z][A-Z0-9_]*(,[A-Z][A-Z0-9_]*)*", words[6]) and words[6].split(",")[0] != words[1]:
+        other = tuple(words[6].split(","))
+    else:
+        raise UsageError(f"{path}:{number}: other_flipped must be -, none or other outputs, not {words[6]!r}")
+    points = stage["curves"].setdefault(key, [])
+    if points and charge <= points[-1][0]:
+        raise UsageError(f"{path}:{number}: charges of {' '.join(key)} must rise")
+    points.append((charge, width, words[5] == "1", other))
+    stage["lines"][(key, charge)] = number
+
+
+def _check_stage(path, stage, prefix):
+    """Every state with its curves, curves and segments only of its states, and segments exactly where a fit is written."""
+    states, curves, lines, segments = stage["states"], stage["curves"], stage["lines"], stage["segments"]
+    noun = "second state" if prefix else "state"
     for key in sorted(set(states) - set(curves)):
-        raise UsageError(f"{path}:{states[key]['line']}: state {' '.join(key)} has no [curves] rows")
+        raise UsageError(f"{path}:{states[key]['line']}: {noun} {' '.join(key)} has no [{prefix}curves] rows")
     for key in sorted(set(curves) - set(states)):
-        raise UsageError(f"{path}:{lines[(key, curves[key][0][0])]}: [curves] rows of {' '.join(key)}, which [states] does not have")
+        raise UsageError(f"{path}:{lines[(key, curves[key][0][0])]}: [{prefix}curves] rows of {' '.join(key)}, "
+                         f"which [{prefix}states] does not have")
     for key in sorted(set(segments) - set(states)):
-        raise UsageError(f"{path}:{segments[key][0]['line']}: [segments] rows of {' '.join(key)}, which [states] does not have")
+        raise UsageError(f"{path}:{segments[key][0]['line']}: [{prefix}segments] rows of {' '.join(key)}, which [{prefix}states] does not have")
     for key, row in states.items():
         if (row["fit"] != "none") != (key in segments):
-            raise UsageError(f"{path}:{row['line']}: state {' '.join(key)} has fit {row['fit']} and "
-                             f"{len(segments.get(key, []))} [segments] rows")
-    return {"path": path, "states": states, "curves": curves, "lines": lines, "segments": segments, "conditions": found}
+            raise UsageError(f"{path}:{row['line']}: {noun} {' '.join(key)} has fit {row['fit']} and "
+                             f"{len(segments.get(key, []))} [{prefix}segments] rows")
+
+
+def _check_second(path, states, second):
+    """The second stage holds a row of every first-stage state, at the other level, and curves only where its Qcrit2 was found."""
+    rows = second["states"]
+    for key in sorted(set(states) - set(rows), key=lambda key: states[key]["line"]):
+        raise UsageError(f"{path}:{states[key]['line']}: state {' '.join(key)} has no [second_states] row")
+    for key in sorted(set(rows) - set(states), key=lambda key: rows[key]["line"]):
+        raise UsageError(f"{path}:{rows[key]['line']}: [second_states] row of {' '.join(key)}, which [states] does not have")
+    for key, row in rows.items():
+        if row["level"] == states[key]["level"]:
+            raise UsageError(f"{path}:{row['line']}: second state {' '.join(key)} is held {row['level']} as its struck output is, "
+                             "where the receiver's output holds the other level")
+        if row["filtered_fC"] is not None and key in second["curves"]:
+            charge = second["curves"][key][0][0]
+            raise UsageError(f"{path}:{second['lines'][(key, charge)]}: [second_curves] rows of {' '.join(key)}, which is filtered "
+                             f"up to {row['filtered_fC']:g} fC")
+        if row["filtered_fC"] is not None and key in second["segments"]:
+            raise UsageError(f"{path}:{second['segments'][key][0]['line']}: [second_segments] rows of {' '.join(key)}, which is "
+                             f"filtered up to {row['filtered_fC']:g} fC")
+    found = {key: row for key, row in rows.items() if row["filtered_fC"] is None}
+    _check_stage(path, {**second, "states": found}, "second_")
 
 
 def _count(text, path, number):

@@ -3,7 +3,9 @@
 Every variant characterises the sample at tt, ss and ff with the same search, grid and table
 as a release. The spread of a state at a corner is the largest less the least value over all
 variants, of Qcrit and of the width at each grid charge that the diff compares. Each bound is
-the rule's value (bounds.rule) for the largest spread over the states of every corner.
+the rule's value (bounds.rule) for the largest spread over the states of every corner. A run
+with a receiver measures the second stage's spreads apart, from Qcrit2 and the receiver
+output's widths, and neither stage's spread sets the other's bounds.
 """
 
 import itertools
@@ -17,9 +19,10 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import baseline, characterise, diff, files, kits
-from .bounds import CHARGE_STEP_FC, WIDTH_STEP_PS, read_bounds, rule
+from .bounds import CHARGE_STEP_FC, SECOND_TABLE, WIDTH_STEP_PS, read_bounds, rule
+from .corners import Load
 from .errors import UsageError
-from .strike import Options, tolerance
+from .strike import DEFAULT_SETUP, Options, tolerance
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -27,10 +30,11 @@ VARIANTS = tuple(Options(method, reltol, abstol, step)
                  for method, reltol, abstol, step in itertools.product(("trap", "gear"), (1e-3, 1e-4), (1e-12, 1e-13), (0.1, 0.05)))
 
 
-def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=None):
+def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=None, setup=DEFAULT_SETUP):
     """Characterise the kit's sample at every corner of CORNERS under each variant; returns {label: results} and the failures.
 
-    All variants share one pool of workers, one ngspice thread each.
+    All variants share one pool of workers, one ngspice thread each. setup is the strike bench's,
+    with its receiver where it has one.
     """
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     workers = workers or len(os.sched_getaffinity(0))
@@ -40,7 +44,7 @@ def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=No
         def one(options):
             label = options.label()
             return label, characterise.run_all(kit.name, list(kit.sample), list(CORNERS), project, out / "runs" / label, workers,
-                                               lambda line: progress(f"{label} {line}"), pool, options)
+                                               lambda line: progress(f"{label} {line}"), pool, options, setup=setup)
 
         for label, (results, failures) in threads.map(one, variants):
             found[label] = results
@@ -48,12 +52,29 @@ def run_variants(kit, project, out, workers=None, variants=VARIANTS, progress=No
     return found, failed
 
 
-def run(kit, project, root, workers=None, variants=VARIANTS):
+def load_record(setup):
+    """The load of a bound run as run.json keeps it: the capacitor or net in fF, and the receiver or None."""
+    receiver = setup.receiver
+    return {"load_ff": setup.load_ff, "receiver": None if receiver is None else {"cell": receiver.cell, "load_ff": receiver.load_ff}}
+
+
+def recorded_load(record, path="run.json"):
+    """The Load of a run.json; a record from before receivers is a run on the default capacitor."""
+    receiver = record.get("receiver")
+    net = record.get("load_ff", DEFAULT_SETUP.load_ff)
+    if receiver is None:
+        return Load(net)
+    if not isinstance(receiver, dict) or not isinstance(receiver.get("cell"), str) or not isinstance(receiver.get("load_ff"), (int, float)):
+        raise UsageError(f"{path}: garbled receiver {receiver!r}")
+    return Load(net, receiver["cell"], receiver["load_ff"])
+
+
+def run(kit, project, root, workers=None, variants=VARIANTS, setup=DEFAULT_SETUP):
     """Run every variant and keep, per variant, its results and its baselines under root/LABEL; returns the failures."""
     root = Path(root)
     workers = workers or len(os.sched_getaffinity(0))
     started = time.perf_counter()
-    found, failed = run_variants(kit, project, root, workers, variants)
+    found, failed = run_variants(kit, project, root, workers, variants, setup=setup)
     if failed:
         # the finished jobs are kept to read, but no bound is set from an incomplete run
         for label, results in found.items():
@@ -73,7 +94,7 @@ def run(kit, project, root, workers=None, variants=VARIANTS):
             files.write(root / label / f"{cell}.txt", baseline.render(cell, held))
     record = {"kit": kit.name, "commit": characterise.commit(project), "variants": [options.label() for options in variants],
               "cells": list(kit.sample), "corners": list(CORNERS), "workers": workers,
-              "seconds": time.perf_counter() - started, "job_seconds": job_seconds, "strikes": strikes}
+              "seconds": time.perf_counter() - started, "job_seconds": job_seconds, "strikes": strikes, **load_record(setup)}
     files.write(root / "run.json", json.dumps(record, indent=1))
     return []
 
@@ -83,9 +104,10 @@ def measure(variants, reference):
 
     Returns {'qcrit': (spread, cell, key), 'width': (spread, cell, key, charge), 'corners':
     {corner: {'qcrit': ..., 'width': ...}}, 'per_variant': {label: {'qcrit': StateShift or None,
-    'width': WidthShift or None}}}; the first two are the largest over the corners, and a key
-    names its corner first. The widths are taken at the grid charges a quarter octave above the
-    greatest Qcrit of the state over all variants.
+    'width': WidthShift or None}}, 'second': the same of the second stage, or None}; the first
+    two are the largest over the corners, and a key names its corner first. The widths are taken
+    at the grid charges a quarter octave above the greatest Qcrit of the state over all variants.
+    The second stage leaves out the states that every variant filtered.
     """
     if reference not in variants:
         raise UsageError(f"the reference variant {reference} was not run")
@@ -95,19 +117,39 @@ def measure(variants, reference):
         if sorted(variants[label]) != cells:
             raise UsageError(f"variant {label} has the cells {sorted(variants[label])}, where {reference} has {cells}")
 
-    per_variant = {}
+    per_variant, per_second = {}, {}
     for label in labels:
         comparison = diff.Comparison(None)
         for cell in cells:
             old, new = variants[reference][cell], variants[label][cell]
             diff.compare_cell(cell, old, new, None, {key[0] for key in old["states"]}, None, comparison)
         per_variant[label] = {"qcrit": comparison.worst_state(), "width": comparison.worst_width()}
+        per_second[label] = {"qcrit": comparison.worst_second_state(), "width": comparison.worst_second_width()}
+    measured = {**_spreads(variants, labels, cells, "qcrit_fC", ""), "per_variant": per_variant, "second": None}
 
+    stages = {label: {cell: diff.stage(parsed) for cell, parsed in held.items()} for label, held in variants.items()}
+    missing = [(label, cell) for label in labels for cell in cells if stages[label][cell] is None]
+    if len(missing) < len(labels) * len(cells):
+        if missing:
+            raise UsageError(f"variant {missing[0][0]} of {missing[0][1]} holds no second stage, where others do")
+        measured["second"] = {**_spreads(stages, labels, cells, "qcrit2_fC", "second stage: "), "per_variant": per_second}
+    return measured
+
+
+def _spreads(variants, labels, cells, column, prefix):
+    """The largest Qcrit and width spread at each corner and over them all, of one stage's parsed baselines."""
     by_corner = {}
     for cell in cells:
-        for key in variants[reference][cell]["states"]:
+        reference = variants[labels[0]][cell]
+        for key in reference["states"]:
+            values = [variants[label][cell]["states"][key][column] for label in labels]
+            if None in values:
+                if any(value is not None for value in values):
+                    found = [label for label, value in zip(labels, values) if value is None]
+                    raise UsageError(f"{prefix}{cell} {' '.join(key)} is filtered in {', '.join(found)} and found in the other variants, "
+                                     "so it has no spread")
+                continue
             largest = by_corner.setdefault(key[0], {"qcrit": (0.0, None, None), "width": (0.0, None, None, None)})
-            values = [variants[label][cell]["states"][key]["qcrit_fC"] for label in labels]
             spread = round(max(values) - min(values), 4)
             if spread > largest["qcrit"][0] or largest["qcrit"][1] is None:
                 largest["qcrit"] = (spread, cell, key)
@@ -116,28 +158,42 @@ def measure(variants, reference):
             common = set(tables[0])
             for label, table in zip(labels, tables):
                 if set(table) != common:
-                    raise UsageError(f"variant {label} of {cell} {' '.join(key)} has other grid charges than {labels[0]}")
+                    raise UsageError(f"{prefix}variant {label} of {cell} {' '.join(key)} has other grid charges than {labels[0]}")
             for charge in sorted(common):
                 spread = round(max(table[charge] for table in tables) - min(table[charge] for table in tables), 3)
                 if spread > largest["width"][0] or largest["width"][1] is None:
                     largest["width"] = (spread, cell, key, charge)
     if not by_corner or any(largest["width"][1] is None for largest in by_corner.values()):
-        raise UsageError("the variants hold no state, or a corner has no width at a compared grid charge")
+        raise UsageError(f"{prefix}the variants hold no state, or a corner has no width at a compared grid charge")
     order = sorted(by_corner, key=lambda corner: CORNERS.index(corner) if corner in CORNERS else len(CORNERS))
     by_corner = {corner: by_corner[corner] for corner in order}
     qcrit = max((largest["qcrit"] for largest in by_corner.values()), key=lambda found: found[0])
     width = max((largest["width"] for largest in by_corner.values()), key=lambda found: found[0])
-    return {"qcrit": qcrit, "width": width, "corners": by_corner, "per_variant": per_variant}
+    return {"qcrit": qcrit, "width": width, "corners": by_corner}
 
 
-def write_bounds(path, measured, run_line):
-    charge = rule(measured["qcrit"][0], CHARGE_STEP_FC)
-    width = rule(measured["width"][0], WIDTH_STEP_PS)
-    text = (f"# generated by ecglitchwatch bound; doc/charge_bound.md gives the variants, the spreads and the rule\n"
-            f"charge_bound_fC = {charge:.2f}\nwidth_bound_ps = {width:.1f}\n"
+def stage_bounds(measured):
+    """(charge bound, width bound) of one stage's measured spreads."""
+    return rule(measured["qcrit"][0], CHARGE_STEP_FC), rule(measured["width"][0], WIDTH_STEP_PS)
+
+
+def write_bounds(path, measured, run_line, load=None):
+    """The bounds file: the first stage's keys, and the [second_stage] table where the run measured one; load names a receiver run's load."""
+    charge, width = stage_bounds(measured)
+    text = "# generated by ecglitchwatch bound; doc/charge_bound.md gives the variants, the spreads and the rule\n"
+    if load is not None:
+        text += f"# both stages measured with every struck output driving {load}\n"
+    text += _keys(measured, charge, width, run_line)
+    second = measured.get("second")
+    if second:
+        text += f"\n[{SECOND_TABLE}]\n" + _keys(second, *stage_bounds(second), run_line)
+    return files.write(path, text), charge, width
+
+
+def _keys(measured, charge, width, run_line):
+    return (f"charge_bound_fC = {charge:.2f}\nwidth_bound_ps = {width:.1f}\n"
             f"qcrit_spread_fC = {measured['qcrit'][0]:.4f}\nwidth_spread_ps = {measured['width'][0]:.3f}\n"
             f"run = \"{run_line}\"\n")
-    return files.write(path, text), charge, width
 
 
 def _where(cell, key):
@@ -225,10 +281,13 @@ def other_bounds(kit, project):
 
 
 def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None, others=()):
-    """The kit's section of doc/charge_bound.md: each variant's largest shift, the spreads, the bounds, the other kits' and the run."""
-    charge = rule(measured["qcrit"][0], CHARGE_STEP_FC)
-    width = rule(measured["width"][0], WIDTH_STEP_PS)
+    """The kit's section of doc/charge_bound.md: each variant's largest shift, the spreads, the bounds, the other kits' and the run.
+
+    A run with a receiver adds its load and the second stage's shifts, spreads and bounds.
+    """
+    charge, width = stage_bounds(measured)
     job_seconds = job_seconds or {}
+    second = measured.get("second")
     lines = [
         f"<!-- section {kit.name}: written by ecglitchwatch bound --kit {kit.name} -->",
         f"## {kit.name}",
@@ -236,9 +295,55 @@ def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None, othe
         f"The CI sample ({', '.join(kits.base_name(cell) for cell in run_record['cells'])}) at "
         f"{', '.join(run_record['corners'])} ({', '.join(f'{corner.vdd:g} V and {corner.temp:g} C' for corner in kit.corners)}).",
         "",
-        "### Shift of each variant from the first",
+    ]
+    if run_record.get("receiver"):
+        lines += [f"Every struck output drives {recorded_load(run_record).describe()}, so the first stage's bounds hold under that load, "
+                  "and the second stage's are measured at the receiver's output from the same runs.", ""]
+    lines += _variant_table("### Shift of each variant from the first", "Qcrit", measured, variants, job_seconds)
+    spread_q, spread_w = measured["qcrit"], measured["width"]
+    lines += ["", *_corner_table("### Largest spread at each corner", "Qcrit", measured)]
+    if second:
+        lines += ["", *_variant_table("### Second stage, shift of each variant from the first", "Qcrit2", second, variants, job_seconds),
+                  "", *_corner_table("### Second stage, largest spread at each corner", "Qcrit2", second)]
+    lines += [
         "",
-        "| method | reltol | abstol | step (ps) | job time (s) | largest Qcrit shift (fC) | where | largest width shift (ps) | where, at charge (fC) |",
+        "### Bounds",
+        "",
+        "| figure | largest spread | where | bound |",
+        "|---|---|---|---|",
+        f"| Qcrit | {spread_q[0]:.4f} fC | {_where(spread_q[1], spread_q[2])} | {charge:.2f} fC |",
+        f"| width | {spread_w[0]:.3f} ps | {_where(spread_w[1], spread_w[2])} at {spread_w[3]:.4f} fC | {width:.1f} ps |",
+    ]
+    if second:
+        charge_2, width_2 = stage_bounds(second)
+        lines += [f"| Qcrit2 | {second['qcrit'][0]:.4f} fC | {_where(second['qcrit'][1], second['qcrit'][2])} | {charge_2:.2f} fC |",
+                  f"| second-stage width | {second['width'][0]:.3f} ps | {_where(second['width'][1], second['width'][2])} at "
+                  f"{second['width'][3]:.4f} fC | {width_2:.1f} ps |"]
+    lines += [
+        "",
+        f"The bounds are kept in `{bounds_file(kit)}`, which `ecglitchwatch diff --kit {kit.name}` reads and states in its output. "
+        "The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.",
+        "",
+    ]
+    if second:
+        lines += [f"The second stage's bounds are its `[{SECOND_TABLE}]` table. They are set from the second stage's spreads alone, "
+                  "and the first stage's from its own, so a stage's spread never widens the other's bound.", ""]
+    lines += [
+        *comparison(kit, spread_q[0], spread_w[0], charge, width, others),
+        "### Run",
+        "",
+        f"{run_line(run_record)}. The job time above is the sum over the variant's jobs.",
+        f"<!-- end of section {kit.name} -->",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _variant_table(title, figure, measured, variants, job_seconds):
+    lines = [
+        title,
+        "",
+        f"| method | reltol | abstol | step (ps) | job time (s) | largest {figure} shift (fC) | where | largest width shift (ps) | where, at charge (fC) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for options in variants:
@@ -251,34 +356,18 @@ def section(kit, measured, run_record, variants=VARIANTS, job_seconds=None, othe
             "-" if state is None else f"{state.qcrit_shift:+.4f}", "-" if state is None else _where(state.cell, state.key),
             "-" if widest is None else f"{widest.shift_ps:+.3f}",
             "-" if widest is None else f"{_where(widest.cell, widest.key)}, {widest.charge_fc:.4f}"]) + " |")
-    spread_q, spread_w = measured["qcrit"], measured["width"]
-    lines += [
+    return lines
+
+
+def _corner_table(title, figure, measured):
+    return [
+        title,
         "",
-        "### Largest spread at each corner",
-        "",
-        "| corner | Qcrit spread (fC) | where | width spread (ps) | where, at charge (fC) |",
+        f"| corner | {figure} spread (fC) | where | width spread (ps) | where, at charge (fC) |",
         "|---|---|---|---|---|",
         *[f"| {corner} | {found['qcrit'][0]:.4f} | {_where(found['qcrit'][1], found['qcrit'][2])} | {found['width'][0]:.3f} | "
           f"{_where(found['width'][1], found['width'][2])}, {found['width'][3]:.4f} |" for corner, found in measured["corners"].items()],
-        "",
-        "### Bounds",
-        "",
-        "| figure | largest spread | where | bound |",
-        "|---|---|---|---|",
-        f"| Qcrit | {spread_q[0]:.4f} fC | {_where(spread_q[1], spread_q[2])} | {charge:.2f} fC |",
-        f"| width | {spread_w[0]:.3f} ps | {_where(spread_w[1], spread_w[2])} at {spread_w[3]:.4f} fC | {width:.1f} ps |",
-        "",
-        f"The bounds are kept in `{bounds_file(kit)}`, which `ecglitchwatch diff --kit {kit.name}` reads and states in its output. "
-        "The diff refuses a bounds file whose bound is not the rule's value for its recorded spread.",
-        "",
-        *comparison(kit, spread_q[0], spread_w[0], charge, width, others),
-        "### Run",
-        "",
-        f"{run_line(run_record)}. The job time above is the sum over the variant's jobs.",
-        f"<!-- end of section {kit.name} -->",
-        "",
     ]
-    return "\n".join(lines)
 
 
 SECTION = re.compile(r"<!-- section (\S+): .*? -->\n.*?<!-- end of section \1 -->\n", re.S)
@@ -308,8 +397,11 @@ def bounds_file(kit):
     return kit.baselines() / "bounds.toml"
 
 
-def settle(root, project, variants=VARIANTS, kit=kits.HD):
-    """Measure the spreads of the runs under root and write the kit's bounds file and its section of doc/charge_bound.md."""
+def settle(root, project, variants=VARIANTS, kit=kits.HD, setup=DEFAULT_SETUP):
+    """Measure the spreads of the runs under root and write the kit's bounds file and its section of doc/charge_bound.md.
+
+    setup is the command's strike setup, whose load must be the run's.
+    """
     root, project = Path(root), Path(project)
     try:
         record = json.loads((root / "run.json").read_text())
@@ -318,14 +410,21 @@ def settle(root, project, variants=VARIANTS, kit=kits.HD):
     labels = [options.label() for options in variants]
     if record.get("kit", kits.HD.name) != kit.name:
         raise UsageError(f"{root / 'run.json'} is a bound run of {record.get('kit')}, not of {kit.name}")
+    ran, asked = recorded_load(record, root / "run.json"), recorded_load(load_record(setup))
+    if ran != asked:
+        raise UsageError(f"{root / 'run.json'} is a bound run with every output driving {ran.describe()}, "
+                         f"and the command asks for {asked.describe()}")
     if record.get("variants") != labels:
         raise UsageError(f"{root / 'run.json'} holds other variants than the command's")
     parsed = {label: {cell: baseline.parse(root / label / f"{cell}.txt") for cell in record["cells"]} for label in labels}
     job_seconds = {label: sum(characterise.load_result(root / label / "results" / cell / f"{corner}.json")["counters"]["job_seconds"]
                               for cell in record["cells"] for corner in record["corners"]) for label in labels}
     measured = measure(parsed, labels[0])
+    if (ran.receiver is None) != (measured["second"] is None):
+        raise UsageError(f"{root} holds a bound run {'with' if ran.receiver else 'without'} a receiver, whose baselines hold "
+                         f"{'no' if measured['second'] is None else 'a'} second stage")
     others = other_bounds(kit, project)
-    _, charge, width = write_bounds(project / bounds_file(kit), measured, run_line(record))
+    _, charge, width = write_bounds(project / bounds_file(kit), measured, run_line(record), None if ran.receiver is None else ran.describe())
     path = project / DOCUMENT
     files.write(path, document(kit, path.read_text() if path.exists() else "",
                                section(kit, measured, record, variants, job_seconds, others), variants))

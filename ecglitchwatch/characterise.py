@@ -23,24 +23,48 @@ from .files import write
 from .fit import diode_line, fit_eq17, split_eq17
 from .search import find_qcrit, least
 from .solver import Node
-from .strike import DEFAULT_OPTIONS, DEFAULT_SETUP, Bench
-from .sweep import build_table, error_ratio, held_out_errors, table_widths
+from .strike import DEFAULT_OPTIONS, DEFAULT_SETUP, OPPOSITE, Bench, receiver_setup as setup_with
+from .sweep import (TOP_FC, below_start, build_table, error_ratio, fit_start, held_out_errors, second_width, table_widths,
+                    _key as charge_key)
 
 PINS = "pins"
 TIMING = "timing"
 
 
-def objective(bench, state, output, level, seen=None):
-    """g(Q) of the search; seen, where given, keeps every glitch by charge."""
+def objective(bench, state, output, level, seen=None, strike=None):
+    """g(Q) of the search; seen, where given, keeps every glitch by charge, and strike, where given, strikes in place of the bench."""
     half = bench.vdd / 2
+    strike = strike or (lambda charge: bench.strike(state, output, level, charge))
 
     def distance(charge):
-        glitch = bench.strike(state, output, level, charge)
+        glitch = strike(charge)
         if seen is not None:
             seen[charge] = glitch
         return glitch.extreme_v - half if level == "high" else half - glitch.extreme_v
 
     return distance
+
+
+def second_objective(bench, state, output, level, strike=None):
+    """g(Q) of the Qcrit2 search: the receiver output's distance from Vdd/2, positive while it has not reached it.
+
+    strike, where given, strikes in place of the bench, so that a charge already run is not run again.
+    """
+    half = bench.vdd / 2
+    strike = strike or (lambda charge: bench.strike(state, output, level, charge))
+    receiver_level = OPPOSITE[level]
+
+    def distance(charge):
+        glitch = strike(charge)
+        return glitch.second_extreme_v - half if receiver_level == "high" else half - glitch.second_extreme_v
+
+    return distance
+
+
+def receiver_setup(kit, project, cell=None):
+    """The strike setup of a run with the kit's receiver, whose extracted netlist must be there."""
+    name = kits.receiver(kit, cell)
+    return setup_with(name, kit.netlist(name, project))
 
 
 def overshoot(extreme_v, rail_v, level):
@@ -54,10 +78,97 @@ def inflexion_charge(table, u_v, rail_v, level):
     return min(past) if past else None
 
 
+def eq17_rows(table, held, start, width, missing):
+    """Eq. 17 above start over a table and its held-out points, in segments where needed.
+
+    width(glitch) gives the stage's width and missing the note where there is no start. Returns
+    the split that is written or reported (or None), the note, and (charge, measured, table width,
+    ratio, fit width, fit ratio) for every held-out point.
+    """
+    fit_points = [] if start is None else [(charge, width(glitch)) for charge, glitch in table.items()
+                                           if glitch is not None and charge >= start]
+    held_above = [] if start is None else [(charge, width(glitch)) for charge, glitch in held.items() if charge >= start]
+    fit, note = (None, missing) if start is None else fit_eq17(fit_points)
+    if fit and not held_above:
+        fit, note = None, "no held-out point lies above the inflexion"
+    # a valid split where there is one, else the closest miss, whose segments the baseline reports
+    chosen, best = split_eq17(fit_points, held_above, error_ratio) if fit else (None, None)
+    split = chosen or best
+    rows = []
+    for charge, measured, model, ratio in held_out_errors(table, held, width):
+        segment = split.segment(charge) if split and charge >= start else None
+        fit_width = segment.fit.width(charge) if segment else None
+        rows.append((charge, measured, model, ratio, fit_width, error_ratio(fit_width, measured) if fit_width is not None else None))
+    return split, note, rows
+
+
+def fit_fields(split, note, rows):
+    """The fit, its segments and its ratios as a state row holds them."""
+    first = split.segments[0].fit if split else None
+    fit_ratios = [row[5] for row in rows if row[5] is not None]
+    return {
+        "fit": None if first is None else {"k_fc": first.k_fc, "tau_ps": first.tau_ps, "tau_error_pct": first.tau_error_pct,
+                                           "fit_error_pct": first.fit_error_pct, "points": first.points},
+        "segments": [] if split is None else [
+            {"lower_fc": segment.lower_fc, "upper_fc": segment.upper_fc, "k_fc": segment.fit.k_fc, "tau_ps": segment.fit.tau_ps,
+             "fit_error_pct": segment.fit.fit_error_pct, "points": segment.fit.points, "worst_ratio": segment.worst_ratio}
+            for segment in split.segments],
+        "fit_note": note or "",
+        "table_error_ratio": max(row[3] for row in rows),
+        "fit_error_ratio": max(fit_ratios) if fit_ratios else None,
+        "fit_residual_ratio": max(segment.own_ratio for segment in split.segments) if split else None,
+    }
+
+
+def second_stage(bench, state, output, level, strike, inflexion):
+    """Qcrit2, the second table with its held-out points and its Eq. 17 fit, from the receiver's output.
+
+    strike runs each charge once, so the Qcrit2 search and the second table take the first
+    stage's runs where they share a charge. The search brackets no higher than the grid's top,
+    and a receiver output short of Vdd/2 there is filtered up to that charge, with no table.
+    """
+    search = find_qcrit(second_objective(bench, state, output, level, strike), top_fc=TOP_FC)
+    found = {"qcrit_fc": search.qcrit_fc, "below_fc": search.below_fc, "search_runs": search.runs,
+             "filtered_fc": search.filtered_fc, "extreme_v": None, "level": OPPOSITE[level], "fit_start_fc": None,
+             "table": [], "held_out": [], "fit": None, "segments": [], "fit_note": "", "table_error_ratio": None,
+             "fit_error_ratio": None, "fit_residual_ratio": None}
+    if search.filtered_fc is not None:
+        found["extreme_v"] = strike(search.filtered_fc).second_extreme_v
+        found["fit_note"] = f"filtered up to {search.filtered_fc:g} fC"
+        return found
+    threshold = None if inflexion is None else max(inflexion, search.qcrit_fc)
+    try:
+        table, held = build_table(search.qcrit_fc, strike, width=second_width, quartered=below_start(threshold))
+    except ValueError as error:
+        found["fit_note"] = str(error)
+        return found
+    start = fit_start([charge for charge, glitch in table.items() if glitch is not None], threshold)
+    split, note, rows = eq17_rows(table, held, start, second_width,
+                                  "no table point passes the far rail by u" if inflexion is None else "no table charge lies above the inflexion")
+    found.update(fit_fields(split, note, rows))
+    found["fit_start_fc"] = start
+    found["table"] = [[charge, width, None if table[charge] is None else table[charge].second_extreme_v]
+                      for charge, width in table_widths(table, second_width)]
+    found["held_out"] = [[charge, measured, held[charge].second_extreme_v, model, ratio, fit_width, fit_ratio]
+                         for charge, measured, model, ratio, fit_width, fit_ratio in rows]
+    return found
+
+
 def characterise_state(bench, state, output, level):
     seen = {}
-    search = find_qcrit(objective(bench, state, output, level, seen))
-    table, held = build_table(search.qcrit_fc, lambda charge: bench.strike(state, output, level, charge))
+    struck = {}
+
+    def strike(charge):
+        glitch = bench.strike(state, output, level, charge)
+        struck[charge_key(charge)] = glitch
+        return glitch
+
+    def again(charge):
+        """A charge already struck in this state is taken from its run."""
+        return struck[charge_key(charge)] if charge_key(charge) in struck else strike(charge)
+
+    search = find_qcrit(objective(bench, state, output, level, seen, strike))
+    table, held = build_table(search.qcrit_fc, strike)
 
     overdrive, extra = bench.far_rail_sweep(state, output, level, bench.vdd)
     try:
@@ -75,24 +186,10 @@ def characterise_state(bench, state, output, level):
         raise RunError(f"{name}: node model: {error}") from None
 
     inflexion = inflexion_charge(table, u, 0.0 if level == "high" else bench.vdd, level)
-    fit_points = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in table.items()
-                                                 if glitch is not None and charge >= inflexion]
-    held_above = [] if inflexion is None else [(charge, glitch.width_ps) for charge, glitch in held.items() if charge >= inflexion]
-    fit, note = (None, "no table point passes the far rail by u") if inflexion is None else fit_eq17(fit_points)
-    if fit and not held_above:
-        fit, note = None, "no held-out point lies above the inflexion"
-    # a valid split where there is one, else the closest miss, whose segments the baseline reports
-    chosen, best = split_eq17(fit_points, held_above, error_ratio) if fit else (None, None)
-    split = chosen or best
-
-    held_rows = []
-    for charge, measured, model, ratio in held_out_errors(table, held):
-        segment = split.segment(charge) if split and charge >= inflexion else None
-        fit_width = segment.fit.width(charge) if segment else None
-        fit_ratio = error_ratio(fit_width, measured) if fit_width is not None else None
-        held_rows.append([charge, measured, held[charge].extreme_v, model, ratio, fit_width, fit_ratio, list(held[charge].flipped)])
-    fit_ratios = [row[6] for row in held_rows if row[6] is not None]
-    first = split.segments[0].fit if split else None
+    split, note, rows = eq17_rows(table, held, inflexion, lambda glitch: glitch.width_ps, "no table point passes the far rail by u")
+    held_rows = [[charge, measured, held[charge].extreme_v, model, ratio, fit_width, fit_ratio, list(held[charge].flipped)]
+                 for charge, measured, model, ratio, fit_width, fit_ratio in rows]
+    second = None if bench.setup.receiver is None else second_stage(bench, state, output, level, again, inflexion)
 
     return {
         "output": output,
@@ -108,17 +205,9 @@ def characterise_state(bench, state, output, level):
         "u_v": u,
         "r_diode_ohm": r_diode,
         "q_inflexion_fc": inflexion,
-        "fit": None if first is None else {"k_fc": first.k_fc, "tau_ps": first.tau_ps, "tau_error_pct": first.tau_error_pct,
-                                           "fit_error_pct": first.fit_error_pct, "points": first.points},
-        "segments": [] if split is None else [
-            {"lower_fc": segment.lower_fc, "upper_fc": segment.upper_fc, "k_fc": segment.fit.k_fc, "tau_ps": segment.fit.tau_ps,
-             "fit_error_pct": segment.fit.fit_error_pct, "points": segment.fit.points, "worst_ratio": segment.worst_ratio}
-            for segment in split.segments],
-        "fit_note": note or "",
-        "table_error_ratio": max(row[4] for row in held_rows),
-        "fit_error_ratio": max(fit_ratios) if fit_ratios else None,
-        "fit_residual_ratio": max(segment.own_ratio for segment in split.segments) if split else None,
+        **fit_fields(split, note, rows),
         "node": node,
+        **({} if second is None else {"second": second}),
     }
 
 
@@ -192,6 +281,8 @@ def pins_job(kit_name, cell_name, corner_name, project, folder, options=DEFAULT_
                 "tau_alpha_ps": setup.tau_alpha_ps, "tau_beta_ps": setup.tau_beta_ps, "options": options.card(),
                 "step_ps": options.step_ps},
         "conditions": conditions.gather(kit, corner, cell.name, netlist, options, held, ngspice_version(), setup),
+        **({} if setup.receiver is None else {"receiver": {"cell": setup.receiver.cell, "net_capacitance_ff": setup.load_ff,
+                                                           "load_ff": setup.receiver.load_ff}}),
         "counters": {"strikes": 0, "repeated": 0, "reruns": 0, "strike_seconds": 0.0, "load_seconds": load_seconds,
                      "job_seconds": time.perf_counter() - started},
     }
@@ -260,12 +351,18 @@ def assemble(head, rows, chosen=None, arcs=()):
     if by_key:
         raise RunError(f"{head['cell']} at {head['corner']}: results for states it does not have: {sorted(by_key)}")
 
-    least_found = {}
+    least_found, least_second = {}, {}
     for output in head["outputs"]:
         for level in ("high", "low"):
             pairs = [(row["when"], row["qcrit_fc"]) for row in results if row["output"] == output and row["level"] == level]
             if pairs:
                 least_found.setdefault(output, {})[level] = list(least(pairs))
+            found = [(row["when"], row["second"]["qcrit_fc"]) for row in results if row["output"] == output and row["level"] == level
+                     and row.get("second") and row["second"]["qcrit_fc"] is not None]
+            if found:
+                least_second.setdefault(output, {})[level] = list(least(found))
+    if "receiver" in head and any(row.get("second") is None for row in results):
+        raise RunError(f"{head['cell']} at {head['corner']}: a run with a receiver has a state without its second stage")
 
     written = []
     order = {(output, pin): place for place, (output, pin) in enumerate((output, pin) for output in head["outputs"] for pin in head["inputs"])}
@@ -282,13 +379,16 @@ def assemble(head, rows, chosen=None, arcs=()):
     per_state = [row.pop("counters") for row in results]
     counters = [head["counters"]] + per_state
     searches = [row["search_runs"] for row in results]
+    second_searches = [row["second"]["search_runs"] for row in results if row.get("second")]
     strikes = sum(entry["strikes"] for entry in counters)
     strike_seconds = sum(entry["strike_seconds"] for entry in counters)
     return {
         **{key: value for key, value in head.items() if key != "counters"},
         "states": results, "least": least_found, "timing": written,
+        **({"least_second": least_second} if "receiver" in head else {}),
         "counters": {"searches": searches, "search_mean": statistics.mean(searches) if searches else None,
                      "search_worst": max(searches) if searches else None, "strikes": strikes,
+                     **({"second_searches": second_searches} if "receiver" in head else {}),
                      "repeated": sum(entry["repeated"] for entry in counters), "reruns": sum(entry["reruns"] for entry in counters),
                      "strike_seconds": strike_seconds,
                      "output_states": len(results),

@@ -11,7 +11,7 @@ from . import baseline, bound, breaks, characterise, conditions, corners, diff, 
 from . import options as ngspice_options
 from .bounds import read_bounds
 from .errors import BenchError, RunError, UsageError
-from .strike import Options
+from .strike import DEFAULT_SETUP, Options
 
 KIT = kits.HD.name
 
@@ -68,11 +68,12 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
                               f"{worst[1]['ngspice_ps']:.2f} ps at {worst[1]['slew_ps']:g} ps and {worst[1]['load_ff']:g} fF, "
                               f"after {arc['rounds']} rounds of added index points")
         for state in result["states"]:
-            if state["fit"] is not None and not fit.kept(state):
-                misses.append(f"fit {result['cell']} {result['corner']} {state['output']} {state['when']}: "
-                              f"fit_error_ratio {_ratio(state.get('fit_error_ratio'))} "
-                              f"fit_residual_ratio {_ratio(state.get('fit_residual_ratio'))} "
-                              f"with {len(state.get('segments') or [])} Eq. 17 segments")
+            for kind, stage in (("fit", state), ("propagation_fit", state.get("second"))):
+                if stage is not None and stage["fit"] is not None and not fit.kept(stage):
+                    misses.append(f"{kind} {result['cell']} {result['corner']} {state['output']} {state['when']}: "
+                                  f"fit_error_ratio {_ratio(stage.get('fit_error_ratio'))} "
+                                  f"fit_residual_ratio {_ratio(stage.get('fit_residual_ratio'))} "
+                                  f"with {len(stage.get('segments') or [])} Eq. 17 segments")
     for result in results:
         for state in result["states"]:
             node = state["node"]
@@ -149,6 +150,7 @@ def main(argv=None):
     run.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     run.add_argument("--update-baselines", action="store_true", help="also rewrite the committed baselines/ and liberty/")
     run.add_argument("--alone", action="store_true", help="libraries of this run's cells only, with no committed fragment merged")
+    add_receiver_argument(run)
     add_option_arguments(run)
 
     combine = commands.add_parser("merge", help="merge fragments under --out with the committed ones into each corner's library")
@@ -187,6 +189,7 @@ def main(argv=None):
     checking.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     checking.add_argument("--out", default=None, help="default: check under the kit's run folder")
     checking.add_argument("--baselines", default=None, help="the committed baselines and their bounds.toml (default: baselines/SHORT)")
+    add_receiver_argument(checking)
     add_option_arguments(checking)
 
     bounding = commands.add_parser("bound", help="characterise the CI sample at tt, ss and ff under the ngspice option variants and set the diff's bounds")
@@ -194,6 +197,7 @@ def main(argv=None):
     bounding.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: all cores)")
     bounding.add_argument("--out", default=None, help="default: build for hd, build/SHORT for another kit")
     bounding.add_argument("--reuse", action="store_true", help="measure the spreads from the variant runs already under --out/bound")
+    add_receiver_argument(bounding)
 
     studying = commands.add_parser("study", help="run a study of the method and write its report under doc/")
     studying.add_argument("name", choices=["restoring-length", "tau-beta", "table-1", "breaks"])
@@ -279,6 +283,19 @@ def _kit_defaults(kit, arguments):
         arguments.baselines = str(kit.baselines())
     if getattr(arguments, "cells", "") is None:
         arguments.cells = list(kit.cells)
+
+
+def add_receiver_argument(parser):
+    parser.add_argument("--receiver", nargs="?", const="", default=None, metavar="CELL",
+                        help="put the kit's receiver behind every struck output through a 2 fF net, in place of the 5 fF "
+                             "capacitor, and measure the second stage at its output (CELL, where given, must be that receiver)")
+
+
+def chosen_setup(kit, arguments, project):
+    """The strike setup: the kit's receiver with --receiver, else the load capacitor of every run today."""
+    if getattr(arguments, "receiver", None) is None:
+        return DEFAULT_SETUP
+    return characterise.receiver_setup(kit, project, arguments.receiver or None)
 
 
 def add_option_arguments(parser):
@@ -380,10 +397,14 @@ def _check(kit, arguments, project):
     kit.check_cell(arguments.cell)
     corner = kit.corner(arguments.corner)
     options = chosen_options(arguments)
+    setup = chosen_setup(kit, arguments, project)
 
     # the baseline and the bounds, before any strike
-    read_bounds(Path(arguments.baselines) / "bounds.toml")
+    bounds = read_bounds(Path(arguments.baselines) / "bounds.toml")
     committed = baseline.parse(Path(arguments.baselines) / f"{arguments.cell}.txt")
+    if setup.receiver is not None and committed.get("second") and bounds.second is None:
+        raise UsageError(f"{bounds.path}: no second-stage bounds, which the check of {arguments.cell}'s second stage needs "
+                         "(run: ecglitchwatch bound --receiver)")
     held = {key[2] for key in committed["states"] if key[0] == corner.name}
     if not held:
         raise UsageError(f"{committed['path']}: no state of {arguments.cell} at {corner.name}")
@@ -395,7 +416,7 @@ def _check(kit, arguments, project):
     record_run(out, [arguments.cell], [arguments.corner], arguments.state, "running")
     (kit.baselines(out) / f"{arguments.cell}.txt").unlink(missing_ok=True)
     results, failures = characterise.run_all(kit.name, [arguments.cell], [arguments.corner], project, out / "runs", arguments.jobs,
-                                             options=options, chosen=arguments.state)
+                                             options=options, chosen=arguments.state, setup=setup)
     if failures:
         record_run(out, [arguments.cell], [arguments.corner], arguments.state, "failed", failures)
         for cell, corner, error in failures:
@@ -411,6 +432,10 @@ def _check(kit, arguments, project):
 def _characterise(kit, arguments, project):
     out = Path(arguments.out)
     options = chosen_options(arguments)
+    setup = chosen_setup(kit, arguments, project)
+    if setup.receiver is not None and (arguments.update_baselines or not arguments.alone):
+        raise UsageError("--receiver goes with --alone and without --update-baselines while every kit's committed baselines and "
+                         "fragments are loaded by the capacitor, so that no library mixes the two loads")
     for corner in arguments.corners:
         kit.corner(corner)
     for cell in arguments.cells:
@@ -423,7 +448,7 @@ def _characterise(kit, arguments, project):
     unconditional = pending.conditions_left_out(project / "signoff" / "pending", kit)
     record_run(out, arguments.cells, arguments.corners, None, "running")
     results, failures = characterise.run_all(kit.name, arguments.cells, arguments.corners, project, out / "runs", arguments.jobs,
-                                             options=options, with_timing=True)
+                                             options=options, with_timing=True, setup=setup)
     for result in results:
         characterise.save(result, out / "results")
     if failures:
@@ -498,17 +523,22 @@ def _study_method(kit, arguments, project, out):
 
 def _bound(kit, arguments, project):
     root = Path(arguments.out) / "bound"
+    setup = chosen_setup(kit, arguments, project)
     if not arguments.reuse:
-        failed = bound.run(kit, project, root, arguments.jobs)
+        failed = bound.run(kit, project, root, arguments.jobs, setup=setup)
         if failed:
             for label, cell, corner, error in failed:
                 print(f"ecglitchwatch: {label} {cell} at {corner} failed: {error}", file=sys.stderr)
             print("ecglitchwatch: no bound was written", file=sys.stderr)
             return max(error.exit_code for *_, error in failed)
         shutil.rmtree(root / "runs", ignore_errors=True)
-    measured, charge, width = bound.settle(root, project, kit=kit)
+    measured, charge, width = bound.settle(root, project, kit=kit, setup=setup)
     print(f"largest Qcrit spread {measured['qcrit'][0]:.4f} fC, charge bound {charge:.2f} fC")
     print(f"largest width spread {measured['width'][0]:.3f} ps, width bound {width:.1f} ps")
+    if measured.get("second"):
+        second_charge, second_width = bound.stage_bounds(measured["second"])
+        print(f"second stage: largest Qcrit2 spread {measured['second']['qcrit'][0]:.4f} fC, charge bound {second_charge:.2f} fC")
+        print(f"second stage: largest width spread {measured['second']['width'][0]:.3f} ps, width bound {second_width:.1f} ps")
     print(f"wrote {project / bound.bounds_file(kit)} and its section of {project / bound.DOCUMENT}")
     return 0
 

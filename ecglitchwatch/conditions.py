@@ -52,10 +52,16 @@ def _relative(kit, path):
 
 
 def setup_conditions(setup):
-    """[(name, value)] of the strike bench's setup; a fan-out adds its gates and the digest of their netlist."""
+    """[(name, value)] of the strike bench's setup; a fan-out or a receiver adds its gates and the digest of their netlist.
+
+    With a receiver, load_fF is the net capacitance between the struck output and the receiver.
+    """
     found = [("load_fF", f"{setup.load_ff:g}"), ("tau_alpha_ps", f"{setup.tau_alpha_ps:g}"), ("tau_beta_ps", f"{setup.tau_beta_ps:g}")]
     if setup.fanout is not None:
         found += [("fanout", setup.fanout.describe()), (f"fanout netlist {setup.fanout.cell}", f"sha256 {digest(setup.fanout.netlist)}")]
+    if setup.receiver is not None:
+        found += [("receiver", setup.receiver.cell), ("receiver_load_fF", f"{setup.receiver.load_ff:g}"),
+                  (f"receiver netlist {setup.receiver.cell}", f"sha256 {digest(setup.receiver.netlist)}")]
     return found
 
 

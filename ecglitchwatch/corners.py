@@ -3,9 +3,11 @@
 Every output-state held at both corners gets its Qcrit shift, its tau_fit shift and the width
 shift at each grid charge that both corners' tables hold a quarter octave above both Qcrits,
 beside the part of that width shift the Qcrit shift explains. A corner switch is expected to
-move every figure, so the report holds nothing to a bound.
+move every figure, so the report holds nothing to a bound. Every baseline compared must carry
+the same load, because a load change would read as the corner's effect.
 """
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -101,6 +103,55 @@ class CornerComparison:
         return list(dict.fromkeys(key[:3] for key in self.least))
 
 
+@dataclass(frozen=True)
+class Load:
+    """What every struck output of a baseline drives: a capacitor of net_ff, or a receiver through a net of net_ff."""
+
+    net_ff: float
+    receiver: str | None = None
+    receiver_load_ff: float | None = None
+
+    def describe(self):
+        if self.receiver is None:
+            return f"a {self.net_ff:g} fF capacitor"
+        return f"{self.receiver} through {self.net_ff:g} fF with {self.receiver_load_ff:g} fF on its output"
+
+
+def _femtofarads(conditions, name, path):
+    text = conditions[name]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value >= 0):
+        raise UsageError(f"{path}: condition {name} must be a capacitance in fF, not {text!r}")
+    return value
+
+
+def load_of(parsed):
+    """The Load in a baseline's header conditions; a baseline that records none fails with its file."""
+    conditions, path = parsed.get("conditions"), parsed["path"]
+    if not conditions or "load_fF" not in conditions:
+        raise UsageError(f"{path}: no load_fF condition in its header, so its load can't be compared")
+    if ("receiver" in conditions) != ("receiver_load_fF" in conditions):
+        raise UsageError(f"{path}: a receiver's baseline records both receiver and receiver_load_fF, and this one only one of them")
+    if "receiver" not in conditions:
+        return Load(_femtofarads(conditions, "load_fF", path))
+    return Load(_femtofarads(conditions, "load_fF", path), conditions["receiver"], _femtofarads(conditions, "receiver_load_fF", path))
+
+
+def check_loads(parsed_by_cell):
+    """Every cell's baseline must carry the first one's load, or the comparison fails naming both."""
+    first = None
+    for cell, parsed in parsed_by_cell.items():
+        found = load_of(parsed)
+        if first is None:
+            first = cell, parsed, found
+        elif found != first[2]:
+            raise UsageError(f"the baseline of {first[0]} is loaded by {first[2].describe()} and that of {cell} by {found.describe()}; "
+                             f"loads must be equal ({first[1]['path']}, {parsed['path']})")
+
+
 def load(folder, cells):
     """{cell: parsed baseline} of folder/<cell>.txt for each cell."""
     if not cells:
@@ -111,13 +162,15 @@ def load(folder, cells):
 def compare(parsed_by_cell, corner_a, corner_b):
     """Corner B against corner A over every cell's parsed baseline.
 
-    Both corners must be in every baseline. A state at one corner only is listed apart, and a
-    grid charge in one corner's table only is left out of the width shifts.
+    Both corners must be in every baseline, and every baseline must carry one load. A state at
+    one corner only is listed apart, and a grid charge in one corner's table only is left out of
+    the width shifts.
     """
     if not parsed_by_cell:
         raise UsageError("no baselines to compare")
     if corner_a == corner_b:
         raise UsageError(f"corner {corner_a} can't be compared with itself")
+    check_loads(parsed_by_cell)
     known = list(dict.fromkeys(key[0] for parsed in parsed_by_cell.values() for key in parsed["states"]))
     for corner in (corner_a, corner_b):
         if corner not in known:

@@ -3,6 +3,8 @@
 Qcrit is held to the charge bound. Widths are held to the width bound at the grid charges that
 lie at least a quarter octave above both the old and the new Qcrit, because closer to Qcrit the
 width follows Qcrit itself. The inflexion, k, tau_fit and the node model are reported only.
+The second stage, where both sides hold it, is compared by the same rules against bounds of its
+own, with Qcrit2 in place of Qcrit.
 """
 
 import math
@@ -117,15 +119,54 @@ class WidthShift:
 
 
 @dataclass
+class SecondShift:
+    """One state's second stage on both sides; a Qcrit2 is None on a side where the receiver filtered the glitch."""
+
+    cell: str
+    key: tuple
+    level: str
+    qcrit_old: float
+    qcrit_new: float
+    filtered: tuple
+    extreme: tuple
+    fit: tuple
+    line: str
+    level_new: str = None
+    reported: dict = field(default_factory=dict)
+    widths: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return f"{self.cell} {' '.join(self.key)}"
+
+    @property
+    def found(self):
+        return self.qcrit_old is not None and self.qcrit_new is not None
+
+    @property
+    def qcrit_shift(self):
+        return round(self.qcrit_new - self.qcrit_old, 4) if self.found else None
+
+
+@dataclass
 class Comparison:
     bounds: Bounds
     states: list = field(default_factory=list)
+    second: list = field(default_factory=list)
+    # (cell, why) of each cell whose second stage one side lacks
+    second_left: list = field(default_factory=list)
 
     def widths(self):
         return [width for state in self.states for width in state.widths]
 
+    def second_found(self):
+        return [state for state in self.second if state.found]
+
+    def second_widths(self):
+        return [width for state in self.second for width in state.widths]
+
     def faults(self):
-        """Lines for every state and width beyond its bound, and every state whose level changed."""
+        """Lines for every state and width beyond its bound, every state whose level changed, and the second stage's faults."""
         found = []
         for state in self.states:
             if state.level_new is not None:
@@ -138,6 +179,26 @@ class Comparison:
                 found.append(f"{width.cell} {' '.join(width.key)}: width at {width.charge_fc:.4f} fC {width.old_ps:.3f} -> {width.new_ps:.3f} ps, "
                              f"shift {width.shift_ps:+.3f} ps beyond the width bound of {self.bounds.width_ps:g} ps, "
                              f"of which the Qcrit shift explains {width.explained_ps:+.3f} ps ({width.line})")
+        return found + self.second_faults()
+
+    def second_faults(self):
+        """Lines for every second-stage state filtered on one side only, and every Qcrit2 and second width beyond its bound."""
+        found = []
+        for state in self.second:
+            sides = [("the baseline", state.qcrit_old, state.filtered[0], state.extreme[0]),
+                     ("the run", state.qcrit_new, state.filtered[1], state.extreme[1])]
+            if (state.qcrit_old is None) != (state.qcrit_new is None):
+                (filtered_side, _, top, extreme), (found_side, qcrit, _, _) = sorted(sides, key=lambda side: side[1] is not None)
+                found.append(f"{state.name}: the receiver filtered the glitch up to {top:g} fC (extreme {extreme:.4f} V) in {filtered_side} "
+                             f"and passed it from Qcrit2 {qcrit:.4f} fC in {found_side} ({state.line})")
+            elif state.found and beyond(state.qcrit_shift, self.bounds.second.charge_fc):
+                found.append(f"{state.name}: Qcrit2 {state.qcrit_old:.4f} -> {state.qcrit_new:.4f} fC, shift {state.qcrit_shift:+.4f} fC "
+                             f"beyond the second-stage charge bound of {self.bounds.second.charge_fc:g} fC ({state.line})")
+        for width in self.second_widths():
+            if beyond(width.shift_ps, self.bounds.second.width_ps):
+                found.append(f"{width.cell} {' '.join(width.key)}: second-stage width at {width.charge_fc:.4f} fC {width.old_ps:.3f} -> "
+                             f"{width.new_ps:.3f} ps, shift {width.shift_ps:+.3f} ps beyond the second-stage width bound of "
+                             f"{self.bounds.second.width_ps:g} ps, of which the Qcrit2 shift explains {width.explained_ps:+.3f} ps ({width.line})")
         return found
 
     def worst_state(self):
@@ -145,6 +206,18 @@ class Comparison:
 
     def worst_width(self):
         return max(self.widths(), key=lambda width: abs(width.shift_ps), default=None)
+
+    def worst_second_state(self):
+        return max(self.second_found(), key=lambda state: abs(state.qcrit_shift), default=None)
+
+    def worst_second_width(self):
+        return max(self.second_widths(), key=lambda width: abs(width.shift_ps), default=None)
+
+
+def stage(parsed):
+    """The second stage of a parsed baseline as a baseline of its own, in the same file, or None where it holds none."""
+    second = parsed.get("second")
+    return {"path": parsed["path"], **second} if second else None
 
 
 def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
@@ -185,7 +258,38 @@ def compare_cell(cell, old, new, bounds, corners, chosen=None, comparison=None):
             # adding 0.0 turns a rounded -0.0 into 0.0
             width.explained_ps = round(explained_shift(old["curves"][key], width.charge_fc, before["qcrit_fC"], after["qcrit_fC"]), 3) + 0.0
         comparison.states.append(state)
+    _compare_second(cell, old, new, sorted(expected, key=lambda key: expected[key]["line"]), comparison)
     return comparison
+
+
+def _compare_second(cell, old, new, keys, comparison):
+    """The second stage of each state where both sides hold it; where one side lacks it, the reason goes into the comparison."""
+    sides = stage(old), stage(new)
+    if sides == (None, None):
+        return
+    if None in sides:
+        comparison.second_left.append((cell, "the baseline holds none" if sides[0] is None else "the run holds none"))
+        return
+    bounds = comparison.bounds
+    if bounds is not None and bounds.second is None:
+        raise UsageError(f"{bounds.path}: no second-stage bounds, which the second stage of {old['path']} and {new['path']} needs "
+                         "(run: ecglitchwatch bound --receiver)")
+    before_stage, after_stage = sides
+    for key in keys:
+        before, after = before_stage["states"][key], after_stage["states"][key]
+        state = SecondShift(cell, key, before["level"], before["qcrit2_fC"], after["qcrit2_fC"], (before["filtered_fC"], after["filtered_fC"]),
+                            (before["extreme_V"], after["extreme_V"]), (before["fit"], after["fit"]), f"{old['path']}:{before['line']}",
+                            level_new=None if after["level"] == before["level"] else after["level"])
+        if state.found:
+            state.reported = {
+                "tau_fit_ps": _shift(after["tau_fit_ps"], before["tau_fit_ps"], 4),
+                "fit_start_fC": _shift(after["fit_start_fC"], before["fit_start_fC"], 4),
+                "k_pct": _percent(after["k_fC"], before["k_fC"]),
+            }
+            state.widths = _widths(cell, key, before_stage, after_stage, max(state.qcrit_old, state.qcrit_new) * QUARTER_OCTAVE)
+            for width in state.widths:
+                width.explained_ps = round(explained_shift(before_stage["curves"][key], width.charge_fc, state.qcrit_old, state.qcrit_new), 3) + 0.0
+        comparison.second.append(state)
 
 
 def segment_shifts(before, after):
@@ -354,10 +458,62 @@ def render(comparison, title, conditions_block="", changed=()):
     lines.append("worst width shift: " + ("none compared" if widest is None else
                                           f"{widest.cell} {' '.join(widest.key)} at {widest.charge_fc:.4f} fC, {widest.shift_ps:+.3f} ps, "
                                           f"of which the Qcrit shift explains {widest.explained_ps:+.3f} ps"))
+    lines += render_second(comparison)
     faults = comparison.faults()
     for fault in faults:
         lines.append(f"beyond a bound: {fault}")
     verdict = (f"diff: {len(faults)} rows beyond a bound" if faults else
                f"diff: {len(comparison.states)} states and {len(comparison.widths())} widths within the bounds")
+    if comparison.second and not faults:
+        verdict += (f", and {len(comparison.second_found())} second-stage states and {len(comparison.second_widths())} second-stage widths "
+                    "within the second stage's")
     lines.append(verdict + (f"; changed: {', '.join(changed)}" if changed else "; same conditions"))
     return "\n".join(lines) + "\n"
+
+
+def _qcrit2(value):
+    return "filtered" if value is None else f"{value:.4f}"
+
+
+def render_second(comparison):
+    """Lines of the second stage: its bounds, a row per state, its histograms and worst rows, and the cells it was not compared in."""
+    lines = []
+    if comparison.second:
+        bounds = comparison.bounds.second
+        lines += ["", f"second-stage bounds from {bounds.path}: charge {bounds.charge_fc:g} fC on Qcrit2, width {bounds.width_ps:g} ps at the grid "
+                      f"charges a quarter octave above both Qcrit2s ({bounds.run})", "",
+                  "cell corner output state level qcrit2_old_fC qcrit2_new_fC qcrit2_shift_fC widths worst_width_shift_ps "
+                  "worst_width_explained_ps tau_fit_shift_ps fit_start_shift_fC k_shift_pct fit"]
+        for state in comparison.second:
+            worst = max(state.widths, key=lambda width: abs(width.shift_ps), default=None)
+            reported = state.reported
+            lines.append(" ".join([
+                state.cell, *state.key, state.level if state.level_new is None else f"{state.level}->{state.level_new}",
+                _qcrit2(state.qcrit_old), _qcrit2(state.qcrit_new), _cell_format(state.qcrit_shift, "+.4f"), str(len(state.widths)),
+                "-" if worst is None else f"{worst.shift_ps:+.3f}@{worst.charge_fc:.4f}", "-" if worst is None else f"{worst.explained_ps:+.3f}",
+                _cell_format(reported.get("tau_fit_ps"), "+.4f"), _cell_format(reported.get("fit_start_fC"), "+.4f"),
+                _cell_format(reported.get("k_pct"), "+.2f"), state.fit[0] if state.fit[0] == state.fit[1] else f"{state.fit[0]}->{state.fit[1]}"]))
+        lines.append("")
+        found = comparison.second_found()
+        lines.append(render_histogram("Qcrit2 shift", "fC", [state.qcrit_shift for state in found], bounds.charge_fc, 4, "states"))
+        lines.append("")
+        lines.append(render_histogram("second-stage width shift", "ps", [width.shift_ps for width in comparison.second_widths()],
+                                      bounds.width_ps, 3, "widths"))
+        lines.append("")
+        both = [state for state in comparison.second if state.qcrit_old is None and state.qcrit_new is None]
+        if both:
+            lines.append("second stage filtered on both sides, so compared by nothing: " + ", ".join(
+                f"{state.name} up to {state.filtered[0]:g} -> {state.filtered[1]:g} fC, extreme {state.extreme[0]:.4f} -> {state.extreme[1]:.4f} V"
+                for state in both))
+        worst = comparison.worst_second_state()
+        lines.append("worst Qcrit2 shift: " + ("none compared" if worst is None else f"{worst.name}, {worst.qcrit_shift:+.4f} fC"))
+        widest = comparison.worst_second_width()
+        lines.append("worst second-stage width shift: " + (
+            "none compared" if widest is None else f"{widest.cell} {' '.join(widest.key)} at {widest.charge_fc:.4f} fC, {widest.shift_ps:+.3f} ps, "
+                                                   f"of which the Qcrit2 shift explains {widest.explained_ps:+.3f} ps"))
+    reasons = {}
+    for cell, why in comparison.second_left:
+        reasons.setdefault(why, []).append(cell)
+    for why, cells in reasons.items():
+        lines.append(f"second stage not compared in {', '.join(cells)}, because {why}")
+    return lines

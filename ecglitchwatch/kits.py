@@ -46,6 +46,7 @@ class Kit:
     ground: str = "VGND"
     osdi: tuple = ()  # compiled device models under the models' folder, loaded before the model library in this order
     prefix: str = ""  # what the library's cell names start with, where not the kit's name and two underscores
+    receiver: str = ""  # the kit's smallest inverter, the gate behind every struck output of a run with --receiver
 
     @property
     def cell_prefix(self):
@@ -68,9 +69,10 @@ class Kit:
         return cell
 
     def check_known(self, cell):
-        """A cell of the library or one that a study characterises."""
-        if cell not in self.cells + self.studied:
-            raise UsageError(f"unknown cell {cell!r} for kit {self.name} (known: {', '.join(self.cells + self.studied)})")
+        """A cell of the library, one that a study characterises or the kit's receiver."""
+        known = self.cells + self.studied + tuple(name for name in (self.receiver,) if name and name not in self.studied)
+        if cell not in known:
+            raise UsageError(f"unknown cell {cell!r} for kit {self.name} (known: {', '.join(known)})")
         return cell
 
     def rail(self, level):
@@ -189,6 +191,7 @@ HD = Kit(
     devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8_hvt"},
     liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib",
     version_file=".config/nodeinfo.json",
+    receiver="sky130_fd_sc_hd__inv_1",
 )
 
 # the hdll twins: hd's devices and model sections, the cell views and the kit Liberty of their own kit folder, and the
@@ -214,6 +217,7 @@ HDLL = Kit(
     liberty="nldm/sky130_fd_sc_hdll__{conditions}.lib.gz",
     version_file=".config/nodeinfo.json",
     out="build/hdll",
+    receiver="sky130_fd_sc_hdll__inv_1",
 )
 
 # IHP's SG13G2: PSP 103 models run from the kit's compiled OSDI files, loaded as signoff's decks load them; each transistor
@@ -243,6 +247,7 @@ SG13G2 = Kit(
     osdi=tuple(f"libs.tech/ngspice/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")),
     prefix="sg13g2_",
     out="build/sg13g2",
+    receiver="sg13g2_inv_1",
 )
 
 KITS = {HD.name: HD, HDLL.name: HDLL, SG13G2.name: SG13G2}
@@ -254,6 +259,16 @@ def of_cell(cell):
         if cell in entry.cells + entry.studied:
             return entry
     return None
+
+
+def receiver(kit_entry, cell=None):
+    """The receiver cell of a run on kit_entry: its row's, or cell where that is it; any other cell is an error."""
+    if cell is None or cell == kit_entry.receiver:
+        return kit_entry.receiver
+    known = ", ".join(f"{entry.receiver} ({entry.name})" for entry in KITS.values())
+    owner = next((entry for entry in KITS.values() if entry.receiver == cell), None)
+    where = f"the receiver of {owner.name}, not of {kit_entry.name}" if owner else "no kit's receiver"
+    raise UsageError(f"receiver {cell!r} is {where} (known receivers: {known})")
 
 
 def base_name(cell):

@@ -2,8 +2,10 @@
 
 An output pin carries one timing group per related pin, whose delay and slew tables each give
 their own index, and one user-defined glitch_generation group per input state, with charges in
-fC and times in ns. Files are built as liberty-parser groups, which write their define lines ahead
-of the attributes, and numbers are fixed-decimal text so that two writes of one result are equal.
+fC and times in ns. Where a receiver drives the output, a glitch_propagation group beside each
+holds the receiver output's model, and both groups name their load. Files are built as
+liberty-parser groups, which write their define lines ahead of the attributes, and numbers are
+fixed-decimal text so that two writes of one result are equal.
 """
 
 import math
@@ -17,6 +19,7 @@ from . import fit as fitting
 from .errors import UsageError
 
 GROUP = "glitch_generation"
+PROPAGATION = "glitch_propagation"
 DEFINES = (
     ("when", "string"),
     ("output_level", "string"),
@@ -27,6 +30,26 @@ DEFINES = (
     ("fit_segments", "string"),
     ("charges", "string"),
     ("widths", "string"),
+)
+# the load of both groups, in a library with a receiver only
+LOAD_DEFINES = (
+    ("net_capacitance", "float"),
+    ("receiver", "string"),
+    ("receiver_load", "float"),
+)
+PROPAGATION_DEFINES = (
+    ("when", "string"),
+    ("output_level", "string"),
+    ("critical_charge", "float"),
+    ("fit_start_charge", "float"),
+    ("fit_k", "float"),
+    ("fit_tau", "float"),
+    ("fit_segments", "string"),
+    ("charges", "string"),
+    ("widths", "string"),
+    ("filtered_up_to_charge", "float"),
+    ("receiver_extreme_voltage", "float"),
+    *LOAD_DEFINES,
 )
 THRESHOLDS = (
     ("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50),
@@ -45,6 +68,8 @@ DECIMALS = {
     "capacitance": 6, "rise_capacitance": 6, "fall_capacitance": 6,
     "critical_charge": 4, "inflexion_charge": 4, "fit_tau": 7, "fit_k": -6,
     "max_capacitance": 8,
+    "fit_start_charge": 4, "filtered_up_to_charge": 4, "receiver_extreme_voltage": 4,
+    "net_capacitance": 6, "receiver_load": 6,
 }
 TEMPLATE = "lu_table_template"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -58,12 +83,18 @@ PS_PER_NS = 1000.0
 
 
 class TableMiss(Exception):
-    """A state's charge table misses max(5%, 2 ps) at a held-out charge: the cell stays out of the corner's Liberty."""
+    """A state's charge table misses max(5%, 2 ps) at a held-out charge: the cell stays out of the corner's Liberty.
 
-    def __init__(self, cell, corner, output, index, when, ratio):
+    group names the glitch group whose table missed, and is None in a library without a receiver,
+    which has only the one.
+    """
+
+    def __init__(self, cell, corner, output, index, when, ratio, group=None):
         self.cell, self.corner, self.output, self.index, self.when, self.ratio = cell, corner, output, index, when, ratio
+        self.group = group
+        named = "" if group is None else f" of {group}"
         super().__init__(f"{cell} at {corner}: output {output} state {index} ({when}): "
-                         f"table error ratio {ratio:.6g} is above 1")
+                         f"table error ratio {ratio:.6g}{named} is above 1")
 
 
 def number(value, decimals):
@@ -116,11 +147,18 @@ def comment(text):
     return "/* " + text.replace("*/", "* /") + " */\n"
 
 
-def header(kit, corner):
-    """The library group of a corner, without cells."""
+def header(kit, corner, receiver=False):
+    """The library group of a corner, without cells.
+
+    receiver adds the defines of the load attributes and of the glitch_propagation group, so a
+    library without a receiver keeps the header it always had.
+    """
     conditions = corner.kit_liberty
     library = Group("library", [library_name(kit, corner)])
     library.defines = [Define(name, GROUP, kind) for name, kind in DEFINES]
+    if receiver:
+        library.defines += [Define(name, GROUP, kind) for name, kind in LOAD_DEFINES]
+        library.defines += [Define(name, PROPAGATION, kind) for name, kind in PROPAGATION_DEFINES]
     voltage = {"vdd": plain(corner.vdd), "0": "0"}
     library.attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -136,6 +174,7 @@ def header(kit, corner):
         *[Attribute(name, value) for name, value in THRESHOLDS],
         *[Attribute("voltage_map", [pin, voltage.get(net, net)]) for pin, _, net in supplies(kit)],
         Attribute("define_group", [GROUP, "pin"]),
+        *([Attribute("define_group", [PROPAGATION, "pin"])] if receiver else []),
         Attribute("default_operating_conditions", conditions),
     ]
     library.groups = [
@@ -160,42 +199,108 @@ def _corner(result, kit):
 
 
 def _check_states(result, corner):
+    receiver = bool(result.get("receiver"))
     seen = {}
     for state in result["states"]:
         index = seen[state["output"]] = seen.get(state["output"], -1) + 1
+        where = f"result of {result['cell']} at {corner.name}: output {state['output']} state {state['when']!r}"
         ratio = state.get("table_error_ratio")
         if ratio is None:
-            raise UsageError(f"result of {result['cell']} at {corner.name}: output {state['output']} state {state['when']!r} "
-                             "has no table error ratio")
+            raise UsageError(f"{where} has no table error ratio")
         if not ratio <= 1:
-            raise TableMiss(result["cell"], corner.name, state["output"], index, state["when"], ratio)
+            raise TableMiss(result["cell"], corner.name, state["output"], index, state["when"], ratio, GROUP if receiver else None)
+        second = state.get("second")
+        if not receiver:
+            if second is not None:
+                raise UsageError(f"{where} has a second stage, but the result names no receiver")
+            continue
+        if not isinstance(second, dict):
+            raise UsageError(f"{where} has no second stage, but the result names receiver {result['receiver'].get('cell')!r}")
+        if second.get("filtered_fc") is not None:
+            continue
+        ratio = second.get("table_error_ratio")
+        if ratio is None:
+            raise UsageError(f"{where} has no second table error ratio")
+        if not ratio <= 1:
+            raise TableMiss(result["cell"], corner.name, state["output"], index, state["when"], ratio, PROPAGATION)
 
 
-def glitch_group(index, state):
-    charges = [row[0] for row in state["table"]]
-    widths = [row[1] / PS_PER_NS for row in state["table"]]
+def load_attributes(result):
+    """net_capacitance, receiver and receiver_load of a result with a receiver, in pF, and none without one."""
+    receiver = result.get("receiver")
+    if not receiver:
+        return []
+    cell = receiver.get("cell")
+    if not isinstance(cell, str) or not cell:
+        raise UsageError(f"result of {result['cell']}: the receiver's cell is {cell!r}, not a cell name")
+    loads = []
+    for name in ("net_capacitance_ff", "load_ff"):
+        value = receiver.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise UsageError(f"result of {result['cell']}: the receiver's {name} is {value!r}, not a load in fF")
+        loads.append(value / FF_PER_PF)
+    return [
+        Attribute("net_capacitance", number(loads[0], DECIMALS["net_capacitance"])),
+        Attribute("receiver", EscapedString(cell)),
+        Attribute("receiver_load", number(loads[1], DECIMALS["receiver_load"])),
+    ]
+
+
+def _model(model, qcrit_fc, start_name, start_fc, where):
+    """critical_charge, the fit's start, fit and table of one stage's model, of a state row or of its second stage."""
+    charges = [row[0] for row in model["table"]]
+    widths = [row[1] / PS_PER_NS for row in model["table"]]
     written = [float(number(charge, CHARGE_DECIMALS)) for charge in charges]
     if len(written) < 2 or any(high <= low for low, high in zip(written, written[1:])):
-        raise UsageError(f"output {state['output']} state {state['when']!r}: the table's charges do not rise "
-                         f"at {CHARGE_DECIMALS} decimals")
+        raise UsageError(f"{where}: the table's charges do not rise at {CHARGE_DECIMALS} decimals")
+    attributes = [Attribute("critical_charge", number(qcrit_fc, DECIMALS["critical_charge"]))]
+    if start_fc is not None:
+        attributes.append(Attribute(start_name, number(start_fc, DECIMALS[start_name])))
+    fit = model.get("fit")
+    if fitting.kept(model):
+        attributes.append(Attribute("fit_k", number(fit["k_fc"], DECIMALS["fit_k"])))
+        attributes.append(Attribute("fit_tau", number(fit["tau_ps"] / PS_PER_NS, DECIMALS["fit_tau"])))
+        if len(model.get("segments") or []) > 1:
+            attributes.append(Attribute("fit_segments", EscapedString(", ".join(
+                f"{number(segment['upper_fc'], CHARGE_DECIMALS)} {number(segment['k_fc'], DECIMALS['fit_k'])} "
+                f"{number(segment['tau_ps'] / PS_PER_NS, DECIMALS['fit_tau'])}" for segment in model["segments"]))))
+    attributes.append(Attribute("charges", series(charges, CHARGE_DECIMALS)))
+    attributes.append(Attribute("widths", series(widths, WIDTH_DECIMALS)))
+    return attributes
+
+
+def glitch_group(index, state, load=()):
+    """The glitch_generation group of a state. load holds the load attributes of a library with a receiver."""
     attributes = [
         Attribute("when", EscapedString(state["when"])),
         Attribute("output_level", EscapedString(state["level"])),
-        Attribute("critical_charge", number(state["qcrit_fc"], DECIMALS["critical_charge"])),
+        *load,
+        *_model(state, state["qcrit_fc"], "inflexion_charge", state.get("q_inflexion_fc"),
+                f"output {state['output']} state {state['when']!r}"),
     ]
-    if state.get("q_inflexion_fc") is not None:
-        attributes.append(Attribute("inflexion_charge", number(state["q_inflexion_fc"], DECIMALS["inflexion_charge"])))
-    fit = state.get("fit")
-    if fitting.kept(state):
-        attributes.append(Attribute("fit_k", number(fit["k_fc"], DECIMALS["fit_k"])))
-        attributes.append(Attribute("fit_tau", number(fit["tau_ps"] / PS_PER_NS, DECIMALS["fit_tau"])))
-        if len(state.get("segments") or []) > 1:
-            attributes.append(Attribute("fit_segments", EscapedString(", ".join(
-                f"{number(segment['upper_fc'], CHARGE_DECIMALS)} {number(segment['k_fc'], DECIMALS['fit_k'])} "
-                f"{number(segment['tau_ps'] / PS_PER_NS, DECIMALS['fit_tau'])}" for segment in state["segments"]))))
-    attributes.append(Attribute("charges", series(charges, CHARGE_DECIMALS)))
-    attributes.append(Attribute("widths", series(widths, WIDTH_DECIMALS)))
     return Group(GROUP, [EscapedString(str(index))], attributes)
+
+
+def propagation_group(index, state, load):
+    """The glitch_propagation group of a state: the receiver output's model, or how far the receiver filtered the glitch."""
+    second = state["second"]
+    where = f"output {state['output']} state {state['when']!r} second stage"
+    attributes = [
+        Attribute("when", EscapedString(state["when"])),
+        Attribute("output_level", EscapedString(state["level"])),
+        *load,
+    ]
+    if second["filtered_fc"] is not None:
+        extreme = second.get("extreme_v")
+        if isinstance(extreme, bool) or not isinstance(extreme, (int, float)):
+            raise UsageError(f"{where}: filtered up to {second['filtered_fc']:g} fC without the receiver output's extreme voltage")
+        attributes += [
+            Attribute("filtered_up_to_charge", number(second["filtered_fc"], DECIMALS["filtered_up_to_charge"])),
+            Attribute("receiver_extreme_voltage", number(extreme, DECIMALS["receiver_extreme_voltage"])),
+        ]
+    else:
+        attributes += _model(second, second["qcrit_fc"], "fit_start_charge", second.get("fit_start_fc"), where)
+    return Group(PROPAGATION, [EscapedString(str(index))], attributes)
 
 
 def template_name(cell, arc):
@@ -273,8 +378,13 @@ def cell_group(result, kit, with_timing=True, with_conditions=True):
             Attribute("rise_capacitance", number(rise, DECIMALS["rise_capacitance"])),
             Attribute("fall_capacitance", number(fall, DECIMALS["fall_capacitance"])),
         ]))
+    load = load_attributes(result)
     for output in result["outputs"]:
         states = [state for state in result["states"] if state["output"] == output]
+        glitches = [glitch_group(index, state, load) for index, state in enumerate(states)]
+        if load:
+            glitches = [group for index, state in enumerate(states)
+                        for group in (glitches[index], propagation_group(index, state, load))]
         arcs = kept_arcs(result, output) if with_timing else []
         heaviest = [Attribute("max_capacitance", number(min(arc["index_2_ff"][-1] for arc in arcs) / FF_PER_PF,
                                                         DECIMALS["max_capacitance"]))] if arcs else []
@@ -284,7 +394,7 @@ def cell_group(result, kit, with_timing=True, with_conditions=True):
             Attribute("function", EscapedString(result["functions"][output])),
             *heaviest,
         ], [group for arc in arcs for group in timing_groups(result["cell"], arc, with_conditions)]
-            + [glitch_group(index, state) for index, state in enumerate(states)]))
+            + glitches))
     return Group("cell", [result["cell"]], [Attribute("area", number(result["area_um2"], DECIMALS["area"]))], groups)
 
 
@@ -292,13 +402,13 @@ def fragment(result, kit, source=None, with_timing=True, with_conditions=True):
     """Liberty text of one cell at one corner: a whole library that OpenSTA reads alone.
 
     source names the result file in the opening comment. Raises TableMiss when a state's table
-    misses at a held-out charge, and UsageError when the result does not fit the kit. Without
+    misses at a held-out charge in either glitch group, and UsageError when the result does not fit the kit. Without
     timing the cell keeps its pins and glitch groups only, and without conditions its arcs keep
     their default groups only.
     """
     corner = _corner(result, kit)
     _check_states(result, corner)
-    library = header(kit, corner)
+    library = header(kit, corner, bool(result.get("receiver")))
     if with_timing:
         library.groups += [template(result["cell"], arc) for output in result["outputs"] for arc in kept_arcs(result, output)]
     library.groups.append(cell_group(result, kit, with_timing, with_conditions))
@@ -343,13 +453,15 @@ def _same(found, wanted):
 
 
 def merge(fragment_paths, corner, kit):
-    """Liberty text of the corner's library: the header and every fragment's cell, in the order given."""
+    """Liberty text of the corner's library: the header and every fragment's cell, in the order given.
+
+    The header has the receiver's defines where any fragment has them.
+    """
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     paths = list(fragment_paths)
     if not paths:
         raise UsageError(f"no fragment to merge into {library_name(kit, corner)}")
-    library = header(kit, corner)
-    seen, templates = {}, {}
+    seen, templates, groups, receiver = {}, {}, [], False
     for path in paths:
         found = _parse(path)
         name = _text(found.args[0]) if found.args else None
@@ -365,6 +477,12 @@ def merge(fragment_paths, corner, kit):
         cells = found.get_groups("cell")
         if len(cells) != 1:
             raise UsageError(f"{path}: holds {len(cells)} cells, not one")
+        loaded = any(define.group_name == PROPAGATION for define in found.defines or [])
+        if seen and loaded != receiver:
+            first = next(iter(seen.values()))
+            raise UsageError(f"{path} is loaded by {'a receiver' if loaded else 'the capacitor'} and {first} by "
+                             f"{'a receiver' if receiver else 'the capacitor'}: a library holds one load")
+        receiver = loaded
         cell = _text(cells[0].args[0]) if cells[0].args else None
         if cell in seen:
             raise UsageError(f"{path}: cell {cell} is also in {seen[cell]}")
@@ -374,8 +492,10 @@ def merge(fragment_paths, corner, kit):
             if name in templates:
                 raise UsageError(f"{path}: template {name} is also in {templates[name]}")
             templates[name] = path
-            library.groups.insert(len(templates), group)
-        library.groups.append(_renumber(cells[0]))
+            groups.insert(len(templates) - 1, group)
+        groups.append(_renumber(cells[0]))
+    library = header(kit, corner, receiver)
+    library.groups += groups
     names = ", ".join(Path(path).name for path in paths)
     return comment(f"Generated by ecglitchwatch {__version__} from {names}.") + str(library) + "\n"
 
@@ -435,11 +555,148 @@ def segments(text, inflexion_fc, top_fc, k_fc, tau_ps, where):
     return found
 
 
+def _group_index(path, where, group):
+    label = _text(group.args[0]) if group.args else None
+    try:
+        return int(label)
+    except (TypeError, ValueError):
+        raise UsageError(f"{path}: {where}: the group's name is not an index") from None
+
+
+def _when_level(path, where, group):
+    when, level = _text(group.get("when")), _text(group.get("output_level"))
+    if not isinstance(when, str):
+        raise UsageError(f"{path}: {where}: no when")
+    if level not in ("high", "low"):
+        raise UsageError(f"{path}: {where}: output_level is {level!r}, not high or low")
+    return when, level
+
+
+def _fitted(path, where, group, lines, start_name):
+    """when, output_level, critical charge, table and fit of a glitch group, whose fit starts at start_name's charge."""
+    qcrit = _float(path, where, group, "critical_charge", True)
+    for name in ("charges", "widths"):
+        if group.get(name) is None:
+            raise UsageError(f"{path}: {where}: no {name}")
+    charges = _values(path, where, group, "charges")
+    widths = _values(path, where, group, "widths")
+    if len(charges) != len(widths):
+        raise UsageError(f"{path}: {where}: {len(charges)} charges but {len(widths)} widths")
+    if len(charges) < 2 or any(high <= low for low, high in zip(charges, charges[1:])):
+        raise UsageError(f"{path}: {where}: the charges do not rise over at least two points")
+    when, level = _when_level(path, where, group)
+    k = _float(path, where, group, "fit_k", False)
+    tau = _float(path, where, group, "fit_tau", False)
+    if (k is None) != (tau is None):
+        raise UsageError(f"{path}: {where}: fit_k and fit_tau come together")
+    tau = None if tau is None else round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3)
+    start = _float(path, where, group, start_name, False)
+    if k is not None and (start is None or not charges[0] <= start < charges[-1]):
+        raise UsageError(f"{path}: {where}: a fit needs its {start_name} inside the table")
+    text = group.get("fit_segments")
+    if text is not None:
+        line = next(lines, None)
+        place = f"{path}:{line}: {where}" if line is not None else f"{path}: {where}"
+        if k is None:
+            raise UsageError(f"{place}: fit_segments without fit_k and fit_tau")
+        pieces = segments(_text(text), start, charges[-1], k, tau, place)
+    elif k is not None:
+        pieces = [{"lower_fc": start, "upper_fc": charges[-1], "k_fc": k, "tau_ps": tau}]
+    else:
+        pieces = []
+    return {"when": when, "level": level, "qcrit_fc": qcrit, "start_fc": start, "k_fc": k, "tau_ps": tau, "segments": pieces,
+            "charges_fc": charges, "widths_ps": [round(width * PS_PER_NS, WIDTH_DECIMALS - 3) for width in widths]}
+
+
+def _load(path, where, group):
+    """The load a glitch group names, in fF, or None where it names none. A part of it is refused."""
+    names = [name for name, _ in LOAD_DEFINES]
+    if all(group.get(name) is None for name in names):
+        return None
+    for name in names:
+        if group.get(name) is None:
+            raise UsageError(f"{path}: {where}: no {name}")
+    loads = {}
+    for name in ("net_capacitance", "receiver_load"):
+        value = _float(path, where, group, name, True)
+        if value < 0:
+            raise UsageError(f"{path}: {where}: {name} is negative")
+        loads[name] = round(value * FF_PER_PF, DECIMALS[name] - 3)
+    receiver = _text(group.get("receiver"))
+    if not isinstance(receiver, str) or not receiver:
+        raise UsageError(f"{path}: {where}: receiver is not a quoted cell name")
+    return {"net_capacitance_ff": loads["net_capacitance"], "receiver": receiver, "receiver_load_ff": loads["receiver_load"]}
+
+
+def describe_load(load):
+    if load is None:
+        return "no load"
+    return (f"net_capacitance {load['net_capacitance_ff']:g} fF, receiver {load['receiver']}, "
+            f"receiver_load {load['receiver_load_ff']:g} fF")
+
+
+FILTERED_LEAVES_OUT = ("critical_charge", "fit_start_charge", "fit_k", "fit_tau", "fit_segments", "charges", "widths")
+
+
+def _propagation(path, where, group, lines):
+    """The receiver output's model of a glitch_propagation group, with the same keys as a state's.
+
+    filtered_fc and extreme_v are those of a receiver that filtered the glitch up to filtered_fc,
+    and such a group has no table.
+    """
+    filtered = _float(path, where, group, "filtered_up_to_charge", False)
+    extreme = _float(path, where, group, "receiver_extreme_voltage", False)
+    if filtered is None:
+        if extreme is not None:
+            raise UsageError(f"{path}: {where}: receiver_extreme_voltage without filtered_up_to_charge")
+        found = _fitted(path, where, group, lines, "fit_start_charge")
+        found["fit_start_fc"] = found.pop("start_fc")
+        return {**found, "filtered_fc": None, "extreme_v": None}
+    when, level = _when_level(path, where, group)
+    held = [name for name in FILTERED_LEAVES_OUT if group.get(name) is not None]
+    if held:
+        raise UsageError(f"{path}: {where}: filtered_up_to_charge with {held[0]}, where a filtered state has no table")
+    if not filtered > 0:
+        raise UsageError(f"{path}: {where}: filtered_up_to_charge is not above 0")
+    if extreme is None:
+        raise UsageError(f"{path}: {where}: no receiver_extreme_voltage")
+    return {"when": when, "level": level, "qcrit_fc": None, "fit_start_fc": None, "k_fc": None, "tau_ps": None, "segments": [],
+            "charges_fc": [], "widths_ps": [], "filtered_fc": filtered, "extreme_v": extreme}
+
+
+def _pair(path, place, states, propagation):
+    """Each propagation model into the state of its index, when and output_level, whose load must be its own."""
+    by_index = {state["index"]: state for state in states}
+    for index, where, model, load in propagation:
+        state = by_index.get(index)
+        if state is None or (state["when"], state["level"]) != (model["when"], model["level"]):
+            raise UsageError(f"{path}: {where}: no {GROUP} group ({index}) with when {model['when']!r} and "
+                             f"output_level {model['level']}")
+        if state["propagation"] is not None:
+            raise UsageError(f"{path}: {where}: a second {PROPAGATION} group of that state")
+        if load is None:
+            raise UsageError(f"{path}: {where}: names no load (net_capacitance, receiver and receiver_load)")
+        if load != state["load"]:
+            raise UsageError(f"{path}: {where}: its load ({describe_load(load)}) is not its {GROUP} group's "
+                             f"({describe_load(state['load'])})")
+        state["propagation"] = {"output": state["output"], "index": index, **model}
+    alone = [state["index"] for state in states if state["propagation"] is None]
+    if propagation and alone:
+        raise UsageError(f"{path}: {place}: {GROUP} {', '.join(map(str, alone))} without a {PROPAGATION} group, "
+                         f"where other states of the pin have one")
+    named = [state["index"] for state in states if state["load"] is not None and state["propagation"] is None]
+    if named:
+        raise UsageError(f"{path}: {place}: {GROUP} {', '.join(map(str, named))} names a load but has no {PROPAGATION} group")
+
+
 def read_glitch(path):
     """{cell: [state dict]} of every glitch_generation group in a library, times in ps and charges in fC.
 
     Each state's segments run from the inflexion to the top of its table: one for a plain Eq. 17
-    fit, those of fit_segments where it has more, and none without a fit.
+    fit, those of fit_segments where it has more, and none without a fit. In a library with a
+    receiver each state also holds its load (net_capacitance_ff, receiver, receiver_load_ff) and
+    the propagation model of its glitch_propagation group, whose segments run from fit_start_fc.
+    Without one both are None.
     """
     library = _parse(path)
     lines = iter(_segment_lines(path))
@@ -449,53 +706,28 @@ def read_glitch(path):
         states = found.setdefault(cell_name, [])
         for pin in cell.get_groups("pin"):
             output = _text(pin.args[0]) if pin.args else None
-            for group in pin.get_groups(GROUP):
+            place = f"cell {cell_name} pin {output}"
+            pin_states, propagation = [], []
+            # file order, so that each fit_segments takes its own line
+            for group in pin.groups:
+                if group.group_name not in (GROUP, PROPAGATION):
+                    continue
                 label = _text(group.args[0]) if group.args else None
-                where = f"cell {cell_name} pin {output} {GROUP} ({label})"
-                try:
-                    index = int(label)
-                except (TypeError, ValueError):
-                    raise UsageError(f"{path}: {where}: the group's name is not an index") from None
-                qcrit = _float(path, where, group, "critical_charge", True)
-                for name in ("charges", "widths"):
-                    if group.get(name) is None:
-                        raise UsageError(f"{path}: {where}: no {name}")
-                charges = _values(path, where, group, "charges")
-                widths = _values(path, where, group, "widths")
-                if len(charges) != len(widths):
-                    raise UsageError(f"{path}: {where}: {len(charges)} charges but {len(widths)} widths")
-                if len(charges) < 2 or any(high <= low for low, high in zip(charges, charges[1:])):
-                    raise UsageError(f"{path}: {where}: the charges do not rise over at least two points")
-                when, level = _text(group.get("when")), _text(group.get("output_level"))
-                if not isinstance(when, str):
-                    raise UsageError(f"{path}: {where}: no when")
-                if level not in ("high", "low"):
-                    raise UsageError(f"{path}: {where}: output_level is {level!r}, not high or low")
-                k = _float(path, where, group, "fit_k", False)
-                tau = _float(path, where, group, "fit_tau", False)
-                if (k is None) != (tau is None):
-                    raise UsageError(f"{path}: {where}: fit_k and fit_tau come together")
-                tau = None if tau is None else round(tau * PS_PER_NS, DECIMALS["fit_tau"] - 3)
-                inflexion = _float(path, where, group, "inflexion_charge", False)
-                if k is not None and (inflexion is None or not charges[0] <= inflexion < charges[-1]):
-                    raise UsageError(f"{path}: {where}: a fit needs an inflexion_charge inside the table")
-                text = group.get("fit_segments")
-                if text is not None:
-                    line = next(lines, None)
-                    place = f"{path}:{line}: {where}" if line is not None else f"{path}: {where}"
-                    if k is None:
-                        raise UsageError(f"{place}: fit_segments without fit_k and fit_tau")
-                    pieces = segments(_text(text), inflexion, charges[-1], k, tau, place)
-                elif k is not None:
-                    pieces = [{"lower_fc": inflexion, "upper_fc": charges[-1], "k_fc": k, "tau_ps": tau}]
-                else:
-                    pieces = []
-                states.append({
-                    "output": output, "index": index, "when": when, "level": level, "qcrit_fc": qcrit,
-                    "inflexion_fc": inflexion, "k_fc": k, "tau_ps": tau, "segments": pieces,
-                    "charges_fc": charges,
-                    "widths_ps": [round(width * PS_PER_NS, WIDTH_DECIMALS - 3) for width in widths],
+                where = f"{place} {group.group_name} ({label})"
+                index = _group_index(path, where, group)
+                if group.group_name == PROPAGATION:
+                    model = _propagation(path, where, group, lines)
+                    propagation.append((index, where, model, _load(path, where, group)))
+                    continue
+                model = _fitted(path, where, group, lines, "inflexion_charge")
+                pin_states.append({
+                    "output": output, "index": index, "when": model["when"], "level": model["level"], "qcrit_fc": model["qcrit_fc"],
+                    "inflexion_fc": model["start_fc"], "k_fc": model["k_fc"], "tau_ps": model["tau_ps"], "segments": model["segments"],
+                    "charges_fc": model["charges_fc"], "widths_ps": model["widths_ps"],
+                    "load": _load(path, where, group), "propagation": None,
                 })
+            _pair(path, place, pin_states, propagation)
+            states += pin_states
     return found
 
 

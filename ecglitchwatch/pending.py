@@ -71,7 +71,7 @@ def accuracy_rows(rows):
 
 
 def miss_key(miss):
-    """The pending key of a miss line: 'table CELL CORNER: ...', 'fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
+    """The pending key of a miss line: 'table CELL CORNER: ...', 'fit', 'propagation_fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
     'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when SHORT/CORNER: ...', or 'paths SHORT/CORNER KIND: ...'."""
     words = miss.split(":")[0].split()
     if len(words) == 5 and words[0] == "timing":
@@ -83,8 +83,8 @@ def miss_key(miss):
         if owner is None:
             raise UsageError(f"miss line of a cell of no kit: {miss!r}")
         return f"{owner.short}:liberty:{words[1]}/{words[2]}/present"
-    if len(words) == 5 and words[0] == "fit":
-        return f"glitch:fit:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    if len(words) == 5 and words[0] in ("fit", "propagation_fit"):
+        return f"glitch:{words[0]}:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 5 and words[0] == "solver":
         return f"node:solver:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 3 and words[0] == "paths":

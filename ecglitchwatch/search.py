@@ -19,10 +19,12 @@ TOLERANCE = 1e-3
 
 @dataclass
 class Search:
-    qcrit_fc: float
+    qcrit_fc: float | None
     below_fc: float
     runs: int
     trials: list = field(default_factory=list)
+    # the top of the bracket where no charge up to it reached Vdd/2, and then qcrit_fc is None
+    filtered_fc: float | None = None
 
 
 class SearchFailed(RunError):
@@ -31,12 +33,15 @@ class SearchFailed(RunError):
         self.trials = trials
 
 
-def find_qcrit(objective, start=START_FC, factor=FACTOR, bracket_steps=BRACKET_STEPS, close_runs=CLOSE_RUNS, tolerance=TOLERANCE):
+def find_qcrit(objective, start=START_FC, factor=FACTOR, bracket_steps=BRACKET_STEPS, close_runs=CLOSE_RUNS, tolerance=TOLERANCE,
+               top_fc=None):
     """The least charge seen to reach Vdd/2, within a bracket narrower than tolerance.
 
     Bracketing multiplies or divides the charge by factor. The bracket is then closed by regula
     falsi on ln Q in its Illinois form: an end kept twice in a row has its g halved, and a
-    bisection step is taken only when an end has been kept three times.
+    bisection step is taken only when an end has been kept three times. top_fc, where given,
+    caps the bracket: a search that has not reached Vdd/2 at the last charge not above it
+    stops there, filtered up to that charge.
     """
     trials = []
 
@@ -52,6 +57,8 @@ def find_qcrit(objective, start=START_FC, factor=FACTOR, bracket_steps=BRACKET_S
     if value > 0:
         low, g_low = charge, value
         for _ in range(bracket_steps):
+            if top_fc is not None and charge * factor > top_fc * (1 + 1e-12):
+                return Search(None, charge, len(trials), trials, filtered_fc=charge)
             charge *= factor
             value = run(charge)
             if value <= 0:

@@ -15,7 +15,7 @@ from string import Template
 
 import numpy as np
 
-from . import LOAD_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS, cells
+from . import LOAD_FF, RECEIVER_LOAD_FF, RECEIVER_NET_FF, STRIKE_DELAY_PS, TAU_ALPHA_PS, TAU_BETA_PS, cells
 from .errors import RunError, UsageError
 from . import options as ngspice_options
 from .session import Held
@@ -111,10 +111,16 @@ class Glitch:
     extreme_v: float
     stop_ps: float
     flipped: tuple = ()
+    # at the receiver's output, where the run has a receiver
+    second_width_ps: float | None = None
+    second_extreme_v: float | None = None
 
 
 class NoReturn(RunError):
     pass
+
+
+OPPOSITE = {"high": "low", "low": "high"}
 
 
 def node(pin):
@@ -169,18 +175,45 @@ class Fanout:
 
 
 @dataclass(frozen=True)
+class Receiver:
+    """The gate behind every struck output: cell from netlist, its input pin on the struck net and load_ff on its output.
+
+    It is the strike setup's fan-out of one gate, on the struck cell's supplies, and its output is
+    measured in every strike as the second stage.
+    """
+
+    cell: str
+    netlist: str
+    load_ff: float = RECEIVER_LOAD_FF
+    pin: str = "A"
+
+    def __post_init__(self):
+        _number("the receiver's output load", self.load_ff)
+        if self.load_ff < 0:
+            raise UsageError(f"the receiver's output load must not be negative, not {self.load_ff:g} fF")
+
+    def fanout(self):
+        return Fanout(self.cell, self.netlist, 1, self.pin, (), self.load_ff)
+
+    def describe(self, net_ff):
+        return f"{self.cell} through {net_ff:g} fF, {self.pin} on the struck net, {self.load_ff:g} fF on its output"
+
+
+@dataclass(frozen=True)
 class Setup:
     """The strike bench's own values: the output load in fF, the two time constants of Eq. 1 in ps and any gates as load.
 
     They pass as one value through the bench, its deck, the charge conversion, the node model and
     the run's conditions, so that a study can set them and every run records them. fanout, where
-    given, adds real gates beside the load capacitor.
+    given, adds real gates beside the load capacitor. receiver, where given, puts one gate behind
+    every output, and load_ff is then the net capacitance between them.
     """
 
     load_ff: float = LOAD_FF
     tau_alpha_ps: float = TAU_ALPHA_PS
     tau_beta_ps: float = TAU_BETA_PS
     fanout: Fanout | None = None
+    receiver: Receiver | None = None
 
     def __post_init__(self):
         for name in ("load_ff", "tau_alpha_ps", "tau_beta_ps"):
@@ -189,6 +222,10 @@ class Setup:
             raise UsageError(f"the output load must not be negative, not {self.load_ff:g} fF")
         if self.fanout is not None and not isinstance(self.fanout, Fanout):
             raise UsageError(f"a fan-out must be a Fanout, not {self.fanout!r}")
+        if self.receiver is not None and not isinstance(self.receiver, Receiver):
+            raise UsageError(f"a receiver must be a Receiver, not {self.receiver!r}")
+        if self.receiver is not None and self.fanout is not None:
+            raise UsageError("a strike setup takes a fan-out or a receiver, not both")
         if not self.tau_alpha_ps > 0:
             raise UsageError(f"tau_alpha must be above 0, not {self.tau_alpha_ps:g} ps")
         if not 0 < self.tau_beta_ps < self.tau_alpha_ps:
@@ -204,7 +241,17 @@ class Setup:
 DEFAULT_SETUP = Setup()
 
 
-def fanout_lines(cell, load, kit, fanout):
+def receiver_setup(cell, netlist, net_ff=RECEIVER_NET_FF, load_ff=RECEIVER_LOAD_FF):
+    """The strike setup with cell behind every output through net_ff, in place of the load capacitor."""
+    return Setup(load_ff=net_ff, receiver=Receiver(cell, str(netlist), load_ff))
+
+
+def receiver_node(pin, receiver_cell):
+    """The net of the receiver's output behind output pin."""
+    return f"receiver_{node(pin)}_1_{node(receiver_cell.outputs[0])}"
+
+
+def fanout_lines(cell, load, kit, fanout, prefix="fanout"):
     """The gates that load each output of cell: the instances of load, a Cell, and the capacitors on their outputs."""
     if fanout.pin not in load.inputs:
         raise UsageError(f"{load.name} has no input {fanout.pin} to put on the struck net (inputs: {', '.join(load.inputs)})")
@@ -217,7 +264,7 @@ def fanout_lines(cell, load, kit, fanout):
     for pin in cell.outputs:
         net = node(pin)
         for copy in range(1, fanout.count + 1):
-            name = f"fanout_{net}_{copy}"
+            name = f"{prefix}_{net}_{copy}"
             ports = []
             for port in load.ports:
                 if port == fanout.pin:
@@ -234,10 +281,11 @@ def fanout_lines(cell, load, kit, fanout):
 
 
 def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=DEFAULT_OPTIONS, load=None):
-    """The strike deck of cell; load is the Cell of setup's fan-out, where it has one."""
+    """The strike deck of cell; load is the Cell of setup's fan-out or receiver, where it has one."""
     text = resources.files(__package__).joinpath("decks/strike.sp").read_text()
-    if (setup.fanout is None) != (load is None):
-        raise UsageError("a fan-out needs the Cell of its gates, and only a fan-out takes one")
+    gates = setup.fanout or (setup.receiver.fanout() if setup.receiver is not None else None)
+    if (gates is None) != (load is None):
+        raise UsageError("a fan-out or a receiver needs the Cell of its gates, and only they take one")
     supplies = []
     for pin in cell.supplies:
         level = "{vdd}" if kit.supplies[pin] == "vdd" else "0"
@@ -258,10 +306,14 @@ def build_deck(cell, corner, header, netlist, kit, setup=DEFAULT_SETUP, options=
         saves += [f"v({net})", f"@ghigh_{net}[i]", f"@glow_{net}[i]", f"i(vforce_{net})"]
     saves += [f"v({node(pin)})" for pin in cell.inputs] + [f"i(vin_{node(pin)})" for pin in cell.inputs]
     fanout, netlists = [], [f".include {netlist}"]
-    if setup.fanout is not None:
+    if setup.receiver is not None:
+        check_receiver(load, setup.receiver)
+        fanout = ["* the receiver behind each output"] + fanout_lines(cell, load, kit, gates, "receiver")
+        saves += [f"v({receiver_node(pin, load)})" for pin in cell.outputs]
+    elif setup.fanout is not None:
         fanout = ["* gates on the outputs"] + fanout_lines(cell, load, kit, setup.fanout)
-        if Path(setup.fanout.netlist).resolve() != Path(netlist).resolve():
-            netlists.append(f".include {Path(setup.fanout.netlist).resolve()}")
+    if gates is not None and Path(gates.netlist).resolve() != Path(netlist).resolve():
+        netlists.append(f".include {Path(gates.netlist).resolve()}")
     return Template(text).substitute(
         cell=cell.name, corner=corner.name, header=header, netlists="\n".join(netlists), options=options.card(),
         supplies="\n".join(supplies), inputs="\n".join(inputs), outputs="\n".join(outputs + fanout),
@@ -376,14 +428,23 @@ def read_wrdata(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def check_receiver(load, receiver):
+    """A receiver is a gate of one input, its pin, and one output."""
+    if load.inputs != (receiver.pin,) or len(load.outputs) != 1:
+        raise UsageError(f"receiver {load.name} must have the one input {receiver.pin} and one output, "
+                         f"not inputs {', '.join(load.inputs) or 'none'} and outputs {', '.join(load.outputs) or 'none'}")
+
+
 def fanout_cell(kit, setup):
-    """The Cell of setup's fan-out gates from their netlist, or None without a fan-out."""
-    if setup.fanout is None:
+    """The Cell of setup's fan-out gates or receiver from their netlist, or None without either."""
+    gates = setup.fanout or setup.receiver
+    if gates is None:
         return None
-    path = Path(setup.fanout.netlist)
+    path = Path(gates.netlist)
     if not path.is_file():
-        raise UsageError(f"missing netlist {path} of the fan-out's {setup.fanout.cell}")
-    return cells.load(kit, setup.fanout.cell, path)
+        whose = "receiver" if setup.receiver is not None else "fan-out's"
+        raise UsageError(f"missing netlist {path} of the {whose} {gates.cell} (run: signoff extract {kit.configuration} {gates.cell})")
+    return cells.load(kit, gates.cell, path)
 
 
 class Bench(Held):
@@ -405,7 +466,9 @@ class Bench(Held):
         self.folder.mkdir(parents=True, exist_ok=True)
         header_file = self.folder / "header.spice"
         header_file.write_text(header)
-        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, setup, options, fanout_cell(kit, setup))
+        gates = fanout_cell(kit, setup)
+        self.receiver = gates if setup.receiver is not None else None
+        deck = build_deck(cell, corner, header_file.resolve(), Path(netlist).resolve(), kit, setup, options, gates)
         self.open_session(deck, options.settings())
         self.vdd = corner.vdd
         self.state = None
@@ -439,20 +502,32 @@ class Bench(Held):
             self.state = dict(state)
 
     def operating_point(self, state):
-        """Output voltages in a static state; an output short of 10% of a rail is an error."""
+        """Output voltages in a static state; an output short of 10% of a rail is an error.
+
+        With a receiver, each receiver's output must sit at the rail opposite its output's.
+        """
         self.set_state(state)
-        names = " ".join(f"v({node(pin)})" for pin in self.cell.outputs)
-        output = self.session.command(["op", f"print {names}"], kind="op")
+        vectors = {pin: f"v({node(pin)})" for pin in self.cell.outputs}
+        if self.receiver is not None:
+            vectors.update({("receiver", pin): f"v({receiver_node(pin, self.receiver)})" for pin in self.cell.outputs})
+        output = self.session.command(["op", f"print {' '.join(vectors.values())}"], kind="op")
         levels = {}
         for pin in self.cell.outputs:
-            volts = _printed(output, f"v({node(pin)})")
-            if volts >= (1 - RAIL_TOLERANCE) * self.vdd:
-                levels[pin] = ("high", volts)
-            elif volts <= RAIL_TOLERANCE * self.vdd:
-                levels[pin] = ("low", volts)
-            else:
-                raise RunError(f"{self.cell.name} at {self.corner.name}: output {pin} settles at {volts:.4g} V in state {state}, not within 10% of a rail")
+            levels[pin] = self._level(_printed(output, vectors[pin]), f"output {pin}", state)
+        if self.receiver is not None:
+            for pin in self.cell.outputs:
+                found = self._level(_printed(output, vectors[("receiver", pin)]), f"the receiver's output behind {pin}", state)
+                if found[0] == levels[pin][0]:
+                    raise RunError(f"{self.cell.name} at {self.corner.name}: the receiver's output behind {pin} is {found[0]} "
+                                   f"at {found[1]:.4g} V in state {state}, where {pin} is {levels[pin][0]} too")
         return levels
+
+    def _level(self, volts, what, state):
+        if volts >= (1 - RAIL_TOLERANCE) * self.vdd:
+            return ("high", volts)
+        if volts <= RAIL_TOLERANCE * self.vdd:
+            return ("low", volts)
+        raise RunError(f"{self.cell.name} at {self.corner.name}: {what} settles at {volts:.4g} V in state {state}, not within 10% of a rail")
 
     def node_voltages(self, state, nets):
         """Operating-point voltage of each net of the cell in state, its ports and its inner nets alike, by netlist name.
@@ -488,9 +563,16 @@ class Bench(Held):
         needed = self.needed.setdefault((tuple(sorted(state.items())), output), {})
         start = start_rung(needed, charge_fc, self.first_rung)
         wanted = [level] + [levels[pin] for pin in others]
+        names = [output] + others
+        nets = [node(pin) for pin in names]
+        if self.receiver is not None:
+            # every receiver output is one more output of the run, held at the level opposite its driver's
+            wanted += [OPPOSITE[found] for found in wanted]
+            nets += [receiver_node(pin, self.receiver) for pin in names]
+            names += [f"the receiver's output behind {pin}" for pin in names]
         source = f"g{level}_{node(output)}"
         self.session.command([f"alter {source} gain = {self.setup.ipeak(charge_fc):.10e}"], kind="state")
-        vectors = " ".join(f"v({node(pin)})" for pin in [output] + others)
+        vectors = " ".join(f"v({net})" for net in nets)
         self.strikes += 1
         try:
             for climbed, stop in enumerate(self.rungs[self.rungs.index(start):]):
@@ -505,7 +587,7 @@ class Bench(Held):
                 times, waves = read_wrdata(path, len(wanted))
                 if times[-1] < stop * 1e-12 * (1 - 1e-9):
                     raise RunError(f"the waveform {path} ends at {times[-1] * 1e12:.4g} ps, short of its stop at {stop:g} ps")
-                reason = too_short(times, waves, wanted, self.vdd, stop, self.decayed_ps, [output] + others, stop == self.rungs[-1])
+                reason = too_short(times, waves, wanted, self.vdd, stop, self.decayed_ps, names, stop == self.rungs[-1])
                 if reason is None:
                     break
                 if stop == self.rungs[-1]:
@@ -513,9 +595,12 @@ class Bench(Held):
                 path.unlink()
             width, extreme = measure(times, waves[0], self.vdd, level)
             flipped = tuple(pin for pin, volts in zip(others, waves[1:]) if measure(times, volts, self.vdd, levels[pin])[0] > 0)
+            second = (None, None)
+            if self.receiver is not None:
+                second = measure(times, waves[len(others) + 1], self.vdd, OPPOSITE[level])
             needed[charge_fc] = least_rung(times, waves, wanted, self.vdd, self.rungs, self.decayed_ps)
             path.unlink()
-            return Glitch(charge_fc, width, extreme, stop, flipped)
+            return Glitch(charge_fc, width, extreme, stop, flipped, *second)
         finally:
             self.session.command([f"alter {source} gain = 0"], kind="state")
 

@@ -48,10 +48,36 @@ def between(q0, q1, share):
     return math.exp(math.log(q0) + share * (math.log(q1) - math.log(q0)))
 
 
-def _candidates(charges):
-    """Midpoints of every interval in ln Q, and the quarter points of the first."""
+def first_interval(charges):
+    """The intervals that hold out their quarter points as well as their midpoint: the first alone."""
+    return [0]
+
+
+def fit_start(charges, threshold_fc):
+    """The least table charge at or above threshold_fc, or None where there is no threshold or no such charge."""
+    above = [charge for charge in charges if threshold_fc is not None and charge >= threshold_fc * (1 - 1e-12)]
+    return min(above) if above else None
+
+
+def below_start(threshold_fc):
+    """The intervals that hold out their quarter points: the first and every one that ends at or below the fit's start.
+
+    The start is the table's least charge at or above threshold_fc, taken afresh from each
+    round's table. Without a start every interval does.
+    """
+    def chosen(charges):
+        start = fit_start(charges, threshold_fc)
+        ends = [index for index, charge in enumerate(charges[1:]) if start is None or charge <= start * (1 + 1e-12)]
+        return sorted({0, *ends})
+
+    return chosen
+
+
+def _candidates(charges, quartered=first_interval):
+    """Midpoints of every interval in ln Q, and the quarter points of those that quartered picks."""
     found = [between(q0, q1, 0.5) for q0, q1 in zip(charges, charges[1:])]
-    found += [between(charges[0], charges[1], 0.25), between(charges[0], charges[1], 0.75)]
+    for index in quartered(charges):
+        found += [between(charges[index], charges[index + 1], 0.25), between(charges[index], charges[index + 1], 0.75)]
     return sorted(found)
 
 
@@ -72,12 +98,23 @@ def _known(charge, *tables):
     return charge
 
 
-def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS):
+def first_width(glitch):
+    return glitch.width_ps
+
+
+def second_width(glitch):
+    """The width at the receiver's output."""
+    return glitch.second_width_ps
+
+
+def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS, width=first_width, quartered=first_interval):
     """Table and held-out points for one state.
 
-    strike(charge) returns a glitch with width_ps. The table is (Qcrit, 0) and every grid
-    charge above Qcrit. Held-out points that miss max(5%, 2 ps) are moved into the table and
-    new points are held out on both sides, at most refinements times over.
+    strike(charge) returns a glitch, and width(glitch) the width in ps that the table holds
+    (the first stage's, or the second's at the receiver). The table is (Qcrit, 0) and every grid
+    charge above Qcrit. Every interval holds out its midpoint, and those that quartered picks
+    their quarter points too. Held-out points that miss max(5%, 2 ps) are moved into the table
+    and new points are held out on both sides, at most refinements times over.
     Returns (table, held): dicts of charge to glitch, with None for the Qcrit point.
     """
     table = {_key(qcrit_fc): None}
@@ -88,13 +125,13 @@ def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS):
     held = {}
     for round_number in range(refinements + 1):
         charges = sorted(table)
-        widths = _widths(table)
+        widths = _widths(table, width)
         misses = []
-        for candidate in map(_key, _candidates(charges)):
+        for candidate in map(_key, _candidates(charges, quartered)):
             charge = _known(candidate, table, held)
             if charge not in held and charge not in table:
                 held[charge] = strike(charge)
-            if charge in held and charge not in misses and error_ratio(interpolate(widths, charge), held[charge].width_ps) > 1:
+            if charge in held and charge not in misses and error_ratio(interpolate(widths, charge), width(held[charge])) > 1:
                 misses.append(charge)
         if not misses or round_number == refinements:
             break
@@ -103,19 +140,19 @@ def build_table(qcrit_fc, strike, top_fc=TOP_FC, refinements=REFINEMENTS):
     return table, held
 
 
-def _widths(table):
-    return [(charge, 0.0 if glitch is None else glitch.width_ps) for charge, glitch in sorted(table.items())]
+def _widths(table, width=first_width):
+    return [(charge, 0.0 if glitch is None else width(glitch)) for charge, glitch in sorted(table.items())]
 
 
-def table_widths(table):
-    return _widths(table)
+def table_widths(table, width=first_width):
+    return _widths(table, width)
 
 
-def held_out_errors(table, held):
+def held_out_errors(table, held, width=first_width):
     """(charge, measured width, table width, ratio) for every held-out point, against the final table."""
-    widths = _widths(table)
+    widths = _widths(table, width)
     rows = []
     for charge, glitch in sorted(held.items()):
         model = interpolate(widths, charge)
-        rows.append((charge, glitch.width_ps, model, error_ratio(model, glitch.width_ps)))
+        rows.append((charge, width(glitch), model, error_ratio(model, width(glitch))))
     return rows

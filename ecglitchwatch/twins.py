@@ -6,9 +6,11 @@ give them. A cell of kit A without a namesake takes the first cell in kit B's or
 a twin, whose outputs have the same names and the same truth tables. Such a pair is matched by
 function, and its two cells may differ in drive, as hd's nand3_4 and SG13G2's nand3_1 do.
 Each twin pair's tt rows become two corners of one baseline, named by the kits' short names,
-which the corner comparison then reads. Nothing is held to a bound.
+which the corner comparison then reads. Nothing is held to a bound. Both kits' baselines must
+carry one load, a receiver counted by its name within its kit, or the comparison fails.
 """
 
+import dataclasses
 import itertools
 import re
 from dataclasses import dataclass
@@ -138,8 +140,9 @@ def merged(sides):
     """One baseline of a twin pair from [(kit, parsed baseline)], each kit's tt rows relabelled as a corner of its short name.
 
     Line references keep pointing at each kit's own file, through the corner's entry under 'paths'.
+    The conditions are kit A's, whose load check_loads has found equal to kit B's.
     """
-    found = {"path": sides[0][1]["path"], "paths": {}, "states": {}, "curves": {}, "lines": {}}
+    found = {"path": sides[0][1]["path"], "conditions": sides[0][1]["conditions"], "paths": {}, "states": {}, "curves": {}, "lines": {}}
     for kit, parsed in sides:
         held = [key for key in parsed["states"] if key[0] == CORNER]
         if not held:
@@ -154,6 +157,29 @@ def merged(sides):
     return found
 
 
+def kind(kit, parsed):
+    """A baseline's load with its receiver named within the kit, so that hd's inv_1 and hdll's inv_1 are one receiver."""
+    found = corners.load_of(parsed)
+    return found if found.receiver is None else dataclasses.replace(found, receiver=kit.base_name(found.receiver))
+
+
+def check_loads(twins, sides):
+    """Both baselines of every twin, and every twin against the first, must carry one load in kind; else the comparison fails."""
+    first = None
+    for twin in twins:
+        (kit_a, parsed_a), (kit_b, parsed_b) = sides[twin.name]
+        if kind(kit_a, parsed_a) != kind(kit_b, parsed_b):
+            raise UsageError(f"{twin.cell_a} at {CORNER}: the baseline of {kit_a.short} is loaded by {corners.load_of(parsed_a).describe()} "
+                             f"and that of {kit_b.short} by {corners.load_of(parsed_b).describe()}; loads must be equal "
+                             f"({parsed_a['path']}, {parsed_b['path']})")
+        if first is None:
+            first = twin, parsed_a
+        elif kind(kit_a, parsed_a) != kind(kit_a, first[1]):
+            raise UsageError(f"{twin.cell_a} at {CORNER}: its baselines are loaded by {corners.load_of(parsed_a).describe()} and those of "
+                             f"{first[0].cell_a} by {corners.load_of(first[1]).describe()}; loads must be equal "
+                             f"({parsed_a['path']}, {first[1]['path']})")
+
+
 def compare(kit_a, kit_b, project):
     """Every twin of kit B against kit A at tt, from the committed baselines under project."""
     twins, alone = pair(kit_a, kit_b, project)
@@ -161,10 +187,10 @@ def compare(kit_a, kit_b, project):
         if twin.matched == "name":
             check_twin(kit_a, kit_b, project, twin)
 
-    parsed = {}
-    for twin in twins:
-        sides = [(kit, baseline.parse(kit.baselines(project) / f"{cell}.txt")) for kit, cell in ((kit_a, twin.cell_a), (kit_b, twin.cell_b))]
-        parsed[twin.name] = merged(sides)
+    sides = {twin.name: [(kit, baseline.parse(kit.baselines(project) / f"{cell}.txt")) for kit, cell in ((kit_a, twin.cell_a), (kit_b, twin.cell_b))]
+             for twin in twins}
+    check_loads(twins, sides)
+    parsed = {twin.name: merged(sides[twin.name]) for twin in twins}
     return KitComparison(kit_a, kit_b, twins, alone, corners.compare(parsed, kit_a.short, kit_b.short))
 
 

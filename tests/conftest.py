@@ -169,3 +169,31 @@ def probe_kit_bench(root, name, corner, folder):
     outcome = json.loads(done.stdout.strip().splitlines()[-1])
     assert Path(outcome["package"]).resolve().is_relative_to(Path(root).resolve())
     return outcome
+
+
+def run_against_own_deck(tmp_path, deck, script, roots, arguments, project):
+    """Our own deck in ngspice beside the bench script in a child interpreter per package root, all at once.
+
+    roots maps a name to the folder whose package the child imports, and arguments(name) gives
+    the script's arguments after the project and the run folder. Returns the folder of our own
+    deck and each child's last printed line, read as JSON, with its package checked.
+    """
+    own = Path(tmp_path) / "own"
+    own.mkdir()
+    (own / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (own / "deck.cir").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(own), OMP_NUM_THREADS="1")
+    running = {"own": subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=own, env=environment, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)}
+    for name, root in roots.items():
+        running[name] = subprocess.Popen([sys.executable, "-c", script, str(project), str(Path(tmp_path) / name.replace(" ", "_")),
+                                          *arguments(name)], env=dict(os.environ, PYTHONPATH=str(root)), cwd=root,
+                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    outcomes = {}
+    for name, process in running.items():
+        output, errors = process.communicate(timeout=300)
+        assert process.returncode == 0, f"{name}: {errors or output}"
+        if name != "own":
+            outcomes[name] = json.loads(output.strip().splitlines()[-1])
+            assert Path(outcomes[name]["package"]).resolve().is_relative_to(Path(roots[name]).resolve())
+    return own, outcomes

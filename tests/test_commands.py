@@ -77,7 +77,7 @@ def test_check_runs_the_chosen_states_and_diffs(tmp_path, monkeypatch, capsys):
     project = project_with_baseline(tmp_path)
     asked = {}
 
-    def fake_run(kit_name, cells, corners, project_folder, run_root, workers, options=None, chosen=None):
+    def fake_run(kit_name, cells, corners, project_folder, run_root, workers, options=None, chosen=None, setup=None):
         asked.update(cells=cells, corners=corners, chosen=chosen)
         result = copy.deepcopy(RESULT)
         result["states"] = [state for state in result["states"] if state["when"] == "A"]

@@ -269,3 +269,86 @@ def test_a_broken_segment_row_exits_2_with_its_file_and_line(tmp_path, capsys, c
     assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 2
     told = capsys.readouterr().err
     assert f"{path}:{number}: " in told and re.search(message, told), told
+
+
+RECEIVER_LINES = "# load_fF: 2\n# receiver: sky130_fd_sc_hd__inv_1\n# receiver_load_fF: 2"
+CAPACITOR = "a 5 fF capacitor"
+RECEIVER = "sky130_fd_sc_hd__inv_1 through 2 fF with 2 fF on its output"
+
+
+def loaded(folder, cell, lines):
+    """Put lines in place of the load condition of a cell's baseline under folder."""
+    path = folder / f"{cell}.txt"
+    text = path.read_text()
+    assert text.count("# load_fF: 5\n") == 1
+    path.write_text(text.replace("# load_fF: 5", lines) if lines else text.replace("# load_fF: 5\n", ""))
+    return path
+
+
+@pytest.mark.parametrize("receivers, first, second", [
+    (["sky130_fd_sc_hd__a21oi_1"], RECEIVER, CAPACITOR),
+    (["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__mux2_2", "sky130_fd_sc_hd__nand3_4"],
+     RECEIVER, CAPACITOR),
+    (["sky130_fd_sc_hd__fa_1"], CAPACITOR, RECEIVER),
+])
+def test_a_receiver_against_a_capacitor_exits_2_naming_both(tmp_path, capsys, receivers, first, second):
+    from ecglitchwatch import cli
+
+    folder = tmp_path / "baselines"
+    shutil.copytree(COMMITTED, folder)
+    for cell in receivers:
+        loaded(folder, cell, RECEIVER_LINES)
+    assert cli.main(["diff", "--corners", "tt", "ss", "--baselines", str(folder)]) == 2
+    told = capsys.readouterr().err
+    assert f"the baseline of sky130_fd_sc_hd__a21oi_1 is loaded by {first} and that of " in told
+    assert f" by {second}; loads must be equal ({folder / 'sky130_fd_sc_hd__a21oi_1.txt'}, " in told
+
+    for cell in sorted(path.stem for path in COMMITTED.glob("*.txt")):
+        if cell not in receivers:
+            loaded(folder, cell, RECEIVER_LINES)
+    assert cli.main(["diff", "--corners", "tt", "ss", "--baselines", str(folder)]) == 0
+
+
+def test_both_orders_of_a_mixed_pair_fail_in_a_made_up_comparison(tmp_path):
+    for receiver, other in ((XOR, INV), (INV, XOR)):
+        shutil.copy(CASES / "corners_xor2.txt", tmp_path / f"{XOR}.txt")
+        shutil.copy(CASES / "corners_inv.txt", tmp_path / f"{INV}.txt")
+        loaded(tmp_path, receiver, RECEIVER_LINES)
+        with pytest.raises(UsageError) as caught:
+            corners.compare(corners.load(tmp_path, [XOR, INV]), "tt", "ss")
+        loads = {receiver: RECEIVER, other: CAPACITOR}
+        assert str(caught.value).startswith(f"the baseline of {XOR} is loaded by {loads[XOR]} and that of {INV} by {loads[INV]}; "
+                                            "loads must be equal")
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("", "no load_fF condition in its header, so its load can't be compared"),
+    ("# load_fF: 2\n# receiver: sky130_fd_sc_hd__inv_1", "a receiver's baseline records both receiver and receiver_load_fF"),
+    ("# load_fF: 5x", "condition load_fF must be a capacitance in fF, not '5x'"),
+    ("# load_fF: 2\n# receiver: sky130_fd_sc_hd__inv_1\n# receiver_load_fF: -2", "condition receiver_load_fF must be a capacitance"),
+])
+def test_a_baseline_without_a_sound_load_fails_with_its_file(tmp_path, capsys, lines, message):
+    from ecglitchwatch import cli
+
+    folder = tmp_path / "baselines"
+    shutil.copytree(COMMITTED, folder)
+    path = loaded(folder, INV, lines)
+    assert cli.main(["diff", "--corners", "tt", "ss", "--baselines", str(folder)]) == 2
+    assert f"{path}: {message}" in capsys.readouterr().err
+
+
+def test_the_run_check_compares_the_loads_of_its_cells(tmp_path, capsys):
+    from ecglitchwatch import cli
+
+    out = tmp_path / "build"
+    folder = out / "baselines" / "hd"
+    folder.mkdir(parents=True)
+    for cell in (INV, XOR):
+        shutil.copy(COMMITTED / f"{cell}.txt", folder / f"{cell}.txt")
+    cli.record_run(out, [INV, XOR], ["tt", "ss"], None, "done")
+    assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 0
+    capsys.readouterr()
+    loaded(folder, XOR, RECEIVER_LINES)
+    assert cli.main(["diff", "--corners", "tt", "ss", "--from-run", "--out", str(out)]) == 2
+    assert (f"the baseline of {INV} is loaded by {CAPACITOR} and that of {XOR} by {RECEIVER}; loads must be equal"
+            in capsys.readouterr().err)

@@ -277,3 +277,78 @@ def test_functions_one_minterm_apart_are_not_paired_by_function(sg13g2_project, 
     assert "matched by function" not in text and "\nnand3_4/nand3_1 " not in text
     assert text.endswith("kits: 2 twin states at tt in hd and sg13g2, 6 widths compared, 0 states at one kit only, "
                          "4 cells without a twin (fa_1 nand3_4 nand3_1 inv_8), not gated\n")
+
+
+def receiver_lines(kit, size="1"):
+    return f"# load_fF: 2\n# receiver: {kit}__inv_{size}\n# receiver_load_fF: 2"
+
+
+def load_with(project, folder, cell, lines):
+    path = project / "baselines" / folder / f"{cell}.txt"
+    text = path.read_text()
+    assert text.count("# load_fF: 5\n") == 1
+    path.write_text(text.replace("# load_fF: 5", lines) if lines else text.replace("# load_fF: 5\n", ""))
+    return path
+
+
+@pytest.mark.parametrize("folder", ["hd", "hdll"])
+def test_a_receiver_against_a_capacitor_exits_2_naming_both_loads(project, capsys, folder):
+    kit = HD if folder == "hd" else HDLL
+    load_with(project, folder, f"{kit}__inv_8", receiver_lines(kit))
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 2
+    loads = {"hd": "a 5 fF capacitor", "hdll": "a 5 fF capacitor", folder: f"{kit}__inv_1 through 2 fF with 2 fF on its output"}
+    assert (f"{HD}__inv_8 at tt: the baseline of hd is loaded by {loads['hd']} and that of hdll by {loads['hdll']}; loads must be equal "
+            f"({project / 'baselines' / 'hd' / HD}__inv_8.txt, {project / 'baselines' / 'hdll' / INV_B}.txt)") in capsys.readouterr().err
+
+
+def test_receivers_of_one_kind_in_both_kits_pass(project, capsys):
+    for folder, kit, cells in (("hd", HD, (f"{HD}__inv_8", XOR_A)), ("hdll", HDLL, (INV_B, XOR_B))):
+        for cell in cells:
+            load_with(project, folder, cell, receiver_lines(kit))
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 0
+    assert cli.main(["diff", "--kits", HDLL, HD]) == 0
+    capsys.readouterr()
+
+    # a receiver of another kind in one twin
+    path = project / "baselines" / "hdll" / f"{XOR_B}.txt"
+    path.write_text(path.read_text().replace(f"{HDLL}__inv_1", f"{HDLL}__inv_2"))
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 2
+    assert (f"{XOR_A} at tt: the baseline of hd is loaded by {HD}__inv_1 through 2 fF with 2 fF on its output and that of hdll by "
+            f"{HDLL}__inv_2 through 2 fF") in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("receiver_first", [True, False])
+def test_twins_of_unlike_loads_exit_2_in_both_orders(project, capsys, receiver_first):
+    # both kits' xor2_1 on receivers and both inv_8 on capacitors, or the other way round
+    cells = ((XOR_A, XOR_B) if receiver_first else (f"{HD}__inv_8", INV_B))
+    load_with(project, "hd", cells[0], receiver_lines(HD))
+    load_with(project, "hdll", cells[1], receiver_lines(HDLL))
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 2
+    loads = ("a 5 fF capacitor", f"{HD}__inv_1 through 2 fF with 2 fF on its output")[::1 if receiver_first else -1]
+    assert (f"{HD}__inv_8 at tt: its baselines are loaded by {loads[0]} and those of {XOR_A} by {loads[1]}; loads must be equal"
+            in capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("folder, cell", [("hd", XOR_A), ("hdll", INV_B)])
+def test_a_kit_baseline_without_a_load_exits_2_naming_it(project, capsys, folder, cell):
+    path = load_with(project, folder, cell, None)
+    assert cli.main(["diff", "--kits", HD, HDLL]) == 2
+    assert f"{path}: no load_fF condition in its header" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("other", [HDLL, SG13G2])
+def test_the_committed_kits_carry_one_load(monkeypatch, capsys, other):
+    monkeypatch.chdir(CASES.parent.parent)
+    assert cli.main(["diff", "--kits", HD, other]) == 0
+    assert "not gated" in capsys.readouterr().out
+
+
+def test_a_receiver_against_a_capacitor_with_sg13g2_exits_2(sg13g2_project, capsys):
+    load_with(sg13g2_project, "sg13g2", "sg13g2_xor2_1", "# load_fF: 2\n# receiver: sg13g2_inv_1\n# receiver_load_fF: 2")
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 2
+    assert (f"{XOR_A} at tt: the baseline of hd is loaded by a 5 fF capacitor and that of sg13g2 by sg13g2_inv_1 through 2 fF "
+            "with 2 fF on its output; loads must be equal") in capsys.readouterr().err
+    for cell in (NAND_HD, XOR_A):
+        load_with(sg13g2_project, "hd", cell, receiver_lines(HD))
+    load_with(sg13g2_project, "sg13g2", NAND_SG13G2, "# load_fF: 2\n# receiver: sg13g2_inv_1\n# receiver_load_fF: 2")
+    assert cli.main(["diff", "--kits", HD, SG13G2]) == 0

@@ -3,15 +3,12 @@
 import hashlib
 import json
 import math
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import PACKAGE, patched_copy, probe_bench
+from conftest import PACKAGE, patched_copy, probe_bench, run_against_own_deck
 from ecglitchwatch import cells, cli, conditions, kits, studies, strike
 from ecglitchwatch import fit as fitting
 from ecglitchwatch.errors import RunError, UsageError
@@ -480,29 +477,14 @@ def own_width_ps(folder):
 
 
 def test_the_gate_load_against_our_own_deck(tmp_path):
-    own = tmp_path / "own"
-    own.mkdir()
-    (own / "header.spice").write_text(kits.header(kits.HD, kits.HD.corner("tt")))
-    (own / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (own / "deck.cir").write_text(OWN_DECK.format(header=own / "header.spice", netlist=kits.HD.netlist(HD + "inv_1", PROJECT),
-                                                  ipeak=CHARGE_FC * 1e-15 / 4e-12))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(own), OMP_NUM_THREADS="1")
-    running = {"own": subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=own, env=environment, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True)}
+    (tmp_path / "header.spice").write_text(kits.header(kits.HD, kits.HD.corner("tt")))
+    deck = OWN_DECK.format(header=tmp_path / "header.spice", netlist=kits.HD.netlist(HD + "inv_1", PROJECT),
+                           ipeak=CHARGE_FC * 1e-15 / 4e-12)
     roots = {"study": PROJECT, "left out": patched_copy(tmp_path / "left", "fanout_left_out.patch"),
              "wrong pin": patched_copy(tmp_path / "wrong", "fanout_wrong_pin.patch")}
-    for name, root in roots.items():
-        running[name] = subprocess.Popen([sys.executable, "-c", STUDY_STRIKE, str(PROJECT), str(tmp_path / name.replace(" ", "_")),
-                                          repr(CHARGE_FC)], env=dict(os.environ, PYTHONPATH=str(root)), cwd=root,
-                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    outcomes = {}
-    for name, process in running.items():
-        output, errors = process.communicate(timeout=300)
-        assert process.returncode == 0, f"{name}: {errors or output}"
-        if name != "own":
-            outcomes[name] = json.loads(output.strip().splitlines()[-1])
-            assert Path(outcomes[name]["package"]).resolve().is_relative_to(Path(roots[name]).resolve())
-            assert outcomes[name]["error"] == "", f"{name}: {outcomes[name]['error']}"
+    own, outcomes = run_against_own_deck(tmp_path, deck, STUDY_STRIKE, roots, lambda name: [repr(CHARGE_FC)], PROJECT)
+    for name, outcome in outcomes.items():
+        assert outcome["error"] == "", f"{name}: {outcome['error']}"
 
     expected = own_width_ps(own)
     assert 60 < expected < 150

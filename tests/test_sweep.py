@@ -160,9 +160,9 @@ def counted_rounds(monkeypatch):
     rounds = []
     original = sweep._candidates
 
-    def counting(charges):
+    def counting(charges, *rest):
         rounds.append(len(charges))
-        return original(charges)
+        return original(charges, *rest)
 
     monkeypatch.setattr(sweep, "_candidates", counting)
     return rounds

@@ -47,6 +47,15 @@ For a quick look at one cell, this characterises inv_8 at tt alone (both states,
 
 `--state` limits it to some input states, named as in the baselines (`--state '!A&B&C'`). Its files go to `build/check/` (for another kit, `build/SHORT/check/`). `check` reads the committed baseline and the bounds before its first strike, so a missing or garbled file stops it at once.
 
+## Second stage
+
+A glitch matters when the next gate passes it on. With `--receiver`, `characterise`, `check` and `bound` put the kit's smallest inverter (sky130_fd_sc_hd__inv_1, sky130_fd_sc_hdll__inv_1 or sg13g2_inv_1, named in its kit row) behind every struck output through a 2 fF net, in place of the 5 fF capacitor, with 2 fF on the receiver's output:
+
+    PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch characterise --receiver --alone --out build/receiver \
+      --cells sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1
+
+Each strike then gives two widths from one waveform, the first stage's at the struck output and the second stage's at the receiver's output. The second stage has its own critical charge (Qcrit2, searched up to 512 fC, or "filtered up to 512 fC"), table, Eq. 17 fit, `[second_states]`, `[second_segments]` and `[second_curves]` sections in the baseline, bounds (`[second_stage]` in `bounds.toml`) and a `glitch_propagation` group beside each `glitch_generation` group in the Liberty, where both groups name their load. `make` and `make test` extract the three receivers (`make extract-receivers`). No kit runs with its receiver yet, so every committed baseline, Liberty file and bound is loaded by the capacitor, and `--update-baselines` refuses `--receiver`. `diff --kits` and `diff --corners` exit with 2 where the two sides were loaded differently. `signoff/hd_receiver.toml` signs off the libraries of the run above. `doc/method.md` ("Second stage") gives the figures of the trial runs.
+
 ## Timed paths
 
 A chain of our cells is timed by OpenSTA on the written Liberty and simulated by ngspice at transistor level, and every path must agree within 10%:

@@ -677,6 +677,68 @@ The change costs 321 s on this host in the second round, 0.22 of 4157026, where 
 
 At 1.2 V an SG13G2 cell needs less charge to upset than its hd counterpart at 1.8 V in 29 of 30 states, with a median shift of -22.0%. The one exception is inv_8 held high, whose Qcrit rises from 24.68 to 26.07 fC. mux2_2 held high moves least (-0.94% to -1.20%), and the same cell held low moves -14.2% to -14.4%. nand3_1 against nand3_4 moves most, -59% to -67%, which is the drive difference as well as the process. The widths shrink in most states (median -4.87 ps), and the largest shifts lie at the top of the grid in states held high (xor2_1 X in !A&B from 280.97 to 139.69 ps at 430.54 fC). tau_fit moves by -3.36 to +0.74 ps (median -0.31 ps), and SG13G2's tau_fit of 5.34 to 8.42 ps over its three corners lies closer to the paper's 5.13 to 5.19 ps than hd's 5.58 to 16.03 ps.
 
+## Second stage
+
+A glitch matters when the next gate passes it on, so the strike runs can put a real receiver behind the struck output and measure the glitch at its output too. The receiver is the kit's smallest inverter (sky130_fd_sc_hd__inv_1, sky130_fd_sc_hdll__inv_1 or sg13g2_inv_1), C-extracted by `signoff extract` like the library's cells, on the struck cell's supplies with its input A on the struck net. A 2 fF net capacitor takes the place of the 5 fF load, and the receiver's output carries 2 fF. Every output of a multi-output cell gets its own receiver. The run's conditions name the receiver, the digest of its netlist and both capacitances, so the diff's Conditions block shows a change of load. `characterise`, `check` and `bound` take `--receiver`, and without it a run is exactly today's. No kit runs with its receiver yet, because switching one kit alone would make `diff --kits` compare unlike loads.
+
+Each strike gives two widths at Vdd/2 from one waveform file, the first stage's at the struck output and the second stage's at the receiver's output, which swings the other way. The window rule treats every receiver output as one more output of the run, held at the level opposite its driver's, and the operating point of each state must show it there.
+
+| Figure | First stage | Second stage |
+|---|---|---|
+| node | struck output | receiver output |
+| critical charge | Qcrit | Qcrit2, searched up to 512 fC |
+| table | (Qcrit, 0) and every grid charge above | (Qcrit2, 0) and every grid charge above |
+| held-out points | every midpoint, and the quarter points of the first interval | every midpoint, and the quarter points of the first interval and of every interval that ends at or below the fit's start |
+| fit | Eq. 17 from the inflexion, in segments where needed | the same rule from the first table charge at or above both the inflexion and Qcrit2 |
+| baseline | `[states]`, `[segments]`, `[curves]` | `[second_states]`, `[second_segments]`, `[second_curves]` |
+| bounds | top keys of `bounds.toml` | `[second_stage]` of `bounds.toml` |
+| Liberty | `glitch_generation` | `glitch_propagation`, beside it with the same `when` and `output_level` |
+
+The Qcrit2 search has Qcrit's start, bracketing and stopping rule, with the receiver output's extreme as its objective. It brackets no higher than 512 fC, and a receiver output that has not reached Vdd/2 at 512 fC is written as "filtered up to 512 fC" with its extreme and no second table. A charge that the first stage has already struck in the same state is taken from that run, so the search's first steps (2, 8 and 32 fC) cost nothing. Nothing assumes that Qcrit2 lies above Qcrit, and both tables come from the same runs. The second table holds out the quarter points of every interval below the fit's start because the width squared is not a straight line in ln Q over the receiver's switching range (finding 29 of the review, row 42 of `doc/design_review.rst`).
+
+In the Liberty both groups of a receiver library name their load with `net_capacitance` and `receiver_load` (in pF) and `receiver`. The propagation group has `critical_charge` (Qcrit2), `fit_start_charge`, the fit and the second table, or `filtered_up_to_charge` and `receiver_extreme_voltage`. Every attribute is declared with `define` and the group with `define_group`. A capacitor library is written exactly as before. The reader refuses a propagation group without its load or with another load than its generation group's, and `merge` refuses fragments of two loads in one library. The playback bench takes both groups' widths from the same fresh strikes and adds only the strikes at 0.99 and 1.01 of Qcrit2 and one a third of the way along the interval below the second fit's start where the second width rises most. It prints each group's worst figures apart and the worst over both under the figure names of the locked rows.
+
+### Trial runs
+
+Every kit's CI sample was characterised at its three corners with and without its receiver, strike jobs only, by a script over `characterise.run_all` with six workers on the working tree of this change. These runs were not committed.
+
+| Kit, cell, corner | Qcrit (fC) | Qcrit2 (fC) | Qcrit2 / Qcrit | second table, worst held-out ratio | second fit, worst held-out ratio |
+|---|---|---|---|---|---|
+| hd inv_8 tt | 23.526 to 34.159 | 46.491 to 54.668 | 1.60 to 1.98 | 0.536 | 0.441 |
+| hd inv_8 ss | 19.290 to 24.939 | 39.731 to 44.403 | 1.78 to 2.06 | 0.864 | 0.450 |
+| hd inv_8 ff | 25.958 to 44.430 | 50.798 to 65.088 | 1.46 to 1.96 | 0.321 | 0.283 |
+| hd xor2_1 tt | 7.290 to 9.721 | 12.056 to 15.076 | 1.51 to 1.78 | 0.577 | 0.592 |
+| hd xor2_1 ss | 6.314 to 7.782 | 10.918 to 13.273 | 1.65 to 1.88 | 0.558 | 0.573 |
+| hd xor2_1 ff | 7.945 to 11.703 | 12.674 to 16.516 | 1.38 to 1.69 | 0.847 | 0.522 |
+| hdll inv_8 tt | 24.090 to 34.903 | 46.940 to 56.070 | 1.61 to 1.95 | 0.581 | 0.310 |
+| hdll inv_8 ss | 13.871 to 22.862 | 30.663 to 40.076 | 1.75 to 2.21 | 0.611 | 0.105 |
+| hdll inv_8 ff | 28.986 to 39.928 | 54.251 to 62.654 | 1.57 to 1.87 | 0.959 | 0.320 |
+| SG13G2 inv_8 tt | 25.414 to 29.854 | 43.475 to 47.666 | 1.60 to 1.71 | 0.642 | 0.063 |
+| SG13G2 inv_8 ss | 18.804 to 20.808 | 34.884 to 36.654 | 1.76 to 1.86 | 0.553 | 0.053 |
+| SG13G2 inv_8 ff | 35.535 to 40.944 | 55.858 to 61.463 | 1.50 to 1.57 | 0.306 | 0.060 |
+
+No state was filtered up to 512 fC, and every second fit was kept. In these samples Qcrit2 always lies above Qcrit, at 1.38 to 2.21 times it. hd's inv_8 with Y held low in A at ss gave Qcrit 24.939 fC and Qcrit2 44.403 fC, the state of finding 29, and its second table was refined on the quarter point and passed at 0.864. The Qcrit2 search took 7 to 11 runs per state, the shared first steps included.
+
+The receiver moves the first stage too. Against the committed baselines, with the 2 fF net and the receiver's gate in place of 5 fF, Qcrit falls by 0.62 to 1.19 fC (1.7% to 5.9%) on inv_8 in every kit and by 0.79 to 1.03 fC (7.3% to 12.8%) on xor2_1. The widths compared by the diff rise near Qcrit and fall higher up. On inv_8 they move by -6.46 ps (-5.7%, hdll at ss, 53.82 fC) to +3.91 ps (+12.1%, hdll at ss, 19.03 fC). On hd's xor2_1 they move by -43.46 ps (-13.4%, ss, 22.63 fC) to +21.88 ps (+35.1%, ss, 9.51 fC).
+
+| Kit | output-states | strikes per job, capacitor / receiver | runs per job | strike seconds per job |
+|---|---|---|---|---|
+| hd (inv_8, xor2_1) | 18 | 55.3 / 72.9 | 57.7 / 76.7 | 13.9 / 25.7 |
+| hdll (inv_8) | 6 | 46.3 / 68.8 | 46.7 / 70.3 | 13.2 / 24.5 |
+| SG13G2 (inv_8) | 6 | 46.0 / 64.2 | 46.0 / 64.2 | 25.7 / 42.7 |
+
+A job is one output-state, and its runs are its strikes and the strikes run again on a longer rung. The receiver costs 1.6 to 1.9 times the strike seconds. The strikes per job rise by 32% to 49%, for the Qcrit2 search and the second table's own points, and each strike takes 19% to 40% longer (0.252 to 0.352 s in hd, 0.285 to 0.356 s in hdll and 0.559 to 0.665 s in SG13G2), for the larger deck and the longer windows that the receiver's output needs (hd's strikes run again on a longer rung rose from 38 to 64).
+
+hd's sample was also characterised with its timing by `characterise --receiver --alone --out build/receiver --jobs 6 --cells sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1` and signed off by `signoff run signoff/hd_receiver.toml`, which includes hd's locked limits file. OpenSTA and Yosys read the libraries with their `glitch_propagation` groups with no warning (liberty, 30 of 30 items), and signoff's arcs check passed 97 of 97 items and noted that it does not simulate `glitch_propagation`. The playback printed:
+
+| Corner | generation table | generation fit | generation Qcrit (%) | propagation table | propagation fit | propagation Qcrit2 (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.649 | 0.649 | 0 | 0.675 | 0.556 | 0 |
+| ss | 0.553 | 0.331 | 0 | 0.816 | 0.573 | 0 |
+| ff | 0.152 | 0.442 | 0 | 0.751 | 0.449 | 0 |
+
+The run ended in SIGNOFF FAIL, because the reference check at ss found a kit median of 10.089% over the 1,272 entries of the two cells alone, with inv_8 furthest at 14.8%. The timing groups of these libraries are those of the committed fragments to the last digit, because the timing deck has no receiver, so the figure belongs to the sample's two cells and not to the second stage. The whole hd library gives 9.54% at ss. This configuration is a trial and not part of CI.
+
 ## Studies
 
 `ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py`, `tests/test_studies.py` and `tests/test_breaks.py`). The breaks study, which reads what a cell does at a break of its Eq. 17 segments, is described under "Eq. 17 in segments".
@@ -734,4 +796,4 @@ SG13G2's fault was run by `signoff run signoff/sg13g2_sample.toml` at commit 398
 
 ## Not built yet
 
-Leakage and energy, the second stage and the release command are not built yet, and each has its row in `signoff/pending`.
+Leakage and energy and the release command are not built yet. The second stage's machinery is built, but no kit runs with its receiver until all three switch in one step. Each has its row in `signoff/pending`.
