@@ -260,6 +260,7 @@ try:
     setup = characterise.receiver_setup(kits.HD, project)
     *_, bench = characterise.open_bench(kits.HD.name, "sky130_fd_sc_hd__inv_8", "tt", project, folder, strike.DEFAULT_OPTIONS, setup)
     with bench:
+        outcome["levels"] = bench.held_levels({"A": 0})
         for charge in charges:
             glitch = bench.strike({"A": 0}, "Y", "high", charge)
             outcome["glitches"].append([glitch.width_ps, glitch.second_width_ps, glitch.second_extreme_v])
@@ -297,6 +298,7 @@ def test_both_widths_against_our_own_deck(tmp_path):
     own, outcomes = run_against_own_deck(tmp_path, deck, BENCH_STRIKE, roots,
                                          lambda name: [repr(CHARGE_FC)] + ([repr(FILTERED_FC)] if name == "bench" else []), PROJECT)
     assert outcomes["bench"]["error"] == "", outcomes["bench"]["error"]
+    assert outcomes["bench"]["levels"] == {"Y": "high"}
     assert outcomes["second width at the struck output"]["error"] == ""
 
     first, second = own_widths(own)
@@ -331,3 +333,14 @@ def test_a_second_fit_miss_has_its_own_pending_key():
     assert pending.miss_key(line.replace("propagation_fit", "fit", 1)) == "glitch:fit:sky130_fd_sc_hd__inv_8/ss/Y/A"
     with pytest.raises(UsageError, match="unparsed miss line"):
         pending.miss_key(line.replace("propagation_fit", "propagation", 1))
+
+
+def test_the_conditions_name_the_receiver_and_both_loads():
+    from ecglitchwatch import conditions
+
+    netlist = kits.HD.netlist(HD + "inv_1", PROJECT)
+    setup = strike.Setup(load_ff=2.0, receiver=strike.Receiver(HD + "inv_1", str(netlist), 3.0))
+    found = dict(conditions.setup_conditions(setup))
+    assert (found["load_fF"], found["receiver"], found["receiver_load_fF"]) == ("2", HD + "inv_1", "3")
+    assert found[f"receiver netlist {HD}inv_1"] == f"sha256 {conditions.digest(netlist)}"
+    assert not any(name.startswith("receiver") for name in dict(conditions.setup_conditions(strike.DEFAULT_SETUP)))
