@@ -140,8 +140,7 @@ def second_stage(bench, state, output, level, strike, inflexion):
     try:
         table, held = build_table(search.qcrit_fc, strike, width=second_width, quartered=below_start(threshold))
     except ValueError as error:
-        found["fit_note"] = str(error)
-        return found
+        raise RunError(f"{bench.cell.name} {output} {cells.when(state)}: second table: {error}") from None
     start = fit_start([charge for charge, glitch in table.items() if glitch is not None], threshold)
     split, note, rows = eq17_rows(table, held, start, second_width,
                                   "no table point passes the far rail by u" if inflexion is None else "no table charge lies above the inflexion")

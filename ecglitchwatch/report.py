@@ -39,12 +39,35 @@ def summary(results):
         seconds += result["counters"]["strike_seconds"]
         states += result["counters"]["output_states"]
     lines.append("")
+    if any("least_second" in result for result in results):
+        lines += [second_summary(results), ""]
     if searches:
         lines.append(f"Qcrit searches: {len(searches)}, runs per search mean {statistics.mean(searches):.2f}, worst {max(searches)}.")
     if strikes:
         lines.append(f"Strikes: {strikes} over {states} output-states, {repeated} of them run again on a longer rung in {reruns} more runs. "
                      f"Strike time {seconds:.1f} s, {seconds / strikes:.3f} s per strike and {seconds / states:.2f} s per output-state.")
     return "\n".join(lines) + "\n"
+
+
+def second_summary(results):
+    """The second stage of a run with a receiver, per cell, corner, output and struck level: the least Qcrit2 with its state,
+    the states filtered up to the grid's top and the worst ratios of the second tables and fits."""
+    lines = ["| cell | corner | output | level | least Qcrit2 (fC) | state | filtered | worst table ratio | worst fit ratio | fits kept |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for output in result["outputs"]:
+            for level in ("high", "low"):
+                rows = [state["second"] for state in result["states"] if state["output"] == output and state["level"] == level]
+                if not rows:
+                    continue
+                least = result["least_second"].get(output, {}).get(level)
+                filtered = sum(1 for row in rows if row["filtered_fc"] is not None)
+                lines.append(f"| {result['cell'].split('__')[-1]} | {result['corner']} | {output} | {level} | "
+                             f"{'-' if least is None else format(least[1], '.3f')} | {'-' if least is None else least[0]} | "
+                             f"{filtered} of {len(rows)} | {_format(_worst(row['table_error_ratio'] for row in rows), '.3f')} | "
+                             f"{_format(_worst(row['fit_error_ratio'] for row in rows), '.3f')} | "
+                             f"{sum(1 for row in rows if kept(row))} of {len(rows)} |")
+    return "\n".join(lines)
 
 
 def strike_summary(results):

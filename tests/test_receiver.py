@@ -8,7 +8,7 @@ import pytest
 
 from conftest import PACKAGE, patched_copy, run_against_own_deck
 from ecglitchwatch import characterise, cli, kits, search, strike, sweep
-from ecglitchwatch.errors import UsageError
+from ecglitchwatch.errors import RunError, UsageError
 
 PROJECT = PACKAGE.parent
 HD = "sky130_fd_sc_hd__"
@@ -344,3 +344,32 @@ def test_the_conditions_name_the_receiver_and_both_loads():
     assert (found["load_fF"], found["receiver"], found["receiver_load_fF"]) == ("2", HD + "inv_1", "3")
     assert found[f"receiver netlist {HD}inv_1"] == f"sha256 {conditions.digest(netlist)}"
     assert not any(name.startswith("receiver") for name in dict(conditions.setup_conditions(strike.DEFAULT_SETUP)))
+
+
+def test_a_qcrit2_at_the_top_of_the_grid_fails_its_job():
+    stub = Stub(qcrit=20.0, qcrit2=None)
+    stub.cell = type("Cell", (), {"name": "stub"})()
+
+    def glitch(charge):
+        # the receiver passes the glitch from 512 fC on, and never below it
+        found = stub.glitch(charge)
+        found.second_extreme_v = 0.2 if charge < 512.0 else 1.0
+        return found
+
+    with pytest.raises(RunError, match=r"stub Y !A: second table: no grid charge lies between Qcrit2? 512 fC and 512 fC"):
+        characterise.second_stage(stub, {"A": 0}, "Y", "high", glitch, inflexion=64.0)
+
+
+def test_the_report_gives_the_least_qcrit2_and_the_filtered_states():
+    from ecglitchwatch import report
+
+    def second(qcrit2, ratio):
+        return {"qcrit_fc": qcrit2, "filtered_fc": None if qcrit2 else 512.0, "table_error_ratio": ratio, "fit_error_ratio": None,
+                "fit": None}
+
+    states = [{"output": "Y", "level": "high", "second": second(40.0, 0.5)}, {"output": "Y", "level": "high", "second": second(None, None)},
+              {"output": "Y", "level": "low", "second": second(None, None)}]
+    result = {"cell": HD + "inv_8", "corner": "ss", "outputs": ["Y"], "states": states, "least_second": {"Y": {"high": ["!A", 40.0]}}}
+    lines = report.second_summary([result]).splitlines()
+    assert lines[2] == "| inv_8 | ss | Y | high | 40.000 | !A | 1 of 2 | 0.500 | - | 0 of 2 |"
+    assert lines[3] == "| inv_8 | ss | Y | low | - | - | 1 of 1 | - | - | 0 of 1 |"

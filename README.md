@@ -54,7 +54,7 @@ A glitch matters when the next gate passes it on. With `--receiver`, `characteri
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch characterise --receiver --alone --out build/receiver \
       --cells sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__xor2_1
 
-Each strike then gives two widths from one waveform, the first stage's at the struck output and the second stage's at the receiver's output. The second stage has its own critical charge (Qcrit2, searched up to 512 fC, or "filtered up to 512 fC"), table, Eq. 17 fit, `[second_states]`, `[second_segments]` and `[second_curves]` sections in the baseline, bounds (`[second_stage]` in `bounds.toml`) and a `glitch_propagation` group beside each `glitch_generation` group in the Liberty, where both groups name their load. `make` and `make test` extract the three receivers (`make extract-receivers`). No kit runs with its receiver yet, so every committed baseline, Liberty file and bound is loaded by the capacitor, and `--update-baselines` refuses `--receiver`. `diff --kits` and `diff --corners` exit with 2 where the two sides were loaded differently. `signoff/hd_receiver.toml` signs off the libraries of the run above. `doc/method.md` ("Second stage") gives the figures of the trial runs.
+Each strike then gives two widths from one waveform, the first stage's at the struck output and the second stage's at the receiver's output. The second stage has its own critical charge (Qcrit2, searched up to 512 fC, or "filtered up to 512 fC"), table, Eq. 17 fit, `[second_states]`, `[second_segments]` and `[second_curves]` sections in the baseline, bounds (`[second_stage]` in `bounds.toml`) and a `glitch_propagation` group beside each `glitch_generation` group in the Liberty, where both groups name their load. `make` and `make test` extract the three receivers (`make extract-receivers`). No kit runs with its receiver yet, so every committed baseline, Liberty file and bound is loaded by the capacitor, and `characterise --receiver` needs `--alone` and refuses `--update-baselines`, so that no library mixes the two loads. The characterise report gives each output and level its least Qcrit2 with its state. `diff --kits` and `diff --corners` exit with 2 where the two sides were loaded differently. `signoff/hd_receiver.toml` signs off the libraries of the run above. `doc/method.md` ("Second stage") gives the figures of the trial runs.
 
 ## Timed paths
 
