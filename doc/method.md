@@ -739,6 +739,10 @@ hd's sample was also characterised with its timing by `characterise --receiver -
 
 The run ended in SIGNOFF FAIL, because the reference check at ss found a kit median of 10.089% over the 1,272 entries of the two cells alone, with inv_8 furthest at 14.8%. The timing groups of these libraries are those of the committed fragments to the last digit, because the timing deck has no receiver, so the figure belongs to the sample's two cells and not to the second stage. The whole hd library gives 9.54% at ss. This configuration is a trial and not part of CI.
 
+### CI with the second stage's machinery
+
+CI runs no strike with a receiver, so the step adds only its tests and the extraction of the three receivers (about 2 s each). Clean clones of 4157026, of main's head dd4bb27 and of this change at 3a13351 ran `.ci/run` one after the other on one host under `taskset -c 0,1` with an empty HOME, and took 1,486 s, 1,850 s and 1,809 s. The change is 1.22 times 4157026 and 0.98 times main's head, under the ceiling of 1.5. Its test suite took 204 s (1,126 passed and 11 xfailed) against main's head's 194 s (936 passed), so the change's shorter run is the host's own drift. 4157026 failed only signoff's lock check, because the shared lock holds `sg13g2.limits.toml`, which came after it, and it ran to its end.
+
 ## Studies
 
 `ecglitchwatch study NAME` runs a study of the method. Each characterises its cells at tt for the study alone, writes nothing to the Liberty or the baselines, and writes a short report that names its run. CI runs only their unit tests (`tests/test_restoring.py`, `tests/test_studies.py` and `tests/test_breaks.py`). The breaks study, which reads what a cell does at a break of its Eq. 17 segments, is described under "Eq. 17 in segments".
