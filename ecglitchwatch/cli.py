@@ -33,8 +33,10 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
     alone leaves the committed fragments out of the libraries, which then hold this run's cells only.
 
     timing_left_out holds the (cell, corner) pairs whose timing stands on the pending list, and
-    their fragments keep the glitch groups only. conditions_left_out holds the corners whose
-    conditional arcs stand on the list, and there every arc keeps its default group only.
+    their fragments keep the glitch groups only. conditions_left_out holds the (cell, corner,
+    output, related) arcs whose conditional groups stand on the list, and each keeps its default
+    group only. A listed arc of a result that has no conditional groups is an error, because its
+    row would stand over nothing.
     """
     out = Path(out)
     misses = []
@@ -50,11 +52,18 @@ def write_models(results, kit, out, project, progress=print, timing_left_out=fro
         left_out = (result["cell"], result["corner"]) in timing_left_out
         if left_out and result.get("timing"):
             misses.append(f"kit {result['cell']} {result['corner']}: timing left out of the Liberty, as signoff/pending lists it")
-        unconditional = result["corner"] in conditions_left_out
-        if unconditional and not left_out and any(arc.get("conditional") for arc in result.get("timing", [])):
-            misses.append(f"when {kit.short}/{result['corner']}: conditional arcs of {result['cell']} left out of the Liberty, as signoff/pending lists it")
+        unconditional = {(output, related) for cell, corner, output, related in conditions_left_out
+                         if (cell, corner) == (result["cell"], result["corner"])}
+        conditional = {(arc["pin"], arc["related"]) for arc in result.get("timing", []) if arc.get("conditional")}
+        for output, related in sorted(unconditional):
+            if (output, related) not in conditional:
+                raise UsageError(f"signoff/pending: timing:when:{result['cell']}/{result['corner']}/{output}/{related} names an arc "
+                                 f"without conditional arcs")
+            if not left_out:
+                misses.append(f"when {result['cell']} {result['corner']} {output} {related}: conditional arcs left out of the Liberty, "
+                              f"as signoff/pending lists it")
         try:
-            text = liberty.fragment(result, kit, with_timing=not left_out, with_conditions=not unconditional)
+            text = liberty.fragment(result, kit, with_timing=not left_out, conditions_left_out=unconditional)
         except liberty.TableMiss as miss:
             misses.append(f"table {result['cell']} {result['corner']}: {miss}")
             fragment_path.unlink(missing_ok=True)

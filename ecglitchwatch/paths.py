@@ -58,8 +58,12 @@ HD_STAGES = (
     Stage("inv_8", "A", "Y", (), 8.0),
 )
 
-# hd's chain without its full adder, which hdll lacks
+# a21oi_1 from B1 with both A inputs tied low, its fastest side state, each net loaded as by two inv_8 inputs
+TIED_LOW_STAGES = tuple(Stage("a21oi_1", "B1", "Y", (("A1", 0), ("A2", 0)), 37.5) for _ in range(4))
+
+# hd's chain without its full adder, which hdll lacks, and without the tied a21oi_1 stages
 HDLL_STAGES = tuple(stage for stage in HD_STAGES if stage.cell != "fa_1")
+HD_STAGES += TIED_LOW_STAGES
 
 # SG13G2's index starts at an input slew of 18.6 ps, which inv_8 into nand3_1 passes at ff only past about 30 fF, so both
 # inv_8 stages that drive nand3_1 carry more to keep their slew well inside it

@@ -51,18 +51,21 @@ def timing_left_out(path, kit):
 
 
 def conditions_left_out(path, kit):
-    """{corner} of the kit whose conditional arcs stand on the list as timing:when:SHORT/CORNER, which the Liberty leaves out."""
+    """{(cell, corner, output, related)} of the kit whose conditional arcs stand on the list as
+    timing:when:CELL/CORNER/OUTPUT/RELATED, which the Liberty leaves out; the arc keeps its default group."""
     found = set()
     for number, key, _ in read(path):
         if key.startswith("timing:when:"):
             parts = key.removeprefix("timing:when:").split("/")
-            owner = {entry.short: entry for entry in kits.KITS.values()}.get(parts[0])
-            if len(parts) != 2 or owner is None or not re.fullmatch(r"\w+", parts[1]):
-                raise UsageError(f"{path}:{number}: a timing:when row names a kit's short name and one of its corners, "
-                                 f"as timing:when:SHORT/CORNER")
+            if len(parts) != 4 or not all(re.fullmatch(r"\w+", part) for part in parts):
+                raise UsageError(f"{path}:{number}: a timing:when row names one arc of a cell at a corner, "
+                                 f"as timing:when:CELL/CORNER/OUTPUT/RELATED")
+            owner = kits.of_cell(parts[0])
+            if owner is None:
+                raise UsageError(f"{path}:{number}: {parts[0]} is a cell of no kit")
             owner.corner(parts[1])
             if owner is kit:
-                found.add(parts[1])
+                found.add(tuple(parts))
     return found
 
 
@@ -72,10 +75,12 @@ def accuracy_rows(rows):
 
 def miss_key(miss):
     """The pending key of a miss line: 'table CELL CORNER: ...', 'fit', 'propagation_fit' or 'solver' followed by CELL CORNER OUTPUT STATE,
-    'timing' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', 'when SHORT/CORNER: ...', or 'paths SHORT/CORNER KIND: ...'."""
+    'timing' or 'when' followed by CELL CORNER OUTPUT RELATED, 'kit CELL CORNER: ...', or 'paths SHORT/CORNER KIND: ...'."""
     words = miss.split(":")[0].split()
     if len(words) == 5 and words[0] == "timing":
         return f"timing:between:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
+    if len(words) == 5 and words[0] == "when":
+        return f"timing:when:{words[1]}/{words[2]}/{words[3]}/{words[4]}"
     if len(words) == 3 and words[0] == "kit":
         return f"timing:kit:{words[1]}/{words[2]}"
     if len(words) == 3 and words[0] == "table":
@@ -94,8 +99,6 @@ def miss_key(miss):
             raise UsageError(f"a paths miss names a kit's short name and one of its corners, as paths SHORT/CORNER: {miss!r}")
         owner.corner(parts[1])
         return f"paths:{words[2]}:{words[1]}"
-    if len(words) == 2 and words[0] == "when":
-        return f"timing:when:{words[1]}"
     raise UsageError(f"unparsed miss line: {miss!r}")
 
 

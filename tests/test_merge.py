@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ecglitchwatch import cli, files, kits, liberty
+from ecglitchwatch import cli, files, kits, liberty, pending
 from ecglitchwatch.errors import UsageError
 
 RESULT = json.loads((Path(__file__).parent / "cases" / "result_inv_8_tt.json").read_text())
@@ -163,10 +163,44 @@ def test_conditions_left_out_keep_the_default_arc(tmp_path):
                          "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
                                          {"when": "B", "sense": "negative_unate", "tables": tables}]}]
     fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
-    assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"ss"}) == []
-    assert sorted(liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]["conditional"]) == ["!B", "B"]
+    cell = RESULT["cell"]
+    for other in ((cell, "ss", "Y", "A"), ("sky130_fd_sc_hd__xor2_1", "tt", "Y", "A")):
+        assert cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={other}) == []
+        assert sorted(liberty.read_timing(fragment)[cell][("Y", "A")]["conditional"]) == ["!B", "B"]
 
-    misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={"tt"})
-    assert misses == [f"when hd/tt: conditional arcs of {RESULT['cell']} left out of the Liberty, as signoff/pending lists it"]
-    found = liberty.read_timing(fragment)[RESULT["cell"]][("Y", "A")]
+    misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={(cell, "tt", "Y", "A")})
+    assert misses == [f"when {cell} tt Y A: conditional arcs left out of the Liberty, as signoff/pending lists it"]
+    assert pending.miss_key(misses[0]) == f"timing:when:{cell}/tt/Y/A"
+    found = liberty.read_timing(fragment)[cell][("Y", "A")]
     assert found["conditional"] == {} and found["sense"] == "non_unate"
+
+
+def test_conditions_left_out_of_one_arc_keep_those_of_the_other(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    result = copy.deepcopy(RESULT)
+    result["inputs"] = [*result["inputs"], "B"]
+    result["pins"]["B"] = dict(result["pins"]["A"])
+    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
+    arc = {"pin": "Y", "sense": "non_unate", "kept": True, "index_1_ps": [10.0, 100.0], "index_2_ff": [0.5, 50.0], "tables": tables}
+    result["timing"] = [{**arc, "related": "A", "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
+                                                                  {"when": "B", "sense": "negative_unate", "tables": tables}]},
+                        {**arc, "related": "B", "conditional": [{"when": "!A", "sense": "positive_unate", "tables": tables},
+                                                                  {"when": "A", "sense": "negative_unate", "tables": tables}]}]
+    fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
+    for left, kept in (("A", "B"), ("B", "A")):
+        misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None,
+                                  conditions_left_out={(RESULT["cell"], "tt", "Y", left)})
+        assert misses == [f"when {RESULT['cell']} tt Y {left}: conditional arcs left out of the Liberty, as signoff/pending lists it"]
+        found = liberty.read_timing(fragment)[RESULT["cell"]]
+        assert found[("Y", left)]["conditional"] == {} and len(found[("Y", kept)]["conditional"]) == 2
+
+
+def test_a_listed_arc_without_conditions_is_refused(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    result = copy.deepcopy(RESULT)
+    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
+    result["timing"] = [{"pin": "Y", "related": "A", "sense": "negative_unate", "kept": True, "index_1_ps": [10.0, 100.0],
+                         "index_2_ff": [0.5, 50.0], "tables": tables, "conditional": []}]
+    for arc in (("Y", "A"), ("Y", "B")):
+        with pytest.raises(UsageError, match=f"timing:when:{RESULT['cell']}/tt/{arc[0]}/{arc[1]} names an arc without conditional arcs"):
+            cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={(RESULT["cell"], "tt", *arc)})

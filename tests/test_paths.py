@@ -484,15 +484,10 @@ def test_ngspice_path_passes_and_a_swapped_edge_fails(tmp_path):
     assert [line.split(":")[0] for line in swapped["failures"]] == ["timed path hd/tt rise", "timed path hd/tt fall"]
 
 
-# a21oi_1 B1 to Y with A1 and A2 tied low, each net loaded as by two inv_8 inputs (18.74 fF each at ss)
-TIED_LOW = tuple(paths.Stage("a21oi_1", "B1", "Y", (("A1", 0), ("A2", 0)), 37.5) for _ in range(4))
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss tests:paths_tied_side_ss: the ss library has no conditional arcs, so OpenSTA "
-                                       "times B1 to Y by the default group, the slowest side state, about a quarter slow")
 def test_a_path_through_tied_side_inputs_at_ss(tmp_path):
-    record = paths.run_corner(KIT, KIT.corner("ss"), library("ss"), PROJECT, tmp_path / "run", stages=TIED_LOW)
-    assert len(record["stages"]) == len(TIED_LOW) and record["index_misses"] == [] and record["sdf_misses"] == []
+    record = paths.run_corner(KIT, KIT.corner("ss"), library("ss"), PROJECT, tmp_path / "run", stages=paths.TIED_LOW_STAGES)
+    assert [line.endswith("arc when !A1&!A2, 37.5 fF") for line in record["stages"]] == [True] * 4
+    assert record["index_misses"] == [] and record["sdf_misses"] == []
     assert paths.failures([record]) == []
 
 

@@ -96,21 +96,25 @@ def test_timing_left_out_rows(tmp_path):
 
 
 def test_conditions_left_out(tmp_path):
-    rows = write(tmp_path, "pending", "timing:when:hd/ss   median 10.5%\ntiming:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n")
-    assert pending.conditions_left_out(rows, kits.HD) == {"ss"}
-    # hd's ss row is not hdll's ss, a corner of the same name at another voltage and temperature
-    assert pending.conditions_left_out(rows, kits.HDLL) == set()
-    misses = write(tmp_path, "misses.txt", "when hd/ss: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
-                                           "when hd/tt: conditional arcs of sky130_fd_sc_hd__xor2_1 left out of the Liberty\n"
-                                           "when hdll/ss: conditional arcs of sky130_fd_sc_hdll__xor2_1 left out of the Liberty\n")
+    rows = write(tmp_path, "pending", "timing:when:sky130_fd_sc_hd__fa_1/ss/SUM/B   median 13.1%\n"
+                                      "timing:kit:sky130_fd_sc_hd__fa_1/ff   median 28.6%\n"
+                                      "timing:when:sky130_fd_sc_hdll__xor2_1/ss/X/A   median 11%\n")
+    assert pending.conditions_left_out(rows, kits.HD) == {("sky130_fd_sc_hd__fa_1", "ss", "SUM", "B")}
+    assert pending.conditions_left_out(rows, kits.HDLL) == {("sky130_fd_sc_hdll__xor2_1", "ss", "X", "A")}
+    misses = write(tmp_path, "misses.txt", "when sky130_fd_sc_hd__fa_1 ss SUM B: conditional arcs left out of the Liberty\n"
+                                           "when sky130_fd_sc_hd__fa_1 ss SUM A: conditional arcs left out of the Liberty\n"
+                                           "when sky130_fd_sc_hd__fa_1 tt SUM B: conditional arcs left out of the Liberty\n")
     problems = pending.check(rows, misses)
-    assert len(problems) == 2 and "timing:when:hd/tt" in problems[0] and "timing:when:hdll/ss" in problems[1]
-    for garbled in ("timing:when:ss   no kit\n", "timing:when:ss/tt   no kit ss\n", "timing:when:nokit/ss   no such kit\n",
-                    "timing:when:hd/ss/tt   one too many\n"):
-        with pytest.raises(UsageError, match="names a kit's short name and one of its corners"):
+    assert len(problems) == 2 and "timing:when:sky130_fd_sc_hd__fa_1/ss/SUM/A" in problems[0]
+    assert "timing:when:sky130_fd_sc_hd__fa_1/tt/SUM/B" in problems[1]
+    for garbled in ("timing:when:hd/ss   the kit's corner alone\n", "timing:when:sky130_fd_sc_hd__fa_1/ss/SUM   no related pin\n",
+                    "timing:when:sky130_fd_sc_hd__fa_1/ss/SUM/B/C   one too many\n", "timing:when:sky130_fd_sc_hd__fa_1/ss/SUM/!B   not a pin\n"):
+        with pytest.raises(UsageError, match="names one arc of a cell at a corner"):
             pending.conditions_left_out(write(tmp_path, "pending2", garbled), kits.HD)
+    with pytest.raises(UsageError, match="nokit_inv_1 is a cell of no kit"):
+        pending.conditions_left_out(write(tmp_path, "pending3", "timing:when:nokit_inv_1/ss/Y/A   no such kit\n"), kits.HD)
     with pytest.raises(UsageError, match="unknown corner 'fff'"):
-        pending.conditions_left_out(write(tmp_path, "pending3", "timing:when:hdll/fff   typo\n"), kits.HD)
+        pending.conditions_left_out(write(tmp_path, "pending4", "timing:when:sky130_fd_sc_hdll__xor2_1/fff/X/A   typo\n"), kits.HD)
 
 
 def test_timing_rows_of_another_kit_are_its_own(tmp_path):
