@@ -598,3 +598,9 @@ the review of the plan's sixth part, and row 41 is its finding 27.
        ``test_a_receiver_first_flipped_at_512_fc_gives_qcrit2_below_it`` and
        ``test_the_bracket_cap_is_only_where_asked`` in ``tests/test_receiver.py``. No state of the
        trial runs was filtered.
+   * - 46
+     - hd's ss library lacked conditional arcs, so four a21oi_1 B1 stages with A1 and A2 low
+       timed 25% slow.
+     - high
+     - Arcs leave one at a time, furthest from the kit first, keeping a21oi_1's B1.
+     - ``test_a_path_through_tied_side_inputs_at_ss``

@@ -240,7 +240,7 @@ Every arc from an input to an output gets `cell_rise`, `cell_fall`, `rise_transi
 
 The side states of an arc come from our own truth table, which the timing job measures with one operating point per input state. A side state is used only if changing the input changes the output there, and its sense is positive when the output follows the input. An arc is positive or negative unate when all its side states agree, and non-unate otherwise (xor2_1's A and B, mux2_2's S and fa_1's inputs to SUM). Each entry of a table is the largest value over every side state and input edge that gives the table's output edge, so a non-unate arc has one timing group whose `cell_rise` holds, at each point, the slower of its rising-input and falling-input side states. The side state that set each entry is kept in the results (`set_by`). a21oi_1's B1 has three side states, fa_1's inputs have four to SUM and two to COUT, and the whole library has 37 side states in 18 arcs per corner.
 
-An arc with more than one side state also gets a conditional timing group per side state, whose `when` and `sdf_cond` name the state (`when : "!B"`), whose sense is that state's, and whose tables hold that state alone. These are the 31 side states of the 12 arcs that have several, and they come from the same runs as the default tables, because every side state is run at every grid point anyway. A path through a tied side input is then timed with the tied state's own delays (see "Timed paths"). The conditional groups of an arc are written ahead of its default group, for the SDF reason given there. The between-point check and its added index points cover the conditional tables like the default ones, and an arc is kept only when all of its tables pass. In the run of `make ARGS=--update-baselines` at commit 71cae6c, which wrote the committed libraries, the worst conditional table had a between-point ratio of 0.877 at tt (a21oi_1 B1 to Y, `cell_fall` when !A1&A2) and 0.958 at ss (xor2_1 B to X, `cell_fall` when A). A corner can leave its conditional arcs out while keeping the default groups, and it does so when the pending list holds a `timing:when:CORNER` row. At ss it does, because signoff's `reference` check compares each conditional table with the kit's table of the whole arc. The kit ships no conditional tables, and its tables match our default groups better than any single side state. With the conditional arcs, signoff's ss median was 10.54% over 13,800 entries (its run on the libraries of commit 142b57e), past the specification's 10%, and without them it is 9.54% over 5,480. The per-arc medians of that run's `reference.ss.csv` show why (fa_1 A to SUM: 8.10% for the default, 9.66% to 12.84% for its four side states). At tt it is 7.22% over 13,088 entries with them.
+An arc with more than one side state also gets a conditional timing group per side state, whose `when` and `sdf_cond` name the state (`when : "!B"`), whose sense is that state's, and whose tables hold that state alone. These are the 31 side states of the 12 arcs that have several, and they come from the same runs as the default tables, because every side state is run at every grid point anyway. A path through a tied side input is then timed with the tied state's own delays (see "Timed paths"). The conditional groups of an arc are written ahead of its default group, for the SDF reason given there. The between-point check and its added index points cover the conditional tables like the default ones, and an arc is kept only when all of its tables pass. In the run of `make ARGS=--update-baselines` at commit 71cae6c, which wrote the committed libraries, the worst conditional table had a between-point ratio of 0.877 at tt (a21oi_1 B1 to Y, `cell_fall` when !A1&A2) and 0.958 at ss (xor2_1 B to X, `cell_fall` when A). An arc can leave its conditional groups out while keeping its default group, and it does so when the pending list holds a `timing:when:CELL/CORNER/OUTPUT/RELATED` row for it. signoff's `reference` check compares each conditional table with the kit's table of the whole arc, because the kit ships no conditional tables, and the kit's tables follow the slowest side state as our default groups do. At tt the median is 7.22% over 13,088 entries with every conditional arc. At ss it is 10.54% over 13,800 entries with every one, past the specification's 10%, and 9.54% over 5,480 with none. So at ss the arcs are left out one at a time, furthest first by the median of their conditional tables in signoff's `models/reference.ss.csv`, until the corner passes. a21oi_1's B1 to Y is the furthest (15.76%) and is kept. Its default group's delays lie 11.7% above those of its fastest side state, A1 and A2 low, at the median entry and up to 84% above, so a path through that state would be timed about a quarter slow without its conditional group (see "Timed paths"). The three arcs left out are fa_1's B to SUM (13.09%), mux2_2's A1 to X (12.11%) and fa_1's CIN to SUM (11.99%), and the corner's median is then 9.87% over 11,240 entries (signoff's `reference` check on the ss libraries of `characterise --corners ss` at commit 7ddd2b6). mux2_2's A1 loses little, because both of its side states lie within 0.2% of its default group's delays at the median and 9.6% at most. A tied path through fa_1's B or CIN to SUM at ss is not timed for one sense.
 
 ### Grid
 
@@ -295,15 +295,15 @@ At ff the kit's tables are far from ours for the four cells with the smallest tr
 
 ### Kit medians of the three kits
 
-signoff's `reference` check compares every entry of our delay and slew tables that lies inside a kit table of the same arc, and the median error of a corner must be at most 10% (extracted netlists). hd's and hdll's figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 64f79e6, on the libraries that it merged (each kit's CI sample afresh, the other cells from their committed fragments). SG13G2's come from `make signoff KIT=sg13g2_stdcell` at the same commit, on the whole library of its run at 6ac6997. A cell or arc that a corner's Liberty leaves out is not compared there, so hd's and hdll's ff medians are those of inv_8 and nand3_4 alone, and hd's ss median holds no conditional arc.
+signoff's `reference` check compares every entry of our delay and slew tables that lies inside a kit table of the same arc, and the median error of a corner must be at most 10% (extracted netlists). hd's and hdll's figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 64f79e6, on the libraries that it merged (each kit's CI sample afresh, the other cells from their committed fragments). SG13G2's come from `make signoff KIT=sg13g2_stdcell` at the same commit, on the whole library of its run at 6ac6997. hd's ss figure comes from `make signoff` on the libraries of the run at 0519bd6, which gave hd's tt and ff figures again. A cell or arc that a corner's Liberty leaves out is not compared there, so hd's and hdll's ff medians are those of inv_8 and nand3_4 alone, and hd's ss median leaves out the conditional tables of fa_1's B and CIN to SUM and mux2_2's A1.
 
 | Corner | hd | hdll | SG13G2 |
 |---|---|---|---|
 | tt | 7.22% over 13,088 entries | 6.96% over 6,160 | 3.27% over 6,560 |
-| ss | 9.54% over 5,480 | 9.42% over 6,152 | 2.68% over 6,464 |
+| ss | 9.87% over 11,240 | 9.42% over 6,152 | 2.68% over 6,464 |
 | ff | 8.49% over 1,716 | 5.90% over 1,268 | 3.59% over 6,496 |
 
-The corners share their names only. hd's ss is 1.60 V at 100 C and hdll's 1.44 V at -40 C, hd's ff 1.95 V at -40 C and hdll's 1.95 V at 100 C, and SG13G2's corners are 1.20, 1.08 and 1.32 V. hdll's figures are those of its sign-off in "The hdll twins" to the last written digit. hd's match its `timing:when:hd/ss` row (7.22% at tt over 13,088 entries with the conditional arcs, 9.54% at ss without them). The table under "Results" came before the conditional arcs, with 4,928 entries at tt and 9.62% at ss. SG13G2's medians are the lowest of the three kits at every corner, and its whole library is compared at ff too. No SG13G2 cell is past 7% at any corner (inv_8 is furthest, at 5.28% to 6.95%), where hd's nand3_4 is at 17.6% at ss and hdll's a21oi_1 at 15.5% at ss.
+The corners share their names only. hd's ss is 1.60 V at 100 C and hdll's 1.44 V at -40 C, hd's ff 1.95 V at -40 C and hdll's 1.95 V at 100 C, and SG13G2's corners are 1.20, 1.08 and 1.32 V. hdll's figures are those of its sign-off in "The hdll twins" to the last written digit. The table under "Results" came before the conditional arcs, with 4,928 entries at tt and 9.62% at ss. SG13G2's medians are the lowest of the three kits at every corner, and its whole library is compared at ff too. No SG13G2 cell is past 7% at any corner (inv_8 is furthest, at 5.28% to 6.95%), where hd's nand3_4 is at 17.6% at ss and hdll's a21oi_1 at 15.5% at ss.
 
 ## Playback
 
@@ -333,7 +333,7 @@ Each SG13G2 library is mapped through `tests/cases/sg13g2_gates_map.v`, which bi
 
 ### The chain
 
-Each kit's chain is a fixed list of stages in `ecglitchwatch/paths.py`, each driving the next one's input. Side inputs are tied to a constant in the netlist, so that the edge passes. hd's chain has thirteen stages.
+Each kit's chain is a fixed list of stages in `ecglitchwatch/paths.py`, each driving the next one's input. Side inputs are tied to a constant in the netlist, so that the edge passes. hd's chain has seventeen stages.
 
 | Instance | Cell | Arc | Side inputs | Sense | Net (fF) |
 |---|---|---|---|---|---|
@@ -350,8 +350,9 @@ Each kit's chain is a fixed list of stages in `ecglitchwatch/paths.py`, each dri
 | u10 | nand3_4 | C to Y | A=1, B=1 | negative | 4 |
 | u11 | xor2_1 | B to X | A=0 | positive | 10 |
 | u12 | inv_8 | A to Y | | negative | 8 |
+| u13 to u16 | a21oi_1 | B1 to Y | A1=0, A2=0 | negative | 37.5 each |
 
-hdll's chain is hd's without the two fa_1 stages, because hdll has no full adder. Its eleven stages are numbered u0 to u10 in their order, with hd's net capacitances, so hdll's u6 is hd's u8 (nand3_4 B to Y). SG13G2's chain has the same eleven stages on SG13G2's cells, with nand3_1 in place of nand3_4. SG13G2's tables start at an input transition of 18.6 ps (hd's and hdll's at 10 ps), and inv_8 drove nand3_1 with 16.9 ps at tt and 15.0 ps at ff on hd's 12 fF, and with 18.86 ps at ff on 30 fF, 1.4% inside the index. So the two inv_8 stages that drive nand3_1 carry 60 fF (u0) and 25 fF (u7), where hd's carry 12 and 10 fF, and every other SG13G2 net is as in hdll. The least margin of any SG13G2 stage is then 28% (u5's input slew at ff, 23.86 ps), against 61% in hdll (u9's load at tt) and 86% in hd (u1's input slew at ff).
+The last four stages tie a21oi_1's A inputs low, its fastest side state for B1, and each net carries what two inv_8 inputs would (18.74 fF each at ss), so that a tied side input that departs far from the default group is timed at every corner. hdll's chain is hd's first thirteen stages without the two fa_1 stages, because hdll has no full adder. Its eleven stages are numbered u0 to u10 in their order, with hd's net capacitances, so hdll's u6 is hd's u8 (nand3_4 B to Y). SG13G2's chain has the same eleven stages on SG13G2's cells, with nand3_1 in place of nand3_4. SG13G2's tables start at an input transition of 18.6 ps (hd's and hdll's at 10 ps), and inv_8 drove nand3_1 with 16.9 ps at tt and 15.0 ps at ff on hd's 12 fF, and with 18.86 ps at ff on 30 fF, 1.4% inside the index. So the two inv_8 stages that drive nand3_1 carry 60 fF (u0) and 25 fF (u7), where hd's carry 12 and 10 fF, and every other SG13G2 net is as in hdll. The least margin of any SG13G2 stage is then 28% (u5's input slew at ff, 23.86 ps), against 61% in hdll (u9's load at tt) and 40.5% in hd (u16's input slew at tt, 891.9 ps).
 
 Each corner's chain is its kit's list less the stages whose arc the corner's library does not hold, and a non-unate arc also needs the conditional arc of its tied state. Instances and nets keep their names, so u8 is the same stage at every corner of a kit. The other output of each fa_1 drives a net of 2 fF and nothing else. The input is a straight ramp whose 20% to 80% time is 50 ps, as `set_input_transition 0.05` tells OpenSTA, and the output port carries 5 fF (`set_load`). A chain with fewer than six stages, or with no conditional arc, is written to the run's misses as `paths SHORT/CORNER stages` or `paths SHORT/CORNER non_unate`, and must stand on the pending list as `paths:stages:SHORT/CORNER` or `paths:non_unate:SHORT/CORNER`. The side inputs of a chain are tied to the kit's own rails, VPWR and VGND in hd and hdll and VDD and VSS in SG13G2, and `tests/test_paths.py` checks every tie of SG13G2's deck.
 
@@ -375,18 +376,18 @@ A planted bug in `tests/faults/paths_edge_swapped.patch` makes the bench measure
 
 ### Results
 
-These figures come from `ecglitchwatch paths --liberty liberty` on commit 5a7f139 with no local change, whose libraries were written by `make ARGS=--update-baselines` at commit 71cae6c. It took 28 s of wall time and 50 s of CPU on eight cores, with one worker per corner.
+These figures come from `ecglitchwatch paths --liberty liberty --update` on a clean clone of commit 0519bd6, whose libraries were written by `make ARGS=--update-baselines` on the same clone. One worker a corner on eight cores took 39.1 s at tt, 58.3 s at ss and 4.3 s at ff.
 
 | Corner | Stages | Input edge | OpenSTA (ps) | From SDF (ps) | ngspice (ps) | Error |
 |---|---|---|---|---|---|---|
-| tt | 13 | rise | 2381.19 | 2381.19 | 2377.81 | 0.14% |
-| tt | 13 | fall | 2924.29 | 2924.29 | 2927.95 | 0.13% |
-| ss | 9 | rise | 1884.69 | 1884.68 | 1845.70 | 2.11% |
-| ss | 9 | fall | 2076.60 | 2076.60 | 2098.96 | 1.07% |
+| tt | 17 | rise | 4144.31 | 4144.31 | 4103.26 | 1.00% |
+| tt | 17 | fall | 4872.47 | 4872.47 | 4789.46 | 1.73% |
+| ss | 17 | rise | 6603.57 | 6603.57 | 6561.75 | 0.64% |
+| ss | 17 | fall | 7732.60 | 7732.60 | 7617.02 | 1.52% |
 | ff | 6 | rise | 302.51 | 302.51 | 300.68 | 0.61% |
 | ff | 6 | fall | 318.79 | 318.79 | 321.70 | 0.90% |
 
-The same command at commit 64f79e6 gave every figure of the table again to the last digit. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. At ss the 0.01 ps step in the rise path's SDF column is u10's fall arc, 164.250 ps in the first run and 164.251 ps from the SDF, one unit in the last written digit. The tt chain holds all thirteen stages with six conditional arcs. The ss chain has nine, because the conditional arcs are left out at ss (see "Side states and sense") and a non-unate arc cannot be timed for one sense without them. So u2, u4, u6 and u11 leave it, and u3 and u7 are timed with their default arc, the slowest side state, while ngspice runs the tied one. The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff. Neither chain has a non-unate arc, and each stands on the pending list as `paths:non_unate:CORNER`.
+Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. The tt and ss chains hold all seventeen stages, ten of them timed by a conditional arc (u2, u3, u4, u6, u7, u11 and the four a21oi_1 stages from B1). The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hd/ff`. The four a21oi_1 stages alone, on 37.5 fF nets from a 50 ps ramp (`test_a_path_through_tied_side_inputs_at_ss` in `tests/test_paths.py`), took 3241.96 ps in OpenSTA against 2624.09 ps in ngspice for a rising input (+23.55%) and +25.18% for a falling one on the ss library of commit 7ddd2b6, which timed B1 by its default group, and +1.69% and +5.21% on the ss library of commit 0519bd6's run, which holds it.
 
 CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run below it took 22 s at tt, 17 s at ss and 5 s at ff, one worker a corner, and gave the figures above to the last digit. With the conditional arcs, signoff's `arcs` check judges 613 items where it judged 365. The whole `.ci/run` on a clean clone with an empty HOME took 1,267 s on eight cores (commit fd10dc8) and 3,035 s on two cores under `taskset -c 0,1` (commit 5c55a07), inside the specification's 60 minutes. In the two-core run the unit tests took 260 s, and signoff's `logic`, `arcs` and `spec` checks took 475 s, 483 s and 599 s and its faults 173 s.
 
@@ -407,7 +408,7 @@ hdll's chain comes from `ecglitchwatch paths --kit sky130_fd_sc_hdll --liberty l
 | SG13G2 | ff | 11 | rise | 740.42 | 740.42 | 731.08 | 1.28% |
 | SG13G2 | ff | 11 | fall | 901.19 | 901.19 | 880.06 | 2.40% |
 
-The worst path of each kit is hd's ss rise (2.11%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.40%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds its conditional arcs, unlike hd's, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for it. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise and SG13G2's ss edges move by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.18% to 2.40%.
+The worst path of each kit is hd's tt fall (1.73%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.40%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds every conditional arc, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for hdll. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise and SG13G2's ss edges move by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.18% to 2.40%.
 
 The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
@@ -737,7 +738,7 @@ hd's sample was also characterised with its timing by `characterise --receiver -
 | ss | 0.553 | 0.331 | 0 | 0.816 | 0.573 | 0 |
 | ff | 0.152 | 0.442 | 0 | 0.751 | 0.449 | 0 |
 
-The run ended in SIGNOFF FAIL, because the reference check at ss found a kit median of 10.089% over the 1,272 entries of the two cells alone, with inv_8 furthest at 14.8%. The timing groups of these libraries are those of the committed fragments to the last digit, because the timing deck has no receiver, so the figure belongs to the sample's two cells and not to the second stage. The whole hd library gives 9.54% at ss. This configuration is a trial and not part of CI.
+The run ended in SIGNOFF FAIL, because the reference check at ss found a kit median of 10.089% over the 1,272 entries of the two cells alone, with inv_8 furthest at 14.8%. The timing groups of these libraries are those of the committed fragments to the last digit, because the timing deck has no receiver, so the figure belongs to the sample's two cells and not to the second stage. The whole hd library gives 9.87% at ss (see "Kit medians of the three kits"). This configuration is a trial and not part of CI.
 
 ### CI with the second stage's machinery
 
