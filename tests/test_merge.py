@@ -152,16 +152,27 @@ def test_merge_refuses_a_template_name_twice(tmp_path):
         liberty.merge([first, second], "tt", kits.HD)
 
 
-def test_conditions_left_out_keep_the_default_arc(tmp_path):
-    project, out = tmp_path / "project", tmp_path / "project" / "build"
+TABLES = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
+
+
+def xor_like(related_pins):
+    """RESULT with inputs A and B and a non-unate arc to Y with one conditional group per side state from each related pin."""
     result = copy.deepcopy(RESULT)
     result["inputs"] = [*result["inputs"], "B"]
     result["pins"]["B"] = dict(result["pins"]["A"])
-    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
-    result["timing"] = [{"pin": "Y", "related": "A", "sense": "non_unate", "kept": True, "index_1_ps": [10.0, 100.0],
-                         "index_2_ff": [0.5, 50.0], "tables": tables,
-                         "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
-                                         {"when": "B", "sense": "negative_unate", "tables": tables}]}]
+    result["timing"] = []
+    for related in related_pins:
+        other = "B" if related == "A" else "A"
+        result["timing"].append({"pin": "Y", "related": related, "sense": "non_unate", "kept": True, "index_1_ps": [10.0, 100.0],
+                                 "index_2_ff": [0.5, 50.0], "tables": TABLES,
+                                 "conditional": [{"when": f"!{other}", "sense": "positive_unate", "tables": TABLES},
+                                                 {"when": other, "sense": "negative_unate", "tables": TABLES}]})
+    return result
+
+
+def test_conditions_left_out_keep_the_default_arc(tmp_path):
+    project, out = tmp_path / "project", tmp_path / "project" / "build"
+    result = xor_like("A")
     fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
     cell = RESULT["cell"]
     for other in ((cell, "ss", "Y", "A"), ("sky130_fd_sc_hd__xor2_1", "tt", "Y", "A")):
@@ -177,15 +188,7 @@ def test_conditions_left_out_keep_the_default_arc(tmp_path):
 
 def test_conditions_left_out_of_one_arc_keep_those_of_the_other(tmp_path):
     project, out = tmp_path / "project", tmp_path / "project" / "build"
-    result = copy.deepcopy(RESULT)
-    result["inputs"] = [*result["inputs"], "B"]
-    result["pins"]["B"] = dict(result["pins"]["A"])
-    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
-    arc = {"pin": "Y", "sense": "non_unate", "kept": True, "index_1_ps": [10.0, 100.0], "index_2_ff": [0.5, 50.0], "tables": tables}
-    result["timing"] = [{**arc, "related": "A", "conditional": [{"when": "!B", "sense": "positive_unate", "tables": tables},
-                                                                  {"when": "B", "sense": "negative_unate", "tables": tables}]},
-                        {**arc, "related": "B", "conditional": [{"when": "!A", "sense": "positive_unate", "tables": tables},
-                                                                  {"when": "A", "sense": "negative_unate", "tables": tables}]}]
+    result = xor_like("AB")
     fragment = out / "liberty" / "cells" / "hd" / "tt" / f"{RESULT['cell']}.lib"
     for left, kept in (("A", "B"), ("B", "A")):
         misses = cli.write_models([result], kits.HD, out, project, progress=lambda text: None,
@@ -198,9 +201,8 @@ def test_conditions_left_out_of_one_arc_keep_those_of_the_other(tmp_path):
 def test_a_listed_arc_without_conditions_is_refused(tmp_path):
     project, out = tmp_path / "project", tmp_path / "project" / "build"
     result = copy.deepcopy(RESULT)
-    tables = {name: {"values_ps": [[10.0, 60.0], [30.0, 90.0]]} for name in liberty.TIMING_TABLES}
     result["timing"] = [{"pin": "Y", "related": "A", "sense": "negative_unate", "kept": True, "index_1_ps": [10.0, 100.0],
-                         "index_2_ff": [0.5, 50.0], "tables": tables, "conditional": []}]
+                         "index_2_ff": [0.5, 50.0], "tables": TABLES, "conditional": []}]
     for arc in (("Y", "A"), ("Y", "B")):
         with pytest.raises(UsageError, match=f"timing:when:{RESULT['cell']}/tt/{arc[0]}/{arc[1]} names an arc without conditional arcs"):
             cli.write_models([result], kits.HD, out, project, progress=lambda text: None, conditions_left_out={(RESULT["cell"], "tt", *arc)})
