@@ -40,6 +40,9 @@ class Stage:
     net_ff: float  # the lumped capacitance of the net this stage drives
 
 
+# a21oi_1 from B1 with both A inputs tied low, its fastest side state, each net loaded as by two inv_8 inputs
+TIED_LOW_STAGES = tuple(Stage("a21oi_1", "B1", "Y", (("A1", 0), ("A2", 0)), 37.5) for _ in range(4))
+
 # Every stage drives the next one's through pin, and the last drives the output port. The net
 # capacitances keep each stage's total load and input slew inside its arc's index at tt, ss and ff.
 HD_STAGES = (
@@ -56,14 +59,10 @@ HD_STAGES = (
     Stage("nand3_4", "C", "Y", (("A", 1), ("B", 1)), 4.0),
     Stage("xor2_1", "B", "X", (("A", 0),), 10.0),
     Stage("inv_8", "A", "Y", (), 8.0),
-)
-
-# a21oi_1 from B1 with both A inputs tied low, its fastest side state, each net loaded as by two inv_8 inputs
-TIED_LOW_STAGES = tuple(Stage("a21oi_1", "B1", "Y", (("A1", 0), ("A2", 0)), 37.5) for _ in range(4))
+) + TIED_LOW_STAGES
 
 # hd's chain without its full adder, which hdll lacks, and without the tied a21oi_1 stages
-HDLL_STAGES = tuple(stage for stage in HD_STAGES if stage.cell != "fa_1")
-HD_STAGES += TIED_LOW_STAGES
+HDLL_STAGES = tuple(stage for stage in HD_STAGES if stage.cell != "fa_1" and stage not in TIED_LOW_STAGES)
 
 # SG13G2's index starts at an input slew of 18.6 ps, which inv_8 into nand3_1 passes at ff only past about 30 fF, so both
 # inv_8 stages that drive nand3_1 carry more to keep their slew well inside it

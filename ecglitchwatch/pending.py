@@ -29,18 +29,18 @@ def read(path):
     return rows
 
 
-def timing_left_out(path, kit):
-    """{(cell, corner)} of the kit whose timing stands on the list as timing:kit:CELL/CORNER, which the Liberty leaves out.
+def _cell_rows(path, kit, check, fields, what):
+    """The kit's rows of one check keyed CELL/CORNER/..., as tuples of the key's fields.
 
-    Rows of another kit's cells are that kit's; a row whose cell is in no kit, or whose corner is not
-    its kit's, is an error.
+    Rows of another kit's cells are that kit's; a row of the wrong shape, whose cell is in no kit,
+    or whose corner is not its kit's, is an error.
     """
     found = set()
     for number, key, _ in read(path):
-        if key.startswith("timing:kit:"):
-            parts = key.removeprefix("timing:kit:").split("/")
-            if len(parts) != 2 or not all(re.fullmatch(r"\w+", part) for part in parts):
-                raise UsageError(f"{path}:{number}: a timing:kit row names one cell and one corner, as timing:kit:CELL/CORNER")
+        if key.startswith(f"{check}:"):
+            parts = key.removeprefix(f"{check}:").split("/")
+            if len(parts) != len(fields) or not all(re.fullmatch(r"\w+", part) for part in parts):
+                raise UsageError(f"{path}:{number}: a {check} row names {what}, as {check}:{'/'.join(fields)}")
             owner = kits.of_cell(parts[0])
             if owner is None:
                 raise UsageError(f"{path}:{number}: {parts[0]} is a cell of no kit")
@@ -48,25 +48,17 @@ def timing_left_out(path, kit):
             if owner is kit:
                 found.add(tuple(parts))
     return found
+
+
+def timing_left_out(path, kit):
+    """{(cell, corner)} of the kit whose timing stands on the list as timing:kit:CELL/CORNER, which the Liberty leaves out."""
+    return _cell_rows(path, kit, "timing:kit", ("CELL", "CORNER"), "one cell and one corner")
 
 
 def conditions_left_out(path, kit):
     """{(cell, corner, output, related)} of the kit whose conditional arcs stand on the list as
     timing:when:CELL/CORNER/OUTPUT/RELATED, which the Liberty leaves out; the arc keeps its default group."""
-    found = set()
-    for number, key, _ in read(path):
-        if key.startswith("timing:when:"):
-            parts = key.removeprefix("timing:when:").split("/")
-            if len(parts) != 4 or not all(re.fullmatch(r"\w+", part) for part in parts):
-                raise UsageError(f"{path}:{number}: a timing:when row names one arc of a cell at a corner, "
-                                 f"as timing:when:CELL/CORNER/OUTPUT/RELATED")
-            owner = kits.of_cell(parts[0])
-            if owner is None:
-                raise UsageError(f"{path}:{number}: {parts[0]} is a cell of no kit")
-            owner.corner(parts[1])
-            if owner is kit:
-                found.add(tuple(parts))
-    return found
+    return _cell_rows(path, kit, "timing:when", ("CELL", "CORNER", "OUTPUT", "RELATED"), "one arc of a cell at a corner")
 
 
 def accuracy_rows(rows):
