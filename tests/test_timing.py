@@ -6,9 +6,10 @@ import types
 import numpy as np
 import pytest
 
-from conftest import CASES, CORNER, HEADER, VDD, bisect, case_cell, case_params
-from ecglitchwatch import cells, kits, timing
+from conftest import CASES, CORNER, HEADER, TESTS, VDD, bisect, case_cell, case_params
+from ecglitchwatch import cells, kits, liberty, timing
 from ecglitchwatch.errors import RunError, UsageError
+from ecglitchwatch.sweep import error_ratio
 
 PS = 1e-12
 KIT_TABLES = (CASES / "kit_tables.lib").read_text()
@@ -484,3 +485,30 @@ def test_the_fine_step_reference_takes_the_corners_and_the_middle_of_the_grid():
     # the slowest, heaviest corner of an 8 by 8 grid is (7, 7)
     assert timing.fine_points(8, 8) == [(0, 0), (4, 4), (7, 7)]
     assert timing.fine_points(7, 5) == [(0, 0), (3, 2), (6, 4)]
+
+
+# A between point of a committed table against a fresh run on the timing deck
+XOR2_SS_POINT = ("sky130_fd_sc_hd__xor2_1", "ss", "X", "B", "rise_transition", 473.2, 3.443)
+
+
+def committed_against_ngspice(folder, cell_name, corner_name, output, related, table, slew_ps, load_ff):
+    """(table, slowest side state in ngspice) in ps at one point of a default table of the committed hd library."""
+    kit = kits.HD
+    corner = kit.corner(corner_name)
+    arcs = liberty.read_timing(TESTS.parent / "liberty" / f"{liberty.library_name(kit, corner)}.lib")
+    index_1, index_2, values = arcs[cell_name][(output, related)][table]
+    written = 1000 * timing.bilinear(index_1, index_2, values, slew_ps / 1000, load_ff / 1000)
+    netlist = kit.netlist(cell_name, TESTS.parent)
+    with timing.TimingBench(cells.load(kit, cell_name, netlist), corner, kit, folder, kits.header(kit, corner), netlist) as bench:
+        arc = timing.Arc(bench, bench.truth(), output, related, [1000 * value for value in index_1], [1000 * value for value in index_2])
+        measured, _ = arc.value(table, slew_ps, load_ff)
+    return written, measured
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss tests:xor2_ss_between: the default rise_transition table of xor2_1's B to X at ss reads "
+                          "209.0 ps at 0.4732 ns and 3.443 fF against 196.8 ps in ngspice (A high), 1.23 times max(5%, 2 ps), "
+                          "where the two side states cross inside a grid cell whose centre passes")
+def test_xor2_ss_rise_transition_between_its_index_points(tmp_path):
+    written, measured = committed_against_ngspice(tmp_path, *XOR2_SS_POINT)
+    assert error_ratio(written, measured) <= 1, f"{written:.1f} ps written against {measured:.1f} ps in ngspice"
