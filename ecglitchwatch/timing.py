@@ -5,12 +5,14 @@ straight ramp whose 20% to 80% time is the table's input transition, every other
 in a side state, and every output carries the table's load as a capacitor. Side states and senses
 come from the cell's own truth table. Each entry of the default table is that of the slowest side
 state, and an arc with more than one side state also gets a conditional table of each. After the
-grid, fresh runs at the centre of every grid cell are compared with each table's bilinear value,
-and an index point is added where one misses.
+grid, fresh runs at the centre of every grid cell, and where two side states cross inside a cell
+at the crossing on its edges and centre lines, are compared with each table's bilinear value, and
+an index point is added where one misses.
 
 Times are in ps and loads in fF here; Liberty gets ns and pF.
 """
 
+import itertools
 import math
 import re
 import time
@@ -503,15 +505,54 @@ class Arc:
         return [((self.index_1[i] + self.index_1[i + 1]) / 2, (self.index_2[j] + self.index_2[j + 1]) / 2, i, j)
                 for i in range(len(self.index_1) - 1) for j in range(len(self.index_2) - 1)]
 
-    def check(self, tables):
-        """{table label: worst between-point row} and the misses as (side state or None, table, i, j).
+    def crossings(self, table, setters):
+        """[(slew, load, i, j, axis, index point)] where two side states that set corners of a grid cell cross in it.
 
-        A conditional table's label is the table's name, "when" and its side state.
+        The slowest of two side states bends where they cross, and the bilinear value of the slowest rises above it most
+        there. On each of the cell's four edges and two centre lines whose ends the difference of the two side states,
+        linear between them, takes with opposite signs, the crossing is taken where that line is zero, at DIGITS
+        significant digits along the line. The index point that a miss there adds lies on that line's axis (1 or 2).
         """
-        worst, misses = {}, []
-        for (side, table), (values, _) in tables.items():
+        out_edge, kind = TABLES[table]
+        by_name = {series.name: series for series in self.of(out_edge)}
+        found = {}
+        for i, j in itertools.product(range(len(self.index_1) - 1), range(len(self.index_2) - 1)):
+            names = sorted({setters[a][b] for a in (i, i + 1) for b in (j, j + 1)})
+            slews, loads = self.index_1[i:i + 2], self.index_2[j:j + 2]
+            across = {1: [slews[0], (slews[0] + slews[1]) / 2, slews[1]], 2: [loads[0], (loads[0] + loads[1]) / 2, loads[1]]}
+            for first, second in itertools.combinations(names, 2):
+                d = [[getattr(by_name[first].at(slew, load), f"{kind}_ps") - getattr(by_name[second].at(slew, load), f"{kind}_ps")
+                      for load in loads] for slew in slews]
+                # the difference at each slew end and the three loads of across[2], and at each load end and the three slews
+                by_load = [[row[0], (row[0] + row[1]) / 2, row[1]] for row in d]
+                by_slew = [[d[0][b], (d[0][b] + d[1][b]) / 2, d[1][b]] for b in (0, 1)]
+                lines = [(1, place, by_load[0][place], by_load[1][place]) for place in range(3)]
+                lines += [(2, place, by_slew[0][place], by_slew[1][place]) for place in range(3)]
+                for axis, place, start, end in lines:
+                    if start * end >= 0:
+                        continue
+                    low, high = (slews if axis == 1 else loads)
+                    point = significant(low + start / (start - end) * (high - low))
+                    if not low < point < high:
+                        continue
+                    slew, load = (point, across[2][place]) if axis == 1 else (across[1][place], point)
+                    found.setdefault((slew, load), (slew, load, i, j, axis, point))
+        return list(found.values())
+
+    def check(self, tables):
+        """{table label: worst between-point row}, the misses as (side state or None, table, i, j, index point to add or
+        None, error ratio) and the number of points compared.
+
+        Every grid cell's centre is compared, and so is every crossing of two side states (see crossings), whose miss adds
+        its own index point as (axis, point). A conditional table's label is the table's name, "when" and its side state.
+        """
+        worst, misses, compared = {}, [], 0
+        for (side, table), (values, setters) in tables.items():
             label = table if side is None else f"{table} when {side}"
-            for slew, load, i, j in self.centres():
+            points = [(slew, load, i, j, None) for slew, load, i, j in self.centres()]
+            points += [(slew, load, i, j, (axis, point)) for slew, load, i, j, axis, point in self.crossings(table, setters)]
+            compared += len(points)
+            for slew, load, i, j, adding in points:
                 measured, setter = self.value(table, slew, load, side)
                 written = bilinear(self.index_1, self.index_2, values, slew, load)
                 ratio = error_ratio(written, measured)
@@ -520,8 +561,8 @@ class Arc:
                 if label not in worst or ratio > worst[label]["ratio"]:
                     worst[label] = row
                 if ratio > 1:
-                    misses.append((side, table, i, j))
-        return worst, misses
+                    misses.append((side, table, i, j, adding, ratio))
+        return worst, misses, compared
 
     def axis_errors(self, table, i, j, values, side=None):
         """The worst error ratio at the two midpoints of the cell's edges along each axis."""
@@ -538,12 +579,15 @@ class Arc:
         """Grid, check and refinement; returns the arc's result."""
         while True:
             tables = self.tables()
-            worst, misses = self.check(tables)
+            worst, misses, compared = self.check(tables)
             if not misses or self.rounds == REFINEMENTS:
                 break
             self.rounds += 1
-            adding_1, adding_2 = set(), set()
-            for side, table, i, j in misses:
+            crossed = added_crossings(misses)
+            adding_1, adding_2 = set(crossed[1]), set(crossed[2])
+            for side, table, i, j, adding, _ in misses:
+                if adding is not None:
+                    continue
                 first, second = self.axis_errors(table, i, j, tables[(side, table)][0], side)
                 if first >= second or first > 1:
                     adding_1.add(midpoint(self.index_1[i], self.index_1[i + 1]))
@@ -564,7 +608,7 @@ class Arc:
             "conditional": [{"when": name, "sense": f"{senses[name]}_unate",
                              "tables": {table: {"values_ps": tables[(name, table)][0]} for table in TABLES}}
                             for name in self.conditions()],
-            "between": worst, "between_points": len(self.centres()), "between_ratio": worst_ratio, "kept": worst_ratio <= 1,
+            "between": worst, "between_points": compared, "between_ratio": worst_ratio, "kept": worst_ratio <= 1,
             "runs": sum(len(series.found) for series in self.series),
         }
 
@@ -580,6 +624,22 @@ class Arc:
                          "step_ps": coarse.step_ps, "delay_ps": coarse.delay_ps, "fine_delay_ps": fine.delay_ps,
                          "slew_out_ps": coarse.slew_ps, "fine_slew_ps": fine.slew_ps, "delay_shift_pct": shifts[0], "slew_shift_pct": shifts[1]})
         return rows
+
+
+def added_crossings(misses):
+    """{axis: index points} that the crossings among misses (see Arc.check) add: in each interval of each axis, the one of
+    the largest error ratio there, the first on a tie. A crossing's neighbours along the same side states' bend lie close
+    to it, and the next round runs them again.
+    """
+    chosen = {}
+    for _, _, i, j, adding, ratio in misses:
+        if adding is None:
+            continue
+        axis, point = adding
+        key = (axis, i if axis == 1 else j)
+        if key not in chosen or ratio > chosen[key][0]:
+            chosen[key] = (ratio, point)
+    return {axis: sorted(point for (on, _), (_, point) in chosen.items() if on == axis) for axis in (1, 2)}
 
 
 def fine_points(count_1, count_2):

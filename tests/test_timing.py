@@ -470,6 +470,93 @@ def test_a_conditional_table_that_misses_adds_index_points(monkeypatch, bent):
     assert found["kept"]
 
 
+# Two side states that cross inside a grid cell
+def crossing_arc(monkeypatch, delay, index_1, index_2):
+    """An xor2_1 arc from A on index_1 and index_2, its series answering delay(side state, slew, load)."""
+    monkeypatch.setattr(timing.Series, "at", lambda series, slew_ps, load_ff: timing.Edge(
+        delay(series.name, slew_ps, load_ff), 5.0 + 0.1 * slew_ps + 0.2 * load_ff, 1.0, 1.0))
+    bench = types.SimpleNamespace(cell=cells.Cell("stage", ("A", "B", "X"), ("A", "B"), ("X",), (), 1.0))
+    return timing.Arc(bench, {"X": XOR2}, "X", "A", index_1, index_2)
+
+
+def centres_alone(arc, tables, table):
+    """The worst ratio of table over the grid cells' centres alone."""
+    values = tables[(None, table)][0]
+    return max(error_ratio(timing.bilinear(arc.index_1, arc.index_2, values, slew, load), arc.value(table, slew, load)[0])
+               for slew, load, _, _ in arc.centres())
+
+
+# The steep side state crosses the flat one at 190 on the swept axis, a tenth into the interval from 100 to 1000: the slowest
+# bends there, 24.3 ps under the bilinear value (2.75 times the bound), while at the centre it is 13.5 ps under (0.84 times).
+@pytest.mark.parametrize("steep", ["!B", "B"])
+@pytest.mark.parametrize("axis", [1, 2])
+def test_side_states_crossing_away_from_the_centre_add_their_crossing(monkeypatch, steep, axis):
+    def delay(side, slew, load):
+        swept, other = (slew, load) if axis == 1 else (load, slew)
+        return (0.4 * swept + 100.0 if side == steep else 0.1 * swept + 157.0) + 0.02 * other
+
+    index = {1: ([10.0, 100.0, 1000.0], [1.0, 50.0, 100.0]), 2: ([1.0, 50.0, 100.0], [10.0, 100.0, 1000.0])}[axis]
+    arc = crossing_arc(monkeypatch, delay, *index)
+    tables = arc.tables()
+    assert centres_alone(arc, tables, "cell_rise") == pytest.approx(13.5 / (0.05 * (320.0 + 0.02 * 25.5)))
+    worst, misses, _ = arc.check(tables)
+    assert worst["cell_rise"]["ratio"] == pytest.approx(24.3 / (0.05 * (176.0 + 0.02 * 1.0)))
+    assert worst["cell_rise"][{1: "slew_ps", 2: "load_ff"}[axis]] == 190.0
+    assert {adding for _, _, _, _, adding, _ in misses} == {(axis, 190.0)}
+    found = crossing_arc(monkeypatch, delay, *index).characterise()
+    assert found["added"] == {"index_1_ps": [190.0] if axis == 1 else [], "index_2_ff": [190.0] if axis == 2 else []}
+    assert found["rounds"] == 1 and found["kept"] and found["between_ratio"] < 1e-9
+
+
+# By hand: the difference of !B and B at (100, 10), (500, 10), (100, 30) and (500, 30) is 10, -30, 20 and -20 ps. Along
+# index_1 it is zero a quarter in at 10 fF (200 ps), halfway at 30 fF (300 ps), and 15 to -25 at the centre load gives 0.375
+# (250 ps at 20 fF). Along index_2 it keeps its sign at 100 ps and at 500 ps, and at 300 ps it runs from -10 to 0.
+def test_crossings_by_hand(monkeypatch):
+    differences = {(100.0, 10.0): 10.0, (500.0, 10.0): -30.0, (100.0, 30.0): 20.0, (500.0, 30.0): -20.0}
+    arc = crossing_arc(monkeypatch, lambda side, slew, load: 200.0 + (differences[(slew, load)] if side == "!B" else 0.0),
+                       [100.0, 500.0], [10.0, 30.0])
+    setters = arc.tables()[(None, "cell_rise")][1]
+    assert setters == [["!B", "!B"], ["B", "B"]]
+    assert sorted(arc.crossings("cell_rise", setters)) == [(200.0, 10.0, 0, 0, 1, 200.0), (250.0, 20.0, 0, 0, 1, 250.0),
+                                                           (300.0, 30.0, 0, 0, 1, 300.0)]
+
+
+# A side state that sets every corner, a tie at a corner and a crossing with no room at DIGITS significant digits add nothing
+@pytest.mark.parametrize("differences", [
+    {(100.0, 10.0): 10.0, (500.0, 10.0): 30.0, (100.0, 30.0): 20.0, (500.0, 30.0): 20.0},
+    {(100.0, 10.0): -10.0, (500.0, 10.0): -30.0, (100.0, 30.0): -20.0, (500.0, 30.0): -20.0},
+    {(100.0, 10.0): 0.0, (500.0, 10.0): -30.0, (100.0, 30.0): 0.0, (500.0, 30.0): -20.0},
+    {(100.0, 10.0): 1e-5, (500.0, 10.0): -30.0, (100.0, 30.0): 1e-5, (500.0, 30.0): -20.0},
+], ids=["!B-everywhere", "B-everywhere", "tie", "no-room"])
+def test_no_crossing(monkeypatch, differences):
+    arc = crossing_arc(monkeypatch, lambda side, slew, load: 200.0 + (differences[(slew, load)] if side == "!B" else 0.0),
+                       [100.0, 500.0], [10.0, 30.0])
+    assert arc.crossings("cell_rise", arc.tables()[(None, "cell_rise")][1]) == []
+
+
+# One crossing per interval and axis, the worst, in both orders; a centre's miss adds no crossing
+@pytest.mark.parametrize("order", [1, -1])
+def test_added_crossings_take_the_worst_of_an_interval(order):
+    misses = [(None, "cell_fall", 0, 5, (2, 41.35), 1.2), (None, "cell_fall", 3, 5, (2, 44.18), 1.4),
+              (None, "rise_transition", 4, 1, (1, 429.8), 1.03), (None, "cell_rise", 2, 5, (2, 40.0), 1.1),
+              ("A", "cell_rise", 1, 2, None, 3.0), (None, "cell_rise", 2, 6, (2, 80.0), 1.01)][::order]
+    assert timing.added_crossings(misses) == {1: [429.8], 2: [44.18, 80.0]}
+
+
+def test_added_crossings_keep_the_first_on_a_tie():
+    misses = [(None, "cell_fall", 0, 5, (2, 41.35), 1.2), (None, "cell_rise", 3, 5, (2, 44.18), 1.2)]
+    assert timing.added_crossings(misses) == {1: [], 2: [41.35]}
+    assert timing.added_crossings(misses[::-1]) == {1: [], 2: [44.18]}
+
+
+def test_a_conditional_table_has_no_crossing(monkeypatch):
+    arc = crossing_arc(monkeypatch, lambda side, slew, load: 0.4 * slew + 100.0 if side == "B" else 0.1 * slew + 157.0,
+                       [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0])
+    tables = arc.tables()
+    assert arc.crossings("cell_rise", tables[("B", "cell_rise")][1]) == []
+    assert all(label == "cell_rise" or "when" not in label or row["slew_ps"] != 190.0 for label, row in arc.check(tables)[0].items())
+
+
 @pytest.mark.parametrize("out_edge, start", [("rise", 0.2), ("fall", 0.8)])
 def test_an_output_starting_exactly_at_its_slew_threshold_is_refused(out_edge, start):
     vdd = 1.8
