@@ -604,3 +604,9 @@ the review of the plan's sixth part, and row 41 is its finding 27.
      - high
      - Arcs leave one at a time, furthest from the kit first, keeping a21oi_1's B1.
      - ``test_a_path_through_tied_side_inputs_at_ss``
+   * - 47
+     - The between-point check ran cell centres only, missing bends where side states cross
+       (xor2_1 B to X at ss, 1.23 times the bound).
+     - high
+     - Crossings on cell edges and centre lines are run; a miss adds its crossing.
+     - ``test_xor2_ss_between_its_index_points``

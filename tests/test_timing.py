@@ -574,8 +574,9 @@ def test_the_fine_step_reference_takes_the_corners_and_the_middle_of_the_grid():
     assert timing.fine_points(7, 5) == [(0, 0), (3, 2), (6, 4)]
 
 
-# A between point of a committed table against a fresh run on the timing deck
-XOR2_SS_POINT = ("sky130_fd_sc_hd__xor2_1", "ss", "X", "B", "rise_transition", 473.2, 3.443)
+# Between points of committed tables against fresh runs on the timing deck: where xor2_1's two side states cross at ss
+XOR2_SS_POINTS = [("sky130_fd_sc_hd__xor2_1", "ss", "X", "B", "rise_transition", 473.2, 3.443),
+                  ("sky130_fd_sc_hd__xor2_1", "ss", "X", "B", "cell_fall", 10.0, 41.92)]
 
 
 def committed_against_ngspice(folder, cell_name, corner_name, output, related, table, slew_ps, load_ff):
@@ -592,10 +593,7 @@ def committed_against_ngspice(folder, cell_name, corner_name, output, related, t
     return written, measured
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss tests:xor2_ss_between: the default rise_transition table of xor2_1's B to X at ss reads "
-                          "209.0 ps at 0.4732 ns and 3.443 fF against 196.8 ps in ngspice (A high), 1.23 times max(5%, 2 ps), "
-                          "where the two side states cross inside a grid cell whose centre passes")
-def test_xor2_ss_rise_transition_between_its_index_points(tmp_path):
-    written, measured = committed_against_ngspice(tmp_path, *XOR2_SS_POINT)
+@pytest.mark.parametrize("point", XOR2_SS_POINTS, ids=["rise_transition", "cell_fall"])
+def test_xor2_ss_between_its_index_points(tmp_path, point):
+    written, measured = committed_against_ngspice(tmp_path, *point)
     assert error_ratio(written, measured) <= 1, f"{written:.1f} ps written against {measured:.1f} ps in ngspice"

@@ -1,6 +1,6 @@
 # ecglitchwatch
 
-ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays. An arc that `signoff/pending` names in a `timing:when` row keeps its default group alone (three of hd's arcs at ss, where every conditional group would take the corner's median against the kit past 10%).
+ecglitchwatch measures how much collected charge it takes to upset the outputs of sky130_fd_sc_hd combinational cells, and tells us when a PDK model drop, an ngspice option or a corner moves that figure. It follows "Soft error generation analysis in combinational logic circuits": for every output and static input state it injects the double-exponential strike current of Eq. 1 at the output, finds the critical charge, sweeps glitch width against charge and fits Eq. 17 above the inflexion point. It also extracts the paper's node model (r, c, r' and u of the struck node), computes Eqs. 8 and 9 from it, and runs both equivalent circuits in our own solver and in ngspice. The results are written as a baseline text file per cell and as Liberty with one `glitch_generation` group per output-state. Where one Eq. 17 line does not hold over the whole curve above the inflexion, the fit is made of two or three segments, each fitted on its own table points. The Liberty then gives `fit_k` and `fit_tau` of the first segment, the paper's fit, and `fit_segments` with the upper charge, k and tau of every segment, and the baseline has a row per segment. The Liberty also holds each cell's combinational timing (`cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` over input transition and output load, one timing group per related pin), measured on our own timing deck, so that OpenSTA can time a path through the cells. An arc with more than one side state (xor2_1's inputs, for example) also gets one conditional timing group per side state, with `when` and `sdf_cond`, so that a path through a tied side input is timed and written to SDF with that state's own delays. An arc that `signoff/pending` names in a `timing:when` row keeps its default group alone (two of hd's arcs at ss, where every conditional group would take the corner's median against the kit past 10%).
 
 It covers six cells of the specification at tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C): sky130_fd_sc_hd__a21oi_1, mux2_2, fa_1, nand3_4, xor2_1 and inv_8. It also covers their five twins in sky130_fd_sc_hdll (a21oi_1, mux2_2, nand3_4, xor2_1 and inv_8, the kit has no full adder) at the corners of that kit's own Liberty: tt (1.80 V, 25 C), ss (1.44 V, -40 C) and ff (1.95 V, 100 C). The twins use hd's devices and model sections, so at tt they show what the denser layout alone does to a cell's sensitivity. IHP's sg13g2_stdcell is the third kit and the first of another process, with sg13g2_a21oi_1, mux2_2, nand3_1, xor2_1 and inv_8 at the corners of its own Liberty: tt (1.20 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C). Its transistors are PSP 103 models, which ngspice runs from the kit's compiled OSDI files. Its cells have the same timing tables and conditional arcs as hd's, and Yosys maps onto them like onto the other kits. Leakage, energy and everything else still to come are listed in `signoff/pending`.
 

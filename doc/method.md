@@ -240,7 +240,7 @@ Every arc from an input to an output gets `cell_rise`, `cell_fall`, `rise_transi
 
 The side states of an arc come from our own truth table, which the timing job measures with one operating point per input state. A side state is used only if changing the input changes the output there, and its sense is positive when the output follows the input. An arc is positive or negative unate when all its side states agree, and non-unate otherwise (xor2_1's A and B, mux2_2's S and fa_1's inputs to SUM). Each entry of a table is the largest value over every side state and input edge that gives the table's output edge, so a non-unate arc has one timing group whose `cell_rise` holds, at each point, the slower of its rising-input and falling-input side states. The side state that set each entry is kept in the results (`set_by`). a21oi_1's B1 has three side states, fa_1's inputs have four to SUM and two to COUT, and the whole library has 37 side states in 18 arcs per corner.
 
-An arc with more than one side state also gets a conditional timing group per side state, whose `when` and `sdf_cond` name the state (`when : "!B"`), whose sense is that state's, and whose tables hold that state alone. These are the 31 side states of the 12 arcs that have several, and they come from the same runs as the default tables, because every side state is run at every grid point anyway. A path through a tied side input is then timed with the tied state's own delays (see "Timed paths"). The conditional groups of an arc are written ahead of its default group, for the SDF reason given there. The between-point check and its added index points cover the conditional tables like the default ones, and an arc is kept only when all of its tables pass. In the run of `make ARGS=--update-baselines` at commit 71cae6c, which wrote the committed libraries, the worst conditional table had a between-point ratio of 0.877 at tt (a21oi_1 B1 to Y, `cell_fall` when !A1&A2) and 0.958 at ss (xor2_1 B to X, `cell_fall` when A). An arc can leave its conditional groups out while keeping its default group, and it does so when the pending list holds a `timing:when:CELL/CORNER/OUTPUT/RELATED` row for it. signoff's `reference` check compares each conditional table with the kit's table of the whole arc, because the kit ships no conditional tables, and the kit's tables follow the slowest side state as our default groups do. At tt the median is 7.22% over 13,088 entries with every conditional arc. At ss it is 10.54% over 13,800 entries with every one, past the specification's 10%, and 9.54% over 5,480 with none. So at ss the arcs are left out one at a time, furthest first by the median of their conditional tables in signoff's `models/reference.ss.csv`, until the corner passes. a21oi_1's B1 to Y is the furthest (15.76%) and is kept. Its default group's delays lie 11.7% above those of its fastest side state, A1 and A2 low, at the median entry and up to 84% above, so a path through that state would be timed about a quarter slow without its conditional group (see "Timed paths"). The three arcs left out are fa_1's B to SUM (13.09%), mux2_2's A1 to X (12.11%) and fa_1's CIN to SUM (11.99%), and the corner's median is then 9.87% over 11,240 entries (signoff's `reference` check on the ss libraries of `characterise --corners ss` at commit 7ddd2b6). mux2_2's A1 loses little, because both of its side states lie within 0.2% of its default group's delays at the median and 9.6% at most. A tied path through fa_1's B or CIN to SUM at ss is not timed for one sense.
+An arc with more than one side state also gets a conditional timing group per side state, whose `when` and `sdf_cond` name the state (`when : "!B"`), whose sense is that state's, and whose tables hold that state alone. These are the 31 side states of the 12 arcs that have several, and they come from the same runs as the default tables, because every side state is run at every grid point anyway. A path through a tied side input is then timed with the tied state's own delays (see "Timed paths"). The conditional groups of an arc are written ahead of its default group, for the SDF reason given there. The between-point check and its added index points cover the conditional tables like the default ones, and an arc is kept only when all of its tables pass. In the run of `make ARGS="--update-baselines --jobs 8"` at commit ddb6404 (see "Results"), the worst conditional table had a between-point ratio of 0.877 at tt (a21oi_1 B1 to Y, `cell_fall` when !A1&A2) and 0.958 at ss (xor2_1 B to X, `cell_fall` when A). An arc can leave its conditional groups out while keeping its default group, and it does so when the pending list holds a `timing:when:CELL/CORNER/OUTPUT/RELATED` row for it. signoff's `reference` check compares each conditional table with the kit's table of the whole arc, because the kit ships no conditional tables, and the kit's tables follow the slowest side state as our default groups do. At tt the median is 7.32% over 13,520 entries with every conditional arc. At ss it is 10.32% over 14,316 entries with every one, past the specification's 10%, and 9.41% over 5,652 with none (signoff's `reference` check on the libraries of that run, written again with every conditional arc). So at ss the arcs are left out one at a time, furthest first by the median of their conditional tables in signoff's `models/reference.ss.csv`, until the corner passes. a21oi_1's B1 to Y is the furthest (15.76%) and is kept. Its default group's delays lie 11.7% above those of its fastest side state, A1 and A2 low, at the median entry and up to 84% above, so a path through that state would be timed about a quarter slow without its conditional group (see "Timed paths"). Without fa_1's B to SUM (13.09%) the median is 10.03%, and without it and mux2_2's A1 to X (12.11%) 9.94% over 12,780 entries, so these two are left out, and fa_1's CIN to SUM (11.99%), next in line, keeps its conditional groups. mux2_2's A1 loses little, because both of its side states lie within 0.2% of its default group's delays at the median and 9.6% at most. A tied path through fa_1's B to SUM at ss is not timed for one sense.
 
 ### Grid
 
@@ -248,7 +248,7 @@ Our grid has 8 points per axis in geometric progression, rounded to four signifi
 
 ### Between-point check
 
-After the grid is run, every grid cell's centre (halfway along both axes) is run afresh, with every side state, and compared with the bilinear value of the table as written. A centre misses when the two differ by more than max(5%, 2 ps). For each miss, the midpoints of the cell's edges along each axis are also run, and the midpoint of the interval is added as an index point on the axis whose edge midpoints miss more, or on both when both miss. The new row or column is run, the centres are checked again, and this happens at most three times. An arc with a table that still misses is left out of the Liberty, all four of its tables, and stands on `signoff/pending` as `timing:between:CELL/CORNER/OUTPUT/RELATED`. Every arc of the six cells passed within those three rounds.
+After the grid is run, every grid cell's centre (halfway along both axes) is run afresh, with every side state, and compared with the bilinear value of the table as written. A default table holds the slowest side state at each grid point, so where two side states cross inside a grid cell the slowest bends there, and the bilinear value rises above it most at the bend, away from the centre. So where different side states set the corners of a grid cell, each two of them are also run where their difference, taken as linear between the ends, changes sign on the cell's four edges and its two centre lines, at four significant digits. A point misses when the table and the fresh run differ by more than max(5%, 2 ps). For each miss at a centre, the midpoints of the cell's edges along each axis are also run, and the midpoint of the interval is added as an index point on the axis whose edge midpoints miss more, or on both when both miss. A miss at a crossing adds the crossing itself as an index point on the axis of its line, one per interval and axis in a round, that of the largest error ratio. The new rows and columns are run, the table is checked again, and this happens at most three times. An arc with a table that still misses is left out of the Liberty, all four of its tables, and stands on `signoff/pending` as `timing:between:CELL/CORNER/OUTPUT/RELATED`. Every arc of the six cells passed within those three rounds.
 
 ### Window and step
 
@@ -258,28 +258,30 @@ A fine-step reference checks this rule at three points of every cell and corner 
 
 ### Results
 
-The timing figures are those of the run of `make ARGS="--update-baselines"` whose results were written into commit 12f0999. With the glitch jobs it took 17.9 minutes on eight cores and 8,365 s of job time, and every glitch figure and group came out as committed. It made 32,307 timing runs at 0.078 s each on average (ten times faster than the strike runs, because no window is longer than the edge needs), and added 56 index points over the 54 arcs.
+The timing figures are those of the run of `make ARGS="--update-baselines --jobs 8"` on a clean clone at commit ddb6404, the first with the crossings of side states in the between-point check. It took 6.9 minutes on eight cores, the clone's set-up and extraction included, and every glitch figure and group came out as committed. It made 39,970 timing runs at 0.040 s each on average, and added 74 index points over the 54 arcs, 14 of them at crossings (thirteen in xor2_1's arcs at the three corners and one in fa_1's CIN to COUT at ss) and the rest at midpoints. The committed libraries are those of the same command at commit 9886e6a, with the same timing tables and fa_1's CIN to SUM conditional groups written at ss (see "Side states and sense").
 
 | Cell | Corner | Timing runs | s per run | Added index points | Worst between-point ratio |
 |---|---|---|---|---|---|
-| a21oi_1 | tt | 1362 | 0.031 | 1 | 0.841 |
-| a21oi_1 | ss | 1568 | 0.038 | 3 | 0.947 |
-| a21oi_1 | ff | 1767 | 0.029 | 5 | 0.968 |
-| mux2_2 | tt | 1533 | 0.058 | 0 | 0.515 |
-| mux2_2 | ss | 1529 | 0.064 | 0 | 0.791 |
-| mux2_2 | ff | 1520 | 0.055 | 0 | 0.597 |
-| fa_1 | tt | 4844 | 0.087 | 0 | 0.444 |
-| fa_1 | ss | 4856 | 0.130 | 1 | 0.906 |
-| fa_1 | ff | 4817 | 0.081 | 0 | 0.812 |
-| nand3_4 | tt | 723 | 0.060 | 0 | 0.972 |
-| nand3_4 | ss | 1032 | 0.090 | 6 | 0.927 |
-| nand3_4 | ff | 1319 | 0.085 | 12 | 0.951 |
-| xor2_1 | tt | 1198 | 0.030 | 2 | 0.986 |
-| xor2_1 | ss | 1107 | 0.033 | 1 | 0.951 |
-| xor2_1 | ff | 1092 | 0.031 | 1 | 0.951 |
-| inv_8 | tt | 545 | 0.093 | 6 | 0.950 |
-| inv_8 | ss | 874 | 0.193 | 11 | 0.777 |
-| inv_8 | ff | 621 | 0.105 | 7 | 0.816 |
+| a21oi_1 | tt | 1368 | 0.015 | 1 | 0.877 |
+| a21oi_1 | ss | 1570 | 0.022 | 3 | 0.947 |
+| a21oi_1 | ff | 1928 | 0.018 | 6 | 0.928 |
+| mux2_2 | tt | 1988 | 0.027 | 0 | 0.810 |
+| mux2_2 | ss | 1920 | 0.030 | 0 | 0.791 |
+| mux2_2 | ff | 1962 | 0.026 | 0 | 0.689 |
+| fa_1 | tt | 5784 | 0.051 | 0 | 0.595 |
+| fa_1 | ss | 6307 | 0.060 | 3 | 0.906 |
+| fa_1 | ff | 5914 | 0.049 | 0 | 0.833 |
+| nand3_4 | tt | 723 | 0.038 | 0 | 0.972 |
+| nand3_4 | ss | 1032 | 0.062 | 6 | 0.927 |
+| nand3_4 | ff | 1319 | 0.046 | 12 | 0.951 |
+| xor2_1 | tt | 1948 | 0.014 | 6 | 0.690 |
+| xor2_1 | ss | 1863 | 0.017 | 5 | 0.958 |
+| xor2_1 | ff | 2304 | 0.016 | 8 | 0.855 |
+| inv_8 | tt | 545 | 0.052 | 6 | 0.950 |
+| inv_8 | ss | 874 | 0.099 | 11 | 0.777 |
+| inv_8 | ff | 621 | 0.058 | 7 | 0.816 |
+
+The libraries before that run, of the centres alone, missed where xor2_1's side states cross: at ss, B to X's `rise_transition` read 209.0 ps at 0.4732 ns and 3.443 fF against 196.8 ps in ngspice (1.23 times the bound), and its `cell_fall` 460.4 ps at 10 ps and 41.92 fF against 430.1 ps (1.41 times). The crossings found both in that run, and the committed tables read 201.5 and 429.3 ps there (0.48 and 0.04 times), which `test_xor2_ss_between_its_index_points` in `tests/test_timing.py` runs again.
 
 The `signoff run` of `.ci/run` on a clean clone of commit 12f0999 with an empty HOME judged every delay and slew table of the libraries (the sample afresh, the other cells from their committed fragments) and printed the figures below. Its `arcs` check simulated one grid point and one between point of each table, 72 of each at tt and ss and 16 at ff, and all 365 of its items passed. The error columns are the table against ngspice's value at the worst such point of the corner (for a delay, the slowest side state's). The kit median is signoff's, over every entry that lies inside a kit table of the same arc, and we split it into delays and slews from its `models/reference.CORNER.csv`.
 
@@ -295,13 +297,13 @@ At ff the kit's tables are far from ours for the four cells with the smallest tr
 
 ### Kit medians of the three kits
 
-signoff's `reference` check compares every entry of our delay and slew tables that lies inside a kit table of the same arc, and the median error of a corner must be at most 10% (extracted netlists). hd's and hdll's figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 64f79e6, on the libraries that it merged (each kit's CI sample afresh, the other cells from their committed fragments). SG13G2's come from `make signoff KIT=sg13g2_stdcell` at the same commit, on the whole library of its run at 6ac6997. hd's ss figure comes from `make signoff` on the libraries of the run at 0519bd6, which gave hd's tt and ff figures again. A cell or arc that a corner's Liberty leaves out is not compared there, so hd's and hdll's ff medians are those of inv_8 and nand3_4 alone, and hd's ss median leaves out the conditional tables of fa_1's B and CIN to SUM and mux2_2's A1.
+signoff's `reference` check compares every entry of our delay and slew tables that lies inside a kit table of the same arc, and the median error of a corner must be at most 10% (extracted netlists). The figures below come from `make signoff` of each kit on the libraries of its run of `make ARGS=--update-baselines` at commit ddb6404, the first with the crossings of side states in the between-point check, and hd's from its run at 9886e6a, which wrote the same tables with fa_1's CIN to SUM conditional arcs at ss (see "Results" above, "The hdll twins" and "SG13G2"). A cell or arc that a corner's Liberty leaves out is not compared there, so hd's and hdll's ff medians are those of inv_8 and nand3_4 alone, and hd's ss median leaves out the conditional tables of fa_1's B to SUM and mux2_2's A1.
 
 | Corner | hd | hdll | SG13G2 |
 |---|---|---|---|
-| tt | 7.22% over 13,088 entries | 6.96% over 6,160 | 3.27% over 6,560 |
-| ss | 9.87% over 11,240 | 9.42% over 6,152 | 2.68% over 6,464 |
-| ff | 8.49% over 1,716 | 5.90% over 1,268 | 3.59% over 6,496 |
+| tt | 7.32% over 13,520 entries | 6.93% over 6,352 | 3.27% over 6,560 |
+| ss | 9.94% over 12,780 | 9.58% over 6,608 | 2.68% over 6,464 |
+| ff | 8.49% over 1,716 | 5.90% over 1,268 | 3.57% over 6,592 |
 
 The corners share their names only. hd's ss is 1.60 V at 100 C and hdll's 1.44 V at -40 C, hd's ff 1.95 V at -40 C and hdll's 1.95 V at 100 C, and SG13G2's corners are 1.20, 1.08 and 1.32 V. hdll's figures are those of its sign-off in "The hdll twins" to the last written digit. The table under "Results" came before the conditional arcs, with 4,928 entries at tt and 9.62% at ss. SG13G2's medians are the lowest of the three kits at every corner, and its whole library is compared at ff too. No SG13G2 cell is past 7% at any corner (inv_8 is furthest, at 5.28% to 6.95%), where hd's nand3_4 is at 17.6% at ss and hdll's a21oi_1 at 15.5% at ss.
 
@@ -376,12 +378,12 @@ A planted bug in `tests/faults/paths_edge_swapped.patch` makes the bench measure
 
 ### Results
 
-These figures come from `ecglitchwatch paths --liberty liberty --update` on a clean clone of commit 0519bd6, whose libraries were written by `make ARGS=--update-baselines` on the same clone. One worker a corner on eight cores took 39.1 s at tt, 58.3 s at ss and 4.3 s at ff.
+These figures come from `ecglitchwatch paths --liberty liberty --update` on a clean clone of commit 9886e6a, whose libraries were written by `make ARGS="--update-baselines --jobs 6"` on the same clone. One worker a corner on eight cores took 10.6 s at tt, 16.5 s at ss and 1.5 s at ff. They are those of the libraries of 0519bd6's run but for OpenSTA's tt fall, 0.02 ps longer with xor2_1's added index points.
 
 | Corner | Stages | Input edge | OpenSTA (ps) | From SDF (ps) | ngspice (ps) | Error |
 |---|---|---|---|---|---|---|
 | tt | 17 | rise | 4144.31 | 4144.31 | 4103.26 | 1.00% |
-| tt | 17 | fall | 4872.47 | 4872.47 | 4789.46 | 1.73% |
+| tt | 17 | fall | 4872.49 | 4872.49 | 4789.46 | 1.73% |
 | ss | 17 | rise | 6603.57 | 6603.57 | 6561.75 | 0.64% |
 | ss | 17 | fall | 7732.60 | 7732.60 | 7617.02 | 1.52% |
 | ff | 6 | rise | 302.51 | 302.51 | 300.68 | 0.61% |
@@ -408,7 +410,7 @@ hdll's chain comes from `ecglitchwatch paths --kit sky130_fd_sc_hdll --liberty l
 | SG13G2 | ff | 11 | rise | 740.42 | 740.42 | 731.08 | 1.28% |
 | SG13G2 | ff | 11 | fall | 901.19 | 901.19 | 880.06 | 2.40% |
 
-The worst path of each kit is hd's tt fall (1.73%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.40%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds every conditional arc, because its median passes with them (9.42%, see "The hdll twins") and no `timing:when` row stands for hdll. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise and SG13G2's ss edges move by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.18% to 2.40%.
+The worst path of each kit is hd's tt fall (1.73%), hdll's ff rise (2.28%) and SG13G2's ff fall (2.40%), all against the limit of 10%. hdll's tt and ss chains and every SG13G2 chain hold all eleven stages, four of them timed by a conditional arc (u2, u4 and u9 non-unate, and mux2_2's A0 in u3). hdll's ss library holds every conditional arc, because its median passes with them (9.58%, see "The hdll twins") and no `timing:when` row stands for hdll. hdll's ff chain has the six stages of inv_8 and nand3_4, the only hdll cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hdll/ff`. Every stage lay inside its arc's index, every arc came back from the SDF within the rounding (hdll's ss rise and SG13G2's ss edges move by 0.01 ps in the table, one unit in the last written digit), and the SDF text gave each stage's arc delay. In SG13G2 OpenSTA's path is the longer in all six, by 1.18% to 2.40%.
 
 The check does not cover interconnect resistance, which the lumped SPEF leaves out, crosstalk between nets, a path that branches or reconverges, or any constraint or clock. It times the max delay of one path per edge.
 
@@ -476,7 +478,7 @@ The extracted twins differ from hd's cells in their PMOS. Every PMOS of the five
 
 ### Characterisation
 
-The committed baselines and Liberty of hdll are those of `make KIT=sky130_fd_sc_hdll ARGS="--update-baselines --jobs 6"` at commit ba22d83. It ran 141 jobs in 8.5 minutes on six workers (2,809 s of job time), with 4,997 strikes over 90 output-states (1,183 s striking, 0.237 s a strike) and 16,954 timing runs. Two runs before it, at commits 5d2932f and dd5ae7f, wrote the same baseline rows. They found the two faults of the solver check and the ff median described below.
+The committed baselines and Liberty of hdll are those of `make KIT=sky130_fd_sc_hdll ARGS="--update-baselines --jobs 3"` on a clean clone at commit ddb6404, the first with the crossings of side states in the between-point check. It ran 141 jobs in 8.4 minutes on three workers beside hd's and SG13G2's runs of the same kind, with 19,906 timing runs, and wrote every baseline row as the run at ba22d83 did. That run, of `make KIT=sky130_fd_sc_hdll ARGS="--update-baselines --jobs 6"`, ran 141 jobs in 8.5 minutes on six workers (2,809 s of job time), with 4,997 strikes over 90 output-states (1,183 s striking, 0.237 s a strike) and 16,954 timing runs. Two runs before it, at commits 5d2932f and dd5ae7f, wrote the same baseline rows. They found the two faults of the solver check and the ff median described below.
 
 | Cell | tt high | tt low | ss high | ss low | ff high | ff low |
 |---|---|---|---|---|---|---|
@@ -488,7 +490,7 @@ The committed baselines and Liberty of hdll are those of `make KIT=sky130_fd_sc_
 
 The table gives the least Qcrit in fC over the input states of each output and held level. hdll's ss is its coldest and lowest-voltage corner, and every least Qcrit there is below tt's.
 
-Of the 90 output-states, 89 keep their Eq. 17 fit (26, 27 and 27 with one segment at tt, ss and ff, the rest with two). xor2_1's X held low in !A&!B at ss misses with two segments. Its top segment, the octave from 256 to 512 fC, reaches a worst ratio of 1.159 at its own points, like fa_1's SUM states at hd's ss. It stands on `signoff/pending` as a `glitch:fit` row and its fit is left out of the Liberty. All 36 timing arcs pass the between-point check (worst ratio 0.994, mux2_2 at tt), with 38 index points added in all.
+Of the 90 output-states, 89 keep their Eq. 17 fit (26, 27 and 27 with one segment at tt, ss and ff, the rest with two). xor2_1's X held low in !A&!B at ss misses with two segments. Its top segment, the octave from 256 to 512 fC, reaches a worst ratio of 1.159 at its own points, like fa_1's SUM states at hd's ss. It stands on `signoff/pending` as a `glitch:fit` row and its fit is left out of the Liberty. All 36 timing arcs pass the between-point check (worst ratio 0.994, mux2_2 at tt), with 47 index points added in all in the run at ddb6404, 10 of them where two side states cross (nine in xor2_1's arcs, one in mux2_2's A1 at tt).
 
 The first run found two faults in the check of our solver against ngspice on the node model's circuits, in four states of a21oi_1 and xor2_1 at ss and one of xor2_1 at tt (worst ratio 9.9). The solver doubled the window for every charge of a call when one glitch had not returned, so hdll's xor2_1 at ss, whose RC node at 512 fC needs 4,000 ps, solved 7.025 fC at a 0.2 ps step (8.88 ps against ngspice's 9.86 ps). Only the charges that have not returned now run again on the longer window, as each charge does in the ngspice deck. The second fault is a held-out charge whose RC glitch peaks about 0.1 mV past Vdd/2 (a21oi_1 at ss, 6.442 fC), where the width turns on less than ngspice's own error at its 0.1 ps step (2.015 ps at 0.1 ps, 1.808 ps at 0.005 ps). A charge whose glitch peaks within 2 mV of Vdd/2 in either circuit is now solved again at steps five times shorter in both. The run at ba22d83 has no solver miss.
 
@@ -498,8 +500,8 @@ The first run found two faults in the check of our solver against ngspice on the
 
 | Corner | Kit median error | Delays | Slews | Entries | table_error_ratio | fit_error_ratio | qcrit_error_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 6.96% | 7.90% | 5.65% | 6,160 | 0.584 | 0.393 | 0 |
-| ss | 9.42% | 7.92% | 10.37% | 6,152 | 0.625 | 0.499 | 0 |
+| tt | 6.93% | 7.94% | 5.57% | 6,352 | 0.584 | 0.393 | 0 |
+| ss | 9.58% | 8.11% | 10.44% | 6,608 | 0.625 | 0.499 | 0 |
 | ff | 5.90% | 4.85% | 8.00% | 1,268 | 0.328 | 0.516 | 0 |
 
 At ff the medians come from inv_8 and nand3_4 alone. With the timing of all five cells (the libraries of dd5ae7f) the ff median was 13.05% over 6,724 entries, with xor2_1 at 18.6%, a21oi_1 at 15.3% and mux2_2 at 11.9%, while the `arcs` check passed all 636 of its items. Those three cells keep their pins and glitch groups at ff, their timing is left out of the ff library, and each stands on `signoff/pending` as `timing:kit:CELL/ff` with its measured error. At ss the median passes although a21oi_1 (15.5%) and xor2_1 (13.3%) are past 10% on their own.
@@ -562,37 +564,37 @@ All 90 output-states keep their Eq. 17 fit, each with one segment. tau_fit lies 
 
 SG13G2's cells get the timing tables of hd's rules: one timing group per related pin with the slowest side state, a conditional group per side state where an arc has more than one (13 side states in 6 arcs per corner, a21oi_1's B1, mux2_2's three inputs and xor2_1's two), written ahead of the default group, and 8 index points per axis inside the range of the kit's own tables of each arc. The kit's Liberty of each corner (`lib/sg13g2_stdcell_CORNER.lib` under `libs.ref/sg13g2_stdcell`, read for its header and its index ranges only) runs from an input transition of 18.6 to 2,507 ps at every corner, and to a load of 300 fF (a21oi_1, nand3_1 and xor2_1), 600 fF (mux2_2) or 2,400 fF (inv_8), from 1 fF. The timing deck runs in the same PSP session as the strikes, with the kit's OSDI files loaded.
 
-The committed baselines and Liberty are those of `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 7"` on a clean clone at commit 6ac6997. It ran 141 jobs in 11.0 minutes on seven workers, the clone's set-up and extraction included (4,255 s of job time), with 5,172 strikes (0.338 s a strike) and 14,352 timing runs (1,984 s, 0.138 s a run). Every baseline row is that of the run at 8bd2dc5, and a first run of the same characterisation code at 357d998, with edits to other modules in its working tree, had written every baseline row and Liberty file the same, apart from the commit in the baseline headers.
+The committed baselines and Liberty are those of `make KIT=sg13g2_stdcell ARGS="--update-baselines --jobs 3"` on a clean clone at commit ddb6404, the first with the crossings of side states in the between-point check (see "Between-point check" under "Timing"). It ran 141 jobs in 11.5 minutes on three workers beside hd's and hdll's runs of the same kind, the clone's set-up and extraction included, with 17,360 timing runs, and every baseline row and Liberty file came out as at 6ac6997 but for the timing of xor2_1 at ff. The run at 6ac6997 (`--jobs 7` on a clean clone) had taken 11.0 minutes on seven workers (4,255 s of job time), with 5,172 strikes (0.338 s a strike) and 14,352 timing runs (1,984 s, 0.138 s a run). Every baseline row is that of the run at 8bd2dc5. The table is that of the run at ddb6404, whose seconds per run were measured beside the other two runs.
 
 | Cell | Corner | Timing runs | s per run | Added index points | Worst between-point ratio |
 |---|---|---|---|---|---|
-| a21oi_1 | tt | 1206 | 0.079 | 0 | 0.771 |
-| a21oi_1 | ss | 1203 | 0.065 | 0 | 0.753 |
-| a21oi_1 | ff | 1207 | 0.100 | 0 | 0.778 |
-| mux2_2 | tt | 1488 | 0.182 | 0 | 0.440 |
-| mux2_2 | ss | 1493 | 0.159 | 0 | 0.692 |
-| mux2_2 | ff | 1465 | 0.244 | 0 | 0.432 |
-| nand3_1 | tt | 723 | 0.067 | 0 | 0.796 |
-| nand3_1 | ss | 724 | 0.055 | 0 | 0.769 |
-| nand3_1 | ff | 725 | 0.081 | 0 | 0.973 |
-| xor2_1 | tt | 1064 | 0.113 | 1 | 0.688 |
-| xor2_1 | ss | 967 | 0.093 | 0 | 0.879 |
-| xor2_1 | ff | 971 | 0.132 | 0 | 0.661 |
-| inv_8 | tt | 357 | 0.325 | 2 | 0.978 |
-| inv_8 | ss | 351 | 0.251 | 2 | 0.997 |
-| inv_8 | ff | 408 | 0.333 | 3 | 0.961 |
+| a21oi_1 | tt | 1251 | 0.035 | 0 | 0.771 |
+| a21oi_1 | ss | 1224 | 0.035 | 0 | 0.753 |
+| a21oi_1 | ff | 1291 | 0.045 | 0 | 0.778 |
+| mux2_2 | tt | 2100 | 0.068 | 0 | 0.440 |
+| mux2_2 | ss | 2089 | 0.057 | 0 | 0.692 |
+| mux2_2 | ff | 2089 | 0.085 | 0 | 0.432 |
+| nand3_1 | tt | 723 | 0.028 | 0 | 0.796 |
+| nand3_1 | ss | 724 | 0.024 | 0 | 0.769 |
+| nand3_1 | ff | 725 | 0.035 | 0 | 0.973 |
+| xor2_1 | tt | 1375 | 0.041 | 1 | 0.773 |
+| xor2_1 | ss | 1228 | 0.036 | 0 | 0.879 |
+| xor2_1 | ff | 1425 | 0.054 | 1 | 0.967 |
+| inv_8 | tt | 357 | 0.182 | 2 | 0.978 |
+| inv_8 | ss | 351 | 0.114 | 2 | 0.997 |
+| inv_8 | ff | 408 | 0.136 | 3 | 0.961 |
 
-All 36 arcs pass the between-point check, with 8 index points added in all (inv_8's loads, whose kit range spans 1 to 2,400 fF, and one transition of xor2_1's B at tt). inv_8 at ss is closest to its bound (0.997, after two load points were added). The fine-step reference moved no delay or slew by more than 0.091% (mux2_2 at tt), against the 0.5% limit.
+All 36 arcs pass the between-point check, with 9 index points added in all (inv_8's loads, whose kit range spans 1 to 2,400 fF, one transition of xor2_1's B at tt, and one load of xor2_1's B at ff where its two side states cross). inv_8 at ss is closest to its bound (0.997, after two load points were added). The fine-step reference moved no delay or slew by more than 0.091% (mux2_2 at tt), against the 0.5% limit.
 
 ### Sign-off
 
-`make signoff KIT=sg13g2_stdcell` at commit 64f79e6, on the libraries of the run above, ended in SIGNOFF PASS. Its `logic` check passed 15 items, `liberty` 57, `rebuilt` 18, `reference` 3, `arcs` 666 and the restoring-length fault 1. The `arcs` check compared each delay and slew table with ngspice at one grid point, one between point and its sharp bends (every pin capacitance within its factor of 1.35 too), and its worst between point was 0.650 of max(5%, 2 ps) at tt (a21oi_1 B1 to Y slew when !A1&A2, 225.7 against 233.3 ps), 0.719 at ss (a21oi_1 B1 to Y slew when !A1&!A2, 525.8 against 545.3 ps) and 0.758 at ff (inv_8's rising delay, 37.8 against 39.3 ps). The kit medians and their split into delays and slews (from `models/reference.CORNER.csv`) were:
+`make signoff KIT=sg13g2_stdcell` on the libraries of the run at ddb6404 above ended in SIGNOFF PASS. Its `logic` check passed 15 items, `liberty` 57, `rebuilt` 18, `reference` 3, `arcs` 660 and the restoring-length fault 1. The `arcs` check compared each delay and slew table with ngspice at one grid point, one between point and its sharp bends (every pin capacitance within its factor of 1.35 too), and its worst between point was 0.650 of max(5%, 2 ps) at tt (a21oi_1 B1 to Y slew when !A1&A2, 225.7 against 233.3 ps), 0.719 at ss (a21oi_1 B1 to Y slew when !A1&!A2, 525.8 against 545.3 ps) and 0.758 at ff (inv_8's rising delay, 37.8 against 39.3 ps). The kit medians and their split into delays and slews (from `models/reference.CORNER.csv`) were:
 
 | Corner | Kit median error | Delays | Slews | Entries | Furthest cell |
 |---|---|---|---|---|---|
 | tt | 3.27% | 3.44% | 3.01% | 6,560 | inv_8, 6.95% |
 | ss | 2.68% | 3.15% | 2.11% | 6,464 | inv_8, 5.28% |
-| ff | 3.59% | 3.46% | 3.75% | 6,496 | inv_8, 6.29% |
+| ff | 3.57% | 3.46% | 3.72% | 6,592 | inv_8, 6.29% |
 
 No SG13G2 cell, arc or corner misses, so none is left out of the Liberty and none stands on `signoff/pending`. The other cells' medians lie between 1.86% (xor2_1 at ss) and 4.76% (a21oi_1 at ff). The playback bench gave the figures of the sign-off at 398f35e again:
 
