@@ -508,17 +508,34 @@ def test_side_states_crossing_away_from_the_centre_add_their_crossing(monkeypatc
     assert found["rounds"] == 1 and found["kept"] and found["between_ratio"] < 1e-9
 
 
+# The same bend 24.3 ps under the bilinear value, both side states raised so that it is just past the bound or just inside
+@pytest.mark.parametrize("offset, ratio, added", [(305.0, 24.3 / (0.05 * 481.02), [190.0]), (315.0, 24.3 / (0.05 * 491.02), [])])
+def test_a_crossing_just_past_the_bound_adds_its_point(monkeypatch, offset, ratio, added):
+    def delay(side, slew, load):
+        return offset + (0.4 * slew + 100.0 if side == "!B" else 0.1 * slew + 157.0) + 0.02 * load
+
+    arc = crossing_arc(monkeypatch, delay, [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0])
+    assert arc.check(arc.tables())[0]["cell_rise"]["ratio"] == pytest.approx(ratio)
+    found = crossing_arc(monkeypatch, delay, [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0]).characterise()
+    assert found["added"] == {"index_1_ps": added, "index_2_ff": []} and found["kept"]
+
+
 # By hand: the difference of !B and B at (100, 10), (500, 10), (100, 30) and (500, 30) is 10, -30, 20 and -20 ps. Along
 # index_1 it is zero a quarter in at 10 fF (200 ps), halfway at 30 fF (300 ps), and 15 to -25 at the centre load gives 0.375
 # (250 ps at 20 fF). Along index_2 it keeps its sign at 100 ps and at 500 ps, and at 300 ps it runs from -10 to 0.
-def test_crossings_by_hand(monkeypatch):
-    differences = {(100.0, 10.0): 10.0, (500.0, 10.0): -30.0, (100.0, 30.0): 20.0, (500.0, 30.0): -20.0}
+# Transposed, 10, 20, -30 and -20 ps, it crosses along index_2 alone: at 15 fF (100 ps), 17.5 fF (300 ps) and 20 fF (500 ps).
+@pytest.mark.parametrize("differences, setters, crossings", [
+    ({(100.0, 10.0): 10.0, (500.0, 10.0): -30.0, (100.0, 30.0): 20.0, (500.0, 30.0): -20.0}, [["!B", "!B"], ["B", "B"]],
+     [(200.0, 10.0, 0, 0, 1, 200.0), (250.0, 20.0, 0, 0, 1, 250.0), (300.0, 30.0, 0, 0, 1, 300.0)]),
+    ({(100.0, 10.0): 10.0, (500.0, 10.0): 20.0, (100.0, 30.0): -30.0, (500.0, 30.0): -20.0}, [["!B", "B"], ["!B", "B"]],
+     [(100.0, 15.0, 0, 0, 2, 15.0), (300.0, 17.5, 0, 0, 2, 17.5), (500.0, 20.0, 0, 0, 2, 20.0)]),
+], ids=["along-index-1", "along-index-2"])
+def test_crossings_by_hand(monkeypatch, differences, setters, crossings):
     arc = crossing_arc(monkeypatch, lambda side, slew, load: 200.0 + (differences[(slew, load)] if side == "!B" else 0.0),
                        [100.0, 500.0], [10.0, 30.0])
-    setters = arc.tables()[(None, "cell_rise")][1]
-    assert setters == [["!B", "!B"], ["B", "B"]]
-    assert sorted(arc.crossings("cell_rise", setters)) == [(200.0, 10.0, 0, 0, 1, 200.0), (250.0, 20.0, 0, 0, 1, 250.0),
-                                                           (300.0, 30.0, 0, 0, 1, 300.0)]
+    found = arc.tables()[(None, "cell_rise")][1]
+    assert found == setters
+    assert sorted(arc.crossings("cell_rise", found)) == crossings
 
 
 # A side state that sets every corner, a tie at a corner and a crossing with no room at DIGITS significant digits add nothing
