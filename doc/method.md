@@ -391,7 +391,7 @@ These figures come from `ecglitchwatch paths --liberty liberty --update` on a cl
 
 Every stage lay inside its arc's index, every arc came back from the SDF within the rounding, and the SDF text gave each stage's arc delay. The tt and ss chains hold all seventeen stages, ten of them timed by a conditional arc (u2, u3, u4, u6, u7, u11 and the four a21oi_1 stages from B1). The ff chain has six stages of inv_8 and nand3_4, the only cells with timing at ff, and no non-unate arc, so it stands on the pending list as `paths:non_unate:hd/ff`. The four a21oi_1 stages alone, on 37.5 fF nets from a 50 ps ramp (`test_a_path_through_tied_side_inputs_at_ss` in `tests/test_paths.py`), took 3241.96 ps in OpenSTA against 2624.09 ps in ngspice for a rising input (+23.55%) and +25.18% for a falling one on the ss library of commit 7ddd2b6, which timed B1 by its default group, and +1.69% and +5.21% on the ss library of commit 0519bd6's run, which holds it.
 
-CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run of commit a5cc233 below it gave the figures above to the last digit, in 30.1 s at tt, 45.2 s at ss and 4.0 s at ff, one worker a corner. With the conditional arcs at tt and ss, signoff's `arcs` check judges 781 items of hd's libraries, where it judged 613 with none at ss. Clean clones with an empty HOME under `taskset -c 0,1` ran `.ci/run` the one after the other on one host: that commit in 2,153 s, main's head before the change (ea4b80c) in 2,137 s and 4157026 in 1,590 s. The change takes 1.35 times 4157026, against the ceiling of 1.5, and 1.01 times main's head. In its run the unit tests took 222 s, and hd's `logic`, `arcs` and `spec` checks took 274 s, 282 s and 299 s and its faults 88 s, every sign-off ending in SIGNOFF PASS.
+CI runs the same command on the libraries that it has just merged, with the CI sample afresh. In the two-core run of commit 63786fb below it gave the figures above to the last digit, in 10.6 s at tt, 16.9 s at ss and 1.4 s at ff, one worker a corner, and signoff's kit medians of hd to the last digit of "Kit medians of the three kits". With the conditional arcs at tt and ss, signoff's `arcs` check judges 813 items of hd's libraries, where it judged 613 with none at ss. Clean clones with an empty HOME under `taskset -c 0,1` ran `.ci/run` the one after the other on one host: that commit in 777 s, main's head before the change (b59dd96) in 740 s and 4157026 in 584 s. The change takes 1.33 times 4157026, against the ceiling of 1.5, and 1.05 times main's head. In its run the unit tests took 81 s, and hd's `logic`, `arcs` and `spec` checks took 99 s, 99 s and 98 s and its faults 29 s, every sign-off ending in SIGNOFF PASS. The round of an earlier session had taken 2,153 s for a5cc233, 2,137 s for ea4b80c and 1,590 s for 4157026, which is why the ceiling is a ratio.
 
 hdll's chain comes from `ecglitchwatch paths --kit sky130_fd_sc_hdll --liberty liberty` at commit 64f79e6, and SG13G2's from the same command on the commit that set its net capacitances of 60 and 25 fF (the child of 5573ddf), both on the committed libraries (hdll's of the run at ba22d83, SG13G2's of the run at 6ac6997). hdll's took 18 s of wall time (28 s of CPU) and SG13G2's 18 s (44 s of CPU) on eight cores, one worker a corner, and hd's 15 s.
 
