@@ -610,3 +610,9 @@ the review of the plan's sixth part, and row 41 is its finding 27.
      - high
      - Crossings on cell edges and centre lines are run; a miss adds its crossing.
      - ``test_xor2_ss_between_its_index_points``
+   * - 48
+     - Pin capacitance is a switching receiver's, and no document said that a net driving receivers
+       held still is timed slow.
+     - medium
+     - README's "Timed paths" and the method's "Pin capacitance" say so, and where the 10% holds.
+     - None; documents only.

@@ -63,7 +63,7 @@ A chain of our cells is timed by OpenSTA on the written Liberty and simulated by
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths
     PYTHONPATH=$PWD build/venv/bin/python -m ecglitchwatch paths --kit sg13g2_stdcell --liberty liberty
 
-Every kit has a chain of its own cells. The command reads the kit's libraries under its run folder (`build/liberty/` for hd, `build/SHORT/liberty/` for another kit) or the folder given with `--liberty`, builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/` (`build/SHORT/paths/CORNER/`). `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to the run folder's `reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/SHORT/chain_CORNER.v` and `paths/SHORT/chain_CORNER.spef`, written by `ecglitchwatch paths --kit KIT --liberty liberty --update`, which writes them only when every check has passed. `doc/method.md` describes the chain and gives the figures of a named run.
+Every kit has a chain of its own cells. The command reads the kit's libraries under its run folder (`build/liberty/` for hd, `build/SHORT/liberty/` for another kit) or the folder given with `--liberty`, builds each corner's chain from the stages whose arcs that library holds, and writes its structural Verilog and SPEF under `build/paths/CORNER/` (`build/SHORT/paths/CORNER/`). `paths/chain.tcl` is the OpenSTA script. It times the rise and the fall path from `in` to `out`, writes the SDF with six digits, and a second OpenSTA run reads that SDF back. The report goes to the run folder's `reports/paths.md`. The command exits with 1 when a path misses the 10% bound, a stage's load or input slew lies outside its arc's index, or the SDF does not give an arc's delay, and with 2 or 3 when a tool, file or report line is missing or garbled. The chains of the committed libraries are committed as `paths/SHORT/chain_CORNER.v` and `paths/SHORT/chain_CORNER.spef`, written by `ecglitchwatch paths --kit KIT --liberty liberty --update`, which writes them only when every check has passed. `doc/method.md` describes the chain and gives the figures of a named run. Each input's Liberty capacitance is that of a receiver whose output switches, and a receiver whose other inputs hold its output still draws less, so a net that drives such receivers is timed slow: the 10% holds where every receiver on a net switches with it.
 
 ## The three changes we check
 

@@ -175,7 +175,7 @@ Q_min/Qcrit lies between 0.71 and 0.93 (median 0.82) over the 138 output-states,
 
 ## Pin capacitance
 
-Each input is ramped over a full swing in 100 ps, with the other inputs in the first state in which the ramp moves an output, and the charge drawn from its source is integrated over 1.5 ns. Capacitance is that charge over the swing, for a rising and a falling swing, and the Liberty gives both and their mean.
+Each input is ramped over a full swing in 100 ps, with the other inputs in the first state in which the ramp moves an output, and the charge drawn from its source is integrated over 1.5 ns. Capacitance is that charge over the swing, for a rising and a falling swing, and the Liberty gives both and their mean. It is therefore the capacitance of a receiver whose output switches, its gate-to-drain charge counted. A receiver whose other inputs hold its output still draws less, and Liberty carries one capacitance per pin, so OpenSTA times a net that drives such receivers slow: the 10% of the timed paths holds where every receiver on a net switches with it.
 
 ## Results
 
