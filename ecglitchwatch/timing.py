@@ -515,6 +515,11 @@ class Arc:
         """
         out_edge, kind = TABLES[table]
         by_name = {series.name: series for series in self.of(out_edge)}
+        if len(setters) != len(self.index_1) or any(len(row) != len(self.index_2) for row in setters):
+            raise UsageError(f"{table}: side states of {len(setters)} rows do not fit the grid of {len(self.index_1)} by {len(self.index_2)}")
+        unknown = sorted({name for row in setters for name in row} - set(by_name))
+        if unknown:
+            raise UsageError(f"{table}: {', '.join(map(str, unknown))} is no side state of the table's {out_edge} edge")
         found = {}
         for i, j in itertools.product(range(len(self.index_1) - 1), range(len(self.index_2) - 1)):
             names = sorted({setters[a][b] for a in (i, i + 1) for b in (j, j + 1)})

@@ -551,6 +551,19 @@ def test_no_crossing(monkeypatch, differences):
     assert arc.crossings("cell_rise", arc.tables()[(None, "cell_rise")][1]) == []
 
 
+# Side states that do not fit the grid, or that the table's edge has not, are refused
+@pytest.mark.parametrize("setters, message", [
+    ([["!B", "!B"]], "side states of 1 rows do not fit the grid of 2 by 2"),
+    ([["!B", "!B"], ["B"]], "side states of 2 rows do not fit the grid of 2 by 2"),
+    ([["!B", "!B"], ["B", "C"]], "C is no side state of the table's rise edge"),
+    ([["!B", None], ["B", "B"]], "None is no side state of the table's rise edge"),
+], ids=["rows", "row-length", "unknown", "none"])
+def test_crossings_refuse_garbled_side_states(monkeypatch, setters, message):
+    arc = crossing_arc(monkeypatch, lambda side, slew, load: 200.0, [100.0, 500.0], [10.0, 30.0])
+    with pytest.raises(UsageError, match=message):
+        arc.crossings("cell_rise", setters)
+
+
 # One crossing per interval and axis, the worst, in both orders; a centre's miss adds no crossing
 @pytest.mark.parametrize("order", [1, -1])
 def test_added_crossings_take_the_worst_of_an_interval(order):
@@ -570,7 +583,9 @@ def test_a_conditional_table_has_no_crossing(monkeypatch):
     arc = crossing_arc(monkeypatch, lambda side, slew, load: 0.4 * slew + 100.0 if side == "B" else 0.1 * slew + 157.0,
                        [10.0, 100.0, 1000.0], [1.0, 50.0, 100.0])
     tables = arc.tables()
-    assert arc.crossings("cell_rise", tables[("B", "cell_rise")][1]) == []
+    assert arc.crossings("cell_rise", tables[(None, "cell_rise")][1])
+    for side in ("!B", "B"):
+        assert arc.crossings("cell_rise", tables[(side, "cell_rise")][1]) == []
     assert all(label == "cell_rise" or "when" not in label or row["slew_ps"] != 190.0 for label, row in arc.check(tables)[0].items())
 
 
